@@ -1,0 +1,47 @@
+# amiflatgm build and test
+
+PDK ?= sky130A
+KIT = $(PDK_ROOT)/$(PDK)/libs.tech
+MAGICRC = $(KIT)/magic/$(PDK).magicrc
+XSCHEMRC = $(KIT)/xschem/xschemrc
+
+CELL = symdiff_ota
+BENCHES = op dc
+DECKS = $(BENCHES:%=build/benches/$(CELL)/%.spice)
+
+.PHONY: all test layout benches decks signoff clean
+
+all: layout benches signoff
+
+# draw the cell from its netlist
+layout: build/gds/$(CELL).gds
+
+build/gds/$(CELL).gds: layout/$(CELL).tcl layout/netlist.tcl cells/$(CELL)/$(CELL).spice
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$(CELL).tcl < /dev/null
+	test -s $@
+
+# netlist the testbenches into build/benches
+benches: $(DECKS)
+
+build/benches/$(CELL)/%.spice: benches/$(CELL)/%.sch cells/$(CELL)/$(CELL).sym
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	mkdir -p build/benches/$(CELL)
+	benches/netlist.sh $< $@
+
+# copy freshly netlisted decks over the committed ones
+decks: benches
+	cp $(DECKS) benches/$(CELL)/
+
+signoff: layout benches
+	signoff run signoff/$(CELL).toml
+
+test:
+	tclsh tests/all.tcl
+	rm -rf build/gds build/benches
+	$(MAKE) layout benches
+	signoff run signoff/$(CELL).toml
+
+clean:
+	rm -rf build
