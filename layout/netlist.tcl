@@ -42,9 +42,9 @@ proc netlist::logical_lines {path} {
     return $lines
 }
 
-# Check that a value is a plain positive number
+# Check that a value is a plain positive number, in um for W and L
 proc netlist::positive_number {where name value} {
-    if {![string is double -strict $value] || $value <= 0} {
+    if {![regexp {^(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value] || $value <= 0} {
         error "$where: $name=$value is not a positive number"
     }
     return $value
@@ -52,10 +52,10 @@ proc netlist::positive_number {where name value} {
 
 # Check that a value is a positive whole number
 proc netlist::positive_count {where name value} {
-    if {![string is entier -strict $value] || $value < 1} {
+    if {![regexp {^\d+$} $value] || [scan $value %d] < 1} {
         error "$where: $name=$value is not a positive whole number"
     }
-    return [expr {$value}]
+    return [scan $value %d]
 }
 
 # Parse one device card into a dict

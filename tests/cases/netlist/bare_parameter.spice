@@ -1,0 +1,4 @@
+* a parameter without a value
+.subckt cell a b
+XM1 a b b b sky130_fd_pr__nfet_01v8 L=4 W=2 nf m=1
+.ends

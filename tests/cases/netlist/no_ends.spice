@@ -1,0 +1,3 @@
+* a subcircuit that is never closed
+.subckt cell a b
+XM1 a b b b sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 m=1

@@ -1,0 +1,125 @@
+# Cell netlist reader tests
+
+package require tcltest
+namespace import ::tcltest::*
+::tcltest::configure {*}$argv
+
+source [file join layout netlist.tcl]
+
+set cases [file join tests cases netlist]
+set cell_netlist [file join cells symdiff_ota symdiff_ota.spice]
+
+# Read one case file
+proc read_case {name {cell cell}} {
+    global cases
+    netlist::read_cell [file join $cases $name.spice] $cell
+}
+
+# Pick a few fields of one device
+proc device_fields {netlist name} {
+    set device [dict get $netlist devices $name]
+    return [list [dict get $device model] [dict get $device class] \
+        [dict get $device pins] [dict get $device w] [dict get $device l] \
+        [dict get $device nf] [dict get $device m]]
+}
+
+test netlist-cell-1 {the cell netlist gives its ports in order} -body {
+    dict get [netlist::read_cell $cell_netlist symdiff_ota] ports
+} -result {vdd vss inp inn out nbias}
+
+test netlist-cell-2 {the cell netlist gives every device and size} -body {
+    set netlist [netlist::read_cell $cell_netlist symdiff_ota]
+    set rows {}
+    foreach name [lsort [dict keys [dict get $netlist devices]]] {
+        lappend rows [list $name {*}[device_fields $netlist $name]]
+    }
+    join $rows \n
+} -result [join {
+    {XM1 sky130_fd_pr__nfet_01v8 nmos {d d1 g inp s s1 b vss} 2 4 1 2}
+    {XM2 sky130_fd_pr__nfet_01v8 nmos {d out g inn s s2 b vss} 2 4 1 2}
+    {XM3 sky130_fd_pr__nfet_01v8 nmos {d s1 g inp s s2 b vss} 2 4 1 1}
+    {XM4 sky130_fd_pr__nfet_01v8 nmos {d s1 g inn s s2 b vss} 2 4 1 1}
+    {XM5 sky130_fd_pr__nfet_01v8 nmos {d s1 g nbias s vss b vss} 1 8 1 1}
+    {XM6 sky130_fd_pr__nfet_01v8 nmos {d s2 g nbias s vss b vss} 1 8 1 1}
+    {XM7 sky130_fd_pr__pfet_01v8 pmos {d d1 g d1 s vdd b vdd} 2 8 1 1}
+    {XM8 sky130_fd_pr__pfet_01v8 pmos {d out g d1 s vdd b vdd} 2 8 1 1}
+} \n]
+
+test netlist-continued-1 {continuation lines and comments join into one card} -body {
+    set netlist [netlist::read_cell [file join $cases continued.spice] pair]
+    list [dict get $netlist ports] [device_fields $netlist XM1] [device_fields $netlist xm2]
+} -result {{vdd vss in out} {sky130_fd_pr__nfet_01v8 nmos {d out g in s vss b vss} 3.5 0.5 1 4} {sky130_fd_pr__pfet_01v8 pmos {d out g out s vdd b vdd} 2 1 1 1}}
+
+test netlist-continued-2 {only the named subcircuit is read} -body {
+    dict keys [dict get [netlist::read_cell [file join $cases continued.spice] other] devices]
+} -result {XM1}
+
+test netlist-missing-1 {a missing netlist fails} -body {
+    netlist::read_cell [file join $cases no_such_file.spice] cell
+} -returnCodes error -match glob -result {netlist *no_such_file.spice is missing or unreadable}
+
+test netlist-missing-2 {a missing subcircuit fails} -body {
+    netlist::read_cell $cell_netlist no_such_cell
+} -returnCodes error -match glob -result {*has no subcircuit no_such_cell}
+
+test netlist-missing-3 {a subcircuit without .ends fails} -body {
+    read_case no_ends
+} -returnCodes error -match glob -result {*subcircuit cell has no .ends}
+
+test netlist-garbled-1 {a transistor with three pins fails} -body {
+    read_case three_pins
+} -returnCodes error -match glob -result {*line 3: XM1 has 3 pins, a transistor has 4}
+
+test netlist-garbled-2 {a transistor with five pins fails} -body {
+    read_case five_pins
+} -returnCodes error -match glob -result {*line 3: XM1 has 5 pins, a transistor has 4}
+
+test netlist-garbled-3 {a transistor without W fails} -body {
+    read_case no_width
+} -returnCodes error -match glob -result {*line 3: XM1 has no W}
+
+test netlist-garbled-4 {an L that is not a number fails} -body {
+    read_case length_text
+} -returnCodes error -match glob -result {*line 3: L=four is not a positive number}
+
+test netlist-garbled-5 {a zero W fails} -body {
+    read_case width_zero
+} -returnCodes error -match glob -result {*line 3: W=0 is not a positive number}
+
+test netlist-garbled-6 {a W with a unit suffix fails} -body {
+    read_case width_suffix
+} -returnCodes error -match glob -result {*line 3: W=2u is not a positive number}
+
+test netlist-garbled-7 {a unit count that is not a decimal number fails} -body {
+    read_case units_text
+} -returnCodes error -match glob -result {*line 3: m=0x2 is not a positive whole number}
+
+test netlist-garbled-8 {a parameter without = fails} -body {
+    read_case bare_parameter
+} -returnCodes error -match glob -result {*line 3: parameter nf of XM1 has no value (no =)}
+
+test netlist-garbled-9 {a model of no known class fails} -body {
+    read_case unknown_model
+} -returnCodes error -match glob -result {*line 3: model sky130_fd_pr__special_nfet_latch of XM1 is of no known class}
+
+test netlist-garbled-10 {a unit count of zero fails} -body {
+    read_case units_zero
+} -returnCodes error -match glob -result {*line 3: m=0 is not a positive whole number}
+
+test netlist-garbled-11 {mult that differs from m fails} -body {
+    read_case mult_differs
+} -returnCodes error -match glob -result {*line 3: XM1 has mult=2 but m=1}
+
+test netlist-garbled-12 {a card that is not a transistor fails} -body {
+    read_case resistor
+} -returnCodes error -match glob -result {*line 3: R1 is not a transistor*}
+
+test netlist-garbled-13 {a device name used twice fails} -body {
+    read_case twice
+} -returnCodes error -match glob -result {*line 4: device XM1 is defined twice}
+
+test netlist-garbled-14 {a continuation line with no card above it fails} -body {
+    read_case leading_plus
+} -returnCodes error -match glob -result {*line 1: continuation line with no card above it}
+
+cleanupTests
