@@ -25,7 +25,7 @@ build/gds/$(CELL).gds: layout/$(CELL).tcl layout/netlist.tcl cells/$(CELL)/$(CEL
 # netlist the testbenches into build/benches
 benches: $(DECKS)
 
-build/benches/$(CELL)/%.spice: benches/$(CELL)/%.sch cells/$(CELL)/$(CELL).sym
+build/benches/$(CELL)/%.spice: benches/$(CELL)/%.sch cells/$(CELL)/$(CELL).sym cells/$(CELL)/$(CELL).sch benches/netlist.sh
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
 	mkdir -p build/benches/$(CELL)
 	benches/netlist.sh $< $@

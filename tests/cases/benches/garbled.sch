@@ -1,0 +1,2 @@
+this is not an xschem schematic
+C {devices/vsource.sym
