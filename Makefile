@@ -6,7 +6,7 @@ MAGICRC = $(KIT)/magic/$(PDK).magicrc
 XSCHEMRC = $(KIT)/xschem/xschemrc
 
 CELL = symdiff_ota
-BENCHES = op dc
+BENCHES = op dc offset gain
 DECKS = $(BENCHES:%=build/benches/$(CELL)/%.spice)
 
 .PHONY: all test layout benches decks signoff clean

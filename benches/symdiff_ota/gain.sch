@@ -1,0 +1,92 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {supply and supply-current probe} -40 -420 0 0 0.3 0.3 {}
+T {shared-bias stand-in} 240 -420 0 0 0.3 0.3 {}
+T {cell under test} 280 -120 0 0 0.3 0.3 {}
+T {input at mid-supply with a 1 V AC signal} -40 -120 0 0 0.3 0.3 {}
+T {DC feedback through Lfb, inn held at AC ground by Cac} 280 160 0 0 0.3 0.3 {}
+N 0 -330 0 -350 {lab=vdd}
+N 0 -270 0 -250 {lab=GND}
+N 120 -330 120 -350 {lab=vdd}
+N 120 -270 120 -250 {lab=vdd_cell}
+N 280 -330 280 -350 {lab=vdd}
+N 280 -270 280 -250 {lab=nbias}
+N 420 -330 420 -350 {lab=nbias}
+N 380 -300 360 -300 {lab=nbias}
+N 420 -270 420 -250 {lab=GND}
+N 420 -300 440 -300 {lab=GND}
+N 400 -80 400 -100 {lab=vdd_cell}
+N 400 80 400 100 {lab=GND}
+N 320 -30 300 -30 {lab=inp}
+N 320 30 300 30 {lab=fb}
+N 480 0 500 0 {lab=out}
+N 360 80 360 100 {lab=nbias}
+N 0 -30 0 -50 {lab=inp}
+N 0 30 0 50 {lab=GND}
+C {devices/lab_pin.sym} 0 -350 0 1 {name=l1 sig_type=std_logic lab=vdd}
+C {devices/gnd.sym} 0 -250 0 0 {name=l2 lab=GND}
+C {devices/vsource.sym} 0 -300 0 0 {name=Vvdd value=\{vdd\} savecurrent=false}
+C {devices/lab_pin.sym} 120 -350 0 1 {name=l3 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 120 -250 0 1 {name=l4 sig_type=std_logic lab=vdd_cell}
+C {devices/vsource.sym} 120 -300 0 0 {name=Vidd value=0 savecurrent=false}
+C {devices/lab_pin.sym} 280 -350 0 1 {name=l5 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 280 -250 0 1 {name=l6 sig_type=std_logic lab=nbias}
+C {devices/isource.sym} 280 -300 0 0 {name=Ibias value=\{ib/2\}}
+C {devices/lab_pin.sym} 420 -350 0 1 {name=l7 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 360 -300 0 0 {name=l8 sig_type=std_logic lab=nbias}
+C {devices/gnd.sym} 420 -250 0 0 {name=l9 lab=GND}
+C {devices/gnd.sym} 440 -300 0 0 {name=l10 lab=GND}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -300 0 0 {name=Mbias
+L=8
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 400 -100 0 1 {name=l13 sig_type=std_logic lab=vdd_cell}
+C {devices/gnd.sym} 400 100 0 0 {name=l14 lab=GND}
+C {devices/lab_pin.sym} 300 -30 0 0 {name=l15 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} 300 30 0 0 {name=l16 sig_type=std_logic lab=fb}
+C {devices/lab_pin.sym} 500 0 0 1 {name=l17 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 360 100 0 1 {name=l18 sig_type=std_logic lab=nbias}
+C {symdiff_ota/symdiff_ota.sym} 400 0 0 0 {name=xdut}
+C {devices/lab_pin.sym} 0 -50 0 1 {name=l19 sig_type=std_logic lab=inp}
+C {devices/gnd.sym} 0 50 0 0 {name=l20 lab=GND}
+C {devices/vsource.sym} 0 0 0 0 {name=Vinp value="\{vdd/2\} ac 1" savecurrent=false}
+N 560 230 560 250 {lab=out}
+N 560 310 560 330 {lab=fb}
+N 700 230 700 250 {lab=fb}
+N 700 310 700 330 {lab=GND}
+C {devices/ind.sym} 560 280 0 0 {name=Lfb value=1e12}
+C {devices/lab_pin.sym} 560 230 0 1 {name=l21 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 560 330 0 1 {name=l22 sig_type=std_logic lab=fb}
+C {devices/capa.sym} 700 280 0 0 {name=Cac value=1}
+C {devices/lab_pin.sym} 700 230 0 1 {name=l23 sig_type=std_logic lab=fb}
+C {devices/gnd.sym} 700 330 0 0 {name=l24 lab=GND}
+C {devices/code_shown.sym} 760 -420 0 0 {name=control only_toplevel=false value=".control
+* run on one thread
+set num_threads=1
+
+* at 1 Hz Lfb is 6.3 Tohm and Cac 0.16 ohm: the loop is open and the output unloaded
+ac lin 1 1 1
+
+* print the gain from inp to out in dB, only when it is non-inverting
+if length(v(out)) = 1
+  let av = v(out) / v(inp)
+  if real(av) > 0
+    let av_db = db(av)
+    echo \\"av_db = $&av_db\\"
+  end
+end
+.endc"}
