@@ -1,0 +1,133 @@
+Design review findings
+======================
+
+This table carries every finding of the design review of the architecture
+(DR1 to DR14) and the findings made while the cell benches were built (P1
+and P2). Severity is high where a block out of its specification could be
+signed off or a met row could never pass, medium where a check would mislead
+but a later check would still catch the fault, and low where only the plan
+is affected.
+
+A finding whose part is not built yet is listed in ``signoff/pending`` under
+``amiflatgm:review:ID``. The figures below come from
+``signoff run signoff/symdiff_ota.toml -v`` on commit 2e8c27c, after
+extraction, at the five corners of the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - DR1
+     - A least-area choice gives the cell diode degeneration, whose tail
+       node sits below ground with the inputs at vdd/2.
+     - high
+     - The cell is drawn with symmetric diffusors and no other scheme. The
+       tool's topology choice is not built yet.
+     - The sign-off run shows both tails conducting (bias_delivered, least
+       19.04 nA at ss_cold). Pending as ``amiflatgm:review:DR1``.
+   * - DR2
+     - A reference diode inside the cell draws 10 nA of its own and hides a
+       per-cell current.
+     - high
+     - The cell takes an ``nbias`` gate line. Each bench feeds it from a
+       diode-connected nfet of the tail size carrying Ib/2, outside the
+       cell's vdd pin.
+     - Sign-off run: supply_current at most 20.33 nA (ff_hot) and
+       bias_delivered at least 19.04 nA (ss_cold). The fault
+       ``tail_drain_open_bias`` is caught at 12.55 to 13.27 nA.
+   * - DR3
+     - The offset row ran its mismatch samples at tt only.
+     - high
+     - The locked row names all five corners.
+     - Sign-off run: 40 sample runs at each of the five corners (200 run
+       folders), sigma 2.67 to 2.74 mV. Bench tests ``bench-offset-*``.
+   * - DR4
+     - Views rebuilt in place compare with themselves.
+     - medium
+     - The bench decks already follow the fix: ``make benches`` writes to
+       ``build/benches/`` and ``[[rebuilt]]`` compares that with the
+       committed decks. The tool does not write views yet.
+     - Sign-off run, rebuilt check (4 decks). Pending as
+       ``amiflatgm:review:DR4`` for the views.
+   * - DR5
+     - A crossing at sf or fs finds no fitted kappa, so gm_vs_tool is void
+       there.
+     - medium
+     - The fits are not built yet.
+     - Pending as ``amiflatgm:review:DR5``.
+   * - DR6
+     - The untrimmed cutoff cannot hold 10 % at the MiM corners.
+     - high
+     - The filter is not built yet.
+     - Pending as ``amiflatgm:review:DR6``.
+   * - DR7
+     - The first steps were far larger than a working session.
+     - low
+     - Each issue ends in one sign-off or simulation run. This is a matter
+       of planning, so no test covers it.
+     - The sign-off run of the cell, faults included, took 15 s of wall
+       time on this machine (``nproc`` gives 8).
+   * - DR8
+     - A failing post script voids the whole dc bench.
+     - high
+     - The dc bench has no post script. The gmtool bench, with its own post
+       script, is not built yet.
+     - Sign-off run: linear_range is measured (least 44.5 mV at ss_cold)
+       while gm_vs_tool has no bench. Pending as ``amiflatgm:review:DR8``.
+   * - DR9
+     - The flatness root finders land on the mirror root or a singular
+       point.
+     - high
+     - The equations are not built yet.
+     - Pending as ``amiflatgm:review:DR9``.
+   * - DR10
+     - Listing a crossing miss either fails CI or hides a met row.
+     - medium
+     - No crossing has been run yet.
+     - Pending as ``amiflatgm:review:DR10``.
+   * - DR11
+     - The project's own pending rows are never found stale.
+     - medium
+     - The test runner fails an own row whose tests all pass. ``make
+       release`` is not written yet.
+     - Tests ``runner-item-1`` and ``runner-item-2``. Pending as
+       ``amiflatgm:review:DR11`` for ``make release``.
+   * - DR12
+     - The guard-ring check was tested only on a removed ring.
+     - high
+     - The guard-ring check is not built yet.
+     - Pending as ``amiflatgm:review:DR12``.
+   * - DR13
+     - The corner crossings ran only the op bench.
+     - high
+     - The crossing runs are not set up yet.
+     - Pending as ``amiflatgm:review:DR13``.
+   * - DR14
+     - The tool's linear-range target was not one-sided, so the plain pair
+       met a 40 mV target with +/-20.4 mV.
+     - high
+     - The tool is not built yet.
+     - Pending as ``amiflatgm:review:DR14``.
+   * - P1
+     - A follower whose loop is positive (inputs swapped) still has a DC
+       operating point, because an equilibrium is found whether it is
+       stable or not. The offset bench would print a plausible offset for
+       a cell that latches on silicon.
+     - high
+     - The offset bench runs a transfer-function analysis first and prints
+       ``vos_mv`` only when the follower's output resistance is positive,
+       which holds only for a negative loop.
+     - Bench tests ``bench-offset-loop-1`` to ``bench-offset-loop-3``
+       (swapped stand-ins with loop gains of 1e9, 0.99 and 1.01).
+   * - P2
+     - The magnitude of the open-loop gain cannot tell an inverting cell
+       from a sound one.
+     - medium
+     - The gain bench prints ``av_db`` only when the gain from inp to out
+       has a positive real part at 1 Hz.
+     - Bench test ``bench-gain-sign-1``.

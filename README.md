@@ -51,8 +51,41 @@ The testbenches are xschem schematics under `benches/symdiff_ota/`, netlisted to
 |---|---|---|
 | op | inputs and output at vdd/2 | `idd_na`, the current in the cell's vdd pin |
 | dc | output at vdd/2, differential input swept over +/-100 mV in 0.5 mV steps | `gm0_ns`, the zero-input Gm, and `flat_mv`, the input on the worse side up to which Gm stays within 10 % of `gm0_ns` |
+| offset | unity-gain follower with inp at vdd/2 | `vos_mv`, the output less the input, printed only when the follower's output resistance is positive, that is when its loop is negative |
+| gain | inp at vdd/2 with a 1 V AC signal, the output fed back to inn through a 1 TH inductor and inn held at AC ground by 1 F | `av_db`, the gain from inp to out at 1 Hz, printed only when it does not invert |
+
+`signoff` runs the offset bench with 40 fixed-seed mismatch samples at each corner and judges their standard deviation. In the gain bench the feedback path holds the operating point at DC and is open at 1 Hz, so the output is unloaded.
 
 To run one bench while you design, use `signoff sim signoff/symdiff_ota.toml dc --corner tt`, and add `--schematic` to simulate the schematic netlist instead of the extracted one.
+
+## Results
+
+The sign-off run `signoff run signoff/symdiff_ota.toml -v` on commit 2e8c27c gave these figures for the extracted cell. Each is the worst over the five corners of the specification.
+
+| Row | Worst | Corner | Limit |
+|---|---|---|---|
+| supply_current | 20.33 nA | ff_hot | at most 30 nA |
+| bias_delivered | 19.04 nA | ss_cold | at least 15 nA |
+| linear_range | 44.5 mV | ss_cold | at least 40 mV |
+| offset_sigma | 2.74 mV | ss_hot | at most 5 mV |
+| dc_gain | 44.31 dB | ss_hot | at least 40 dB |
+| area | 1404.5 um2 | | at most 2000 um2 |
+
+The gm_vs_tool row is not measured yet, because the tool does not yet write its prediction.
+
+## Planted faults
+
+The configuration plants three faults in a copy of the project, and each must fail a check that passes without it. The patches are under `tests/faults/`.
+
+| Fault | Patch | Must fail |
+|---|---|---|
+| diffusor_width_x8 | both diffusors eight times wider in the cell netlist, so the layout follows and LVS still matches | spec:linear_range |
+| tail_drain_open_bias | the drain of the output-side tail (XM6) left unwired in the layout script | spec:bias_delivered |
+| tail_drain_open_lvs | the same patch | lvs |
+
+## Design review
+
+The findings of the design review, with their severity and the test or run that covers each, are in `doc/design_review.rst`.
 
 ## Open items
 
