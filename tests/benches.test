@@ -122,6 +122,17 @@ proc figure {log name} {
     return $value
 }
 
+# Tell whether a run got through its analyses without an error
+proc ran {log analyses} {
+    set rows [regexp -all -line {^No\. of Data Rows : } $log]
+    expr {$rows == $analyses && ![regexp -line {^Error} $log]}
+}
+
+# Tell whether a failing run failed for the given reason and printed no figure
+proc failed_on {log reason} {
+    expr {[string match "*$reason*" $log] && [dict size [figures $log]] == 0}
+}
+
 # Run the netlisting script, and return its exit code and whether it wrote a deck
 proc netlist {schematic {path_first ""}} {
     global run_folder env
@@ -254,12 +265,12 @@ test bench-dc-sign-1 {swapped inputs give a negative Gm and no range} -body {
 } -result {1 0}
 
 test bench-dc-fail-1 {a singular circuit prints no figure} -body {
-    figures [run_bench dc [file join $cases singular.spice]]
-} -result {}
+    failed_on [run_bench dc [file join $cases singular.spice]] "singular matrix"
+} -result 1
 
 test bench-dc-fail-2 {a missing cell prints no figure} -body {
-    figures [run_bench dc [file join $cases missing_cell.spice]]
-} -result {}
+    failed_on [run_bench dc [file join $cases missing_cell.spice]] "unknown subckt"
+} -result 1
 
 test bench-dc-fail-3 {a figure printed without a value is refused} -body {
     figure "gm0_ns = 177.0\nflat_mv = \n" flat_mv
@@ -278,12 +289,12 @@ test bench-op-sign-1 {current pushed back into vdd comes out negative} -body {
 } -result 1
 
 test bench-op-fail-1 {a singular circuit prints no figure} -body {
-    figures [run_bench op [file join $cases singular.spice]]
-} -result {}
+    failed_on [run_bench op [file join $cases singular.spice]] "singular matrix"
+} -result 1
 
 test bench-op-fail-2 {a missing cell prints no figure} -body {
-    figures [run_bench op [file join $cases missing_cell.spice]]
-} -result {}
+    failed_on [run_bench op [file join $cases missing_cell.spice]] "unknown subckt"
+} -result 1
 
 # Offset against stand-ins of known offset and loop
 
@@ -296,8 +307,9 @@ test bench-offset-sign-2 {an offset that lowers the output comes out negative} -
 } -result 1
 
 test bench-offset-loop-1 {a follower with swapped inputs, which would latch, prints no offset} -body {
-    dict exists [figures [run_bench offset [file join $cases offset_inverted.spice]]] vos_mv
-} -result 0
+    set log [run_bench offset [file join $cases offset_inverted.spice]]
+    list [ran $log 2] [dict exists [figures $log] vos_mv]
+} -result {1 0}
 
 test bench-offset-loop-2 {a swapped stand-in with a loop gain of 0.99 is stable and prints its offset} -body {
     # out = -0.99 (vdd/2) / (1 - 0.99) = -89.1 V, so the offset is -90 V
@@ -305,16 +317,17 @@ test bench-offset-loop-2 {a swapped stand-in with a loop gain of 0.99 is stable 
 } -result 1
 
 test bench-offset-loop-3 {a swapped stand-in with a loop gain of 1.01 is regenerative and prints nothing} -body {
-    dict exists [figures [run_bench offset [file join $cases offset_loop_101.spice]]] vos_mv
-} -result 0
+    set log [run_bench offset [file join $cases offset_loop_101.spice]]
+    list [ran $log 2] [dict exists [figures $log] vos_mv]
+} -result {1 0}
 
 test bench-offset-fail-1 {a singular circuit prints no figure} -body {
-    figures [run_bench offset [file join $cases singular.spice]]
-} -result {}
+    failed_on [run_bench offset [file join $cases singular_input.spice]] "singular matrix"
+} -result 1
 
 test bench-offset-fail-2 {a missing cell prints no figure} -body {
-    figures [run_bench offset [file join $cases missing_cell.spice]]
-} -result {}
+    failed_on [run_bench offset [file join $cases missing_cell.spice]] "unknown subckt"
+} -result 1
 
 # Gain against stand-ins of known Gm and output resistance
 
@@ -326,16 +339,17 @@ test bench-gain-stand-1 {177 nS into 1 Gohm gives 20 log10(177) dB} -body {
 } -result 1
 
 test bench-gain-sign-1 {an inverting cell prints no gain} -body {
-    dict exists [figures [run_bench gain [file join $cases gain_inverted.spice]]] av_db
-} -result 0
+    set log [run_bench gain [file join $cases gain_inverted.spice]]
+    list [ran $log 1] [dict exists [figures $log] av_db]
+} -result {1 0}
 
 test bench-gain-fail-1 {a singular circuit prints no figure} -body {
-    figures [run_bench gain [file join $cases singular.spice]]
-} -result {}
+    failed_on [run_bench gain [file join $cases singular_input.spice]] "singular matrix"
+} -result 1
 
 test bench-gain-fail-2 {a missing cell prints no figure} -body {
-    figures [run_bench gain [file join $cases missing_cell.spice]]
-} -result {}
+    failed_on [run_bench gain [file join $cases missing_cell.spice]] "unknown subckt"
+} -result 1
 
 test bench-gain-rout-1 {the output-resistance deck gives 1 nS for a 1 Gohm output} -body {
     near [figure [run_deck [file join $cases rout.spice] [file join $cases gain_177.spice]] gout_ns] 1 0.001
