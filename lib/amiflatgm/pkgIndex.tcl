@@ -1,0 +1,7 @@
+# amiflatgm package index
+package ifneeded amiflatgm 0.1 [list apply {{dir} {
+    foreach file {schemes flat range cli} {
+        source [file join $dir $file.tcl]
+    }
+    package provide amiflatgm 0.1
+}} $dir]

@@ -1,0 +1,119 @@
+# Linear range and efficiency
+
+package require math::calculus
+
+namespace eval ::amiflatgm::range {
+    namespace export electrical design measure meets
+
+    # Scan of x = kappa VDM / Ut
+    variable step 1e-3
+    variable widest 60.0
+    variable tolerance 1e-15
+}
+
+# Check the electrical parameters and return them as a dict
+#
+# The dict holds ut (V), kappa, mmgr and ib (A).
+proc ::amiflatgm::range::electrical {args} {
+    set values [dict create ut 0.0257 kappa 0.7 mmgr 0.99 ib 20e-9]
+    if {[llength $args] % 2} {
+        return -code error "parameter [lindex $args end] needs a value"
+    }
+    foreach {name value} $args {
+        if {![dict exists $values $name]} {
+            return -code error "unknown parameter \"$name\", expected ut, kappa, mmgr or ib"
+        }
+        if {![string is double -strict $value] || [catch {expr {double($value)}}]} {
+            return -code error "$name must be a number, got \"$value\""
+        }
+        dict set values $name [expr {double($value)}]
+    }
+
+    dict with values {}
+    if {!($ut > 0 && $ut <= 0.1)} {
+        return -code error "ut is the thermal voltage in volts and must lie in (0, 0.1], got $ut"
+    }
+    if {!($kappa > 0 && $kappa <= 1)} {
+        return -code error "kappa must lie in (0, 1], got $kappa"
+    }
+    if {!($mmgr > 0 && $mmgr < 1)} {
+        return -code error "mmgr must lie strictly between 0 and 1, got $mmgr"
+    }
+    if {!($ib > 0)} {
+        return -code error "ib must be positive, got $ib"
+    }
+    return $values
+}
+
+# Design dict of a scheme at its flat ratio
+proc ::amiflatgm::range::design {scheme electrical} {
+    set result [dict create kappa [dict get $electrical kappa]]
+    if {[::amiflatgm::flat::has_ratio $scheme]} {
+        set result [dict merge $result [::amiflatgm::flat::solve $scheme]]
+    }
+    return $result
+}
+
+# Half width in x over which min(G)/max(G) stays at or above mmgr
+#
+# G is a command prefix called with x. The scan keeps the least and
+# greatest G seen so far, because a flat G can rise before it falls. The
+# crossing is refined inside the last step on the assumption that G has no
+# turn there, so its extremes in the step lie at the ends.
+proc ::amiflatgm::range::half_width {conductance mmgr} {
+    variable step
+    variable widest
+    variable tolerance
+    set g [{*}$conductance 0.0]
+    set least $g
+    set greatest $g
+    set steps [expr {int(ceil($widest / $step))}]
+    for {set k 1} {$k <= $steps} {incr k} {
+        set x [expr {$k * $step}]
+        set g [{*}$conductance $x]
+        if {min($least, $g) / max($greatest, $g) < $mmgr} {
+            interp alias {} ::amiflatgm::range::target {} ::amiflatgm::range::excess \
+                $conductance $least $greatest $mmgr
+            return [::math::calculus::root_bisection ::amiflatgm::range::target \
+                [expr {($k - 1) * $step}] $x $tolerance]
+        }
+        set least [expr {min($least, $g)}]
+        set greatest [expr {max($greatest, $g)}]
+    }
+    return -code error "min(G)/max(G) stays above $mmgr up to x = $widest"
+}
+
+proc ::amiflatgm::range::excess {conductance least greatest mmgr x} {
+    set g [{*}$conductance $x]
+    return [expr {min($least, $g) / max($greatest, $g) - $mmgr}]
+}
+
+# Linear range and efficiency of a scheme
+#
+# The result holds the design, lr (full width in volts), half (the
+# one-sided range in volts) and efficiency, IDM(LR/2)/Ib as a fraction.
+proc ::amiflatgm::range::measure {scheme electrical {design {}}} {
+    ::amiflatgm::schemes::check $scheme
+    if {$design eq ""} {
+        set design [design $scheme $electrical]
+    }
+    set conductance [list ::apply {{scheme design x} {
+        ::amiflatgm::schemes::gm $scheme $x $design
+    }} $scheme $design]
+    set x [half_width $conductance [dict get $electrical mmgr]]
+    set half [expr {$x * [dict get $electrical ut] / [dict get $electrical kappa]}]
+    return [dict create design $design lr [expr {2.0 * $half}] half $half \
+        efficiency [::amiflatgm::schemes::idm $scheme $x $design]]
+}
+
+# Whether a scheme reaches a one-sided target range in volts
+#
+# The target is the input on each side, as in a +/-40 mV specification, so
+# it is held against LR/2 and never against the full width.
+proc ::amiflatgm::range::meets {scheme electrical target} {
+    if {![string is double -strict $target] || $target <= 0} {
+        return -code error "target must be a positive one-sided range in volts, got \"$target\""
+    }
+    set result [measure $scheme $electrical]
+    return [expr {[dict get $result half] >= $target}]
+}
