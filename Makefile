@@ -9,7 +9,7 @@ CELL = symdiff_ota
 BENCHES = op dc offset gain
 DECKS = $(BENCHES:%=build/benches/$(CELL)/%.spice)
 
-.PHONY: all test layout benches decks signoff clean
+.PHONY: all test test-equations layout benches decks signoff clean
 
 all: layout benches signoff
 
@@ -42,6 +42,10 @@ test:
 	rm -rf build/gds build/benches
 	$(MAKE) layout benches
 	signoff run signoff/$(CELL).toml
+
+# run only the scheme equation tests
+test-equations:
+	tclsh tests/all.tcl -files equations.test
 
 clean:
 	rm -rf build

@@ -1,11 +1,13 @@
 # amiflatgm test runner
 #
-# Usage: tclsh tests/all.tcl ?-dir FOLDER? ?-pending FILE?
+# Usage: tclsh tests/all.tcl ?-dir FOLDER? ?-pending FILE? ?-files PATTERN?
 #
 # A failing test listed as amiflatgm:miss:NAME in the pending list is a miss
 # and does not fail the run. A skipped test, a failing test that is not
 # listed, a file that stops early and an own row whose tests all exist and
-# pass (a stale row) each count as one failure in the last line.
+# pass (a stale row) each count as one failure in the last line. When
+# -files picks some of the files, a miss row whose test did not run is not
+# judged.
 
 namespace eval runner {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -77,10 +79,16 @@ proc runner::main {arguments} {
     variable root
     set folder [file join $root tests]
     set pendingPath [file join $root signoff pending]
+    set pattern *.test
+    if {[llength $arguments] % 2} {
+        puts "option [lindex $arguments end] needs a value"
+        return 1
+    }
     foreach {option value} $arguments {
         switch -- $option {
             -dir {set folder $value}
             -pending {set pendingPath $value}
+            -files {set pattern $value}
             default {
                 puts "unknown option $option"
                 return 1
@@ -98,7 +106,7 @@ proc runner::main {arguments} {
     }
 
     # Run every test file
-    set files [lsort [glob -nocomplain -directory $folder *.test]]
+    set files [lsort [glob -nocomplain -directory $folder $pattern]]
     if {[llength $files] == 0} {
         lappend problems "no test files in $folder"
     }
@@ -158,7 +166,7 @@ proc runner::main {arguments} {
 
     # A miss row whose test is gone is stale
     foreach name [dict keys $misses] {
-        if {![dict exists $outcome $name]} {
+        if {$pattern eq "*.test" && ![dict exists $outcome $name]} {
             lappend problems "amiflatgm:miss:$name names a test that did not run"
         }
     }

@@ -7,10 +7,10 @@ namespace import ::tcltest::*
 set cases [file join tests cases runner]
 
 # Run the runner on one case folder and pending list
-proc run_case {folder pending} {
+proc run_case {folder pending args} {
     global cases
     set command [list [info nameofexecutable] tests/all.tcl \
-        -dir [file join $cases $folder] -pending [file join $cases $pending]]
+        -dir [file join $cases $folder] -pending [file join $cases $pending] {*}$args]
     set channel [open |[concat $command [list 2>@1]] r]
     set output [read $channel]
     set status [catch {close $channel}]
@@ -73,5 +73,25 @@ test runner-pending-2 {a missing pending list fails the run} -body {
 test runner-empty-1 {a folder with no test files fails the run} -body {
     lrange [run_case empty pending_none] 0 1
 } -result {1 {tests: 0 passed, 1 failed}}
+
+test runner-files-1 {a file pattern runs the files it names} -body {
+    lrange [run_case good pending_none -files one.test] 0 1
+} -result {0 {tests: 2 passed, 0 failed}}
+
+test runner-files-2 {a file pattern that names no file fails the run} -body {
+    lrange [run_case good pending_none -files two.test] 0 1
+} -result {1 {tests: 0 passed, 1 failed}}
+
+test runner-files-3 {a file pattern leaves miss rows of other files unjudged} -body {
+    lrange [run_case good pending_gone_miss -files one.test] 0 1
+} -result {0 {tests: 2 passed, 0 failed}}
+
+test runner-files-4 {a file pattern still fails an unlisted failing test} -body {
+    lrange [run_case failing pending_none -files one.test] 0 1
+} -result {1 {tests: 1 passed, 1 failed}}
+
+test runner-option-1 {an option without a value fails the run} -body {
+    lindex [run_case good pending_none -files] 0
+} -result 1
 
 cleanupTests
