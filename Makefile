@@ -9,7 +9,7 @@ CELL = symdiff_ota
 BENCHES = op dc offset gain
 DECKS = $(BENCHES:%=build/benches/$(CELL)/%.spice)
 
-.PHONY: all test test-equations layout benches decks signoff clean
+.PHONY: all test test-equations time-schemes layout benches decks signoff clean
 
 all: layout benches signoff
 
@@ -46,6 +46,10 @@ test:
 # run only the scheme equation tests
 test-equations:
 	tclsh tests/all.tcl -files equations.test
+
+# time the scheme table on one core
+time-schemes:
+	taskset -c 0 tclsh tests/time_schemes.tcl
 
 clean:
 	rm -rf build

@@ -3,10 +3,11 @@ Design review findings
 
 This table carries every finding of the design review of the architecture
 (DR1 to DR14) and the findings made while the cell benches were built (P1
-and P2). Severity is high where a block out of its specification could be
-signed off or a met row could never pass, medium where a check would mislead
-but a later check would still catch the fault, and low where only the plan
-is affected.
+and P2). The two cases of the second review of the plan are DR13 (crossings
+that run only the op bench) and DR14 (a one-sided target). Severity is high
+where a block out of its specification could be signed off or a met row
+could never pass, medium where a check would mislead but a later check would
+still catch the fault, and low where only the plan is affected.
 
 A finding whose part is not built yet is listed in ``signoff/pending`` under
 ``amiflatgm:review:ID``. The figures below come from
@@ -83,8 +84,17 @@ extraction, at the five corners of the specification.
      - The flatness root finders land on the mirror root or a singular
        point.
      - high
-     - The equations are not built yet.
-     - Pending as ``amiflatgm:review:DR9``.
+     - The tool solves the pair schemes in L = ln m on L > 0, and a bracket
+       given in m is folded onto that side, so [1/M, M] becomes
+       [0.001, ln M]. For three pairs r is eliminated from G''(0) and only
+       G(0) is bisected. With r eliminated, G(0) also vanishes at
+       L = 0 (m = 1, r = -2, where IDM divides by zero), so the search never
+       starts below L = 0.001. A bracket without a sign change stops with
+       "no sign change of the flatness equation".
+     - Tests ``equations-two_pairs-4`` to ``-6`` and ``-8``,
+       ``equations-three_pairs-4`` to ``-6`` (starts at m = 1, brackets
+       [1/M, M] for M of 10, 100 and 1e4, a bracket [0.5, 2] with no
+       root).
    * - DR10
      - Listing a crossing miss either fails CI or hides a met row.
      - medium
@@ -103,16 +113,24 @@ extraction, at the five corners of the specification.
      - The guard-ring check is not built yet.
      - Pending as ``amiflatgm:review:DR12``.
    * - DR13
-     - The corner crossings ran only the op bench.
+     - The corner crossings ran only the op bench, which sees the supply
+       current and not a lost linear range, gain or offset.
      - high
-     - The crossing runs are not set up yet.
-     - Pending as ``amiflatgm:review:DR13``.
+     - The crossing runs are not set up yet. Their pending rows carry the
+       rule that every crossing runs op, dc, gain and a short offset set
+       for the cell, ac and thd for the filter, with sf and fs at both
+       1.62 V and 1.98 V.
+     - Pending as ``amiflatgm:review:DR13``, ``amiflatgm:crossings:symdiff_ota``
+       and ``amiflatgm:crossings:gmc_lowpass``.
    * - DR14
      - The tool's linear-range target was not one-sided, so the plain pair
        met a 40 mV target with +/-20.4 mV.
      - high
-     - The tool is not built yet.
-     - Pending as ``amiflatgm:review:DR14``.
+     - A target is the input on each side. ``amiflatgm schemes --target``
+       and ``range::meets`` hold it against LR/2. At Ut = 21.8 mV,
+       kappa = 0.7 and MMGR = 0.9 the plain pair reaches 20.4 mV a side
+       and is rejected for +/-40 mV, while symmetric diffusors pass.
+     - Tests ``review-DR14-1`` to ``review-DR14-4``.
    * - P1
      - A follower whose loop is positive (inputs swapped) still has a DC
        operating point, because an equilibrium is found whether it is

@@ -2,7 +2,7 @@
 
 amiflatgm sizes linearised subthreshold transconductors on SKY130 from the maximally flat equations of "Linearized Differential Transconductors in Subthreshold CMOS" (Furth and Andreou). It proves the sizing on two laid-out blocks: `symdiff_ota`, a symmetric-diffusor OTA with a mirror load, and `gmc_lowpass`, a second-order gm-C low-pass built from two of those cells. The blocks are meant for always-on audio sensing chips whose filters run from tens of nanoamps.
 
-The sizing tool itself is still being written. Today the repository holds the cell `symdiff_ota`, sized by hand, with its layout, its benches and its sign-off configuration.
+The sizing tool is being written. Today it computes the maximally flat ratio, linear range and efficiency of the paper's six schemes. The repository also holds the cell `symdiff_ota`, sized by hand, with its layout, its benches and its sign-off configuration.
 
 ## Commands
 
@@ -13,13 +13,34 @@ Run both commands from the top of the repository.
 | `make` | draws the cell layout, netlists the testbenches and runs sign-off on the cell |
 | `make test` | runs the tests, rebuilds the layout and the bench decks from source, and runs sign-off on the cell |
 
-Other targets are `make layout` (writes `build/gds/symdiff_ota.gds`), `make benches` (netlists the xschem testbenches into `build/benches/`), `make decks` (copies those decks over the committed ones after you edit a testbench) and `make clean`.
+Other targets are `make test-equations` (runs only the scheme equation tests), `make time-schemes` (times the scheme table), `make layout` (writes `build/gds/symdiff_ota.gds`), `make benches` (netlists the xschem testbenches into `build/benches/`), `make decks` (copies those decks over the committed ones after you edit a testbench) and `make clean`.
 
 ## Tools
 
 You need the SkyWater sky130A PDK under `$PDK_ROOT`, ngspice 45, Magic, netgen, xschem, KLayout, and Tcl 8.6 with tcltest and tcllib. `.ci/run` installs the Debian packages and runs `make test` with an empty home folder.
 
 Sign-off is done by the `signoff` command, which must be on your path. It judges DRC, LVS, extraction and every row of the specification at every corner on the extracted netlist. Its last line is the verdict, and only `SIGNOFF PASS` means that a block is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+
+## The sizing tool
+
+Run the tool as `bin/amiflatgm` from the top of the repository. `bin/amiflatgm help` lists its commands.
+
+`amiflatgm schemes` prints, for each linearisation scheme, the width ratio that makes Gm maximally flat, the linear range LR and the efficiency. LR is the full width of the input interval, centred on zero, over which the least Gm stays at or above MMGR times the greatest. The efficiency is the output current at LR/2 as a fraction of the bias current. The options are `--ut` (thermal voltage in volts, 0.0257 by default), `--kappa` (0.7), `--mmgr` (0.99), `--scheme NAME` for one scheme and `--target MV`. A target is one-sided, so `--target 40` asks for +/-40 mV and is held against LR/2, as the specification's linear_range row is.
+
+| Scheme | Flat ratio | LR (mV) | Efficiency (%) |
+|---|---|---|---|
+| basic_pair | none | 14.7 | 10.0 |
+| diode_degeneration | none | 35.8 | 10.0 |
+| single_diffusor | m = 0.25 | 116.8 | 26.5 |
+| symmetric_diffusors | m = 0.5 | 58.4 | 26.5 |
+| two_pairs | m = 3.73205 (2 + sqrt(3)) | 58.4 | 26.5 |
+| three_pairs | m = 7.87298 (4 + sqrt(15)), r = 0.64 | 98.1 | 36.4 |
+
+The table is the output of `bin/amiflatgm schemes` on commit 4cc0c74, at the defaults. It equals the values printed in the paper. `make time-schemes` times 20 runs of the whole table inside one tclsh on one core, and it gave 63 ms a run for the tool of commit 4cc0c74. The command itself took 0.12 to 0.16 s, with the start of tclsh.
+
+The flat ratio is found by bisection in L = ln m. The pair schemes are even in L, so they are solved on L > 0, and a bracket given across m = 1 is folded onto that side. For three pairs r is eliminated first, because G''(0) is linear in r. A bracket without a sign change stops with an error.
+
+`tests/equations.test` holds each scheme against the paper's table, the analytic Gm against central differences of the tool's own output current, and each linear range against a second computation in ngspice. The decks under `tests/cases/schemes/` build each scheme from behavioural subthreshold devices and find the linear range from a DC sweep. On commit 4cc0c74 they agreed with the tool within 0.003 % (for example 98.1129 mV from the deck and 98.1134 mV from the tool for three pairs).
 
 ## The cell
 
@@ -75,13 +96,16 @@ The gm_vs_tool row is not measured yet, because the tool does not yet write its 
 
 ## Planted faults
 
-The configuration plants three faults in a copy of the project, and each must fail a check that passes without it. The patches are under `tests/faults/`.
+The configuration plants four faults in a copy of the project, and each must fail a check that passes without it. The patches are under `tests/faults/`.
 
 | Fault | Patch | Must fail |
 |---|---|---|
 | diffusor_width_x8 | both diffusors eight times wider in the cell netlist, so the layout follows and LVS still matches | spec:linear_range |
 | tail_drain_open_bias | the drain of the output-side tail (XM6) left unwired in the layout script | spec:bias_delivered |
 | tail_drain_open_lvs | the same patch | lvs |
+| mmgr_swap | the tool judges the linear range against 1/MMGR | the equation tests (`make test-equations`) |
+
+On commit 4cc0c74 `signoff run signoff/symdiff_ota.toml -v` caught all four.
 
 ## Design review
 
