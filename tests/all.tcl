@@ -6,8 +6,8 @@
 # and does not fail the run. A skipped test, a failing test that is not
 # listed, a file that stops early and an own row whose tests all exist and
 # pass (a stale row) each count as one failure in the last line. When
-# -files picks some of the files, a miss row whose test did not run is not
-# judged.
+# -files picks some of the files, stale rows are not judged, because the
+# tests of a row may lie in a file that did not run.
 
 namespace eval runner {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -164,9 +164,12 @@ proc runner::main {arguments} {
         }
     }
 
+    # Judge stale rows only when every file ran
+    set whole [expr {$pattern eq "*.test"}]
+
     # A miss row whose test is gone is stale
     foreach name [dict keys $misses] {
-        if {$pattern eq "*.test" && ![dict exists $outcome $name]} {
+        if {$whole && ![dict exists $outcome $name]} {
             lappend problems "amiflatgm:miss:$name names a test that did not run"
         }
     }
@@ -174,7 +177,7 @@ proc runner::main {arguments} {
     # An item row whose tests all exist and pass is stale
     dict for {prefix key} $items {
         set results [dict values [dict filter $outcome key "$prefix-*"]]
-        if {[llength $results] > 0 && [lsearch -not -exact $results pass] < 0} {
+        if {$whole && [llength $results] > 0 && [lsearch -not -exact $results pass] < 0} {
             lappend problems "$key is listed but all its [llength $results] tests pass"
         }
     }

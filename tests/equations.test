@@ -384,6 +384,14 @@ test equations-inputs-15 {the electrical parameters refuse a missing value and a
         [catch {::amiflatgm::range::electrical vt 0.025} second] $second
 } -result {1 {parameter mmgr needs a value} 1 {unknown parameter "vt", expected ut, kappa, mmgr or ib}}
 
+test equations-inputs-16 {kappa and Ut are taken up to their limits and refused just past} -body {
+    list [catch {::amiflatgm::range::electrical kappa 1.0}] \
+        [catch {::amiflatgm::range::electrical kappa 1.000001}] \
+        [catch {::amiflatgm::range::electrical ut 0.1}] \
+        [catch {::amiflatgm::range::electrical ut 0.100001}] \
+        [catch {::amiflatgm::range::electrical ib 0}]
+} -result {0 1 0 1 1}
+
 # The command
 test equations-table-1 {the command prints the paper's table} -body {
     lassign [run_tool schemes] code output

@@ -86,6 +86,10 @@ test runner-files-3 {a file pattern leaves miss rows of other files unjudged} -b
     lrange [run_case good pending_gone_miss -files one.test] 0 1
 } -result {0 {tests: 2 passed, 0 failed}}
 
+test runner-files-5 {a file pattern leaves item rows unjudged} -body {
+    lrange [run_case good pending_stale_item -files one.test] 0 1
+} -result {0 {tests: 2 passed, 0 failed}}
+
 test runner-files-4 {a file pattern still fails an unlisted failing test} -body {
     lrange [run_case failing pending_none -files one.test] 0 1
 } -result {1 {tests: 1 passed, 1 failed}}
