@@ -121,7 +121,11 @@ extraction, at the five corners of the specification.
        for the cell, ac and thd for the filter, with sf and fs at both
        1.62 V and 1.98 V.
      - Pending as ``amiflatgm:review:DR13``, ``amiflatgm:crossings:symdiff_ota``
-       and ``amiflatgm:crossings:gmc_lowpass``.
+       and ``amiflatgm:crossings:gmc_lowpass``. The case's own corner was
+       run once on the extracted cell of commit 5e0fee3 with ``signoff sim``
+       on a scratch copy that added the corner (fs, -20 C, 1.62 V). Every
+       row was met there: idd_na 19.06, flat_mv 45.5, av_db 44.90 and an
+       offset sigma of 2.70 mV over 40 samples.
    * - DR14
      - The tool's linear-range target was not one-sided, so the plain pair
        met a 40 mV target with +/-20.4 mV.
