@@ -317,11 +317,11 @@ foreach scheme $names {
 
 test equations-deck-1 {a deck that finds no crossing fails} -body {
     deck_range [file join tests cases decks no_crossing.spice]
-} -returnCodes error -match glob -result {deck no_crossing.spice printed 0 lr_mv lines:*}
+} -returnCodes error -match glob -result {deck no_crossing.spice printed 0 lr_mv lines:*lr_mv not found*}
 
 test equations-deck-2 {a deck that ngspice cannot read fails} -body {
     deck_range [file join tests cases decks garbled.spice]
-} -returnCodes error -match glob -result {deck garbled.spice printed 0 lr_mv lines:*}
+} -returnCodes error -match glob -result {deck garbled.spice printed 0 lr_mv lines:*Error: unknown subckt*}
 
 test equations-deck-3 {a missing deck fails} -body {
     deck_range [file join tests cases decks no_such_deck.spice]
@@ -349,9 +349,11 @@ test review-DR14-3 {the command marks the plain pair as missing a +/-40 mV targe
 } -result {0 1 1}
 
 test review-DR14-4 {a target that is not a positive number fails} -body {
-    list [lindex [run_tool schemes --target 0] 0] [lindex [run_tool schemes --target wide] 0] \
+    lassign [run_tool schemes --target 0] zero_code zero_output
+    lassign [run_tool schemes --target wide] word_code word_output
+    list $zero_code $zero_output $word_code $word_output \
         [catch {::amiflatgm::range::meets basic_pair $typical -0.04}]
-} -result {1 1 1}
+} -result {1 {amiflatgm: target must be a positive one-sided range, got "0"} 1 {amiflatgm: target must be a one-sided range in mV, got "wide"} 1}
 
 # Bad arguments to the library
 test equations-inputs-14 {the solver refuses bad starts, brackets and options} -body {

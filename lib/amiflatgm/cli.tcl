@@ -44,9 +44,10 @@ proc ::amiflatgm::cli::schemes {arguments} {
     set target ""
     if {[dict exists $given target]} {
         set target [dict get $given target]
-        if {![string is double -strict $target] || $target <= 0} {
-            return -code error "target must be a positive one-sided range in mV, got \"$target\""
+        if {![string is double -strict $target]} {
+            return -code error "target must be a one-sided range in mV, got \"$target\""
         }
+        ::amiflatgm::range::check_target $target
     }
     set electrical [::amiflatgm::range::electrical {*}[dict remove $given scheme target]]
 
@@ -73,8 +74,8 @@ proc ::amiflatgm::cli::schemes {arguments} {
         set row [format "%-20s %-24s %8.1f %15.1f" $scheme $ratio \
             [expr {1e3 * [dict get $result lr]}] [expr {100.0 * [dict get $result efficiency]}]]
         if {$target ne ""} {
-            set half [expr {1e3 * [dict get $result half]}]
-            append row [format "  %s" [expr {$half >= $target ? "yes" : "no"}]]
+            set met [::amiflatgm::range::reaches $result [expr {$target / 1e3}]]
+            append row [format "  %s" [expr {$met ? "yes" : "no"}]]
         }
         puts $row
     }

@@ -3,7 +3,7 @@
 package require math::calculus
 
 namespace eval ::amiflatgm::range {
-    namespace export electrical design measure meets
+    namespace export electrical design measure reaches meets
 
     # Scan of x = kappa VDM / Ut
     variable step 1e-3
@@ -106,14 +106,23 @@ proc ::amiflatgm::range::measure {scheme electrical {design {}}} {
         efficiency [::amiflatgm::schemes::idm $scheme $x $design]]
 }
 
-# Whether a scheme reaches a one-sided target range in volts
+# Whether a measured range reaches a one-sided target in volts
 #
 # The target is the input on each side, as in a +/-40 mV specification, so
 # it is held against LR/2 and never against the full width.
-proc ::amiflatgm::range::meets {scheme electrical target} {
+proc ::amiflatgm::range::reaches {result target} {
+    return [expr {[dict get $result half] >= [check_target $target]}]
+}
+
+# Check a one-sided target and return it
+proc ::amiflatgm::range::check_target {target} {
     if {![string is double -strict $target] || $target <= 0} {
-        return -code error "target must be a positive one-sided range in volts, got \"$target\""
+        return -code error "target must be a positive one-sided range, got \"$target\""
     }
-    set result [measure $scheme $electrical]
-    return [expr {[dict get $result half] >= $target}]
+    return $target
+}
+
+# Whether a scheme reaches a one-sided target range in volts
+proc ::amiflatgm::range::meets {scheme electrical target} {
+    return [reaches [measure $scheme $electrical] $target]
 }
