@@ -5,11 +5,12 @@ KIT = $(PDK_ROOT)/$(PDK)/libs.tech
 MAGICRC = $(KIT)/magic/$(PDK).magicrc
 XSCHEMRC = $(KIT)/xschem/xschemrc
 
+JOBS ?= 2
 CELL = symdiff_ota
 BENCHES = op dc offset gain
 DECKS = $(BENCHES:%=build/benches/$(CELL)/%.spice)
 
-.PHONY: all test test-equations time-schemes layout benches decks signoff clean
+.PHONY: all test test-equations time-schemes layout benches decks fits fit-table signoff clean
 
 all: layout benches signoff
 
@@ -34,13 +35,24 @@ build/benches/$(CELL)/%.spice: benches/$(CELL)/%.sch cells/$(CELL)/$(CELL).sym c
 decks: benches
 	cp $(DECKS) benches/$(CELL)/
 
-signoff: layout benches
+# fit the device model at every process and temperature, JOBS runs at once
+fits: build/fit/fits.tsv
+
+build/fit/fits.tsv: benches/fit/nfet_01v8.spice benches/fit/pfet_01v8.spice lib/amiflatgm/fit.tcl
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	bin/amiflatgm fit --jobs $(JOBS) --out $@
+
+# copy a fresh fit table over the committed one
+fit-table: fits
+	cp build/fit/fits.tsv benches/fit/fits.tsv
+
+signoff: layout benches fits
 	signoff run signoff/$(CELL).toml
 
 test:
 	tclsh tests/all.tcl
-	rm -rf build/gds build/benches
-	$(MAKE) layout benches
+	rm -rf build/gds build/benches build/fit
+	$(MAKE) layout benches fits
 	signoff run signoff/$(CELL).toml
 
 # run only the scheme equation tests

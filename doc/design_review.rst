@@ -2,8 +2,8 @@ Design review findings
 ======================
 
 This table carries every finding of the design review of the architecture
-(DR1 to DR14) and the findings made while the cell benches were built (P1
-and P2). The two cases of the second review of the plan are DR13 (crossings
+(DR1 to DR14) and the findings made while the cell benches and the device
+fits were built (P1 to P3). The two cases of the second review of the plan are DR13 (crossings
 that run only the op bench) and DR14 (a one-sided target). Severity is high
 where a block out of its specification could be signed off or a met row
 could never pass, medium where a check would mislead but a later check would
@@ -59,8 +59,10 @@ extraction, at the five corners of the specification.
      - A crossing at sf or fs finds no fitted kappa, so gm_vs_tool is void
        there.
      - medium
-     - The fits are not built yet.
-     - Pending as ``amiflatgm:review:DR5``.
+     - ``amiflatgm fit`` fits both devices at tt, ss, ff, sf and fs, each at
+       -20, 27 and 85 C, into the committed table ``benches/fit/fits.tsv``.
+     - Test ``review-DR5-1`` finds all 30 fits in the table. Sign-off's
+       rebuilt check compares it with a fresh fit in every CI run.
    * - DR6
      - The untrimmed cutoff cannot hold 10 % at the MiM corners.
      - high
@@ -153,3 +155,15 @@ extraction, at the five corners of the specification.
      - The gain bench prints ``av_db`` only when the gain from inp to out
        has a positive real part at 1 Hz.
      - Bench test ``bench-gain-sign-1``.
+   * - P3
+     - The pfet_01v8 model does not follow one exponential in weak
+       inversion. In the sweep of ``bin/amiflatgm fit --device pfet_01v8
+       --process tt --temp 27`` on commit 447dd92 its local slope peaks at
+       kappa = 0.75 near 1 pA and falls to 0.44 between 3 and 15 nA, so a
+       single kappa cannot describe the mirror load.
+     - low
+     - None in the fit, which reports a worst residual of 45 to 68 % for
+       every pfet corner. The predicted Gm of the cell uses the nfet kappa
+       only, whose residual is 15 to 18 %.
+     - The fit of commit ce1e5dd in its CI run (``make fits``), whose table
+       equals the committed ``benches/fit/fits.tsv``.

@@ -9,6 +9,13 @@ commands:
       Ut is in volts (default 0.0257), kappa defaults to 0.7 and MMGR to 0.99.
       --target is a one-sided range in mV (40 means +/-40 mV), held against
       half the linear range.
+  fit ?--jobs N? ?--out FILE? ?--folder DIR? ?--kit NAME?
+      ?--device NAME? ?--process NAME? ?--temp C?
+      runs the benches of benches/fit at every process and temperature, at
+      most N at once (default 1), each in its own folder under DIR (default
+      build/fit), fits kappa and I0 over the weak-inversion window and writes
+      the table to FILE (default build/fit/fits.tsv). The kit defaults to
+      $PDK, else sky130A.
   help
       this text}
 }
@@ -81,6 +88,40 @@ proc ::amiflatgm::cli::schemes {arguments} {
     }
 }
 
+# Fit the device model at every process and temperature
+proc ::amiflatgm::cli::fit {arguments} {
+    set given [options $arguments {jobs out folder kit device process temp}]
+    set kit sky130A
+    if {[info exists ::env(PDK)] && $::env(PDK) ne ""} {
+        set kit $::env(PDK)
+    }
+    set jobs 1
+    set out [file join build fit fits.tsv]
+    set folder [file join build fit]
+    set device ""
+    set process ""
+    set temp ""
+    dict with given {}
+
+    # Name the kit and subset, never the folders, in the table's first line
+    set command "amiflatgm fit"
+    foreach name {kit device process temp} {
+        if {[dict exists $given $name]} {
+            append command " --$name [dict get $given $name]"
+        }
+    }
+
+    set runs [::amiflatgm::fit::runs $device $process $temp]
+    set started [clock milliseconds]
+    set rows [::amiflatgm::fit::run $runs $folder $kit $jobs]
+    file mkdir [file dirname $out]
+    set channel [open $out w]
+    puts -nonewline $channel [::amiflatgm::fit::format_table $rows $command]
+    close $channel
+    puts [format "fit: %d runs with %d jobs in %.1f s, table in %s" \
+        [llength $runs] $jobs [expr {([clock milliseconds] - $started) / 1e3}] $out]
+}
+
 proc ::amiflatgm::cli::main {arguments} {
     variable usage
     set command [lindex $arguments 0]
@@ -88,6 +129,7 @@ proc ::amiflatgm::cli::main {arguments} {
     if {[catch {
         switch -- $command {
             schemes {schemes $rest}
+            fit {fit $rest}
             help {puts $usage}
             "" {return -code error "no command given\n$usage"}
             default {return -code error "unknown command \"$command\"\n$usage"}

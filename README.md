@@ -2,7 +2,7 @@
 
 amiflatgm sizes linearised subthreshold transconductors on SKY130 from the maximally flat equations of "Linearized Differential Transconductors in Subthreshold CMOS" (Furth and Andreou). It proves the sizing on two laid-out blocks: `symdiff_ota`, a symmetric-diffusor OTA with a mirror load, and `gmc_lowpass`, a second-order gm-C low-pass built from two of those cells. The blocks are meant for always-on audio sensing chips whose filters run from tens of nanoamps.
 
-The sizing tool is being written. Today it computes the maximally flat ratio, linear range and efficiency of the paper's six schemes. The repository also holds the cell `symdiff_ota`, sized by hand, with its layout, its benches and its sign-off configuration.
+The sizing tool is being written. Today it computes the maximally flat ratio, linear range and efficiency of the paper's six schemes, and it fits the subthreshold model to the kit's devices at every process and temperature. The repository also holds the cell `symdiff_ota`, sized by hand, with its layout, its benches and its sign-off configuration.
 
 ## Commands
 
@@ -13,7 +13,7 @@ Run both commands from the top of the repository.
 | `make` | draws the cell layout, netlists the testbenches and runs sign-off on the cell |
 | `make test` | runs the tests, rebuilds the layout and the bench decks from source, and runs sign-off on the cell |
 
-Other targets are `make test-equations` (runs only the scheme equation tests), `make time-schemes` (times the scheme table), `make layout` (writes `build/gds/symdiff_ota.gds`), `make benches` (netlists the xschem testbenches into `build/benches/`), `make decks` (copies those decks over the committed ones after you edit a testbench) and `make clean`.
+Other targets are `make test-equations` (runs only the scheme equation tests), `make time-schemes` (times the scheme table), `make layout` (writes `build/gds/symdiff_ota.gds`), `make fits` (fits the devices into `build/fit/fits.tsv`, `JOBS` runs at once, 2 by default), `make fit-table` (copies that table over the committed one), `make benches` (netlists the xschem testbenches into `build/benches/`), `make decks` (copies those decks over the committed ones after you edit a testbench) and `make clean`.
 
 ## Tools
 
@@ -41,6 +41,30 @@ The table is the output of `bin/amiflatgm schemes` on commit 4cc0c74, at the def
 The flat ratio is found by bisection in L = ln m. The pair schemes are even in L, so they are solved on L > 0, and a bracket given across m = 1 is folded onto that side. For three pairs r is eliminated first, because G''(0) is linear in r. A bracket without a sign change stops with an error.
 
 `tests/equations.test` holds each scheme against the paper's table, the analytic Gm against central differences of the tool's own output current, and each linear range against a second computation in ngspice. The decks under `tests/cases/schemes/` build each scheme from behavioural subthreshold devices and find the linear range from a DC sweep. On commit 4cc0c74 they agreed with the tool within 0.003 % (for example 98.1129 mV from the deck and 98.1134 mV from the tool for three pairs).
+
+## Device fits
+
+`amiflatgm fit` fits the model I = I0 (W/L) exp(kappa VG / Ut) to one nfet_01v8 and one pfet_01v8 of the cell's unit sizes (W = 2 um with L = 4 um and L = 8 um). The benches are `benches/fit/nfet_01v8.spice` and `benches/fit/pfet_01v8.spice`. Each holds the source and bulk at the rail and the drain at vdd/2, and sweeps the gate from 0.3 V beyond the rail to 1.8 V in 5 mV steps. The tool runs them at the five processes (tt, ss, ff, sf and fs) and at -20, 27 and 85 C, 30 runs in all. Each run has its own folder under `build/fit/` and one ngspice thread, and `--jobs N` sets how many run at once. Voltages are taken from the bulk, so for the pfet VG is the bulk less the gate.
+
+kappa and I0 come from a straight-line fit of ln(ID) against VG over the weak-inversion window. The window starts where the drain current is 100 times the bulk current, so that leakage moves ln(ID) by at most 1 %. It ends at one tenth of the specific current, which the tool takes from the strong-inversion asymptote, Ispec = (n Ut)^2 max(gm^2/ID), with n Ut from the steepest slope of ln(ID) over four steps. A window of fewer than 20 points fails. The benches lower gmin to 1e-15 S, because the simulator's default of 1e-12 S alone would put a 1 pA floor under the drain current.
+
+The table `benches/fit/fits.tsv` holds every fit with its window and worst residual, and later steps read it. `make test` fits afresh into `build/fit/fits.tsv`, and sign-off's rebuilt check compares the two. In the CI run of commit ce1e5dd (`.ci/run` on a fresh clone, two cores) the 30 runs took 75 s with two jobs, and the fresh table equalled the committed one. These are its fits at the nine corners of the specification.
+
+| Process | Temperature (C) | nfet kappa | nfet I0 (A) | pfet kappa | pfet I0 (A) |
+|---|---|---|---|---|---|
+| tt | -20 | 0.6684 | 5.50e-15 | 0.5056 | 2.59e-18 |
+| tt | 27 | 0.6708 | 2.03e-13 | 0.5843 | 4.81e-17 |
+| tt | 85 | 0.6711 | 4.91e-12 | 0.6539 | 1.88e-15 |
+| ss | -20 | 0.6682 | 3.24e-15 | 0.5056 | 2.00e-18 |
+| ss | 27 | 0.6707 | 1.29e-13 | 0.5813 | 4.12e-17 |
+| ss | 85 | 0.6712 | 3.33e-12 | 0.6516 | 1.57e-15 |
+| ff | -20 | 0.6691 | 9.28e-15 | 0.5056 | 3.34e-18 |
+| ff | 27 | 0.6707 | 3.21e-13 | 0.5846 | 6.11e-17 |
+| ff | 85 | 0.6713 | 7.21e-12 | 0.6543 | 2.34e-15 |
+
+The nfet kappa stays between 0.668 and 0.672 at every process and temperature, and its worst residual is 15 to 18 %, most of it at the top of the window where moderate inversion begins. The pfet model does not follow one exponential. In the sweep of `bin/amiflatgm fit --device pfet_01v8 --process tt --temp 27` on commit 447dd92 its local slope peaks at kappa = 0.75 near 1 pA and falls to 0.44 between 3 and 15 nA. So the straight line misses by 45 to 68 % at the 15 combinations of the CI run above, and the fitted kappa moves with temperature. The predicted Gm of the cell uses the nfet kappa only.
+
+`tests/fit.test` fits synthetic sweeps with a known kappa and I0 (`tests/cases/fit/`, written by `synthetic.tcl` there), checks that a window of 19 points fails and one of 20 passes, runs the tool through a stand-in ngspice to count the runs at once, and holds the kappa and I0 fitted at tt and 27 C against a hand calculation from two points of the raw sweep.
 
 ## The cell
 
