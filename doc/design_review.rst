@@ -157,13 +157,14 @@ extraction, at the five corners of the specification.
      - Bench test ``bench-gain-sign-1``.
    * - P3
      - The pfet_01v8 model does not follow one exponential in weak
-       inversion. In the sweep of ``bin/amiflatgm fit --device pfet_01v8
-       --process tt --temp 27`` on commit 447dd92 its local slope peaks at
-       kappa = 0.75 near 1 pA and falls to 0.44 between 3 and 15 nA, so a
-       single kappa cannot describe the mirror load.
+       inversion. In the sweep that ``bin/amiflatgm fit --device pfet_01v8
+       --process tt --temp 27`` wrote on commit af718cf, the local slope
+       Ut d ln(ID)/dVG by central differences over two 5 mV steps peaks at
+       0.75 near 1 pA and falls to 0.44 between 3 and 15 nA, so a single
+       kappa cannot describe the mirror load.
      - low
      - None in the fit, which reports a worst residual of 45 to 68 % for
        every pfet corner. The predicted Gm of the cell uses the nfet kappa
        only, whose residual is 15 to 18 %.
-     - The fit of commit ce1e5dd in its CI run (``make fits``), whose table
+     - The fit of commit af718cf in its CI run (``make fits``), whose table
        equals the committed ``benches/fit/fits.tsv``.

@@ -48,7 +48,7 @@ The flat ratio is found by bisection in L = ln m. The pair schemes are even in L
 
 kappa and I0 come from a straight-line fit of ln(ID) against VG over the weak-inversion window. The window starts where the drain current is 100 times the bulk current, so that leakage moves ln(ID) by at most 1 %. It ends at one tenth of the specific current, which the tool takes from the strong-inversion asymptote, Ispec = (n Ut)^2 max(gm^2/ID), with n Ut from the steepest slope of ln(ID) over four steps. A window of fewer than 20 points fails. The benches lower gmin to 1e-15 S, because the simulator's default of 1e-12 S alone would put a 1 pA floor under the drain current.
 
-The table `benches/fit/fits.tsv` holds every fit with its window and worst residual, and later steps read it. `make test` fits afresh into `build/fit/fits.tsv`, and sign-off's rebuilt check compares the two. In the CI run of commit ce1e5dd (`.ci/run` on a fresh clone, two cores) the 30 runs took 75 s with two jobs, and the fresh table equalled the committed one. These are its fits at the nine corners of the specification.
+The table `benches/fit/fits.tsv` holds every fit with its window and worst residual, and later steps read it. `make test` fits afresh into `build/fit/fits.tsv`, and sign-off's rebuilt check compares the two. In the CI run of commit af718cf (`.ci/run` on a fresh clone, pinned to two cores) the 30 runs took 69.7 s with two jobs, and the fresh table equalled the committed one. These are its fits at the nine corners of the specification.
 
 | Process | Temperature (C) | nfet kappa | nfet I0 (A) | pfet kappa | pfet I0 (A) |
 |---|---|---|---|---|---|
@@ -62,7 +62,7 @@ The table `benches/fit/fits.tsv` holds every fit with its window and worst resid
 | ff | 27 | 0.6707 | 3.21e-13 | 0.5846 | 6.11e-17 |
 | ff | 85 | 0.6713 | 7.21e-12 | 0.6543 | 2.34e-15 |
 
-The nfet kappa stays between 0.668 and 0.672 at every process and temperature, and its worst residual is 15 to 18 %, most of it at the top of the window where moderate inversion begins. The pfet model does not follow one exponential. In the sweep of `bin/amiflatgm fit --device pfet_01v8 --process tt --temp 27` on commit 447dd92 its local slope peaks at kappa = 0.75 near 1 pA and falls to 0.44 between 3 and 15 nA. So the straight line misses by 45 to 68 % at the 15 combinations of the CI run above, and the fitted kappa moves with temperature. The predicted Gm of the cell uses the nfet kappa only.
+The nfet kappa stays between 0.668 and 0.672 at every process and temperature, and its worst residual is 15 to 18 %, most of it at the top of the window where moderate inversion begins. The pfet model does not follow one exponential. In the sweep that `bin/amiflatgm fit --device pfet_01v8 --process tt --temp 27` wrote on commit af718cf, the local slope Ut d ln(ID)/dVG, taken by central differences over two 5 mV steps, peaks at 0.75 near 1 pA and falls to 0.44 between 3 and 15 nA. So the straight line misses by 45 to 68 % at the 15 combinations of the CI run above, and the fitted kappa moves with temperature. The predicted Gm of the cell uses the nfet kappa only.
 
 `tests/fit.test` fits synthetic sweeps with a known kappa and I0 (`tests/cases/fit/`, written by `synthetic.tcl` there), checks that a window of 19 points fails and one of 20 passes, runs the tool through a stand-in ngspice to count the runs at once, and holds the kappa and I0 fitted at tt and 27 C against a hand calculation from two points of the raw sweep.
 
