@@ -10,7 +10,7 @@ CELL = symdiff_ota
 BENCHES = op dc offset gain
 DECKS = $(BENCHES:%=build/benches/$(CELL)/%.spice)
 
-.PHONY: all test test-equations time-schemes layout benches decks fits fit-table signoff clean
+.PHONY: all test test-equations time-schemes layout benches decks fits fit-table early early-table views cell signoff clean
 
 all: layout benches signoff
 
@@ -46,13 +46,38 @@ build/fit/fits.tsv: benches/fit/nfet_01v8.spice benches/fit/pfet_01v8.spice lib/
 fit-table: fits
 	cp build/fit/fits.tsv benches/fit/fits.tsv
 
-signoff: layout benches fits
+# measure the output conductance of the unit devices at tt and 27 C
+early: build/fit/early.tsv
+
+build/fit/early.tsv: benches/fit/early.spice lib/amiflatgm/early.tcl
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	bin/amiflatgm early --out $@
+
+# copy a fresh output conductance table over the committed one
+early-table: early
+	cp build/fit/early.tsv benches/fit/early.tsv
+
+# size the cell from the committed tables and write its views to build/views
+VIEWS = $(CELL).sym $(CELL).sch $(CELL).spice $(CELL).params
+SIZING = --target 40 --mmgr 0.9 --ib 20e-9 --vdd-low 1.62 --vdd-high 1.98
+
+views: $(VIEWS:%=build/views/$(CELL)/%)
+
+$(VIEWS:%=build/views/$(CELL)/%) &: benches/fit/fits.tsv benches/fit/early.tsv $(wildcard lib/amiflatgm/*.tcl)
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	bin/amiflatgm size $(SIZING) --out build/views/$(CELL)
+
+# copy freshly sized views over the committed cell
+cell: views
+	cp $(VIEWS:%=build/views/$(CELL)/%) cells/$(CELL)/
+
+signoff: layout benches fits early views
 	signoff run signoff/$(CELL).toml
 
 test:
 	tclsh tests/all.tcl
-	rm -rf build/gds build/benches build/fit
-	$(MAKE) layout benches fits
+	rm -rf build/gds build/benches build/fit build/views
+	$(MAKE) layout benches fits early views
 	signoff run signoff/$(CELL).toml
 
 # run only the scheme equation tests

@@ -1,6 +1,7 @@
 # Command line
 
 namespace eval ::amiflatgm::cli {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable usage {usage: amiflatgm COMMAND ?OPTIONS?
 
 commands:
@@ -16,6 +17,23 @@ commands:
       build/fit), fits kappa and I0 over the weak-inversion window and writes
       the table to FILE (default build/fit/fits.tsv). The kit defaults to
       $PDK, else sky130A.
+  early ?--out FILE? ?--folder DIR? ?--kit NAME?
+      runs benches/fit/early.spice at tt and 27 C in DIR (default build/early)
+      and writes the output conductance and Early voltage of each unit device
+      at each length to FILE (default build/fit/early.tsv).
+  size ?--target MV? ?--mmgr M? ?--ib A? ?--vdd-low V? ?--vdd-high V?
+      ?--gain DB? ?--offset MV? ?--units N? ?--fits FILE? ?--early FILE?
+      ?--kit NAME? ?--out DIR?
+      sizes the symmetric-diffusor cell symdiff_ota. The target is one-sided
+      (40 means +/-40 mV, the default) and is held against half the linear
+      range at MMGR (default 0.9) at the fitted corner of least range. Ib
+      defaults to 20e-9 A and the supply to 1.62 to 1.98 V. The unit and load
+      are the least area that keeps the gain estimate 3 dB over --gain
+      (default 40 dB) and the offset estimate under half of --offset (the
+      specification's sigma, default 5 mV). --units (default 16) bounds the
+      units of the ratio p:q. The fits default to benches/fit/fits.tsv and
+      the output conductances to benches/fit/early.tsv. With --out the
+      symbol, schematic, netlist and parameter file are written to DIR.
   help
       this text}
 }
@@ -29,7 +47,7 @@ proc ::amiflatgm::cli::options {arguments allowed} {
     set count [llength $arguments]
     for {set k 0} {$k < $count} {incr k} {
         set word [lindex $arguments $k]
-        if {![regexp {^--([a-z]+)$} $word -> name] || $name ni $allowed} {
+        if {![regexp {^--([a-z]+(?:-[a-z]+)*)$} $word -> name] || $name ni $allowed} {
             return -code error "unknown option \"$word\", expected one of --[join $allowed {, --}]"
         }
         if {$k + 1 >= $count} {
@@ -122,6 +140,131 @@ proc ::amiflatgm::cli::fit {arguments} {
         [llength $runs] $jobs [expr {([clock milliseconds] - $started) / 1e3}] $out]
 }
 
+# Kit named by PDK, else sky130A
+proc ::amiflatgm::cli::kit {given} {
+    if {[dict exists $given kit]} {
+        return [dict get $given kit]
+    }
+    if {[info exists ::env(PDK)] && $::env(PDK) ne ""} {
+        return $::env(PDK)
+    }
+    return sky130A
+}
+
+# Measure the output conductance of the unit devices
+proc ::amiflatgm::cli::early {arguments} {
+    set given [options $arguments {out folder kit}]
+    set out [file join build fit early.tsv]
+    set folder [file join build early]
+    dict with given {}
+    set kit [kit $given]
+
+    set command "amiflatgm early"
+    if {[dict exists $given kit]} {
+        append command " --kit $kit"
+    }
+    set rows [::amiflatgm::early::run $folder $kit]
+    file mkdir [file dirname $out]
+    set channel [open $out w]
+    puts -nonewline $channel [::amiflatgm::early::format_table $rows $command]
+    close $channel
+    foreach row $rows {
+        puts [format "early: %s L = %g um, %.4g A at %.3f V, gds %.4g S, Early voltage %.3g V" \
+            [dict get $row device] [dict get $row l_um] [dict get $row id_a] [dict get $row vds_v] \
+            [dict get $row gds_s] [dict get $row va_v]]
+    }
+    puts "early: [llength $rows] rows in $out"
+}
+
+# A number from the command line
+proc ::amiflatgm::cli::number {given name default} {
+    if {![dict exists $given $name]} {
+        return $default
+    }
+    set value [dict get $given $name]
+    if {![string is double -strict $value]} {
+        return -code error "--$name must be a number, got \"$value\""
+    }
+    return $value
+}
+
+# Size the symmetric-diffusor cell and write its views
+proc ::amiflatgm::cli::size {arguments} {
+    variable root
+    set allowed {target mmgr ib vdd-low vdd-high gain offset units fits early kit out}
+    set given [options $arguments $allowed]
+    set units 16
+    if {[dict exists $given units]} {
+        set units [dict get $given units]
+    }
+    set options [dict create \
+        target [expr {[number $given target 40] / 1e3}] \
+        mmgr [number $given mmgr 0.9] \
+        ib [number $given ib 20e-9] \
+        vdd_low [number $given vdd-low 1.62] \
+        vdd_high [number $given vdd-high 1.98] \
+        gain [number $given gain 40] \
+        offset [expr {[number $given offset 5] / 1e3}] \
+        units $units \
+        fits [file join $root benches fit fits.tsv] \
+        early [file join $root benches fit early.tsv] \
+        kit [kit $given]]
+    foreach name {fits early} {
+        if {[dict exists $given $name]} {
+            dict set options $name [dict get $given $name]
+        }
+    }
+
+    # Name every option but the output folder, so that both copies are equal
+    set command "amiflatgm size"
+    foreach name [lrange $allowed 0 end-1] {
+        if {[dict exists $given $name]} {
+            append command " --$name [dict get $given $name]"
+        }
+    }
+
+    set sizing [::amiflatgm::size::cell $options]
+    report $sizing
+    if {[dict exists $given out]} {
+        foreach path [::amiflatgm::views::write $sizing $command [dict get $given out]] {
+            puts "size: wrote $path"
+        }
+    }
+}
+
+# Print a sizing
+proc ::amiflatgm::cli::report {sizing} {
+    set whole [dict get $sizing ratio]
+    set cell [dict get $sizing cell]
+    set error [dict get $sizing rounding]
+    set narrowest [dict get $sizing narrowest]
+    set offset [dict get $sizing offset_estimate]
+    puts [format "size: symmetric diffusors, flat ratio m = %.6g drawn as %d:%d (diffusor to input units)" \
+        [dict get $sizing flat] [dict get $whole p] [dict get $whole q]]
+    puts [format "size: range +/-%.2f mV at MMGR %g at %s, %s C (target +/-%g mV); flat ratio +/-%.2f mV" \
+        [expr {1e3 * [dict get $error drawn_half]}] [dict get $sizing mmgr] [dict get $narrowest process] \
+        [dict get $narrowest temp_c] [expr {1e3 * [dict get $sizing target]}] [expr {1e3 * [dict get $error flat_half]}]]
+    puts [format "size: rounding error G''(0)/G(0) = %.4g, range change %+.3f mV" \
+        [dict get $error curvature] [expr {1e3 * [dict get $error change]}]]
+    puts [format "size: unit W = %g um, L = %g um, inversion coefficient %.3g; load W = %g um, L = %g um, %.3g; tails W = %g um, L = %g um" \
+        [dict get $cell unit_w] [dict get $cell unit_l] [dict get $sizing unit_ic] \
+        [dict get $cell load_w] [dict get $cell load_l] [dict get $sizing load_ic] \
+        [dict get $cell tail_w] [dict get $cell tail_l]]
+    puts [format "size: tail node %.0f mV over vss at %g V, ss, %s C" [expr {1e3 * [dict get $sizing tail_node]}] \
+        [dict get $sizing vdd_low] [dict get $sizing slow_cold temp_c]]
+    puts [format "size: gain estimate %.2f dB at tt, 27 C (floor %g dB); offset estimate %.3f mV at %s, %s C (bound %g mV)" \
+        [dict get $sizing gain_db] [dict get $sizing gain_floor] [expr {1e3 * [dict get $offset sigma]}] \
+        [dict get $offset process] [dict get $offset temp_c] [expr {1e3 * [dict get $sizing offset] / 2.0}]]
+    puts [format "size: area estimate %.0f um2" [dict get $sizing area_um2]]
+    set predicted {}
+    dict for {process temps} [dict get $sizing gm0_ns] {
+        dict for {temp value} $temps {
+            lappend predicted [format "%s %s C %.1f" $process $temp $value]
+        }
+    }
+    puts "size: predicted Gm0 (nS): [join $predicted {, }]"
+}
+
 proc ::amiflatgm::cli::main {arguments} {
     variable usage
     set command [lindex $arguments 0]
@@ -130,6 +273,8 @@ proc ::amiflatgm::cli::main {arguments} {
         switch -- $command {
             schemes {schemes $rest}
             fit {fit $rest}
+            early {early $rest}
+            size {size $rest}
             help {puts $usage}
             "" {return -code error "no command given\n$usage"}
             default {return -code error "unknown command \"$command\"\n$usage"}

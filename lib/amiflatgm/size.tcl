@@ -1,0 +1,385 @@
+# Sizing of the symmetric-diffusor cell
+
+namespace eval ::amiflatgm::size {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+
+    # Candidate widths in um; the lengths are those of the output conductance table
+    variable widths {0.5 1 1.5 2 3 4 5 6 8}
+
+    # Weak inversion holds below this inversion coefficient
+    variable weak_inversion 0.1
+
+    # Margin in dB of the gain estimate over the gain asked for
+    variable gain_margin 3.0
+
+    # The tails mirror the shared bias reference one to one, so they take its size.
+    variable tail {w 1 l 8}
+
+    # A tail stays saturated with this many Ut across it
+    variable saturation 4.0
+
+    # Footprint of a kit device drawn by Magic's generator with one finger,
+    # beyond W and L, in um (nfet W = 2 um, L = 4 um gives 4.58 um by 2.57 um).
+    variable extent {nmos {x 0.58 y 0.57} pmos {x 0.94 y 0.81}}
+
+    # Floorplan of layout/symdiff_ota.tcl: the gap between devices in a row, and
+    # the side and row overheads, taken from its build of the 2:1 cell with
+    # W = 2 um, L = 4 um units (44.78 um by 31.24 um).
+    variable device_gap 0.6
+    variable side 3.61
+    variable rows_overhead 21.72
+}
+
+# Read the kit's VT mismatch coefficients, in V um
+proc ::amiflatgm::size::mismatch {kit} {
+    set library [::amiflatgm::fit::library $kit]
+    set path [file join [file dirname $library] continuous models_global.spice]
+    if {![file readable $path]} {
+        return -code error "kit \"$kit\" has no mismatch coefficients in $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set result [dict create]
+    foreach device {nfet_01v8 pfet_01v8} {
+        set name sw_mm_vth0_sky130_fd_pr__$device
+        if {![regexp -line "^\\+\\s*$name\\s*=\\s*(\\S+)\\s*(;|$)" $text -> value]
+                || ![string is double -strict $value] || $value <= 0} {
+            return -code error "$path gives no VT mismatch coefficient $name"
+        }
+        dict set result $device $value
+    }
+    return $result
+}
+
+# Ratio p:q of whole units nearest to m, with p + q at most limit
+#
+# With even set, q must be even, because the layout splits each input over
+# two rows. Ties go to the fewer units.
+proc ::amiflatgm::size::ratio {m limit {even 0}} {
+    if {![string is double -strict $m] || $m <= 0} {
+        return -code error "ratio must be a positive number, got \"$m\""
+    }
+    if {![string is integer -strict $limit] || $limit < 2} {
+        return -code error "unit limit must be a whole number of at least 2, got \"$limit\""
+    }
+    set best ""
+    for {set q 1} {$q < $limit} {incr q} {
+        if {$even && $q % 2} {
+            continue
+        }
+        foreach p [list [expr {int(floor($m * $q))}] [expr {int(ceil($m * $q))}]] {
+            if {$p < 1 || $p + $q > $limit} {
+                continue
+            }
+            set miss [expr {abs(double($p) / $q - $m) / $m}]
+            if {$best eq "" || $miss < [dict get $best miss] - 1e-12
+                    || (abs($miss - [dict get $best miss]) <= 1e-12 && $p + $q < [dict get $best p] + [dict get $best q])} {
+                set best [dict create p $p q $q miss $miss]
+            }
+        }
+    }
+    if {$best eq ""} {
+        return -code error "no ratio of whole units fits a limit of $limit units[expr {$even ? { with an even q} : {}}]"
+    }
+    dict set best m [expr {double([dict get $best p]) / [dict get $best q]}]
+    return $best
+}
+
+# Normalised second derivative G''(0)/G(0), in x = kappa VDM / Ut
+#
+# Central differences at two steps are combined (Richardson), so the error
+# falls from about 1e-7 to round-off.
+proc ::amiflatgm::size::curvature {scheme design} {
+    set g0 [::amiflatgm::schemes::gm $scheme 0.0 $design]
+    set differences {}
+    foreach step {2e-3 1e-3} {
+        set up [::amiflatgm::schemes::gm $scheme $step $design]
+        set down [::amiflatgm::schemes::gm $scheme [expr {-$step}] $design]
+        lappend differences [expr {($up - 2.0 * $g0 + $down) / ($step * $step)}]
+    }
+    lassign $differences coarse fine
+    return [expr {(4.0 * $fine - $coarse) / 3.0 / $g0}]
+}
+
+# Design dict of a scheme at a drawn ratio
+proc ::amiflatgm::size::drawn {scheme m kappa} {
+    set design [dict create kappa $kappa m $m]
+    if {$scheme eq "three_pairs"} {
+        dict set design r [::amiflatgm::flat::plain_share [expr {log($m)}]]
+    }
+    return $design
+}
+
+# Rounding error of a drawn ratio against the flat one
+#
+# The result holds the curvature G''(0)/G(0) of the drawn ratio and the
+# one-sided range of the flat and drawn ratios in volts.
+proc ::amiflatgm::size::rounding {scheme flat m electrical} {
+    set kappa [dict get $electrical kappa]
+    set design [drawn $scheme $m $kappa]
+    set exact [::amiflatgm::range::measure $scheme $electrical [drawn $scheme $flat $kappa]]
+    set rounded [::amiflatgm::range::measure $scheme $electrical $design]
+    return [dict create curvature [curvature $scheme $design] \
+        flat_half [dict get $exact half] drawn_half [dict get $rounded half] \
+        change [expr {[dict get $rounded half] - [dict get $exact half]}]]
+}
+
+# Electrical parameters of a fit row
+proc ::amiflatgm::size::corner {row mmgr ib} {
+    ::amiflatgm::range::electrical ut [dict get $row ut_v] kappa [dict get $row kappa] mmgr $mmgr ib $ib
+}
+
+# Zero-input Gm of symmetric diffusors in siemens at a fit row
+proc ::amiflatgm::size::gm0 {row m ib} {
+    set design [dict create m $m]
+    return [expr {$ib * [dict get $row kappa] / [dict get $row ut_v]
+        * [::amiflatgm::schemes::gm symmetric_diffusors 0.0 $design]}]
+}
+
+# Rows of one device from a fit table
+proc ::amiflatgm::size::rows_of {fits device} {
+    set result {}
+    foreach row $fits {
+        if {[dict get $row device] eq $device} {
+            lappend result $row
+        }
+    }
+    if {![llength $result]} {
+        return -code error "the fit table holds no fit of $device"
+    }
+    return $result
+}
+
+# Least specific current of a device of W and L over the fitted corners
+proc ::amiflatgm::size::least_ispec {fits device w l} {
+    set least ""
+    foreach row [rows_of $fits $device] {
+        set scale [expr {($w / double($l)) / ([dict get $row w_um] / double([dict get $row l_um]))}]
+        set ispec [expr {[dict get $row ispec_a] * $scale}]
+        if {$least eq "" || $ispec < $least} {
+            set least $ispec
+        }
+    }
+    return $least
+}
+
+# Offset sigma of the cell in volts at one corner
+#
+# Each device's VT spread is referred to the input. At zero input the
+# diffusors carry no current, so they add nothing to first order. With
+# a = 2m / (1 + 2m) the input devices count one to one, the tails by
+# 1 / (4m) and the mirror by (kappa_p / kappa_n) (1 + 4m) / (4m).
+proc ::amiflatgm::size::offset {cell coefficients kappa_n kappa_p} {
+    dict with cell {}
+    set an [dict get $coefficients nfet_01v8]
+    set ap [dict get $coefficients pfet_01v8]
+    set input [expr {$an / sqrt($q * $unit_w * $unit_l)}]
+    set tails [expr {$an / sqrt($tail_w * $tail_l)}]
+    set mirror [expr {$ap / sqrt($load_w * $load_l)}]
+    set weight_tail [expr {1.0 / (4.0 * $m)}]
+    set weight_mirror [expr {$kappa_p / $kappa_n * (1.0 + 4.0 * $m) / (4.0 * $m)}]
+    return [expr {sqrt(2.0 * ($input ** 2 + ($weight_tail * $tails) ** 2
+        + ($weight_mirror * $mirror) ** 2))}]
+}
+
+# Worst offset sigma over the fitted corners, with the corner
+proc ::amiflatgm::size::worst_offset {cell coefficients fits} {
+    set worst ""
+    foreach row [rows_of $fits nfet_01v8] {
+        set process [dict get $row process]
+        set temp [dict get $row temp_c]
+        set kappa_p [dict get [::amiflatgm::fit::lookup $fits pfet_01v8 $process $temp] kappa]
+        set sigma [offset $cell $coefficients [dict get $row kappa] $kappa_p]
+        if {$worst eq "" || $sigma > [dict get $worst sigma]} {
+            set worst [dict create sigma $sigma process $process temp_c $temp]
+        }
+    }
+    return $worst
+}
+
+# Open-circuit gain in dB at the typical fit
+#
+# The output conductance is the load's plus the output device's times
+# 4m / (1 + 4m). A rise at the output pushes current through the diffusors
+# into the other input, whose drop the mirror returns, so the degeneration
+# of the output device buys less than its own source resistance suggests.
+proc ::amiflatgm::size::gain {cell fits early ib} {
+    dict with cell {}
+    set typical [::amiflatgm::fit::lookup $fits nfet_01v8 tt 27]
+    set gm [gm0 $typical $m $ib]
+    set output [expr {$ib / 2.0 / [::amiflatgm::early::voltage $early nfet_01v8 $unit_l]
+        * 4.0 * $m / (1.0 + 4.0 * $m)}]
+    set load [expr {$ib / 2.0 / [::amiflatgm::early::voltage $early pfet_01v8 $load_l]}]
+    return [expr {20.0 * log10($gm / ($output + $load))}]
+}
+
+# Voltage of the tail node with the inputs at vcm, over the rail
+#
+# A device carrying I with S units of the fitted size sits at
+# VS = kappa VG - Ut ln(I / (I0 S)), all from the bulk. With diodes set the
+# node goes down one more drop, through a diode-connected device in each
+# source.
+proc ::amiflatgm::size::tail_node {row vcm current ratio {diodes 0}} {
+    set kappa [dict get $row kappa]
+    set ut [dict get $row ut_v]
+    set drop [expr {$ut * log($current / ([dict get $row i0_a] * $ratio))}]
+    set node [expr {$kappa * $vcm - $drop}]
+    if {$diodes} {
+        set node [expr {$kappa * $node - $drop}]
+    }
+    return $node
+}
+
+# Bounding box of a cell laid out in rows, in um2
+#
+# Each row is {class count l w} with its dummies counted.
+proc ::amiflatgm::size::area {rows} {
+    variable extent
+    variable device_gap
+    variable side
+    variable rows_overhead
+    set width 0.0
+    set height $rows_overhead
+    foreach row $rows {
+        lassign $row class count length w
+        set x [dict get $extent $class x]
+        set y [dict get $extent $class y]
+        set width [expr {max($width, $count * ($length + $x) + ($count - 1) * $device_gap)}]
+        set height [expr {$height + $w + $y}]
+    }
+    return [expr {($width + 2.0 * $side) * $height}]
+}
+
+# Rows of the symmetric-diffusor cell as layout/symdiff_ota.tcl draws them
+proc ::amiflatgm::size::cell_rows {cell} {
+    dict with cell {}
+    set units [expr {$q + $p + 2}]
+    return [list \
+        [list nmos 4 $tail_l $tail_w] \
+        [list nmos $units $unit_l $unit_w] \
+        [list nmos $units $unit_l $unit_w] \
+        [list pmos 4 $load_l $load_w]]
+}
+
+# Size the cell
+#
+# The options are a dict of target (one-sided, in V), mmgr, ib (A),
+# vdd_low, vdd_high, gain (dB), offset (the specification's sigma, V),
+# units (largest p + q), fits, early and kit.
+proc ::amiflatgm::size::cell {options} {
+    variable widths
+    variable weak_inversion
+    variable gain_margin
+    variable tail
+    variable saturation
+    dict with options {}
+    ::amiflatgm::range::check_target $target
+    foreach name {vdd_low vdd_high gain offset} {
+        set value [set $name]
+        if {![string is double -strict $value] || $value <= 0} {
+            return -code error "$name must be a positive number, got \"$value\""
+        }
+    }
+    if {$vdd_low > $vdd_high} {
+        return -code error "the lowest supply $vdd_low V lies above the highest $vdd_high V"
+    }
+    set fits [::amiflatgm::fit::read_table $fits]
+    set early [::amiflatgm::early::read_table $early]
+    set coefficients [mismatch $kit]
+    set scheme symmetric_diffusors
+
+    # Flat ratio and its whole-unit form
+    set flat [dict get [::amiflatgm::flat::solve $scheme] m]
+    set whole [ratio $flat $units 1]
+    set m [dict get $whole m]
+    set p [dict get $whole p]
+    set q [dict get $whole q]
+
+    # Range at the corner that gives the least
+    set narrowest [::amiflatgm::fit::narrowest $fits nfet_01v8]
+    set electrical [corner $narrowest $mmgr $ib]
+    set error [rounding $scheme $flat $m $electrical]
+    set half [dict get $error drawn_half]
+    if {$half < $target} {
+        return -code error [format "symmetric diffusors reach +/-%.2f mV at %s, %s C, short of the +/-%.4g mV target" \
+            [expr {1e3 * $half}] [dict get $narrowest process] [dict get $narrowest temp_c] [expr {1e3 * $target}]]
+    }
+
+    # Search the unit and load sizes for the least area
+    set slow_cold [::amiflatgm::fit::coldest $fits nfet_01v8 ss]
+    set fitted [rows_of $fits nfet_01v8]
+    set unit_fit [lindex $fitted 0]
+    set fit_ratio [expr {[dict get $unit_fit w_um] / double([dict get $unit_fit l_um])}]
+    set floor [expr {$gain + $gain_margin}]
+    set best ""
+    set refused [dict create]
+    foreach unit_l [::amiflatgm::early::lengths $early nfet_01v8] {
+        foreach unit_w $widths {
+            set unit_current [expr {$ib / (2.0 * $q)}]
+            set unit_ic [expr {$unit_current / [least_ispec $fits nfet_01v8 $unit_w $unit_l]}]
+            if {$unit_ic > $weak_inversion} {
+                dict incr refused "inversion coefficient of the unit"
+                continue
+            }
+            set node [tail_node $slow_cold [expr {$vdd_low / 2.0}] $unit_current \
+                [expr {$unit_w / double($unit_l) / $fit_ratio}]]
+            if {$node < $saturation * [dict get $slow_cold ut_v]} {
+                dict incr refused "tail headroom"
+                continue
+            }
+            foreach load_l [::amiflatgm::early::lengths $early pfet_01v8] {
+                foreach load_w $widths {
+                    set load_ic [expr {$ib / 2.0 / [least_ispec $fits pfet_01v8 $load_w $load_l]}]
+                    set cell [dict create m $m p $p q $q unit_w $unit_w unit_l $unit_l \
+                        tail_w [dict get $tail w] tail_l [dict get $tail l] load_w $load_w load_l $load_l]
+                    set av [gain $cell $fits $early $ib]
+                    if {$av < $floor} {
+                        dict incr refused "gain"
+                        continue
+                    }
+                    set sigma [worst_offset $cell $coefficients $fits]
+                    if {[dict get $sigma sigma] > $offset / 2.0} {
+                        dict incr refused "offset"
+                        continue
+                    }
+                    set size [area [cell_rows $cell]]
+                    set key [list $size [dict get $sigma sigma] $unit_l $unit_w $load_l $load_w]
+                    if {$best eq "" || [better $key [dict get $best key]]} {
+                        set best [dict create key $key cell $cell gain $av offset $sigma area $size \
+                            unit_ic $unit_ic load_ic $load_ic tail_node $node]
+                    }
+                }
+            }
+        }
+    }
+    if {$best eq ""} {
+        set reasons [lmap {reason count} $refused {format "%s (%d)" $reason $count}]
+        return -code error "no unit and load size meets the cell's rules; refused for [join $reasons {, }]"
+    }
+
+    # Predicted Gm0 at every fitted process and temperature
+    set predictions [dict create]
+    foreach row $fitted {
+        dict set predictions [dict get $row process] [dict get $row temp_c] \
+            [expr {1e9 * [gm0 $row $m $ib]}]
+    }
+
+    return [dict merge $options [dict create scheme $scheme flat $flat ratio $whole \
+        narrowest $narrowest rounding $error slow_cold $slow_cold \
+        cell [dict get $best cell] gain_db [dict get $best gain] gain_floor $floor \
+        offset_estimate [dict get $best offset] unit_ic [dict get $best unit_ic] \
+        load_ic [dict get $best load_ic] tail_node [dict get $best tail_node] \
+        area_um2 [dict get $best area] gm0_ns $predictions]]
+}
+
+# Whether one search key is better than another: less area, then less
+# offset, then shorter and narrower devices
+proc ::amiflatgm::size::better {key best} {
+    foreach value $key reference $best {
+        if {abs($value - $reference) > 1e-9 * max(1.0, abs($reference))} {
+            return [expr {$value < $reference}]
+        }
+    }
+    return 0
+}
