@@ -34,6 +34,15 @@ commands:
       units of the ratio p:q. The fits default to benches/fit/fits.tsv and
       the output conductances to benches/fit/early.tsv. With --out the
       symbol, schematic, netlist and parameter file are written to DIR.
+  topology --target MV ?--mmgr M? ?--ib A? ?--vdd-low V? ?--vcm V? ?--units N?
+      ?--fits FILE?
+      judges every scheme at its whole-unit ratio against a one-sided target
+      at MMGR (default 0.9) and the fitted corner of least range, estimates
+      its area from the fitted unit devices and names the least-area scheme
+      that meets the target. The single diffusor is offered only with --vcm,
+      its common-mode control voltage, and no scheme is offered whose tails
+      lose their headroom with the inputs at half of --vdd-low (default
+      1.62 V) at the slow and cold fit.
   help
       this text}
 }
@@ -265,6 +274,56 @@ proc ::amiflatgm::cli::report {sizing} {
     puts "size: predicted Gm0 (nS): [join $predicted {, }]"
 }
 
+# Judge every scheme against a target and pick the least area
+proc ::amiflatgm::cli::topology {arguments} {
+    variable root
+    set given [options $arguments {target mmgr ib vdd-low vcm units fits}]
+    if {![dict exists $given target]} {
+        return -code error "topology needs --target, a one-sided range in mV"
+    }
+    set units 16
+    if {[dict exists $given units]} {
+        set units [dict get $given units]
+    }
+    set fits [file join $root benches fit fits.tsv]
+    if {[dict exists $given fits]} {
+        set fits [dict get $given fits]
+    }
+    set vcm ""
+    if {[dict exists $given vcm]} {
+        set vcm [number $given vcm 0]
+    }
+    set options [dict create target [expr {[number $given target 0] / 1e3}] \
+        mmgr [number $given mmgr 0.9] ib [number $given ib 20e-9] \
+        vdd_low [number $given vdd-low 1.62] vcm $vcm units $units fits $fits]
+    set judged [::amiflatgm::topology::judge $options]
+
+    # One row a scheme
+    set narrowest [dict get $judged narrowest]
+    puts [format "topology: +/-%g mV at MMGR %g at %s, %s C" [expr {1e3 * [dict get $options target]}] \
+        [dict get $options mmgr] [dict get $narrowest process] [dict get $narrowest temp_c]]
+    puts [format "%-20s %-8s %10s %6s %6s %10s  %s" scheme ratio "range (mV)" meets units "area (um2)" offered]
+    set widest ""
+    dict for {scheme row} [dict get $judged schemes] {
+        set whole [dict get $row ratio]
+        set ratio [expr {[dict get $whole p] ? "[dict get $whole p]:[dict get $whole q]" : "none"}]
+        set offered [expr {[dict get $row refusal] eq "" ? "yes" : "no, [dict get $row refusal]"}]
+        puts [format "%-20s %-8s %10.2f %6s %6d %10.0f  %s" $scheme $ratio [expr {1e3 * [dict get $row half]}] \
+            [expr {[dict get $row meets] ? "yes" : "no"}] [dict get $row units] [dict get $row area] $offered]
+        if {[dict get $row refusal] eq ""
+                && ($widest eq "" || [dict get $row half] > [dict get $judged schemes $widest half])} {
+            set widest $scheme
+        }
+    }
+
+    set choice [dict get $judged choice]
+    if {$choice eq ""} {
+        return -code error [format "no scheme that can be offered reaches +/-%g mV; the widest is %s with +/-%.2f mV" \
+            [expr {1e3 * [dict get $options target]}] $widest [expr {1e3 * [dict get $judged schemes $widest half]}]]
+    }
+    puts [format "topology: least area %s, %.0f um2" $choice [dict get $judged schemes $choice area]]
+}
+
 proc ::amiflatgm::cli::main {arguments} {
     variable usage
     set command [lindex $arguments 0]
@@ -275,6 +334,7 @@ proc ::amiflatgm::cli::main {arguments} {
             fit {fit $rest}
             early {early $rest}
             size {size $rest}
+            topology {topology $rest}
             help {puts $usage}
             "" {return -code error "no command given\n$usage"}
             default {return -code error "unknown command \"$command\"\n$usage"}
