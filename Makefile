@@ -7,7 +7,7 @@ XSCHEMRC = $(KIT)/xschem/xschemrc
 
 JOBS ?= 2
 CELL = symdiff_ota
-BENCHES = op dc offset gain
+BENCHES = op dc offset gain gmtool
 DECKS = $(BENCHES:%=build/benches/$(CELL)/%.spice)
 
 .PHONY: all test test-equations time-schemes layout benches decks fits fit-table early early-table views cell signoff clean

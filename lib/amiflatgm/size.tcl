@@ -164,23 +164,26 @@ proc ::amiflatgm::size::least_ispec {fits device w l} {
     return $least
 }
 
-# Offset sigma of the cell in volts at one corner
+# Input-referred weight of each device's VT shift
 #
-# Each device's VT spread is referred to the input. At zero input the
-# diffusors carry no current, so they add nothing to first order. With
-# a = 2m / (1 + 2m) the input devices count one to one, the tails by
-# 1 / (4m) and the mirror by (kappa_p / kappa_n) (1 + 4m) / (4m).
+# At zero input the diffusors carry no current, so they add nothing to
+# first order. The input devices count one to one, the tails by 1 / (4m)
+# and the mirror by (kappa_p / kappa_n) (1 + 4m) / (4m).
+proc ::amiflatgm::size::weights {m kappa_n kappa_p} {
+    return [dict create input 1.0 diffusor 0.0 tail [expr {1.0 / (4.0 * $m)}] \
+        mirror [expr {$kappa_p / $kappa_n * (1.0 + 4.0 * $m) / (4.0 * $m)}]]
+}
+
+# Offset sigma of the cell in volts at one corner
 proc ::amiflatgm::size::offset {cell coefficients kappa_n kappa_p} {
     dict with cell {}
     set an [dict get $coefficients nfet_01v8]
     set ap [dict get $coefficients pfet_01v8]
-    set input [expr {$an / sqrt($q * $unit_w * $unit_l)}]
-    set tails [expr {$an / sqrt($tail_w * $tail_l)}]
-    set mirror [expr {$ap / sqrt($load_w * $load_l)}]
-    set weight_tail [expr {1.0 / (4.0 * $m)}]
-    set weight_mirror [expr {$kappa_p / $kappa_n * (1.0 + 4.0 * $m) / (4.0 * $m)}]
-    return [expr {sqrt(2.0 * ($input ** 2 + ($weight_tail * $tails) ** 2
-        + ($weight_mirror * $mirror) ** 2))}]
+    set weight [weights $m $kappa_n $kappa_p]
+    set input [expr {[dict get $weight input] * $an / sqrt($q * $unit_w * $unit_l)}]
+    set tails [expr {[dict get $weight tail] * $an / sqrt($tail_w * $tail_l)}]
+    set mirror [expr {[dict get $weight mirror] * $ap / sqrt($load_w * $load_l)}]
+    return [expr {sqrt(2.0 * ($input ** 2 + $tails ** 2 + $mirror ** 2))}]
 }
 
 # Worst offset sigma over the fitted corners, with the corner

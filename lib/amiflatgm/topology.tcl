@@ -66,6 +66,9 @@ proc ::amiflatgm::topology::judge {options} {
     if {![string is double -strict $vdd_low] || $vdd_low <= 0} {
         return -code error "vdd_low must be a positive number, got \"$vdd_low\""
     }
+    if {![string is integer -strict $units] || $units < 2} {
+        return -code error "unit limit must be a whole number of at least 2, got \"$units\""
+    }
     if {$vcm ne "" && ![string is double -strict $vcm]} {
         return -code error "vcm must be a number in volts, got \"$vcm\""
     }

@@ -1,0 +1,408 @@
+# Sizing tests
+
+package require tcltest
+namespace import ::tcltest::*
+::tcltest::configure {*}$argv
+
+lappend auto_path [file join [pwd] lib]
+package require amiflatgm
+source [file join layout netlist.tcl]
+
+set tool [file join [pwd] bin amiflatgm]
+set cases [file join [pwd] tests cases size]
+set fits_path [file join benches fit fits.tsv]
+set early_path [file join benches fit early.tsv]
+set cell_netlist [file join cells symdiff_ota symdiff_ota.spice]
+set fits [::amiflatgm::fit::read_table $fits_path]
+
+# Make a run folder under the system's temporary folder
+close [file tempfile run_folder size]
+file delete $run_folder
+file mkdir $run_folder
+set env(OMP_NUM_THREADS) 1
+
+proc apart {value reference} {
+    expr {abs($value - $reference) / abs($reference)}
+}
+
+# Run the tool and return its exit code and output
+proc tool {args} {
+    global tool
+    set status [catch {exec tclsh $tool {*}$args 2>@1} output options]
+    set code 0
+    if {$status} {
+        set code [lindex [dict get $options -errorcode] end]
+        if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
+            set code error
+        }
+        regsub {\nchild process exited abnormally$} $output {} output
+    }
+    return [list $code $output]
+}
+
+# Options of the cell's own sizing
+proc cell_options {args} {
+    global fits_path early_path
+    set options [dict create target 0.04 mmgr 0.9 ib 20e-9 vdd_low 1.62 vdd_high 1.98 \
+        gain 40 offset 0.005 units 16 fits $fits_path early $early_path kit sky130A]
+    return [dict merge $options $args]
+}
+
+# Sizing of the committed cell, made once
+proc sizing {} {
+    global sized
+    if {![info exists sized]} {
+        set sized [::amiflatgm::size::cell [cell_options]]
+    }
+    return $sized
+}
+
+proc sizes {result} {
+    set cell [dict get $result cell]
+    list [dict get $cell p] [dict get $cell q] [dict get $cell unit_w] [dict get $cell unit_l] \
+        [dict get $cell load_w] [dict get $cell load_l] [dict get $cell tail_w] [dict get $cell tail_l]
+}
+
+# One-sided range of h = sinh(x) / (C + cosh(x)) at MMGR, for a G that
+# falls from its peak at zero, by bisection in x
+proc falling_half {C mmgr} {
+    set g0 [expr {1.0 / ($C + 1.0)}]
+    set low 0.0
+    set high 10.0
+    for {set k 0} {$k < 200} {incr k} {
+        set x [expr {($low + $high) / 2.0}]
+        set g [expr {($C * cosh($x) + 1.0) / ($C + cosh($x)) ** 2}]
+        if {$g / $g0 >= $mmgr} {
+            set low $x
+        } else {
+            set high $x
+        }
+    }
+    return $low
+}
+
+# Ratio rounding
+
+test sizing-rounding_error-1 {m = 2 + sqrt(3) at a limit of 16 units is drawn 11:3} -body {
+    set whole [::amiflatgm::size::ratio [expr {2 + sqrt(3)}] 16]
+    list [dict get $whole p] [dict get $whole q]
+} -result {11 3}
+
+test sizing-rounding_error-2 {the curvature of two pairs at 11:3 is 1 - 6pq / (p + q)^2 = -1/98} -body {
+    # h = sinh(x) / (C + cosh(x)) with C = (m + 1/m) / 2 has h'''(0) / h'(0) = (D - 3) / D, D = C + 1
+    set design [::amiflatgm::size::drawn two_pairs [expr {11.0 / 3}] 0.7]
+    set curvature [::amiflatgm::size::curvature two_pairs $design]
+    puts "  G''(0)/G(0) = $curvature, hand value [expr {-1.0 / 98}]"
+    expr {abs($curvature + 1.0 / 98) < 1e-7}
+} -result 1
+
+test sizing-rounding_error-3 {the range change of two pairs at 11:3 equals a second computation} -body {
+    set electrical [::amiflatgm::range::electrical ut 0.0257 kappa 0.7 mmgr 0.99]
+    set error [::amiflatgm::size::rounding two_pairs [expr {2 + sqrt(3)}] [expr {11.0 / 3}] $electrical]
+
+    # Both G fall from their peak at zero, so the range ends where G = MMGR G(0)
+    set scale [expr {0.0257 / 0.7}]
+    set flat [expr {$scale * [falling_half 2.0 0.99]}]
+    set drawn [expr {$scale * [falling_half [expr {(11.0 / 3 + 3.0 / 11) / 2}] 0.99]}]
+    puts [format "  flat %.4f mV, drawn %.4f mV, change %.4f mV; tool %.4f mV" \
+        [expr {1e3 * $flat}] [expr {1e3 * $drawn}] [expr {1e3 * ($drawn - $flat)}] \
+        [expr {1e3 * [dict get $error change]}]]
+    list [expr {[apart [dict get $error flat_half] $flat] < 1e-6}] \
+        [expr {[apart [dict get $error drawn_half] $drawn] < 1e-6}] \
+        [expr {[dict get $error change] < 0}]
+} -result {1 1 1}
+
+test sizing-rounding_error-4 {symmetric diffusors are drawn 1:2 with no rounding error} -body {
+    set error [dict get [sizing] rounding]
+    list [dict get [sizing] ratio p] [dict get [sizing] ratio q] \
+        [expr {abs([dict get $error curvature]) < 1e-8}] [expr {abs([dict get $error change]) < 1e-12}]
+} -result {1 2 1 1}
+
+test sizing-rounding_error-5 {an even q is kept when asked for, and 0.25 at a limit of 4 becomes 1:2} -body {
+    list [dict get [::amiflatgm::size::ratio 0.25 16 1] q] [dict get [::amiflatgm::size::ratio 0.25 4 1] q] \
+        [dict get [::amiflatgm::size::ratio 0.25 4] q]
+} -result {4 2 3}
+
+test sizing-rounding_error-6 {a tie goes to the fewer units} -body {
+    # 1.5 is 3:2 and 6:4 alike
+    set whole [::amiflatgm::size::ratio 1.5 16]
+    list [dict get $whole p] [dict get $whole q]
+} -result {3 2}
+
+test sizing-rounding_error-7 {a bad ratio or limit fails} -body {
+    list [catch {::amiflatgm::size::ratio 0 16} one] $one \
+        [catch {::amiflatgm::size::ratio 0.5 1} two] $two \
+        [catch {::amiflatgm::size::ratio 0.5 2 1} three] $three \
+        [catch {::amiflatgm::size::ratio x 16} four] $four
+} -result {1 {ratio must be a positive number, got "0"} 1 {unit limit must be a whole number of at least 2, got "1"} 1 {no ratio of whole units fits a limit of 2 units with an even q} 1 {ratio must be a positive number, got "x"}}
+
+# The cell's sizing
+
+test sizing-symdiff_ota-1 {the cell is sized 1:2 with the committed unit, load and tails} -body {
+    sizes [sizing]
+} -result {1 2 1.5 4 5 8 1 8}
+
+test sizing-symdiff_ota-2 {the range is judged at the fitted corner of least range} -body {
+    set narrowest [dict get [sizing] narrowest]
+    set least ""
+    foreach row $fits {
+        if {[dict get $row device] eq "nfet_01v8"} {
+            set scale [expr {[dict get $row ut_v] / [dict get $row kappa]}]
+            if {$least eq "" || $scale < $least} {
+                set least $scale
+            }
+        }
+    }
+    list [dict get $narrowest process] [dict get $narrowest temp_c] \
+        [expr {[dict get $narrowest ut_v] / [dict get $narrowest kappa] == $least}]
+} -result {ff -20 1}
+
+test sizing-symdiff_ota-3 {a target past the range exits non-zero with the best range} -body {
+    tool size --target 50
+} -result {1 {amiflatgm: symmetric diffusors reach +/-49.44 mV at ff, -20 C, short of the +/-50 mV target}}
+
+test sizing-symdiff_ota-4 {a target just inside the range is met and one just past is not} -body {
+    set half [dict get [sizing] rounding drawn_half]
+    list [catch {::amiflatgm::size::cell [cell_options target [expr {$half * (1 - 1e-9)}]]}] \
+        [catch {::amiflatgm::size::cell [cell_options target [expr {$half * (1 + 1e-9)}]]}]
+} -result {0 1}
+
+test sizing-symdiff_ota-5 {the offset estimate equals a hand calculation at fs and 85 C} -body {
+    # A_VT of 3.356 and 5.856 mV um from the kit; kappa from the fit table
+    set kappa_n [dict get [::amiflatgm::fit::lookup $fits nfet_01v8 fs 85] kappa]
+    set kappa_p [dict get [::amiflatgm::fit::lookup $fits pfet_01v8 fs 85] kappa]
+    set input [expr {3.356 / sqrt(2 * 1.5 * 4)}]
+    set tail [expr {0.5 * 3.356 / sqrt(1 * 8)}]
+    set mirror [expr {$kappa_p / $kappa_n * 1.5 * 5.856 / sqrt(5 * 8)}]
+    set hand [expr {sqrt(2 * ($input ** 2 + $tail ** 2 + $mirror ** 2))}]
+    set offset [dict get [sizing] offset_estimate]
+    puts [format "  hand %.5f mV, tool %.5f mV at %s, %s C" $hand [expr {1e3 * [dict get $offset sigma]}] \
+        [dict get $offset process] [dict get $offset temp_c]]
+    list [dict get $offset process] [dict get $offset temp_c] \
+        [expr {[apart [expr {1e3 * [dict get $offset sigma]}] $hand] < 1e-9}]
+} -result {fs 85 1}
+
+test sizing-symdiff_ota-6 {an offset specification just past twice the estimate keeps the load, one just short does not} -body {
+    # The estimate of the 5 um load is 2.49956 mV, so 4.9992 mV holds it and 4.9990 mV does not
+    list [lindex [sizes [::amiflatgm::size::cell [cell_options offset 4.9992e-3]]] 4] \
+        [lindex [sizes [::amiflatgm::size::cell [cell_options offset 4.9990e-3]]] 4]
+} -result {5 6}
+
+test sizing-symdiff_ota-7 {the worst offset is found whichever corner comes first} -body {
+    set cell [dict get [sizing] cell]
+    set coefficients [::amiflatgm::size::mismatch sky130A]
+    set hot [list [::amiflatgm::fit::lookup $fits nfet_01v8 tt 85] [::amiflatgm::fit::lookup $fits pfet_01v8 tt 85]]
+    set cold [list [::amiflatgm::fit::lookup $fits nfet_01v8 tt -20] [::amiflatgm::fit::lookup $fits pfet_01v8 tt -20]]
+    set one [::amiflatgm::size::worst_offset $cell $coefficients [concat $hot $cold]]
+    set two [::amiflatgm::size::worst_offset $cell $coefficients [concat $cold $hot]]
+    list [dict get $one temp_c] [dict get $two temp_c]
+} -result {85 85}
+
+test sizing-symdiff_ota-8 {the least specific current is found whichever row comes first} -body {
+    set cold [::amiflatgm::fit::lookup $fits nfet_01v8 tt -20]
+    set hot [::amiflatgm::fit::lookup $fits nfet_01v8 tt 85]
+    set hand [expr {[dict get $cold ispec_a] * 0.5}]
+    list [expr {[::amiflatgm::size::least_ispec [list $cold $hot] nfet_01v8 1 4] == $hand}] \
+        [expr {[::amiflatgm::size::least_ispec [list $hot $cold] nfet_01v8 1 4] == $hand}]
+} -result {1 1}
+
+test sizing-symdiff_ota-9 {the search prefers less area, then less offset, in either order} -body {
+    set small {1400 0.002 4 2 8 5}
+    set large {1500 0.001 4 2 8 5}
+    set quiet {1400 0.001 4 2 8 5}
+    list [::amiflatgm::size::better $small $large] [::amiflatgm::size::better $large $small] \
+        [::amiflatgm::size::better $quiet $small] [::amiflatgm::size::better $small $quiet] \
+        [::amiflatgm::size::better $small $small]
+} -result {1 0 1 0 0}
+
+test sizing-symdiff_ota-10 {the inversion coefficient of the unit equals a hand calculation} -body {
+    # 5 nA in a unit of W/L = 1.5/4 against the least Ispec of the fitted W/L = 2/4
+    set least ""
+    foreach row $fits {
+        if {[dict get $row device] eq "nfet_01v8" && ($least eq "" || [dict get $row ispec_a] < $least)} {
+            set least [dict get $row ispec_a]
+        }
+    }
+    set hand [expr {5e-9 / ($least * (1.5 / 4.0) / 0.5)}]
+    puts "  hand $hand, tool [dict get [sizing] unit_ic]"
+    expr {[apart [dict get [sizing] unit_ic] $hand] < 1e-9 && $hand < 0.1}
+} -result 1
+
+test sizing-symdiff_ota-11 {a unit just past weak inversion is refused} -body {
+    # At 0.1 the unit W/L must exceed 5 nA / (0.1 Ispec / 0.5); a 0.5 um by 16 um unit is past it
+    set least [::amiflatgm::size::least_ispec $fits nfet_01v8 0.5 16]
+    set ic [expr {5e-9 / $least}]
+    puts "  inversion coefficient of a 0.5 um by 16 um unit: $ic"
+    expr {$ic > 0.1}
+} -result 1
+
+test sizing-symdiff_ota-12 {the tail node equals a hand calculation at ss, -20 C and 1.62 V} -body {
+    set row [dict get [sizing] slow_cold]
+    set ut [dict get $row ut_v]
+    set hand [expr {[dict get $row kappa] * 0.81 - $ut * log(5e-9 / ([dict get $row i0_a] * 1.5 / 4.0 / 0.5))}]
+    puts "  hand [expr {1e3 * $hand}] mV, tool [expr {1e3 * [dict get [sizing] tail_node]}] mV"
+    list [dict get $row process] [dict get $row temp_c] [expr {abs([dict get [sizing] tail_node] - $hand) < 1e-12}]
+} -result {ss -20 1}
+
+test sizing-symdiff_ota-13 {a supply too low for the tails is refused} -body {
+    list [catch {::amiflatgm::size::cell [cell_options vdd_low 0.9 vdd_high 1.98]} message] $message
+} -match glob -result {1 {no unit and load size meets the cell's rules; refused for tail headroom (*)*}}
+
+test sizing-symdiff_ota-14 {bad options fail with their reason} -body {
+    list [tool size --target x] [tool size --vdd-low 2 --vdd-high 1.8] [tool size --bogus 1] \
+        [tool size --fits [file join $cases no_such.tsv]] [tool size --kit nokit]
+} -match glob -result {{1 {amiflatgm: --target must be a number, got "x"}} {1 {amiflatgm: the lowest supply 2 V lies above the highest 1.8 V}} {1 {amiflatgm: unknown option "--bogus"*}} {1 {amiflatgm: fit table *no_such.tsv is missing}} {1 {amiflatgm: no kit "nokit" under PDK_ROOT*}}}
+
+test sizing-symdiff_ota-15 {a kit file without the mismatch coefficients fails} -body {
+    set kit [file join $run_folder kit]
+    file mkdir [file join $kit fakekit libs.tech combined continuous]
+    close [open [file join $kit fakekit libs.tech combined sky130.lib.spice] w]
+    set channel [open [file join $kit fakekit libs.tech combined continuous models_global.spice] w]
+    puts $channel ".param\n+ sw_mm_vth0_sky130_fd_pr__nfet_01v8 = 3.356e-03 ;  Nmos VT"
+    close $channel
+    set saved $env(PDK_ROOT)
+    set env(PDK_ROOT) $kit
+    set status [catch {::amiflatgm::size::mismatch fakekit} message]
+    set env(PDK_ROOT) $saved
+    list $status [string match "*gives no VT mismatch coefficient sw_mm_vth0_sky130_fd_pr__pfet_01v8" $message]
+} -result {1 1}
+
+test sizing-symdiff_ota-16 {the kit's mismatch coefficients are read} -body {
+    ::amiflatgm::size::mismatch sky130A
+} -result {nfet_01v8 3.356e-03 pfet_01v8 5.856e-03}
+
+# Predictions against second simulations
+
+# Give ngspice the start-up settings that signoff uses, on one thread
+set channel [open [file join $run_folder .spiceinit] w]
+puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa"
+close $channel
+set env(SPICE_USERINIT_DIR) $run_folder
+
+proc slurp {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Run a deck at tt and 27 C with a cell netlist ahead of its body, and return the log
+proc run_bench {bench cell} {
+    global run_folder env
+    set models [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set lines [lrange [split [slurp [file join benches symdiff_ota $bench.spice]] \n] 1 end]
+    set body [join [lrange $lines 0 [lsearch -regexp $lines {^\.subckt symdiff_ota }]-1] \n]
+    set deck [file join $run_folder $bench.sp]
+    set channel [open $deck w]
+    puts $channel "* $bench bench\n.lib $models tt\n.temp 27\n.param vdd=1.8 ib=20n"
+    puts $channel [slurp $cell]
+    puts $channel $body
+    puts $channel ".end"
+    close $channel
+    puts "  running the $bench bench"
+    catch {exec ngspice -b $deck 2>@1} log
+    return $log
+}
+
+proc figure {log name} {
+    if {![regexp -line "^$name = (\\S+)$" $log -> value] || ![string is double -strict $value]} {
+        error "the run printed no $name"
+    }
+    return $value
+}
+
+test sizing-symdiff_ota-17 {the predicted Gm0 at tt and 27 C agrees with the dc bench on the schematic} -body {
+    set measured [figure [run_bench dc $cell_netlist] gm0_ns]
+    set predicted [dict get [sizing] gm0_ns tt 27]
+    puts [format "  dc bench %.2f nS, predicted %.2f nS, %+.2f %%" $measured $predicted \
+        [expr {100 * ($measured - $predicted) / $predicted}]]
+    expr {[apart $measured $predicted] < 0.05}
+} -result 1
+
+test sizing-symdiff_ota-18 {the gain estimate agrees with the gain bench on the schematic} -body {
+    set measured [figure [run_bench gain $cell_netlist] av_db]
+    set estimate [dict get [sizing] gain_db]
+    puts [format "  gain bench %.2f dB, estimate %.2f dB" $measured $estimate]
+    expr {abs($measured - $estimate) < 1.0}
+} -result 1
+
+# Shift the gate of each device by 1 mV in turn and refer the output current to the input
+proc gate_weights {} {
+    global run_folder env cell_netlist
+    set models [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set cell [slurp $cell_netlist]
+    set result [dict create]
+    foreach device {none XM1 XM2 XM5 XM6 XM7 XM8} {
+        set shifted $cell
+        if {$device ne "none"} {
+            regexp -line "^$device (\\S+) (\\S+) (.*)$" $cell line drain gate rest
+            set shifted [string map [list $line "$device $drain shifted $rest\nVshift shifted $gate 1m"] $cell]
+        }
+        set deck [file join $run_folder shift_$device.sp]
+        set channel [open $deck w]
+        puts $channel "* gate shift of $device\n.lib $models tt\n.temp 27"
+        puts $channel $shifted
+        puts $channel "Vvdd vdd 0 1.8\nIbias vdd nbias 10n"
+        puts $channel "XMbias nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=8 W=1 nf=1 mult=1 m=1"
+        puts $channel "Vout out 0 0.9\nVinp inp 0 0.90025\nVinn inn 0 0.89975"
+        puts $channel "xdut vdd 0 inp inn out nbias symdiff_ota"
+        puts $channel ".control\nset num_threads=1\noption gmin=1e-15\ndc Vinp 0.89975 0.90025 0.0005"
+        puts $channel "let current = i(vout)\nlet slope = (current\[1\] - current\[0\]) / 0.0005"
+        puts $channel "let middle = (current\[1\] + current\[0\]) / 2"
+        puts $channel "echo \"middle = \$&middle\"\necho \"slope = \$&slope\"\n.endc\n.end"
+        close $channel
+        catch {exec ngspice -b $deck 2>@1} log
+        dict set result $device [list [figure $log middle] [figure $log slope]]
+    }
+    set base [lindex [dict get $result none] 0]
+    set weights [dict create]
+    foreach device {XM1 XM2 XM5 XM6 XM7 XM8} {
+        lassign [dict get $result $device] middle slope
+        dict set weights $device [expr {abs($middle - $base) / $slope / 1e-3}]
+    }
+    return $weights
+}
+
+# The tool takes gm/I of every device as kappa / Ut. The tails (W/L = 1/8)
+# and the load carry 10 nA near moderate inversion, where gm/I is lower, so
+# their weights read high by a quarter to a third. The test asks that each
+# weight is not below the simulated one and within 40 %, which a factor of 2
+# or a swap of the tail and mirror weights would break.
+test sizing-symdiff_ota-19 {the offset weights agree with a gate-shift simulation} -body {
+    set simulated [gate_weights]
+    set typical_n [dict get [::amiflatgm::fit::lookup $fits nfet_01v8 tt 27] kappa]
+    set typical_p [dict get [::amiflatgm::fit::lookup $fits pfet_01v8 tt 27] kappa]
+    set tool [::amiflatgm::size::weights 0.5 $typical_n $typical_p]
+    set rows {}
+    foreach {device role} {XM1 input XM2 input XM5 tail XM6 tail XM7 mirror XM8 mirror} {
+        set value [dict get $simulated $device]
+        set weight [dict get $tool $role]
+        puts [format "  %s (%s) simulated %.3f, tool %.3f" $device $role $value $weight]
+        lappend rows [expr {[apart $value $weight] < 0.4 && $weight >= 0.98 * $value}]
+    }
+    set rows
+} -result {1 1 1 1 1 1}
+
+# Area against the built layout
+
+test sizing-symdiff_ota-20 {the area estimate agrees with the bounding box of the built layout} -body {
+    set folder [file join $run_folder layout]
+    file mkdir [file join $folder cells symdiff_ota] [file join $folder layout]
+    file copy $cell_netlist [file join $folder cells symdiff_ota]
+    file copy [file join layout symdiff_ota.tcl] [file join layout netlist.tcl] [file join $folder layout]
+    set rc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set here [pwd]
+    cd $folder
+    set status [catch {exec magic -dnull -noconsole -rcfile $rc layout/symdiff_ota.tcl < /dev/null 2>@1} log]
+    cd $here
+    if {![regexp {layout: bounding box ([0-9.]+) um by ([0-9.]+) um} $log -> width height]} {
+        error "the layout printed no bounding box:\n$log"
+    }
+    set built [expr {$width * $height}]
+    set estimate [dict get [sizing] area_um2]
+    puts [format "  built %.1f um2 (%.2f by %.2f um), estimate %.1f um2" $built $width $height $estimate]
+    expr {[apart $estimate $built] < 0.05}
+} -result 1
+
+file delete -force $run_folder
+cleanupTests

@@ -1,0 +1,130 @@
+# Topology choice tests
+
+package require tcltest
+namespace import ::tcltest::*
+::tcltest::configure {*}$argv
+
+lappend auto_path [file join [pwd] lib]
+package require amiflatgm
+
+set tool [file join [pwd] bin amiflatgm]
+set fits_path [file join benches fit fits.tsv]
+set fits [::amiflatgm::fit::read_table $fits_path]
+
+# Run the tool and return its exit code and output
+proc tool {args} {
+    global tool
+    set status [catch {exec tclsh $tool {*}$args 2>@1} output options]
+    set code 0
+    if {$status} {
+        set code [lindex [dict get $options -errorcode] end]
+        if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
+            set code error
+        }
+        regsub {\nchild process exited abnormally$} $output {} output
+    }
+    return [list $code $output]
+}
+
+proc judge {args} {
+    global fits_path
+    set options [dict create target 0.04 mmgr 0.9 ib 20e-9 vdd_low 1.62 vcm "" units 16 fits $fits_path]
+    ::amiflatgm::topology::judge [dict merge $options $args]
+}
+
+# Schemes that meet the target, and those of them that are offered
+proc verdict {judged} {
+    set meets {}
+    set offered {}
+    dict for {scheme row} [dict get $judged schemes] {
+        if {[dict get $row meets]} {
+            lappend meets $scheme
+            if {[dict get $row refusal] eq ""} {
+                lappend offered $scheme
+            }
+        }
+    }
+    list $meets $offered [dict get $judged choice]
+}
+
+# At realisable ratios three pairs reach any target that diode degeneration
+# reaches, so the case of only diode degeneration and diffusors is made with
+# a limit of 4 units, which leaves three pairs with no ratio and the single
+# diffusor at 1:2.
+test sizing-topology_choice-1 {only diode degeneration and symmetric diffusors meet, and the diode has no headroom} -body {
+    set judged [judge target 0.036 mmgr 0.95 units 4]
+    foreach scheme {basic_pair diode_degeneration single_diffusor symmetric_diffusors two_pairs three_pairs} {
+        puts [format "  %-20s +/-%.2f mV %s" $scheme [expr {1e3 * [dict get $judged schemes $scheme half]}] \
+            [dict get $judged schemes $scheme refusal]]
+    }
+    list {*}[verdict $judged] [dict get $judged schemes three_pairs refusal]
+} -result {{diode_degeneration symmetric_diffusors} symmetric_diffusors symmetric_diffusors {no ratio within 4 units}}
+
+test sizing-topology_choice-2 {the command names the least-area scheme that meets the target} -body {
+    lassign [tool topology --target 36 --mmgr 0.95 --units 4] code output
+    list $code [lindex [split $output \n] end]
+} -result {0 {topology: least area symmetric_diffusors, 1399 um2}}
+
+test sizing-topology_choice-3 {the single diffusor is offered only with a common-mode control voltage} -body {
+    list [dict get [judge] schemes single_diffusor refusal] [dict get [judge vcm 0.9] schemes single_diffusor refusal]
+} -result {{needs a common-mode control voltage} {}}
+
+test sizing-topology_choice-4 {a target that no scheme meets exits non-zero with the widest range} -body {
+    tool topology --target 200 --vcm 0.9
+} -match glob -result {1 {*amiflatgm: no scheme that can be offered reaches +/-200 mV; the widest is single_diffusor with +/-98.87 mV}}
+
+test sizing-topology_choice-5 {a target just past the symmetric diffusors' range passes to three pairs} -body {
+    set half [dict get [judge] schemes symmetric_diffusors half]
+    list [dict get [judge target [expr {$half * (1 - 1e-9)}]] choice] \
+        [dict get [judge target [expr {$half * (1 + 1e-9)}]] choice]
+} -result {symmetric_diffusors three_pairs}
+
+test sizing-topology_choice-6 {the area of three pairs and two pairs grows with their units} -body {
+    set judged [judge]
+    set rows {}
+    foreach scheme {symmetric_diffusors three_pairs two_pairs} {
+        lappend rows [dict get $judged schemes $scheme units]
+    }
+    list $rows [expr {[dict get $judged schemes symmetric_diffusors area] < [dict get $judged schemes three_pairs area]}] \
+        [expr {[dict get $judged schemes three_pairs area] < [dict get $judged schemes two_pairs area]}]
+} -result {{6 20 28} 1 1}
+
+test sizing-topology_choice-7 {equal areas go to the fewer units, whichever scheme comes first} -body {
+    # At 2.4 V and with a control voltage the single diffusor (9 units) and
+    # symmetric diffusors (6 units) are offered at the same estimated area
+    set judged [judge vcm 0.9 vdd_low 2.4]
+    list [expr {abs([dict get $judged schemes single_diffusor area] - [dict get $judged schemes symmetric_diffusors area]) < 0.5}] \
+        [dict get $judged choice]
+} -result {1 symmetric_diffusors}
+
+test sizing-topology_choice-8 {bad options fail with their reason} -body {
+    list [tool topology] [tool topology --target -5] [tool topology --target 40 --vcm high] \
+        [tool topology --target 40 --units 1]
+} -result {{1 {amiflatgm: topology needs --target, a one-sided range in mV}} {1 {amiflatgm: target must be a positive one-sided range, got "-0.005"}} {1 {amiflatgm: --vcm must be a number, got "high"}} {1 {amiflatgm: unit limit must be a whole number of at least 2, got "1"}}}
+
+# Design review DR1: diode degeneration at a low common mode
+
+test review-DR1-1 {at +/-40 mV and MMGR 0.9 diode degeneration meets the range but is refused at 1.62 V} -body {
+    set judged [judge]
+    set diode [dict get $judged schemes diode_degeneration]
+    puts "  diode degeneration: +/-[expr {1e3 * [dict get $diode half]}] mV, [dict get $diode refusal]"
+    list [dict get $diode meets] [string match "tail node at -* mV at 1.62 V, ss, -20 C" [dict get $diode refusal]] \
+        [dict get $judged choice]
+} -result {1 1 symmetric_diffusors}
+
+test review-DR1-2 {the diode's tail node equals a hand calculation from the slow and cold fit} -body {
+    # Two drops of Ut ln(I / (I0 S)) below kappa^2 vcm, at 5 nA a unit
+    set row [::amiflatgm::fit::coldest $fits nfet_01v8 ss]
+    set drop [expr {[dict get $row ut_v] * log(5e-9 / [dict get $row i0_a])}]
+    set kappa [dict get $row kappa]
+    set hand [expr {$kappa * ($kappa * 0.81 - $drop) - $drop}]
+    set node [dict get [judge] schemes diode_degeneration tail_node]
+    puts "  hand [expr {1e3 * $hand}] mV, tool [expr {1e3 * $node}] mV"
+    list [expr {abs($node - $hand) < 1e-12}] [expr {$node < 0}]
+} -result {1 1}
+
+test review-DR1-3 {the cell's own sizing never leaves symmetric diffusors} -body {
+    dict get [::amiflatgm::views::read_parameters [file join cells symdiff_ota symdiff_ota.params]] scheme
+} -result symmetric_diffusors
+
+cleanupTests
