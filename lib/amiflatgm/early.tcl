@@ -63,11 +63,20 @@ proc ::amiflatgm::early::read_output {path} {
                 return -code error "garbled output $path: line $number has \"$value\", not a positive number"
             }
         }
+        if {[info exists seen($device,$length)]} {
+            return -code error "garbled output $path: line $number repeats $device at L = $length um"
+        }
+        set seen($device,$length) 1
         lappend rows [dict create device $device l_um $length w_um [dict get $widths $device] \
             id_a $current vds_v $vds gds_s $gds va_v [expr {$current / $gds}]]
     }
     if {![llength $rows]} {
         return -code error "output $path holds no output conductance"
+    }
+    foreach device [dict keys $widths] {
+        if {[lengths $rows $device] ne [lengths $rows nfet_01v8]} {
+            return -code error "output $path does not give both devices at the same lengths"
+        }
     }
     return $rows
 }
@@ -97,6 +106,16 @@ proc ::amiflatgm::early::run {folder kit} {
     cd $here
     if {$status} {
         return -code error "ngspice failed ($message), see [file join $folder run.log]"
+    }
+
+    # A measurement that finds no crossing leaves ngspice's status at 0, and
+    # the rows it writes then belong to the wrong operating point.
+    set channel [open [file join $folder run.log]]
+    set log [read $channel]
+    close $channel
+    set errors [regexp -all -inline -line {^.*(?:Error|failed).*$} $log]
+    if {[llength $errors]} {
+        return -code error "ngspice reported [llength $errors] errors, the first \"[string trim [lindex $errors 0]]\", see [file join $folder run.log]"
     }
     return [read_output [file join $folder early.txt]]
 }
