@@ -2,17 +2,18 @@ Design review findings
 ======================
 
 This table carries every finding of the design review of the architecture
-(DR1 to DR14) and the findings made while the cell benches and the device
-fits were built (P1 to P3). The two cases of the second review of the plan are DR13 (crossings
+(DR1 to DR14) and the findings made while the cell benches, the device
+fits and the sizing were built (P1 to P5). The two cases of the second review of the plan are DR13 (crossings
 that run only the op bench) and DR14 (a one-sided target). Severity is high
 where a block out of its specification could be signed off or a met row
 could never pass, medium where a check would mislead but a later check would
 still catch the fault, and low where only the plan is affected.
 
 A finding whose part is not built yet is listed in ``signoff/pending`` under
-``amiflatgm:review:ID``. The figures below come from
-``signoff run signoff/symdiff_ota.toml -v`` on commit 2e8c27c, after
-extraction, at the five corners of the specification.
+``amiflatgm:review:ID``. Where a row gives sign-off figures of the cell,
+they come from ``signoff run signoff/symdiff_ota.toml -v`` on commit
+7ad4c6b, after extraction, at the five corners of the specification, unless
+the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -27,10 +28,15 @@ extraction, at the five corners of the specification.
      - A least-area choice gives the cell diode degeneration, whose tail
        node sits below ground with the inputs at vdd/2.
      - high
-     - The cell is drawn with symmetric diffusors and no other scheme. The
-       tool's topology choice is not built yet.
-     - The sign-off run shows both tails conducting (bias_delivered, least
-       19.04 nA at ss_cold). Pending as ``amiflatgm:review:DR1``.
+     - The cell's sizing (``amiflatgm size``) is fixed to symmetric
+       diffusors. ``amiflatgm topology`` offers diode degeneration only
+       when its tail node, two gate-source drops below the input common
+       mode at half the lowest supply, lies at least 4 Ut above the rail
+       in the slow and cold fit. At 1.62 V the node is at -157 mV, so the
+       scheme is refused although it reaches +/-53.3 mV.
+     - Tests ``review-DR1-1`` to ``review-DR1-3`` (the refusal at
+       +/-40 mV, the node against a hand calculation, the cell's scheme)
+       and ``sizing-topology_choice-1``.
    * - DR2
      - A reference diode inside the cell draws 10 nA of its own and hides a
        per-cell current.
@@ -39,22 +45,26 @@ extraction, at the five corners of the specification.
        diode-connected nfet of the tail size carrying Ib/2, outside the
        cell's vdd pin.
      - Sign-off run: supply_current at most 20.33 nA (ff_hot) and
-       bias_delivered at least 19.04 nA (ss_cold). The fault
-       ``tail_drain_open_bias`` is caught at 12.55 to 13.27 nA.
+       bias_delivered at least 19.06 nA (ss_cold). The fault
+       ``tail_drain_open_bias`` is caught at 12.55 to 13.26 nA.
    * - DR3
      - The offset row ran its mismatch samples at tt only.
      - high
      - The locked row names all five corners.
      - Sign-off run: 40 sample runs at each of the five corners (200 run
-       folders), sigma 2.67 to 2.74 mV. Bench tests ``bench-offset-*``.
+       folders), sigma 1.93 to 2.00 mV. Bench tests ``bench-offset-*``.
    * - DR4
      - Views rebuilt in place compare with themselves.
      - medium
-     - The bench decks already follow the fix: ``make benches`` writes to
-       ``build/benches/`` and ``[[rebuilt]]`` compares that with the
-       committed decks. The tool does not write views yet.
-     - Sign-off run, rebuilt check (4 decks). Pending as
-       ``amiflatgm:review:DR4`` for the views.
+     - ``make views`` sizes the cell into ``build/views/symdiff_ota/``,
+       and ``make cell`` is the only target that writes
+       ``cells/symdiff_ota/``. The first line of each view names the
+       sizing command without its output folder, so both copies are equal.
+       The bench decks, the fit table and the output-conductance table are
+       rebuilt into ``build/`` the same way.
+     - Tests ``review-DR4-1`` to ``review-DR4-3``. Sign-off's rebuilt
+       check compares the four views, the five decks and both tables in
+       every CI run (11 items).
    * - DR5
      - A crossing at sf or fs finds no fitted kappa, so gm_vs_tool is void
        there.
@@ -73,15 +83,18 @@ extraction, at the five corners of the specification.
      - low
      - Each issue ends in one sign-off or simulation run. This is a matter
        of planning, so no test covers it.
-     - The sign-off run of the cell, faults included, took 15 s of wall
-       time on this machine (``nproc`` gives 8).
+     - The sign-off run of the cell on commit 2e8c27c, faults included,
+       took 15 s of wall time on this machine (``nproc`` gives 8).
    * - DR8
      - A failing post script voids the whole dc bench.
      - high
-     - The dc bench has no post script. The gmtool bench, with its own post
-       script, is not built yet.
-     - Sign-off run: linear_range is measured (least 44.5 mV at ss_cold)
-       while gm_vs_tool has no bench. Pending as ``amiflatgm:review:DR8``.
+     - The dc bench has no post script. The gm_vs_tool row takes its
+       figure from the bench ``gmtool``, whose post script alone reads the
+       parameter file.
+     - Tests ``review-DR8-1`` to ``review-DR8-3``: with the parameter file
+       removed, the gmtool run fails and the dc run of the same project
+       still gives ``gm0_ns`` and ``flat_mv``, while the same post script
+       on the dc bench voids linear_range.
    * - DR9
      - The flatness root finders land on the mirror root or a singular
        point.
@@ -168,3 +181,25 @@ extraction, at the five corners of the specification.
        only, whose residual is 15 to 18 %.
      - The fit of commit af718cf in its CI run (``make fits``), whose table
        equals the committed ``benches/fit/fits.tsv``.
+   * - P4
+     - A ``meas`` of the output-conductance bench that finds no crossing
+       leaves ngspice's exit status at 0. The bench then writes rows at
+       the wrong operating point (24 uA in place of 5 nA in a trial with
+       the target moved out of reach), and the table took them.
+     - high
+     - ``amiflatgm early`` refuses a run whose log holds an error or a
+       failed measurement, and the output reader refuses a device and
+       length given twice or lengths that differ between the devices.
+     - Tests ``early-run-5``, ``early-output-11`` and ``early-output-12``.
+   * - P5
+     - The offset estimate takes gm/I of every device as kappa/Ut. The
+       tails and the load carry their current near moderate inversion, and
+       the pfet's fitted kappa (0.58 at tt and 27 C) lies above its local
+       slope at 10 nA (0.44), so the estimate reads high.
+     - low
+     - None. The estimate errs on the safe side, and the offset rule sizes
+       the load for it. The extracted cell's sigma was 1.93 to 2.00 mV
+       against an estimate of 2.19 to 2.50 mV at the five corners.
+     - Test ``sizing-symdiff_ota-19`` holds each device's weight against a
+       gate-shift simulation (inputs 1.00 against 1.00, tails 0.50 against
+       0.39, mirror 1.31 against 0.97).

@@ -2,7 +2,7 @@
 
 amiflatgm sizes linearised subthreshold transconductors on SKY130 from the maximally flat equations of "Linearized Differential Transconductors in Subthreshold CMOS" (Furth and Andreou). It proves the sizing on two laid-out blocks: `symdiff_ota`, a symmetric-diffusor OTA with a mirror load, and `gmc_lowpass`, a second-order gm-C low-pass built from two of those cells. The blocks are meant for always-on audio sensing chips whose filters run from tens of nanoamps.
 
-The sizing tool is being written. Today it computes the maximally flat ratio, linear range and efficiency of the paper's six schemes, and it fits the subthreshold model to the kit's devices at every process and temperature. The repository also holds the cell `symdiff_ota`, sized by hand, with its layout, its benches and its sign-off configuration.
+The sizing tool computes the maximally flat ratio, linear range and efficiency of the paper's six schemes, fits the subthreshold model to the kit's devices at every process and temperature, sizes the cell `symdiff_ota` and writes its views, and compares the schemes for a linear-range target. The committed cell is the tool's, with its layout, its benches and its sign-off configuration. The filter is not built yet.
 
 ## Commands
 
@@ -11,9 +11,9 @@ Run both commands from the top of the repository.
 | Command | What it does |
 |---|---|
 | `make` | draws the cell layout, netlists the testbenches and runs sign-off on the cell |
-| `make test` | runs the tests, rebuilds the layout and the bench decks from source, and runs sign-off on the cell |
+| `make test` | runs the tests, rebuilds the fits, the output conductances, the cell's views, the layout and the bench decks from source, and runs sign-off on the cell |
 
-Other targets are `make test-equations` (runs only the scheme equation tests), `make time-schemes` (times the scheme table), `make layout` (writes `build/gds/symdiff_ota.gds`), `make fits` (fits the devices into `build/fit/fits.tsv`, `JOBS` runs at once, 2 by default), `make fit-table` (copies that table over the committed one), `make benches` (netlists the xschem testbenches into `build/benches/`), `make decks` (copies those decks over the committed ones after you edit a testbench) and `make clean`.
+Other targets are `make test-equations` (runs only the scheme equation tests), `make time-schemes` (times the scheme table), `make layout` (writes `build/gds/symdiff_ota.gds`), `make fits` (fits the devices into `build/fit/fits.tsv`, `JOBS` runs at once, 2 by default), `make fit-table` (copies that table over the committed one), `make early` (measures the output conductances into `build/fit/early.tsv`), `make early-table` (copies that table over the committed one), `make views` (sizes the cell into `build/views/symdiff_ota/`), `make cell` (copies those views over `cells/symdiff_ota/`), `make benches` (netlists the xschem testbenches into `build/benches/`), `make decks` (copies those decks over the committed ones after you edit a testbench or the cell) and `make clean`.
 
 ## Tools
 
@@ -42,9 +42,61 @@ The flat ratio is found by bisection in L = ln m. The pair schemes are even in L
 
 `tests/equations.test` holds each scheme against the paper's table, the analytic Gm against central differences of the tool's own output current, and each linear range against a second computation in ngspice. The decks under `tests/cases/schemes/` build each scheme from behavioural subthreshold devices and find the linear range from a DC sweep. On commit 4cc0c74 they agreed with the tool within 0.003 % (for example 98.1129 mV from the deck and 98.1134 mV from the tool for three pairs).
 
+## Sizing the cell
+
+`amiflatgm size` sizes `symdiff_ota` from a one-sided linear-range target at an MMGR, the bias current and the supply range. `make views` runs it with the specification's inputs, `--target 40 --mmgr 0.9 --ib 20e-9 --vdd-low 1.62 --vdd-high 1.98`, and writes the views to `build/views/symdiff_ota/`. `make cell` copies them over `cells/symdiff_ota/`. Sign-off's rebuilt check compares the two folders in every run, so a view that was edited by hand or not written again after a change fails. The tool reads the committed fit table, the committed output-conductance table and the kit's mismatch coefficients.
+
+The scheme of the cell is always symmetric diffusors. The tool takes the flat ratio from the paper's closed form and draws it as p:q whole units (diffusor to input) with p + q at most `--units` (16). q must be even, because the layout splits each input over two rows. The range is judged at the fitted corner whose Ut/kappa is least, so where the range is narrowest, and the one-sided target is held against LR/2. A target that the ratio cannot meet stops the tool with exit code 1 and the range it reaches. The rounding error is given as G''(0)/G(0), in x = kappa VDM / Ut, and as the change of the one-sided range against the flat ratio.
+
+The unit and the load are then searched over widths of 0.5 to 8 um and the lengths of the output-conductance table. Every candidate must keep the rules below, and the one of least estimated area wins. The tails take the size of the shared bias reference (W = 1 um, L = 8 um), because `nbias` mirrors it one to one.
+
+| Rule | Bound |
+|---|---|
+| inversion coefficient of a unit at Ib/(2q), against the least fitted specific current | at most 0.1 |
+| tail node with the inputs at half the lowest supply, from the slow and cold fit | at least 4 Ut |
+| gain estimate at tt and 27 C | at least `--gain` (40 dB) plus 3 dB |
+| offset estimate, worst over the fitted corners | at most half of `--offset` (5 mV) |
+
+The gain estimate is Gm0 / (gds_in 4m/(1 + 4m) + gds_load), with each gds taken as Ib/2 over the device's Early voltage. The factor on the output device holds because a rise at the output pushes current through the diffusors into the other input, whose drop the mirror returns. The offset estimate refers each device's VT spread, A_VT / sqrt(WL) with A_VT from the kit (3.356 mV um for the nfet and 5.856 mV um for the pfet), to the input. The input devices count one to one, the tails by 1/(4m) and the mirror by (kappa_p / kappa_n) (1 + 4m)/(4m), and the diffusors, which carry no current at zero input, not at all. The area is the bounding box of the rows that `layout/symdiff_ota.tcl` draws, with the side and row overheads taken from one build of that script. The predicted Gm0 is Ib (kappa / Ut) a/(1 + a) with a = 2m/(1 + 2m), at every fitted process and temperature, with the nfet's fitted kappa.
+
+`bin/amiflatgm size` on commit 7ad4c6b printed this sizing.
+
+| Item | Value |
+|---|---|
+| ratio | 1:2 (one diffusor unit to two input units), the flat ratio exactly |
+| rounding error | G''(0)/G(0) = 3.3e-10 (round-off of the finite differences), range change 0 |
+| unit | W = 1.5 um, L = 4 um, inversion coefficient 0.025 |
+| load | W = 5 um, L = 8 um |
+| tails | W = 1 um, L = 8 um |
+| range at MMGR 0.9 | +/-49.44 mV at ff and -20 C |
+| tail node | 224 mV at 1.62 V, ss and -20 C |
+| gain estimate | 44.79 dB |
+| offset estimate | 2.4996 mV at fs and 85 C (2.35 mV at tt and 27 C) |
+| area estimate | 1488 um2 |
+| predicted Gm0 | 172.9 nS at 27 C, 204.2 to 204.5 nS at -20 C, 145.0 nS at 85 C |
+
+The offset rule sets the load, since a 4 um load gives 2.68 mV. The gain rule sets the unit's length. At 2 um the estimate is 41.7 dB, and at 8 um it is 42.9 dB, because the kit's nfet at 5 nA has a higher output conductance at L = 8 um than at 4 um.
+
+`tests/size.test` holds each estimate against a hand calculation or a second simulation. In the run of that file on commit 7ad4c6b the predicted Gm0 at tt and 27 C was 172.91 nS against 174.31 nS from the dc bench on the schematic (+0.81 %), and the gain estimate 44.79 dB against 44.99 dB from the gain bench. The test that builds the layout found a bounding box of 44.78 um by 33.24 um, 1488.5 um2, equal to the estimate. A gate-shift simulation, which moves the gate of each device by 1 mV in turn, gave weights of 0.999 and 1.001 for the inputs, 0.39 for the tails and 0.97 for the mirror, against the tool's 1, 0.5 and 1.31. The tool takes gm/I of every device as kappa/Ut, while the tails and the load carry their current near moderate inversion, so its offset estimate reads high. The rounding error of two pairs at m = 2 + sqrt(3) with 16 units is drawn 11:3, with G''(0)/G(0) = 1 - 6pq/(p + q)^2 = -1/98, and the test holds it and the range change (-2.174 mV at Ut = 25.7 mV, kappa = 0.7 and MMGR 0.99) against a computation of its own.
+
+## Choosing a topology
+
+`amiflatgm topology --target MV` judges every scheme against a one-sided target at MMGR (0.9 by default) at the fitted corner of least range. Each scheme is drawn at its whole-unit ratio with the fitted unit devices, and its area is estimated as for the cell. The single diffusor is offered only when you give its common-mode control voltage with `--vcm`, because its range collapses when the common mode leaves the diffusor's gate voltage. A scheme is not offered when its tail node, with the inputs at half of `--vdd-low` (1.62 V) and the slow and cold fit, lies less than 4 Ut above the rail. Among the schemes that meet the target and are offered, the least area wins, and equal areas go to the fewer units. When no scheme that can be offered meets the target, the command exits with code 1 and names the widest. `bin/amiflatgm topology --target 40` printed this table on commit 7ad4c6b.
+
+| Scheme | Ratio | Range (mV) | Meets | Units | Area (um2) | Offered |
+|---|---|---|---|---|---|---|
+| basic_pair | none | 21.35 | no | 4 | 1399 | yes |
+| diode_degeneration | none | 53.26 | yes | 8 | 1399 | no, tail node at -157 mV at 1.62 V, ss, -20 C |
+| single_diffusor | 1:4 | 98.87 | yes | 9 | 1399 | no, needs a common-mode control voltage |
+| symmetric_diffusors | 1:2 | 49.44 | yes | 6 | 1399 | yes |
+| two_pairs | 11:3 | 48.23 | yes | 28 | 2796 | yes |
+| three_pairs | 8:1 | 70.72 | yes | 20 | 2149 | yes |
+
+The least area is symmetric diffusors. The four small schemes share one area, because the rows of tails and loads are wider than any of their input rows. At ratios that whole units can draw, three pairs reach every target that diode degeneration reaches.
+
 ## Device fits
 
-`amiflatgm fit` fits the model I = I0 (W/L) exp(kappa VG / Ut) to one nfet_01v8 and one pfet_01v8 of the cell's unit sizes (W = 2 um with L = 4 um and L = 8 um). The benches are `benches/fit/nfet_01v8.spice` and `benches/fit/pfet_01v8.spice`. Each holds the source and bulk at the rail and the drain at vdd/2, and sweeps the gate from 0.3 V beyond the rail to 1.8 V in 5 mV steps. The tool runs them at the five processes (tt, ss, ff, sf and fs) and at -20, 27 and 85 C, 30 runs in all. Each run has its own folder under `build/fit/` and one ngspice thread, and `--jobs N` sets how many run at once. Voltages are taken from the bulk, so for the pfet VG is the bulk less the gate.
+`amiflatgm fit` fits the model I = I0 (W/L) exp(kappa VG / Ut) to one nfet_01v8 of W = 2 um, L = 4 um and one pfet_01v8 of W = 2 um, L = 8 um. The sizing scales I0 and the specific current of these devices by W/L to the sizes it tries. The benches are `benches/fit/nfet_01v8.spice` and `benches/fit/pfet_01v8.spice`. Each holds the source and bulk at the rail and the drain at vdd/2, and sweeps the gate from 0.3 V beyond the rail to 1.8 V in 5 mV steps. The tool runs them at the five processes (tt, ss, ff, sf and fs) and at -20, 27 and 85 C, 30 runs in all. Each run has its own folder under `build/fit/` and one ngspice thread, and `--jobs N` sets how many run at once. Voltages are taken from the bulk, so for the pfet VG is the bulk less the gate.
 
 kappa and I0 come from a straight-line fit of ln(ID) against VG over the weak-inversion window. The window starts where the drain current is 100 times the bulk current, so that leakage moves ln(ID) by at most 1 %. It ends at one tenth of the specific current, which the tool takes from the strong-inversion asymptote, Ispec = (n Ut)^2 max(gm^2/ID), with n Ut from the steepest slope of ln(ID) over four steps. A window of fewer than 20 points fails. The benches lower gmin to 1e-15 S, because the simulator's default of 1e-12 S alone would put a 1 pA floor under the drain current.
 
@@ -66,6 +118,20 @@ The nfet kappa stays between 0.668 and 0.672 at every process and temperature, a
 
 `tests/fit.test` fits synthetic sweeps with a known kappa and I0 (`tests/cases/fit/`, written by `synthetic.tcl` there), checks that a window of 19 points fails and one of 20 passes, runs the tool through a stand-in ngspice to count the runs at once, and holds the kappa and I0 fitted at tt and 27 C against a hand calculation from two points of the raw sweep.
 
+## Output conductance
+
+`amiflatgm early` runs `benches/fit/early.spice` once at tt and 27 C. It holds one nfet_01v8 of W = 2 um with its gate and drain at vdd/2 and its source set for 5 nA, an input unit's share of Ib = 20 nA, and one pfet_01v8 of W = 2 um with its source at vdd, its drain at vdd/2 and its gate set for the load's 10 nA. At lengths of 1, 2, 4, 8 and 16 um the bench steps each drain by 20 mV either side and writes the output conductance, and the tool writes it with the Early voltage id/gds into a table. The committed table is `benches/fit/early.tsv`, and `make test` measures it afresh into `build/fit/early.tsv` for sign-off's rebuilt check. A run whose log holds an error or a failed measurement fails, because ngspice still exits with 0 when a `meas` finds no crossing, and the rows would then belong to another operating point.
+
+| L (um) | nfet gds (nS) | nfet Early voltage (V) | pfet gds (nS) | pfet Early voltage (V) |
+|---|---|---|---|---|
+| 1 | 1.074 | 4.65 | 0.364 | 27.5 |
+| 2 | 0.996 | 5.02 | 0.171 | 58.6 |
+| 4 | 0.678 | 7.37 | 0.177 | 56.6 |
+| 8 | 0.855 | 5.85 | 0.093 | 108 |
+| 16 | 0.788 | 6.34 | 0.077 | 130 |
+
+The table is the committed one, written by `make early` on commit 7ad4c6b. The output conductance does not fall steadily with length. The kit's model gives the same figures as its own gds at every length within 1.2 %, and `tests/early.test` holds the nfet at 4 um and the pfet at 8 um against an operating-point run of the device within 5 %.
+
 ## The cell
 
 `symdiff_ota` is an NMOS input pair with two diffusors between its sources, one gated by each input, so the ratio of diffusor to input device is m = 0.5. Each source node is pulled down by its own tail, and a PMOS mirror turns the two drain currents into one output current. The tail gates take the `nbias` line from a shared bias, so the reference diode is not part of the cell.
@@ -81,12 +147,12 @@ The nfet kappa stays between 0.668 and 0.672 at every process and temperature, a
 
 | Device | Role | Size |
 |---|---|---|
-| XM1, XM2 | input pair | two units of W = 2 um, L = 4 um each |
+| XM1, XM2 | input pair | two units of W = 1.5 um, L = 4 um each |
 | XM3, XM4 | diffusors | one unit each |
 | XM5, XM6 | tails | W = 1 um, L = 8 um |
-| XM7, XM8 | mirror load | W = 2 um, L = 8 um |
+| XM7, XM8 | mirror load | W = 5 um, L = 8 um |
 
-The netlist is `cells/symdiff_ota/symdiff_ota.spice`, with the xschem symbol and schematic beside it. The layout script `layout/symdiff_ota.tcl` reads every device size from that netlist, so a change to the netlist reaches the layout with `make layout`.
+The sizing tool writes the netlist `cells/symdiff_ota/symdiff_ota.spice`, the xschem symbol and schematic and the parameter file `symdiff_ota.params` beside it (see Sizing the cell). Each names the command that wrote it in its first line. Edit the tool, not the views, and run `make cell` and then `make decks`, because every bench deck carries a copy of the cell. The layout script `layout/symdiff_ota.tcl` reads every device size from that netlist, so a change to the netlist reaches the layout with `make layout`.
 
 ## Benches
 
@@ -98,25 +164,27 @@ The testbenches are xschem schematics under `benches/symdiff_ota/`, netlisted to
 | dc | output at vdd/2, differential input swept over +/-100 mV in 0.5 mV steps | `gm0_ns`, the zero-input Gm, and `flat_mv`, the input on the worse side up to which Gm stays within 10 % of `gm0_ns` |
 | offset | unity-gain follower with inp at vdd/2 | `vos_mv`, the output less the input, printed only when the follower's output resistance is positive, that is when its loop is negative |
 | gain | inp at vdd/2 with a 1 V AC signal, the output fed back to inn through a 1 TH inductor and inn held at AC ground by 1 F | `av_db`, the gain from inp to out at 1 Hz, printed only when it does not invert |
+| gmtool | as dc, swept over +/-5 mV, then the post script `benches/symdiff_ota/gmtool.tcl` | `gm0_ns`, and `gm_error_pct`, the measured against the parameter file's prediction for the corner's process and temperature, (measured - predicted) / predicted in percent |
 
 `signoff` runs the offset bench with 40 fixed-seed mismatch samples at each corner and judges their standard deviation. In the gain bench the feedback path holds the operating point at DC and is open at 1 Hz, so the output is unloaded.
+
+The gm_vs_tool row has a bench of its own, so that a post script that fails voids only its own figure and never those of dc. The post script reads `gm0_ns` from the run's `run.log` and the prediction from `cells/symdiff_ota/symdiff_ota.params`, and it exits non-zero and prints no figure when either is missing, repeated or not a number, or when the file holds no prediction for the corner.
 
 To run one bench while you design, use `signoff sim signoff/symdiff_ota.toml dc --corner tt`, and add `--schematic` to simulate the schematic netlist instead of the extracted one.
 
 ## Results
 
-The sign-off run `signoff run signoff/symdiff_ota.toml -v` on commit 2e8c27c gave these figures for the extracted cell. Each is the worst over the five corners of the specification.
+The sign-off run `signoff run signoff/symdiff_ota.toml -v` on commit 7ad4c6b (a fresh clone, after `make layout benches fits early views`) gave these figures for the extracted cell at the five corners of the specification. Its verdict was SIGNOFF PASS.
 
-| Row | Worst | Corner | Limit |
-|---|---|---|---|
-| supply_current | 20.33 nA | ff_hot | at most 30 nA |
-| bias_delivered | 19.04 nA | ss_cold | at least 15 nA |
-| linear_range | 44.5 mV | ss_cold | at least 40 mV |
-| offset_sigma | 2.74 mV | ss_hot | at most 5 mV |
-| dc_gain | 44.31 dB | ss_hot | at least 40 dB |
-| area | 1404.5 um2 | | at most 2000 um2 |
+| Row | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
+|---|---|---|---|---|---|---|
+| supply_current, bias_delivered (nA) | 19.75 | 19.06 | 19.78 | 19.79 | 20.33 | 15 to 30 |
+| linear_range (mV) | 53.5 | 45.5 | 62.0 | 47.0 | 61.5 | at least 40 |
+| offset_sigma (mV, 40 samples) | 1.935 | 1.935 | 1.997 | 1.931 | 1.988 | at most 5 |
+| dc_gain (dB) | 44.99 | 45.34 | 44.80 | 45.00 | 44.52 | at least 40 |
+| gm_vs_tool (%) | +0.81 | -4.61 | +2.46 | -1.22 | +5.67 | -25 to +25 |
 
-The gm_vs_tool row is not measured yet, because the tool does not yet write its prediction.
+The area is 1494.1 um2 against at most 2000 um2. The measured zero-input Gm of the gmtool bench against the parameter file's prediction was 174.31 against 172.91 nS at tt, 194.79 against 204.20 nS at ss_cold, 148.55 against 144.99 nS at ss_hot, 201.99 against 204.48 nS at ff_cold and 153.22 against 145.00 nS at ff_hot.
 
 ## Planted faults
 
@@ -129,7 +197,7 @@ The configuration plants four faults in a copy of the project, and each must fai
 | tail_drain_open_lvs | the same patch | lvs |
 | mmgr_swap | the tool judges the linear range against 1/MMGR | the equation tests (`make test-equations`) |
 
-On commit 4cc0c74 `signoff run signoff/symdiff_ota.toml -v` caught all four.
+The sign-off run of commit 7ad4c6b above caught all four. The diffusor fault gave a linear range of 23 to 33 mV, and the open tail drain a supply current of 12.55 to 13.26 nA and an LVS mismatch.
 
 ## Design review
 
