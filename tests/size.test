@@ -236,6 +236,33 @@ test sizing-symdiff_ota-11 {a unit just past weak inversion is refused} -body {
     expr {$ic > 0.1}
 } -result 1
 
+test sizing-symdiff_ota-21 {an Ib that puts the chosen unit just past an inversion coefficient of 0.1 moves the unit} -body {
+    # The unit of 1.5 um by 4 um carries Ib/4, so it reaches 0.1 at Ib = 0.4 Ispec
+    set limit [expr {0.4 * [::amiflatgm::size::least_ispec $fits nfet_01v8 1.5 4]}]
+    puts "  Ib at the limit [expr {1e9 * $limit}] nA"
+    list [lindex [sizes [::amiflatgm::size::cell [cell_options ib [expr {$limit * (1 - 1e-6)}]]]] 2] \
+        [expr {[lindex [sizes [::amiflatgm::size::cell [cell_options ib [expr {$limit * (1 + 1e-6)}]]]] 2] != 1.5}]
+} -result {1.5 1}
+
+test sizing-symdiff_ota-22 {a gain floor just above the chosen estimate moves the sizing} -body {
+    set estimate [dict get [sizing] gain_db]
+    set below [::amiflatgm::size::cell [cell_options gain [expr {$estimate - 3.0 - 1e-6}]]]
+    set above [::amiflatgm::size::cell [cell_options gain [expr {$estimate - 3.0 + 1e-6}]]]
+    list [expr {[sizes $below] eq [sizes [sizing]]}] [expr {[sizes $above] eq [sizes [sizing]]}] \
+        [expr {[dict get $above gain_db] >= $estimate - 3.0 + 1e-6 + 3.0}]
+} -result {1 0 1}
+
+test sizing-symdiff_ota-23 {a lowest supply just short of the chosen unit's headroom moves the unit} -body {
+    # The tail node kappa vdd/2 - Ut ln(I / (I0 S)) reaches 4 Ut at this supply
+    set row [dict get [sizing] slow_cold]
+    set ut [dict get $row ut_v]
+    set drop [expr {$ut * log(5e-9 / ([dict get $row i0_a] * 1.5 / 4.0 / 0.5))}]
+    set limit [expr {2.0 * (4.0 * $ut + $drop) / [dict get $row kappa]}]
+    puts "  lowest supply at the limit $limit V"
+    list [lindex [sizes [::amiflatgm::size::cell [cell_options vdd_low [expr {$limit * (1 + 1e-6)}]]]] 2] \
+        [expr {[lindex [sizes [::amiflatgm::size::cell [cell_options vdd_low [expr {$limit * (1 - 1e-6)}]]]] 2] != 1.5}]
+} -result {1.5 1}
+
 test sizing-symdiff_ota-12 {the tail node equals a hand calculation at ss, -20 C and 1.62 V} -body {
     set row [dict get [sizing] slow_cold]
     set ut [dict get $row ut_v]

@@ -97,6 +97,30 @@ test sizing-topology_choice-7 {equal areas go to the fewer units, whichever sche
         [dict get $judged choice]
 } -result {1 symmetric_diffusors}
 
+test sizing-topology_choice-9 {the least area wins whichever scheme comes first} -body {
+    set small {area 1400.0 units 9 meets 1 refusal {}}
+    set large {area 2100.0 units 6 meets 1 refusal {}}
+    list [::amiflatgm::topology::least [dict create one $small two $large]] \
+        [::amiflatgm::topology::least [dict create two $large one $small]]
+} -result {one one}
+
+test sizing-topology_choice-10 {a scheme that misses the target or is refused is never chosen} -body {
+    set small {area 1400.0 units 6 meets 0 refusal {}}
+    set refused {area 1300.0 units 6 meets 1 refusal {needs a common-mode control voltage}}
+    set large {area 2100.0 units 6 meets 1 refusal {}}
+    list [::amiflatgm::topology::least [dict create one $small two $large three $refused]] \
+        [::amiflatgm::topology::least [dict create one $small three $refused]]
+} -result {two {}}
+
+test sizing-topology_choice-11 {areas half a square micron apart are equal, and 0.6 apart are not} -body {
+    set few {area 1400.0 units 6 meets 1 refusal {}}
+    set near {area 1399.6 units 9 meets 1 refusal {}}
+    set far {area 1399.4 units 9 meets 1 refusal {}}
+    list [::amiflatgm::topology::least [dict create near $near few $few]] \
+        [::amiflatgm::topology::least [dict create few $few near $near]] \
+        [::amiflatgm::topology::least [dict create few $few far $far]]
+} -result {few few far}
+
 test sizing-topology_choice-8 {bad options fail with their reason} -body {
     list [tool topology] [tool topology --target -5] [tool topology --target 40 --vcm high] \
         [tool topology --target 40 --units 1]

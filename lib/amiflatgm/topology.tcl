@@ -58,8 +58,7 @@ proc ::amiflatgm::topology::rows {units tails unit tail load} {
 # empty when no common-mode control voltage is given), units (largest
 # p + q) and fits (a path). The result holds one dict a scheme under
 # schemes, and the least-area scheme that meets the target and can be
-# offered under choice, empty when there is none. Areas within half a
-# square micron are equal, and then the fewer units win.
+# offered under choice, empty when there is none.
 proc ::amiflatgm::topology::judge {options} {
     dict with options {}
     ::amiflatgm::range::check_target $target
@@ -87,7 +86,6 @@ proc ::amiflatgm::topology::judge {options} {
     set tail $::amiflatgm::size::tail
 
     set judged [dict create]
-    set choice ""
     foreach scheme [::amiflatgm::schemes::names] {
         if {[::amiflatgm::flat::has_ratio $scheme]} {
             set flat [dict get [::amiflatgm::flat::solve $scheme] m]
@@ -126,12 +124,30 @@ proc ::amiflatgm::topology::judge {options} {
         set meets [::amiflatgm::range::reaches $result $target]
         dict set judged $scheme [dict create ratio $whole design $design half [dict get $result half] \
             meets $meets units [dict get $stock units] area $size tail_node $node refusal $refusal]
-        if {$meets && $refusal eq ""
-                && ($choice eq "" || $size < [dict get $judged $choice area] - 0.5
-                    || ($size < [dict get $judged $choice area] + 0.5
-                        && [dict get $stock units] < [dict get $judged $choice units]))} {
+    }
+    return [dict create schemes $judged choice [least $judged] narrowest $narrowest]
+}
+
+# Scheme of least area among those that meet the target and are offered
+#
+# Areas within half a square micron are equal, and then the fewer units
+# win. The result is empty when no scheme qualifies.
+proc ::amiflatgm::topology::least {judged} {
+    set choice ""
+    dict for {scheme row} $judged {
+        if {![dict get $row meets] || [dict get $row refusal] ne ""} {
+            continue
+        }
+        if {$choice eq ""} {
+            set choice $scheme
+            continue
+        }
+        set best [dict get $judged $choice]
+        set area [dict get $row area]
+        if {$area < [dict get $best area] - 0.5
+                || ($area < [dict get $best area] + 0.5 && [dict get $row units] < [dict get $best units])} {
             set choice $scheme
         }
     }
-    return [dict create schemes $judged choice $choice narrowest $narrowest]
+    return $choice
 }
