@@ -9,7 +9,7 @@ set decks [file join benches symdiff_ota]
 set post_script [file join $decks gmtool.tcl]
 set cell_netlist [file join cells symdiff_ota symdiff_ota.spice]
 set stand_in [file join $cases symdiff_ota.params]
-set log_177 [file join $cases gm0_177.log]
+set log_177 [file join $cases gm0_177.txt]
 set signoff_names {SIGNOFF_DIR SIGNOFF_PROCESS SIGNOFF_TEMP SIGNOFF_CORNER SIGNOFF_VDD}
 
 # Make a run folder under the system's temporary folder
@@ -343,7 +343,7 @@ test gmtool-post-1 {177 nS against a prediction of 172.91 nS gives +2.3654 %} -b
 # 100 (165 - 172.91) / 172.91 = -4.57463 %
 test gmtool-post-2 {165 nS against a prediction of 172.91 nS gives -4.5746 %} -body {
     set hand [expr {-100 * 7.91 / 172.91}]
-    set value [error_pct [post [file join $cases gm0_165.log] $stand_in]]
+    set value [error_pct [post [file join $cases gm0_165.txt] $stand_in]]
     list [expr {abs($value - $hand) <= 1e-4}] [expr {$value < 0}]
 } -result {1 1}
 
@@ -440,23 +440,23 @@ test gmtool-refuse-12 {a parameter file that is not a dict fails} -body {
 } -result {1 1 0}
 
 test gmtool-refuse-13 {a garbled gm0_ns fails} -body {
-    refusal [post [file join $cases gm0_garbled.log] $stand_in] {measured gm0_ns is not a number: "17x.5"}
+    refusal [post [file join $cases gm0_garbled.txt] $stand_in] {measured gm0_ns is not a number: "17x.5"}
 } -result {1 1 0}
 
 test gmtool-refuse-14 {a gm0_ns of nan fails} -body {
-    refusal [post [file join $cases gm0_nan.log] $stand_in] {measured gm0_ns is not a number: "nan"}
+    refusal [post [file join $cases gm0_nan.txt] $stand_in] {measured gm0_ns is not a number: "nan"}
 } -result {1 1 0}
 
 test gmtool-refuse-15 {a gm0_ns without a value fails} -body {
-    refusal [post [file join $cases gm0_empty.log] $stand_in] {measured gm0_ns is not a number: ""}
+    refusal [post [file join $cases gm0_empty.txt] $stand_in] {measured gm0_ns is not a number: ""}
 } -result {1 1 0}
 
 test gmtool-refuse-16 {a run that printed no gm0_ns fails} -body {
-    refusal [post [file join $cases gm0_none.log] $stand_in] "the run printed no gm0_ns"
+    refusal [post [file join $cases gm0_none.txt] $stand_in] "the run printed no gm0_ns"
 } -result {1 1 0}
 
 test gmtool-refuse-17 {a gm0_ns printed twice fails} -body {
-    refusal [post [file join $cases gm0_twice.log] $stand_in] "the run printed gm0_ns 2 times"
+    refusal [post [file join $cases gm0_twice.txt] $stand_in] "the run printed gm0_ns 2 times"
 } -result {1 1 0}
 
 test gmtool-refuse-18 {a run folder without run.log fails} -body {
