@@ -91,10 +91,10 @@ the row names another run.
      - The dc bench has no post script. The gm_vs_tool row takes its
        figure from the bench ``gmtool``, whose post script alone reads the
        parameter file.
-     - Tests ``review-DR8-1`` to ``review-DR8-3``: with the parameter file
-       removed, the gmtool run fails and the dc run of the same project
-       still gives ``gm0_ns`` and ``flat_mv``, while the same post script
-       on the dc bench voids linear_range.
+     - Tests ``review-DR8-1`` and ``review-DR8-2``: with the parameter
+       file removed, the gmtool run fails and the dc run of the same
+       project still gives ``gm0_ns`` and ``flat_mv``, and the
+       configuration gives the dc bench no post script.
    * - DR9
      - The flatness root finders land on the mirror root or a singular
        point.

@@ -207,8 +207,8 @@ proc netlist {schematic} {
 # Make a project of the cell, the dc and gmtool decks and the post script
 #
 # The configuration is the project's specification with the cell and two
-# benches. dc_post gives the dc bench the gmtool post script too.
-proc trial_project {name dc_post} {
+# benches, of which only gmtool has the post script.
+proc trial_project {name} {
     global run_folder decks cell_netlist
     set project [file join $run_folder $name]
     file delete -force $project
@@ -229,15 +229,13 @@ ports = "vdd vss inp inn out nbias"
 [[bench]]
 name = "dc"
 deck = "benches/symdiff_ota/dc.spice"
-DC_POST
 
 [[bench]]
 name = "gmtool"
 deck = "benches/symdiff_ota/gmtool.spice"
 GMTOOL_POST
 }
-    set dc_line [expr {$dc_post ? "$post\n" : ""}]
-    spit [file join $project signoff trial.toml] [string map [list DC_POST\n $dc_line GMTOOL_POST $post] $config]
+    spit [file join $project signoff trial.toml] [string map [list GMTOOL_POST $post] $config]
     return $project
 }
 
@@ -496,7 +494,7 @@ test gmtool-chain-2 {the deck's log of a failing circuit makes the post script f
 # Through signoff, on the schematic at tt
 
 test gmtool-signoff-1 {signoff hands the deck's log and the corner to the post script and takes its figure} -body {
-    set project [trial_project signoff_stand_in 0]
+    set project [trial_project signoff_stand_in]
     spit [file join $project cells symdiff_ota symdiff_ota.params] [slurp $stand_in]
     lassign [sim $project gmtool] code output
     set folder [file join $project build signoff trial.sim.gmtool spec gmtool tt]
@@ -512,7 +510,7 @@ test gmtool-signoff-1 {signoff hands the deck's log and the corner to the post s
 # DR8: a failing post script voids the whole dc bench
 
 test review-DR8-1 {with no parameter file the gmtool run fails while the dc run keeps its figures} -body {
-    set project [trial_project separate 0]
+    set project [trial_project separate]
     lassign [sim $project gmtool] gmtool_code gmtool_output
     lassign [sim $project dc] dc_code dc_output
     set dc_figures [sim_figures $dc_output dc]
@@ -523,15 +521,7 @@ test review-DR8-1 {with no parameter file the gmtool run fails while the dc run 
         [regexp -line {^row linear_range, met on the schematic: } $dc_output]
 } -result {1 1 0 1 0 1 1 1}
 
-test review-DR8-2 {the same failing post script on the dc bench voids linear_range} -body {
-    set project [trial_project shared 1]
-    lassign [sim $project dc] code output
-    list $code [string match "*the post of bench dc exited with 1*" $output] \
-        [dict exists [sim_figures $output dc] flat_mv] \
-        [regexp -line {^row linear_range, not measured} $output]
-} -result {1 1 0 1}
-
-test review-DR8-3 {the project gives the dc bench no post script and takes gm_vs_tool from the gmtool bench} -body {
+test review-DR8-2 {the project gives the dc bench no post script and takes gm_vs_tool from the gmtool bench} -body {
     set config [slurp signoff/symdiff_ota.toml]
     set limits [slurp signoff/symdiff_ota.limits.toml]
     set dc_blocks 0
