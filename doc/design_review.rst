@@ -184,8 +184,9 @@ the row names another run.
    * - P4
      - A ``meas`` of the output-conductance bench that finds no crossing
        leaves ngspice's exit status at 0. The bench then writes rows at
-       the wrong operating point (24 uA in place of 5 nA in a trial with
-       the target moved out of reach), and the table took them.
+       the wrong operating point, and the table took them. The case
+       ``tests/cases/early/unmeasured.txt`` holds such an output, with
+       24 uA in place of 5 nA.
      - high
      - ``amiflatgm early`` refuses a run whose log holds an error or a
        failed measurement, and the output reader refuses a device and
@@ -195,11 +196,13 @@ the row names another run.
      - The offset estimate takes gm/I of every device as kappa/Ut. The
        tails and the load carry their current near moderate inversion, and
        the pfet's fitted kappa (0.58 at tt and 27 C) lies above its local
-       slope at 10 nA (0.44), so the estimate reads high.
+       slope at 10 nA (0.44, finding P3), so the estimate reads high.
      - low
      - None. The estimate errs on the safe side, and the offset rule sizes
        the load for it. The extracted cell's sigma was 1.93 to 2.00 mV
-       against an estimate of 2.19 to 2.50 mV at the five corners.
+       against the tool's estimate (``::amiflatgm::size::offset`` with the
+       committed fits, commit 7ad4c6b) of 2.19 to 2.50 mV at the same
+       corners.
      - Test ``sizing-symdiff_ota-19`` holds each device's weight against a
        gate-shift simulation (inputs 1.00 against 1.00, tails 0.50 against
        0.39, mirror 1.31 against 0.97).

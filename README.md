@@ -71,11 +71,11 @@ The gain estimate is Gm0 / (gds_in 4m/(1 + 4m) + gds_load), with each gds taken 
 | range at MMGR 0.9 | +/-49.44 mV at ff and -20 C |
 | tail node | 224 mV at 1.62 V, ss and -20 C |
 | gain estimate | 44.79 dB |
-| offset estimate | 2.4996 mV at fs and 85 C (2.35 mV at tt and 27 C) |
+| offset estimate | 2.4996 mV at fs and 85 C |
 | area estimate | 1488 um2 |
 | predicted Gm0 | 172.9 nS at 27 C, 204.2 to 204.5 nS at -20 C, 145.0 nS at 85 C |
 
-The offset rule sets the load, since a 4 um load gives 2.68 mV. The gain rule sets the unit's length. At 2 um the estimate is 41.7 dB, and at 8 um it is 42.9 dB, because the kit's nfet at 5 nA has a higher output conductance at L = 8 um than at 4 um.
+The offset rule sets the load and the gain rule the unit's length. Called on the committed tables with one size changed, the tool's own estimates (`::amiflatgm::size::worst_offset` and `::amiflatgm::size::gain`, commit 7ad4c6b) give 2.68 mV for a 4 um load, and 41.7 dB for a unit 2 um long and 42.9 dB for one 8 um long. The second is lower than at 4 um because the kit's nfet at 5 nA has a higher output conductance at L = 8 um.
 
 `tests/size.test` holds each estimate against a hand calculation or a second simulation. In the run of that file on commit 7ad4c6b the predicted Gm0 at tt and 27 C was 172.91 nS against 174.31 nS from the dc bench on the schematic (+0.81 %), and the gain estimate 44.79 dB against 44.99 dB from the gain bench. The test that builds the layout found a bounding box of 44.78 um by 33.24 um, 1488.5 um2, equal to the estimate. A gate-shift simulation, which moves the gate of each device by 1 mV in turn, gave weights of 0.999 and 1.001 for the inputs, 0.39 for the tails and 0.97 for the mirror, against the tool's 1, 0.5 and 1.31. The tool takes gm/I of every device as kappa/Ut, while the tails and the load carry their current near moderate inversion, so its offset estimate reads high. The rounding error of two pairs at m = 2 + sqrt(3) with 16 units is drawn 11:3, with G''(0)/G(0) = 1 - 6pq/(p + q)^2 = -1/98, and the test holds it and the range change (-2.174 mV at Ut = 25.7 mV, kappa = 0.7 and MMGR 0.99) against a computation of its own.
 
@@ -130,7 +130,7 @@ The nfet kappa stays between 0.668 and 0.672 at every process and temperature, a
 | 8 | 0.855 | 5.85 | 0.093 | 108 |
 | 16 | 0.788 | 6.34 | 0.077 | 130 |
 
-The table is the committed one, written by `make early` on commit 7ad4c6b. The output conductance does not fall steadily with length. The kit's model gives the same figures as its own gds at every length within 1.2 %, and `tests/early.test` holds the nfet at 4 um and the pfet at 8 um against an operating-point run of the device within 5 %.
+The table is the committed one. The CI run of commit 46fbd80 measured it afresh and found it equal. The output conductance does not fall steadily with length, and `tests/early.test` holds the nfet at 4 um and the pfet at 8 um against the kit model's own gds in an operating-point run of the device within 5 % (ratios 0.999 and 0.989 in that CI run).
 
 ## The cell
 
