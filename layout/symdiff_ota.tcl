@@ -415,28 +415,26 @@ dict for {name device} $devices {
     }
 }
 
-# Split the inputs over both rows of the common-centroid array
+# Split both pairs over the two rows of the common-centroid array
 set input_a [dict get $roles input_a]
 set input_b [dict get $roles input_b]
 set diffusor_c [dict get $roles diffusor_c]
 set diffusor_d [dict get $roles diffusor_d]
-set units_input [dict get $devices $input_a m]
-if {$units_input % 2 != 0 || [dict get $devices $input_b m] != $units_input} {
-    error "inputs $input_a and $input_b need an equal and even unit count"
-}
-if {[dict get $devices $diffusor_c m] != [dict get $devices $diffusor_d m]} {
-    error "diffusors $diffusor_c and $diffusor_d need an equal unit count"
-}
 set halves $devices
-foreach name [list $input_a $input_b] {
-    dict set halves $name m [expr {$units_input / 2}]
+foreach {first second what} [list $input_a $input_b inputs $diffusor_c $diffusor_d diffusors] {
+    set units [dict get $devices $first m]
+    if {$units % 2 != 0 || [dict get $devices $second m] != $units} {
+        error "$what $first and $second need an equal and even unit count"
+    }
+    dict set halves $first m [expr {$units / 2}]
+    dict set halves $second m [expr {$units / 2}]
 }
 
 # Make every row a list of unit slots
 set tails [dict get $roles tails]
 set row_tails [unit_row $devices $tails down tail]
-set row_lower [unit_row $halves [list $input_b $diffusor_d $input_a] up lower]
-set row_upper [unit_row $halves [list $input_a $diffusor_c $input_b] up upper]
+set row_lower [unit_row $halves [list $input_b $diffusor_d $diffusor_c $input_a] up lower]
+set row_upper [unit_row $halves [list $input_a $diffusor_c $diffusor_d $input_b] up upper]
 set row_loads [unit_row $devices [dict get $roles loads] down load]
 set nets_tails [row_nets $row_tails]
 set nets_loads [row_nets $row_loads]

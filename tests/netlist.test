@@ -35,10 +35,10 @@ test netlist-cell-2 {the cell netlist gives every device and size} -body {
     }
     join $rows \n
 } -result [join {
-    {XM1 sky130_fd_pr__nfet_01v8 nmos {d d1 g inp s s1 b vss} 1.5 4 1 2}
-    {XM2 sky130_fd_pr__nfet_01v8 nmos {d out g inn s s2 b vss} 1.5 4 1 2}
-    {XM3 sky130_fd_pr__nfet_01v8 nmos {d s1 g inp s s2 b vss} 1.5 4 1 1}
-    {XM4 sky130_fd_pr__nfet_01v8 nmos {d s1 g inn s s2 b vss} 1.5 4 1 1}
+    {XM1 sky130_fd_pr__nfet_01v8 nmos {d d1 g inp s s1 b vss} 1 4 1 4}
+    {XM2 sky130_fd_pr__nfet_01v8 nmos {d out g inn s s2 b vss} 1 4 1 4}
+    {XM3 sky130_fd_pr__nfet_01v8 nmos {d s1 g inp s s2 b vss} 1 4 1 2}
+    {XM4 sky130_fd_pr__nfet_01v8 nmos {d s1 g inn s s2 b vss} 1 4 1 2}
     {XM5 sky130_fd_pr__nfet_01v8 nmos {d s1 g nbias s vss b vss} 1 8 1 1}
     {XM6 sky130_fd_pr__nfet_01v8 nmos {d s2 g nbias s vss b vss} 1 8 1 1}
     {XM7 sky130_fd_pr__pfet_01v8 pmos {d d1 g d1 s vdd b vdd} 5 8 1 1}

@@ -112,16 +112,20 @@ test sizing-rounding_error-3 {the range change of two pairs at 11:3 equals a sec
         [expr {[dict get $error change] < 0}]
 } -result {1 1 1}
 
-test sizing-rounding_error-4 {symmetric diffusors are drawn 1:2 with no rounding error} -body {
+test sizing-rounding_error-4 {symmetric diffusors are drawn 2:4 with no rounding error} -body {
     set error [dict get [sizing] rounding]
     list [dict get [sizing] ratio p] [dict get [sizing] ratio q] \
         [expr {abs([dict get $error curvature]) < 1e-8}] [expr {abs([dict get $error change]) < 1e-12}]
-} -result {1 2 1 1}
+} -result {2 4 1 1}
 
-test sizing-rounding_error-5 {an even q is kept when asked for, and 0.25 at a limit of 4 becomes 1:2} -body {
-    list [dict get [::amiflatgm::size::ratio 0.25 16 1] q] [dict get [::amiflatgm::size::ratio 0.25 4 1] q] \
-        [dict get [::amiflatgm::size::ratio 0.25 4] q]
-} -result {4 2 3}
+test sizing-rounding_error-5 {an even p and q are kept when asked for} -body {
+    # 0.25 is 2:8 when both are even, 2:4 at a limit of 6 and 1:4 when either may be odd;
+    # 0.5 is 2:4 rather than 1:2
+    lmap {m limit even} {0.25 16 1 0.25 6 1 0.25 16 0 0.5 16 1 0.5 16 0} {
+        set whole [::amiflatgm::size::ratio $m $limit $even]
+        format %d:%d [dict get $whole p] [dict get $whole q]
+    }
+} -result {2:8 2:4 1:4 2:4 1:2}
 
 test sizing-rounding_error-6 {a tie goes to the fewer units} -body {
     # 1.5 is 3:2 and 6:4 alike
@@ -132,15 +136,15 @@ test sizing-rounding_error-6 {a tie goes to the fewer units} -body {
 test sizing-rounding_error-7 {a bad ratio or limit fails} -body {
     list [catch {::amiflatgm::size::ratio 0 16} one] $one \
         [catch {::amiflatgm::size::ratio 0.5 1} two] $two \
-        [catch {::amiflatgm::size::ratio 0.5 2 1} three] $three \
+        [catch {::amiflatgm::size::ratio 0.5 3 1} three] $three \
         [catch {::amiflatgm::size::ratio x 16} four] $four
-} -result {1 {ratio must be a positive number, got "0"} 1 {unit limit must be a whole number of at least 2, got "1"} 1 {no ratio of whole units fits a limit of 2 units with an even q} 1 {ratio must be a positive number, got "x"}}
+} -result {1 {ratio must be a positive number, got "0"} 1 {unit limit must be a whole number of at least 2, got "1"} 1 {no ratio of whole units fits a limit of 3 units with an even p and q} 1 {ratio must be a positive number, got "x"}}
 
 # The cell's sizing
 
-test sizing-symdiff_ota-1 {the cell is sized 1:2 with the committed unit, load and tails} -body {
+test sizing-symdiff_ota-1 {the cell is sized 2:4 with the committed unit, load and tails} -body {
     sizes [sizing]
-} -result {1 2 1.5 4 5 8 1 8}
+} -result {2 4 1 4 5 8 1 8}
 
 test sizing-symdiff_ota-2 {the range is judged at the fitted corner of least range} -body {
     set narrowest [dict get [sizing] narrowest]
@@ -171,7 +175,7 @@ test sizing-symdiff_ota-5 {the offset estimate equals a hand calculation at fs a
     # A_VT of 3.356 and 5.856 mV um from the kit; kappa from the fit table
     set kappa_n [dict get [::amiflatgm::fit::lookup $fits nfet_01v8 fs 85] kappa]
     set kappa_p [dict get [::amiflatgm::fit::lookup $fits pfet_01v8 fs 85] kappa]
-    set input [expr {3.356 / sqrt(2 * 1.5 * 4)}]
+    set input [expr {3.356 / sqrt(4 * 1 * 4)}]
     set tail [expr {0.5 * 3.356 / sqrt(1 * 8)}]
     set mirror [expr {$kappa_p / $kappa_n * 1.5 * 5.856 / sqrt(5 * 8)}]
     set hand [expr {sqrt(2 * ($input ** 2 + $tail ** 2 + $mirror ** 2))}]
@@ -183,9 +187,9 @@ test sizing-symdiff_ota-5 {the offset estimate equals a hand calculation at fs a
 } -result {fs 85 1}
 
 test sizing-symdiff_ota-6 {an offset specification just past twice the estimate keeps the load, one just short does not} -body {
-    # The estimate of the 5 um load is 2.49956 mV, so 4.9992 mV holds it and 4.9990 mV does not
-    list [lindex [sizes [::amiflatgm::size::cell [cell_options offset 4.9992e-3]]] 4] \
-        [lindex [sizes [::amiflatgm::size::cell [cell_options offset 4.9990e-3]]] 4]
+    # The estimate of the 5 um load is 2.40385 mV, so 4.8078 mV holds it and 4.8076 mV does not
+    list [lindex [sizes [::amiflatgm::size::cell [cell_options offset 4.8078e-3]]] 4] \
+        [lindex [sizes [::amiflatgm::size::cell [cell_options offset 4.8076e-3]]] 4]
 } -result {5 6}
 
 test sizing-symdiff_ota-7 {the worst offset is found whichever corner comes first} -body {
@@ -216,33 +220,33 @@ test sizing-symdiff_ota-9 {the search prefers less area, then less offset, in ei
 } -result {1 0 1 0 0}
 
 test sizing-symdiff_ota-10 {the inversion coefficient of the unit equals a hand calculation} -body {
-    # 5 nA in a unit of W/L = 1.5/4 against the least Ispec of the fitted W/L = 2/4
+    # 2.5 nA in a unit of W/L = 1/4 against the least Ispec of the fitted W/L = 2/4
     set least ""
     foreach row $fits {
         if {[dict get $row device] eq "nfet_01v8" && ($least eq "" || [dict get $row ispec_a] < $least)} {
             set least [dict get $row ispec_a]
         }
     }
-    set hand [expr {5e-9 / ($least * (1.5 / 4.0) / 0.5)}]
+    set hand [expr {2.5e-9 / ($least * (1.0 / 4.0) / 0.5)}]
     puts "  hand $hand, tool [dict get [sizing] unit_ic]"
     expr {[apart [dict get [sizing] unit_ic] $hand] < 1e-9 && $hand < 0.1}
 } -result 1
 
 test sizing-symdiff_ota-11 {a unit just past weak inversion is refused} -body {
-    # At 0.1 the unit W/L must exceed 5 nA / (0.1 Ispec / 0.5); a 0.5 um by 16 um unit is past it
+    # At 0.1 the unit W/L must exceed 2.5 nA / (0.1 Ispec / 0.5); a 0.5 um by 16 um unit is past it
     set least [::amiflatgm::size::least_ispec $fits nfet_01v8 0.5 16]
-    set ic [expr {5e-9 / $least}]
+    set ic [expr {2.5e-9 / $least}]
     puts "  inversion coefficient of a 0.5 um by 16 um unit: $ic"
     expr {$ic > 0.1}
 } -result 1
 
 test sizing-symdiff_ota-21 {an Ib that puts the chosen unit just past an inversion coefficient of 0.1 moves the unit} -body {
-    # The unit of 1.5 um by 4 um carries Ib/4, so it reaches 0.1 at Ib = 0.4 Ispec
-    set limit [expr {0.4 * [::amiflatgm::size::least_ispec $fits nfet_01v8 1.5 4]}]
+    # The unit of 1 um by 4 um carries Ib/8, so it reaches 0.1 at Ib = 0.8 Ispec
+    set limit [expr {0.8 * [::amiflatgm::size::least_ispec $fits nfet_01v8 1 4]}]
     puts "  Ib at the limit [expr {1e9 * $limit}] nA"
     list [lindex [sizes [::amiflatgm::size::cell [cell_options ib [expr {$limit * (1 - 1e-6)}]]]] 2] \
-        [expr {[lindex [sizes [::amiflatgm::size::cell [cell_options ib [expr {$limit * (1 + 1e-6)}]]]] 2] != 1.5}]
-} -result {1.5 1}
+        [expr {[lindex [sizes [::amiflatgm::size::cell [cell_options ib [expr {$limit * (1 + 1e-6)}]]]] 2] != 1}]
+} -result {1 1}
 
 test sizing-symdiff_ota-22 {a gain floor just above the chosen estimate moves the sizing} -body {
     set estimate [dict get [sizing] gain_db]
@@ -256,17 +260,17 @@ test sizing-symdiff_ota-23 {a lowest supply just short of the chosen unit's head
     # The tail node kappa vdd/2 - Ut ln(I / (I0 S)) reaches 4 Ut at this supply
     set row [dict get [sizing] slow_cold]
     set ut [dict get $row ut_v]
-    set drop [expr {$ut * log(5e-9 / ([dict get $row i0_a] * 1.5 / 4.0 / 0.5))}]
+    set drop [expr {$ut * log(2.5e-9 / ([dict get $row i0_a] * 1.0 / 4.0 / 0.5))}]
     set limit [expr {2.0 * (4.0 * $ut + $drop) / [dict get $row kappa]}]
     puts "  lowest supply at the limit $limit V"
     list [lindex [sizes [::amiflatgm::size::cell [cell_options vdd_low [expr {$limit * (1 + 1e-6)}]]]] 2] \
-        [expr {[lindex [sizes [::amiflatgm::size::cell [cell_options vdd_low [expr {$limit * (1 - 1e-6)}]]]] 2] != 1.5}]
-} -result {1.5 1}
+        [expr {[lindex [sizes [::amiflatgm::size::cell [cell_options vdd_low [expr {$limit * (1 - 1e-6)}]]]] 2] != 1}]
+} -result {1 1}
 
 test sizing-symdiff_ota-12 {the tail node equals a hand calculation at ss, -20 C and 1.62 V} -body {
     set row [dict get [sizing] slow_cold]
     set ut [dict get $row ut_v]
-    set hand [expr {[dict get $row kappa] * 0.81 - $ut * log(5e-9 / ([dict get $row i0_a] * 1.5 / 4.0 / 0.5))}]
+    set hand [expr {[dict get $row kappa] * 0.81 - $ut * log(2.5e-9 / ([dict get $row i0_a] * 1.0 / 4.0 / 0.5))}]
     puts "  hand [expr {1e3 * $hand}] mV, tool [expr {1e3 * [dict get [sizing] tail_node]}] mV"
     list [dict get $row process] [dict get $row temp_c] [expr {abs([dict get [sizing] tail_node] - $hand) < 1e-12}]
 } -result {ss -20 1}

@@ -47,23 +47,22 @@ proc verdict {judged} {
     list $meets $offered [dict get $judged choice]
 }
 
-# At realisable ratios three pairs reach any target that diode degeneration
-# reaches, so the case of only diode degeneration and diffusors is made with
-# a limit of 4 units, which leaves three pairs with no ratio and the single
-# diffusor at 1:2.
-test sizing-topology_choice-1 {only diode degeneration and symmetric diffusors meet, and the diode has no headroom} -body {
-    set judged [judge target 0.036 mmgr 0.95 units 4]
+# With both pair schemes split over two rows, diffusors need an even p and q,
+# so a limit of 6 units leaves three pairs with no ratio, draws symmetric
+# diffusors 2:4 and lets two pairs reach further at 4:1 in fewer units.
+test sizing-topology_choice-1 {at 6 units diode degeneration, symmetric diffusors and two pairs meet, and the diode has no headroom} -body {
+    set judged [judge target 0.036 mmgr 0.95 units 6]
     foreach scheme {basic_pair diode_degeneration single_diffusor symmetric_diffusors two_pairs three_pairs} {
         puts [format "  %-20s +/-%.2f mV %s" $scheme [expr {1e3 * [dict get $judged schemes $scheme half]}] \
             [dict get $judged schemes $scheme refusal]]
     }
     list {*}[verdict $judged] [dict get $judged schemes three_pairs refusal]
-} -result {{diode_degeneration symmetric_diffusors} symmetric_diffusors symmetric_diffusors {no ratio within 4 units}}
+} -result {{diode_degeneration symmetric_diffusors two_pairs} {symmetric_diffusors two_pairs} two_pairs {no ratio within 6 units}}
 
 test sizing-topology_choice-2 {the command names the least-area scheme that meets the target} -body {
-    lassign [tool topology --target 36 --mmgr 0.95 --units 4] code output
+    lassign [tool topology --target 36 --mmgr 0.95 --units 6] code output
     list $code [lindex [split $output \n] end]
-} -result {0 {topology: least area symmetric_diffusors, 1399 um2}}
+} -result {0 {topology: least area two_pairs, 1399 um2}}
 
 test sizing-topology_choice-3 {the single diffusor is offered only with a common-mode control voltage} -body {
     list [dict get [judge] schemes single_diffusor refusal] [dict get [judge vcm 0.9] schemes single_diffusor refusal]
@@ -87,15 +86,15 @@ test sizing-topology_choice-6 {the area of three pairs and two pairs grows with 
     }
     list $rows [expr {[dict get $judged schemes symmetric_diffusors area] < [dict get $judged schemes three_pairs area]}] \
         [expr {[dict get $judged schemes three_pairs area] < [dict get $judged schemes two_pairs area]}]
-} -result {{6 20 28} 1 1}
+} -result {{12 20 28} 1 1}
 
-test sizing-topology_choice-7 {equal areas go to the fewer units, whichever scheme comes first} -body {
-    # At 2.4 V and with a control voltage the single diffusor (9 units) and
-    # symmetric diffusors (6 units) are offered at the same estimated area
-    set judged [judge vcm 0.9 vdd_low 2.4]
-    list [expr {abs([dict get $judged schemes single_diffusor area] - [dict get $judged schemes symmetric_diffusors area]) < 0.5}] \
-        [dict get $judged choice]
-} -result {1 symmetric_diffusors}
+test sizing-topology_choice-7 {equal areas go to the fewer units} -body {
+    # At 3 V diode degeneration (8 units) has its headroom and two pairs
+    # (10 units) are offered at the same estimated area
+    set judged [judge target 0.036 mmgr 0.95 units 6 vdd_low 3.0]
+    list [expr {abs([dict get $judged schemes diode_degeneration area] - [dict get $judged schemes two_pairs area]) < 0.5}] \
+        [dict get $judged schemes diode_degeneration refusal] [dict get $judged choice]
+} -result {1 {} diode_degeneration}
 
 test sizing-topology_choice-9 {the least area wins whichever scheme comes first} -body {
     set small {area 1400.0 units 9 meets 1 refusal {}}

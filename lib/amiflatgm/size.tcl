@@ -54,8 +54,9 @@ proc ::amiflatgm::size::mismatch {kit} {
 
 # Ratio p:q of whole units nearest to m, with p + q at most limit
 #
-# With even set, q must be even, because the layout splits each input over
-# two rows. Ties go to the fewer units.
+# With even set, p and q must both be even, because the layout splits each
+# input and each diffusor over two rows so that both pairs share one
+# centroid. Ties go to the fewer units.
 proc ::amiflatgm::size::ratio {m limit {even 0}} {
     if {![string is double -strict $m] || $m <= 0} {
         return -code error "ratio must be a positive number, got \"$m\""
@@ -68,7 +69,8 @@ proc ::amiflatgm::size::ratio {m limit {even 0}} {
         if {$even && $q % 2} {
             continue
         }
-        foreach p [list [expr {int(floor($m * $q))}] [expr {int(ceil($m * $q))}]] {
+        set step [expr {$even ? 2 : 1}]
+        foreach p [list [expr {$step * int(floor($m * $q / $step))}] [expr {$step * int(ceil($m * $q / $step))}]] {
             if {$p < 1 || $p + $q > $limit} {
                 continue
             }
@@ -80,7 +82,7 @@ proc ::amiflatgm::size::ratio {m limit {even 0}} {
         }
     }
     if {$best eq ""} {
-        return -code error "no ratio of whole units fits a limit of $limit units[expr {$even ? { with an even q} : {}}]"
+        return -code error "no ratio of whole units fits a limit of $limit units[expr {$even ? { with an even p and q} : {}}]"
     }
     dict set best m [expr {double([dict get $best p]) / [dict get $best q]}]
     return $best
