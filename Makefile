@@ -9,8 +9,10 @@ JOBS ?= 2
 CELL = symdiff_ota
 BENCHES = op dc offset gain gmtool
 DECKS = $(BENCHES:%=build/benches/$(CELL)/%.spice)
+SWEEPS = gmsweep
+SWEEP_DECKS = $(SWEEPS:%=build/benches/$(CELL)/%.spice)
 
-.PHONY: all test test-equations time-schemes layout benches decks fits fit-table early early-table views cell signoff clean
+.PHONY: all test test-equations time-schemes layout check-layout benches decks sweep-decks gm-plot fits fit-table early early-table views cell signoff clean
 
 all: layout benches signoff
 
@@ -23,8 +25,20 @@ build/gds/$(CELL).gds: layout/$(CELL).tcl layout/netlist.tcl cells/$(CELL)/$(CEL
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$(CELL).tcl < /dev/null
 	test -s $@
 
+# check the guard rings, the matched pairs and the row-end dummies
+MATCHED = --group inputs=XM1,XM2 --group diffusors=XM3,XM4
+
+check-layout: build/gds/$(CELL).gds
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set"; exit 1; }
+	$(PYTHON_EXE) layout/check_layout.py $< $(MATCHED)
+
 # netlist the testbenches into build/benches
-benches: $(DECKS)
+# The sweep decks are netlisted too, because the rebuilt check of sign-off
+# compares every committed deck of the cell with a fresh one.
+benches: $(DECKS) $(SWEEP_DECKS)
+
+# netlist only the sweep testbenches, which sign-off and CI never simulate
+sweep-decks: $(SWEEP_DECKS)
 
 build/benches/$(CELL)/%.spice: benches/$(CELL)/%.sch cells/$(CELL)/$(CELL).sym cells/$(CELL)/$(CELL).sch benches/netlist.sh
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
@@ -33,7 +47,7 @@ build/benches/$(CELL)/%.spice: benches/$(CELL)/%.sch cells/$(CELL)/$(CELL).sym c
 
 # copy freshly netlisted decks over the committed ones
 decks: benches
-	cp $(DECKS) benches/$(CELL)/
+	cp $(DECKS) $(SWEEP_DECKS) benches/$(CELL)/
 
 # fit the device model at every process and temperature, JOBS runs at once
 fits: build/fit/fits.tsv
@@ -71,13 +85,19 @@ $(VIEWS:%=build/views/$(CELL)/%) &: benches/fit/fits.tsv benches/fit/early.tsv $
 cell: views
 	cp $(VIEWS:%=build/views/$(CELL)/%) cells/$(CELL)/
 
+# sweep Gm against differential input at every corner and plot it, JOBS runs at once
+gm-plot: layout
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	signoff sim signoff/sweeps/$(CELL).toml gmsweep -j $(JOBS) --out build/sweeps/gmsweep
+	tclsh doc/plots/gm_vs_vdm.tcl --sweeps build/sweeps/gmsweep --png docs/$(CELL)_gm.png
+
 signoff: layout benches fits early views
 	signoff run signoff/$(CELL).toml
 
 test:
 	tclsh tests/all.tcl
 	rm -rf build/gds build/benches build/fit build/views
-	$(MAKE) layout benches fits early views
+	$(MAKE) layout check-layout benches fits early views
 	signoff run signoff/$(CELL).toml
 
 # run only the scheme equation tests

@@ -3,7 +3,7 @@ Design review findings
 
 This table carries every finding of the design review of the architecture
 (DR1 to DR14) and the findings made while the cell benches, the device
-fits and the sizing were built (P1 to P5). The two cases of the second review of the plan are DR13 (crossings
+fits, the sizing and the layout check were built (P1 to P6). The two cases of the second review of the plan are DR13 (crossings
 that run only the op bench) and DR14 (a one-sided target). Severity is high
 where a block out of its specification could be signed off or a met row
 could never pass, medium where a check would mislead but a later check would
@@ -125,8 +125,12 @@ the row names another run.
    * - DR12
      - The guard-ring check was tested only on a removed ring.
      - high
-     - The guard-ring check is not built yet.
-     - Pending as ``amiflatgm:review:DR12``.
+     - The check in ``layout/check_layout.py`` looks for a p+ tap ring
+       whose hole holds every NMOS gate, so a ring cut open anywhere
+       fails like a removed one. The cut case opens the ring's diffusion
+       over 0.4 um and leaves its li and metal joined.
+     - Tests ``layout-guard_ring_check-2`` (removed) and ``review-DR12-1``
+       (one gap), and the fault ``guard_ring_missing``.
    * - DR13
      - The corner crossings ran only the op bench, which sees the supply
        current and not a lost linear range, gain or offset.
@@ -206,3 +210,16 @@ the row names another run.
      - Test ``sizing-symdiff_ota-19`` holds each device's weight against a
        gate-shift simulation (inputs 1.00 against 1.00, tails 0.50 against
        0.39, mirror 1.31 against 0.97).
+   * - P6
+     - The cell drawn 1:2 had one unit a diffusor, so XM3 sat in the upper
+       row and XM4 in the lower, one above the other. The layout check put
+       their centroids 6.71 um apart on the GDS of commit 7117056, and a
+       vertical gradient reaches the diffusor pair in full.
+     - medium
+     - The tool draws the ratio with an even p as well as an even q, so the
+       cell is now 2:4 with W = 1 um units, and each row holds one unit of
+       each diffusor in crossed order. The range and the flat ratio are
+       unchanged.
+     - Tests ``layout-centroid-1`` to ``layout-centroid-5`` and
+       ``sizing-rounding_error-5``, and ``make check-layout`` in every CI
+       run.
