@@ -11,9 +11,9 @@ still catch the fault, and low where only the plan is affected.
 
 A finding whose part is not built yet is listed in ``signoff/pending`` under
 ``amiflatgm:review:ID``. Where a row gives sign-off figures of the cell,
-they come from ``signoff run signoff/symdiff_ota.toml -v`` on commit
-7ad4c6b, after extraction, at the five corners of the specification, unless
-the row names another run.
+they come from ``signoff run signoff/symdiff_ota.toml`` in the CI run of a
+fresh clone of commit 07f4932, after extraction, at the five corners of the
+specification, unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -44,15 +44,15 @@ the row names another run.
      - The cell takes an ``nbias`` gate line. Each bench feeds it from a
        diode-connected nfet of the tail size carrying Ib/2, outside the
        cell's vdd pin.
-     - Sign-off run: supply_current at most 20.33 nA (ff_hot) and
-       bias_delivered at least 19.06 nA (ss_cold). The fault
-       ``tail_drain_open_bias`` is caught at 12.55 to 13.26 nA.
+     - Sign-off run: supply_current at most 20.36 nA (ff_hot) and
+       bias_delivered at least 19.08 nA (ss_cold). The fault
+       ``tail_drain_open_bias`` is caught at 12.56 to 13.28 nA.
    * - DR3
      - The offset row ran its mismatch samples at tt only.
      - high
      - The locked row names all five corners.
      - Sign-off run: 40 sample runs at each of the five corners (200 run
-       folders), sigma 1.93 to 2.00 mV. Bench tests ``bench-offset-*``.
+       folders), sigma 2.10 to 2.18 mV. Bench tests ``bench-offset-*``.
    * - DR4
      - Views rebuilt in place compare with themselves.
      - medium
@@ -202,11 +202,16 @@ the row names another run.
        the pfet's fitted kappa (0.58 at tt and 27 C) lies above its local
        slope at 10 nA (0.44, finding P3), so the estimate reads high.
      - low
-     - None. The estimate errs on the safe side, and the offset rule sizes
-       the load for it. The extracted cell's sigma was 1.93 to 2.00 mV
-       against the tool's estimate (``::amiflatgm::size::offset`` with the
-       committed fits, commit 7ad4c6b) of 2.19 to 2.50 mV at the same
-       corners.
+     - None. The offset rule holds the estimate to half the
+       specification's limit, which leaves room for the error. The
+       extracted cell's sigma was 2.105, 2.106, 2.183, 2.096 and 2.168 mV
+       at tt, ss_cold, ss_hot, ff_cold and ff_hot, against the tool's
+       estimate (``::amiflatgm::size::offset`` with the committed fits,
+       commit ad0919e) of 2.245, 2.078, 2.397, 2.077 and 2.404 mV. So the
+       estimate reads high when hot, but 0.9 to 1.3 % low when cold, which
+       lies well inside the spread of a 40-sample sigma (about 11 %). The
+       1:2 cell of W = 1.5 um units read high at every corner (1.93 to
+       2.00 mV against 2.19 to 2.50 mV, commit 7ad4c6b).
      - Test ``sizing-symdiff_ota-19`` holds each device's weight against a
        gate-shift simulation (inputs 1.00 against 1.00, tails 0.50 against
        0.39, mirror 1.31 against 0.97).

@@ -189,7 +189,7 @@ def unit_device(name):
 def centroid(units):
     xs = [unit["centre"][0] for unit in units]
     ys = [unit["centre"][1] for unit in units]
-    return sum(xs) / len(xs) + 0.0, sum(ys) / len(ys) + 0.0
+    return round(sum(xs) / len(xs), 6) + 0.0, round(sum(ys) / len(ys), 6) + 0.0
 
 
 def check_group(label, members, placed):

@@ -13,7 +13,7 @@ Run both commands from the top of the repository.
 | `make` | draws the cell layout, netlists the testbenches and runs sign-off on the cell |
 | `make test` | runs the tests, rebuilds the fits, the output conductances, the cell's views, the layout and the bench decks from source, and runs sign-off on the cell |
 
-Other targets are `make test-equations` (runs only the scheme equation tests), `make time-schemes` (times the scheme table), `make layout` (writes `build/gds/symdiff_ota.gds`), `make fits` (fits the devices into `build/fit/fits.tsv`, `JOBS` runs at once, 2 by default), `make fit-table` (copies that table over the committed one), `make early` (measures the output conductances into `build/fit/early.tsv`), `make early-table` (copies that table over the committed one), `make views` (sizes the cell into `build/views/symdiff_ota/`), `make cell` (copies those views over `cells/symdiff_ota/`), `make benches` (netlists the xschem testbenches into `build/benches/`), `make decks` (copies those decks over the committed ones after you edit a testbench or the cell) and `make clean`.
+Other targets are `make test-equations` (runs only the scheme equation tests), `make time-schemes` (times the scheme table), `make layout` (writes `build/gds/symdiff_ota.gds`), `make check-layout` (checks its guard rings, matched pairs and dummies), `make gm-plot` (sweeps Gm against the differential input at every corner and draws the datasheet's plot, outside CI), `make fits` (fits the devices into `build/fit/fits.tsv`, `JOBS` runs at once, 2 by default), `make fit-table` (copies that table over the committed one), `make early` (measures the output conductances into `build/fit/early.tsv`), `make early-table` (copies that table over the committed one), `make views` (sizes the cell into `build/views/symdiff_ota/`), `make cell` (copies those views over `cells/symdiff_ota/`), `make benches` (netlists the xschem testbenches into `build/benches/`), `make decks` (copies those decks over the committed ones after you edit a testbench or the cell) and `make clean`.
 
 ## Tools
 
@@ -46,7 +46,7 @@ The flat ratio is found by bisection in L = ln m. The pair schemes are even in L
 
 `amiflatgm size` sizes `symdiff_ota` from a one-sided linear-range target at an MMGR, the bias current and the supply range. `make views` runs it with the specification's inputs, `--target 40 --mmgr 0.9 --ib 20e-9 --vdd-low 1.62 --vdd-high 1.98`, and writes the views to `build/views/symdiff_ota/`. `make cell` copies them over `cells/symdiff_ota/`. Sign-off's rebuilt check compares the two folders in every run, so a view that was edited by hand or not written again after a change fails. The tool reads the committed fit table, the committed output-conductance table and the kit's mismatch coefficients.
 
-The scheme of the cell is always symmetric diffusors. The tool takes the flat ratio from the paper's closed form and draws it as p:q whole units (diffusor to input) with p + q at most `--units` (16). q must be even, because the layout splits each input over two rows. The range is judged at the fitted corner whose Ut/kappa is least, so where the range is narrowest, and the one-sided target is held against LR/2. A target that the ratio cannot meet stops the tool with exit code 1 and the range it reaches. The rounding error is given as G''(0)/G(0), in x = kappa VDM / Ut, and as the change of the one-sided range against the flat ratio.
+The scheme of the cell is always symmetric diffusors. The tool takes the flat ratio from the paper's closed form and draws it as p:q whole units (diffusor to input) with p + q at most `--units` (16). p and q must both be even, because the layout splits each input and each diffusor over the two rows of a common-centroid array. The range is judged at the fitted corner whose Ut/kappa is least, so where the range is narrowest, and the one-sided target is held against LR/2. A target that the ratio cannot meet stops the tool with exit code 1 and the range it reaches. The rounding error is given as G''(0)/G(0), in x = kappa VDM / Ut, and as the change of the one-sided range against the flat ratio.
 
 The unit and the load are then searched over widths of 0.5 to 8 um and the lengths of the output-conductance table. Every candidate must keep the rules below, and the one of least estimated area wins. The tails take the size of the shared bias reference (W = 1 um, L = 8 um), because `nbias` mirrors it one to one.
 
@@ -59,40 +59,40 @@ The unit and the load are then searched over widths of 0.5 to 8 um and the lengt
 
 The gain estimate is Gm0 / (gds_in 4m/(1 + 4m) + gds_load), with each gds taken as Ib/2 over the device's Early voltage. The factor on the output device holds because a rise at the output pushes current through the diffusors into the other input, whose drop the mirror returns. The offset estimate refers each device's VT spread, A_VT / sqrt(WL) with A_VT from the kit (3.356 mV um for the nfet and 5.856 mV um for the pfet), to the input. The input devices count one to one, the tails by 1/(4m) and the mirror by (kappa_p / kappa_n) (1 + 4m)/(4m), and the diffusors, which carry no current at zero input, not at all. The area is the bounding box of the rows that `layout/symdiff_ota.tcl` draws, with the side and row overheads taken from one build of that script. The predicted Gm0 is Ib (kappa / Ut) a/(1 + a) with a = 2m/(1 + 2m), at every fitted process and temperature, with the nfet's fitted kappa.
 
-`bin/amiflatgm size` on commit 7ad4c6b printed this sizing.
+`bin/amiflatgm size` on commit ad0919e printed this sizing.
 
 | Item | Value |
 |---|---|
-| ratio | 1:2 (one diffusor unit to two input units), the flat ratio exactly |
+| ratio | 2:4 (two diffusor units to four input units), the flat ratio exactly |
 | rounding error | G''(0)/G(0) = 3.3e-10 (round-off of the finite differences), range change 0 |
-| unit | W = 1.5 um, L = 4 um, inversion coefficient 0.025 |
+| unit | W = 1 um, L = 4 um, inversion coefficient 0.019 |
 | load | W = 5 um, L = 8 um |
 | tails | W = 1 um, L = 8 um |
 | range at MMGR 0.9 | +/-49.44 mV at ff and -20 C |
-| tail node | 224 mV at 1.62 V, ss and -20 C |
+| tail node | 230 mV at 1.62 V, ss and -20 C |
 | gain estimate | 44.79 dB |
-| offset estimate | 2.4996 mV at fs and 85 C |
-| area estimate | 1488 um2 |
+| offset estimate | 2.404 mV at fs and 85 C |
+| area estimate | 1549 um2 |
 | predicted Gm0 | 172.9 nS at 27 C, 204.2 to 204.5 nS at -20 C, 145.0 nS at 85 C |
 
-The offset rule sets the load and the gain rule the unit's length. Called on the committed tables with one size changed, the tool's own estimates (`::amiflatgm::size::worst_offset` and `::amiflatgm::size::gain`, commit 7ad4c6b) give 2.68 mV for a 4 um load, and 41.7 dB for a unit 2 um long and 42.9 dB for one 8 um long. The second is lower than at 4 um because the kit's nfet at 5 nA has a higher output conductance at L = 8 um.
+The offset rule sets the load and the unit's width, and the gain rule the unit's length. Called on the committed tables with one size changed, the tool's own estimates (`::amiflatgm::size::worst_offset` and `::amiflatgm::size::gain`, commit ad0919e) give 2.59 mV for a 4 um load and 2.68 mV for a unit 0.5 um wide, and 41.7 dB for a unit 2 um long and 42.9 dB for one 8 um long. The last is lower than at 4 um because the kit's nfet at 2.5 nA has a higher output conductance at L = 8 um.
 
-`tests/size.test` holds each estimate against a hand calculation or a second simulation. In the run of that file on commit 7ad4c6b the predicted Gm0 at tt and 27 C was 172.91 nS against 174.31 nS from the dc bench on the schematic (+0.81 %), and the gain estimate 44.79 dB against 44.99 dB from the gain bench. The test that builds the layout found a bounding box of 44.78 um by 33.24 um, 1488.5 um2, equal to the estimate. A gate-shift simulation, which moves the gate of each device by 1 mV in turn, gave weights of 0.999 and 1.001 for the inputs, 0.39 for the tails and 0.97 for the mirror, against the tool's 1, 0.5 and 1.31. The tool takes gm/I of every device as kappa/Ut, while the tails and the load carry their current near moderate inversion, so its offset estimate reads high. The rounding error of two pairs at m = 2 + sqrt(3) with 16 units is drawn 11:3, with G''(0)/G(0) = 1 - 6pq/(p + q)^2 = -1/98, and the test holds it and the range change (-2.174 mV at Ut = 25.7 mV, kappa = 0.7 and MMGR 0.99) against a computation of its own.
+`tests/size.test` holds each estimate against a hand calculation or a second simulation. In the run of that file on commit ad0919e the predicted Gm0 at tt and 27 C was 172.91 nS against 175.19 nS from the dc bench on the schematic (+1.32 %), and the gain estimate 44.79 dB against 45.05 dB from the gain bench. The test that builds the layout found a bounding box of 48.06 um by 32.24 um, 1549.5 um2, equal to the estimate. A gate-shift simulation, which moves the gate of each device by 1 mV in turn, gave weights of 0.999 and 1.001 for the inputs, 0.39 for the tails and 0.97 for the mirror, against the tool's 1, 0.5 and 1.31. The tool takes gm/I of every device as kappa/Ut, while the tails and the load carry their current near moderate inversion, so its offset estimate reads high. The rounding error of two pairs at m = 2 + sqrt(3) with 16 units is drawn 11:3, with G''(0)/G(0) = 1 - 6pq/(p + q)^2 = -1/98, and the test holds it and the range change (-2.174 mV at Ut = 25.7 mV, kappa = 0.7 and MMGR 0.99) against a computation of its own.
 
 ## Choosing a topology
 
-`amiflatgm topology --target MV` judges every scheme against a one-sided target at MMGR (0.9 by default) at the fitted corner of least range. Each scheme is drawn at its whole-unit ratio with the fitted unit devices, and its area is estimated as for the cell. The single diffusor is offered only when you give its common-mode control voltage with `--vcm`, because its range collapses when the common mode leaves the diffusor's gate voltage. A scheme is not offered when its tail node, with the inputs at half of `--vdd-low` (1.62 V) and the slow and cold fit, lies less than 4 Ut above the rail. Among the schemes that meet the target and are offered, the least area wins, and equal areas go to the fewer units. When no scheme that can be offered meets the target, the command exits with code 1 and names the widest. `bin/amiflatgm topology --target 40` printed this table on commit 7ad4c6b.
+`amiflatgm topology --target MV` judges every scheme against a one-sided target at MMGR (0.9 by default) at the fitted corner of least range. Each scheme is drawn at its whole-unit ratio with the fitted unit devices, and its area is estimated as for the cell. The single diffusor is offered only when you give its common-mode control voltage with `--vcm`, because its range collapses when the common mode leaves the diffusor's gate voltage. A scheme is not offered when its tail node, with the inputs at half of `--vdd-low` (1.62 V) and the slow and cold fit, lies less than 4 Ut above the rail. Among the schemes that meet the target and are offered, the least area wins, and equal areas go to the fewer units. When no scheme that can be offered meets the target, the command exits with code 1 and names the widest. `bin/amiflatgm topology --target 40` printed this table on commit ad0919e.
 
 | Scheme | Ratio | Range (mV) | Meets | Units | Area (um2) | Offered |
 |---|---|---|---|---|---|---|
 | basic_pair | none | 21.35 | no | 4 | 1399 | yes |
 | diode_degeneration | none | 53.26 | yes | 8 | 1399 | no, tail node at -157 mV at 1.62 V, ss, -20 C |
-| single_diffusor | 1:4 | 98.87 | yes | 9 | 1399 | no, needs a common-mode control voltage |
-| symmetric_diffusors | 1:2 | 49.44 | yes | 6 | 1399 | yes |
+| single_diffusor | 2:8 | 98.87 | yes | 18 | 1987 | no, needs a common-mode control voltage |
+| symmetric_diffusors | 2:4 | 49.44 | yes | 12 | 1501 | yes |
 | two_pairs | 11:3 | 48.23 | yes | 28 | 2796 | yes |
 | three_pairs | 8:1 | 70.72 | yes | 20 | 2149 | yes |
 
-The least area is symmetric diffusors. The four small schemes share one area, because the rows of tails and loads are wider than any of their input rows. At ratios that whole units can draw, three pairs reach every target that diode degeneration reaches.
+The least area is symmetric diffusors. The diffusor schemes are drawn with an even p and q, as the cell is. The rows of tails and loads are wider than the input rows of the basic pair and diode degeneration, so these share one area. At ratios that whole units can draw, three pairs reach every target that diode degeneration reaches.
 
 ## Device fits
 
@@ -147,12 +147,20 @@ The table is the committed one. The CI run of commit 46fbd80 measured it afresh 
 
 | Device | Role | Size |
 |---|---|---|
-| XM1, XM2 | input pair | two units of W = 1.5 um, L = 4 um each |
-| XM3, XM4 | diffusors | one unit each |
+| XM1, XM2 | input pair | four units of W = 1 um, L = 4 um each |
+| XM3, XM4 | diffusors | two units each |
 | XM5, XM6 | tails | W = 1 um, L = 8 um |
 | XM7, XM8 | mirror load | W = 5 um, L = 8 um |
 
 The sizing tool writes the netlist `cells/symdiff_ota/symdiff_ota.spice`, the xschem symbol and schematic and the parameter file `symdiff_ota.params` beside it (see Sizing the cell). Each names the command that wrote it in its first line. Edit the tool, not the views, and run `make cell` and then `make decks`, because every bench deck carries a copy of the cell. The layout script `layout/symdiff_ota.tcl` reads every device size from that netlist, so a change to the netlist reaches the layout with `make layout`.
+
+The datasheet `docs/symdiff_ota.md` gives the cell's ports, operating conditions, figures at every corner and a plot of Gm against the differential input.
+
+## Layout check
+
+The layout script places the input and diffusor units in a two-row common-centroid array, with a dummy at each end of every row, inside a closed p+ guard ring on `vss`. The mirror sits in an n-well inside an n+ ring on `vdd`. `make check-layout` runs `layout/check_layout.py` with `$PYTHON_EXE` on the GDS, and `make test` runs it after the layout. It fails when either ring is missing or open anywhere, when the members of a matched group (`--group inputs=XM1,XM2 --group diffusors=XM3,XM4`) do not share one centroid within one 5 nm grid step, or when a row does not end on both sides in a device whose gate lies on the net of its ring. A GDS that is missing, empty or not a GDS fails too. The centroids come from the instance names that the layout script writes (row, device and unit), and the nets from the check's own connectivity from poly and diffusion to metal 3.
+
+`tests/layout.test` draws the cell in a folder of its own after patches to a copy of the layout script: the ring removed (`tests/faults/guard_ring_missing.patch`), one gap of 0.4 um cut in the ring's diffusion, the diffusors placed side by side in both rows, one diffusor unit moved by 10 nm and by 20 nm, and the left dummies left untied. The check must pass the clean cell and the 10 nm move and fail every other case. With the diffusors side by side it reports an offset of 5.180 um, equal to the unit pitch that the test reads from the instance placements in the GDS.
 
 ## Benches
 
@@ -170,25 +178,17 @@ The testbenches are xschem schematics under `benches/symdiff_ota/`, netlisted to
 
 The gm_vs_tool row has a bench of its own, so that a post script that fails voids only its own figure and never those of dc. The post script reads `gm0_ns` from the run's `run.log` and the prediction from `cells/symdiff_ota/symdiff_ota.params`, and it exits non-zero and prints no figure when either is missing, repeated or not a number, or when the file holds no prediction for the corner.
 
+The sweep testbench `benches/symdiff_ota/gmsweep.sch` is the dc bench over +/-200 mV in 0.1 mV steps, and it writes the Gm curve of each run to a file. `make gm-plot` runs it at the five corners with `signoff sim signoff/sweeps/symdiff_ota.toml gmsweep`, a configuration that includes the cell's, and draws `docs/symdiff_ota_gm.png` with `doc/plots/gm_vs_vdm.tcl`. It needs gnuplot (the Debian package gnuplot-nox), which CI does not install, because CI never draws the plot. `make benches` netlists the sweep deck with the others, so the rebuilt check covers it. `tests/gmplot.test` holds the script's reading of the sweep files, and its range against a hand value on a curve of 1/cosh^2 with the narrower side on either hand.
+
 To run one bench while you design, use `signoff sim signoff/symdiff_ota.toml dc --corner tt`, and add `--schematic` to simulate the schematic netlist instead of the extracted one.
 
 ## Results
 
-The sign-off run `signoff run signoff/symdiff_ota.toml -v` on commit 7ad4c6b (a fresh clone, after `make layout benches fits early views`) gave these figures for the extracted cell at the five corners of the specification. Its verdict was SIGNOFF PASS.
-
-| Row | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
-|---|---|---|---|---|---|---|
-| supply_current, bias_delivered (nA) | 19.75 | 19.06 | 19.78 | 19.79 | 20.33 | 15 to 30 |
-| linear_range (mV) | 53.5 | 45.5 | 62.0 | 47.0 | 61.5 | at least 40 |
-| offset_sigma (mV, 40 samples) | 1.935 | 1.935 | 1.997 | 1.931 | 1.988 | at most 5 |
-| dc_gain (dB) | 44.99 | 45.34 | 44.80 | 45.00 | 44.52 | at least 40 |
-| gm_vs_tool (%) | +0.81 | -4.61 | +2.46 | -1.22 | +5.67 | -25 to +25 |
-
-The area is 1494.1 um2 against at most 2000 um2. The measured zero-input Gm of the gmtool bench against the parameter file's prediction was 174.31 against 172.91 nS at tt, 194.79 against 204.20 nS at ss_cold, 148.55 against 144.99 nS at ss_hot, 201.99 against 204.48 nS at ff_cold and 153.22 against 145.00 nS at ff_hot.
+The figures of the extracted cell at the five corners of the specification, with their margins, are in the datasheet `docs/symdiff_ota.md`. They come from the CI run of a fresh clone of commit 07f4932, whose sign-off verdict was SIGNOFF PASS.
 
 ## Planted faults
 
-The configuration plants four faults in a copy of the project, and each must fail a check that passes without it. The patches are under `tests/faults/`.
+The configuration plants five faults in a copy of the project, and each must fail a check that passes without it. The patches are under `tests/faults/`.
 
 | Fault | Patch | Must fail |
 |---|---|---|
@@ -196,8 +196,9 @@ The configuration plants four faults in a copy of the project, and each must fai
 | tail_drain_open_bias | the drain of the output-side tail (XM6) left unwired in the layout script | spec:bias_delivered |
 | tail_drain_open_lvs | the same patch | lvs |
 | mmgr_swap | the tool judges the linear range against 1/MMGR | the equation tests (`make test-equations`) |
+| guard_ring_missing | the p+ guard ring left out of the layout script | the layout check (`make check-layout`), which prints `no closed p+ guard ring around the NMOS devices` |
 
-The sign-off run of commit 7ad4c6b above caught all four. The diffusor fault gave a linear range of 23 to 33 mV, and the open tail drain a supply current of 12.55 to 13.26 nA and an LVS mismatch.
+The CI run of a fresh clone of commit 07f4932 caught all five. The diffusor fault gave a linear range of 23 to 32.5 mV, the open tail drain a supply current of 12.56 to 13.28 nA and an LVS mismatch, and the missing ring the check's message.
 
 ## Design review
 
