@@ -285,8 +285,16 @@ def main():
             ring_nets[kind] = net
             print(f"guard ring {label}: closed around {gates.count()} gates, {contacts.count()} contacts, net {net[1]}")
 
-        # Matched groups
+        # Every gate must belong to a device instance that the rows can see
         placed = devices(layout, top, layers)
+        in_devices = sum(unit["gate"].count() for unit in placed)
+        flat = layers.nmos_gates.count() + layers.pmos_gates.count()
+        if in_devices != flat:
+            raise CheckError(f"{flat - in_devices} of {flat} gates lie outside the device instances")
+
+        # Matched groups
+        if not options.group:
+            raise CheckError("no matched group given, so no centroid was checked")
         for label, members in options.group:
             check_group(label, members, placed)
 

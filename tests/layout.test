@@ -126,6 +126,10 @@ test layout-input-4 {a group that names no drawn device or has one member fails}
     list [check $built --group inputs=XM1,XM9] [lindex [check $built --group inputs=XM1] 0]
 } -result {{1 {check_layout: FAIL inputs: no unit of XM9 found}} 2}
 
+test layout-input-5 {a run with no matched group fails} -body {
+    check $built --
+} -result {1 {check_layout: FAIL no matched group given, so no centroid was checked}}
+
 # Common centroid
 
 set side_by_side [build side_by_side [file join $cases diffusors_side_by_side.patch]]
@@ -183,6 +187,10 @@ test layout-dummies-1 {every row of the built cell ends in a dummy tied to its r
 test layout-dummies-2 {a row whose end device is not tied to the ring fails} -body {
     check [build dummy_untied [file join $cases dummy_untied.patch]]
 } -result {1 {check_layout: FAIL row 1 has no dummy at its left end}}
+
+test layout-dummies-3 {a device drawn flat outside every instance fails} -body {
+    check [build loose_device [file join $cases loose_device.patch]]
+} -result {1 {check_layout: FAIL 1 of 25 gates lie outside the device instances}}
 
 file delete -force $run_folder
 cleanupTests

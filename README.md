@@ -158,9 +158,9 @@ The datasheet `docs/symdiff_ota.md` gives the cell's ports, operating conditions
 
 ## Layout check
 
-The layout script places the input and diffusor units in a two-row common-centroid array, with a dummy at each end of every row, inside a closed p+ guard ring on `vss`. The mirror sits in an n-well inside an n+ ring on `vdd`. `make check-layout` runs `layout/check_layout.py` with `$PYTHON_EXE` on the GDS, and `make test` runs it after the layout. It fails when either ring is missing or open anywhere, when the members of a matched group (`--group inputs=XM1,XM2 --group diffusors=XM3,XM4`) do not share one centroid within one 5 nm grid step, or when a row does not end on both sides in a device whose gate lies on the net of its ring. A GDS that is missing, empty or not a GDS fails too. The centroids come from the instance names that the layout script writes (row, device and unit), and the nets from the check's own connectivity from poly and diffusion to metal 3.
+The layout script places the input and diffusor units in a two-row common-centroid array, with a dummy at each end of every row, inside a closed p+ guard ring on `vss`. The mirror sits in an n-well inside an n+ ring on `vdd`. `make check-layout` runs `layout/check_layout.py` with `$PYTHON_EXE` on the GDS, and `make test` runs it after the layout. It fails when either ring is missing or open anywhere, when the members of a matched group (`--group inputs=XM1,XM2 --group diffusors=XM3,XM4`) do not share one centroid within one 5 nm grid step, or when a row does not end on both sides in a device whose gate lies on the net of its ring. A GDS that is missing, empty or not a GDS fails too, as does a run with no matched group or a gate that lies outside every device instance, where the row and dummy checks could not see it. The centroids come from the instance names that the layout script writes (row, device and unit), and the nets from the check's own connectivity from poly and diffusion to metal 3.
 
-`tests/layout.test` draws the cell in a folder of its own after patches to a copy of the layout script: the ring removed (`tests/faults/guard_ring_missing.patch`), one gap of 0.4 um cut in the ring's diffusion, the diffusors placed side by side in both rows, one diffusor unit moved by 10 nm and by 20 nm, and the left dummies left untied. The check must pass the clean cell and the 10 nm move and fail every other case. With the diffusors side by side it reports an offset of 5.180 um, equal to the unit pitch that the test reads from the instance placements in the GDS.
+`tests/layout.test` draws the cell in a folder of its own after patches to a copy of the layout script: the ring removed (`tests/faults/guard_ring_missing.patch`), one gap of 0.4 um cut in the ring's diffusion, the diffusors placed side by side in both rows, one diffusor unit moved by 10 nm and by 20 nm, the left dummies left untied, and one nfet painted flat in the top cell. The check must pass the clean cell and the 10 nm move and fail every other case. With the diffusors side by side it reports an offset of 5.180 um, equal to the unit pitch that the test reads from the instance placements in the GDS.
 
 ## Benches
 
