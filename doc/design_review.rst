@@ -228,3 +228,26 @@ specification, unless the row names another run.
      - Tests ``layout-centroid-1`` to ``layout-centroid-5`` and
        ``sizing-rounding_error-5``, and ``make check-layout`` in every CI
        run.
+   * - unit_source_on_vss
+     - One unit of the inn input device XM2 with its source on vss instead
+       of s2. That unit runs in strong inversion with its gate at vdd/2 and
+       sinks current from ``out``, which the op and dc benches hold at
+       vdd/2, so a random draw of reconnected pins found it passing
+       supply_current, bias_delivered and linear_range at all five
+       corners.
+     - high
+     - None to the cell. The gain bench leaves the output unloaded, so the
+       stray unit loads it, and the gmtool bench sees its transconductance.
+       On the extracted cell of the case (``tests/cases/review/unit_source_on_vss.patch``
+       on a scratch clone of commit b5b0c0a with the row ``offset_mean``
+       added, ``signoff run``) dc_gain gave
+       -2.77, 2.73, 1.52, -3.32 and -4.24 dB and gm_vs_tool +5102, +3021,
+       +3977, +6637 and +6957 % at tt, ss_cold, ss_hot, ff_cold and
+       ff_hot, so both rows fail. LVS matched 9 devices. supply_current
+       (21.05 to 22.45 nA), linear_range (40.5 to 100 mV) and offset_sigma
+       (2.98 to 3.01 mV) still passed, while the mean offset over the 40
+       samples was -238 to -547 mV, so the offset row, which bounds only
+       the spread, cannot see it. The mean is now the stretch row
+       ``offset_mean``.
+     - The fault ``unit_source_on_vss`` (``fails = "spec:dc_gain"``) in
+       every CI run.

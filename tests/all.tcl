@@ -1,7 +1,10 @@
 # amiflatgm test runner
 #
 # Usage: tclsh tests/all.tcl ?-dir FOLDER? ?-pending FILE? ?-files PATTERN?
+#        tclsh tests/all.tcl -list ?-pending FILE?
 #
+# With -list the runner runs no test and prints every row of the pending
+# list with its reason, and a list it cannot read fails.
 # A failing test listed as amiflatgm:miss:NAME in the pending list is a miss
 # and does not fail the run. A skipped test, a failing test that is not
 # listed, a file that stops early and an own row whose tests all exist and
@@ -75,11 +78,33 @@ proc runner::run_file {path outcomeVar} {
     return ""
 }
 
+# Print every row of the pending list with its reason
+proc runner::list_pending {path} {
+    if {[catch {read_pending $path} rows]} {
+        puts "FAIL: $rows"
+        return 1
+    }
+    set width 0
+    foreach row $rows {
+        set width [expr {max($width, [string length [lindex $row 0]])}]
+    }
+    puts "open list: [llength $rows] rows in [file tail [file dirname $path]]/[file tail $path]"
+    foreach row $rows {
+        puts [format "  %-*s  %s" $width {*}$row]
+    }
+    return 0
+}
+
 proc runner::main {arguments} {
     variable root
     set folder [file join $root tests]
     set pendingPath [file join $root signoff pending]
     set pattern *.test
+    set at [lsearch -exact $arguments -list]
+    set listing [expr {$at >= 0}]
+    if {$listing} {
+        set arguments [lreplace $arguments $at $at]
+    }
     if {[llength $arguments] % 2} {
         puts "option [lindex $arguments end] needs a value"
         return 1
@@ -94,6 +119,10 @@ proc runner::main {arguments} {
                 return 1
             }
         }
+    }
+
+    if {$listing} {
+        return [list_pending $pendingPath]
     }
 
     set problems {}

@@ -94,6 +94,18 @@ test runner-files-4 {a file pattern still fails an unlisted failing test} -body 
     lrange [run_case failing pending_none -files one.test] 0 1
 } -result {1 {tests: 1 passed, 1 failed}}
 
+test runner-list-1 {the list prints every row with its reason and runs no test} -body {
+    lassign [run_case failing pending_open_item -list] status last output
+    list $status {*}[split [string trimright $output] \n]
+} -result {0 {open list: 3 rows in runner/pending_open_item} {  amiflatgm:beta:x         one of its tests still fails} {  amiflatgm:gamma:none     no tests yet} {  amiflatgm:miss:beta-x-2  fails on purpose in this case}}
+
+test runner-list-2 {the list of a garbled or missing pending file fails} -body {
+    lassign [run_case good pending_garbled -list] one last_one
+    lassign [run_case good pending_nowhere -list] two last_two
+    list $one [string match {FAIL: *line 2 is not a key and a reason*} $last_one] \
+        $two [string match {FAIL: *pending_nowhere is missing} $last_two]
+} -result {1 1 1 1}
+
 test runner-option-1 {an option without a value fails the run} -body {
     lindex [run_case good pending_none -files] 0
 } -result 1

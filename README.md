@@ -174,7 +174,7 @@ The testbenches are xschem schematics under `benches/symdiff_ota/`, netlisted to
 | gain | inp at vdd/2 with a 1 V AC signal, the output fed back to inn through a 1 TH inductor and inn held at AC ground by 1 F | `av_db`, the gain from inp to out at 1 Hz, printed only when it does not invert |
 | gmtool | as dc, swept over +/-5 mV, then the post script `benches/symdiff_ota/gmtool.tcl` | `gm0_ns`, and `gm_error_pct`, the measured against the parameter file's prediction for the corner's process and temperature, (measured - predicted) / predicted in percent |
 
-`signoff` runs the offset bench with 40 fixed-seed mismatch samples at each corner and judges their standard deviation. In the gain bench the feedback path holds the operating point at DC and is open at 1 Hz, so the output is unloaded.
+`signoff` runs the offset bench with 40 fixed-seed mismatch samples at each corner and judges their standard deviation. The stretch row `offset_mean` of `signoff/symdiff_ota.toml` reports the mean of the same samples at each corner, the systematic offset, and gates nothing. signoff prints it as a note of the spec check and writes it per corner to `build/signoff/symdiff_ota/spec/values.csv`. In the gain bench the feedback path holds the operating point at DC and is open at 1 Hz, so the output is unloaded.
 
 The gm_vs_tool row has a bench of its own, so that a post script that fails voids only its own figure and never those of dc. The post script reads `gm0_ns` from the run's `run.log` and the prediction from `cells/symdiff_ota/symdiff_ota.params`, and it exits non-zero and prints no figure when either is missing, repeated or not a number, or when the file holds no prediction for the corner.
 
@@ -188,7 +188,7 @@ The figures of the extracted cell at the five corners of the specification, with
 
 ## Planted faults
 
-The configuration plants five faults in a copy of the project, and each must fail a check that passes without it. The patches are under `tests/faults/`.
+The configuration plants six faults in a copy of the project, and each must fail a check that passes without it. The patches are under `tests/faults/`.
 
 | Fault | Patch | Must fail |
 |---|---|---|
@@ -197,6 +197,7 @@ The configuration plants five faults in a copy of the project, and each must fai
 | tail_drain_open_lvs | the same patch | lvs |
 | mmgr_swap | the tool judges the linear range against 1/MMGR | the equation tests (`make test-equations`) |
 | guard_ring_missing | the p+ guard ring left out of the layout script | the layout check (`make check-layout`), which prints `no closed p+ guard ring around the NMOS devices` |
+| unit_source_on_vss | one unit of XM2 with its source on vss, in the netlist and the layout alike (`tests/cases/review/unit_source_on_vss.patch`, a case of the design review) | spec:dc_gain |
 
 The CI run of a fresh clone of commit 07f4932 caught all five. The diffusor fault gave a linear range of 23 to 32.5 mV, the open tail drain a supply current of 12.56 to 13.28 nA and an LVS mismatch, and the missing ring the check's message.
 
@@ -206,4 +207,4 @@ The findings of the design review, with their severity and the test or run that 
 
 ## Open items
 
-`signoff/pending` lists every row of the specification that is not met yet and every part that is not built yet. `make test` prints the test misses listed there, and the test runner fails when a listed item already passes.
+`signoff/pending` lists every row of the specification that is not met yet and every part that is not built yet. `make test` prints the test misses listed there, and the test runner fails when a listed item already passes. `.ci/run` prints the whole list, every row with its reason, as the last lines of its output before the verdict of the run, whether the run passed or not. `tclsh tests/all.tcl -list` prints it in the same form, and it fails on a list that is missing or garbled.
