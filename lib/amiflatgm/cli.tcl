@@ -2,26 +2,29 @@
 
 namespace eval ::amiflatgm::cli {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-    variable usage {usage: amiflatgm COMMAND ?OPTIONS?
 
-commands:
-  schemes ?--ut V? ?--kappa K? ?--mmgr M? ?--scheme NAME? ?--target MV?
+    # Usage of each command, in the order printed
+    variable entries [dict create]
+    dict set entries schemes {schemes ?--ut V? ?--kappa K? ?--mmgr M? ?--scheme NAME? ?--target MV?
+      ?--format table|tsv?
       flat ratio, linear range and efficiency of each linearisation scheme.
       Ut is in volts (default 0.0257), kappa defaults to 0.7 and MMGR to 0.99.
       --target is a one-sided range in mV (40 means +/-40 mV), held against
-      half the linear range.
-  fit ?--jobs N? ?--out FILE? ?--folder DIR? ?--kit NAME?
+      half the linear range. --format tsv prints a tab-separated header line
+      (scheme, m, r, lr_mv, efficiency_pct, and meets with --target) and one
+      line a scheme, for scripts.}
+    dict set entries fit {fit ?--jobs N? ?--out FILE? ?--folder DIR? ?--kit NAME?
       ?--device NAME? ?--process NAME? ?--temp C?
       runs the benches of benches/fit at every process and temperature, at
       most N at once (default 1), each in its own folder under DIR (default
       build/fit), fits kappa and I0 over the weak-inversion window and writes
       the table to FILE (default build/fit/fits.tsv). The kit defaults to
-      $PDK, else sky130A.
-  early ?--out FILE? ?--folder DIR? ?--kit NAME?
+      $PDK, else sky130A.}
+    dict set entries early {early ?--out FILE? ?--folder DIR? ?--kit NAME?
       runs benches/fit/early.spice at tt and 27 C in DIR (default build/early)
       and writes the output conductance and Early voltage of each unit device
-      at each length to FILE (default build/fit/early.tsv).
-  size ?--target MV? ?--mmgr M? ?--ib A? ?--vdd-low V? ?--vdd-high V?
+      at each length to FILE (default build/fit/early.tsv).}
+    dict set entries size {size ?--target MV? ?--mmgr M? ?--ib A? ?--vdd-low V? ?--vdd-high V?
       ?--gain DB? ?--offset MV? ?--units N? ?--fits FILE? ?--early FILE?
       ?--kit NAME? ?--out DIR?
       sizes the symmetric-diffusor cell symdiff_ota. The target is one-sided
@@ -33,8 +36,8 @@ commands:
       specification's sigma, default 5 mV). --units (default 16) bounds the
       units of the ratio p:q. The fits default to benches/fit/fits.tsv and
       the output conductances to benches/fit/early.tsv. With --out the
-      symbol, schematic, netlist and parameter file are written to DIR.
-  topology --target MV ?--mmgr M? ?--ib A? ?--vdd-low V? ?--vcm V? ?--units N?
+      symbol, schematic, netlist and parameter file are written to DIR.}
+    dict set entries topology {topology --target MV ?--mmgr M? ?--ib A? ?--vdd-low V? ?--vcm V? ?--units N?
       ?--fits FILE?
       judges every scheme at its whole-unit ratio against a one-sided target
       at MMGR (default 0.9) and the fitted corner of least range, estimates
@@ -42,9 +45,23 @@ commands:
       that meets the target. The single diffusor is offered only with --vcm,
       its common-mode control voltage, and no scheme is offered whose tails
       lose their headroom with the inputs at half of --vdd-low (default
-      1.62 V) at the slow and cold fit.
-  help
-      this text}
+      1.62 V) at the slow and cold fit.}
+    dict set entries help {help
+      prints the usage of every command. Any command given --help or -h
+      prints its own usage and runs nothing.}
+}
+
+# Usage of one command, or of every command without one
+proc ::amiflatgm::cli::usage {{command ""}} {
+    variable entries
+    if {$command ne ""} {
+        return "usage: amiflatgm [dict get $entries $command]"
+    }
+    set text "usage: amiflatgm COMMAND ?OPTIONS?\n\ncommands:"
+    foreach entry [dict values $entries] {
+        append text "\n  $entry"
+    }
+    return $text
 }
 
 # Read --name value pairs into a dict of the names allowed
@@ -70,7 +87,14 @@ proc ::amiflatgm::cli::options {arguments allowed} {
 
 # Print the table of schemes
 proc ::amiflatgm::cli::schemes {arguments} {
-    set given [options $arguments {ut kappa mmgr scheme target}]
+    set given [options $arguments {ut kappa mmgr scheme target format}]
+    set format table
+    if {[dict exists $given format]} {
+        set format [dict get $given format]
+    }
+    if {$format ni {table tsv}} {
+        return -code error "unknown format \"$format\", expected table or tsv"
+    }
     set names [::amiflatgm::schemes::names]
     if {[dict exists $given scheme]} {
         set names [list [::amiflatgm::schemes::check [dict get $given scheme]]]
@@ -83,7 +107,18 @@ proc ::amiflatgm::cli::schemes {arguments} {
         }
         ::amiflatgm::range::check_target $target
     }
-    set electrical [::amiflatgm::range::electrical {*}[dict remove $given scheme target]]
+    set electrical [::amiflatgm::range::electrical {*}[dict remove $given scheme target format]]
+
+    # Measure every scheme
+    set results [dict create]
+    foreach scheme $names {
+        dict set results $scheme [::amiflatgm::range::measure $scheme $electrical]
+    }
+
+    if {$format eq "tsv"} {
+        tsv $results $target
+        return
+    }
 
     # Heading
     puts [format "schemes at Ut = %.4g mV, kappa = %.4g, MMGR = %.6g" \
@@ -95,8 +130,7 @@ proc ::amiflatgm::cli::schemes {arguments} {
     puts $heading
 
     # One row a scheme
-    foreach scheme $names {
-        set result [::amiflatgm::range::measure $scheme $electrical]
+    dict for {scheme result} $results {
         set design [dict get $result design]
         if {![::amiflatgm::flat::has_ratio $scheme]} {
             set ratio none
@@ -112,6 +146,34 @@ proc ::amiflatgm::cli::schemes {arguments} {
             append row [format "  %s" [expr {$met ? "yes" : "no"}]]
         }
         puts $row
+    }
+}
+
+# Print the schemes as tab-separated lines
+#
+# A scheme without a ratio leaves m empty, and only three pairs has an r.
+proc ::amiflatgm::cli::tsv {results target} {
+    set columns {scheme m r lr_mv efficiency_pct}
+    if {$target ne ""} {
+        lappend columns meets
+    }
+    puts [join $columns \t]
+    dict for {scheme result} $results {
+        set design [dict get $result design]
+        set row [list $scheme]
+        foreach name {m r} {
+            if {[dict exists $design $name]} {
+                lappend row [format %.10g [dict get $design $name]]
+            } else {
+                lappend row ""
+            }
+        }
+        lappend row [format %.10g [expr {1e3 * [dict get $result lr]}]] \
+            [format %.10g [expr {100.0 * [dict get $result efficiency]}]]
+        if {$target ne ""} {
+            lappend row [expr {[::amiflatgm::range::reaches $result [expr {$target / 1e3}]] ? "yes" : "no"}]
+        }
+        puts [join $row \t]
     }
 }
 
@@ -324,20 +386,34 @@ proc ::amiflatgm::cli::topology {arguments} {
     puts [format "topology: least area %s, %.0f um2" $choice [dict get $judged schemes $choice area]]
 }
 
+# Print the usage of every command
+proc ::amiflatgm::cli::help {arguments} {
+    puts [usage]
+}
+
 proc ::amiflatgm::cli::main {arguments} {
-    variable usage
+    variable entries
     set command [lindex $arguments 0]
     set rest [lrange $arguments 1 end]
+
+    # Answer --help before reading any option, so that nothing runs
+    if {$command in {--help -h}} {
+        puts [usage]
+        return 0
+    }
+    if {[dict exists $entries $command]
+            && ([lsearch -exact $rest --help] >= 0 || [lsearch -exact $rest -h] >= 0)} {
+        puts [usage $command]
+        return 0
+    }
+
     if {[catch {
-        switch -- $command {
-            schemes {schemes $rest}
-            fit {fit $rest}
-            early {early $rest}
-            size {size $rest}
-            topology {topology $rest}
-            help {puts $usage}
-            "" {return -code error "no command given\n$usage"}
-            default {return -code error "unknown command \"$command\"\n$usage"}
+        if {[dict exists $entries $command]} {
+            $command $rest
+        } elseif {$command eq ""} {
+            return -code error "no command given\n[usage]"
+        } else {
+            return -code error "unknown command \"$command\"\n[usage]"
         }
     } message]} {
         puts stderr "amiflatgm: $message"

@@ -23,7 +23,7 @@ Sign-off is done by the `signoff` command, which must be on your path. It judges
 
 ## The sizing tool
 
-Run the tool as `bin/amiflatgm` from the top of the repository. `bin/amiflatgm help` lists its commands.
+Run the tool as `bin/amiflatgm` from the top of the repository. `bin/amiflatgm help` (or `--help`, `-h`) prints the usage of every command, and `bin/amiflatgm COMMAND --help` (or `-h`, anywhere among the options) prints the usage of that command alone and runs nothing.
 
 `amiflatgm schemes` prints, for each linearisation scheme, the width ratio that makes Gm maximally flat, the linear range LR and the efficiency. LR is the full width of the input interval, centred on zero, over which the least Gm stays at or above MMGR times the greatest. The efficiency is the output current at LR/2 as a fraction of the bias current. The options are `--ut` (thermal voltage in volts, 0.0257 by default), `--kappa` (0.7), `--mmgr` (0.99), `--scheme NAME` for one scheme and `--target MV`. A target is one-sided, so `--target 40` asks for +/-40 mV and is held against LR/2, as the specification's linear_range row is.
 
@@ -37,6 +37,17 @@ Run the tool as `bin/amiflatgm` from the top of the repository. `bin/amiflatgm h
 | three_pairs | m = 7.87298 (4 + sqrt(15)), r = 0.64 | 98.1 | 36.4 |
 
 The table is the output of `bin/amiflatgm schemes` on commit 4cc0c74, at the defaults. It equals the values printed in the paper. `make time-schemes` times 20 runs of the whole table inside one tclsh on one core, and it gave 63 ms a run for the tool of commit 4cc0c74. The command itself took 0.12 to 0.16 s, with the start of tclsh.
+
+For scripts, `--format tsv` prints one tab-separated header line and one line a scheme in place of the table, with every number printed as `%.10g`. The header line holds `scheme`, `m`, `r`, `lr_mv` and `efficiency_pct` in that order, and `--target` adds `meets`. The default is `--format table`, which prints the fixed-width table.
+
+| Column | Content |
+|---|---|
+| scheme | scheme name |
+| m | flat ratio, empty for a scheme without one |
+| r | tail ratio of the plain pair in three pairs, empty for the other schemes |
+| lr_mv | LR in mV |
+| efficiency_pct | efficiency in percent |
+| meets | `yes` or `no` against the one-sided target, present only with `--target` |
 
 The flat ratio is found by bisection in L = ln m. The pair schemes are even in L, so they are solved on L > 0, and a bracket given across m = 1 is folded onto that side. For three pairs r is eliminated first, because G''(0) is linear in r. A bracket without a sign change stops with an error.
 

@@ -42,7 +42,7 @@ The units of the inputs and diffusors sit in a two-row common-centroid array. Ea
 
 ## Performance
 
-These figures come from `signoff run signoff/symdiff_ota.toml` in the CI run (`.ci/run`) of a fresh clone of commit 07f4932 on 2 cores, with the verdict SIGNOFF PASS. They are read from that run's `build/signoff/symdiff_ota/spec/values.csv`. The margin is the distance to the specification's limit at the worst corner, and it is positive when the row is met.
+These figures come from `signoff run signoff/symdiff_ota.toml` in the CI run (`.ci/run`) of a fresh clone of commit 8ceedb5 on 2 cores, with the verdict SIGNOFF PASS. They are read from that run's `build/signoff/symdiff_ota/spec/values.csv`, and the CI run of commit 07f4932 gave the same values for every row but offset_mean, which it did not have. The margin is the distance to the specification's limit at the worst corner, and it is positive when the row is met.
 
 | Row | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit | Margin |
 |---|---|---|---|---|---|---|---|
@@ -50,6 +50,7 @@ These figures come from `signoff run signoff/symdiff_ota.toml` in the CI run (`.
 | bias_delivered (nA) | 19.77 | 19.08 | 19.80 | 19.81 | 20.36 | at least 15 | 4.08 |
 | linear_range (mV) | 53.5 | 45.5 | 62.0 | 47.0 | 61.5 | at least 40 | 5.5 |
 | offset_sigma (mV, 40 samples) | 2.105 | 2.106 | 2.183 | 2.096 | 2.168 | at most 5 | 2.817 |
+| offset_mean (mV, 40 samples) | -0.014 | -1.084 | +0.052 | +0.019 | +1.196 | none, it gates nothing | |
 | dc_gain (dB) | 45.05 | 45.42 | 44.84 | 45.07 | 44.55 | at least 40 | 4.55 |
 | gm_vs_tool (%) | +1.32 | -4.32 | +2.90 | -0.58 | +6.41 | -25 to +25 | 18.59 |
 | area (um2) | 1555.5 | | | | | at most 2000 | 444.5 |
@@ -62,7 +63,7 @@ These figures come from `signoff run signoff/symdiff_ota.toml` in the CI run (`.
 | ff_cold | ff | 1.98 | -20 |
 | ff_hot | ff | 1.98 | 85 |
 
-The linear range is read from the dc bench in 0.5 mV steps, so each figure is the last step inside the band. The offset is the input offset of the cell as a unity-gain follower over 40 fixed-seed mismatch samples at each corner, and the row bounds its standard deviation only.
+The linear range is read from the dc bench in 0.5 mV steps, so each figure is the last step inside the band. The offset is the input offset of the cell as a unity-gain follower over 40 fixed-seed mismatch samples at each corner. The specification bounds its standard deviation only, so the mean of the same samples, the systematic offset, is given as the stretch row offset_mean, which gates nothing. It stays within 1.2 mV of zero. The mean of 40 samples has a spread of its own of about 2.1/sqrt(40) = 0.33 mV, but the samples use the same seeds at every corner, so the move from -1.08 mV at ss_cold to +1.20 mV at ff_hot is systematic.
 
 ## Transconductance against input
 
