@@ -82,6 +82,62 @@ test fit-window-3 {a sweep that ends in weak inversion fails} -body {
     synthetic weak_only.txt
 } -returnCodes error -result {the sweep ends before the device reaches strong inversion}
 
+# Operating-window fit
+proc operating {name current} {
+    global cases ut27
+    ::amiflatgm::fit::fit_operating [::amiflatgm::fit::read_sweep [file join $cases $name]] $ut27 0.5 $current
+}
+
+test fit-operating-1 {the operating window of a synthetic sweep returns its kappa and I0 over the decade} -body {
+    # The decade from 1.581 to 15.81 nA spans ln(10) Ut / kappa = 85 mV, 17 points of 5 mV
+    set fitted [operating known.txt 5e-9]
+    list [expr {[apart [dict get $fitted kappa] 0.7] < 1e-6}] \
+        [expr {[apart [dict get $fitted i0] 2e-13] < 1e-6}] \
+        [dict get $fitted points] [expr {[dict get $fitted residual] < 1e-4}]
+} -result {1 1 17 1}
+
+test fit-operating-2 {a decade of exactly the least number of points passes and one short fails} -body {
+    set saved $::amiflatgm::fit::operating_minimum
+    set ::amiflatgm::fit::operating_minimum 17
+    set one [dict get [operating known.txt 5e-9] points]
+    set ::amiflatgm::fit::operating_minimum 18
+    set two [catch {operating known.txt 5e-9} message]
+    set ::amiflatgm::fit::operating_minimum $saved
+    list $one $two $message
+} -result {17 1 {the decade from 1.581e-09 to 1.581e-08 A holds 17 points, fewer than 18}}
+
+test fit-operating-3 {a bad operating current fails} -body {
+    list [catch {operating known.txt 0} one] $one [catch {operating known.txt x} two] $two
+} -result {1 {operating current must be above zero, got "0"} 1 {operating current must be above zero, got "x"}}
+
+test fit-operating-4 {a residual just past 10 % is a miss and one at 10 % is not, wherever it stands} -body {
+    set at [dict create device pfet_01v8 process tt temp_c 27 op_residual_pct 10.0]
+    set past [dict create device pfet_01v8 process ss temp_c -20 op_residual_pct 10.001]
+    set other [dict create device nfet_01v8 process ff temp_c 85 op_residual_pct 50.0]
+    list [::amiflatgm::fit::operating_misses [list $past $at $other] pfet_01v8] \
+        [::amiflatgm::fit::operating_misses [list $other $at $past] pfet_01v8] \
+        [::amiflatgm::fit::operating_misses [list $at] pfet_01v8]
+} -result {{{pfet_01v8 at ss, -20 C: operating-window residual 10.001 %, above 10 %}} {{pfet_01v8 at ss, -20 C: operating-window residual 10.001 %, above 10 %}} {}}
+
+test fit-operating-5 {the operating currents give each fit device the current density of its device in the cell} -body {
+    # Ib/(2q) in a unit and Ib/2 in the load, scaled by the W/L of the fit device
+    set parameters [join [lsearch -all -inline -not -regexp \
+        [split [::tcltest::viewFile [file join cells symdiff_ota symdiff_ota.params]] \n] {^#}] \n]
+    set ib [dict get $parameters ib_a]
+    set q [dict get $parameters units input]
+    set unit [dict get $parameters unit_um]
+    set load [dict get $parameters load_um]
+    set nfet [::amiflatgm::fit::geometry nfet_01v8]
+    set pfet [::amiflatgm::fit::geometry pfet_01v8]
+    set unit_current [expr {$ib / (2.0 * $q) * ([dict get $nfet w] / double([dict get $nfet l])) \
+        / ([dict get $unit w] / double([dict get $unit l]))}]
+    set load_current [expr {$ib / 2.0 * ([dict get $pfet w] / double([dict get $pfet l])) \
+        / ([dict get $load w] / double([dict get $load l]))}]
+    puts "  nfet fit device at $unit_current A, pfet fit device at $load_current A"
+    list [expr {[apart [dict get $::amiflatgm::fit::operating nfet_01v8] $unit_current] < 1e-9}] \
+        [expr {[apart [dict get $::amiflatgm::fit::operating pfet_01v8] $load_current] < 1e-9}]
+} -result {1 1}
+
 # Broken ngspice output
 test fit-inputs-1 {a missing sweep fails} -body {
     ::amiflatgm::fit::read_sweep [file join $cases absent.txt]
@@ -271,6 +327,38 @@ test fit-pfet_01v8-2 {the pfet kappa and I0 at tt and 27 C agree with the hand c
         [expr {[apart [dict get $fitted i0_a] 4.654e-17] < 0.05}]
 } -result {1 1}
 
+# nfet_01v8 near 5 nA: 1.27708e-8 A at 0.455 V over 2.02398e-9 A at 0.38 V
+# is 6.3097, ln(6.3097) / 0.075 V = 24.561 /V, times Ut gives kappa 0.6353.
+# The line meets 0 V at 2.02398e-9 A * exp(-9.3333) = 1.790e-13 A, over
+# W/L = 0.5 gives I0 = 3.580e-13 A.
+test fit-nfet_01v8-5 {the raw nfet sweep at tt and 27 C holds the two points of the operating-window hand calculation} -body {
+    list [expr {[apart [raw_current nfet_01v8 0.38] 2.02398e-9] < 0.005}] \
+        [expr {[apart [raw_current nfet_01v8 0.455] 1.27708e-8] < 0.005}]
+} -result {1 1}
+
+test fit-nfet_01v8-6 {the nfet operating-window kappa and I0 at tt and 27 C agree with the hand calculation} -body {
+    set fitted [kit_fit nfet_01v8]
+    puts "  operating window kappa [dict get $fitted op_kappa], I0 [dict get $fitted op_i0_a] A"
+    list [expr {[apart [dict get $fitted op_kappa] 0.6353] < 0.02}] \
+        [expr {[apart [dict get $fitted op_i0_a] 3.580e-13] < 0.05}]
+} -result {1 1}
+
+# pfet_01v8 near 4 nA: 1.13231e-8 A at 0.95 V over 1.45584e-9 A at 0.83 V
+# is 7.7777, ln(7.7777) / 0.12 V = 17.094 /V, times Ut gives kappa 0.4421.
+# The line meets 0 V at 1.45584e-9 A * exp(-14.188) = 1.003e-15 A, over
+# W/L = 0.25 gives I0 = 4.013e-15 A.
+test fit-pfet_01v8-5 {the raw pfet sweep at tt and 27 C holds the two points of the operating-window hand calculation} -body {
+    list [expr {[apart [raw_current pfet_01v8 0.83] 1.45584e-9] < 0.005}] \
+        [expr {[apart [raw_current pfet_01v8 0.95] 1.13231e-8] < 0.005}]
+} -result {1 1}
+
+test fit-pfet_01v8-6 {the pfet operating-window kappa and I0 at tt and 27 C agree with the hand calculation} -body {
+    set fitted [kit_fit pfet_01v8]
+    puts "  operating window kappa [dict get $fitted op_kappa], I0 [dict get $fitted op_i0_a] A"
+    list [expr {[apart [dict get $fitted op_kappa] 0.4421] < 0.02}] \
+        [expr {[apart [dict get $fitted op_i0_a] 4.013e-15] < 0.05}]
+} -result {1 1}
+
 # Committed table
 proc committed {device} {
     global table
@@ -302,6 +390,15 @@ test fit-nfet_01v8-4 {the committed nfet fit at tt and 27 C equals a fresh one} 
     list [expr {[dict get $kept kappa] == [dict get $fresh kappa]}] \
         [expr {[dict get $kept i0_a] == [dict get $fresh i0_a]}]
 } -result {1 1}
+
+# An operating-window fit above 10 % at any corner is a miss of its device
+test fit_operating_nfet_01v8 {every committed nfet operating-window fit lies within 10 %} -body {
+    join [::amiflatgm::fit::operating_misses [::amiflatgm::fit::read_table $table] nfet_01v8] \n
+} -result {}
+
+test fit_operating_pfet_01v8 {every committed pfet operating-window fit lies within 10 %} -body {
+    join [::amiflatgm::fit::operating_misses [::amiflatgm::fit::read_table $table] pfet_01v8] \n
+} -result {}
 
 test review-DR5-1 {the committed table holds both devices at all five processes and three temperatures} -body {
     set rows [::amiflatgm::fit::read_table $table]

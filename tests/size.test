@@ -342,12 +342,34 @@ proc figure {log name} {
     return $value
 }
 
+# Zero-input Gm of the dc bench on the schematic at tt and 27 C, run once
+proc schematic_gm0 {} {
+    global schematic_gm0 cell_netlist
+    if {![info exists schematic_gm0]} {
+        set schematic_gm0 [figure [run_bench dc $cell_netlist] gm0_ns]
+    }
+    return $schematic_gm0
+}
+
 test sizing-symdiff_ota-17 {the predicted Gm0 at tt and 27 C agrees with the dc bench on the schematic} -body {
-    set measured [figure [run_bench dc $cell_netlist] gm0_ns]
+    set measured [schematic_gm0]
     set predicted [dict get [sizing] gm0_ns tt 27]
     puts [format "  dc bench %.2f nS, predicted %.2f nS, %+.2f %%" $measured $predicted \
         [expr {100 * ($measured - $predicted) / $predicted}]]
     expr {[apart $measured $predicted] < 0.05}
+} -result 1
+
+test sizing-symdiff_ota-24 {the window fit predicts the schematic Gm0 at tt and 27 C closer than the operating-window fit} -body {
+    # The prediction scales with kappa, so the operating-window one is the
+    # window one times the ratio of the two kappas
+    set measured [schematic_gm0]
+    set row [::amiflatgm::fit::lookup $fits nfet_01v8 tt 27]
+    set window [dict get [sizing] gm0_ns tt 27]
+    set operating [expr {$window * [dict get $row op_kappa] / [dict get $row kappa]}]
+    puts [format "  dc bench %.2f nS; window fit %.2f nS (%+.2f %%), operating-window fit %.2f nS (%+.2f %%)" \
+        $measured $window [expr {100 * ($measured - $window) / $window}] \
+        $operating [expr {100 * ($measured - $operating) / $operating}]]
+    expr {abs($measured - $window) < abs($measured - $operating)}
 } -result 1
 
 test sizing-symdiff_ota-18 {the gain estimate agrees with the gain bench on the schematic} -body {

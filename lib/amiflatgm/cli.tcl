@@ -209,6 +209,13 @@ proc ::amiflatgm::cli::fit {arguments} {
     close $channel
     puts [format "fit: %d runs with %d jobs in %.1f s, table in %s" \
         [llength $runs] $jobs [expr {([clock milliseconds] - $started) / 1e3}] $out]
+
+    # Name every operating-window fit past its limit, which the tests count as misses
+    foreach name $::amiflatgm::fit::devices {
+        foreach miss [::amiflatgm::fit::operating_misses $rows $name] {
+            puts "fit: miss: $miss"
+        }
+    }
 }
 
 # Kit named by PDK, else sky130A

@@ -20,7 +20,19 @@ namespace eval ::amiflatgm::fit {
 
     variable minimum_points 20
 
-    variable columns {device process temp_c ut_v kappa i0_a ispec_a vlow_v vhigh_v points residual_pct w_um l_um}
+    # Drain current of each fit device at the current density that its
+    # device has in the cell at Ib = 20 nA. The 1 um by 4 um nfet unit
+    # carries 2.5 nA and the 5 um by 8 um pfet load 10 nA, and the fit
+    # devices are 2 um by 4 um and 2 um by 8 um.
+    variable operating {nfet_01v8 5e-9 pfet_01v8 4e-9}
+
+    # The operating window is the decade of drain current centred on it
+    variable operating_minimum 10
+    variable operating_limit_pct 10.0
+
+    variable columns [concat \
+        {device process temp_c ut_v kappa i0_a ispec_a vlow_v vhigh_v points residual_pct w_um l_um} \
+        {op_id_a op_kappa op_i0_a op_vlow_v op_vhigh_v op_points op_residual_pct}]
 
     variable finished {}
 }
@@ -241,32 +253,60 @@ proc ::amiflatgm::fit::fit_sweep {sweep ut ratio} {
     }
     set window [window $sweep]
     set inside [lrange $sweep [dict get $window bottom] [dict get $window top]]
+    return [dict replace [line $inside $ut $ratio] ispec [dict get $window ispec]]
+}
 
+# Straight line through ln(ID) of some points, with its worst residual in percent
+proc ::amiflatgm::fit::line {points ut ratio} {
     set voltages {}
     set logs {}
-    foreach point $inside {
+    foreach point $points {
         lappend voltages [lindex $point 0]
         lappend logs [expr {log([lindex $point 1])}]
     }
     lassign [math::statistics::linear-model $voltages $logs] intercept slope
-
-    # worst residual as a fraction of the current
     set worst 0.0
     foreach voltage $voltages value $logs {
-        set residual [expr {abs($value - ($intercept + $slope * $voltage))}]
-        if {$residual > $worst} {
-            set worst $residual
+        set worst [expr {max($worst, abs($value - ($intercept + $slope * $voltage)))}]
+    }
+    return [dict create kappa [expr {$slope * $ut}] i0 [expr {exp($intercept) / $ratio}] \
+        vlow [lindex $voltages 0] vhigh [lindex $voltages end] points [llength $points] \
+        residual [expr {100.0 * (exp($worst) - 1.0)}]]
+}
+
+# Fit over the decade of drain current centred on a device's operating current
+proc ::amiflatgm::fit::fit_operating {sweep ut ratio current} {
+    variable operating_minimum
+    if {![string is double -strict $current] || $current <= 0} {
+        return -code error "operating current must be above zero, got \"$current\""
+    }
+    set low [expr {$current / sqrt(10.0)}]
+    set high [expr {$current * sqrt(10.0)}]
+    set inside {}
+    foreach point $sweep {
+        if {[lindex $point 1] >= $low && [lindex $point 1] <= $high} {
+            lappend inside $point
         }
     }
+    if {[llength $inside] < $operating_minimum} {
+        return -code error [format "the decade from %.4g to %.4g A holds %d points, fewer than %d" \
+            $low $high [llength $inside] $operating_minimum]
+    }
+    return [line $inside $ut $ratio]
+}
 
-    return [dict create \
-        kappa [expr {$slope * $ut}] \
-        i0 [expr {exp($intercept) / $ratio}] \
-        ispec [dict get $window ispec] \
-        vlow [lindex $voltages 0] \
-        vhigh [lindex $voltages end] \
-        points [dict get $window points] \
-        residual [expr {100.0 * (exp($worst) - 1.0)}]]
+# Operating-window fits whose worst residual lies above the limit
+proc ::amiflatgm::fit::operating_misses {rows device} {
+    variable operating_limit_pct
+    set misses {}
+    foreach row $rows {
+        if {[dict get $row device] eq $device && [dict get $row op_residual_pct] > $operating_limit_pct} {
+            lappend misses [format "%s at %s, %s C: operating-window residual %.3f %%, above %g %%" \
+                $device [dict get $row process] [dict get $row temp_c] \
+                [dict get $row op_residual_pct] $operating_limit_pct]
+        }
+    }
+    return $misses
 }
 
 # Every run of the devices, processes and temperatures given
@@ -379,6 +419,10 @@ proc ::amiflatgm::fit::run {runs folder kit jobs} {
             puts [format "fit: %d/%d %s kappa %.4f, I0 %.4g A, %.3f to %.3f V, %d points, residual %.2f %%" \
                 $done $total $name [dict get $row kappa] [dict get $row i0_a] \
                 [dict get $row vlow_v] [dict get $row vhigh_v] [dict get $row points] [dict get $row residual_pct]]
+            puts [format "fit: %d/%d %s at %.3g A: kappa %.4f, I0 %.4g A, %.3f to %.3f V, %d points, residual %.2f %%" \
+                $done $total $name [dict get $row op_id_a] [dict get $row op_kappa] [dict get $row op_i0_a] \
+                [dict get $row op_vlow_v] [dict get $row op_vhigh_v] [dict get $row op_points] \
+                [dict get $row op_residual_pct]]
         }
         flush stdout
     }
@@ -390,13 +434,21 @@ proc ::amiflatgm::fit::run {runs folder kit jobs} {
 
 # Fit one sweep into a table row
 proc ::amiflatgm::fit::fit_device {device process temp path} {
+    variable operating
     set size [geometry $device]
     set ut [thermal_voltage $temp]
-    set fitted [fit_sweep [read_sweep $path] $ut [expr {double([dict get $size w]) / [dict get $size l]}]]
+    set ratio [expr {double([dict get $size w]) / [dict get $size l]}]
+    set sweep [read_sweep $path]
+    set fitted [fit_sweep $sweep $ut $ratio]
+    set current [dict get $operating $device]
+    set near [fit_operating $sweep $ut $ratio $current]
     return [dict create device $device process $process temp_c $temp ut_v $ut \
         kappa [dict get $fitted kappa] i0_a [dict get $fitted i0] ispec_a [dict get $fitted ispec] \
         vlow_v [dict get $fitted vlow] vhigh_v [dict get $fitted vhigh] points [dict get $fitted points] \
-        residual_pct [dict get $fitted residual] w_um [dict get $size w] l_um [dict get $size l]]
+        residual_pct [dict get $fitted residual] w_um [dict get $size w] l_um [dict get $size l] \
+        op_id_a $current op_kappa [dict get $near kappa] op_i0_a [dict get $near i0] \
+        op_vlow_v [dict get $near vlow] op_vhigh_v [dict get $near vhigh] op_points [dict get $near points] \
+        op_residual_pct [dict get $near residual]]
 }
 
 # Rows in the order of devices, processes and temperatures
@@ -425,7 +477,11 @@ proc ::amiflatgm::fit::format_table {rows command} {
             [format %.5g [dict get $row i0_a]] [format %.4g [dict get $row ispec_a]] \
             [format %.3f [dict get $row vlow_v]] [format %.3f [dict get $row vhigh_v]] \
             [dict get $row points] [format %.3f [dict get $row residual_pct]] \
-            [dict get $row w_um] [dict get $row l_um]] \t]
+            [dict get $row w_um] [dict get $row l_um] \
+            [format %.4g [dict get $row op_id_a]] [format %.5f [dict get $row op_kappa]] \
+            [format %.5g [dict get $row op_i0_a]] [format %.3f [dict get $row op_vlow_v]] \
+            [format %.3f [dict get $row op_vhigh_v]] [dict get $row op_points] \
+            [format %.3f [dict get $row op_residual_pct]]] \t]
     }
     return "[join $lines \n]\n"
 }

@@ -127,7 +127,23 @@ The table `benches/fit/fits.tsv` holds every fit with its window and worst resid
 
 The nfet kappa stays between 0.668 and 0.672 at every process and temperature, and its worst residual is 15 to 18 %, most of it at the top of the window where moderate inversion begins. The pfet model does not follow one exponential. In the sweep that `bin/amiflatgm fit --device pfet_01v8 --process tt --temp 27` wrote on commit af718cf, the local slope Ut d ln(ID)/dVG, taken by central differences over two 5 mV steps, peaks at 0.75 near 1 pA and falls to 0.44 between 3 and 15 nA. So the straight line misses by 45 to 68 % at the 15 combinations of the CI run above, and the fitted kappa moves with temperature. The predicted Gm of the cell uses the nfet kappa only.
 
-`tests/fit.test` fits synthetic sweeps with a known kappa and I0 (`tests/cases/fit/`, written by `synthetic.tcl` there), checks that a window of 19 points fails and one of 20 passes, runs the tool through a stand-in ngspice to count the runs at once, and holds the kappa and I0 fitted at tt and 27 C against a hand calculation from two points of the raw sweep.
+A second fit of each device covers its operating window, the decade of drain current centred on the current that gives the fit device the current density of its device in the cell at Ib = 20 nA. The 1 um by 4 um nfet unit carries Ib/8 = 2.5 nA and the 5 um by 8 um pfet load Ib/2 = 10 nA, so the nfet fit device is centred on 5 nA and the pfet one on 4 nA. Its kappa, I0, window and worst residual are the columns of the table that begin with `op_`. A fit whose worst residual lies above 10 % is a miss, which the fit command prints and the tests `fit_operating_nfet_01v8` and `fit_operating_pfet_01v8` count. These are the operating-window fits of the committed table at the nine corners of the specification.
+
+| Process | Temperature (C) | nfet kappa | nfet I0 (A) | nfet residual (%) | pfet kappa | pfet I0 (A) | pfet residual (%) |
+|---|---|---|---|---|---|---|---|
+| tt | -20 | 0.6264 | 1.35e-14 | 1.35 | 0.4264 | 6.6e-17 | 0.82 |
+| tt | 27 | 0.6353 | 3.6e-13 | 1.06 | 0.4416 | 4.09e-15 | 0.57 |
+| tt | 85 | 0.6389 | 7.11e-12 | 1.03 | 0.4833 | 8.97e-14 | 2.60 |
+| ss | -20 | 0.6273 | 8.03e-15 | 1.35 | 0.4265 | 5.27e-17 | 0.82 |
+| ss | 27 | 0.6347 | 2.35e-13 | 1.20 | 0.4417 | 3.37e-15 | 0.56 |
+| ss | 85 | 0.6393 | 4.88e-12 | 1.03 | 0.4830 | 7.58e-14 | 2.58 |
+| ff | -20 | 0.6288 | 2.13e-14 | 1.34 | 0.4258 | 8.43e-17 | 0.79 |
+| ff | 27 | 0.6359 | 5.51e-13 | 1.19 | 0.4416 | 4.97e-15 | 0.58 |
+| ff | 85 | 0.6402 | 1.02e-11 | 1.03 | 0.4849 | 1.03e-13 | 2.93 |
+
+The straight line holds within 3 % over the operating window of both devices at every corner, against 15 to 68 % over the whole weak-inversion window. The pfet's operating kappa lies between 0.426 and 0.485, well under its window kappa of 0.51 to 0.65, and the nfet's between 0.626 and 0.640, under 0.668 to 0.671. The Gm prediction of the sizing stays on the window fit of the nfet, because it is the closer one. In the run of `tests/size.test` on commit ad0919e the dc bench gave 175.19 nS on the schematic at tt and 27 C. The window fit predicts 172.91 nS (-1.3 %), and the operating-window kappa of 0.6353 would give 163.75 nS (-6.5 %). The test `sizing-symdiff_ota-24` holds that order. The diffusors carry part of the tail current at other current densities than the inputs, so the cell's transconductance does not follow the inputs' local slope alone.
+
+`tests/fit.test` fits synthetic sweeps with a known kappa and I0 (`tests/cases/fit/`, written by `synthetic.tcl` there), checks that a window of 19 points fails and one of 20 passes, runs the tool through a stand-in ngspice to count the runs at once, and holds the kappa and I0 of both fits at tt and 27 C against a hand calculation from two points of the raw sweep.
 
 ## Output conductance
 
