@@ -6,13 +6,16 @@ namespace eval ::amiflatgm::cli {
     # Usage of each command, in the order printed
     variable entries [dict create]
     dict set entries schemes {schemes ?--ut V? ?--kappa K? ?--mmgr M? ?--scheme NAME? ?--target MV?
-      ?--format table|tsv?
+      ?--ratio M? ?--band PCT? ?--format table|tsv?
       flat ratio, linear range and efficiency of each linearisation scheme.
       Ut is in volts (default 0.0257), kappa defaults to 0.7 and MMGR to 0.99.
       --target is a one-sided range in mV (40 means +/-40 mV), held against
       half the linear range. --format tsv prints a tab-separated header line
       (scheme, m, r, lr_mv, efficiency_pct, and meets with --target) and one
-      line a scheme, for scripts.}
+      line a scheme, for scripts. --ratio draws one scheme (--scheme) at that
+      ratio instead of its flat one. --band adds the one-sided input up to
+      which Gm stays within PCT percent of its zero-input value, and the
+      edge of the band that ends it (upper where Gm peaks past the band).}
     dict set entries fit {fit ?--jobs N? ?--out FILE? ?--folder DIR? ?--kit NAME?
       ?--device NAME? ?--process NAME? ?--temp C?
       runs the benches of benches/fit at every process and temperature, at
@@ -87,7 +90,7 @@ proc ::amiflatgm::cli::options {arguments allowed} {
 
 # Print the table of schemes
 proc ::amiflatgm::cli::schemes {arguments} {
-    set given [options $arguments {ut kappa mmgr scheme target format}]
+    set given [options $arguments {ut kappa mmgr scheme target format ratio band}]
     set format table
     if {[dict exists $given format]} {
         set format [dict get $given format]
@@ -107,12 +110,37 @@ proc ::amiflatgm::cli::schemes {arguments} {
         }
         ::amiflatgm::range::check_target $target
     }
-    set electrical [::amiflatgm::range::electrical {*}[dict remove $given scheme target format]]
+    set electrical [::amiflatgm::range::electrical {*}[dict remove $given scheme target format ratio band]]
+
+    # A drawn ratio replaces the flat one, for one scheme of one ratio
+    set design ""
+    if {[dict exists $given ratio]} {
+        set ratio [dict get $given ratio]
+        if {![dict exists $given scheme] || [lindex $names 0] ni {single_diffusor symmetric_diffusors two_pairs}} {
+            return -code error "--ratio needs --scheme single_diffusor, symmetric_diffusors or two_pairs"
+        }
+        if {![string is double -strict $ratio] || $ratio <= 0} {
+            return -code error "--ratio must be a positive number, got \"$ratio\""
+        }
+        set design [dict create kappa [dict get $electrical kappa] m [expr {double($ratio)}]]
+    }
+    set band ""
+    if {[dict exists $given band]} {
+        set band [dict get $given band]
+        if {![string is double -strict $band] || $band <= 0 || $band >= 100} {
+            return -code error "--band must be a tolerance in percent between 0 and 100, got \"$band\""
+        }
+    }
 
     # Measure every scheme
     set results [dict create]
     foreach scheme $names {
-        dict set results $scheme [::amiflatgm::range::measure $scheme $electrical]
+        set result [::amiflatgm::range::measure $scheme $electrical $design]
+        if {$band ne ""} {
+            dict set result band [::amiflatgm::range::band_range $scheme $electrical \
+                [dict get $result design] [expr {$band / 100.0}]]
+        }
+        dict set results $scheme $result
     }
 
     if {$format eq "tsv"} {
@@ -123,7 +151,11 @@ proc ::amiflatgm::cli::schemes {arguments} {
     # Heading
     puts [format "schemes at Ut = %.4g mV, kappa = %.4g, MMGR = %.6g" \
         [expr {1e3 * [dict get $electrical ut]}] [dict get $electrical kappa] [dict get $electrical mmgr]]
-    set heading [format "%-20s %-24s %8s %15s" scheme "flat ratio" "LR (mV)" "efficiency (%)"]
+    set heading [format "%-20s %-24s %8s %15s" scheme [expr {$design eq "" ? "flat ratio" : "ratio"}] \
+        "LR (mV)" "efficiency (%)"]
+    if {$band ne ""} {
+        append heading [format "  %s" "band $band % (mV) edge"]
+    }
     if {$target ne ""} {
         append heading [format "  %s" "meets +/-$target mV"]
     }
@@ -141,6 +173,9 @@ proc ::amiflatgm::cli::schemes {arguments} {
         }
         set row [format "%-20s %-24s %8.1f %15.1f" $scheme $ratio \
             [expr {1e3 * [dict get $result lr]}] [expr {100.0 * [dict get $result efficiency]}]]
+        if {[dict exists $result band]} {
+            append row [format "  +/-%.2f %s" [expr {1e3 * [dict get $result band half]}] [dict get $result band edge]]
+        }
         if {$target ne ""} {
             set met [::amiflatgm::range::reaches $result [expr {$target / 1e3}]]
             append row [format "  %s" [expr {$met ? "yes" : "no"}]]
@@ -154,6 +189,10 @@ proc ::amiflatgm::cli::schemes {arguments} {
 # A scheme without a ratio leaves m empty, and only three pairs has an r.
 proc ::amiflatgm::cli::tsv {results target} {
     set columns {scheme m r lr_mv efficiency_pct}
+    set banded [dict exists [lindex [dict values $results] 0] band]
+    if {$banded} {
+        lappend columns band_mv band_edge
+    }
     if {$target ne ""} {
         lappend columns meets
     }
@@ -170,6 +209,9 @@ proc ::amiflatgm::cli::tsv {results target} {
         }
         lappend row [format %.10g [expr {1e3 * [dict get $result lr]}]] \
             [format %.10g [expr {100.0 * [dict get $result efficiency]}]]
+        if {$banded} {
+            lappend row [format %.10g [expr {1e3 * [dict get $result band half]}]] [dict get $result band edge]
+        }
         if {$target ne ""} {
             lappend row [expr {[::amiflatgm::range::reaches $result [expr {$target / 1e3}]] ? "yes" : "no"}]
         }

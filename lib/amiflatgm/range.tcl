@@ -3,12 +3,15 @@
 package require math::calculus
 
 namespace eval ::amiflatgm::range {
-    namespace export electrical design measure reaches meets
+    namespace export electrical design measure reaches meets band band_range
 
     # Scan of x = kappa VDM / Ut
     variable step 1e-3
     variable widest 60.0
     variable tolerance 1e-15
+
+    # The band search stops at this x, past t = 3 where the sweeps end
+    variable band_widest 10.0
 }
 
 # Check the electrical parameters and return them as a dict
@@ -125,4 +128,47 @@ proc ::amiflatgm::range::check_target {target} {
 # Whether a scheme reaches a one-sided target range in volts
 proc ::amiflatgm::range::meets {scheme electrical target} {
     return [reaches [measure $scheme $electrical] $target]
+}
+
+# One-sided x up to which G(x)/G(0) stays within 1 +/- tolerance
+#
+# The scan leaves at whichever edge G crosses first, so a G that peaks
+# above the band ends at the peak's rising crossing. The result holds x and
+# the edge, upper or lower.
+proc ::amiflatgm::range::band {conductance band_tolerance} {
+    variable step
+    variable band_widest
+    variable tolerance
+    if {![string is double -strict $band_tolerance] || $band_tolerance <= 0} {
+        return -code error "band must be a positive fraction, got \"$band_tolerance\""
+    }
+    set g0 [{*}$conductance 0.0]
+    set steps [expr {int(ceil($band_widest / $step))}]
+    for {set k 1} {$k <= $steps} {incr k} {
+        set x [expr {$k * $step}]
+        set ratio [expr {[{*}$conductance $x] / $g0}]
+        if {$ratio > 1.0 + $band_tolerance || $ratio < 1.0 - $band_tolerance} {
+            set edge [expr {$ratio > 1.0 ? "upper" : "lower"}]
+            set level [expr {$edge eq "upper" ? 1.0 + $band_tolerance : 1.0 - $band_tolerance}]
+            interp alias {} ::amiflatgm::range::band_target {} ::apply {{conductance g0 level x} {
+                expr {[{*}$conductance $x] / $g0 - $level}
+            }} $conductance $g0 $level
+            set crossing [::math::calculus::root_bisection ::amiflatgm::range::band_target \
+                [expr {($k - 1) * $step}] $x $tolerance]
+            return [dict create x $crossing edge $edge]
+        }
+    }
+    return -code error [format "G stays within %g %% of its zero-input value up to x = %g" \
+        [expr {100.0 * $band_tolerance}] $band_widest]
+}
+
+# Band range of a scheme in volts, with the edge that ends it
+proc ::amiflatgm::range::band_range {scheme electrical design tolerance} {
+    ::amiflatgm::schemes::check $scheme
+    set conductance [list ::apply {{scheme design x} {
+        ::amiflatgm::schemes::gm $scheme $x $design
+    }} $scheme $design]
+    set found [band $conductance $tolerance]
+    return [dict create half [expr {[dict get $found x] * [dict get $electrical ut] / [dict get $electrical kappa]}] \
+        x [dict get $found x] edge [dict get $found edge]]
 }
