@@ -12,7 +12,7 @@ DECKS = $(BENCHES:%=build/benches/$(CELL)/%.spice)
 SWEEPS = gmsweep
 SWEEP_DECKS = $(SWEEPS:%=build/benches/$(CELL)/%.spice)
 
-.PHONY: all test test-equations time-schemes layout check-layout benches decks sweep-decks gm-plot fits fit-table early early-table views cell signoff clean
+.PHONY: all test test-equations time-schemes layout check-layout benches decks sweep-decks gm-plot ratio-sweep ratio-sweep-deck fits fit-table early early-table views cell signoff clean
 
 all: layout benches signoff
 
@@ -90,6 +90,17 @@ gm-plot: layout
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
 	signoff sim signoff/sweeps/$(CELL).toml gmsweep -j $(JOBS) --out build/sweeps/gmsweep
 	tclsh doc/plots/gm_vs_vdm.tcl --sweeps build/sweeps/gmsweep --png docs/$(CELL)_gm.png
+
+# sweep the diffusor ratio at every corner and report it against the tool, JOBS runs at once
+# The report, its table and its plot are written to docs, outside CI.
+ratio-sweep:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	bin/amiflatgm ratio-sweep --jobs $(JOBS) --folder build/ratio_sweep --out docs/ratio_sweep.md
+
+# netlist the ratio sweep testbench over its committed deck
+ratio-sweep-deck:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	benches/netlist.sh benches/ratio_sweep/dcspan.sch benches/ratio_sweep/dcspan.spice "make ratio-sweep-deck"
 
 signoff: layout benches fits early views
 	signoff run signoff/$(CELL).toml

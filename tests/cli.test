@@ -8,7 +8,7 @@ lappend auto_path [file join [pwd] lib]
 package require amiflatgm
 
 set tool [file join [pwd] bin amiflatgm]
-set commands {schemes fit early size topology help}
+set commands {schemes fit early size topology ratio-sweep help}
 set names [list {*}[::amiflatgm::schemes::names]]
 
 # Make a run folder under the system's temporary folder
@@ -38,7 +38,7 @@ proc tool {args} {
 # Commands that begin a line of a usage text
 proc listed {text} {
     set names {}
-    foreach {-> name} [regexp -all -inline -line {^(?:usage: amiflatgm |  )([a-z]+)(?: |$)} $text] {
+    foreach {-> name} [regexp -all -inline -line {^(?:usage: amiflatgm |  )([a-z]+(?:-[a-z]+)*)(?: |$)} $text] {
         lappend names $name
     }
     return $names
@@ -121,6 +121,7 @@ set among [dict create \
     early [list --folder [file join $run_folder early] -h --out [file join $run_folder early.tsv]] \
     size [list --target 40 --out [file join $run_folder size] --help] \
     topology {--target 36 --units 6 -h} \
+    ratio-sweep [list --jobs 2 --folder [file join $run_folder sweep] --help --out [file join $run_folder sweep.md]] \
     help {--width 2 --help}]
 dict for {command arguments} $among {
     incr number

@@ -49,6 +49,14 @@ namespace eval ::amiflatgm::cli {
       its common-mode control voltage, and no scheme is offered whose tails
       lose their headroom with the inputs at half of --vdd-low (default
       1.62 V) at the slow and cold fit.}
+    dict set entries ratio-sweep {ratio-sweep ?--jobs N? ?--folder DIR? ?--out FILE?
+      sizes the cell as size does at its defaults, writes its netlist at each
+      diffusor to input ratio of the sweep with the unit, tails and load kept,
+      runs benches/ratio_sweep/dcspan.spice on each at the five corners of
+      the specification, at most N at once (default 1), each in its own
+      folder under DIR (default build/ratio_sweep), and writes the report to
+      FILE (default docs/ratio_sweep.md) with its table (.tsv) and gnuplot
+      plot (.png) beside it. It needs ngspice, gnuplot and git.}
     dict set entries help {help
       prints the usage of every command. Any command given --help or -h
       prints its own usage and runs nothing.}
@@ -308,11 +316,9 @@ proc ::amiflatgm::cli::number {given name default} {
     return $value
 }
 
-# Size the symmetric-diffusor cell and write its views
-proc ::amiflatgm::cli::size {arguments} {
+# Sizing options from the command line, at the defaults where not given
+proc ::amiflatgm::cli::size_options {given} {
     variable root
-    set allowed {target mmgr ib vdd-low vdd-high gain offset units fits early kit out}
-    set given [options $arguments $allowed]
     set units 16
     if {[dict exists $given units]} {
         set units [dict get $given units]
@@ -334,6 +340,14 @@ proc ::amiflatgm::cli::size {arguments} {
             dict set options $name [dict get $given $name]
         }
     }
+    return $options
+}
+
+# Size the symmetric-diffusor cell and write its views
+proc ::amiflatgm::cli::size {arguments} {
+    set allowed {target mmgr ib vdd-low vdd-high gain offset units fits early kit out}
+    set given [options $arguments $allowed]
+    set options [size_options $given]
 
     # Name every option but the output folder, so that both copies are equal
     set command "amiflatgm size"
@@ -435,6 +449,87 @@ proc ::amiflatgm::cli::topology {arguments} {
     puts [format "topology: least area %s, %.0f um2" $choice [dict get $judged schemes $choice area]]
 }
 
+# Sweep the diffusor ratio at every corner and report it against the tool
+proc ::amiflatgm::cli::ratio_sweep {arguments} {
+    variable root
+    set given [options $arguments {jobs folder out}]
+    set jobs 1
+    set folder [file join build ratio_sweep]
+    set out [file join docs ratio_sweep.md]
+    dict with given {}
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        return -code error "--jobs must be a whole number of at least 1, got \"$jobs\""
+    }
+    set kit [kit {}]
+    set base [file rootname $out]
+    set table $base.tsv
+    set png $base.png
+
+    # Check the tools and name the commit before the first run
+    foreach tool {ngspice gnuplot} {
+        if {[auto_execok $tool] eq ""} {
+            return -code error "$tool is not installed"
+        }
+    }
+    set facts [::amiflatgm::sweep::provenance $root [list $out $table $png]]
+    set command "amiflatgm ratio-sweep"
+
+    # Size the committed cell, run every ratio and read the runs back
+    set sizing [::amiflatgm::size::cell [size_options {}]]
+    set fits [::amiflatgm::fit::read_table [dict get $sizing fits]]
+    set started [clock milliseconds]
+    set runs [::amiflatgm::sweep::run $sizing $folder $kit $jobs]
+    set seconds [expr {([clock milliseconds] - $started) / 1e3}]
+    set rows [::amiflatgm::sweep::score [::amiflatgm::sweep::read_folder $folder] $fits]
+    set summary [::amiflatgm::sweep::summary $rows]
+
+    # Write the report, the table and the plot
+    dict set facts command $command
+    dict set facts runs $runs
+    dict set facts jobs $jobs
+    dict set facts seconds $seconds
+    dict set facts table [file tail $table]
+    dict set facts plot [file tail $png]
+    file mkdir [file dirname $out]
+    set data [file join $folder ratio_sweep.dat]
+    set script [file join $folder ratio_sweep.gp]
+    foreach {path text} [list \
+            $out [::amiflatgm::sweep::format_report $rows $summary $facts] \
+            $table [::amiflatgm::sweep::format_table $rows $command] \
+            $data [::amiflatgm::sweep::format_data $rows $command] \
+            $script [::amiflatgm::sweep::format_script $rows $data $png $command]] {
+        set channel [open $path w]
+        puts -nonewline $channel $text
+        close $channel
+        puts "ratio-sweep: wrote $path"
+    }
+    file delete $png
+    exec gnuplot $script >@ stdout 2>@ stderr
+    if {![file isfile $png] || [file size $png] == 0} {
+        return -code error "gnuplot wrote no $png"
+    }
+    puts "ratio-sweep: wrote $png"
+
+    # Print the summary
+    set window [join $::amiflatgm::sweep::window " to "]
+    dict for {corner row} [dict get $summary corners] {
+        if {$row eq ""} {
+            puts "ratio-sweep: $corner: no line scored for m = $window"
+        } else {
+            puts [format "ratio-sweep: %s: worst range error %+.1f %% for m = %s, at %s" $corner \
+                [dict get $row range_error_pct] $window [::amiflatgm::sweep::where $row]]
+        }
+    }
+    foreach {name key label} {range range_error_pct range gm0 gm0_error_pct Gm0} {
+        set row [dict get $summary $name]
+        if {$row ne ""} {
+            puts [format "ratio-sweep: worst %s error %+.1f %%, at %s" $label [dict get $row $key] \
+                [::amiflatgm::sweep::where $row]]
+        }
+    }
+    puts [format "ratio-sweep: %d runs with %d jobs in %.1f s" $runs $jobs $seconds]
+}
+
 # Print the usage of every command
 proc ::amiflatgm::cli::help {arguments} {
     puts [usage]
@@ -458,7 +553,7 @@ proc ::amiflatgm::cli::main {arguments} {
 
     if {[catch {
         if {[dict exists $entries $command]} {
-            $command $rest
+            [string map {- _} $command] $rest
         } elseif {$command eq ""} {
             return -code error "no command given\n[usage]"
         } else {

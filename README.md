@@ -13,7 +13,7 @@ Run both commands from the top of the repository.
 | `make` | draws the cell layout, netlists the testbenches and runs sign-off on the cell |
 | `make test` | runs the tests, rebuilds the fits, the output conductances, the cell's views, the layout and the bench decks from source, and runs sign-off on the cell |
 
-Other targets are `make test-equations` (runs only the scheme equation tests), `make time-schemes` (times the scheme table), `make layout` (writes `build/gds/symdiff_ota.gds`), `make check-layout` (checks its guard rings, matched pairs and dummies), `make gm-plot` (sweeps Gm against the differential input at every corner and draws the datasheet's plot, outside CI), `make fits` (fits the devices into `build/fit/fits.tsv`, `JOBS` runs at once, 2 by default), `make fit-table` (copies that table over the committed one), `make early` (measures the output conductances into `build/fit/early.tsv`), `make early-table` (copies that table over the committed one), `make views` (sizes the cell into `build/views/symdiff_ota/`), `make cell` (copies those views over `cells/symdiff_ota/`), `make benches` (netlists the xschem testbenches into `build/benches/`), `make decks` (copies those decks over the committed ones after you edit a testbench or the cell) and `make clean`.
+Other targets are `make test-equations` (runs only the scheme equation tests), `make time-schemes` (times the scheme table), `make layout` (writes `build/gds/symdiff_ota.gds`), `make check-layout` (checks its guard rings, matched pairs and dummies), `make gm-plot` (sweeps Gm against the differential input at every corner and draws the datasheet's plot, outside CI), `make fits` (fits the devices into `build/fit/fits.tsv`, `JOBS` runs at once, 2 by default), `make fit-table` (copies that table over the committed one), `make early` (measures the output conductances into `build/fit/early.tsv`), `make early-table` (copies that table over the committed one), `make views` (sizes the cell into `build/views/symdiff_ota/`), `make cell` (copies those views over `cells/symdiff_ota/`), `make ratio-sweep` (measures the 10 % band range at eight diffusor ratios against the tool, outside CI), `make ratio-sweep-deck` (netlists its testbench over the committed deck), `make benches` (netlists the xschem testbenches into `build/benches/`), `make decks` (copies those decks over the committed ones after you edit a testbench or the cell) and `make clean`.
 
 ## Tools
 
@@ -208,6 +208,10 @@ The gm_vs_tool row has a bench of its own, so that a post script that fails void
 The sweep testbench `benches/symdiff_ota/gmsweep.sch` is the dc bench over +/-200 mV in 0.1 mV steps, and it writes the Gm curve of each run to a file. `make gm-plot` runs it at the five corners with `signoff sim signoff/sweeps/symdiff_ota.toml gmsweep`, a configuration that includes the cell's, and draws `docs/symdiff_ota_gm.png` with `doc/plots/gm_vs_vdm.tcl`. It needs gnuplot (the Debian package gnuplot-nox), which CI does not install, because CI never draws the plot. `make benches` netlists the sweep deck with the others, so the rebuilt check covers it. `tests/gmplot.test` holds the script's reading of the sweep files, and its range against a hand value on a curve of 1/cosh^2 with the narrower side on either hand.
 
 To run one bench while you design, use `signoff sim signoff/symdiff_ota.toml dc --corner tt`, and add `--schematic` to simulate the schematic netlist instead of the extracted one.
+
+## Ratio sweep
+
+`make ratio-sweep` holds the tool's closed form against the circuit away from the committed ratio. It writes the cell with the tool's netlist view at the ratios 1:4, 3:10, 1:3, 2:5, 2:4, 3:5, 2:3 and 7:10 (diffusor to input units, with the committed unit, tails and load), runs the testbench `benches/ratio_sweep/dcspan.sch` on each at the five corners of the specification with plain ngspice, `JOBS` runs at once, and compares the measured band range and Gm0 with the tool's at the fitted nfet kappa and Ut of each corner. The testbench is the dc bench with its span taken from a `.csparam`, set to +/-250 mV, and it also reports whether each side left the band and how far Gm rose over its zero-input value. The report is `docs/ratio_sweep.md`, with the figures in `docs/ratio_sweep.tsv` and the plot `docs/ratio_sweep.png`, and the runs stay in `build/ratio_sweep/`. The target needs gnuplot, and `tests/ratio_sweep.test` holds its reading and scoring without running ngspice.
 
 ## Results
 
