@@ -12,7 +12,7 @@ DECKS = $(BENCHES:%=build/benches/$(CELL)/%.spice)
 SWEEPS = gmsweep
 SWEEP_DECKS = $(SWEEPS:%=build/benches/$(CELL)/%.spice)
 
-.PHONY: all test test-equations time-schemes layout check-layout benches decks sweep-decks gm-plot ratio-sweep ratio-sweep-deck fits fit-table early early-table views cell signoff clean
+.PHONY: all test test-equations time-schemes layout check-layout benches decks sweep-decks gm-plot ratio-sweep ratio-sweep-deck fits fit-table point point-table early early-table views cell signoff clean
 
 all: layout benches signoff
 
@@ -60,6 +60,17 @@ build/fit/fits.tsv: benches/fit/nfet_01v8.spice benches/fit/pfet_01v8.spice lib/
 fit-table: fits
 	cp build/fit/fits.tsv benches/fit/fits.tsv
 
+# measure the operating point of the input-side nfet at every process and temperature
+point: build/fit/point.tsv
+
+build/fit/point.tsv: benches/fit/nfet_point.spice lib/amiflatgm/point.tcl
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	bin/amiflatgm point --out $@
+
+# copy a fresh operating-point table over the committed one
+point-table: point
+	cp build/fit/point.tsv benches/fit/point.tsv
+
 # measure the output conductance of the unit devices at tt and 27 C
 early: build/fit/early.tsv
 
@@ -77,7 +88,7 @@ SIZING = --target 40 --mmgr 0.9 --ib 20e-9 --vdd-low 1.62 --vdd-high 1.98
 
 views: $(VIEWS:%=build/views/$(CELL)/%)
 
-$(VIEWS:%=build/views/$(CELL)/%) &: benches/fit/fits.tsv benches/fit/early.tsv $(wildcard lib/amiflatgm/*.tcl)
+$(VIEWS:%=build/views/$(CELL)/%) &: benches/fit/fits.tsv benches/fit/early.tsv benches/fit/point.tsv $(wildcard lib/amiflatgm/*.tcl)
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
 	bin/amiflatgm size $(SIZING) --out build/views/$(CELL)
 
@@ -102,13 +113,13 @@ ratio-sweep-deck:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
 	benches/netlist.sh benches/ratio_sweep/dcspan.sch benches/ratio_sweep/dcspan.spice "make ratio-sweep-deck"
 
-signoff: layout benches fits early views
+signoff: layout benches fits point early views
 	signoff run signoff/$(CELL).toml
 
 test:
 	tclsh tests/all.tcl
 	rm -rf build/gds build/benches build/fit build/views
-	$(MAKE) layout check-layout benches fits early views
+	$(MAKE) layout check-layout benches fits point early views
 	signoff run signoff/$(CELL).toml
 
 # run only the scheme equation tests

@@ -2,7 +2,7 @@ Design review findings
 ======================
 
 This table carries every finding of the design review of the architecture
-(DR1 to DR14) and the findings made while the cell benches, the device
+(DR1 to DR17) and the findings made while the cell benches, the device
 fits, the sizing and the layout check were built (P1 to P6). The two cases of the second review of the plan are DR13 (crossings
 that run only the op bench) and DR14 (a one-sided target). Severity is high
 where a block out of its specification could be signed off or a met row
@@ -154,6 +154,62 @@ specification, unless the row names another run.
        kappa = 0.7 and MMGR = 0.9 the plain pair reaches 20.4 mV a side
        and is rejected for +/-40 mV, while symmetric diffusors pass.
      - Tests ``review-DR14-1`` to ``review-DR14-4``.
+   * - DR15
+     - A crossing row in the block's configuration breaks CI, and a mended
+       crossing keeps no row. A row limited to a crossing corner is
+       refused where the corner is not defined, and defining it makes
+       every locked row judged there.
+     - medium
+     - The crossing configurations ``signoff/crossings/NAME.toml`` are not
+       built yet. A mended crossing is to become a corner of the block's
+       own configuration with its reason, and one not mended a
+       corner-limited row of the crossing configuration listed as
+       ``amiflatgm:crossings:NAME:CORNER``.
+     - Pending as ``amiflatgm:review:DR15``.
+   * - DR16
+     - The ratio sweep cannot see the band edge on the hot corners. At
+       m = 0.3 and 85 C the closed form gives 104.5 mV and the circuit
+       about 98 to 104 mV, so the edge lies at or past the end of a
+       +/-100 mV sweep, and a printed 100 mV would look like a model error.
+     - medium
+     - The sweep runs its own bench ``benches/ratio_sweep/dcspan.spice``,
+       whose span is a parameter (+/-250 mV, in 0.1 mV steps), and the
+       specification's dc bench keeps +/-100 mV. A side whose Gm never
+       leaves the band gives a lower bound, which the report marks with
+       >= and never scores. The tool's band search runs to x = 10, past
+       t = 3. In the sweep of commit 5c6a4f1 (``make ratio-sweep``,
+       ``docs/ratio_sweep.md``) every side left the band inside the
+       span, and m = 0.3 at 85 C gave 91.0 and 90.5 mV.
+     - Tests ``ratio_sweep-bound-1`` to ``-3``, ``ratio_sweep-read-3``
+       (a folder with no figure), ``ratio_sweep-read-5`` (a garbled
+       figure line) and ``band-edge-3`` (a band left past t = 3).
+   * - DR17
+     - A corrected range model moves the flat ratio off 1:2. Fitted from
+       the sweep, the circuit acts as an effective ratio of 0.54 to 0.59
+       at a drawn 0.5, and put into the flatness solver that would draw
+       the cell at about 0.45.
+     - high
+     - The flatness solve and the Release 1 tests keep the paper's
+       closed form, and the cell stays at 2:4. The correction, the closed
+       form at the effective ratio m rho / sigma with kappa, sigma and rho
+       of the kit's operating point (``benches/fit/point.tsv``), serves
+       only the band range, the target check and the Gm0 prediction. The
+       parameter file names the model and gives the corrected band and
+       G''(0)/G(0) of the drawn ratio as figures of their own
+       (``range_corrected``: 46.76 mV at sf and -20 C, effective ratio
+       0.549, G''(0)/G(0) = -0.031).
+     - Tests ``sizing-rounding_error-4`` (drawn 2:4), ``equations-*``
+       (the closed form), ``sizing-symdiff_ota-26`` (the effective ratio),
+       ``views-parameters-2`` (the model and its figures in the parameter
+       file) and the rebuilt check of the cell views.
+   * - DR18
+     - Ten offset samples cannot judge a crossing. A 10-sample sigma
+       spreads by about 24 %, so a crossing whose true sigma is 6 mV reads
+       at or under 5 mV about 28 % of the time.
+     - high
+     - The crossing configurations are not built yet. Each is to carry an
+       offset row of 40 fixed-seed samples at every crossing corner.
+     - Pending as ``amiflatgm:review:DR18``.
    * - P1
      - A follower whose loop is positive (inputs swapped) still has a DC
        operating point, because an equilibrium is found whether it is

@@ -12,6 +12,7 @@ set tool [file join [pwd] bin amiflatgm]
 set cases [file join [pwd] tests cases size]
 set fits_path [file join benches fit fits.tsv]
 set early_path [file join benches fit early.tsv]
+set point_path [file join benches fit point.tsv]
 set cell_netlist [file join cells symdiff_ota symdiff_ota.spice]
 set fits [::amiflatgm::fit::read_table $fits_path]
 
@@ -42,9 +43,9 @@ proc tool {args} {
 
 # Options of the cell's own sizing
 proc cell_options {args} {
-    global fits_path early_path
+    global fits_path early_path point_path
     set options [dict create target 0.04 mmgr 0.9 ib 20e-9 vdd_low 1.62 vdd_high 1.98 \
-        gain 40 offset 0.005 units 16 fits $fits_path early $early_path kit sky130A]
+        gain 40 offset 0.005 units 16 fits $fits_path early $early_path point $point_path kit sky130A]
     return [dict merge $options $args]
 }
 
@@ -161,15 +162,37 @@ test sizing-symdiff_ota-2 {the range is judged at the fitted corner of least ran
         [expr {[dict get $narrowest ut_v] / [dict get $narrowest kappa] == $least}]
 } -result {ff -20 1}
 
-test sizing-symdiff_ota-3 {a target past the range exits non-zero with the best range} -body {
+test sizing-symdiff_ota-3 {a target past the corrected range exits non-zero with the best range} -body {
     tool size --target 50
-} -result {1 {amiflatgm: symmetric diffusors reach +/-49.44 mV at ff, -20 C, short of the +/-50 mV target}}
+} -result {1 {amiflatgm: symmetric diffusors reach +/-46.76 mV at sf, -20 C, short of the +/-50 mV target}}
 
-test sizing-symdiff_ota-4 {a target just inside the range is met and one just past is not} -body {
-    set half [dict get [sizing] rounding drawn_half]
+test sizing-symdiff_ota-4 {a target just inside the corrected range is met and one just past is not} -body {
+    set half [dict get [sizing] corrected half]
     list [catch {::amiflatgm::size::cell [cell_options target [expr {$half * (1 - 1e-9)}]]}] \
         [catch {::amiflatgm::size::cell [cell_options target [expr {$half * (1 + 1e-9)}]]}]
 } -result {0 1}
+
+test sizing-symdiff_ota-25 {the corrected range is the least over the operating points, whichever comes first} -body {
+    set points [::amiflatgm::point::read_table $point_path]
+    set cold [::amiflatgm::point::lookup $points sf -20]
+    set hot [::amiflatgm::point::lookup $points sf 85]
+    list [dict get [::amiflatgm::size::corrected_least 0.5 [list $cold $hot] 0.1] temp_c] \
+        [dict get [::amiflatgm::size::corrected_least 0.5 [list $hot $cold] 0.1] temp_c] \
+        [dict get [sizing] corrected process] [dict get [sizing] corrected temp_c]
+} -result {-20 -20 sf -20}
+
+test sizing-symdiff_ota-26 {the effective ratio is m rho / sigma and its band is the closed form's at that ratio} -body {
+    set points [::amiflatgm::point::read_table $point_path]
+    set row [::amiflatgm::point::lookup $points tt 27]
+    set hand [expr {0.5 * [dict get $row rho] / [dict get $row sigma]}]
+    set electrical [::amiflatgm::range::electrical ut [dict get $row ut_v] kappa [dict get $row kappa]]
+    set closed [::amiflatgm::range::band_range symmetric_diffusors $electrical \
+        [dict create kappa [dict get $row kappa] m $hand] 0.1]
+    set corrected [::amiflatgm::range::corrected_band 0.5 $row 0.1]
+    puts [format "  effective ratio %.5f, band %.3f mV" $hand [expr {1e3 * [dict get $corrected half]}]]
+    list [expr {abs([dict get $corrected m] - $hand) < 1e-12}] \
+        [expr {abs([dict get $corrected half] - [dict get $closed half]) < 1e-12}] [expr {$hand > 0.5}]
+} -result {1 1 1}
 
 test sizing-symdiff_ota-5 {the offset estimate equals a hand calculation at fs and 85 C} -body {
     # A_VT of 3.356 and 5.856 mV um from the kit; kappa from the fit table
@@ -342,13 +365,17 @@ proc figure {log name} {
     return $value
 }
 
-# Zero-input Gm of the dc bench on the schematic at tt and 27 C, run once
-proc schematic_gm0 {} {
-    global schematic_gm0 cell_netlist
-    if {![info exists schematic_gm0]} {
-        set schematic_gm0 [figure [run_bench dc $cell_netlist] gm0_ns]
+# Log of the dc bench on the schematic at tt and 27 C, run once
+proc schematic_dc {} {
+    global schematic_dc cell_netlist
+    if {![info exists schematic_dc]} {
+        set schematic_dc [run_bench dc $cell_netlist]
     }
-    return $schematic_gm0
+    return $schematic_dc
+}
+
+proc schematic_gm0 {} {
+    figure [schematic_dc] gm0_ns
 }
 
 test sizing-symdiff_ota-17 {the predicted Gm0 at tt and 27 C agrees with the dc bench on the schematic} -body {
@@ -364,13 +391,27 @@ test sizing-symdiff_ota-24 {the window fit predicts the schematic Gm0 at tt and 
     # window one times the ratio of the two kappas
     set measured [schematic_gm0]
     set row [::amiflatgm::fit::lookup $fits nfet_01v8 tt 27]
-    set window [dict get [sizing] gm0_ns tt 27]
+    set window [expr {1e9 * [::amiflatgm::size::gm0 $row 0.5 20e-9]}]
     set operating [expr {$window * [dict get $row op_kappa] / [dict get $row kappa]}]
     puts [format "  dc bench %.2f nS; window fit %.2f nS (%+.2f %%), operating-window fit %.2f nS (%+.2f %%)" \
         $measured $window [expr {100 * ($measured - $window) / $window}] \
         $operating [expr {100 * ($measured - $operating) / $operating}]]
     expr {abs($measured - $window) < abs($measured - $operating)}
 } -result 1
+
+test sizing-symdiff_ota-27 {the corrected range at tt and 27 C lies within 5 % of the dc bench on the schematic, the closed form does not} -body {
+    # The bench reads the range in 0.5 mV steps
+    set measured [figure [schematic_dc] flat_mv]
+    set points [::amiflatgm::point::read_table $point_path]
+    set corrected [expr {1e3 * [dict get [::amiflatgm::range::corrected_band 0.5 [::amiflatgm::point::lookup $points tt 27] 0.1] half]}]
+    set row [::amiflatgm::fit::lookup $fits nfet_01v8 tt 27]
+    set electrical [::amiflatgm::range::electrical ut [dict get $row ut_v] kappa [dict get $row kappa]]
+    set closed [expr {1e3 * [dict get [::amiflatgm::range::band_range symmetric_diffusors $electrical \
+        [dict create kappa [dict get $row kappa] m 0.5] 0.1] half]}]
+    puts [format "  dc bench %.1f mV; corrected %.2f mV (%+.1f %%), closed form %.2f mV (%+.1f %%)" $measured \
+        $corrected [expr {100 * ($corrected - $measured) / $measured}] $closed [expr {100 * ($closed - $measured) / $measured}]]
+    list [expr {[apart $corrected $measured] < 0.05}] [expr {[apart $closed $measured] < 0.05}]
+} -result {1 0}
 
 test sizing-symdiff_ota-18 {the gain estimate agrees with the gain bench on the schematic} -body {
     set measured [figure [run_bench gain $cell_netlist] av_db]

@@ -97,7 +97,7 @@ C {devices/code_shown.sym} 760 -420 0 0 {name=control only_toplevel=false value=
 * run on one thread
 set num_threads=1
 let low = -span
-dc Vdm $&low $&span 0.5m
+dc Vdm $&low $&span 0.1m
 
 * take Gm as the slope of the current into the load
 let vd = v(vdm)

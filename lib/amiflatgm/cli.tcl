@@ -27,6 +27,14 @@ namespace eval ::amiflatgm::cli {
       runs benches/fit/early.spice at tt and 27 C in DIR (default build/early)
       and writes the output conductance and Early voltage of each unit device
       at each length to FILE (default build/fit/early.tsv).}
+    dict set entries point {point ?--out FILE? ?--folder DIR? ?--kit NAME?
+      runs benches/fit/nfet_point.spice at every process and temperature in
+      DIR (default build/point): the nfet fit device with its gate and drain
+      at 0.9 V and its source raised until it carries the unit's current
+      density in the cell. It writes the gate coefficient kappa, the source
+      coefficient sigma and the channel conductance at VDS = 0 over the
+      saturated current, rho, in units of 1/Ut, to FILE (default
+      build/fit/point.tsv).}
     dict set entries size {size ?--target MV? ?--mmgr M? ?--ib A? ?--vdd-low V? ?--vdd-high V?
       ?--gain DB? ?--offset MV? ?--units N? ?--fits FILE? ?--early FILE?
       ?--kit NAME? ?--out DIR?
@@ -304,6 +312,26 @@ proc ::amiflatgm::cli::early {arguments} {
     puts "early: [llength $rows] rows in $out"
 }
 
+# Measure the operating point of the input-side nfet
+proc ::amiflatgm::cli::point {arguments} {
+    set given [options $arguments {out folder kit}]
+    set out [file join build fit point.tsv]
+    set folder [file join build point]
+    dict with given {}
+    set kit [kit $given]
+
+    set command "amiflatgm point"
+    if {[dict exists $given kit]} {
+        append command " --kit $kit"
+    }
+    set rows [::amiflatgm::point::run $folder $kit]
+    file mkdir [file dirname $out]
+    set channel [open $out w]
+    puts -nonewline $channel [::amiflatgm::point::format_table $rows $command]
+    close $channel
+    puts "point: [llength $rows] rows in $out"
+}
+
 # A number from the command line
 proc ::amiflatgm::cli::number {given name default} {
     if {![dict exists $given $name]} {
@@ -334,8 +362,9 @@ proc ::amiflatgm::cli::size_options {given} {
         units $units \
         fits [file join $root benches fit fits.tsv] \
         early [file join $root benches fit early.tsv] \
+        point [file join $root benches fit point.tsv] \
         kit [kit $given]]
-    foreach name {fits early} {
+    foreach name {fits early point} {
         if {[dict exists $given $name]} {
             dict set options $name [dict get $given $name]
         }
@@ -345,7 +374,7 @@ proc ::amiflatgm::cli::size_options {given} {
 
 # Size the symmetric-diffusor cell and write its views
 proc ::amiflatgm::cli::size {arguments} {
-    set allowed {target mmgr ib vdd-low vdd-high gain offset units fits early kit out}
+    set allowed {target mmgr ib vdd-low vdd-high gain offset units fits early point kit out}
     set given [options $arguments $allowed]
     set options [size_options $given]
 
@@ -375,11 +404,16 @@ proc ::amiflatgm::cli::report {sizing} {
     set offset [dict get $sizing offset_estimate]
     puts [format "size: symmetric diffusors, flat ratio m = %.6g drawn as %d:%d (diffusor to input units)" \
         [dict get $sizing flat] [dict get $whole p] [dict get $whole q]]
-    puts [format "size: range +/-%.2f mV at MMGR %g at %s, %s C (target +/-%g mV); flat ratio +/-%.2f mV" \
+    set corrected [dict get $sizing corrected]
+    puts [format "size: closed form +/-%.2f mV at MMGR %g at %s, %s C; flat ratio +/-%.2f mV" \
         [expr {1e3 * [dict get $error drawn_half]}] [dict get $sizing mmgr] [dict get $narrowest process] \
-        [dict get $narrowest temp_c] [expr {1e3 * [dict get $sizing target]}] [expr {1e3 * [dict get $error flat_half]}]]
+        [dict get $narrowest temp_c] [expr {1e3 * [dict get $error flat_half]}]]
     puts [format "size: rounding error G''(0)/G(0) = %.4g, range change %+.3f mV" \
         [dict get $error curvature] [expr {1e3 * [dict get $error change]}]]
+    puts [format "size: corrected band +/-%.2f mV within %g %% at %s, %s C (%s edge, target +/-%g mV); effective ratio %.4f, G''(0)/G(0) = %.4g" \
+        [expr {1e3 * [dict get $corrected half]}] [expr {100.0 * (1.0 - [dict get $sizing mmgr])}] \
+        [dict get $corrected process] [dict get $corrected temp_c] [dict get $corrected edge] \
+        [expr {1e3 * [dict get $sizing target]}] [dict get $corrected m] [dict get $corrected curvature]]
     puts [format "size: unit W = %g um, L = %g um, inversion coefficient %.3g; load W = %g um, L = %g um, %.3g; tails W = %g um, L = %g um" \
         [dict get $cell unit_w] [dict get $cell unit_l] [dict get $sizing unit_ic] \
         [dict get $cell load_w] [dict get $cell load_l] [dict get $sizing load_ic] \
@@ -520,7 +554,8 @@ proc ::amiflatgm::cli::ratio_sweep {arguments} {
                 [dict get $row range_error_pct] $window [::amiflatgm::sweep::where $row]]
         }
     }
-    foreach {name key label} {range range_error_pct range gm0 gm0_error_pct Gm0} {
+    foreach {name key label} {range range_error_pct "closed-form range" gm0 gm0_error_pct "closed-form Gm0"
+            corrected_range corrected_error_pct "corrected range" corrected_gm0 corrected_gm0_error_pct "corrected Gm0"} {
         set row [dict get $summary $name]
         if {$row ne ""} {
             puts [format "ratio-sweep: worst %s error %+.1f %%, at %s" $label [dict get $row $key] \

@@ -172,3 +172,26 @@ proc ::amiflatgm::range::band_range {scheme electrical design tolerance} {
     return [dict create half [expr {[dict get $found x] * [dict get $electrical ut] / [dict get $electrical kappa]}] \
         x [dict get $found x] edge [dict get $found edge]]
 }
+
+# Effective ratio of the symmetric diffusors at one operating point
+#
+# The closed form takes the source of an input device to couple as strongly
+# as a diffusor conducts near VDS = 0. In the kit's nfet the forward current
+# goes as exp(kappa VG - sigma VS) over Ut, while a diffusor conducts rho
+# times the saturated current over Ut, so to first order the diffusors act
+# as a ratio of m rho / sigma. The point is a row of the operating-point
+# table.
+proc ::amiflatgm::range::corrected_ratio {m point} {
+    return [expr {$m * [dict get $point rho] / [dict get $point sigma]}]
+}
+
+# Band range in volts of the corrected model at one operating point
+#
+# The result holds half, x, edge and the effective ratio m.
+proc ::amiflatgm::range::corrected_band {m point tolerance} {
+    set effective [corrected_ratio $m $point]
+    set kappa [dict get $point kappa]
+    set electrical [electrical ut [dict get $point ut_v] kappa $kappa]
+    set found [band_range symmetric_diffusors $electrical [dict create kappa $kappa m $effective] $tolerance]
+    return [dict replace $found m $effective]
+}

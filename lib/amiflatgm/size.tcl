@@ -127,6 +127,31 @@ proc ::amiflatgm::size::rounding {scheme flat m electrical} {
         change [expr {[dict get $rounded half] - [dict get $exact half]}]]
 }
 
+# Corrected band range of a drawn ratio, least over the operating points
+#
+# Ties go to the row listed first. The result holds half (V), x, edge and
+# the process and temperature of the row.
+proc ::amiflatgm::size::corrected_least {m points tolerance} {
+    set least ""
+    foreach row $points {
+        set found [::amiflatgm::range::corrected_band $m $row $tolerance]
+        if {$least eq "" || [dict get $found half] < [dict get $least half]} {
+            set least [dict merge $found [dict create process [dict get $row process] temp_c [dict get $row temp_c]]]
+        }
+    }
+    if {$least eq ""} {
+        return -code error "no operating point to judge the range at"
+    }
+    return $least
+}
+
+# Zero-input Gm in siemens of the corrected model at an operating point
+proc ::amiflatgm::size::corrected_gm0 {row m ib} {
+    set design [dict create m [::amiflatgm::range::corrected_ratio $m $row]]
+    return [expr {$ib * [dict get $row kappa] / [dict get $row ut_v]
+        * [::amiflatgm::schemes::gm symmetric_diffusors 0.0 $design]}]
+}
+
 # Electrical parameters of a fit row
 proc ::amiflatgm::size::corner {row mmgr ib} {
     ::amiflatgm::range::electrical ut [dict get $row ut_v] kappa [dict get $row kappa] mmgr $mmgr ib $ib
@@ -271,7 +296,7 @@ proc ::amiflatgm::size::cell_rows {cell} {
 #
 # The options are a dict of target (one-sided, in V), mmgr, ib (A),
 # vdd_low, vdd_high, gain (dB), offset (the specification's sigma, V),
-# units (largest p + q), fits, early and kit.
+# units (largest p + q), fits, early, point and kit.
 proc ::amiflatgm::size::cell {options} {
     variable widths
     variable weak_inversion
@@ -291,6 +316,7 @@ proc ::amiflatgm::size::cell {options} {
     }
     set fits [::amiflatgm::fit::read_table $fits]
     set early [::amiflatgm::early::read_table $early]
+    set points [::amiflatgm::point::read_table $point]
     set coefficients [mismatch $kit]
     set scheme symmetric_diffusors
 
@@ -301,14 +327,17 @@ proc ::amiflatgm::size::cell {options} {
     set p [dict get $whole p]
     set q [dict get $whole q]
 
-    # Range at the corner that gives the least
+    # Closed-form range at the corner that gives the least
     set narrowest [::amiflatgm::fit::narrowest $fits nfet_01v8]
     set electrical [corner $narrowest $mmgr $ib]
     set error [rounding $scheme $flat $m $electrical]
-    set half [dict get $error drawn_half]
+
+    # The target is held against the corrected band range, least over the operating points
+    set corrected [corrected_least $m $points [expr {1.0 - $mmgr}]]
+    set half [dict get $corrected half]
     if {$half < $target} {
         return -code error [format "symmetric diffusors reach +/-%.2f mV at %s, %s C, short of the +/-%.4g mV target" \
-            [expr {1e3 * $half}] [dict get $narrowest process] [dict get $narrowest temp_c] [expr {1e3 * $target}]]
+            [expr {1e3 * $half}] [dict get $corrected process] [dict get $corrected temp_c] [expr {1e3 * $target}]]
     }
 
     # Search the unit and load sizes for the least area
@@ -363,15 +392,16 @@ proc ::amiflatgm::size::cell {options} {
         return -code error "no unit and load size meets the cell's rules; refused for [join $reasons {, }]"
     }
 
-    # Predicted Gm0 at every fitted process and temperature
+    # Predicted Gm0 at every operating point, from the corrected model
     set predictions [dict create]
-    foreach row $fitted {
+    foreach row $points {
         dict set predictions [dict get $row process] [dict get $row temp_c] \
-            [expr {1e9 * [gm0 $row $m $ib]}]
+            [expr {1e9 * [corrected_gm0 $row $m $ib]}]
     }
+    dict set corrected curvature [curvature symmetric_diffusors [dict create m [dict get $corrected m]]]
 
     return [dict merge $options [dict create scheme $scheme flat $flat ratio $whole \
-        narrowest $narrowest rounding $error slow_cold $slow_cold \
+        narrowest $narrowest rounding $error corrected $corrected slow_cold $slow_cold \
         cell [dict get $best cell] gain_db [dict get $best gain] gain_floor $floor \
         offset_estimate [dict get $best offset] unit_ic [dict get $best unit_ic] \
         load_ic [dict get $best load_ic] tail_node [dict get $best tail_node] \

@@ -13,7 +13,7 @@ Run both commands from the top of the repository.
 | `make` | draws the cell layout, netlists the testbenches and runs sign-off on the cell |
 | `make test` | runs the tests, rebuilds the fits, the output conductances, the cell's views, the layout and the bench decks from source, and runs sign-off on the cell |
 
-Other targets are `make test-equations` (runs only the scheme equation tests), `make time-schemes` (times the scheme table), `make layout` (writes `build/gds/symdiff_ota.gds`), `make check-layout` (checks its guard rings, matched pairs and dummies), `make gm-plot` (sweeps Gm against the differential input at every corner and draws the datasheet's plot, outside CI), `make fits` (fits the devices into `build/fit/fits.tsv`, `JOBS` runs at once, 2 by default), `make fit-table` (copies that table over the committed one), `make early` (measures the output conductances into `build/fit/early.tsv`), `make early-table` (copies that table over the committed one), `make views` (sizes the cell into `build/views/symdiff_ota/`), `make cell` (copies those views over `cells/symdiff_ota/`), `make ratio-sweep` (measures the 10 % band range at eight diffusor ratios against the tool, outside CI), `make ratio-sweep-deck` (netlists its testbench over the committed deck), `make benches` (netlists the xschem testbenches into `build/benches/`), `make decks` (copies those decks over the committed ones after you edit a testbench or the cell) and `make clean`.
+Other targets are `make test-equations` (runs only the scheme equation tests), `make time-schemes` (times the scheme table), `make layout` (writes `build/gds/symdiff_ota.gds`), `make check-layout` (checks its guard rings, matched pairs and dummies), `make gm-plot` (sweeps Gm against the differential input at every corner and draws the datasheet's plot, outside CI), `make fits` (fits the devices into `build/fit/fits.tsv`, `JOBS` runs at once, 2 by default), `make fit-table` (copies that table over the committed one), `make point` (measures the operating point of the input-side nfet into `build/fit/point.tsv`), `make point-table` (copies that table over the committed one), `make early` (measures the output conductances into `build/fit/early.tsv`), `make early-table` (copies that table over the committed one), `make views` (sizes the cell into `build/views/symdiff_ota/`), `make cell` (copies those views over `cells/symdiff_ota/`), `make ratio-sweep` (measures the 10 % band range at eight diffusor ratios against the tool, outside CI), `make ratio-sweep-deck` (netlists its testbench over the committed deck), `make benches` (netlists the xschem testbenches into `build/benches/`), `make decks` (copies those decks over the committed ones after you edit a testbench or the cell) and `make clean`.
 
 ## Tools
 
@@ -57,7 +57,7 @@ The flat ratio is found by bisection in L = ln m. The pair schemes are even in L
 
 `amiflatgm size` sizes `symdiff_ota` from a one-sided linear-range target at an MMGR, the bias current and the supply range. `make views` runs it with the specification's inputs, `--target 40 --mmgr 0.9 --ib 20e-9 --vdd-low 1.62 --vdd-high 1.98`, and writes the views to `build/views/symdiff_ota/`. `make cell` copies them over `cells/symdiff_ota/`. Sign-off's rebuilt check compares the two folders in every run, so a view that was edited by hand or not written again after a change fails. The tool reads the committed fit table, the committed output-conductance table and the kit's mismatch coefficients.
 
-The scheme of the cell is always symmetric diffusors. The tool takes the flat ratio from the paper's closed form and draws it as p:q whole units (diffusor to input) with p + q at most `--units` (16). p and q must both be even, because the layout splits each input and each diffusor over the two rows of a common-centroid array. The range is judged at the fitted corner whose Ut/kappa is least, so where the range is narrowest, and the one-sided target is held against LR/2. A target that the ratio cannot meet stops the tool with exit code 1 and the range it reaches. The rounding error is given as G''(0)/G(0), in x = kappa VDM / Ut, and as the change of the one-sided range against the flat ratio.
+The scheme of the cell is always symmetric diffusors. The tool takes the flat ratio from the paper's closed form and draws it as p:q whole units (diffusor to input) with p + q at most `--units` (16). p and q must both be even, because the layout splits each input and each diffusor over the two rows of a common-centroid array. The one-sided target is held against the band range of the corrected model (see Range model), the input up to which Gm stays within 1 - MMGR of its zero-input value, least over the 15 operating points of the kit. A target that the ratio cannot meet stops the tool with exit code 1 and the range it reaches. The closed form's range at MMGR, at the fitted corner whose Ut/kappa is least, is still printed and written to the parameter file. The rounding error is given as G''(0)/G(0), in x = kappa VDM / Ut, and as the change of the one-sided range against the flat ratio.
 
 The unit and the load are then searched over widths of 0.5 to 8 um and the lengths of the output-conductance table. Every candidate must keep the rules below, and the one of least estimated area wins. The tails take the size of the shared bias reference (W = 1 um, L = 8 um), because `nbias` mirrors it one to one.
 
@@ -68,9 +68,9 @@ The unit and the load are then searched over widths of 0.5 to 8 um and the lengt
 | gain estimate at tt and 27 C | at least `--gain` (40 dB) plus 3 dB |
 | offset estimate, worst over the fitted corners | at most half of `--offset` (5 mV) |
 
-The gain estimate is Gm0 / (gds_in 4m/(1 + 4m) + gds_load), with each gds taken as Ib/2 over the device's Early voltage. The factor on the output device holds because a rise at the output pushes current through the diffusors into the other input, whose drop the mirror returns. The offset estimate refers each device's VT spread, A_VT / sqrt(WL) with A_VT from the kit (3.356 mV um for the nfet and 5.856 mV um for the pfet), to the input. The input devices count one to one, the tails by 1/(4m) and the mirror by (kappa_p / kappa_n) (1 + 4m)/(4m), and the diffusors, which carry no current at zero input, not at all. The area is the bounding box of the rows that `layout/symdiff_ota.tcl` draws, with the side and row overheads taken from one build of that script. The predicted Gm0 is Ib (kappa / Ut) a/(1 + a) with a = 2m/(1 + 2m), at every fitted process and temperature, with the nfet's fitted kappa.
+The gain estimate is Gm0 / (gds_in 4m/(1 + 4m) + gds_load), with each gds taken as Ib/2 over the device's Early voltage. The factor on the output device holds because a rise at the output pushes current through the diffusors into the other input, whose drop the mirror returns. The offset estimate refers each device's VT spread, A_VT / sqrt(WL) with A_VT from the kit (3.356 mV um for the nfet and 5.856 mV um for the pfet), to the input. The input devices count one to one, the tails by 1/(4m) and the mirror by (kappa_p / kappa_n) (1 + 4m)/(4m), and the diffusors, which carry no current at zero input, not at all. The area is the bounding box of the rows that `layout/symdiff_ota.tcl` draws, with the side and row overheads taken from one build of that script. The predicted Gm0 is Ib (kappa / Ut) a/(1 + a) with a = 2m/(1 + 2m), at every process and temperature of the operating-point table, at the corrected model's effective ratio and kappa.
 
-`bin/amiflatgm size` on commit ad0919e printed this sizing.
+`bin/amiflatgm size` printed this sizing. The sizes, estimates and closed-form figures are those of commit ad0919e, and the corrected figures those of the commit that added the range model (see Range model).
 
 | Item | Value |
 |---|---|
@@ -79,16 +79,17 @@ The gain estimate is Gm0 / (gds_in 4m/(1 + 4m) + gds_load), with each gds taken 
 | unit | W = 1 um, L = 4 um, inversion coefficient 0.019 |
 | load | W = 5 um, L = 8 um |
 | tails | W = 1 um, L = 8 um |
-| range at MMGR 0.9 | +/-49.44 mV at ff and -20 C |
+| closed-form range at MMGR 0.9 | +/-49.44 mV at ff and -20 C |
+| corrected band range at 10 % | +/-46.76 mV at sf and -20 C, effective ratio 0.549 |
 | tail node | 230 mV at 1.62 V, ss and -20 C |
 | gain estimate | 44.79 dB |
 | offset estimate | 2.404 mV at fs and 85 C |
 | area estimate | 1549 um2 |
-| predicted Gm0 | 172.9 nS at 27 C, 204.2 to 204.5 nS at -20 C, 145.0 nS at 85 C |
+| predicted Gm0 | 178.6 to 179.6 nS at 27 C, 205.6 to 206.8 nS at -20 C, 153.1 to 154.0 nS at 85 C |
 
 The offset rule sets the load and the unit's width, and the gain rule the unit's length. Called on the committed tables with one size changed, the tool's own estimates (`::amiflatgm::size::worst_offset` and `::amiflatgm::size::gain`, commit ad0919e) give 2.59 mV for a 4 um load and 2.68 mV for a unit 0.5 um wide, and 41.7 dB for a unit 2 um long and 42.9 dB for one 8 um long. The last is lower than at 4 um because the kit's nfet at 2.5 nA has a higher output conductance at L = 8 um.
 
-`tests/size.test` holds each estimate against a hand calculation or a second simulation. In the run of that file on commit ad0919e the predicted Gm0 at tt and 27 C was 172.91 nS against 175.19 nS from the dc bench on the schematic (+1.32 %), and the gain estimate 44.79 dB against 45.05 dB from the gain bench. The test that builds the layout found a bounding box of 48.06 um by 32.24 um, 1549.5 um2, equal to the estimate. A gate-shift simulation, which moves the gate of each device by 1 mV in turn, gave weights of 0.999 and 1.001 for the inputs, 0.39 for the tails and 0.97 for the mirror, against the tool's 1, 0.5 and 1.31. The tool takes gm/I of every device as kappa/Ut, while the tails and the load carry their current near moderate inversion, so its offset estimate reads high. The rounding error of two pairs at m = 2 + sqrt(3) with 16 units is drawn 11:3, with G''(0)/G(0) = 1 - 6pq/(p + q)^2 = -1/98, and the test holds it and the range change (-2.174 mV at Ut = 25.7 mV, kappa = 0.7 and MMGR 0.99) against a computation of its own.
+`tests/size.test` holds each estimate against a hand calculation or a second simulation. In the run of that file on commit ad0919e the closed-form Gm0 at tt and 27 C was 172.91 nS against 175.19 nS from the dc bench on the schematic (+1.32 %), and the gain estimate 44.79 dB against 45.05 dB from the gain bench. With the range model the prediction is 179.14 nS (-2.21 %), and the corrected range 53.31 mV against the bench's 53.5 mV, where the closed form gives 58.46 mV. The test that builds the layout found a bounding box of 48.06 um by 32.24 um, 1549.5 um2, equal to the estimate. A gate-shift simulation, which moves the gate of each device by 1 mV in turn, gave weights of 0.999 and 1.001 for the inputs, 0.39 for the tails and 0.97 for the mirror, against the tool's 1, 0.5 and 1.31. The tool takes gm/I of every device as kappa/Ut, while the tails and the load carry their current near moderate inversion, so its offset estimate reads high. The rounding error of two pairs at m = 2 + sqrt(3) with 16 units is drawn 11:3, with G''(0)/G(0) = 1 - 6pq/(p + q)^2 = -1/98, and the test holds it and the range change (-2.174 mV at Ut = 25.7 mV, kappa = 0.7 and MMGR 0.99) against a computation of its own.
 
 ## Choosing a topology
 
@@ -209,9 +210,17 @@ The sweep testbench `benches/symdiff_ota/gmsweep.sch` is the dc bench over +/-20
 
 To run one bench while you design, use `signoff sim signoff/symdiff_ota.toml dc --corner tt`, and add `--schematic` to simulate the schematic netlist instead of the extracted one.
 
+## Range model
+
+The closed form takes an nfet's current to go as exp((kappa VG - VS)/Ut), so that the source of an input device couples exactly as strongly as a diffusor conducts near VDS = 0. The kit's nfet does not. At the cell's operating point its forward current goes as exp((kappa VG - sigma VS)/Ut) with sigma of 0.80 to 0.83, while a diffusor conducts rho times the saturated current over Ut, with rho of 0.87 to 0.96. rho lies under 1 because the saturated current still rises with the drain voltage (at tt and 27 C the fit device carried 0.955 of its current at VDS = 0.5 V with VDS at 0.2 V), and an input runs with about 0.5 V across it. To first order the diffusors then act as a ratio of m rho / sigma, which at a drawn 0.5 is 0.548 to 0.581. This is the gap that the design review measured: the circuit behaves as if its ratio were higher than drawn, so its range is narrower, and at m = 0.25 the closed form's Gm peak above +10 % does not appear.
+
+`amiflatgm point` runs `benches/fit/nfet_point.spice` at every process and temperature and writes `benches/fit/point.tsv`. The bench holds the nfet fit device (W = 2 um, L = 4 um) with its gate and drain at 0.9 V and raises the source until the device carries 5 nA, the current density of a unit in the cell at Ib = 20 nA, which puts the source where the cell's tail node sits (0.389 V at tt and 27 C against 0.386 V in the cell's op bench). It then steps the source, the gate and the drain by a few millivolts to give sigma, kappa and rho. The corrected model is the closed form at the effective ratio m rho / sigma, with that kappa and the corner's Ut. It serves the band range, the target check and the Gm0 prediction only. The flatness solve keeps the paper's closed form, so the cell stays at 2:4, and the parameter file names the model and gives the corrected band range, effective ratio and G''(0)/G(0) of the drawn ratio (`range_corrected`).
+
+`tests/point.test` holds sigma against a second simulation that finds the gate voltage for 5 nA at two source voltages, so that sigma / kappa is the gate shift per volt of source (0.81525 against 0.81527 at tt and 27 C), and rho against the channel current 1 mV above the source (0.9219 against 0.9204). `tests/size.test` holds the corrected range at tt and 27 C within 5 % of the dc bench on the schematic, where the closed form is not. The model was found by testing one effect at a time on the schematic at tt and 27 C. Ideal tail currents moved the range from 53.5 to 53.5 mV and an ideal mirror with both drains held at vdd/2 to 54.0 mV, so neither the tails' output resistance nor the drain voltages explain the gap. The kappa at the cell's source voltage is 0.669, close to the window fit's 0.671, so kappa does not explain the gap either (the operating-window fit with the source at the bulk, 0.635, would widen the range). sigma and rho do.
+
 ## Ratio sweep
 
-`make ratio-sweep` holds the tool's closed form against the circuit away from the committed ratio. It writes the cell with the tool's netlist view at the ratios 1:4, 3:10, 1:3, 2:5, 2:4, 3:5, 2:3 and 7:10 (diffusor to input units, with the committed unit, tails and load), runs the testbench `benches/ratio_sweep/dcspan.sch` on each at the five corners of the specification with plain ngspice, `JOBS` runs at once, and compares the measured band range and Gm0 with the tool's at the fitted nfet kappa and Ut of each corner. The testbench is the dc bench with its span taken from a `.csparam`, set to +/-250 mV, and it also reports whether each side left the band and how far Gm rose over its zero-input value. The report is `docs/ratio_sweep.md`, with the figures in `docs/ratio_sweep.tsv` and the plot `docs/ratio_sweep.png`, and the runs stay in `build/ratio_sweep/`. The target needs gnuplot, and `tests/ratio_sweep.test` holds its reading and scoring without running ngspice.
+`make ratio-sweep` holds the tool's closed form against the circuit away from the committed ratio. It writes the cell with the tool's netlist view at the ratios 1:4, 3:10, 1:3, 2:5, 2:4, 3:5, 2:3 and 7:10 (diffusor to input units, with the committed unit, tails and load), runs the testbench `benches/ratio_sweep/dcspan.sch` on each at the five corners of the specification with plain ngspice, `JOBS` runs at once, and compares the measured band range and Gm0 with the closed form at the fitted nfet kappa and Ut of each corner and with the corrected model at the corner's operating point. The testbench is the dc bench with its span taken from a `.csparam`, set to +/-250 mV in 0.1 mV steps, and it also reports whether each side left the band and how far Gm rose over its zero-input value. The report is `docs/ratio_sweep.md`, with the figures in `docs/ratio_sweep.tsv` and the plot `docs/ratio_sweep.png`, and the runs stay in `build/ratio_sweep/`. The target needs gnuplot, and `tests/ratio_sweep.test` holds its reading and scoring without running ngspice.
 
 ## Results
 
