@@ -177,9 +177,10 @@ specification, unless the row names another run.
        specification's dc bench keeps +/-100 mV. A side whose Gm never
        leaves the band gives a lower bound, which the report marks with
        >= and never scores. The tool's band search runs to x = 10, past
-       t = 3. In the sweep of commit 5c6a4f1 (``make ratio-sweep``,
+       t = 3. In the sweep of commit 321fdae (``make ratio-sweep``,
        ``docs/ratio_sweep.md``) every side left the band inside the
-       span, and m = 0.3 at 85 C gave 91.0 and 90.5 mV.
+       span, and m = 0.3 at 85 C gave 91.4 mV (ss_hot) and 90.7 mV
+       (ff_hot).
      - Tests ``ratio_sweep-bound-1`` to ``-3``, ``ratio_sweep-read-3``
        (a folder with no figure), ``ratio_sweep-read-5`` (a garbled
        figure line) and ``band-edge-3`` (a band left past t = 3).

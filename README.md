@@ -220,7 +220,7 @@ The closed form takes an nfet's current to go as exp((kappa VG - VS)/Ut), so tha
 
 ## Ratio sweep
 
-`make ratio-sweep` holds the tool's closed form against the circuit away from the committed ratio. It writes the cell with the tool's netlist view at the ratios 1:4, 3:10, 1:3, 2:5, 2:4, 3:5, 2:3 and 7:10 (diffusor to input units, with the committed unit, tails and load), runs the testbench `benches/ratio_sweep/dcspan.sch` on each at the five corners of the specification with plain ngspice, `JOBS` runs at once, and compares the measured band range and Gm0 with the closed form at the fitted nfet kappa and Ut of each corner and with the corrected model at the corner's operating point. The testbench is the dc bench with its span taken from a `.csparam`, set to +/-250 mV in 0.1 mV steps, and it also reports whether each side left the band and how far Gm rose over its zero-input value. The report is `docs/ratio_sweep.md`, with the figures in `docs/ratio_sweep.tsv` and the plot `docs/ratio_sweep.png`, and the runs stay in `build/ratio_sweep/`. The target needs gnuplot, and `tests/ratio_sweep.test` holds its reading and scoring without running ngspice.
+`make ratio-sweep` holds the tool's closed form against the circuit away from the committed ratio. It writes the cell with the tool's netlist view at the ratios 1:4, 3:10, 1:3, 2:5, 2:4, 3:5, 2:3 and 7:10 (diffusor to input units, with the committed unit, tails and load), runs the testbench `benches/ratio_sweep/dcspan.sch` on each at the five corners of the specification with plain ngspice, `JOBS` runs at once, and compares the measured band range and Gm0 with the closed form at the fitted nfet kappa and Ut of each corner and with the corrected model at the corner's operating point. The testbench is the dc bench with its span taken from a `.csparam`, set to +/-250 mV in 0.1 mV steps, and it also reports whether each side left the band and how far Gm rose over its zero-input value. The report is `docs/ratio_sweep.md`, with the figures in `docs/ratio_sweep.tsv` and the plot `docs/ratio_sweep.png`, and the runs stay in `build/ratio_sweep/`. In the sweep of commit 321fdae the closed form missed the circuit's range by -56.9 % (1:4 at ff_cold) to +15.3 % (3:10 at ff_hot), and by up to +15.3 % for m from 0.3 to 0.7. The corrected model missed by -2.9 to +4.5 % over all 40 lines, 1:4 included, and its Gm0 by at most +6.7 %, where the closed form's missed by up to -10.0 %. The target needs gnuplot, and `tests/ratio_sweep.test` holds its reading and scoring without running ngspice.
 
 ## Results
 
