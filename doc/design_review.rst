@@ -13,7 +13,9 @@ A finding whose part is not built yet is listed in ``signoff/pending`` under
 ``amiflatgm:review:ID``. Where a row gives sign-off figures of the cell,
 they come from ``signoff run signoff/symdiff_ota.toml`` in the CI run of a
 fresh clone of commit 07f4932, after extraction, at the five corners of the
-specification, unless the row names another run.
+specification, unless the row names another run. The CI run of commit
+8221f15 gave the same figures for every row but gm_vs_tool, which the range
+model changed.
 
 .. list-table::
    :header-rows: 1

@@ -224,7 +224,7 @@ The closed form takes an nfet's current to go as exp((kappa VG - VS)/Ut), so tha
 
 ## Results
 
-The figures of the extracted cell at the five corners of the specification, with their margins, are in the datasheet `docs/symdiff_ota.md`. They come from the CI run of a fresh clone of commit 07f4932, whose sign-off verdict was SIGNOFF PASS.
+The figures of the extracted cell at the five corners of the specification, with their margins, are in the datasheet `docs/symdiff_ota.md`. They come from the CI run of a fresh clone of commit 8221f15, whose sign-off verdict was SIGNOFF PASS.
 
 ## Planted faults
 
@@ -239,7 +239,7 @@ The configuration plants six faults in a copy of the project, and each must fail
 | guard_ring_missing | the p+ guard ring left out of the layout script | the layout check (`make check-layout`), which prints `no closed p+ guard ring around the NMOS devices` |
 | unit_source_on_vss | one unit of XM2 with its source on vss, in the netlist and the layout alike (`tests/cases/review/unit_source_on_vss.patch`, a case of the design review) | spec:dc_gain |
 
-The CI run of a fresh clone of commit 07f4932 caught all five. The diffusor fault gave a linear range of 23 to 32.5 mV, the open tail drain a supply current of 12.56 to 13.28 nA and an LVS mismatch, and the missing ring the check's message.
+The CI run of a fresh clone of commit 8221f15 caught all six. The diffusor fault gave a linear range of 23 to 32.5 mV, the open tail drain a supply current of 12.56 to 13.28 nA and an LVS mismatch, the missing ring the check's message, and the reconnected unit a gain of -4.24 to +2.73 dB.
 
 ## Design review
 

@@ -42,7 +42,7 @@ The units of the inputs and diffusors sit in a two-row common-centroid array. Ea
 
 ## Performance
 
-These figures come from `signoff run signoff/symdiff_ota.toml` in the CI run (`.ci/run`) of a fresh clone of commit 8ceedb5 on 2 cores, with the verdict SIGNOFF PASS. They are read from that run's `build/signoff/symdiff_ota/spec/values.csv`, and the CI run of commit 07f4932 gave the same values for every row but offset_mean, which it did not have. The margin is the distance to the specification's limit at the worst corner, and it is positive when the row is met.
+These figures come from `signoff run signoff/symdiff_ota.toml` in the CI run (`.ci/run`) of a fresh clone of commit 8221f15 on 2 cores, with the verdict SIGNOFF PASS. They are read from that run's `build/signoff/symdiff_ota/spec/values.csv`. The CI runs of commits 07f4932 and 8ceedb5 gave the same values for every row but gm_vs_tool, whose prediction the range model of commit 321fdae changed (it was +1.32, -4.32, +2.90, -0.58 and +6.41 % in order before), and offset_mean, which 07f4932 did not have. The margin is the distance to the specification's limit at the worst corner, and it is positive when the row is met.
 
 | Row | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit | Margin |
 |---|---|---|---|---|---|---|---|
@@ -52,7 +52,7 @@ These figures come from `signoff run signoff/symdiff_ota.toml` in the CI run (`.
 | offset_sigma (mV, 40 samples) | 2.105 | 2.106 | 2.183 | 2.096 | 2.168 | at most 5 | 2.817 |
 | offset_mean (mV, 40 samples) | -0.014 | -1.084 | +0.052 | +0.019 | +1.196 | none, it gates nothing | |
 | dc_gain (dB) | 45.05 | 45.42 | 44.84 | 45.07 | 44.55 | at least 40 | 4.55 |
-| gm_vs_tool (%) | +1.32 | -4.32 | +2.90 | -0.58 | +6.41 | -25 to +25 | 18.59 |
+| gm_vs_tool (%) | -2.21 | -4.99 | -2.61 | -1.69 | +0.25 | -25 to +25 | 20.01 |
 | area (um2) | 1555.5 | | | | | at most 2000 | 444.5 |
 
 | Corner | Process | Supply (V) | Temperature (C) |
