@@ -12,7 +12,7 @@ DECKS = $(BENCHES:%=build/benches/$(CELL)/%.spice)
 SWEEPS = gmsweep
 SWEEP_DECKS = $(SWEEPS:%=build/benches/$(CELL)/%.spice)
 
-.PHONY: all test test-equations time-schemes layout check-layout benches decks sweep-decks gm-plot ratio-sweep ratio-sweep-deck fits fit-table point point-table early early-table views cell signoff clean
+.PHONY: all test test-equations time-schemes layout check-layout benches decks sweep-decks gm-plot ratio-sweep ratio-sweep-deck fits fit-table point point-table early early-table views cell filter-views filter-cell signoff clean
 
 all: layout benches signoff
 
@@ -96,6 +96,20 @@ $(VIEWS:%=build/views/$(CELL)/%) &: benches/fit/fits.tsv benches/fit/early.tsv b
 cell: views
 	cp $(VIEWS:%=build/views/$(CELL)/%) cells/$(CELL)/
 
+# size the low-pass from the committed cell's parameter file
+FILTER = gmc_lowpass
+FILTER_VIEWS = $(FILTER).sym $(FILTER).sch $(FILTER).spice $(FILTER).params
+
+filter-views: $(FILTER_VIEWS:%=build/views/$(FILTER)/%)
+
+$(FILTER_VIEWS:%=build/views/$(FILTER)/%) &: cells/$(CELL)/$(CELL).params $(wildcard lib/amiflatgm/*.tcl)
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	bin/amiflatgm filter --out build/views/$(FILTER)
+
+# copy freshly sized views over the committed filter
+filter-cell: filter-views
+	cp $(FILTER_VIEWS:%=build/views/$(FILTER)/%) cells/$(FILTER)/
+
 # sweep Gm against differential input at every corner and plot it, JOBS runs at once
 gm-plot: layout
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
@@ -113,14 +127,16 @@ ratio-sweep-deck:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
 	benches/netlist.sh benches/ratio_sweep/dcspan.sch benches/ratio_sweep/dcspan.spice "make ratio-sweep-deck"
 
-signoff: layout benches fits point early views
+signoff: layout benches fits point early views filter-views
 	signoff run signoff/$(CELL).toml
+	signoff run signoff/$(FILTER).toml
 
 test:
 	tclsh tests/all.tcl
 	rm -rf build/gds build/benches build/fit build/views
-	$(MAKE) layout check-layout benches fits point early views
+	$(MAKE) layout check-layout benches fits point early views filter-views
 	signoff run signoff/$(CELL).toml
+	signoff run signoff/$(FILTER).toml
 
 # run only the scheme equation tests
 test-equations:

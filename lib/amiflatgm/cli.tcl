@@ -48,6 +48,16 @@ namespace eval ::amiflatgm::cli {
       units of the ratio p:q. The fits default to benches/fit/fits.tsv and
       the output conductances to benches/fit/early.tsv. With --out the
       symbol, schematic, netlist and parameter file are written to DIR.}
+    dict set entries filter {filter ?--cell FILE? ?--cutoff HZ? ?--q Q? ?--max-units N? ?--kit NAME? ?--out DIR?
+      sizes the second-order gm-C low-pass gmc_lowpass from the cell's parameter
+      file (default cells/symdiff_ota/symdiff_ota.params): C1 and C2 for the
+      cutoff (default 1000 Hz) and Q (default 0.707) at the cell's predicted
+      Gm0 at tt and 27 C, each realised as whole square units of
+      sky130_fd_pr__cap_mim_m3_1 of at most 30 um, at most N units in all
+      (default 64). It prints the realised f0 and Q and the cutoff predicted
+      at every corner of the filter's specification with a bias that follows
+      absolute temperature. With --out the netlist, symbol, schematic and
+      parameter file are written to DIR.}
     dict set entries topology {topology --target MV ?--mmgr M? ?--ib A? ?--vdd-low V? ?--vcm V? ?--units N?
       ?--fits FILE?
       judges every scheme at its whole-unit ratio against a one-sided target
@@ -431,6 +441,50 @@ proc ::amiflatgm::cli::report {sizing} {
         }
     }
     puts "size: predicted Gm0 (nS): [join $predicted {, }]"
+}
+
+# Size the low-pass and write its views
+proc ::amiflatgm::cli::filter {arguments} {
+    variable root
+    set allowed {cell cutoff q max-units kit out}
+    set given [options $arguments $allowed]
+    set options [dict create \
+        parameters [file join $root cells symdiff_ota symdiff_ota.params] \
+        f0 [number $given cutoff 1000] \
+        q [number $given q 0.707] \
+        max_units 64 \
+        kit [kit $given]]
+    if {[dict exists $given cell]} {
+        dict set options parameters [dict get $given cell]
+    }
+    if {[dict exists $given max-units]} {
+        dict set options max_units [dict get $given max-units]
+    }
+
+    # Name every option but the output folder, so that both copies are equal
+    set command "amiflatgm filter"
+    foreach name [lrange $allowed 0 end-1] {
+        if {[dict exists $given $name]} {
+            append command " --$name [dict get $given $name]"
+        }
+    }
+
+    set sizing [::amiflatgm::filter::size $options]
+    puts [format "filter: Gm0 %.2f nS from %s at tt, 27 C" [expr {1e9 * [dict get $sizing gm]}] [dict get $sizing parameters]]
+    puts [format "filter: C1 %.3f pF and C2 %.3f pF for %g Hz and Q = %g" [expr {1e12 * [dict get $sizing c1]}] \
+        [expr {1e12 * [dict get $sizing c2]}] [dict get $sizing f0] [dict get $sizing q]]
+    puts [format "filter: %d and %d units of %g um by %g um, %.4f pF each" [dict get $sizing n1] [dict get $sizing n2] \
+        [dict get $sizing side] [dict get $sizing side] [expr {1e12 * [dict get $sizing unit]}]]
+    puts [format "filter: realised f0 %.2f Hz (%+.3f %%) and Q %.5f (%+.3f %%)" [dict get $sizing realised] \
+        [expr {100.0 * [dict get $sizing f0_error]}] [dict get $sizing quality] [expr {100.0 * [dict get $sizing q_error]}]]
+    dict for {corner row} [dict get $sizing predictions] {
+        puts [format "filter: %s predicted f0 %.1f Hz, bias trim %.4f" $corner [dict get $row f0] [dict get $row trim]]
+    }
+    if {[dict exists $given out]} {
+        foreach path [::amiflatgm::filter::write $sizing $command [dict get $given out]] {
+            puts "filter: wrote $path"
+        }
+    }
 }
 
 # Judge every scheme against a target and pick the least area

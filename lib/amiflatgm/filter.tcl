@@ -1,0 +1,336 @@
+# Second-order gm-C low-pass
+
+namespace eval ::amiflatgm::filter {
+    variable cell gmc_lowpass
+    variable ports {vdd vss vin vout nbias}
+
+    # Largest side of a MiM unit, and the grid its side is drawn on, in um
+    variable largest 30.0
+    variable grid 0.01
+
+    # Corners of the filter's specification: process, temperature and capacitor corner
+    variable corners {
+        tt {tt 27 nom}
+        ss_cold {ss -20 nom}
+        ss_hot {ss 85 nom}
+        ff_cold {ff -20 nom}
+        ff_hot {ff 85 nom}
+        ss_cold_caphigh {ss -20 high}
+        ff_hot_caplow {ff 85 low}
+    }
+
+    # The bias is proportional to absolute temperature and equals Ib/2 at this one
+    variable reference_temp 27.0
+}
+
+# Area capacitance (F/um2) and width shrink (um) of the MiM model at a capacitor corner
+proc ::amiflatgm::filter::mim {kit corner} {
+    set library [::amiflatgm::fit::library $kit]
+    if {$corner ni {nom high low}} {
+        return -code error "capacitor corner must be nom, high or low, got \"$corner\""
+    }
+    set path [file join [file dirname $library] continuous parameters_cap_$corner.spice]
+    if {![file readable $path]} {
+        return -code error "kit \"$kit\" has no MiM parameters in $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+
+    # Each corner is written as {nominal+corner_factor*shift}, with corner_factor = 1 in every
+    # section; the area capacitance is in F/um2 and the shrink in m
+    set result [dict create]
+    foreach {name key scale} {sw_cap_mim_ca ca 1.0 sw_cap_mim_dw dw 1e6} {
+        set number {[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?}
+        if {![regexp -line "^\\.param\\s+$name\\s*=\\s*\\{($number)\\+corner_factor\\*($number)\\}" $text -> base shift]} {
+            return -code error "$path gives no $name"
+        }
+        dict set result $key [expr {($base + $shift) * $scale}]
+    }
+    if {[dict get $result ca] <= 0} {
+        return -code error "$path gives a MiM capacitance of [dict get $result ca] F/um2"
+    }
+    return $result
+}
+
+# Capacitance in farads of one square unit of a side in um
+proc ::amiflatgm::filter::unit_capacitance {model side} {
+    set drawn [expr {$side + [dict get $model dw]}]
+    return [expr {[dict get $model ca] * $drawn * $drawn}]
+}
+
+# Side in um of a square unit of a capacitance, on the drawing grid
+proc ::amiflatgm::filter::unit_side {model capacitance} {
+    variable grid
+    set side [expr {sqrt($capacitance / [dict get $model ca]) - [dict get $model dw]}]
+    set steps [expr {round(1.0 / $grid)}]
+    return [expr {double(round($side * $steps)) / $steps}]
+}
+
+# Zero-input Gm in siemens of the cell from its parameter file
+proc ::amiflatgm::filter::cell_gm {parameters process temp} {
+    variable reference_temp
+    if {![dict exists $parameters gm0_ns $process]} {
+        return -code error "the cell's parameter file holds no Gm0 for process $process"
+    }
+    set matches {}
+    foreach {key value} [dict get $parameters gm0_ns $process] {
+        if {[string is double -strict $key] && $key == $temp} {
+            lappend matches $value
+        }
+    }
+    if {[llength $matches] != 1} {
+        return -code error "the cell's parameter file holds [llength $matches] Gm0 values for $process at $temp C"
+    }
+    set value [lindex $matches 0]
+    if {![string is double -strict $value] || $value <= 0} {
+        return -code error "the cell's Gm0 for $process at $temp C is not a positive number: \"$value\""
+    }
+
+    # The filter's bias follows absolute temperature, while the cell's prediction holds Ib
+    set ptat [expr {($temp + 273.15) / ($reference_temp + 273.15)}]
+    return [expr {1e-9 * $value * $ptat}]
+}
+
+# Size the low-pass
+#
+# The options are a dict of parameters (the cell's parameter file), f0 (Hz),
+# q, max_units and kit.
+proc ::amiflatgm::filter::size {options} {
+    variable largest
+    variable corners
+    variable reference_temp
+    dict with options {}
+    foreach name {f0 q} {
+        set value [set $name]
+        if {![string is double -strict $value] || $value <= 0} {
+            return -code error "$name must be a positive number, got \"$value\""
+        }
+    }
+    if {![string is integer -strict $max_units] || $max_units < 3} {
+        return -code error "the unit limit must be a whole number of at least 3, got \"$max_units\""
+    }
+    set cell [::amiflatgm::views::read_parameters $parameters]
+    set gm [cell_gm $cell tt $reference_temp]
+    set model [mim $kit nom]
+
+    # Ideal capacitors for f0 = Gm / (2 pi sqrt(C1 C2)) and Q = sqrt(C2 / C1)
+    set c1 [expr {$gm / (2.0 * acos(-1) * $f0 * $q)}]
+    set c2 [expr {$q * $q * $c1}]
+
+    # Fewest identical units that reach the capacitance with a side of at most the largest
+    set found ""
+    for {set n2 1} {$n2 + 1 <= $max_units} {incr n2} {
+        set n1 [expr {max(1, round($n2 / ($q * $q)))}]
+        if {$n1 + $n2 > $max_units} {
+            break
+        }
+        set wanted [expr {$gm / (2.0 * acos(-1) * $f0 * sqrt($n1 * $n2))}]
+        set side [unit_side $model $wanted]
+        if {$side <= $largest + 1e-9} {
+            set found [dict create n1 $n1 n2 $n2 side $side]
+            break
+        }
+    }
+    if {$found eq ""} {
+        set needed [expr {int(ceil(($c1 + $c2) / [unit_capacitance $model $largest]))}]
+        return -code error [format "C1 = %.4g pF and C2 = %.4g pF need about %d units of %g um, more than the %d allowed" \
+            [expr {1e12 * $c1}] [expr {1e12 * $c2}] $needed $largest $max_units]
+    }
+    dict with found {}
+    if {$side <= 0} {
+        return -code error "a unit of [format %.4g $wanted] F has no positive side"
+    }
+
+    # Realised response and its error from the rounding
+    set unit [unit_capacitance $model $side]
+    set realised [expr {$gm / (2.0 * acos(-1) * $unit * sqrt($n1 * $n2))}]
+    set quality [expr {sqrt(double($n2) / $n1)}]
+
+    # Predicted cutoff at every corner of the filter's specification
+    set predictions [dict create]
+    dict for {corner setting} $corners {
+        lassign $setting process temp capacitor
+        set corner_gm [cell_gm $cell $process $temp]
+        set corner_unit [unit_capacitance [mim $kit $capacitor] $side]
+        set corner_f0 [expr {$corner_gm / (2.0 * acos(-1) * $corner_unit * sqrt($n1 * $n2))}]
+        dict set predictions $corner [dict create gm $corner_gm unit $corner_unit f0 $corner_f0 \
+            trim [expr {$f0 / $corner_f0}]]
+    }
+
+    return [dict merge $options [dict create gm $gm c1 $c1 c2 $c2 n1 $n1 n2 $n2 side $side unit $unit \
+        model $model realised $realised quality $quality \
+        f0_error [expr {($realised - $f0) / $f0}] q_error [expr {($quality - $q) / $q}] \
+        predictions $predictions trims [trim_range $predictions]]]
+}
+
+# Least and greatest bias trim over the corners, the first listed winning a tie
+proc ::amiflatgm::filter::trim_range {predictions} {
+    set least ""
+    set greatest ""
+    dict for {corner row} $predictions {
+        set trim [dict get $row trim]
+        if {$least eq "" || $trim < [lindex $least 1]} {
+            set least [list $corner $trim]
+        }
+        if {$greatest eq "" || $trim > [lindex $greatest 1]} {
+            set greatest [list $corner $trim]
+        }
+    }
+    if {$least eq ""} {
+        return -code error "no corner to take the trim range over"
+    }
+    return [dict create least $least greatest $greatest]
+}
+
+# Filter netlist, with both cells as instances and every capacitor unit on its own line
+proc ::amiflatgm::filter::netlist {sizing command} {
+    variable cell
+    variable ports
+    set side [format %g [dict get $sizing side]]
+    set lines [list "* generated by $command, do not edit" \
+        "* $cell second-order gm-C low-pass" "" \
+        ".subckt $cell [join $ports]" "" \
+        "* integrators" \
+        "x1 vdd vss vin vout n1 nbias symdiff_ota" \
+        "x2 vdd vss n1 vout vout nbias symdiff_ota" ""]
+    foreach {name node count} [list C1 n1 [dict get $sizing n1] C2 vout [dict get $sizing n2]] {
+        lappend lines "* $name, $count units of $side um by $side um, bottom plates on vss"
+        for {set k 1} {$k <= $count} {incr k} {
+            lappend lines "X${name}_$k $node vss sky130_fd_pr__cap_mim_m3_1 W=$side L=$side MF=1 m=1"
+        }
+        lappend lines ""
+    }
+    lappend lines ".ends"
+    return "[join $lines \n]\n"
+}
+
+proc ::amiflatgm::filter::symbol {command} {
+    return "v {xschem version=3.4.7 file_version=1.2 generated by $command, do not edit}
+G {}
+K {type=subcircuit
+format=\"@name @pinlist @symname\"
+template=\"name=x1\"
+}
+V {}
+S {}
+E {}
+P 4 5 -60 -40 60 -40 60 40 -60 40 -60 -40 {}
+L 4 -80 0 -60 0 {}
+L 4 60 0 80 0 {}
+L 4 0 -60 0 -40 {}
+L 4 0 40 0 60 {}
+L 4 -40 40 -40 60 {}
+B 5 -2.5 -62.5 2.5 -57.5 {name=vdd dir=inout}
+B 5 -2.5 57.5 2.5 62.5 {name=vss dir=inout}
+B 5 -82.5 -2.5 -77.5 2.5 {name=vin dir=in}
+B 5 77.5 -2.5 82.5 2.5 {name=vout dir=out}
+B 5 -42.5 57.5 -37.5 62.5 {name=nbias dir=in}
+T {@symname} -45 -30 0 0 0.2 0.2 {}
+T {@name} 20 -60 0 0 0.2 0.2 {}
+T {vdd} 4 -58 0 0 0.15 0.15 {}
+T {vss} 4 44 0 0 0.15 0.15 {}
+T {nbias} -36 44 0 0 0.15 0.15 {}
+T {vin} -56 -14 0 0 0.15 0.15 {}
+T {vout} 36 -14 0 0 0.15 0.15 {}
+"
+}
+
+# xschem schematic of the two cells and the capacitor units
+proc ::amiflatgm::filter::schematic {sizing command} {
+    set side [format %g [dict get $sizing side]]
+    set parts {}
+    set label 0
+
+    # Two integrators, each pin on a labelled stub
+    foreach {name x inp inn out} {x1 0 vin vout n1 x2 400 n1 vout vout} {
+        foreach {px py flip net} [list \
+                [expr {$x - 80}] -30 0 $inp [expr {$x - 80}] 30 0 $inn [expr {$x + 80}] 0 1 $out \
+                $x -80 0 vdd $x 80 0 vss [expr {$x - 40}] 80 0 nbias] {
+            incr label
+            lappend parts "C {devices/lab_pin.sym} $px $py 0 $flip {name=p$label sig_type=std_logic lab=$net}"
+        }
+        lappend parts "C {symdiff_ota/symdiff_ota.sym} $x 0 0 0 {name=$name}"
+    }
+
+    # Capacitor units in rows, top plate on the signal
+    set y 240
+    foreach {name node count} [list C1 n1 [dict get $sizing n1] C2 vout [dict get $sizing n2]] {
+        for {set k 1} {$k <= $count} {incr k} {
+            set x [expr {-200 + 60 * (($k - 1) % 16)}]
+            set row_y [expr {$y + 120 * (($k - 1) / 16)}]
+            incr label
+            lappend parts "C {devices/lab_pin.sym} $x [expr {$row_y - 30}] 0 0 {name=p$label sig_type=std_logic lab=$node}"
+            incr label
+            lappend parts "C {devices/lab_pin.sym} $x [expr {$row_y + 30}] 0 0 {name=p$label sig_type=std_logic lab=vss}"
+            lappend parts "C {sky130_fd_pr/cap_mim_m3_1.sym} $x $row_y 0 0 {name=${name}_$k
+model=cap_mim_m3_1
+W=$side
+L=$side
+MF=1
+spiceprefix=X
+}"
+        }
+        set y [expr {$y + 120 * (($count + 15) / 16) + 60}]
+    }
+
+    set texts [list "T {integrators} -80 -140 0 0 0.3 0.3 {}" \
+        "T {C1 on n1 and C2 on vout, units of $side um by $side um} -200 160 0 0 0.3 0.3 {}"]
+    set pins [list \
+        "C {devices/iopin.sym} -360 -100 0 0 {name=p900 lab=vdd}" \
+        "C {devices/iopin.sym} -360 -60 0 0 {name=p901 lab=vss}" \
+        "C {devices/ipin.sym} -360 -20 0 0 {name=p902 lab=vin}" \
+        "C {devices/opin.sym} -360 20 0 0 {name=p903 lab=vout}" \
+        "C {devices/ipin.sym} -360 60 0 0 {name=p904 lab=nbias}"]
+    set lines [list "v {xschem version=3.4.7 file_version=1.2 generated by $command, do not edit}" \
+        "G {}" "K {}" "V {}" "S {}" "E {}"]
+    return "[join [concat $lines $texts $parts $pins] \n]\n"
+}
+
+# Parameter file, a Tcl dict
+proc ::amiflatgm::filter::parameters {sizing command} {
+    variable cell
+    set lines [list "# generated by $command, do not edit" \
+        "# The cutoff follows the cell's predicted Gm0 with a bias proportional to absolute temperature." \
+        "cell $cell" \
+        [format "gm_ns %.4f" [expr {1e9 * [dict get $sizing gm]}]] \
+        [format "f0_target_hz %g" [dict get $sizing f0]] \
+        [format "q_target %g" [dict get $sizing q]] \
+        [format "c1_pf %.4f" [expr {1e12 * [dict get $sizing c1]}]] \
+        [format "c2_pf %.4f" [expr {1e12 * [dict get $sizing c2]}]] \
+        [format "units {c1 %d c2 %d}" [dict get $sizing n1] [dict get $sizing n2]] \
+        [format "unit_um {w %g l %g}" [dict get $sizing side] [dict get $sizing side]] \
+        [format "unit_pf %.5f" [expr {1e12 * [dict get $sizing unit]}]] \
+        [format "mim {ca_ff_um2 %.4f dw_um %.4f}" [expr {1e15 * [dict get $sizing model ca]}] [dict get $sizing model dw]] \
+        [format "f0_hz {realised %.3f error_pct %.4f}" [dict get $sizing realised] [expr {100.0 * [dict get $sizing f0_error]}]] \
+        [format "q {realised %.5f error_pct %.4f}" [dict get $sizing quality] [expr {100.0 * [dict get $sizing q_error]}]] \
+        [format "trim_range {least %.4f at %s greatest %.4f at %s}" \
+            [lindex [dict get $sizing trims least] 1] [lindex [dict get $sizing trims least] 0] \
+            [lindex [dict get $sizing trims greatest] 1] [lindex [dict get $sizing trims greatest] 0]] \
+        "predicted \{"]
+    dict for {corner row} [dict get $sizing predictions] {
+        lappend lines [format "    %s {gm_ns %.3f unit_pf %.5f f0_hz %.2f trim %.4f}" $corner \
+            [expr {1e9 * [dict get $row gm]}] [expr {1e12 * [dict get $row unit]}] [dict get $row f0] [dict get $row trim]]
+    }
+    lappend lines "\}"
+    return "[join $lines \n]\n"
+}
+
+# Write every view into a folder
+proc ::amiflatgm::filter::write {sizing command folder} {
+    variable cell
+    file mkdir $folder
+    set written {}
+    foreach {suffix text} [list \
+            sym [symbol $command] \
+            sch [schematic $sizing $command] \
+            spice [netlist $sizing $command] \
+            params [parameters $sizing $command]] {
+        set path [file join $folder $cell.$suffix]
+        set channel [open $path w]
+        puts -nonewline $channel $text
+        close $channel
+        lappend written $path
+    }
+    return $written
+}

@@ -222,6 +222,43 @@ The closed form takes an nfet's current to go as exp((kappa VG - VS)/Ut), so tha
 
 `make ratio-sweep` holds the tool's closed form against the circuit away from the committed ratio. It writes the cell with the tool's netlist view at the ratios 1:4, 3:10, 1:3, 2:5, 2:4, 3:5, 2:3 and 7:10 (diffusor to input units, with the committed unit, tails and load), runs the testbench `benches/ratio_sweep/dcspan.sch` on each at the five corners of the specification with plain ngspice, `JOBS` runs at once, and compares the measured band range and Gm0 with the closed form at the fitted nfet kappa and Ut of each corner and with the corrected model at the corner's operating point. The testbench is the dc bench with its span taken from a `.csparam`, set to +/-250 mV in 0.1 mV steps, and it also reports whether each side left the band and how far Gm rose over its zero-input value. The report is `docs/ratio_sweep.md`, with the figures in `docs/ratio_sweep.tsv` and the plot `docs/ratio_sweep.png`, and the runs stay in `build/ratio_sweep/`. In the sweep of commit 321fdae the closed form missed the circuit's range by -56.9 % (1:4 at ff_cold) to +15.3 % (3:10 at ff_hot), and by up to +15.3 % for m from 0.3 to 0.7. The corrected model missed by -2.9 to +4.5 % over all 40 lines, 1:4 included, and its Gm0 by at most +6.7 %, where the closed form's missed by up to -10.0 %. The target needs gnuplot, and `tests/ratio_sweep.test` holds its reading and scoring without running ngspice.
 
+## The low-pass filter
+
+`gmc_lowpass` is the two-integrator loop of two `symdiff_ota` cells. x1 drives n1 from vin and vout, x2 drives vout from n1 and vout, C1 loads n1 and C2 loads vout, both with their bottom plates on vss. Its transfer function is 1 / (1 + s C1/Gm + s^2 C1 C2/Gm^2), so f0 = Gm / (2 pi sqrt(C1 C2)) and Q = sqrt(C2/C1).
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd | supply | 1.62 to 1.98 V |
+| vss | supply | ground, and the bottom plate of every capacitor |
+| vin | input | signal around the common mode vdd/2 |
+| vout | output | low-passed signal |
+| nbias | input | tail gate line shared by both cells |
+
+`amiflatgm filter` sizes it from the cell's parameter file, a cutoff (`--cutoff`, 1000 Hz) and a Q (`--q`, 0.707). It takes the cell's predicted Gm0 at tt and 27 C, computes C1 = Gm / (2 pi f0 Q) and C2 = Q^2 C1, and realises both as whole numbers of one square `sky130_fd_pr__cap_mim_m3_1` unit of at most 30 um. The counts keep n2/n1 nearest Q^2 with the fewest units, and the unit's side, on a 0.01 um grid, then sets f0. The capacitance of a unit comes from the kit's MiM model, the area capacitance and width shrink of `parameters_cap_nom.spice` (2 fF/um2 and 0.15 um), and the capacitor corners from `parameters_cap_high.spice` and `parameters_cap_low.spice`. `--max-units` (64) bounds the units, and a cutoff that would need more fails with the capacitance it needs. `make filter-views` writes the netlist, symbol, schematic and parameter file to `build/views/gmc_lowpass/`, and `make filter-cell` copies them over `cells/gmc_lowpass/`. The netlist holds the two cells as two instances and every capacitor unit on a line of its own.
+
+The filter's benches feed `nbias` from a current proportional to absolute temperature, Ib/2 at 27 C, through the diode stand-in of the cell's benches. With that bias Gm follows kappa alone, and the tool predicts each corner's cutoff from the cell's Gm0 at that process and temperature, scaled by the absolute temperature over 300.15 K, and from the unit's capacitance at that capacitor corner. The bias trim of a corner is the ratio of Ib that would bring its cutoff to 1 kHz, because Gm is proportional to Ib.
+
+`bin/amiflatgm filter` printed this sizing (the committed `cells/gmc_lowpass/gmc_lowpass.params`).
+
+| Item | Value |
+|---|---|
+| Gm0 at tt and 27 C | 179.14 nS |
+| C1, C2 | 40.33 pF, 20.16 pF |
+| units | 24 for C1 and 12 for C2, each 28.83 um by 28.83 um and 1.6797 pF |
+| realised f0 and Q | 1000.20 Hz (+0.020 %) and 0.70711 (+0.015 %) |
+
+| Corner | Predicted f0 (Hz) | Bias trim |
+|---|---|---|
+| tt | 1000.2 | 0.9998 |
+| ss_cold | 968.4 | 1.0327 |
+| ss_hot | 1020.6 | 0.9798 |
+| ff_cold | 973.8 | 1.0269 |
+| ff_hot | 1025.4 | 0.9752 |
+| ss_cold_caphigh | 862.8 | 1.1590 |
+| ff_hot_caplow | 1159.8 | 0.8623 |
+
+The untrimmed prediction spans 862.8 to 1159.8 Hz, against the plan's estimate of 837 to 1168 Hz, so only the two capacitor corners leave the 900 to 1100 Hz window, and a trim of Ib from 0.862 to 1.159 would bring every corner to 1 kHz. `tests/filter.test` holds C1, C2, the unit's capacitance and the realised and predicted cutoffs against hand calculations, and the unit's capacitance against an ngspice AC run of one unit at tt (1.67968 pF from both). The layout of the filter is not drawn yet.
+
 ## Results
 
 The figures of the extracted cell at the five corners of the specification, with their margins, are in the datasheet `docs/symdiff_ota.md`. They come from the CI run of a fresh clone of commit 8221f15, whose sign-off verdict was SIGNOFF PASS.
