@@ -11,6 +11,8 @@ BENCHES = op dc offset gain gmtool
 DECKS = $(BENCHES:%=build/benches/$(CELL)/%.spice)
 SWEEPS = gmsweep
 SWEEP_DECKS = $(SWEEPS:%=build/benches/$(CELL)/%.spice)
+FILTER = gmc_lowpass
+FILTER_DECKS = $(patsubst benches/$(FILTER)/%.sch,build/benches/$(FILTER)/%.spice,$(wildcard benches/$(FILTER)/*.sch))
 
 .PHONY: all test test-equations time-schemes layout check-layout benches decks sweep-decks gm-plot ratio-sweep ratio-sweep-deck fits fit-table point point-table early early-table views cell filter-views filter-cell signoff clean
 
@@ -35,7 +37,7 @@ check-layout: build/gds/$(CELL).gds
 # netlist the testbenches into build/benches
 # The sweep decks are netlisted too, because the rebuilt check of sign-off
 # compares every committed deck of the cell with a fresh one.
-benches: $(DECKS) $(SWEEP_DECKS)
+benches: $(DECKS) $(SWEEP_DECKS) $(FILTER_DECKS)
 
 # netlist only the sweep testbenches, which sign-off and CI never simulate
 sweep-decks: $(SWEEP_DECKS)
@@ -45,9 +47,15 @@ build/benches/$(CELL)/%.spice: benches/$(CELL)/%.sch cells/$(CELL)/$(CELL).sym c
 	mkdir -p build/benches/$(CELL)
 	benches/netlist.sh $< $@
 
+build/benches/$(FILTER)/%.spice: benches/$(FILTER)/%.sch cells/$(FILTER)/$(FILTER).sym cells/$(FILTER)/$(FILTER).sch cells/$(CELL)/$(CELL).sym cells/$(CELL)/$(CELL).sch benches/netlist.sh
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	mkdir -p build/benches/$(FILTER)
+	benches/netlist.sh $< $@
+
 # copy freshly netlisted decks over the committed ones
 decks: benches
 	cp $(DECKS) $(SWEEP_DECKS) benches/$(CELL)/
+	cp $(FILTER_DECKS) benches/$(FILTER)/
 
 # fit the device model at every process and temperature, JOBS runs at once
 fits: build/fit/fits.tsv
@@ -97,7 +105,6 @@ cell: views
 	cp $(VIEWS:%=build/views/$(CELL)/%) cells/$(CELL)/
 
 # size the low-pass from the committed cell's parameter file
-FILTER = gmc_lowpass
 FILTER_VIEWS = $(FILTER).sym $(FILTER).sch $(FILTER).spice $(FILTER).params
 
 filter-views: $(FILTER_VIEWS:%=build/views/$(FILTER)/%)

@@ -78,8 +78,16 @@ model changed.
    * - DR6
      - The untrimmed cutoff cannot hold 10 % at the MiM corners.
      - high
-     - The filter is not built yet.
-     - Pending as ``amiflatgm:review:DR6``.
+     - The filter's specification adds ss_cold_caphigh and ff_hot_caplow.
+       ``amiflatgm filter`` predicts the untrimmed cutoff at every corner
+       from the kit's MiM corners, 862.8 to 1159.8 Hz, and the bias trim
+       that brings each to 1 kHz, 0.862 to 1.159 of Ib. The cutoff row is
+       a stretch row and is measured untrimmed. The figures after
+       extraction wait for the filter's layout.
+     - Test ``filter-sizing-6`` (the prediction at a capacitor corner
+       against a hand calculation) and the schematic runs in
+       ``docs/gmc_lowpass.md``. Pending as ``amiflatgm:review:DR6`` until
+       the cutoff is measured after extraction.
    * - DR7
      - The first steps were far larger than a working session.
      - low

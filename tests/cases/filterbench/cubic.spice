@@ -1,0 +1,5 @@
+* Stand-in with a cubic term, vout - cm = x - 16 x^3 with x = vin - cm
+
+.subckt gmc_lowpass vdd vss vin vout nbias
+Bout vout vss V = v(vdd, vss) / 2 + (v(vin, vss) - v(vdd, vss) / 2) - 16 * (v(vin, vss) - v(vdd, vss) / 2) ^ 3
+.ends

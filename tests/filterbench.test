@@ -1,0 +1,322 @@
+# Filter bench deck tests
+
+package require tcltest
+namespace import ::tcltest::*
+::tcltest::configure {*}$argv
+
+set cases [file join tests cases filterbench]
+set decks [file join benches gmc_lowpass]
+set benches {ac thd}
+
+# Make a run folder under the system's temporary folder
+close [file tempfile run_folder filterbench]
+file delete $run_folder
+file mkdir $run_folder
+
+# Give ngspice the start-up settings that signoff uses, on one thread
+set channel [open [file join $run_folder .spiceinit] w]
+puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa"
+close $channel
+set env(SPICE_USERINIT_DIR) $run_folder
+set env(OMP_NUM_THREADS) 1
+
+# Read a file whole
+proc slurp {path} {
+    if {![file readable $path]} {
+        error "$path is missing or unreadable"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Take a deck less its title and every subcircuit that it carries
+proc deck_body {path} {
+    set lines [lrange [split [slurp $path] \n] 1 end]
+    set kept {}
+    set inside 0
+    foreach line $lines {
+        if {[regexp -nocase {^\.subckt\s} $line]} {
+            set inside 1
+        }
+        if {!$inside} {
+            lappend kept $line
+        }
+        if {$inside && [regexp -nocase {^\.ends} $line]} {
+            set inside 0
+        }
+    }
+    return [join $kept \n]
+}
+
+# Take the bias lines of a deck, with their continuations and the default ib
+proc bias_part {path} {
+    set kept {}
+    set taking 0
+    foreach line [split [slurp $path] \n] {
+        if {[regexp {^(Vvdd|Bbias|XMbias)\s} $line] || [regexp {^\.param\s+ib=} $line]} {
+            set taking 1
+        } elseif {![string match "+*" $line]} {
+            set taking 0
+        }
+        if {$taking} {
+            lappend kept $line
+        }
+    }
+    return [join $kept \n]
+}
+
+# Find the kit's models, or fail
+proc models {} {
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set path [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    if {![file readable $path]} {
+        error "the kit's models $path are missing"
+    }
+    return $path
+}
+
+# Run a deck text through ngspice and return the log
+proc simulate {name text} {
+    global run_folder
+    set deck [file join $run_folder $name.sp]
+    set log [file join $run_folder $name.log]
+    set channel [open $deck w]
+    puts $channel $text
+    close $channel
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not installed"
+    }
+    # ngspice exits non-zero on the failing cases, which the log still shows
+    catch {exec ngspice -b $deck > $log 2>@1}
+    slurp $log
+}
+
+# Run a committed bench at tt and 27 C with a stand-in filter, and return the log
+# The header gives only vdd, so the deck's own default sets ib.
+proc run_bench {bench cell} {
+    global decks logs
+    if {[info exists logs($bench,$cell)]} {
+        return $logs($bench,$cell)
+    }
+    set name [file rootname [file tail $cell]]
+    set text [join [list "* $bench bench with $name" ".lib [models] tt" ".temp 27" ".param vdd=1.8" \
+        [slurp $cell] [deck_body [file join $decks $bench.spice]]] \n]
+    puts "  running the $bench bench with $name"
+    set logs($bench,$cell) [simulate $bench-$name $text]
+    return $logs($bench,$cell)
+}
+
+# Run the bias part of a committed bench at tt and the given temperature
+proc run_bias {bench temperature} {
+    global decks
+    set text [join [list "* bias part of the $bench bench at $temperature C" ".lib [models] tt" \
+        ".temp $temperature" ".param vdd=1.8" [bias_part [file join $decks $bench.spice]] \
+        ".control" "set num_threads=1" "op" "let ibias_na = -i(vvdd) * 1e9" "let nbias_v = v(nbias)" \
+        {echo "ibias_na = $&ibias_na"} {echo "nbias_v = $&nbias_v"} ".endc" ".end"] \n]
+    puts "  running the bias part of the $bench bench at $temperature C"
+    simulate bias-$bench-$temperature $text
+}
+
+# Collect the figures that a run printed as name = value
+proc figures {log} {
+    set found [dict create]
+    foreach line [split $log \n] {
+        if {[regexp {^\s*(fc_hz|peaking_db|dc_gain_db|thd_pct|ibias_na|nbias_v)\s*=\s*(.*?)\s*$} $line -> name value]} {
+            dict lappend found $name $value
+        }
+    }
+    return $found
+}
+
+# Take one figure, which must be printed exactly once and be a number
+proc figure {log name} {
+    set found [figures $log]
+    if {![dict exists $found $name]} {
+        error "the run printed no $name"
+    }
+    set values [dict get $found $name]
+    if {[llength $values] != 1} {
+        error "the run printed $name [llength $values] times: $values"
+    }
+    set value [lindex $values 0]
+    if {![string is double -strict $value]} {
+        error "$name is not a number: '$value'"
+    }
+    return $value
+}
+
+# Tell whether a run got through its analyses without an error
+proc ran {log analyses} {
+    set rows [regexp -all -line {^No\. of Data Rows : } $log]
+    expr {$rows == $analyses && ![regexp -line {^Error} $log]}
+}
+
+# Tell whether a failing run failed for the given reason and printed no figure
+proc failed_on {log reason} {
+    expr {[string match "*$reason*" $log] && [dict size [figures $log]] == 0}
+}
+
+# Tell whether a value is within a fraction of its target
+proc near {value target fraction} {
+    expr {abs($value - $target) <= $fraction * abs($target)}
+}
+
+# Netlist a testbench into the run folder and return the fresh deck
+proc fresh_deck {schematic} {
+    global run_folder
+    set deck [file join $run_folder [file rootname [file tail $schematic]].spice]
+    file delete $deck
+    if {[catch {exec bash benches/netlist.sh $schematic $deck 2>@1} output]} {
+        error "netlisting $schematic failed: $output"
+    }
+    puts "  [string map {\n "\n  "} $output]"
+    slurp $deck
+}
+
+# Committed decks
+
+foreach bench $benches {
+    test filterbench-$bench-deck-1 "the committed $bench deck holds no machine path or model line" -body {
+        set text [slurp [file join $decks $bench.spice]]
+        list [regexp {/(work|opt|tmp|root|home)/} $text] \
+            [regexp -nocase -line {^\s*\.(lib|include|inc)\s} $text] \
+            [regexp -line {^Vvdd vdd GND \{vdd\}$} $text] \
+            [string match "* generated by xschem from benches/gmc_lowpass/$bench.sch by *" [lindex [split $text \n] 0]]
+    } -result {0 0 1 1}
+
+    test filterbench-$bench-deck-2 "the $bench deck feeds a PTAT bias into the diode and sets the common mode at mid-supply" -body {
+        set text [slurp [file join $decks $bench.spice]]
+        list [regexp -line {^Bbias vdd nbias I = ib/2\*\(temper\+273\.15\)/300\.15 m=1$} $text] \
+            [regexp -line {^XMbias nbias nbias GND GND sky130_fd_pr__nfet_01v8 L=8 W=1 } $text] \
+            [regexp -line {^\.param ib=20n$} $text] \
+            [regexp -line {^Vcm cm GND \{vdd/2\}$} $text] \
+            [regexp -line {^xdut vdd GND vin vout nbias gmc_lowpass$} $text]
+    } -result {1 1 1 1 1}
+}
+
+test filterbench-ac-deck-3 {the ac deck drives vin from cm with AC 1 and sweeps 200 points a decade from 1 Hz to 100 kHz} -body {
+    set text [slurp [file join $decks ac.spice]]
+    list [regexp -line {^Vin vin cm 0 ac 1$} $text] [regexp -line {^ac dec 200 1 100k$} $text]
+} -result {1 1}
+
+test filterbench-thd-deck-3 {the thd deck drives a 50 mV sine at 200 Hz and keeps 25 ms after 25 ms at a step of at most 1 us} -body {
+    set text [slurp [file join $decks thd.spice]]
+    list [regexp -line {^Vin vin cm sin\(0 50m 200\)$} $text] [regexp -line {^tran 10u 50m 25m 1u$} $text]
+} -result {1 1}
+
+foreach bench $benches {
+    test filterbench-$bench-netlist-1 "netlisting $bench.sch gives the committed deck" -body {
+        string equal [fresh_deck [file join $decks $bench.sch]] [slurp [file join $decks $bench.spice]]
+    } -result 1
+}
+
+test filterbench-ac-netlist-2 {a committed deck that lags its schematic by one line differs from a fresh netlisting} -body {
+    set stale [string map {"ac dec 200 1 100k" "ac dec 100 1 100k"} [slurp [file join $decks ac.spice]]]
+    list [string equal $stale [slurp [file join $decks ac.spice]]] \
+        [string equal [fresh_deck [file join $decks ac.sch]] $stale]
+} -result {0 0}
+
+# Cutoff and peaking against stand-ins of known response
+
+test filterbench-ac-rc-1 {an RC stand-in gives fc = 1 / (2 pi R C) within 1 % and no peaking} -body {
+    set log [run_bench ac [file join $cases rc_995.spice]]
+    set hand [expr {1 / (2 * acos(-1) * 1e6 * 160e-12)}]
+    set cutoff [figure $log fc_hz]
+    set peaking [figure $log peaking_db]
+    puts "  hand value $hand Hz, deck $cutoff Hz, peaking $peaking dB"
+    list [near $cutoff $hand 0.01] [expr {$peaking >= 0 && $peaking < 1e-6}] \
+        [expr {abs([figure $log dc_gain_db]) < 1e-4}]
+} -result {1 1 1}
+
+test filterbench-ac-rc-2 {the cutoff is taken against the gain at 1 Hz, not against 0 dB} -body {
+    set log [run_bench ac [file join $cases rc_995_half.spice]]
+    set hand [expr {1 / (2 * acos(-1) * 1e6 * 160e-12)}]
+    set cutoff [figure $log fc_hz]
+    set gain [figure $log dc_gain_db]
+    puts "  gain at 1 Hz $gain dB, hand value $hand Hz, deck $cutoff Hz"
+    list [near $cutoff $hand 0.01] [expr {abs($gain - 20 * log10(0.5)) < 1e-3}]
+} -result {1 1}
+
+test filterbench-ac-peaking-1 {a second-order stand-in of Q 1 gives its hand peaking within 0.05 dB} -body {
+    set log [run_bench ac [file join $cases rlc_q1.spice]]
+    set quality [expr {sqrt(253.3029e-3 / 100e-9) / 1591.549}]
+    set hand [expr {20 * log10($quality / sqrt(1 - 1 / (4 * $quality ** 2)))}]
+    set peaking [figure $log peaking_db]
+    puts "  Q $quality, hand value $hand dB, deck $peaking dB"
+    expr {abs($peaking - $hand) <= 0.05}
+} -result 1
+
+test filterbench-ac-peaking-2 {with Q 1 the first fall lies past the peak, at f0 sqrt((1 + sqrt 5) / 2)} -body {
+    # |H|^2 = 1 / 2 gives x^4 - x^2 - 1 = 0 for x = f / f0 at Q 1
+    set log [run_bench ac [file join $cases rlc_q1.spice]]
+    set center [expr {1 / (2 * acos(-1) * sqrt(253.3029e-3 * 100e-9))}]
+    set hand [expr {$center * sqrt((1 + sqrt(5)) / 2)}]
+    set cutoff [figure $log fc_hz]
+    puts "  hand value $hand Hz, deck $cutoff Hz"
+    near $cutoff $hand 0.01
+} -result 1
+
+test filterbench-ac-flat-1 {a stand-in that never falls 3 dB inside the sweep prints no fc_hz} -body {
+    set log [run_bench ac [file join $cases rc_wide.spice]]
+    puts "  printed [figures $log]"
+    list [ran $log 1] [dict exists [figures $log] fc_hz] [figure $log peaking_db]
+} -result {1 0 0}
+
+test filterbench-ac-fail-1 {a missing filter prints no figure} -body {
+    failed_on [run_bench ac [file join $cases missing_cell.spice]] "unknown subckt"
+} -result 1
+
+# Distortion against stand-ins of known harmonics
+
+test filterbench-thd-cubic-1 {a cubic stand-in gives its hand HD3 within 2 %} -body {
+    # vout - cm = a x + b x^3 has only a third harmonic for x = A sin(w t)
+    set log [run_bench thd [file join $cases cubic.spice]]
+    lassign {1.0 -16.0 0.05} linear cubic amplitude
+    set hand [expr {100 * abs($cubic * $amplitude ** 3 / 4) \
+        / abs($linear * $amplitude + 3 * $cubic * $amplitude ** 3 / 4)}]
+    set distortion [figure $log thd_pct]
+    puts "  hand value $hand %, deck $distortion %"
+    near $distortion $hand 0.02
+} -result 1
+
+test filterbench-thd-square-1 {a square-law stand-in gives its hand HD2 within 2 %} -body {
+    set log [run_bench thd [file join $cases square.spice]]
+    lassign {1.0 0.4 0.05} linear square amplitude
+    set hand [expr {100 * abs($square * $amplitude ** 2 / 2) / abs($linear * $amplitude)}]
+    set distortion [figure $log thd_pct]
+    puts "  hand value $hand %, deck $distortion %"
+    near $distortion $hand 0.02
+} -result 1
+
+test filterbench-thd-linear-1 {a linear RC stand-in gives a THD under 0.01 %} -body {
+    set distortion [figure [run_bench thd [file join $cases rc_995.spice]] thd_pct]
+    puts "  deck $distortion %"
+    expr {$distortion >= 0 && $distortion < 0.01}
+} -result 1
+
+test filterbench-thd-fail-1 {a missing filter prints no figure} -body {
+    failed_on [run_bench thd [file join $cases missing_cell.spice]] "unknown subckt"
+} -result 1
+
+# PTAT bias against its hand value
+
+foreach bench $benches {
+    foreach {index temperature} {1 -20 2 27 3 85} {
+        test filterbench-$bench-bias-$index "the $bench bench feeds ib/2 (T + 273.15) / 300.15 into the diode at $temperature C" -body {
+            set log [run_bias $bench $temperature]
+            set hand [expr {1e9 * 20e-9 / 2 * ($temperature + 273.15) / 300.15}]
+            set current [figure $log ibias_na]
+            set diode [figure $log nbias_v]
+            puts "  hand value $hand nA, bias part $current nA, nbias $diode V"
+            list [near $current $hand 0.001] [expr {$diode > 0.2 && $diode < 1.2}]
+        } -result {1 1}
+    }
+}
+
+file delete -force $run_folder
+cleanupTests

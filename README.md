@@ -238,7 +238,7 @@ The closed form takes an nfet's current to go as exp((kappa VG - VS)/Ut), so tha
 
 The filter's benches feed `nbias` from a current proportional to absolute temperature, Ib/2 at 27 C, through the diode stand-in of the cell's benches. With that bias Gm follows kappa alone, and the tool predicts each corner's cutoff from the cell's Gm0 at that process and temperature, scaled by the absolute temperature over 300.15 K, and from the unit's capacitance at that capacitor corner. The bias trim of a corner is the ratio of Ib that would bring its cutoff to 1 kHz, because Gm is proportional to Ib.
 
-`bin/amiflatgm filter` printed this sizing (the committed `cells/gmc_lowpass/gmc_lowpass.params`).
+`bin/amiflatgm filter` printed this sizing on commit f635b35, and it is the committed `cells/gmc_lowpass/gmc_lowpass.params`.
 
 | Item | Value |
 |---|---|
@@ -256,6 +256,15 @@ The filter's benches feed `nbias` from a current proportional to absolute temper
 | ff_hot | 1025.4 | 0.9752 |
 | ss_cold_caphigh | 862.8 | 1.1590 |
 | ff_hot_caplow | 1159.8 | 0.8623 |
+
+The filter's testbenches are xschem schematics under `benches/gmc_lowpass/`, netlisted like the cell's. Both hold vin around the common mode vdd/2.
+
+| Bench | Set-up | Figures |
+|---|---|---|
+| ac | AC of 1 V on vin, 1 Hz to 100 kHz at 200 points a decade | `dc_gain_db` at 1 Hz, `fc_hz`, the first point 3.01 dB under it, interpolated in log frequency, and `peaking_db`, the greatest gain less the gain at 1 Hz |
+| thd | 100 mVpp sine at 200 Hz on vin, 5 periods to settle and 5 analysed | `thd_pct`, from a DFT of harmonics 1 to 9 over the 5 periods on a 10 us grid |
+
+`tests/filterbench.test` holds `fc_hz` against an RC stand-in (994.70 against 994.72 Hz), `peaking_db` against a stand-in of Q = 1 (1.24938 against 1.24939 dB), `thd_pct` against stand-ins with a known cubic term (1.03093 %) and square term (1.0 %), and the bias at -20, 27 and 85 C against Ib/2 (T + 273.15)/300.15. A stand-in that never falls 3 dB in the sweep prints no `fc_hz`, so signoff fails the run. `signoff run signoff/gmc_lowpass.toml` runs in CI. Because the filter has no layout yet, signoff only notes DRC, LVS and extraction for it, runs its benches on the schematic, and ends in SIGNOFF OPEN with the rows listed in `signoff/pending`. The figures on the schematic at every corner are in `docs/gmc_lowpass.md`.
 
 The untrimmed prediction spans 862.8 to 1159.8 Hz, against the plan's estimate of 837 to 1168 Hz, so only the two capacitor corners leave the 900 to 1100 Hz window, and a trim of Ib from 0.862 to 1.159 would bring every corner to 1 kHz. `tests/filter.test` holds C1, C2, the unit's capacitance and the realised and predicted cutoffs against hand calculations, and the unit's capacitance against an ngspice AC run of one unit at tt (1.67968 pF from both). The layout of the filter is not drawn yet.
 
