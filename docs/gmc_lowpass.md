@@ -1,0 +1,62 @@
+# gmc_lowpass
+
+`gmc_lowpass` is a second-order gm-C low-pass built from two `symdiff_ota` transconductors and two MiM capacitor arrays, with a Butterworth response (Q = 0.707) and a 1 kHz cutoff at 20 nA of bias. It passes a 100 mVpp input with a total harmonic distortion under 0.2 % at every corner. The filter is sized by the tool (`amiflatgm filter`) from the cell's predicted Gm0. Its layout is not drawn yet, so every figure below is for the schematic.
+
+x1 drives n1 from vin and vout, and x2 drives vout from n1 and vout. C1 loads n1 and C2 loads vout, both with their bottom plates on vss. The transfer function is 1 / (1 + s C1/Gm + s^2 C1 C2/Gm^2), so f0 = Gm / (2 pi sqrt(C1 C2)) and Q = sqrt(C2/C1).
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd | supply | 1.62 to 1.98 V |
+| vss | supply | ground, and the bottom plate of every capacitor |
+| vin | input | signal around the common mode vdd/2 |
+| vout | output | low-passed signal, unity gain at DC |
+| nbias | input | tail gate line shared by both cells |
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| supply | 1.62 to 1.98 V |
+| temperature | -20 to 85 C |
+| bias | Ib/2 = 10 nA at 27 C into the diode on nbias, proportional to absolute temperature |
+| input | around vdd/2, 100 mVpp for the distortion figure |
+
+You feed `nbias` from a diode-connected nfet of the cell's tail size (W = 1 um, L = 8 um) that carries Ib/2, as for the cell. The testbenches make that current proportional to absolute temperature, Ib/2 (T + 273.15)/300.15 with Ib = 20 nA, so that Gm follows kappa alone and not 1/T. This stands in for the bias generator that a later design will provide. The cutoff is proportional to Ib, so the trim in the tables below is the ratio of Ib that brings a corner to 1 kHz.
+
+## Sizing
+
+| Item | Value |
+|---|---|
+| Gm0 of the cell at tt and 27 C | 179.14 nS (the cell's parameter file) |
+| C1, C2 | 40.33 pF and 20.16 pF |
+| capacitor units | 24 for C1 and 12 for C2, each `sky130_fd_pr__cap_mim_m3_1` of 28.83 um by 28.83 um, 1.6797 pF |
+| realised f0 and Q | 1000.20 Hz and 0.70711 |
+
+These are the committed `cells/gmc_lowpass/gmc_lowpass.params`, which `bin/amiflatgm filter` writes.
+
+## Performance on the schematic
+
+The figures come from `signoff sim signoff/gmc_lowpass.toml ac thd --schematic -j 6` on a fresh clone of commit a71ed6f, after `make layout filter-views benches`. Both cells are their schematics there, so wiring capacitance is not included. The predicted cutoff is the tool's, from the cell's Gm0 at the corner's process and temperature with the bias that follows absolute temperature, and the unit's capacitance at the corner's capacitor corner.
+
+| Corner | Process | Supply (V) | Temperature (C) | Capacitor | fc (Hz) | Predicted fc (Hz) | Peaking (dB) | THD (%) | Trim to 1 kHz |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | tt | 1.80 | 27 | typical | 979.31 | 1000.2 | 0 | 0.115 | 1.0211 |
+| ss_cold | ss | 1.62 | -20 | typical | 927.36 | 968.4 | 0 | 0.153 | 1.0783 |
+| ss_hot | ss | 1.62 | 85 | typical | 987.67 | 1020.6 | 0 | 0.109 | 1.0125 |
+| ff_cold | ff | 1.98 | -20 | typical | 965.76 | 973.8 | 0 | 0.121 | 1.0355 |
+| ff_hot | ff | 1.98 | 85 | typical | 1021.5 | 1025.4 | 0 | 0.090 | 0.9790 |
+| ss_cold_caphigh | ss | 1.62 | -20 | high | 825.90 | 862.8 | 0 | 0.175 | 1.2108 |
+| ff_hot_caplow | ff | 1.98 | 85 | low | 1155.9 | 1159.8 | 0 | 0.079 | 0.8651 |
+
+| Row | Limit | Worst | Status |
+|---|---|---|---|
+| cutoff | 900 to 1100 Hz, stretch | 825.90 Hz at ss_cold_caphigh | missed at ss_cold_caphigh and ff_hot_caplow, gates nothing |
+| thd | below 1 %, stretch | 0.175 % at ss_cold_caphigh | met at every corner, gates nothing |
+
+The untrimmed cutoff spans 825.9 to 1155.9 Hz, against the plan's estimate of 837 to 1168 Hz and the tool's prediction of 862.8 to 1159.8 Hz. Only the two capacitor corners leave the 900 to 1100 Hz window. A trim of Ib from 0.865 to 1.211 brings every corner to 1 kHz. To come inside the window, ss_cold_caphigh needs a trim of at least 1.090 and ff_hot_caplow one of at most 0.952, and the other five corners need none. The tool's prediction reads 0.3 to 4.5 % high, as the cell's Gm0 prediction does (gm_vs_tool was -2.2 % at tt in the cell's sign-off of commit 8221f15). The gain at 1 Hz is -0.049 dB at every corner, from the cells' finite gain. No corner shows any peaking, as a Butterworth response should.
+
+## Measurements
+
+The ac bench applies 1 V of AC on vin from 1 Hz to 100 kHz at 200 points a decade. `fc_hz` is the first frequency 3.01 dB under the gain at 1 Hz, interpolated in log frequency, and `peaking_db` is the greatest gain less the gain at 1 Hz. The thd bench applies a 100 mVpp sine at 200 Hz on vin, lets it settle for 5 periods, and takes harmonics 1 to 9 by a DFT over the next 5 periods. `thd_pct` is the root sum of harmonics 2 to 9 over the first.
