@@ -2,7 +2,7 @@
 
 amiflatgm sizes linearised subthreshold transconductors on SKY130 from the maximally flat equations of "Linearized Differential Transconductors in Subthreshold CMOS" (Furth and Andreou). It proves the sizing on two laid-out blocks: `symdiff_ota`, a symmetric-diffusor OTA with a mirror load, and `gmc_lowpass`, a second-order gm-C low-pass built from two of those cells. The blocks are meant for always-on audio sensing chips whose filters run from tens of nanoamps.
 
-The sizing tool computes the maximally flat ratio, linear range and efficiency of the paper's six schemes, fits the subthreshold model to the kit's devices at every process and temperature, sizes the cell `symdiff_ota` and writes its views, and compares the schemes for a linear-range target. The committed cell is the tool's, with its layout, its benches and its sign-off configuration. The filter is not built yet.
+The sizing tool computes the maximally flat ratio, linear range and efficiency of the paper's six schemes, fits the subthreshold model to the kit's devices at every process and temperature, sizes the cell `symdiff_ota` and writes its views, and compares the schemes for a linear-range target. The committed cell is the tool's, with its layout, its benches and its sign-off configuration. The filter `gmc_lowpass` is sized by the tool and simulated on its schematic, and its layout is not drawn yet.
 
 ## Commands
 
@@ -10,10 +10,10 @@ Run both commands from the top of the repository.
 
 | Command | What it does |
 |---|---|
-| `make` | draws the cell layout, netlists the testbenches and runs sign-off on the cell |
-| `make test` | runs the tests, rebuilds the fits, the output conductances, the cell's views, the layout and the bench decks from source, and runs sign-off on the cell |
+| `make` | draws the cell layout, netlists the testbenches and runs sign-off on the cell and on the filter |
+| `make test` | runs the tests, rebuilds the fits, the operating points, the output conductances, the views of the cell and the filter, the layout and the bench decks from source, and runs sign-off on the cell and on the filter |
 
-Other targets are `make test-equations` (runs only the scheme equation tests), `make time-schemes` (times the scheme table), `make layout` (writes `build/gds/symdiff_ota.gds`), `make check-layout` (checks its guard rings, matched pairs and dummies), `make gm-plot` (sweeps Gm against the differential input at every corner and draws the datasheet's plot, outside CI), `make fits` (fits the devices into `build/fit/fits.tsv`, `JOBS` runs at once, 2 by default), `make fit-table` (copies that table over the committed one), `make point` (measures the operating point of the input-side nfet into `build/fit/point.tsv`), `make point-table` (copies that table over the committed one), `make early` (measures the output conductances into `build/fit/early.tsv`), `make early-table` (copies that table over the committed one), `make views` (sizes the cell into `build/views/symdiff_ota/`), `make cell` (copies those views over `cells/symdiff_ota/`), `make ratio-sweep` (measures the 10 % band range at eight diffusor ratios against the tool, outside CI), `make ratio-sweep-deck` (netlists its testbench over the committed deck), `make benches` (netlists the xschem testbenches into `build/benches/`), `make decks` (copies those decks over the committed ones after you edit a testbench or the cell) and `make clean`.
+Other targets are `make test-equations` (runs only the scheme equation tests), `make time-schemes` (times the scheme table), `make layout` (writes `build/gds/symdiff_ota.gds`), `make check-layout` (checks its guard rings, matched pairs and dummies), `make gm-plot` (sweeps Gm against the differential input at every corner and draws the datasheet's plot, outside CI), `make fits` (fits the devices into `build/fit/fits.tsv`, `JOBS` runs at once, 2 by default), `make fit-table` (copies that table over the committed one), `make point` (measures the operating point of the input-side nfet into `build/fit/point.tsv`), `make point-table` (copies that table over the committed one), `make early` (measures the output conductances into `build/fit/early.tsv`), `make early-table` (copies that table over the committed one), `make views` (sizes the cell into `build/views/symdiff_ota/`), `make cell` (copies those views over `cells/symdiff_ota/`), `make filter-views` (sizes the filter into `build/views/gmc_lowpass/`), `make filter-cell` (copies those views over `cells/gmc_lowpass/`), `make ratio-sweep` (measures the 10 % band range at eight diffusor ratios against the tool, outside CI), `make ratio-sweep-deck` (netlists its testbench over the committed deck), `make benches` (netlists the xschem testbenches into `build/benches/`), `make decks` (copies those decks over the committed ones after you edit a testbench or the cell) and `make clean`.
 
 ## Tools
 
