@@ -319,18 +319,9 @@ proc ::amiflatgm::filter::parameters {sizing command} {
 # Write every view into a folder
 proc ::amiflatgm::filter::write {sizing command folder} {
     variable cell
-    file mkdir $folder
-    set written {}
-    foreach {suffix text} [list \
-            sym [symbol $command] \
-            sch [schematic $sizing $command] \
-            spice [netlist $sizing $command] \
-            params [parameters $sizing $command]] {
-        set path [file join $folder $cell.$suffix]
-        set channel [open $path w]
-        puts -nonewline $channel $text
-        close $channel
-        lappend written $path
-    }
-    return $written
+    return [::amiflatgm::views::save $folder $cell [list \
+        sym [symbol $command] \
+        sch [schematic $sizing $command] \
+        spice [netlist $sizing $command] \
+        params [parameters $sizing $command]]]
 }

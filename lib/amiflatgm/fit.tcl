@@ -331,8 +331,11 @@ proc ::amiflatgm::fit::runs {{devices ""} {processes ""} {temperatures ""}} {
 }
 
 # Collect the output of one ngspice run into its log
-proc ::amiflatgm::fit::collect {channel log name} {
-    variable finished
+#
+# A finished run is added to the list named by finished, which the ratio
+# sweep points at its own.
+proc ::amiflatgm::fit::collect {channel log name {finished ::amiflatgm::fit::finished}} {
+    upvar #0 $finished done
     puts -nonewline $log [read $channel]
     if {![eof $channel]} {
         return
@@ -343,7 +346,7 @@ proc ::amiflatgm::fit::collect {channel log name} {
         set status $message
     }
     close $log
-    lappend finished [list $name $status]
+    lappend done [list $name $status]
 }
 
 # Run the benches, at most jobs at once, and fit every sweep

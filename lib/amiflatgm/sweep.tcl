@@ -553,22 +553,6 @@ proc ::amiflatgm::sweep::format_script {rows data png command} {
     return "[join $lines \n]\n"
 }
 
-# Collect the output of one ngspice run into its log
-proc ::amiflatgm::sweep::collect {channel log name} {
-    variable finished
-    puts -nonewline $log [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    set status ok
-    if {[catch {close $channel} message]} {
-        set status $message
-    }
-    close $log
-    lappend finished [list $name $status]
-}
-
 # Write every cell and deck and run them, at most jobs at once
 #
 # The sizing is the committed cell's, whose unit, tails and load every ratio keeps.
@@ -632,7 +616,7 @@ proc ::amiflatgm::sweep::run {sizing folder kit jobs} {
             set channel [open |[list ngspice -b run.spice 2>@1] r]
             cd $here
             fconfigure $channel -blocking 0
-            fileevent $channel readable [list [namespace current]::collect $channel $log $name]
+            fileevent $channel readable [list ::amiflatgm::fit::collect $channel $log $name ::amiflatgm::sweep::finished]
             incr active
             incr started
             puts "ratio-sweep: $started/$total $name started"

@@ -259,21 +259,26 @@ proc ::amiflatgm::views::read_parameters {path} {
     return $body
 }
 
-# Write every view into a folder
-proc ::amiflatgm::views::write {sizing command folder} {
-    variable cell
+# Write views given as suffix and text into a folder, and return their paths
+proc ::amiflatgm::views::save {folder name views} {
     file mkdir $folder
     set written {}
-    foreach {suffix text} [list \
-            sym [symbol $command] \
-            sch [schematic $sizing $command] \
-            spice [netlist $sizing $command] \
-            params [parameters $sizing $command]] {
-        set path [file join $folder $cell.$suffix]
+    foreach {suffix text} $views {
+        set path [file join $folder $name.$suffix]
         set channel [open $path w]
         puts -nonewline $channel $text
         close $channel
         lappend written $path
     }
     return $written
+}
+
+# Write every view into a folder
+proc ::amiflatgm::views::write {sizing command folder} {
+    variable cell
+    return [save $folder $cell [list \
+        sym [symbol $command] \
+        sch [schematic $sizing $command] \
+        spice [netlist $sizing $command] \
+        params [parameters $sizing $command]]]
 }
