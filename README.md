@@ -142,7 +142,7 @@ A second fit of each device covers its operating window, the decade of drain cur
 | ff | 27 | 0.6359 | 5.51e-13 | 1.19 | 0.4416 | 4.97e-15 | 0.58 |
 | ff | 85 | 0.6402 | 1.02e-11 | 1.03 | 0.4849 | 1.03e-13 | 2.93 |
 
-The straight line holds within 3 % over the operating window of both devices at every corner, against 15 to 68 % over the whole weak-inversion window. The pfet's operating kappa lies between 0.426 and 0.485, well under its window kappa of 0.51 to 0.65, and the nfet's between 0.626 and 0.640, under 0.668 to 0.671. Of these two fits the window fit predicts the cell's Gm0 better, so the operating-window fit did not replace it. In the run of `tests/size.test` on commit ad0919e the dc bench gave 175.19 nS on the schematic at tt and 27 C. The window fit's kappa predicts 172.91 nS (-1.3 %), and the operating-window kappa of 0.6353 would give 163.75 nS (-6.5 %). The test `sizing-symdiff_ota-24` holds that order. Both fits hold the source at the bulk, while in the cell the source sits about 0.39 V above it, where the kit's kappa at the same current is 0.669. The sizing's Gm prediction now takes that kappa from the operating-point table with the range model (see Range model), which predicts 179.14 nS (+2.2 %) and carries the effective ratio as well.
+The straight line holds within 3 % over the operating window of both devices at every corner, against 15 to 68 % over the whole weak-inversion window. The pfet's operating kappa lies between 0.426 and 0.485, well under its window kappa of 0.51 to 0.65, and the nfet's between 0.626 and 0.640, under 0.668 to 0.671. Of these two fits the window fit predicts the cell's Gm0 better, so the operating-window fit did not replace it. In the run of `tests/size.test` on commit ad0919e the dc bench gave 175.19 nS on the schematic at tt and 27 C. The window fit's kappa predicts 172.91 nS (-1.3 %), and the operating-window kappa of 0.6353 would give 163.75 nS (-6.5 %). The test `sizing-symdiff_ota-24` holds that order. Both fits hold the source at the bulk, while in the cell the source sits about 0.39 V above it, where the kit's kappa at the same current is 0.669. The sizing's Gm prediction now takes that kappa from the operating-point table with the range model (see Range model), which predicts 179.14 nS (+2.3 %) and carries the effective ratio as well.
 
 `tests/fit.test` fits synthetic sweeps with a known kappa and I0 (`tests/cases/fit/`, written by `synthetic.tcl` there), checks that a window of 19 points fails and one of 20 passes, runs the tool through a stand-in ngspice to count the runs at once, and holds the kappa and I0 of both fits at tt and 27 C against a hand calculation from two points of the raw sweep.
 
