@@ -14,12 +14,12 @@ SWEEP_DECKS = $(SWEEPS:%=build/benches/$(CELL)/%.spice)
 FILTER = gmc_lowpass
 FILTER_DECKS = $(patsubst benches/$(FILTER)/%.sch,build/benches/$(FILTER)/%.spice,$(wildcard benches/$(FILTER)/*.sch))
 
-.PHONY: all test test-equations time-schemes layout check-layout benches decks sweep-decks gm-plot ratio-sweep ratio-sweep-deck fits fit-table point point-table early early-table views cell filter-views filter-cell signoff clean
+.PHONY: all test test-equations time-schemes layout check-layout benches decks sweep-decks gm-plot ratio-sweep ratio-sweep-deck fits fit-table point point-table early early-table views cell filter-views filter-cell filter-plots signoff clean
 
 all: layout benches signoff
 
-# draw the cell from its netlist
-layout: build/gds/$(CELL).gds
+# draw the cell and the filter from their netlists
+layout: build/gds/$(CELL).gds build/gds/$(FILTER).gds
 
 build/gds/$(CELL).gds: layout/$(CELL).tcl layout/netlist.tcl cells/$(CELL)/$(CELL).spice
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
@@ -27,12 +27,20 @@ build/gds/$(CELL).gds: layout/$(CELL).tcl layout/netlist.tcl cells/$(CELL)/$(CEL
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$(CELL).tcl < /dev/null
 	test -s $@
 
-# check the guard rings, the matched pairs and the row-end dummies
+# The filter places the cell's GDS as a subcell, so it is drawn after the cell
+build/gds/$(FILTER).gds: layout/$(FILTER).tcl layout/netlist.tcl cells/$(FILTER)/$(FILTER).spice cells/$(CELL)/$(CELL).spice build/gds/$(CELL).gds
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$(FILTER).tcl < /dev/null
+	test -s $@
+
+# check the guard rings, the matched pairs and the row-end dummies of the cell, alone and in the filter
 MATCHED = --group inputs=XM1,XM2 --group diffusors=XM3,XM4
 
-check-layout: build/gds/$(CELL).gds
+check-layout: build/gds/$(CELL).gds build/gds/$(FILTER).gds
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set"; exit 1; }
-	$(PYTHON_EXE) layout/check_layout.py $< $(MATCHED)
+	$(PYTHON_EXE) layout/check_layout.py build/gds/$(CELL).gds $(MATCHED)
+	$(PYTHON_EXE) layout/check_layout.py build/gds/$(FILTER).gds --cell $(CELL) $(MATCHED)
 
 # netlist the testbenches into build/benches
 # The sweep decks are netlisted too, because the rebuilt check of sign-off
@@ -116,6 +124,12 @@ $(FILTER_VIEWS:%=build/views/$(FILTER)/%) &: cells/$(CELL)/$(CELL).params $(wild
 # copy freshly sized views over the committed filter
 filter-cell: filter-views
 	cp $(FILTER_VIEWS:%=build/views/$(FILTER)/%) cells/$(FILTER)/
+
+# draw the filter's Bode plot from its last sign-off run, and a picture of its layout
+filter-plots: build/gds/$(FILTER).gds
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set"; exit 1; }
+	tclsh doc/plots/bode.tcl --runs build/signoff/$(FILTER) --png docs/$(FILTER)_bode.png
+	$(PYTHON_EXE) doc/plots/layout_png.py build/gds/$(FILTER).gds docs/$(FILTER)_layout.png
 
 # sweep Gm against differential input at every corner and plot it, JOBS runs at once
 gm-plot: layout

@@ -44,7 +44,7 @@ def fail(message):
     sys.exit(1)
 
 
-def read_layout(path):
+def read_layout(path, name=None):
     if not os.path.isfile(path):
         raise CheckError(f"no GDS at {path}")
     if os.path.getsize(path) == 0:
@@ -54,6 +54,11 @@ def read_layout(path):
         layout.read(path)
     except Exception as error:
         raise CheckError(f"{path} cannot be read as GDS: {str(error).splitlines()[0]}")
+    if name is not None:
+        cell = layout.cell(name)
+        if cell is None:
+            raise CheckError(f"{path} holds no cell {name}")
+        return layout, cell
     tops = layout.top_cells()
     if len(tops) != 1:
         raise CheckError(f"{path} has {len(tops)} top cells, not one")
@@ -262,13 +267,14 @@ def parse_group(text):
 def main():
     parser = argparse.ArgumentParser(description="Check the guard rings, matched groups and dummies of a cell")
     parser.add_argument("gds")
+    parser.add_argument("--cell", help="check this cell of the GDS in place of its top cell")
     parser.add_argument("--group", action="append", type=parse_group, default=[],
                         help="a matched group, NAME=DEVICE,DEVICE")
     options = parser.parse_args()
 
     try:
-        layout, top = read_layout(options.gds)
-        print(f"check_layout: reading {options.gds}, top cell {top.name}")
+        layout, top = read_layout(options.gds, options.cell)
+        print(f"check_layout: reading {options.gds}, {'cell' if options.cell else 'top cell'} {top.name}")
         layers = Layers(layout, top)
 
         # Guard rings

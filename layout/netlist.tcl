@@ -192,3 +192,107 @@ proc netlist::read_cell {path cell} {
     }
     return [dict create name $cell ports $ports devices $devices]
 }
+
+# Model name patterns of the capacitors a block can hold
+namespace eval netlist {
+    variable capacitor_models {
+        sky130_fd_pr__cap_mim_m3_1
+        sky130_fd_pr__cap_mim_m3_2
+    }
+}
+
+# Read one block of subcircuit instances and capacitors: a dict of name, ports, instances and capacitors
+proc netlist::read_block {path cell} {
+    variable capacitor_models
+    set lines [logical_lines $path]
+
+    set ports {}
+    set instances [dict create]
+    set capacitors [dict create]
+    set inside 0
+    set found 0
+    foreach entry $lines {
+        lassign $entry number card
+        regsub -all {\s*=\s*} $card = card
+        set words [regexp -all -inline {\S+} $card]
+        set keyword [string tolower [lindex $words 0]]
+        set where "$path line $number"
+
+        if {!$inside} {
+            if {$keyword eq ".subckt" && [string equal -nocase [lindex $words 1] $cell]} {
+                if {$found} {
+                    error "$where: subcircuit $cell is defined twice"
+                }
+                set ports [lrange $words 2 end]
+                set inside 1
+                set found 1
+            }
+            continue
+        }
+        if {$keyword eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {[string index $keyword 0] ne "x"} {
+            error "$where: [lindex $words 0] is not a subcircuit instance or a capacitor"
+        }
+
+        # Split positional words from parameters
+        set name [lindex $words 0]
+        set positional {}
+        set parameters [dict create]
+        foreach word [lrange $words 1 end] {
+            set parts [split $word =]
+            if {[llength $parts] == 2} {
+                dict set parameters [string tolower [lindex $parts 0]] [lindex $parts 1]
+            } elseif {[llength $parts] == 1 && ![dict size $parameters]} {
+                lappend positional $word
+            } else {
+                error "$where: parameter $word of $name is garbled"
+            }
+        }
+        if {[dict exists $instances $name] || [dict exists $capacitors $name]} {
+            error "$where: $name is defined twice"
+        }
+        set model [lindex $positional end]
+        set nets [lrange $positional 0 end-1]
+
+        # A known capacitor model is a device, any other name an instance
+        if {[lsearch -exact -nocase $capacitor_models $model] < 0} {
+            if {[dict size $parameters]} {
+                error "$where: instance $name of $model has parameters, which are not read"
+            }
+            dict set instances $name [dict create cell $model nets $nets]
+            continue
+        }
+        if {[llength $nets] != 2} {
+            error "$where: capacitor $name has [llength $nets] pins, a MiM capacitor has 2"
+        }
+        foreach key {w l} {
+            if {![dict exists $parameters $key]} {
+                error "$where: $name has no [string toupper $key]"
+            }
+        }
+        set capacitor [dict create model $model pins [dict create c0 [lindex $nets 0] c1 [lindex $nets 1]]]
+        dict set capacitor w [positive_number $where W [dict get $parameters w]]
+        dict set capacitor l [positive_number $where L [dict get $parameters l]]
+        dict set capacitor m 1
+        if {[dict exists $parameters m]} {
+            dict set capacitor m [positive_count $where m [dict get $parameters m]]
+        }
+
+        # Only m multiplies, so an mf other than 1 would draw one count and simulate another
+        if {[dict exists $parameters mf] && [positive_count $where mf [dict get $parameters mf]] != 1} {
+            error "$where: $name has MF=[dict get $parameters mf], but only m multiplies"
+        }
+        dict set capacitors $name $capacitor
+    }
+
+    if {!$found} {
+        error "$path has no subcircuit $cell"
+    }
+    if {$inside} {
+        error "$path: subcircuit $cell has no .ends"
+    }
+    return [dict create name $cell ports $ports instances $instances capacitors $capacitors]
+}

@@ -192,5 +192,27 @@ test layout-dummies-3 {a device drawn flat outside every instance fails} -body {
     check [build loose_device [file join $cases loose_device.patch]]
 } -result {1 {check_layout: FAIL 1 of 25 gates lie outside the device instances}}
 
+# The cell as the filter places it
+
+test layout-filter-1 {the cell placed twice in the filter passes in place, and a cell the GDS lacks fails} -body {
+    global root run_folder env
+    set folder [file join $run_folder clean]
+    file copy -force [file join $root layout gmc_lowpass.tcl] [file join $folder layout]
+    file mkdir [file join $folder cells gmc_lowpass]
+    file copy -force [file join $root cells gmc_lowpass gmc_lowpass.spice] [file join $folder cells gmc_lowpass]
+    puts "  drawing the filter"
+    set here [pwd]
+    cd $folder
+    catch {exec magic -dnull -noconsole -rcfile [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc] \
+        layout/gmc_lowpass.tcl < /dev/null} output
+    cd $here
+    set gds [file join $folder build gds gmc_lowpass.gds]
+    if {![file exists $gds]} {
+        error "magic wrote no filter GDS: $output"
+    }
+    list [check $gds --cell symdiff_ota {*}$groups] [lindex [check $gds --cell nosuch {*}$groups] 0] \
+        [lindex [check $gds {*}$groups] 1]
+} -result {{0 {check_layout: PASS}} 1 {check_layout: FAIL no closed p+ guard ring around the NMOS devices}}
+
 file delete -force $run_folder
 cleanupTests

@@ -122,4 +122,30 @@ test netlist-garbled-14 {a continuation line with no card above it fails} -body 
     read_case leading_plus
 } -returnCodes error -match glob -result {*line 1: continuation line with no card above it}
 
+# Block reader
+
+set filter_netlist [file join cells gmc_lowpass gmc_lowpass.spice]
+
+test netlist-block-1 {the filter netlist gives its ports and instances in order} -body {
+    set block [netlist::read_block $filter_netlist gmc_lowpass]
+    list [dict get $block ports] [dict get $block instances]
+} -result {{vdd vss vin vout nbias} {x1 {cell symdiff_ota nets {vdd vss vin vout n1 nbias}} x2 {cell symdiff_ota nets {vdd vss n1 vout vout nbias}}}}
+
+test netlist-block-2 {the filter netlist gives 24 units on n1 and 12 on vout, bottom plates on vss} -body {
+    set counts [dict create]
+    dict for {name capacitor} [dict get [netlist::read_block $filter_netlist gmc_lowpass] capacitors] {
+        dict incr counts [list [dict get $capacitor pins] [dict get $capacitor w] [dict get $capacitor l] \
+            [dict get $capacitor m]]
+    }
+    set counts
+} -result {{{c0 n1 c1 vss} 28.83 28.83 1} 24 {{c0 vout c1 vss} 28.83 28.83 1} 12}
+
+test netlist-block-3 {a capacitor with an MF other than 1 fails} -body {
+    netlist::read_block [file join $cases block_mf.spice] block
+} -returnCodes error -match glob -result {*line 3: XC1 has MF=2, but only m multiplies}
+
+test netlist-block-4 {a capacitor with three pins fails} -body {
+    netlist::read_block [file join $cases block_cap_pins.spice] block
+} -returnCodes error -match glob -result {*line 3: capacitor XC1 has 3 pins, a MiM capacitor has 2}
+
 cleanupTests

@@ -73,6 +73,10 @@ ac dec 200 1 100k
 * take the gain in dB against the gain at 1 Hz
 let f = real(frequency)
 let gain = db(v(vout) / v(vin))
+
+* write the response into the run's own folder, for the datasheet's plot
+set wr_singlescale
+wrdata bode.txt gain
 let n = length(f)
 let dc = gain[0]
 

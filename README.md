@@ -2,7 +2,7 @@
 
 amiflatgm sizes linearised subthreshold transconductors on SKY130 from the maximally flat equations of "Linearized Differential Transconductors in Subthreshold CMOS" (Furth and Andreou). It proves the sizing on two laid-out blocks: `symdiff_ota`, a symmetric-diffusor OTA with a mirror load, and `gmc_lowpass`, a second-order gm-C low-pass built from two of those cells. The blocks are meant for always-on audio sensing chips whose filters run from tens of nanoamps.
 
-The sizing tool computes the maximally flat ratio, linear range and efficiency of the paper's six schemes, fits the subthreshold model to the kit's devices at every process and temperature, sizes the cell `symdiff_ota` and writes its views, and compares the schemes for a linear-range target. The committed cell is the tool's, with its layout, its benches and its sign-off configuration. The filter `gmc_lowpass` is sized by the tool and simulated on its schematic, and its layout is not drawn yet.
+The sizing tool computes the maximally flat ratio, linear range and efficiency of the paper's six schemes, fits the subthreshold model to the kit's devices at every process and temperature, sizes the cell `symdiff_ota` and writes its views, and compares the schemes for a linear-range target. The committed cell is the tool's, with its layout, its benches and its sign-off configuration. The filter `gmc_lowpass` is sized by the tool, and its layout places two copies of the cell's layout beside its capacitor arrays.
 
 ## Commands
 
@@ -10,10 +10,10 @@ Run both commands from the top of the repository.
 
 | Command | What it does |
 |---|---|
-| `make` | draws the cell layout, netlists the testbenches and runs sign-off on the cell and on the filter |
+| `make` | draws the cell and filter layouts, netlists the testbenches and runs sign-off on the cell and on the filter |
 | `make test` | runs the tests, rebuilds the fits, the operating points, the output conductances, the views of the cell and the filter, the layout and the bench decks from source, and runs sign-off on the cell and on the filter |
 
-Other targets are `make test-equations` (runs only the scheme equation tests), `make time-schemes` (times the scheme table), `make layout` (writes `build/gds/symdiff_ota.gds`), `make check-layout` (checks its guard rings, matched pairs and dummies), `make gm-plot` (sweeps Gm against the differential input at every corner and draws the datasheet's plot, outside CI), `make fits` (fits the devices into `build/fit/fits.tsv`, `JOBS` runs at once, 2 by default), `make fit-table` (copies that table over the committed one), `make point` (measures the operating point of the input-side nfet into `build/fit/point.tsv`), `make point-table` (copies that table over the committed one), `make early` (measures the output conductances into `build/fit/early.tsv`), `make early-table` (copies that table over the committed one), `make views` (sizes the cell into `build/views/symdiff_ota/`), `make cell` (copies those views over `cells/symdiff_ota/`), `make filter-views` (sizes the filter into `build/views/gmc_lowpass/`), `make filter-cell` (copies those views over `cells/gmc_lowpass/`), `make ratio-sweep` (measures the 10 % band range at eight diffusor ratios against the tool, outside CI), `make ratio-sweep-deck` (netlists its testbench over the committed deck), `make benches` (netlists the xschem testbenches into `build/benches/`), `make decks` (copies those decks over the committed ones after you edit a testbench or the cell) and `make clean`.
+Other targets are `make test-equations` (runs only the scheme equation tests), `make time-schemes` (times the scheme table), `make layout` (writes `build/gds/symdiff_ota.gds` and then `build/gds/gmc_lowpass.gds`), `make check-layout` (checks its guard rings, matched pairs and dummies), `make gm-plot` (sweeps Gm against the differential input at every corner and draws the datasheet's plot, outside CI), `make fits` (fits the devices into `build/fit/fits.tsv`, `JOBS` runs at once, 2 by default), `make fit-table` (copies that table over the committed one), `make point` (measures the operating point of the input-side nfet into `build/fit/point.tsv`), `make point-table` (copies that table over the committed one), `make early` (measures the output conductances into `build/fit/early.tsv`), `make early-table` (copies that table over the committed one), `make views` (sizes the cell into `build/views/symdiff_ota/`), `make cell` (copies those views over `cells/symdiff_ota/`), `make filter-views` (sizes the filter into `build/views/gmc_lowpass/`), `make filter-cell` (copies those views over `cells/gmc_lowpass/`), `make ratio-sweep` (measures the 10 % band range at eight diffusor ratios against the tool, outside CI), `make ratio-sweep-deck` (netlists its testbench over the committed deck), `make benches` (netlists the xschem testbenches into `build/benches/`), `make decks` (copies those decks over the committed ones after you edit a testbench or the cell) and `make clean`.
 
 ## Tools
 
@@ -264,9 +264,25 @@ The filter's testbenches are xschem schematics under `benches/gmc_lowpass/`, net
 | ac | AC of 1 V on vin, 1 Hz to 100 kHz at 200 points a decade | `dc_gain_db` at 1 Hz, `fc_hz`, the first point 3.01 dB under it, interpolated in log frequency, and `peaking_db`, the greatest gain less the gain at 1 Hz |
 | thd | 100 mVpp sine at 200 Hz on vin, 5 periods to settle and 5 analysed | `thd_pct`, from a DFT of harmonics 1 to 9 over the 5 periods on a 10 us grid |
 
-`tests/filterbench.test` holds `fc_hz` against an RC stand-in (994.70 against 994.72 Hz), `peaking_db` against a stand-in of Q = 1 (1.24938 against 1.24939 dB), `thd_pct` against stand-ins with a known cubic term (1.03093 %) and square term (1.0 %), and the bias at -20, 27 and 85 C against Ib/2 (T + 273.15)/300.15. A stand-in that never falls 3 dB in the sweep prints no `fc_hz`, so signoff fails the run. `signoff run signoff/gmc_lowpass.toml` runs in CI. Because the filter has no layout yet, signoff only notes DRC, LVS and extraction for it, runs its benches on the schematic, and ends in SIGNOFF OPEN with the rows listed in `signoff/pending`. The figures on the schematic at every corner are in `docs/gmc_lowpass.md`.
+`tests/filterbench.test` holds `fc_hz` against an RC stand-in (994.70 against 994.72 Hz), `peaking_db` against a stand-in of Q = 1 (1.24938 against 1.24939 dB), `thd_pct` against stand-ins with a known cubic term (1.03093 %) and square term (1.0 %), and the bias at -20, 27 and 85 C against Ib/2 (T + 273.15)/300.15. A stand-in that never falls 3 dB in the sweep prints no `fc_hz`, so signoff fails the run. `signoff run signoff/gmc_lowpass.toml` runs in CI. Signoff checks DRC, LVS and extraction of the filter's layout (see Filter layout) and runs its benches on the extracted netlist. The figures on the schematic at every corner are in `docs/gmc_lowpass.md`.
 
-The untrimmed prediction spans 862.8 to 1159.8 Hz, against the plan's estimate of 837 to 1168 Hz, so only the two capacitor corners leave the 900 to 1100 Hz window, and a trim of Ib from 0.862 to 1.159 would bring every corner to 1 kHz. `tests/filter.test` holds C1, C2, the unit's capacitance and the realised and predicted cutoffs against hand calculations, and the unit's capacitance against an ngspice AC run of one unit at tt (1.67968 pF from both). The layout of the filter is not drawn yet.
+The untrimmed prediction spans 862.8 to 1159.8 Hz, against the plan's estimate of 837 to 1168 Hz, so only the two capacitor corners leave the 900 to 1100 Hz window, and a trim of Ib from 0.862 to 1.159 would bring every corner to 1 kHz. `tests/filter.test` holds C1, C2, the unit's capacitance and the realised and predicted cutoffs against hand calculations, and the unit's capacitance against an ngspice AC run of one unit at tt (1.67968 pF from both).
+
+## Filter layout
+
+`layout/gmc_lowpass.tcl` draws the filter from its netlist, which `netlist::read_block` in `layout/netlist.tcl` reads, and `make layout` runs it after the cell's script. It reads `build/gds/symdiff_ota.gds` and places that cell twice as a subcell, x1 on the left and x2 on the right, above a 6 by 6 array of one `sky130_fd_pr__cap_mim_m3_1` unit from the kit's generator. Every row of the array reads C1 C1 C2 C2 C1 C1, so the 12 units of C2 fill the two middle columns and both capacitors have their centroid at the centre of the array. One m3 sheet on vss joins the bottom plates. The top plates of each column are strapped on m4 and joined by m4 buses above the array, and the C1 columns are joined again below it.
+
+The cells keep their own guard rings, and the filter adds none. An m1 bar above the cells joins their n+ rings on vdd, and one below joins their p+ rings on vss, from which m1 fingers drop onto the m3 sheet. The cell uses metal up to m3, so its signal pins are reached on m4 through a via3 on the top track of each trunk. The output of x2 loops over its top to the gap between the cells, and both nbias tracks drop to one m2 line below the cells. The script prints a bounding box of 189.44 um by 226.78 um (42961 um2).
+
+| Port | Layer | Place |
+|---|---|---|
+| vdd | m1 | left end of the bar above the cells |
+| vss | m1 | left end of the bar below the cells |
+| vin | m4 | left edge, level with the input trunk of x1 |
+| vout | m4 | top of the output loop, between the cells |
+| nbias | m2 | left end of the bias line |
+
+Note that Magic extracts the m4 over each top plate as wiring capacitance to the m3 bottom plate, about 68 fF a unit (84.03 aF/um2 in the kit's tech file), although the MiM plate lies between them. In the extracted netlist n1 and vout carry 1.90 pF and 0.97 pF of wiring to vss, 4.7 and 4.8 % of C1 and C2, so the cutoff is 4.1 to 5.1 % below that of the schematic at every corner, still with no peaking. `layout/check_layout.py` judges only the cell and fails on the filter's GDS, whose top cell holds no devices of its own.
 
 ## Results
 
