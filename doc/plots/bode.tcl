@@ -80,7 +80,7 @@ proc bode::write_script {results data png path} {
         "set grid" \
         "set key left bottom box" \
         "set xrange \[10:100000\]" \
-        "set yrange \[-60:5\]" \
+        "set yrange \[-80:5\]" \
         "plot [join $curves ", \\\n     "]"]
     spit $path "[join $lines \n]\n"
 }
