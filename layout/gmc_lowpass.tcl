@@ -35,7 +35,11 @@ set rules [dict create \
     side_margin 4.0 \
     loop_gap 2.0 \
     drop_offset 10.0 \
-    loop_height 2.0]
+    loop_height 2.0 \
+    ring_gap 1.5 \
+    ring_width 0.5 \
+    contact_width 0.17 \
+    contact_end 0.12]
 
 # Round a coordinate to the 5 nm grid
 proc on_grid {value} {
@@ -450,6 +454,41 @@ for {set finger 0} {$finger <= $fingers} {incr finger} {
         [expr {$x + $finger_half}] $vss_bottom
     via_m1_m3 $x $finger_y
 }
+
+# Paint one side of a tap ring with its contacts, li and m1
+proc ring_side {x0 y0 x1 y1} {
+    global rules
+    foreach layer {psd li m1} {
+        paint_rect $layer $x0 $y0 $x1 $y1
+    }
+    set cut [dict get $rules contact_width]
+    set end [dict get $rules contact_end]
+    if {$x1 - $x0 > $y1 - $y0} {
+        set middle [expr {($y0 + $y1) / 2.0}]
+        set strip [list [expr {$x0 + $end}] [expr {$middle - $cut / 2.0}] [expr {$x1 - $end}] [expr {$middle + $cut / 2.0}]]
+    } else {
+        set middle [expr {($x0 + $x1) / 2.0}]
+        set strip [list [expr {$middle - $cut / 2.0}] [expr {$y0 + $end}] [expr {$middle + $cut / 2.0}] [expr {$y1 - $end}]]
+    }
+    paint_rect psc {*}$strip
+    paint_rect mcon {*}$strip
+}
+
+# Close a p+ tap ring on vss around the whole block, and tie it to the vss bar
+puts "layout: drawing the block's guard ring"
+select top cell
+lassign [lmap value [box values] {magic::i2u $value}] bx0 by0 bx1 by1
+set gap [dict get $rules ring_gap]
+set width [dict get $rules ring_width]
+set ix0 [expr {$bx0 - $gap}]
+set iy0 [expr {$by0 - $gap}]
+set ix1 [expr {$bx1 + $gap}]
+set iy1 [expr {$by1 + $gap}]
+ring_side [expr {$ix0 - $width}] [expr {$iy0 - $width}] [expr {$ix1 + $width}] $iy0
+ring_side [expr {$ix0 - $width}] $iy1 [expr {$ix1 + $width}] [expr {$iy1 + $width}]
+ring_side [expr {$ix0 - $width}] $iy0 $ix0 $iy1
+ring_side $ix1 $iy0 [expr {$ix1 + $width}] $iy1
+paint_rect m1 $ix0 $vss_bottom $array_x0 $sy1
 
 # Label every port on metal, in the netlist's order
 puts "layout: labelling the ports"

@@ -194,7 +194,7 @@ test layout-dummies-3 {a device drawn flat outside every instance fails} -body {
 
 # The cell as the filter places it
 
-test layout-filter-1 {the cell placed twice in the filter passes in place, and a cell the GDS lacks fails} -body {
+test layout-filter-1 {the cell placed twice in the filter passes in place, a cell the GDS lacks fails, and the block's own p+ ring holds every NMOS device} -body {
     global root run_folder env
     set folder [file join $run_folder clean]
     file copy -force [file join $root layout gmc_lowpass.tcl] [file join $folder layout]
@@ -212,7 +212,7 @@ test layout-filter-1 {the cell placed twice in the filter passes in place, and a
     }
     list [check $gds --cell symdiff_ota {*}$groups] [lindex [check $gds --cell nosuch {*}$groups] 0] \
         [lindex [check $gds {*}$groups] 1]
-} -result {{0 {check_layout: PASS}} 1 {check_layout: FAIL no closed p+ guard ring around the NMOS devices}}
+} -result {{0 {check_layout: PASS}} 1 {check_layout: FAIL no closed n+ guard ring around the PMOS devices}}
 
 file delete -force $run_folder
 cleanupTests

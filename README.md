@@ -272,7 +272,7 @@ The untrimmed prediction spans 862.8 to 1159.8 Hz, against the plan's estimate o
 
 `layout/gmc_lowpass.tcl` draws the filter from its netlist, which `netlist::read_block` in `layout/netlist.tcl` reads, and `make layout` runs it after the cell's script. It reads `build/gds/symdiff_ota.gds` and places that cell twice as a subcell, x1 on the left and x2 on the right, above a 6 by 6 array of one `sky130_fd_pr__cap_mim_m3_1` unit from the kit's generator. Every row of the array reads C1 C1 C2 C2 C1 C1, so the 12 units of C2 fill the two middle columns and both capacitors have their centroid at the centre of the array. One m3 sheet on vss joins the bottom plates. The top plates of each column are strapped on m4 and joined by m4 buses above the array, and the C1 columns are joined again below it.
 
-The cells keep their own guard rings, and the filter adds none. An m1 bar above the cells joins their n+ rings on vdd, and one below joins their p+ rings on vss, from which m1 fingers drop onto the m3 sheet. The cell uses metal up to m3, so its signal pins are reached on m4 through a via3 on the top track of each trunk. The output of x2 loops over its top to the gap between the cells, and both nbias tracks drop to one m2 line below the cells. The script prints a bounding box of 189.44 um by 226.78 um (42961 um2).
+The cells keep their own guard rings, and a closed p+ tap ring on vss, 1.5 um outside everything else, surrounds the whole block. An m1 bar above the cells joins their n+ rings on vdd, and one below joins their p+ rings on vss and the block's ring, from which m1 fingers drop onto the m3 sheet. The cell uses metal up to m3, so its signal pins are reached on m4 through a via3 on the top track of each trunk. The output of x2 loops over its top to the gap between the cells, and both nbias tracks drop to one m2 line below the cells. The script prints a bounding box of 193.44 um by 230.78 um (44642 um2).
 
 | Port | Layer | Place |
 |---|---|---|
@@ -282,7 +282,7 @@ The cells keep their own guard rings, and the filter adds none. An m1 bar above 
 | vout | m4 | top of the output loop, between the cells |
 | nbias | m2 | left end of the bias line |
 
-Note that Magic extracts the m4 over each top plate as wiring capacitance to the m3 bottom plate, about 68 fF a unit (84.03 aF/um2 in the kit's tech file). Whether the MiM plate between them shields that coupling in silicon was not checked here, so the tool does not allow for it and the extracted cutoff carries it. In the extracted netlist n1 and vout carry 1.90 pF and 0.97 pF of wiring to vss, 4.7 and 4.8 % of C1 and C2, so the cutoff is 4.1 to 5.1 % below that of the schematic at every corner, still with no peaking. `make check-layout` also runs `layout/check_layout.py` with `--cell symdiff_ota` on the filter's GDS, so the guard rings, centroids and dummies of the cell are checked as the filter places it. The filter's own top cell holds no devices, and the check fails on it with no guard ring found.
+Note that Magic extracts the m4 over each top plate as wiring capacitance to the m3 bottom plate, about 68 fF a unit (84.03 aF/um2 in the kit's tech file). Whether the MiM plate between them shields that coupling in silicon was not checked here, so the tool does not allow for it and the extracted cutoff carries it. In the extracted netlist n1 and vout carry 1.90 pF and 0.97 pF of wiring to vss, 4.7 and 4.8 % of C1 and C2, so the cutoff is 4.1 to 5.1 % below that of the schematic at every corner, still with no peaking. `make check-layout` also runs `layout/check_layout.py` with `--cell symdiff_ota` on the filter's GDS, so the guard rings, centroids and dummies of the cell are checked as the filter places it. On the filter's own top cell the check finds the block's p+ ring around every NMOS device, and it fails there because the two cells' PMOS devices sit in two n+ rings rather than one.
 
 ## Results
 
