@@ -83,8 +83,8 @@ model changed.
        from the kit's MiM corners, 862.8 to 1159.8 Hz, and the bias trim
        that brings each to 1 kHz, 0.862 to 1.159 of Ib. The cutoff row is
        a stretch row and is measured untrimmed at all seven corners in
-       every CI run. After extraction (CI run of commit 080c778) it spans
-       792.3 to 1097.1 Hz and needs a trim of 0.912 to 1.262.
+       every CI run. After extraction (CI run of commit 9da7a48) it spans
+       792.2 to 1097.1 Hz and needs a trim of 0.912 to 1.262.
      - Test ``filter-sizing-6`` (the prediction at a capacitor corner
        against a hand calculation), the sign-off of the filter in every CI
        run, and ``docs/gmc_lowpass.md``.

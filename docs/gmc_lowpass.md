@@ -1,6 +1,6 @@
 # gmc_lowpass
 
-`gmc_lowpass` is a second-order gm-C low-pass built from two `symdiff_ota` transconductors and two MiM capacitor arrays, with a Butterworth response (Q = 0.707) and a 1 kHz cutoff at 20 nA of bias. It passes a 100 mVpp input with a total harmonic distortion under 0.2 % at every corner. The filter is sized by the tool (`amiflatgm filter`) from the cell's predicted Gm0, and its layout places two copies of the cell's own layout above a 6 by 6 array of MiM units. It is signed off after extraction, with DRC and LVS clean, and its area is 189.44 um by 226.78 um, 42961 um2.
+`gmc_lowpass` is a second-order gm-C low-pass built from two `symdiff_ota` transconductors and two MiM capacitor arrays, with a Butterworth response (Q = 0.707) and a 1 kHz cutoff at 20 nA of bias. It passes a 100 mVpp input with a total harmonic distortion under 0.2 % at every corner. The filter is sized by the tool (`amiflatgm filter`) from the cell's predicted Gm0, and its layout places two copies of the cell's own layout above a 6 by 6 array of MiM units. It is signed off after extraction, with DRC and LVS clean, and its area is 44748 um2 (a bounding box of 193.44 um by 230.78 um as Magic writes it).
 
 x1 drives n1 from vin and vout, and x2 drives vout from n1 and vout. C1 loads n1 and C2 loads vout, both with their bottom plates on vss. The transfer function is 1 / (1 + s C1/Gm + s^2 C1 C2/Gm^2), so f0 = Gm / (2 pi sqrt(C1 C2)) and Q = sqrt(C2/C1).
 
@@ -40,7 +40,7 @@ These are the committed `cells/gmc_lowpass/gmc_lowpass.params`, which `bin/amifl
 
 ![Layout of gmc_lowpass](gmc_lowpass_layout.png)
 
-The two cells sit side by side above the capacitor array, x1 on the left and x2 on the right, each with its own guard rings. Every row of the array reads C1 C1 C2 C2 C1 C1, so the 12 units of C2 fill the two middle columns and C1 and C2 share their centroid at the centre of the array, which holds their ratio, and so Q, under a linear gradient. Every bottom plate lies on one m3 sheet on vss, so its parasitic does not load n1 or vout. The top plates are strapped on m4 by column. The picture was drawn by `make filter-plots` (`doc/plots/layout_png.py` with KLayout) from the GDS of the CI run of commit 080c778.
+The two cells sit side by side above the capacitor array, x1 on the left and x2 on the right, each with its own guard rings, and a closed p+ ring on vss surrounds the whole block. Every row of the array reads C1 C1 C2 C2 C1 C1, so the 12 units of C2 fill the two middle columns and C1 and C2 share their centroid at the centre of the array, which holds their ratio, and so Q, under a linear gradient. Every bottom plate lies on one m3 sheet on vss, so its parasitic does not load n1 or vout. The top plates are strapped on m4 by column. The picture was drawn by `make filter-plots` (`doc/plots/layout_png.py` with KLayout) from the GDS of the CI run of commit 9da7a48.
 
 | Port | Layer |
 |---|---|
@@ -52,19 +52,19 @@ The two cells sit side by side above the capacitor array, x1 on the left and x2 
 
 ## Performance after extraction
 
-These figures come from `signoff run signoff/gmc_lowpass.toml` in the CI run (`.ci/run`) of a fresh clone of commit 080c778 on 2 cores, read from its `build/signoff/gmc_lowpass/spec/values.csv` and run logs. DRC, LVS (52 devices and 5 ports) and extraction passed. The spec check stays open because both rows are stretch rows, which signoff measures and prints without a verdict.
+These figures come from `signoff run signoff/gmc_lowpass.toml` in the CI run (`.ci/run`) of a fresh clone of commit 9da7a48 on 2 cores, read from its `build/signoff/gmc_lowpass/spec/values.csv` and run logs. DRC, LVS (52 devices and 5 ports) and extraction passed. The spec check stays open because both rows are stretch rows, which signoff measures and prints without a verdict.
 
 | Corner | fc (Hz) | Margin to 900 to 1100 Hz | Peaking (dB) | THD (%) | Margin to 1 % | Trim to 1 kHz |
 |---|---|---|---|---|---|---|
-| tt | 934.74 | +34.7 | 0.00001 | 0.121 | +0.879 | 1.0698 |
-| ss_cold | 885.14 | -14.9 | 0.00001 | 0.162 | +0.838 | 1.1298 |
-| ss_hot | 943.07 | +43.1 | 0.00000 | 0.115 | +0.885 | 1.0604 |
-| ff_cold | 921.79 | +21.8 | 0.00001 | 0.127 | +0.873 | 1.0848 |
-| ff_hot | 975.33 | +75.3 | 0.00000 | 0.095 | +0.905 | 1.0253 |
-| ss_cold_caphigh | 792.25 | -107.7 | 0.00000 | 0.184 | +0.816 | 1.2622 |
-| ff_hot_caplow | 1097.12 | +2.9 | 0.00001 | 0.084 | +0.916 | 0.9115 |
+| tt | 934.71 | +34.7 | 0.00000 | 0.121 | +0.879 | 1.0698 |
+| ss_cold | 885.11 | -14.9 | 0.00001 | 0.162 | +0.838 | 1.1298 |
+| ss_hot | 943.04 | +43.0 | 0.00000 | 0.115 | +0.885 | 1.0604 |
+| ff_cold | 921.76 | +21.8 | 0.00001 | 0.127 | +0.873 | 1.0849 |
+| ff_hot | 975.30 | +75.3 | 0.00000 | 0.095 | +0.905 | 1.0253 |
+| ss_cold_caphigh | 792.23 | -107.8 | 0.00000 | 0.184 | +0.816 | 1.2623 |
+| ff_hot_caplow | 1097.07 | +2.9 | 0.00001 | 0.084 | +0.916 | 0.9115 |
 
-The margin of the cutoff is the distance to the nearer edge of the window, negative outside it. The untrimmed cutoff spans 792.3 to 1097.1 Hz after extraction, against the plan's estimate of 837 to 1168 Hz. It misses the window at ss_cold and ss_cold_caphigh. The extracted cutoff lies 4.1 to 5.1 % below the schematic's at every corner, because Magic extracts the m4 over each top plate as about 68 fF of wiring to the bottom plate, 1.90 pF on n1 and 0.97 pF on vout in all, which the tool's sizing does not allow for. A trim of Ib from 0.912 to 1.262 brings every corner to 1 kHz. To come inside the window, ss_cold needs a trim of at least 1.017 and ss_cold_caphigh one of at least 1.136, and the other corners need none.
+The margin of the cutoff is the distance to the nearer edge of the window, negative outside it. The untrimmed cutoff spans 792.2 to 1097.1 Hz after extraction, against the plan's estimate of 837 to 1168 Hz. It misses the window at ss_cold and ss_cold_caphigh. The extracted cutoff lies 4.1 to 5.1 % below the schematic's at every corner, because Magic extracts the m4 over each top plate as about 68 fF of wiring to the bottom plate. All the extracted capacitance on n1 adds up to 1.93 pF and on vout to 1.02 pF in that run's netlist, 4.8 and 5.0 % of C1 and C2, which the tool's sizing does not allow for. A trim of Ib from 0.912 to 1.262 brings every corner to 1 kHz. To come inside the window, ss_cold needs a trim of at least 1.017 and ss_cold_caphigh one of at least 1.136, and the other corners need none.
 
 ![Gain from vin to vout at tt and the two capacitor corners](gmc_lowpass_bode.png)
 
