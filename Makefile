@@ -21,14 +21,14 @@ all: layout benches signoff
 # draw the cell and the filter from their netlists
 layout: build/gds/$(CELL).gds build/gds/$(FILTER).gds
 
-build/gds/$(CELL).gds: layout/$(CELL).tcl layout/netlist.tcl cells/$(CELL)/$(CELL).spice
+build/gds/$(CELL).gds: layout/$(CELL).tcl layout/netlist.tcl layout/draw.tcl cells/$(CELL)/$(CELL).spice
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
 	mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$(CELL).tcl < /dev/null
 	test -s $@
 
 # The filter places the cell's GDS as a subcell, so it is drawn after the cell
-build/gds/$(FILTER).gds: layout/$(FILTER).tcl layout/netlist.tcl cells/$(FILTER)/$(FILTER).spice cells/$(CELL)/$(CELL).spice build/gds/$(CELL).gds
+build/gds/$(FILTER).gds: layout/$(FILTER).tcl layout/netlist.tcl layout/draw.tcl cells/$(FILTER)/$(FILTER).spice cells/$(CELL)/$(CELL).spice build/gds/$(CELL).gds
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
 	mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$(FILTER).tcl < /dev/null

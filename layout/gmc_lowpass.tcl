@@ -11,6 +11,7 @@ set gds_path build/gds/gmc_lowpass.gds
 file delete -force $gds_path
 
 source layout/netlist.tcl
+source layout/draw.tcl
 
 # Spacings and widths, in um
 set rules [dict create \
@@ -41,35 +42,10 @@ set rules [dict create \
     contact_width 0.17 \
     contact_end 0.12]
 
-# Round a coordinate to the 5 nm grid
-proc on_grid {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-# Paint one rectangle given in um, corners in any order
-proc paint_rect {layer x0 y0 x1 y1} {
-    box values [on_grid [expr {min($x0, $x1)}]]um [on_grid [expr {min($y0, $y1)}]]um \
-        [on_grid [expr {max($x0, $x1)}]]um [on_grid [expr {max($y0, $y1)}]]um
-    paint $layer
-}
-
 # Paint a square of one layer centred on a point
 proc paint_square {layer x y size} {
     set half [expr {$size / 2.0}]
     paint_rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# Return the bounding box of one layer inside an area of the edit cell
-proc layer_box {layer x0 y0 x1 y1} {
-    box values [on_grid $x0]um [on_grid $y0]um [on_grid $x1]um [on_grid $y1]um
-    select clear
-    select area $layer
-    set found [lmap value [select bbox] {magic::i2u $value}]
-    select clear
-    if {[llength $found] != 4 || [lindex $found 0] >= [lindex $found 2]} {
-        error "no $layer found in $x0 $y0 $x1 $y1"
-    }
-    return $found
 }
 
 # Draw an m4 wire through a list of points, square ends so that corners close
@@ -109,13 +85,6 @@ proc via_m1_m3 {x y} {
     }
     paint_square via1 $x $y [dict get $rules via1_size]
     paint_square via2 $x $y [dict get $rules via2_size]
-}
-
-# Label a port on metal
-proc label_port {name index layer x0 y0 x1 y1} {
-    box values [on_grid $x0]um [on_grid $y0]um [on_grid $x1]um [on_grid $y1]um
-    label $name c $layer
-    port make $index
 }
 
 # Read the filter and the cell's port order
@@ -455,25 +424,6 @@ for {set finger 0} {$finger <= $fingers} {incr finger} {
     via_m1_m3 $x $finger_y
 }
 
-# Paint one side of a tap ring with its contacts, li and m1
-proc ring_side {x0 y0 x1 y1} {
-    global rules
-    foreach layer {psd li m1} {
-        paint_rect $layer $x0 $y0 $x1 $y1
-    }
-    set cut [dict get $rules contact_width]
-    set end [dict get $rules contact_end]
-    if {$x1 - $x0 > $y1 - $y0} {
-        set middle [expr {($y0 + $y1) / 2.0}]
-        set strip [list [expr {$x0 + $end}] [expr {$middle - $cut / 2.0}] [expr {$x1 - $end}] [expr {$middle + $cut / 2.0}]]
-    } else {
-        set middle [expr {($x0 + $x1) / 2.0}]
-        set strip [list [expr {$middle - $cut / 2.0}] [expr {$y0 + $end}] [expr {$middle + $cut / 2.0}] [expr {$y1 - $end}]]
-    }
-    paint_rect psc {*}$strip
-    paint_rect mcon {*}$strip
-}
-
 # Close a p+ tap ring on vss around the whole block, and tie it to the vss bar
 puts "layout: drawing the block's guard ring"
 select top cell
@@ -484,10 +434,10 @@ set ix0 [expr {$bx0 - $gap}]
 set iy0 [expr {$by0 - $gap}]
 set ix1 [expr {$bx1 + $gap}]
 set iy1 [expr {$by1 + $gap}]
-ring_side [expr {$ix0 - $width}] [expr {$iy0 - $width}] [expr {$ix1 + $width}] $iy0
-ring_side [expr {$ix0 - $width}] $iy1 [expr {$ix1 + $width}] [expr {$iy1 + $width}]
-ring_side [expr {$ix0 - $width}] $iy0 $ix0 $iy1
-ring_side $ix1 $iy0 [expr {$ix1 + $width}] $iy1
+tap_strip psd psc [expr {$ix0 - $width}] [expr {$iy0 - $width}] [expr {$ix1 + $width}] $iy0
+tap_strip psd psc [expr {$ix0 - $width}] $iy1 [expr {$ix1 + $width}] [expr {$iy1 + $width}]
+tap_strip psd psc [expr {$ix0 - $width}] $iy0 $ix0 $iy1
+tap_strip psd psc $ix1 $iy0 [expr {$ix1 + $width}] $iy1
 paint_rect m1 $ix0 $vss_bottom $array_x0 $sy1
 
 # Label every port on metal, in the netlist's order

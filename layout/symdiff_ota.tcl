@@ -8,6 +8,7 @@ set gds_path build/gds/symdiff_ota.gds
 file delete -force $gds_path
 
 source layout/netlist.tcl
+source layout/draw.tcl
 
 # Device roles, by instance name
 set roles [dict create \
@@ -44,30 +45,6 @@ set rules [dict create \
     ring_gap 0.6 \
     well_gap 1.2 \
     well_surround 0.3]
-
-# Round a coordinate to the 5 nm grid
-proc on_grid {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-# Paint one rectangle given in um
-proc paint_rect {layer x0 y0 x1 y1} {
-    box values [on_grid $x0]um [on_grid $y0]um [on_grid $x1]um [on_grid $y1]um
-    paint $layer
-}
-
-# Return the bounding box of one layer inside an area of the edit cell
-proc layer_box {layer x0 y0 x1 y1} {
-    box values [on_grid $x0]um [on_grid $y0]um [on_grid $x1]um [on_grid $y1]um
-    select clear
-    select area $layer
-    set found [lmap value [select bbox] {magic::i2u $value}]
-    select clear
-    if {[llength $found] != 4 || [lindex $found 0] >= [lindex $found 2]} {
-        error "no $layer found in $x0 $y0 $x1 $y1"
-    }
-    return $found
-}
 
 # Draw one unit device with the kit generator and find its pins
 proc unit_cell {model class w l facing} {
@@ -322,29 +299,6 @@ proc trunk {net x channels} {
     return $ys
 }
 
-# Paint a tap strip with its contacts, li and m1
-proc tap_strip {tap contact x0 y0 x1 y1} {
-    global rules
-    foreach layer [list $tap li m1] {
-        paint_rect $layer $x0 $y0 $x1 $y1
-    }
-
-    # Keep the contacts short of the strip ends, along its length
-    set cut [dict get $rules contact_width]
-    set end [dict get $rules contact_end]
-    if {$x1 - $x0 > $y1 - $y0} {
-        set middle [expr {($y0 + $y1) / 2.0}]
-        set strip [list [expr {$x0 + $end}] [expr {$middle - $cut / 2.0}] \
-            [expr {$x1 - $end}] [expr {$middle + $cut / 2.0}]]
-    } else {
-        set middle [expr {($x0 + $x1) / 2.0}]
-        set strip [list [expr {$middle - $cut / 2.0}] [expr {$y0 + $end}] \
-            [expr {$middle + $cut / 2.0}] [expr {$y1 - $end}]]
-    }
-    paint_rect $contact {*}$strip
-    paint_rect mcon {*}$strip
-}
-
 # Draw a closed tap ring around an inner box and return its outer box
 proc guard_ring {inner tap contact} {
     global rules
@@ -395,13 +349,6 @@ proc tie_dummy {row slot ring_x} {
 proc tie_track {x y} {
     via2 $x $y
     via1 $x $y
-}
-
-# Label a port on metal
-proc label_port {name index layer x0 y0 x1 y1} {
-    box values [on_grid $x0]um [on_grid $y0]um [on_grid $x1]um [on_grid $y1]um
-    label $name c $layer
-    port make $index
 }
 
 # Read the netlist

@@ -483,7 +483,7 @@ test sizing-symdiff_ota-20 {the area estimate agrees with the bounding box of th
     set folder [file join $run_folder layout]
     file mkdir [file join $folder cells symdiff_ota] [file join $folder layout]
     file copy $cell_netlist [file join $folder cells symdiff_ota]
-    file copy [file join layout symdiff_ota.tcl] [file join layout netlist.tcl] [file join $folder layout]
+    file copy [file join layout symdiff_ota.tcl] [file join layout netlist.tcl] [file join layout draw.tcl] [file join $folder layout]
     set rc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
     set here [pwd]
     cd $folder
