@@ -139,15 +139,15 @@ proc netlist::parse_device {where card} {
     return [list $name $device]
 }
 
-# Read one subcircuit: a dict of name, ports and devices
-proc netlist::read_cell {path cell} {
-    set lines [logical_lines $path]
-
+# Find one subcircuit and return its ports and cards
+#
+# Each card is {where text}, for the cards between .subckt and .ends.
+proc netlist::subcircuit {path cell} {
     set ports {}
-    set devices [dict create]
+    set cards {}
     set inside 0
     set found 0
-    foreach entry $lines {
+    foreach entry [logical_lines $path] {
         lassign $entry number card
         set words [regexp -all -inline {\S+} $card]
         set keyword [string tolower [lindex $words 0]]
@@ -169,11 +169,29 @@ proc netlist::read_cell {path cell} {
             }
             continue
         }
-
         if {$keyword eq ".ends"} {
             set inside 0
             continue
         }
+        lappend cards [list $where $card]
+    }
+
+    if {!$found} {
+        error "$path has no subcircuit $cell"
+    }
+    if {$inside} {
+        error "$path: subcircuit $cell has no .ends"
+    }
+    return [list $ports $cards]
+}
+
+# Read one subcircuit: a dict of name, ports and devices
+proc netlist::read_cell {path cell} {
+    lassign [subcircuit $path $cell] ports cards
+    set devices [dict create]
+    foreach entry $cards {
+        lassign $entry where card
+        set keyword [string tolower [lindex [regexp -all -inline {\S+} $card] 0]]
         if {[string index $keyword 0] eq "."} {
             error "$where: $keyword inside subcircuit $cell is not read"
         }
@@ -182,13 +200,6 @@ proc netlist::read_cell {path cell} {
             error "$where: device $name is defined twice"
         }
         dict set devices $name $device
-    }
-
-    if {!$found} {
-        error "$path has no subcircuit $cell"
-    }
-    if {$inside} {
-        error "$path: subcircuit $cell has no .ends"
     }
     return [dict create name $cell ports $ports devices $devices]
 }
@@ -204,35 +215,14 @@ namespace eval netlist {
 # Read one block of subcircuit instances and capacitors: a dict of name, ports, instances and capacitors
 proc netlist::read_block {path cell} {
     variable capacitor_models
-    set lines [logical_lines $path]
-
-    set ports {}
+    lassign [subcircuit $path $cell] ports cards
     set instances [dict create]
     set capacitors [dict create]
-    set inside 0
-    set found 0
-    foreach entry $lines {
-        lassign $entry number card
+    foreach entry $cards {
+        lassign $entry where card
         regsub -all {\s*=\s*} $card = card
         set words [regexp -all -inline {\S+} $card]
         set keyword [string tolower [lindex $words 0]]
-        set where "$path line $number"
-
-        if {!$inside} {
-            if {$keyword eq ".subckt" && [string equal -nocase [lindex $words 1] $cell]} {
-                if {$found} {
-                    error "$where: subcircuit $cell is defined twice"
-                }
-                set ports [lrange $words 2 end]
-                set inside 1
-                set found 1
-            }
-            continue
-        }
-        if {$keyword eq ".ends"} {
-            set inside 0
-            continue
-        }
         if {[string index $keyword 0] ne "x"} {
             error "$where: [lindex $words 0] is not a subcircuit instance or a capacitor"
         }
@@ -286,13 +276,6 @@ proc netlist::read_block {path cell} {
             error "$where: $name has MF=[dict get $parameters mf], but only m multiplies"
         }
         dict set capacitors $name $capacitor
-    }
-
-    if {!$found} {
-        error "$path has no subcircuit $cell"
-    }
-    if {$inside} {
-        error "$path: subcircuit $cell has no .ends"
     }
     return [dict create name $cell ports $ports instances $instances capacitors $capacitors]
 }

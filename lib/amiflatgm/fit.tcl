@@ -331,11 +331,8 @@ proc ::amiflatgm::fit::runs {{devices ""} {processes ""} {temperatures ""}} {
 }
 
 # Collect the output of one ngspice run into its log
-#
-# A finished run is added to the list named by finished, which the ratio
-# sweep points at its own.
-proc ::amiflatgm::fit::collect {channel log name {finished ::amiflatgm::fit::finished}} {
-    upvar #0 $finished done
+proc ::amiflatgm::fit::collect {channel log name} {
+    variable finished
     puts -nonewline $log [read $channel]
     if {![eof $channel]} {
         return
@@ -346,12 +343,71 @@ proc ::amiflatgm::fit::collect {channel log name {finished ::amiflatgm::fit::fin
         set status $message
     }
     close $log
-    lappend done [list $name $status]
+    lappend finished [list $name $status]
+}
+
+# Run ngspice in the folder of every run, at most jobs at once
+#
+# Runs are {name folder} pairs, each folder holding its run.spice. finish is
+# called with the name, the folder and the progress "done/total" of every
+# run that ended well, and what it returns is kept. A run that failed, or
+# whose finish raised an error, is counted with its reason. The result holds
+# failures and results.
+proc ::amiflatgm::fit::schedule {runs jobs label finish} {
+    variable finished
+    set total [llength $runs]
+    set ::env(OMP_NUM_THREADS) 1
+    set finished {}
+    set queue $runs
+    set folders [dict create]
+    set active 0
+    set started 0
+    set done 0
+    set failures {}
+    set results {}
+    while {[llength $queue] || $active} {
+        while {$active < $jobs && [llength $queue]} {
+            lassign [lindex $queue 0] name dir
+            set queue [lrange $queue 1 end]
+            dict set folders $name $dir
+            set here [pwd]
+            cd $dir
+            set log [open run.log w]
+            set channel [open |[list ngspice -b run.spice 2>@1] r]
+            cd $here
+            fconfigure $channel -blocking 0
+            fileevent $channel readable [list [namespace current]::collect $channel $log $name]
+            incr active
+            incr started
+            puts "$label: $started/$total $name started"
+            flush stdout
+        }
+        vwait [namespace current]::finished
+        while {[llength $finished]} {
+            lassign [lindex $finished 0] name status
+            set finished [lrange $finished 1 end]
+            incr active -1
+            incr done
+            set dir [dict get $folders $name]
+            if {$status ne "ok"} {
+                lappend failures "$name: ngspice failed ($status), see [file join $dir run.log]"
+                puts "$label: $done/$total $name failed"
+                continue
+            }
+            if {[catch {{*}$finish $name $dir "$done/$total"} result]} {
+                lappend failures "$name: $result"
+                puts "$label: $done/$total $name failed: $result"
+                continue
+            }
+            lappend results $result
+        }
+        flush stdout
+    }
+    return [dict create failures $failures results $results]
 }
 
 # Run the benches, at most jobs at once, and fit every sweep
 proc ::amiflatgm::fit::run {runs folder kit jobs} {
-    variable finished
     if {![string is integer -strict $jobs] || $jobs < 1} {
         return -code error "jobs must be a whole number of at least 1, got \"$jobs\""
     }
@@ -376,59 +432,22 @@ proc ::amiflatgm::fit::run {runs folder kit jobs} {
         lappend queue $name
     }
 
-    # Start runs as slots free up
-    set ::env(OMP_NUM_THREADS) 1
-    set finished {}
-    set active 0
-    set started 0
-    set done 0
-    set failures {}
-    set results {}
-    while {[llength $queue] || $active} {
-        while {$active < $jobs && [llength $queue]} {
-            set name [lindex $queue 0]
-            set queue [lrange $queue 1 end]
-            set dir [lindex [dict get $where $name] 3]
-            set here [pwd]
-            cd $dir
-            set log [open run.log w]
-            set channel [open |[list ngspice -b run.spice 2>@1] r]
-            cd $here
-            fconfigure $channel -blocking 0
-            fileevent $channel readable [list [namespace current]::collect $channel $log $name]
-            incr active
-            incr started
-            puts "fit: $started/$total $name started"
-            flush stdout
-        }
-        vwait [namespace current]::finished
-        while {[llength $finished]} {
-            lassign [lindex $finished 0] name status
-            set finished [lrange $finished 1 end]
-            incr active -1
-            incr done
-            lassign [dict get $where $name] device process temp dir
-            if {$status ne "ok"} {
-                lappend failures "$name: ngspice failed ($status), see [file join $dir run.log]"
-                puts "fit: $done/$total $name failed"
-                continue
-            }
-            if {[catch {fit_device $device $process $temp [file join $dir sweep.txt]} row]} {
-                lappend failures "$name: $row"
-                puts "fit: $done/$total $name failed: $row"
-                continue
-            }
-            lappend results $row
-            puts [format "fit: %d/%d %s kappa %.4f, I0 %.4g A, %.3f to %.3f V, %d points, residual %.2f %%" \
-                $done $total $name [dict get $row kappa] [dict get $row i0_a] \
-                [dict get $row vlow_v] [dict get $row vhigh_v] [dict get $row points] [dict get $row residual_pct]]
-            puts [format "fit: %d/%d %s at %.3g A: kappa %.4f, I0 %.4g A, %.3f to %.3f V, %d points, residual %.2f %%" \
-                $done $total $name [dict get $row op_id_a] [dict get $row op_kappa] [dict get $row op_i0_a] \
-                [dict get $row op_vlow_v] [dict get $row op_vhigh_v] [dict get $row op_points] \
-                [dict get $row op_residual_pct]]
-        }
-        flush stdout
-    }
+    # Run them and fit every sweep as its run ends
+    set folders [lmap name $queue {list $name [lindex [dict get $where $name] 3]}]
+    set outcome [schedule $folders $jobs fit [list ::apply {{where name dir progress} {
+        lassign [dict get $where $name] device process temp
+        set row [::amiflatgm::fit::fit_device $device $process $temp [file join $dir sweep.txt]]
+        puts [format "fit: %s %s kappa %.4f, I0 %.4g A, %.3f to %.3f V, %d points, residual %.2f %%" \
+            $progress $name [dict get $row kappa] [dict get $row i0_a] \
+            [dict get $row vlow_v] [dict get $row vhigh_v] [dict get $row points] [dict get $row residual_pct]]
+        puts [format "fit: %s %s at %.3g A: kappa %.4f, I0 %.4g A, %.3f to %.3f V, %d points, residual %.2f %%" \
+            $progress $name [dict get $row op_id_a] [dict get $row op_kappa] [dict get $row op_i0_a] \
+            [dict get $row op_vlow_v] [dict get $row op_vhigh_v] [dict get $row op_points] \
+            [dict get $row op_residual_pct]]
+        return $row
+    }} $where]]
+    set failures [dict get $outcome failures]
+    set results [dict get $outcome results]
     if {[llength $failures]} {
         return -code error "[llength $failures] of $total fits failed:\n[join $failures \n]"
     }

@@ -31,7 +31,6 @@ namespace eval ::amiflatgm::sweep {
 
     # Tool curves closer than this fraction at every ratio are named as coinciding in the report
     variable coincide 0.005
-    variable finished {}
 }
 
 proc ::amiflatgm::sweep::ratio_text {p q} {
@@ -559,7 +558,6 @@ proc ::amiflatgm::sweep::format_script {rows data png command} {
 proc ::amiflatgm::sweep::run {sizing folder kit jobs} {
     variable bench
     variable ratios
-    variable finished
     if {![string is integer -strict $jobs] || $jobs < 1} {
         return -code error "jobs must be a whole number of at least 1, got \"$jobs\""
     }
@@ -597,53 +595,15 @@ proc ::amiflatgm::sweep::run {sizing folder kit jobs} {
         lappend queue $name
     }
 
-    # Start runs as slots free up
-    set ::env(OMP_NUM_THREADS) 1
+    # Run them and read every log as its run ends
     set total [llength $queue]
-    set finished {}
-    set active 0
-    set started 0
-    set done 0
-    set failures {}
-    while {[llength $queue] || $active} {
-        while {$active < $jobs && [llength $queue]} {
-            set name [lindex $queue 0]
-            set queue [lrange $queue 1 end]
-            set dir [dict get $where run $name]
-            set here [pwd]
-            cd $dir
-            set log [open run.log w]
-            set channel [open |[list ngspice -b run.spice 2>@1] r]
-            cd $here
-            fconfigure $channel -blocking 0
-            fileevent $channel readable [list ::amiflatgm::fit::collect $channel $log $name ::amiflatgm::sweep::finished]
-            incr active
-            incr started
-            puts "ratio-sweep: $started/$total $name started"
-            flush stdout
-        }
-        vwait [namespace current]::finished
-        while {[llength $finished]} {
-            lassign [lindex $finished 0] name status
-            set finished [lrange $finished 1 end]
-            incr active -1
-            incr done
-            set log [file join [dict get $where run $name] run.log]
-            if {$status ne "ok"} {
-                lappend failures "$name: ngspice failed ($status), see $log"
-                puts "ratio-sweep: $done/$total $name failed"
-                continue
-            }
-            if {[catch {read_log $log} row]} {
-                lappend failures "$name: $row"
-                puts "ratio-sweep: $done/$total $name failed: $row"
-                continue
-            }
-            puts [format "ratio-sweep: %d/%d %s ended, Gm0 %.2f nS, range %s mV" $done $total $name \
-                [dict get $row gm0_ns] [measured_text $row]]
-        }
-        flush stdout
-    }
+    set folders [lmap name $queue {list $name [dict get $where run $name]}]
+    set outcome [::amiflatgm::fit::schedule $folders $jobs ratio-sweep [list ::apply {{name dir progress} {
+        set row [::amiflatgm::sweep::read_log [file join $dir run.log]]
+        puts [format "ratio-sweep: %s %s ended, Gm0 %.2f nS, range %s mV" $progress $name \
+            [dict get $row gm0_ns] [::amiflatgm::sweep::measured_text $row]]
+    }}]]
+    set failures [dict get $outcome failures]
     if {[llength $failures]} {
         return -code error "[llength $failures] of $total runs failed:\n[join $failures \n]"
     }

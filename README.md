@@ -128,7 +128,7 @@ The table `benches/fit/fits.tsv` holds every fit with its window and worst resid
 
 The nfet kappa stays between 0.668 and 0.672 at every process and temperature, and its worst residual is 15 to 18 %, most of it at the top of the window where moderate inversion begins. The pfet model does not follow one exponential. In the sweep that `bin/amiflatgm fit --device pfet_01v8 --process tt --temp 27` wrote on commit af718cf, the local slope Ut d ln(ID)/dVG, taken by central differences over two 5 mV steps, peaks at 0.75 near 1 pA and falls to 0.44 between 3 and 15 nA. So the straight line misses by 45 to 68 % at the 15 combinations of the CI run above, and the fitted kappa moves with temperature. The predicted Gm of the cell uses the nfet kappa only.
 
-A second fit of each device covers its operating window, the decade of drain current centred on the current that gives the fit device the current density of its device in the cell at Ib = 20 nA. The 1 um by 4 um nfet unit carries Ib/8 = 2.5 nA and the 5 um by 8 um pfet load Ib/2 = 10 nA, so the nfet fit device is centred on 5 nA and the pfet one on 4 nA. Its kappa, I0, window and worst residual are the columns of the table that begin with `op_`. A fit whose worst residual lies above 10 % is a miss, which the fit command prints and the tests `fit_operating_nfet_01v8` and `fit_operating_pfet_01v8` count. These are the operating-window fits of the committed table at the nine corners of the specification.
+A second fit of each device covers its operating window, the decade of drain current centred on the current that gives the fit device the current density of its device in the cell at Ib = 20 nA. The 1 um by 4 um nfet unit carries Ib/8 = 2.5 nA and the 5 um by 8 um pfet load Ib/2 = 10 nA, so the nfet fit device is centred on 5 nA and the pfet one on 4 nA. Its kappa, I0, window and worst residual are the columns of the table that begin with `op_`. A fit whose worst residual lies above 10 % is a miss, which the fit command prints and the tests `fit_operating_nfet_01v8` and `fit_operating_pfet_01v8` count. These are the operating-window fits of the committed table at the nine corners of the specification, which the CI run of commit 9472263 found equal to a fresh fit.
 
 | Process | Temperature (C) | nfet kappa | nfet I0 (A) | nfet residual (%) | pfet kappa | pfet I0 (A) | pfet residual (%) |
 |---|---|---|---|---|---|---|---|
@@ -212,11 +212,11 @@ To run one bench while you design, use `signoff sim signoff/symdiff_ota.toml dc 
 
 ## Range model
 
-The closed form takes an nfet's current to go as exp((kappa VG - VS)/Ut), so that the source of an input device couples exactly as strongly as a diffusor conducts near VDS = 0. The kit's nfet does not. At the cell's operating point its forward current goes as exp((kappa VG - sigma VS)/Ut) with sigma of 0.80 to 0.83, while a diffusor conducts rho times the saturated current over Ut, with rho of 0.87 to 0.96. rho lies under 1 because the saturated current still rises with the drain voltage (at tt and 27 C the fit device carried 0.955 of its current at VDS = 0.5 V with VDS at 0.2 V), and an input runs with about 0.5 V across it. To first order the diffusors then act as a ratio of m rho / sigma, which at a drawn 0.5 is 0.548 to 0.581. This is the gap that the design review measured: the circuit behaves as if its ratio were higher than drawn, so its range is narrower, and at m = 0.25 the closed form's Gm peak above +10 % does not appear.
+The closed form takes an nfet's current to go as exp((kappa VG - VS)/Ut), so that the source of an input device couples exactly as strongly as a diffusor conducts near VDS = 0. The kit's nfet does not. At the cell's operating point its forward current goes as exp((kappa VG - sigma VS)/Ut) with sigma of 0.80 to 0.83, while a diffusor conducts rho times the saturated current over Ut, with rho of 0.87 to 0.96 (the committed `benches/fit/point.tsv`, which the CI run of commit 9eeadc8 found equal to a fresh run). rho lies under 1 because the saturated current still rises with the drain voltage (at tt and 27 C the fit device carried 0.955 of its current at VDS = 0.5 V with VDS at 0.2 V), and an input runs with about 0.5 V across it. To first order the diffusors then act as a ratio of m rho / sigma, which at a drawn 0.5 is 0.548 to 0.581. This is the gap that the design review measured: the circuit behaves as if its ratio were higher than drawn, so its range is narrower, and at m = 0.25 the closed form's Gm peak above +10 % does not appear.
 
 `amiflatgm point` runs `benches/fit/nfet_point.spice` at every process and temperature and writes `benches/fit/point.tsv`. The bench holds the nfet fit device (W = 2 um, L = 4 um) with its gate and drain at 0.9 V and raises the source until the device carries 5 nA, the current density of a unit in the cell at Ib = 20 nA, which puts the source where the cell's tail node sits (0.389 V at tt and 27 C against 0.386 V in the cell's op bench). It then steps the source, the gate and the drain by a few millivolts to give sigma, kappa and rho. The corrected model is the closed form at the effective ratio m rho / sigma, with that kappa and the corner's Ut. It serves the band range, the target check and the Gm0 prediction only. The flatness solve keeps the paper's closed form, so the cell stays at 2:4, and the parameter file names the model and gives the corrected band range, effective ratio and G''(0)/G(0) of the drawn ratio (`range_corrected`).
 
-`tests/point.test` holds sigma against a second simulation that finds the gate voltage for 5 nA at two source voltages, so that sigma / kappa is the gate shift per volt of source (0.81525 against 0.81527 at tt and 27 C), and rho against the channel current 1 mV above the source (0.9219 against 0.9204). `tests/size.test` holds the corrected range at tt and 27 C within 5 % of the dc bench on the schematic, where the closed form is not. The model was found by testing one effect at a time on the schematic at tt and 27 C. Ideal tail currents moved the range from 53.5 to 53.5 mV and an ideal mirror with both drains held at vdd/2 to 54.0 mV, so neither the tails' output resistance nor the drain voltages explain the gap. The kappa at the cell's source voltage is 0.669, close to the window fit's 0.671, so kappa does not explain the gap either (the operating-window fit with the source at the bulk, 0.635, would widen the range). sigma and rho do.
+`tests/point.test` holds sigma against a second simulation that finds the gate voltage for 5 nA at two source voltages, so that sigma / kappa is the gate shift per volt of source (0.81525 against 0.81527 at tt and 27 C in the CI run of commit 9eeadc8), and rho against the channel current 1 mV above the source (0.9219 against 0.9204). `tests/size.test` holds the corrected range at tt and 27 C within 5 % of the dc bench on the schematic, where the closed form is not. The model was found by testing one effect at a time on the schematic at tt and 27 C, with one-off ngspice decks made from the committed dc bench deck (unchanged since commit ad0919e) and not kept. Ideal tail currents moved the range from 53.5 to 53.5 mV and an ideal mirror with both drains held at vdd/2 to 54.0 mV, so neither the tails' output resistance nor the drain voltages explain the gap. The kappa at the cell's source voltage is 0.669, close to the window fit's 0.671, so kappa does not explain the gap either (the operating-window fit with the source at the bulk, 0.635, would widen the range). sigma and rho do.
 
 ## Ratio sweep
 
