@@ -14,7 +14,7 @@ SWEEP_DECKS = $(SWEEPS:%=build/benches/$(CELL)/%.spice)
 FILTER = gmc_lowpass
 FILTER_DECKS = $(patsubst benches/$(FILTER)/%.sch,build/benches/$(FILTER)/%.spice,$(wildcard benches/$(FILTER)/*.sch))
 
-.PHONY: all test test-equations time-schemes layout check-layout benches decks sweep-decks gm-plot ratio-sweep ratio-sweep-deck fits fit-table point point-table early early-table views cell filter-views filter-cell filter-plots signoff clean
+.PHONY: all test test-equations time-schemes layout check-layout benches decks sweep-decks gm-plot ratio-sweep ratio-sweep-deck crossings fits fit-table point point-table early early-table views cell filter-views filter-cell filter-plots signoff clean
 
 all: layout benches signoff
 
@@ -142,6 +142,12 @@ gm-plot: layout
 ratio-sweep:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
 	bin/amiflatgm ratio-sweep --jobs $(JOBS) --folder build/ratio_sweep --out docs/ratio_sweep.md
+
+# run every bench of both blocks at the corner crossings and report them, JOBS runs at once
+# The report and its plot are written to docs, outside CI.
+crossings: layout
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	bin/amiflatgm crossings --jobs $(JOBS) --folder build/crossings --out docs/crossings.md
 
 # netlist the ratio sweep testbench over its committed deck
 ratio-sweep-deck:

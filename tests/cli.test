@@ -8,7 +8,7 @@ lappend auto_path [file join [pwd] lib]
 package require amiflatgm
 
 set tool [file join [pwd] bin amiflatgm]
-set commands {schemes fit early point size filter topology ratio-sweep help}
+set commands {schemes fit early point size filter topology ratio-sweep crossings help}
 set names [list {*}[::amiflatgm::schemes::names]]
 
 # Make a run folder under the system's temporary folder
@@ -122,6 +122,7 @@ set among [dict create \
     size [list --target 40 --out [file join $run_folder size] --help] \
     topology {--target 36 --units 6 -h} \
     ratio-sweep [list --jobs 2 --folder [file join $run_folder sweep] --help --out [file join $run_folder sweep.md]] \
+    crossings [list --jobs 3 -h --folder [file join $run_folder crossings] --out [file join $run_folder crossings.md]] \
     help {--width 2 --help}]
 dict for {command arguments} $among {
     incr number

@@ -75,6 +75,16 @@ namespace eval ::amiflatgm::cli {
       folder under DIR (default build/ratio_sweep), and writes the report to
       FILE (default docs/ratio_sweep.md) with its table (.tsv) and gnuplot
       plot (.png) beside it. It needs ngspice, gnuplot and git.}
+    dict set entries crossings {crossings ?--jobs N? ?--folder DIR? ?--out FILE?
+      runs every bench of both blocks at every corner of their crossing
+      configurations (signoff/crossings/NAME.toml) on the extracted
+      netlists, one signoff sim a run, at most N at once (default 1), each
+      in its own folder under DIR (default build/crossings), and writes the
+      report to FILE (default docs/crossings.md) with a gnuplot plot (.png)
+      of the cell's Gm0 and range against the tool's prediction. It needs
+      the layouts of make layout, signoff, ngspice, gnuplot and git, and it
+      exits 1 when a run fails or a miss at a crossing is not in
+      signoff/pending.}
     dict set entries help {help
       prints the usage of every command. Any command given --help or -h
       prints its own usage and runs nothing.}
@@ -617,6 +627,103 @@ proc ::amiflatgm::cli::ratio_sweep {arguments} {
         }
     }
     puts [format "ratio-sweep: %d runs with %d jobs in %.1f s" $runs $jobs $seconds]
+}
+
+# Run every bench of both blocks at the corner crossings and report them
+proc ::amiflatgm::cli::crossings {arguments} {
+    variable root
+    set given [options $arguments {jobs folder out}]
+    set jobs 1
+    set folder [file join build crossings]
+    set out [file join docs crossings.md]
+    dict with given {}
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        return -code error "--jobs must be a whole number of at least 1, got \"$jobs\""
+    }
+    set png [file rootname $out].png
+
+    # Check the tools and the layouts, and name the commit before the first run
+    foreach tool {signoff ngspice gnuplot} {
+        if {[auto_execok $tool] eq ""} {
+            return -code error "$tool is not installed"
+        }
+    }
+    foreach block [dict keys $::amiflatgm::crossings::blocks] {
+        set gds [file join $root build gds $block.gds]
+        if {![file isfile $gds]} {
+            return -code error "$gds is missing, so run make layout first"
+        }
+    }
+    set facts [::amiflatgm::sweep::provenance $root [list $out $png]]
+    set command "amiflatgm crossings"
+
+    # Run every bench and read the runs back
+    set started [clock milliseconds]
+    set runs [::amiflatgm::crossings::run $folder $jobs]
+    set seconds [expr {([clock milliseconds] - $started) / 1e3}]
+    set results [dict create]
+    dict for {block path} $::amiflatgm::crossings::blocks {
+        set config [::amiflatgm::crossings::read_config $path]
+        dict set results $block [list $config [::amiflatgm::crossings::read_block $folder $block $config]]
+    }
+    set parameters [::amiflatgm::views::read_parameters [file join $root $::amiflatgm::crossings::parameters]]
+    set points [::amiflatgm::point::read_table [file join $root benches fit point.tsv]]
+    set fits [::amiflatgm::fit::read_table [file join $root benches fit fits.tsv]]
+    set cell $::amiflatgm::crossings::cell
+    set predictions [::amiflatgm::crossings::predict [lindex [dict get $results $cell] 1] $parameters $points $fits]
+    set pending [::amiflatgm::crossings::pending_keys [file join $root $::amiflatgm::crossings::pending]]
+
+    # Write the report and the plot
+    dict set facts command $command
+    dict set facts runs $runs
+    dict set facts jobs $jobs
+    dict set facts seconds $seconds
+    dict set facts pending $pending
+    dict set facts plot [file tail $png]
+    file mkdir [file dirname $out]
+    set data [file join $folder crossings.dat]
+    set script [file join $folder crossings.gp]
+    foreach {path text} [list \
+            $out [::amiflatgm::crossings::format_report $results $predictions $facts] \
+            $data [::amiflatgm::crossings::format_data $predictions $command] \
+            $script [::amiflatgm::crossings::format_script $predictions $data $png $command]] {
+        set channel [open $path w]
+        puts -nonewline $channel $text
+        close $channel
+        puts "crossings: wrote $path"
+    }
+    file delete $png
+    exec gnuplot $script >@ stdout 2>@ stderr
+    if {![file isfile $png] || [file size $png] == 0} {
+        return -code error "gnuplot wrote no $png"
+    }
+    puts "crossings: wrote $png"
+
+    # Print the misses and the worst errors
+    set unlisted {}
+    dict for {block result} $results {
+        foreach miss [::amiflatgm::crossings::misses [lindex $result 1]] {
+            lassign $miss record name entry
+            set key [::amiflatgm::crossings::pending_key $block [dict get $record corner]]
+            set listed [expr {$key in $pending}]
+            puts [format "crossings: %s missed %s at %s, %s (margin %s)%s" $block $name [dict get $record corner] \
+                [::amiflatgm::crossings::figure [dict get $entry value]] [::amiflatgm::crossings::figure [dict get $entry margin]] \
+                [expr {$listed ? ", listed as $key" : ", not listed in signoff/pending"}]]
+            if {!$listed} {
+                lappend unlisted "$block $name at [dict get $record corner]"
+            }
+        }
+    }
+    foreach {key label} {gm0_error_pct Gm0 range_error_pct range} {
+        set row [::amiflatgm::crossings::worst_error $predictions $key]
+        if {$row ne ""} {
+            puts [format "crossings: worst %s error of the tool %+.2f %%, at %s" $label [dict get $row $key] [dict get $row corner]]
+        }
+    }
+    puts [format "crossings: %d runs with %d jobs in %.1f s" $runs $jobs $seconds]
+    if {[llength $unlisted]} {
+        return -code error "[llength $unlisted] misses are not in signoff/pending: [join $unlisted {; }]"
+    }
 }
 
 # Print the usage of every command

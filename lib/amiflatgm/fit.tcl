@@ -330,7 +330,7 @@ proc ::amiflatgm::fit::runs {{devices ""} {processes ""} {temperatures ""}} {
     return $result
 }
 
-# Collect the output of one ngspice run into its log
+# Collect the output of one run into its log
 proc ::amiflatgm::fit::collect {channel log name} {
     variable finished
     puts -nonewline $log [read $channel]
@@ -346,13 +346,15 @@ proc ::amiflatgm::fit::collect {channel log name} {
     lappend finished [list $name $status]
 }
 
-# Run ngspice in the folder of every run, at most jobs at once
+# Run every run in its own folder, at most jobs at once
 #
-# Runs are {name folder} pairs, each folder holding its run.spice. finish is
-# called with the name, the folder and the progress "done/total" of every
-# run that ended well, and what it returns is kept. A run that failed, or
-# whose finish raised an error, is counted with its reason. The result holds
-# failures and results.
+# Runs are {name folder ?command? ?start?} lists. Without a command, ngspice
+# runs the folder's run.spice in the folder; a command given runs in the
+# start folder (default the folder). Either way its output goes to run.log
+# in the run's folder. finish is called with the name, the folder and the
+# progress "done/total" of every run that ended well, and what it returns is
+# kept. A run that failed, or whose finish raised an error, is counted with
+# its reason. The result holds failures and results.
 proc ::amiflatgm::fit::schedule {runs jobs label finish} {
     variable finished
     set total [llength $runs]
@@ -367,13 +369,19 @@ proc ::amiflatgm::fit::schedule {runs jobs label finish} {
     set results {}
     while {[llength $queue] || $active} {
         while {$active < $jobs && [llength $queue]} {
-            lassign [lindex $queue 0] name dir
+            lassign [lindex $queue 0] name dir command start
             set queue [lrange $queue 1 end]
-            dict set folders $name $dir
+            if {$command eq ""} {
+                set command {ngspice -b run.spice}
+            }
+            if {$start eq ""} {
+                set start $dir
+            }
+            dict set folders $name [list $dir [lindex $command 0]]
+            set log [open [file join $dir run.log] w]
             set here [pwd]
-            cd $dir
-            set log [open run.log w]
-            set channel [open |[list ngspice -b run.spice 2>@1] r]
+            cd $start
+            set channel [open |[list {*}$command 2>@1] r]
             cd $here
             fconfigure $channel -blocking 0
             fileevent $channel readable [list [namespace current]::collect $channel $log $name]
@@ -388,9 +396,9 @@ proc ::amiflatgm::fit::schedule {runs jobs label finish} {
             set finished [lrange $finished 1 end]
             incr active -1
             incr done
-            set dir [dict get $folders $name]
+            lassign [dict get $folders $name] dir program
             if {$status ne "ok"} {
-                lappend failures "$name: ngspice failed ($status), see [file join $dir run.log]"
+                lappend failures "$name: $program failed ($status), see [file join $dir run.log]"
                 puts "$label: $done/$total $name failed"
                 continue
             }
