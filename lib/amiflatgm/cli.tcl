@@ -670,6 +670,8 @@ proc ::amiflatgm::cli::crossings {arguments} {
     set points [::amiflatgm::point::read_table [file join $root benches fit point.tsv]]
     set fits [::amiflatgm::fit::read_table [file join $root benches fit fits.tsv]]
     set cell $::amiflatgm::crossings::cell
+    set cell_config [lindex [dict get $results $cell] 0]
+    set range_row [::amiflatgm::crossings::find [dict get $cell_config specs] linear_range]
     set predictions [::amiflatgm::crossings::predict [lindex [dict get $results $cell] 1] $parameters $points $fits]
     set pending [::amiflatgm::crossings::pending_keys [file join $root $::amiflatgm::crossings::pending]]
 
@@ -686,7 +688,7 @@ proc ::amiflatgm::cli::crossings {arguments} {
     foreach {path text} [list \
             $out [::amiflatgm::crossings::format_report $results $predictions $facts] \
             $data [::amiflatgm::crossings::format_data $predictions $command] \
-            $script [::amiflatgm::crossings::format_script $predictions $data $png $command]] {
+            $script [::amiflatgm::crossings::format_script $predictions $data $png $command [dict get $range_row min]]] {
         set channel [open $path w]
         puts -nonewline $channel $text
         close $channel

@@ -1,0 +1,3 @@
+# Configuration of the crossing report tests whose string never ends
+[[corner]]
+name = "tt

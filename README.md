@@ -13,7 +13,7 @@ Run both commands from the top of the repository.
 | `make` | draws the cell and filter layouts, netlists the testbenches and runs sign-off on the cell and on the filter |
 | `make test` | runs the tests, rebuilds the fits, the operating points, the output conductances, the views of the cell and the filter, the layout and the bench decks from source, and runs sign-off on the cell and on the filter |
 
-Other targets are `make test-equations` (runs only the scheme equation tests), `make time-schemes` (times the scheme table), `make layout` (writes `build/gds/symdiff_ota.gds` and then `build/gds/gmc_lowpass.gds`), `make check-layout` (checks its guard rings, matched pairs and dummies), `make gm-plot` (sweeps Gm against the differential input at every corner and draws the datasheet's plot, outside CI), `make fits` (fits the devices into `build/fit/fits.tsv`, `JOBS` runs at once, 2 by default), `make fit-table` (copies that table over the committed one), `make point` (measures the operating point of the input-side nfet into `build/fit/point.tsv`), `make point-table` (copies that table over the committed one), `make early` (measures the output conductances into `build/fit/early.tsv`), `make early-table` (copies that table over the committed one), `make views` (sizes the cell into `build/views/symdiff_ota/`), `make cell` (copies those views over `cells/symdiff_ota/`), `make filter-views` (sizes the filter into `build/views/gmc_lowpass/`), `make filter-cell` (copies those views over `cells/gmc_lowpass/`), `make filter-plots` (draws the filter's Bode plot from its last sign-off run and a picture of its layout), `make ratio-sweep` (measures the 10 % band range at eight diffusor ratios against the tool, outside CI), `make ratio-sweep-deck` (netlists its testbench over the committed deck), `make benches` (netlists the xschem testbenches into `build/benches/`), `make decks` (copies those decks over the committed ones after you edit a testbench or the cell) and `make clean`.
+Other targets are `make test-equations` (runs only the scheme equation tests), `make time-schemes` (times the scheme table), `make layout` (writes `build/gds/symdiff_ota.gds` and then `build/gds/gmc_lowpass.gds`), `make check-layout` (checks its guard rings, matched pairs and dummies), `make gm-plot` (sweeps Gm against the differential input at every corner and draws the datasheet's plot, outside CI), `make fits` (fits the devices into `build/fit/fits.tsv`, `JOBS` runs at once, 2 by default), `make fit-table` (copies that table over the committed one), `make point` (measures the operating point of the input-side nfet into `build/fit/point.tsv`), `make point-table` (copies that table over the committed one), `make early` (measures the output conductances into `build/fit/early.tsv`), `make early-table` (copies that table over the committed one), `make views` (sizes the cell into `build/views/symdiff_ota/`), `make cell` (copies those views over `cells/symdiff_ota/`), `make filter-views` (sizes the filter into `build/views/gmc_lowpass/`), `make filter-cell` (copies those views over `cells/gmc_lowpass/`), `make filter-plots` (draws the filter's Bode plot from its last sign-off run and a picture of its layout), `make ratio-sweep` (measures the 10 % band range at eight diffusor ratios against the tool, outside CI), `make ratio-sweep-deck` (netlists its testbench over the committed deck), `make crossings` (runs every bench of both blocks at the corner crossings and writes `docs/crossings.md`, `JOBS` runs at once, outside CI), `make benches` (netlists the xschem testbenches into `build/benches/`), `make decks` (copies those decks over the committed ones after you edit a testbench or the cell) and `make clean`.
 
 ## Tools
 
@@ -283,6 +283,14 @@ The cells keep their own guard rings, and a closed p+ tap ring on vss, 1.5 um ou
 | nbias | m2 | left end of the bias line |
 
 Note that Magic extracts the m4 over each top plate as wiring capacitance to the m3 bottom plate, about 68 fF a unit (84.03 aF/um2 in the kit's tech file). Whether the MiM plate between them shields that coupling in silicon was not checked here, so the tool does not allow for it and the extracted cutoff carries it. In the extracted netlist of the CI run of commit 9da7a48 all the capacitance on n1 adds up to 1.93 pF and on vout to 1.02 pF, 4.8 and 5.0 % of C1 and C2, so the cutoff is 4.1 to 5.1 % below that of the schematic at every corner, still with no peaking. `make check-layout` also runs `layout/check_layout.py` with `--cell symdiff_ota` on the filter's GDS, so the guard rings, centroids and dummies of the cell are checked as the filter places it. On the filter's own top cell the check finds the block's p+ ring around every NMOS device, and it fails there because the two cells' PMOS devices sit in two n+ rings rather than one.
+
+## Corner crossings
+
+The five corners of the specification pair the slow process with the low supply and the fast one with the high supply. `make crossings` runs every bench of both blocks once more at the crossings that the specification's ranges allow, on the extracted netlists. They are ss at -20 C and 1.98 V, ff at 85 C and 1.62 V, and sf and fs at -20 and 85 C with 1.62 and 1.98 V. The filter also runs ff at 85 C with the MiM capacitors high and ss at -20 C with them low, at both supplies. Those corners are defined in `signoff/crossings/symdiff_ota.toml` and `signoff/crossings/gmc_lowpass.toml`. Each file includes its block's own configuration, so every row of the block is judged at the crossings, and the cell's file adds the offset row with its 40 fixed-seed samples at every crossing. CI never runs these files.
+
+The target calls `amiflatgm crossings`, which runs `signoff sim CONFIG BENCH --corner CORNER -j 1` for every bench at every corner of both files, the block's own corners included, at most `JOBS` at once. Each run has its own folder under `build/crossings/BLOCK/CORNER/BENCH`, and every deck runs ngspice on one thread. The tool prints each run as it starts and ends, reads back the figures and verdicts that signoff wrote, and writes `docs/crossings.md` and its plot `docs/crossings.png` with the command and the commit. The report gives every row's figure and its margin to the nearer limit at each crossing, the worst of each row, and the tool's predicted Gm0 and 10 % band range of the cell against the measured ones. A run that fails, a folder without figures and a garbled figure line stop the tool, and so does a miss at a crossing that `signoff/pending` does not list. You need the layouts of `make layout`, signoff, ngspice, gnuplot and git.
+
+A crossing that misses a row is mended in the design, and the crossing then becomes a corner of the block's own configuration with its reason, so every locked row gates it in CI. A miss that is not mended keeps a row limited to that one corner in the crossing file (for example `cutoff_fs_cold_low`, with `corners = ["fs_cold_low"]`) and a row `amiflatgm:crossings:BLOCK:CORNER` in `signoff/pending` with its figure, while the block's own row goes on gating its own corners. `tests/crossings.test` holds the report's reading, margins, worst figures and predictions against made-up run folders, and checks both crossing files and the committed report.
 
 ## Results
 
