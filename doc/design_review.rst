@@ -2,12 +2,13 @@ Design review findings
 ======================
 
 This table carries every finding of the design review of the architecture
-(DR1 to DR17) and the findings made while the cell benches, the device
-fits, the sizing and the layout check were built (P1 to P6). The two cases of the second review of the plan are DR13 (crossings
-that run only the op bench) and DR14 (a one-sided target). Severity is high
-where a block out of its specification could be signed off or a met row
-could never pass, medium where a check would mislead but a later check would
-still catch the fault, and low where only the plan is affected.
+(DR1 to DR18) and the findings made while the cell benches, the device fits,
+the sizing, the layout check and the corner crossings were built (P1 to P7).
+The two cases of the second review of the plan are DR13 (crossings that run
+only the op bench) and DR14 (a one-sided target). Severity is high where a
+block out of its specification could be signed off or a met row could never
+pass, medium where a check would mislead but a later check would still catch
+the fault, and low where only the plan is affected.
 
 A finding whose part is not built yet is listed in ``signoff/pending`` under
 ``amiflatgm:review:ID``. Where a row gives sign-off figures of the cell,
@@ -123,8 +124,17 @@ model changed.
    * - DR10
      - Listing a crossing miss either fails CI or hides a met row.
      - medium
-     - No crossing has been run yet.
-     - Pending as ``amiflatgm:review:DR10``.
+     - A miss at a crossing is a row of the crossing file limited to that
+       one corner (``cutoff_fs_cold_low`` with ``corners =
+       ["fs_cold_low"]``, for example) with its own pending row
+       ``amiflatgm:crossings:gmc_lowpass:fs_cold_low``. The block's own
+       rows and the signoff rows of its pending list are unchanged, so
+       the cutoff row goes on judging the seven corners of the filter in
+       CI.
+     - Test ``review-DR10-1`` (every crossing row of the pending list has
+       a row limited to its corner, and the reverse). The run of ``make
+       crossings`` on commit 44461a5 (the Corner crossings report)
+       gave the three misses that are listed.
    * - DR11
      - The project's own pending rows are never found stale.
      - medium
@@ -145,16 +155,20 @@ model changed.
      - The corner crossings ran only the op bench, which sees the supply
        current and not a lost linear range, gain or offset.
      - high
-     - The crossing runs are not set up yet. Their pending rows carry the
-       rule that every crossing runs op, dc, gain and a short offset set
-       for the cell, ac and thd for the filter, with sf and fs at both
-       1.62 V and 1.98 V.
-     - Pending as ``amiflatgm:review:DR13``, ``amiflatgm:crossings:symdiff_ota``
-       and ``amiflatgm:crossings:gmc_lowpass``. The case's own corner was
-       run once on the extracted cell of commit 5e0fee3 with ``signoff sim``
-       on a scratch copy that added the corner (fs, -20 C, 1.62 V). Every
-       row was met there: idd_na 19.06, flat_mv 45.5, av_db 44.90 and an
-       offset sigma of 2.70 mV over 40 samples.
+     - ``make crossings`` runs every bench of the block's configuration
+       at every crossing: op, dc, offset (40 samples), gain and gmtool for
+       the cell, ac and thd for the filter, with sf and fs at -20 and
+       85 C and at 1.62 and 1.98 V. The filter adds ff at 85 C with the
+       capacitors high and ss at -20 C with them low, at both supplies.
+     - Tests ``review-DR13-1`` and ``review-DR13-2`` (the plan and the
+       corners of both crossing files), ``crossings-symdiff_ota-1`` and
+       ``crossings-gmc_lowpass-1`` (the committed report holds every
+       crossing with every row). In the run of commit 44461a5 the cell
+       met every row at all 10 crossings. At the case's own corner
+       (fs, -20 C, 1.62 V) it gave a supply current of 19.08 nA, a range
+       of 46 mV, a gain of 45.18 dB and an offset sigma of 2.11 mV. The
+       worst range was 44.5 mV (sf, -20 C, 1.62 V), and the worst gain
+       44.26 dB (ff, 85 C, 1.62 V).
    * - DR14
      - The tool's linear-range target was not one-sided, so the plain pair
        met a 40 mV target with +/-20.4 mV.
@@ -170,12 +184,17 @@ model changed.
        refused where the corner is not defined, and defining it makes
        every locked row judged there.
      - medium
-     - The crossing configurations ``signoff/crossings/NAME.toml`` are not
-       built yet. A mended crossing is to become a corner of the block's
-       own configuration with its reason, and one not mended a
-       corner-limited row of the crossing configuration listed as
-       ``amiflatgm:crossings:NAME:CORNER``.
-     - Pending as ``amiflatgm:review:DR15``.
+     - The crossings are corners of ``signoff/crossings/NAME.toml``, which
+       includes the block's own configuration, so no crossing is defined
+       where CI runs. A mended crossing becomes a corner of the block's
+       own configuration with its reason. One not mended keeps a row of
+       the crossing file limited to that corner, listed as
+       ``amiflatgm:crossings:NAME:CORNER``. No crossing has been mended
+       yet, because the cell met every row and the filter's misses were
+       not mended (P7).
+     - Test ``review-DR15-1`` (no crossing is a corner of a block's own
+       configuration, and every limited row of a crossing file names
+       crossings only).
    * - DR16
      - The ratio sweep cannot see the band edge on the hot corners. At
        m = 0.3 and 85 C the closed form gives 104.5 mV and the circuit
@@ -218,9 +237,13 @@ model changed.
        spreads by about 24 %, so a crossing whose true sigma is 6 mV reads
        at or under 5 mV about 28 % of the time.
      - high
-     - The crossing configurations are not built yet. Each is to carry an
-       offset row of 40 fixed-seed samples at every crossing corner.
-     - Pending as ``amiflatgm:review:DR18``.
+     - The cell's crossing file carries the row
+       ``offset_sigma_crossings``, the specification's statistic (sigma of
+       40 fixed-seed samples, at most 5 mV) at every crossing corner, and
+       ``offset_mean_crossings``, their mean, as a stretch row.
+     - Test ``review-DR18-1``. In the run of commit 44461a5 the sigma was
+       2.10 to 2.18 mV at the 10 crossings, worst 2.18 mV at fs, 85 C and
+       1.62 V, and the mean -1.32 to +1.31 mV.
    * - P1
      - A follower whose loop is positive (inputs swapped) still has a DC
        operating point, because an equilibrium is found whether it is
@@ -295,6 +318,31 @@ model changed.
      - Tests ``layout-centroid-1`` to ``layout-centroid-5`` and
        ``sizing-rounding_error-5``, and ``make check-layout`` in every CI
        run.
+   * - P7
+     - The filter's cutoff misses its stretch window of 900 to 1100 Hz at
+       three crossings, after extraction: 882.97 Hz at fs, -20 C and
+       1.62 V, 855.99 Hz at ff, 85 C and 1.62 V with the capacitors high,
+       and 872.97 Hz at ff, 85 C and 1.98 V with the capacitors high (run
+       of ``make crossings`` on commit 44461a5). Every other crossing and
+       every thd figure is met.
+     - low
+     - Not mended. The row is a stretch row, and the specification's trim
+       figure covers the spread. Over all 21 corners and crossings the
+       cutoff spans 792.2 to 1097.1 Hz, a ratio of 1.385 against the
+       window's 1.222, so no choice of capacitors meets every corner. The
+       MiM corners alone move the cutoff by -10.5 % (ff, 85 C, 1.62 V) and
+       +12.5 % (ss, -20 C, 1.98 V). Scaling both capacitors to centre the
+       spread (about 7 % smaller) would bring all three crossings and
+       ss_cold inside and leave ss_cold_caphigh and ff_hot_caplow outside.
+       It would also undo the 4.1 to 5.1 % that extraction takes off the
+       cutoff, and that loss is the m4 over each top plate, which Magic
+       counts as wiring to the bottom plate. Whether the plate shields
+       that coupling in silicon was not checked, so the capacitors keep
+       the schematic's centring.
+     - Pending as ``amiflatgm:crossings:gmc_lowpass:fs_cold_low``,
+       ``:ff_hot_low_caphigh`` and ``:ff_hot_high_caphigh``, each with a
+       row limited to its corner in ``signoff/crossings/gmc_lowpass.toml``
+       and checked by ``crossings-report-5`` and ``review-DR10-1``.
    * - unit_source_on_vss
      - One unit of the inn input device XM2 with its source on vss instead
        of s2. That unit runs in strong inversion with its gate at vdd/2 and

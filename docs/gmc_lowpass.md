@@ -70,6 +70,18 @@ The margin of the cutoff is the distance to the nearer edge of the window, negat
 
 The Bode plot was drawn by `make filter-plots` (`doc/plots/bode.tcl` with gnuplot) from the ac runs of that same sign-off. The response falls at 40 dB a decade past the cutoff with no peaking. Between 20 and 28 kHz it reaches a notch of about -70 dB, and above it settles near -57 dB. The stop band was not characterised further.
 
+## Corner crossings
+
+The filter was also run at 14 crossings: the cell's ten, and ff at 85 C with the MiM capacitors high and ss at -20 C with them low, at 1.62 and 1.98 V. `make crossings JOBS=6` on commit 44461a5 ran the ac and thd benches there on the extracted filter. THD stays at or under 0.162 % (fs, -20 C, 1.62 V). The cutoff spans 855.99 to 1019.7 Hz and misses its stretch window at three crossings, which `signoff/pending` lists.
+
+| Crossing | fc (Hz) | Margin to 900 to 1100 Hz |
+|---|---|---|
+| fs, -20 C, 1.62 V | 882.97 | -17.0 |
+| ff, 85 C, 1.62 V, capacitors high | 855.99 | -44.0 |
+| ff, 85 C, 1.98 V, capacitors high | 872.97 | -27.0 |
+
+The capacitors keep their present size. Over all 21 corners and crossings the cutoff spans 792.2 to 1097.1 Hz, a ratio of 1.385 against the window's 1.222, so no capacitor size meets every corner without the trim. Capacitors about 7 % smaller would centre the spread and bring the three crossings and ss_cold inside, but they would also undo the loss that the extracted m4 over the top plates causes, whose presence in silicon was not checked. The report [Corner crossings](crossings.md) gives every crossing on a line.
+
 ## Performance on the schematic
 
 These figures come from `signoff sim signoff/gmc_lowpass.toml ac thd --schematic -j 6` on a fresh clone of commit a71ed6f, after `make layout filter-views benches`, before the filter's layout existed. Both cells are their schematics there, so wiring capacitance is not included. The predicted cutoff is the tool's, from the cell's Gm0 at the corner's process and temperature with the bias that follows absolute temperature, and the unit's capacitance at the corner's capacitor corner.

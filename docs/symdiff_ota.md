@@ -65,6 +65,24 @@ These figures come from `signoff run signoff/symdiff_ota.toml` in the CI run (`.
 
 The linear range is read from the dc bench in 0.5 mV steps, so each figure is the last step inside the band. The offset is the input offset of the cell as a unity-gain follower over 40 fixed-seed mismatch samples at each corner. The specification bounds its standard deviation only, so the mean of the same samples, the systematic offset, is given as the stretch row offset_mean, which gates nothing. It stays within 1.2 mV of zero. The mean of 40 samples has a spread of its own of about 2.1/sqrt(40) = 0.33 mV, but the samples use the same seeds at every corner, so the move from -1.08 mV at ss_cold to +1.20 mV at ff_hot is systematic.
 
+## Corner crossings
+
+The cell was also run at the ten crossings that the specification's ranges allow: ss at -20 C and 1.98 V, ff at 85 C and 1.62 V, and sf and fs at -20 and 85 C with 1.62 and 1.98 V. `make crossings JOBS=6` on commit 44461a5 ran every bench there on the extracted cell, the offset bench with its 40 samples, and every row was met. The report [Corner crossings](crossings.md) gives each crossing on a line.
+
+| Row | Worst over the crossings | Crossing | Limit | Margin |
+|---|---|---|---|---|
+| supply_current (nA) | 20.35 | sf, 85 C, 1.98 V | at most 30 | 9.65 |
+| bias_delivered (nA) | 19.08 | fs, -20 C, 1.62 V | at least 15 | 4.08 |
+| linear_range (mV) | 44.5 | sf, -20 C, 1.62 V | at least 40 | 4.5 |
+| offset_sigma (mV, 40 samples) | 2.184 | fs, 85 C, 1.62 V | at most 5 | 2.816 |
+| offset_mean (mV, 40 samples) | -1.316 | sf, -20 C, 1.62 V | none, it gates nothing | |
+| dc_gain (dB) | 44.26 | ff, 85 C, 1.62 V | at least 40 | 4.26 |
+| gm_vs_tool (%) | -5.19 | fs, -20 C, 1.62 V | -25 to +25 | 19.81 |
+
+![Gm0 and linear range against the tool's prediction at every corner and crossing](crossings.png)
+
+The tool's prediction is its corrected model at the process and temperature of each corner, so it ignores the supply. Over the five corners and the ten crossings it is within +5.47 % of the measured Gm0 (fs, -20 C, 1.62 V) and within +5.08 % of the measured range (sf, -20 C, 1.62 V). It reads highest on the low supply, where the measured Gm0 is 1.9 to 2.3 % below that of the same process and temperature on the high supply.
+
 ## Transconductance against input
 
 ![Gm against differential input at the five corners](symdiff_ota_gm.png)
