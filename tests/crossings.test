@@ -380,17 +380,17 @@ set cell_crossings {ss_cold_high ff_hot_low sf_cold_low sf_cold_high sf_hot_low 
 test review-DR13-1 {every bench of each block runs at every crossing, sf and fs at both supplies} -body {
     set result {}
     foreach block {symdiff_ota gmc_lowpass} {
-        set config [dict get $real $block]
-        set plan [::amiflatgm::crossings::plan $block $config]
+        set own_config [dict get $real $block]
+        set plan [::amiflatgm::crossings::plan $block $own_config]
         set missing 0
-        foreach corner [::amiflatgm::crossings::crossing_corners $config] {
-            foreach bench [::amiflatgm::crossings::names [dict get $config benches]] {
+        foreach corner [::amiflatgm::crossings::crossing_corners $own_config] {
+            foreach bench [::amiflatgm::crossings::names [dict get $own_config benches]] {
                 if {[lsearch -exact $plan [list $block $corner $bench]] < 0} {
                     incr missing
                 }
             }
         }
-        set settings [lmap corner [dict get $config corners] {
+        set settings [lmap corner [dict get $own_config corners] {
             expr {[dict get $corner own] ? "[dict get $corner process] [dict get $corner temp] [dict get $corner vdd]" : [continue]}
         }]
         set mixed 0
@@ -401,7 +401,7 @@ test review-DR13-1 {every bench of each block runs at every crossing, sf and fs 
                 }
             }
         }
-        lappend result [lsort [::amiflatgm::crossings::names [dict get $config benches]]] $missing $mixed
+        lappend result [lsort [::amiflatgm::crossings::names [dict get $own_config benches]]] $missing $mixed
     }
     set result
 } -result {{dc gain gmtool offset op} 0 8 {ac thd} 0 8}
@@ -418,10 +418,10 @@ test review-DR13-2 {the filter's crossings are the cell's and the capacitor corn
 } -result {1 1 {{ff 85 1.62 high high} {ff 85 1.98 high high} {ss -20 1.62 low low} {ss -20 1.98 low low}}}
 
 test review-DR18-1 {the cell's crossing file holds the offset row's statistic with 40 samples at every crossing} -body {
-    set config [dict get $real symdiff_ota]
-    set locked [::amiflatgm::crossings::find [dict get $config specs] offset_sigma]
+    set own_config [dict get $real symdiff_ota]
+    set locked [::amiflatgm::crossings::find [dict get $own_config specs] offset_sigma]
     set found {}
-    foreach spec [dict get $config specs] {
+    foreach spec [dict get $own_config specs] {
         if {[dict get $spec own] && [dict get $spec figure] eq "offset.vos_mv" && [dict exists $spec max]} {
             lappend found [list [dict get $spec samples] [dict get $spec statistic] \
                 [expr {[dict get $spec max] == [dict get $locked max]}] [expr {[dict get $spec corners] eq $cell_crossings}]]
@@ -432,11 +432,11 @@ test review-DR18-1 {the cell's crossing file holds the offset row's statistic wi
 
 test review-DR15-1 {no crossing is a corner of its block's own configuration, and every limited row names only crossings} -body {
     set result {}
-    dict for {block config} $real {
-        set crossings [::amiflatgm::crossings::crossing_corners $config]
-        set own [::amiflatgm::crossings::block_corners $config]
+    dict for {block own_config} $real {
+        set crossings [::amiflatgm::crossings::crossing_corners $own_config]
+        set own [::amiflatgm::crossings::block_corners $own_config]
         set stray 0
-        foreach spec [dict get $config specs] {
+        foreach spec [dict get $own_config specs] {
             if {[dict get $spec own] && [dict exists $spec corners]} {
                 foreach corner [dict get $spec corners] {
                     incr stray [expr {$corner ni $crossings}]
@@ -457,10 +457,10 @@ test review-DR10-1 {every crossing miss in the pending list has a row limited to
         }
     }
     set limited {}
-    dict for {block config} $real {
-        foreach spec [dict get $config specs] {
+    dict for {block own_config} $real {
+        foreach spec [dict get $own_config specs] {
             if {[dict get $spec own] && [dict exists $spec corners] && [llength [dict get $spec corners]] == 1} {
-                set row [::amiflatgm::crossings::find [dict get $config specs] \
+                set row [::amiflatgm::crossings::find [dict get $own_config specs] \
                     [regsub "_[dict get $spec corners]\$" [dict get $spec name] ""]]
                 if {[dict get $row figure] eq [dict get $spec figure] && ![dict get $row own]} {
                     lappend limited $block:[dict get $spec corners]
@@ -489,14 +489,14 @@ proc report_table {text block} {
 
 foreach block {symdiff_ota gmc_lowpass} {
     test crossings-$block-1 "the committed report holds every crossing of $block with every row's figure" -body {
-        set config [dict get $real $block]
+        set own_config [dict get $real $block]
         set lines [lrange [report_table $report $block] 2 end]
         set corners [lmap line $lines {string trim [lindex [split $line |] 1]}]
-        set rows [llength [::amiflatgm::crossings::bench_rows $config]]
+        set rows [llength [::amiflatgm::crossings::bench_rows $own_config]]
         set shapes [lsort -unique [lmap line $lines {
             expr {[llength [split $line |]] - 2 == 2 + 2 * $rows && [string first "not run" $line] < 0}
         }]]
-        list [expr {$corners eq [::amiflatgm::crossings::crossing_corners $config]}] $shapes \
+        list [expr {$corners eq [::amiflatgm::crossings::crossing_corners $own_config]}] $shapes \
             [regexp {on commit [0-9a-f]{7,} with a clean tree} $report]
     } -result {1 1 1}
 }
@@ -517,6 +517,60 @@ test crossings-report-5 {every miss of the committed report is in the pending li
     }
     list [expr {$misses > 0 || [string match "*Every row of both blocks is met at every crossing.*" $section]}] $unlisted
 } -result {1 0}
+
+# Runner, through a stand-in signoff
+proc fake_run {name jobs {fail ""}} {
+    global env run_folder cases config_path
+    set folder [file join $run_folder $name]
+    set runs [file join $run_folder $name.runs]
+    file delete -force $folder $runs
+    set saved_path $env(PATH)
+    set saved_blocks $::amiflatgm::crossings::blocks
+    set env(PATH) [file normalize [file join $cases fake]]:$env(PATH)
+    set env(CROSSINGS_RUNS) $runs
+    set env(CROSSINGS_FAIL) $fail
+    set ::amiflatgm::crossings::blocks [list block $config_path]
+    try {
+        set code [catch {::amiflatgm::crossings::run $folder $jobs} result]
+    } finally {
+        set env(PATH) $saved_path
+        set ::amiflatgm::crossings::blocks $saved_blocks
+    }
+
+    # Most runs at once, from the starts and ends
+    set most 0
+    set now 0
+    set lines [split [string trim [slurp $runs]] \n]
+    foreach line $lines {
+        incr now [expr {[lindex $line 0] eq "start" ? 1 : -1}]
+        set most [expr {max($most, $now)}]
+    }
+    set starts [lmap line $lines {expr {[lindex $line 0] eq "start" ? [lrange $line 3 4] : [continue]}}]
+    return [list $code $result $most $folder [lsort -unique $starts]]
+}
+
+test crossings-run-1 {two jobs run two at a time, one core each, from the project's root, each in its own folder} -body {
+    lassign [fake_run fake_2 2] code result most folder starts
+    set records [::amiflatgm::crossings::read_block $folder block $config]
+    list $code $result $most [llength [glob -directory $folder -type d */*/*]] [llength $records] \
+        [expr {$starts eq [list [list 1 [file normalize [pwd]]]]}] \
+        [dict get [entry $records sf_hot_high linear_range] value]
+} -result {0 16 2 16 4 1 46.0}
+
+test crossings-run-2 {one job runs one at a time} -body {
+    lassign [fake_run fake_1 1] code result most
+    list $code $result $most
+} -result {0 16 1}
+
+test crossings-run-3 {a run that fails fails the whole set, with its name} -body {
+    lassign [fake_run fake_fail 3 fs_cold_low/dc] code result most
+    list $code [string match "1 of 16 runs failed:\nblock/fs_cold_low/dc: signoff failed (*" $result] [expr {$most <= 3}]
+} -result {1 1 1}
+
+test crossings-run-4 {a job count under one fails before anything runs} -body {
+    list [catch {::amiflatgm::crossings::run [file join $run_folder none] 0} message] $message \
+        [file exists [file join $run_folder none]]
+} -result {1 {jobs must be a whole number of at least 1, got "0"} 0}
 
 file delete -force $run_folder
 cleanupTests

@@ -547,17 +547,39 @@ proc ::amiflatgm::cli::topology {arguments} {
     puts [format "topology: least area %s, %.0f um2" $choice [dict get $judged schemes $choice area]]
 }
 
-# Sweep the diffusor ratio at every corner and report it against the tool
-proc ::amiflatgm::cli::ratio_sweep {arguments} {
-    variable root
+# Jobs, run folder and report of a command that runs benches and reports them
+proc ::amiflatgm::cli::report_options {arguments name} {
     set given [options $arguments {jobs folder out}]
     set jobs 1
-    set folder [file join build ratio_sweep]
-    set out [file join docs ratio_sweep.md]
+    set folder [file join build $name]
+    set out [file join docs $name.md]
     dict with given {}
     if {![string is integer -strict $jobs] || $jobs < 1} {
         return -code error "--jobs must be a whole number of at least 1, got \"$jobs\""
     }
+    return [list $jobs $folder $out]
+}
+
+# Write a report's files, given as path and text, and draw its plot with gnuplot
+proc ::amiflatgm::cli::write_outputs {label files script png} {
+    foreach {path text} $files {
+        set channel [open $path w]
+        puts -nonewline $channel $text
+        close $channel
+        puts "$label: wrote $path"
+    }
+    file delete $png
+    exec gnuplot $script >@ stdout 2>@ stderr
+    if {![file isfile $png] || [file size $png] == 0} {
+        return -code error "gnuplot wrote no $png"
+    }
+    puts "$label: wrote $png"
+}
+
+# Sweep the diffusor ratio at every corner and report it against the tool
+proc ::amiflatgm::cli::ratio_sweep {arguments} {
+    variable root
+    lassign [report_options $arguments ratio_sweep] jobs folder out
     set kit [kit {}]
     set base [file rootname $out]
     set table $base.tsv
@@ -591,22 +613,11 @@ proc ::amiflatgm::cli::ratio_sweep {arguments} {
     file mkdir [file dirname $out]
     set data [file join $folder ratio_sweep.dat]
     set script [file join $folder ratio_sweep.gp]
-    foreach {path text} [list \
-            $out [::amiflatgm::sweep::format_report $rows $summary $facts] \
-            $table [::amiflatgm::sweep::format_table $rows $command] \
-            $data [::amiflatgm::sweep::format_data $rows $command] \
-            $script [::amiflatgm::sweep::format_script $rows $data $png $command]] {
-        set channel [open $path w]
-        puts -nonewline $channel $text
-        close $channel
-        puts "ratio-sweep: wrote $path"
-    }
-    file delete $png
-    exec gnuplot $script >@ stdout 2>@ stderr
-    if {![file isfile $png] || [file size $png] == 0} {
-        return -code error "gnuplot wrote no $png"
-    }
-    puts "ratio-sweep: wrote $png"
+    write_outputs ratio-sweep [list \
+        $out [::amiflatgm::sweep::format_report $rows $summary $facts] \
+        $table [::amiflatgm::sweep::format_table $rows $command] \
+        $data [::amiflatgm::sweep::format_data $rows $command] \
+        $script [::amiflatgm::sweep::format_script $rows $data $png $command]] $script $png
 
     # Print the summary
     set window [join $::amiflatgm::sweep::window " to "]
@@ -632,14 +643,7 @@ proc ::amiflatgm::cli::ratio_sweep {arguments} {
 # Run every bench of both blocks at the corner crossings and report them
 proc ::amiflatgm::cli::crossings {arguments} {
     variable root
-    set given [options $arguments {jobs folder out}]
-    set jobs 1
-    set folder [file join build crossings]
-    set out [file join docs crossings.md]
-    dict with given {}
-    if {![string is integer -strict $jobs] || $jobs < 1} {
-        return -code error "--jobs must be a whole number of at least 1, got \"$jobs\""
-    }
+    lassign [report_options $arguments crossings] jobs folder out
     set png [file rootname $out].png
 
     # Check the tools and the layouts, and name the commit before the first run
@@ -685,21 +689,11 @@ proc ::amiflatgm::cli::crossings {arguments} {
     file mkdir [file dirname $out]
     set data [file join $folder crossings.dat]
     set script [file join $folder crossings.gp]
-    foreach {path text} [list \
-            $out [::amiflatgm::crossings::format_report $results $predictions $facts] \
-            $data [::amiflatgm::crossings::format_data $predictions $command] \
-            $script [::amiflatgm::crossings::format_script $predictions $data $png $command [dict get $range_row min]]] {
-        set channel [open $path w]
-        puts -nonewline $channel $text
-        close $channel
-        puts "crossings: wrote $path"
-    }
-    file delete $png
-    exec gnuplot $script >@ stdout 2>@ stderr
-    if {![file isfile $png] || [file size $png] == 0} {
-        return -code error "gnuplot wrote no $png"
-    }
-    puts "crossings: wrote $png"
+    write_outputs crossings [list \
+        $out [::amiflatgm::crossings::format_report $results $predictions $facts] \
+        $data [::amiflatgm::crossings::format_data $predictions $command] \
+        $script [::amiflatgm::crossings::format_script $predictions $data $png $command [dict get $range_row min]]] \
+        $script $png
 
     # Print the misses and the worst errors
     set unlisted {}

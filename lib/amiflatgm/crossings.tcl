@@ -29,6 +29,17 @@ namespace eval ::amiflatgm::crossings {
     variable pending signoff/pending
 }
 
+# Lines of a file that must be there
+proc ::amiflatgm::crossings::lines_of {path missing} {
+    if {![file isfile $path]} {
+        return -code error $missing
+    }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    return $lines
+}
+
 # Decimal number, refusing anything else, Inf and NaN included
 proc ::amiflatgm::crossings::is_number {text} {
     ::amiflatgm::sweep::is_number $text
@@ -102,12 +113,7 @@ proc ::amiflatgm::crossings::value {text where} {
 # The kind is top for the keys before any header, table for [name] and
 # array for [[name]].
 proc ::amiflatgm::crossings::read_toml {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        return -code error "configuration $path is missing"
-    }
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [lines_of $path "configuration $path is missing"]
     set sections [list [list top "" [dict create]]]
     set number 0
     foreach line $lines {
@@ -220,33 +226,24 @@ proc ::amiflatgm::crossings::block_corners {config} {
     }
 }
 
-# Rows of the block's own configuration that a bench measures
+# Rows of the block's own configuration that a bench measures, or with measured 0 that none does
 #
 # Rows that the crossing file adds repeat a row of the block at the
 # crossings, so the report keeps to the block's own.
-proc ::amiflatgm::crossings::bench_rows {config} {
+proc ::amiflatgm::crossings::bench_rows {config {measured 1}} {
     set benches [names [dict get $config benches]]
     set result {}
     foreach spec [dict get $config specs] {
         set bench [lindex [split [dict get $spec figure] .] 0]
-        if {![dict get $spec own] && $bench in $benches} {
+        if {![dict get $spec own] && ($bench in $benches) == $measured} {
             lappend result $spec
         }
     }
     return $result
 }
 
-# Rows of the block's own configuration that no bench measures
 proc ::amiflatgm::crossings::other_rows {config} {
-    set benches [names [dict get $config benches]]
-    set result {}
-    foreach spec [dict get $config specs] {
-        set bench [lindex [split [dict get $spec figure] .] 0]
-        if {![dict get $spec own] && $bench ni $benches} {
-            lappend result $spec
-        }
-    }
-    return $result
+    bench_rows $config 0
 }
 
 # Every run of a block, as {block corner bench}, its own corners first
@@ -307,12 +304,10 @@ proc ::amiflatgm::crossings::is_stretch {spec} {
 # that is not a number, a corner not asked for and a row given twice are
 # refused.
 proc ::amiflatgm::crossings::read_values {dir path corner} {
-    if {![file isfile $path]} {
-        return -code error "run folder $dir holds no figure ($path is missing)"
+    set lines [lines_of $path "run folder $dir holds no figure ($path is missing)"]
+    while {[llength $lines] && [lindex $lines end] eq ""} {
+        set lines [lrange $lines 0 end-1]
     }
-    set channel [open $path]
-    set lines [split [string trimright [read $channel] \n] \n]
-    close $channel
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
         return -code error "garbled figures: $path begins \"[lindex $lines 0]\""
     }
@@ -341,14 +336,8 @@ proc ::amiflatgm::crossings::read_values {dir path corner} {
 
 # Verdict words that signoff printed for each row, from the run's log
 proc ::amiflatgm::crossings::read_verdicts {path} {
-    if {![file isfile $path]} {
-        return -code error "run log $path is missing"
-    }
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
     set result [dict create]
-    foreach line $lines {
+    foreach line [lines_of $path "run log $path is missing"] {
         if {![regexp {^row ([A-Za-z0-9_]+), ([a-z ]+):} $line -> row word]} {
             continue
         }
@@ -362,14 +351,8 @@ proc ::amiflatgm::crossings::read_verdicts {path} {
 
 # Figures that a run's deck printed as "name = number"
 proc ::amiflatgm::crossings::read_printed {path} {
-    if {![file isfile $path]} {
-        return -code error "deck log $path is missing"
-    }
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
     set result [dict create]
-    foreach line $lines {
+    foreach line [lines_of $path "deck log $path is missing"] {
         if {[regexp {^\s*([a-z0-9_]+)\s*=\s*(\S+)\s*$} $line -> name value]} {
             if {![is_number $value]} {
                 return -code error "deck log $path gives $name \"$value\""
@@ -500,14 +483,8 @@ proc ::amiflatgm::crossings::pending_key {block corner} {
 
 # Keys of the pending list
 proc ::amiflatgm::crossings::pending_keys {path} {
-    if {![file isfile $path]} {
-        return -code error "pending list $path is missing"
-    }
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
     set result {}
-    foreach line $lines {
+    foreach line [lines_of $path "pending list $path is missing"] {
         if {[regexp {^\s*(#|$)} $line]} {
             continue
         }
