@@ -302,14 +302,21 @@ test crossings-predict-1 {Gm0 of the tool at tt and 27 C against a hand calculat
         [format %.3f [expr {100.0 * ($hand - 175.2) / 175.2}]] [format %.3f [dict get $row gm0_error_pct]]
 } -result {tt 179.14 179.14 2.248 2.248}
 
-set point [::amiflatgm::point::lookup $points fs -20]
-set band [expr {1e3 * [dict get [::amiflatgm::range::corrected_band 0.5 $point 0.1] half]}]
-test crossings-predict-2 {the tool's range is the corrected band range, its error against the measured one} -body {
+# Band edge by hand at fs and -20 C: G(c)/G(0) = (1 + a)(c + a) / (1 + a c)^2 with c = cosh(x),
+# a = 2m / (1 + 2m) at m = 0.5 rho / sigma, set to 0.9, and the range x Ut / kappa
+set effective [expr {0.5 * 0.87346 / 0.79783}]
+set a [expr {2 * $effective / (1 + 2 * $effective)}]
+set quadratic [list [expr {0.9 * $a * $a}] [expr {2 * $a * 0.9 - 1 - $a}] [expr {0.9 - $a * (1 + $a)}]]
+lassign $quadratic A B C
+set c [expr {(-$B + sqrt($B * $B - 4 * $A * $C)) / (2 * $A)}]
+set band [expr {1e3 * log($c + sqrt($c * $c - 1)) * 0.021815 / 0.65337}]
+test crossings-predict-2 {the tool's range at fs and -20 C against a hand calculation, and its error} -body {
     set records [::amiflatgm::crossings::read_block [file join $run_folder predict] block $config]
     set row [lindex [::amiflatgm::crossings::predict $records $parameters $points $fits] 2]
-    list [dict get $row corner] [format %.6f [dict get $row tool_range_mv]] \
-        [format %.4f [dict get $row range_error_pct]] [dict get $row bound]
-} -result [list fs_cold_low [format %.6f $band] [format %.4f [expr {100.0 * ($band - 46.0) / 46.0}]] 0]
+    list [dict get $row corner] [format %.3f $band] [format %.3f [dict get $row tool_range_mv]] \
+        [format %.3f [expr {100.0 * ($band - 46.0) / 46.0}]] [format %.3f [dict get $row range_error_pct]] \
+        [dict get $row tool_edge] [dict get $row bound]
+} -result {fs_cold_low 47.110 47.110 2.413 2.413 lower 0}
 
 test crossings-predict-3 {a range at the end of the dc sweep is a lower bound and is not scored} -body {
     set folder [write_runs bound [changed sf_hot_high linear_range 100]]
