@@ -335,10 +335,18 @@ model changed.
        spread (about 7 % smaller) would bring all three crossings and
        ss_cold inside and leave ss_cold_caphigh and ff_hot_caplow outside.
        It would also undo the 4.1 to 5.1 % that extraction takes off the
-       cutoff, and that loss is the m4 over each top plate, which Magic
-       counts as wiring to the bottom plate. Whether the plate shields
-       that coupling in silicon was not checked, so the capacitors keep
-       the schematic's centring.
+       cutoff. That loss is the m4 over each top plate, which Magic counts
+       as 84.03 aF/um2 of overlap to the m3 bottom plate, because the
+       kit's Magic tech file orders the MiM plane after metal4 (its
+       comment says that the MiM layers were put out of order on
+       purpose), so the top plate between them shields nothing in the
+       extraction. How much of that coupling the plate removes in silicon
+       was not established, so the capacitors keep the schematic's
+       centring. On the schematic, which leaves out all wiring, the same
+       crossings gave 925.11, 892.06 and 909.74 Hz (``signoff sim
+       signoff/crossings/gmc_lowpass.toml ac --schematic`` at the 14
+       crossings on commit 0ee6414), so only ff, 85 C, 1.62 V with the
+       capacitors high misses there, by 7.9 Hz.
      - Pending as ``amiflatgm:crossings:gmc_lowpass:fs_cold_low``,
        ``:ff_hot_low_caphigh`` and ``:ff_hot_high_caphigh``, each with a
        row limited to its corner in ``signoff/crossings/gmc_lowpass.toml``

@@ -282,7 +282,7 @@ The cells keep their own guard rings, and a closed p+ tap ring on vss, 1.5 um ou
 | vout | m4 | top of the output loop, between the cells |
 | nbias | m2 | left end of the bias line |
 
-Note that Magic extracts the m4 over each top plate as wiring capacitance to the m3 bottom plate, about 68 fF a unit (84.03 aF/um2 in the kit's tech file). Whether the MiM plate between them shields that coupling in silicon was not checked here, so the tool does not allow for it and the extracted cutoff carries it. In the extracted netlist of the CI run of commit 9da7a48 all the capacitance on n1 adds up to 1.93 pF and on vout to 1.02 pF, 4.8 and 5.0 % of C1 and C2, so the cutoff is 4.1 to 5.1 % below that of the schematic at every corner, still with no peaking. `make check-layout` also runs `layout/check_layout.py` with `--cell symdiff_ota` on the filter's GDS, so the guard rings, centroids and dummies of the cell are checked as the filter places it. On the filter's own top cell the check finds the block's p+ ring around every NMOS device, and it fails there because the two cells' PMOS devices sit in two n+ rings rather than one.
+Note that Magic extracts the m4 over each top plate as wiring capacitance to the m3 bottom plate, about 68 fF a unit (84.03 aF/um2 in the kit's tech file). The kit's Magic tech file orders the MiM plane after metal4, so the top plate between them shields nothing in the extraction. How much of that coupling the plate removes in silicon was not established here, so the tool does not allow for it and the extracted cutoff carries it. In the extracted netlist of the CI run of commit 9da7a48 all the capacitance on n1 adds up to 1.93 pF and on vout to 1.02 pF, 4.8 and 5.0 % of C1 and C2, so the cutoff is 4.1 to 5.1 % below that of the schematic at every corner, still with no peaking. `make check-layout` also runs `layout/check_layout.py` with `--cell symdiff_ota` on the filter's GDS, so the guard rings, centroids and dummies of the cell are checked as the filter places it. On the filter's own top cell the check finds the block's p+ ring around every NMOS device, and it fails there because the two cells' PMOS devices sit in two n+ rings rather than one.
 
 ## Corner crossings
 

@@ -80,6 +80,8 @@ The filter was also run at 14 crossings: the cell's ten, and ff at 85 C with the
 | ff, 85 C, 1.62 V, capacitors high | 855.99 | -44.0 |
 | ff, 85 C, 1.98 V, capacitors high | 872.97 | -27.0 |
 
+On the schematic, which leaves out all wiring, the same three crossings gave 925.11, 892.06 and 909.74 Hz in the same order (`signoff sim signoff/crossings/gmc_lowpass.toml ac --schematic` at the 14 crossings on commit 0ee6414), so only the first capacitor crossing misses there. Most of the difference is the m4 over each top plate, which Magic counts as overlap to the m3 bottom plate, because the kit's Magic tech file orders the MiM plane after metal4 and the top plate between them shields nothing in the extraction.
+
 The capacitors keep their present size. Over all 21 corners and crossings the cutoff spans 792.2 to 1097.1 Hz, a ratio of 1.385 against the window's 1.222, so no capacitor size meets every corner without the trim. Capacitors about 7 % smaller would centre the spread and bring the three crossings and ss_cold inside, but they would also undo the loss that the extracted m4 over the top plates causes, whose presence in silicon was not checked. The report [Corner crossings](crossings.md) gives every crossing on a line.
 
 ## Performance on the schematic
