@@ -150,6 +150,14 @@ test crossings-config-8 {the plan runs every bench at every corner, the block's 
     list [llength $plan] [lindex $plan 0] [lindex $plan end]
 } -result {16 {block tt op} {block sf_hot_high offset}}
 
+test crossings-config-9 {a crossing file that adds no corner fails before anything runs} -body {
+    ::amiflatgm::crossings::plan block [::amiflatgm::crossings::read_config $cases/no_crossing.toml]
+} -returnCodes error -result {the crossing configuration of block adds no corner}
+
+test crossings-config-10 {a block with no bench fails before anything runs} -body {
+    ::amiflatgm::crossings::plan bare [::amiflatgm::crossings::read_config $cases/no_bench.toml]
+} -returnCodes error -result {the configuration of bare has no bench}
+
 # Margins by hand
 test crossings-margin-1 {margins are the distance to the nearer limit, in the row's unit} -body {
     set specs [dict get $config specs]

@@ -307,23 +307,32 @@ proc ::amiflatgm::cli::kit {given} {
     return sky130A
 }
 
-# Measure the output conductance of the unit devices
-proc ::amiflatgm::cli::early {arguments} {
+# Run one measuring command's benches and write its table
+#
+# The name is the command's, whose namespace gives run and format_table. The
+# result is the rows and the table's path.
+proc ::amiflatgm::cli::measure {arguments name} {
     set given [options $arguments {out folder kit}]
-    set out [file join build fit early.tsv]
-    set folder [file join build early]
+    set out [file join build fit $name.tsv]
+    set folder [file join build $name]
     dict with given {}
     set kit [kit $given]
 
-    set command "amiflatgm early"
+    set command "amiflatgm $name"
     if {[dict exists $given kit]} {
         append command " --kit $kit"
     }
-    set rows [::amiflatgm::early::run $folder $kit]
+    set rows [::amiflatgm::${name}::run $folder $kit]
     file mkdir [file dirname $out]
     set channel [open $out w]
-    puts -nonewline $channel [::amiflatgm::early::format_table $rows $command]
+    puts -nonewline $channel [::amiflatgm::${name}::format_table $rows $command]
     close $channel
+    return [list $rows $out]
+}
+
+# Measure the output conductance of the unit devices
+proc ::amiflatgm::cli::early {arguments} {
+    lassign [measure $arguments early] rows out
     foreach row $rows {
         puts [format "early: %s L = %g um, %.4g A at %.3f V, gds %.4g S, Early voltage %.3g V" \
             [dict get $row device] [dict get $row l_um] [dict get $row id_a] [dict get $row vds_v] \
@@ -334,21 +343,7 @@ proc ::amiflatgm::cli::early {arguments} {
 
 # Measure the operating point of the input-side nfet
 proc ::amiflatgm::cli::point {arguments} {
-    set given [options $arguments {out folder kit}]
-    set out [file join build fit point.tsv]
-    set folder [file join build point]
-    dict with given {}
-    set kit [kit $given]
-
-    set command "amiflatgm point"
-    if {[dict exists $given kit]} {
-        append command " --kit $kit"
-    }
-    set rows [::amiflatgm::point::run $folder $kit]
-    file mkdir [file dirname $out]
-    set channel [open $out w]
-    puts -nonewline $channel [::amiflatgm::point::format_table $rows $command]
-    close $channel
+    lassign [measure $arguments point] rows out
     puts "point: [llength $rows] rows in $out"
 }
 

@@ -247,7 +247,16 @@ proc ::amiflatgm::crossings::other_rows {config} {
 }
 
 # Every run of a block, as {block corner bench}, its own corners first
+#
+# A crossing file that adds no corner, or a block with no bench, would leave
+# a report with nothing judged at the crossings, so either fails.
 proc ::amiflatgm::crossings::plan {block config} {
+    if {![llength [crossing_corners $config]]} {
+        return -code error "the crossing configuration of $block adds no corner"
+    }
+    if {![llength [dict get $config benches]]} {
+        return -code error "the configuration of $block has no bench"
+    }
     set result {}
     foreach corner [concat [block_corners $config] [crossing_corners $config]] {
         foreach bench [names [dict get $config benches]] {
