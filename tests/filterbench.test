@@ -6,7 +6,10 @@ namespace import ::tcltest::*
 
 set cases [file join tests cases filterbench]
 set decks [file join benches gmc_lowpass]
-set benches {ac thd}
+set benches {ac thd op}
+
+# Net on the block's vdd pin in each bench, behind the probe in the op bench
+set supplies {ac vdd thd vdd op vdd_block}
 
 # Make a run folder under the system's temporary folder
 close [file tempfile run_folder filterbench]
@@ -91,8 +94,12 @@ proc simulate {name text} {
     if {[auto_execok ngspice] eq ""} {
         error "ngspice is not installed"
     }
-    # ngspice exits non-zero on the failing cases, which the log still shows
+    # Run in the run folder, where the ac deck writes its bode.txt
+    # ngspice exits non-zero on the failing cases, which the log still shows.
+    set here [pwd]
+    cd $run_folder
     catch {exec ngspice -b $deck > $log 2>@1}
+    cd $here
     slurp $log
 }
 
@@ -126,7 +133,7 @@ proc run_bias {bench temperature} {
 proc figures {log} {
     set found [dict create]
     foreach line [split $log \n] {
-        if {[regexp {^\s*(fc_hz|peaking_db|dc_gain_db|thd_pct|ibias_na|nbias_v)\s*=\s*(.*?)\s*$} $line -> name value]} {
+        if {[regexp {^\s*(fc_hz|peaking_db|dc_gain_db|thd_pct|idd_na|ibias_na|nbias_v)\s*=\s*(.*?)\s*$} $line -> name value]} {
             dict lappend found $name $value
         }
     }
@@ -195,7 +202,7 @@ foreach bench $benches {
             [regexp -line {^XMbias nbias nbias GND GND sky130_fd_pr__nfet_01v8 L=8 W=1 } $text] \
             [regexp -line {^\.param ib=20n$} $text] \
             [regexp -line {^Vcm cm GND \{vdd/2\}$} $text] \
-            [regexp -line {^xdut vdd GND vin vout nbias gmc_lowpass$} $text]
+            [regexp -line "^xdut [dict get $supplies $bench] GND vin vout nbias gmc_lowpass\$" $text]
     } -result {1 1 1 1 1}
 }
 
@@ -214,6 +221,13 @@ foreach bench $benches {
         string equal [fresh_deck [file join $decks $bench.sch]] [slurp [file join $decks $bench.spice]]
     } -result 1
 }
+
+test filterbench-op-deck-3 {the op deck holds vin at mid-supply and probes the block's vdd pin behind the bias} -body {
+    set text [slurp [file join $decks op.spice]]
+    list [regexp -line {^Vin vin cm 0$} $text] [regexp -line {^Vidd vdd vdd_block 0$} $text] \
+        [regexp -line {^xdut vdd_block GND vin vout nbias gmc_lowpass$} $text] \
+        [regexp -line {^\s*let idd_na = i\(vidd\) \* 1e9$} $text]
+} -result {1 1 1 1}
 
 test filterbench-ac-netlist-2 {a committed deck that lags its schematic by one line differs from a fresh netlisting} -body {
     set stale [string map {"ac dec 200 1 100k" "ac dec 100 1 100k"} [slurp [file join $decks ac.spice]]]
@@ -269,6 +283,26 @@ test filterbench-ac-flat-1 {a stand-in that never falls 3 dB inside the sweep pr
 
 test filterbench-ac-fail-1 {a missing filter prints no figure} -body {
     failed_on [run_bench ac [file join $cases missing_cell.spice]] "unknown subckt"
+} -result 1
+
+# Supply current against stand-ins of known load
+
+test filterbench-op-load-1 {an 18 Mohm stand-in from vdd draws its hand 100 nA, and the bias it takes is left out} -body {
+    set log [run_bench op [file join $cases load_18meg.spice]]
+    set hand [expr {1e9 * 1.8 / 18e6}]
+    set current [figure $log idd_na]
+    puts "  hand value $hand nA, deck $current nA"
+    near $current $hand 0.001
+} -result 1
+
+test filterbench-op-load-2 {a stand-in that takes only the bias reads no supply current} -body {
+    set current [figure [run_bench op [file join $cases load_none.spice]] idd_na]
+    puts "  deck $current nA, with about 10 nA into nbias"
+    expr {abs($current) < 0.01}
+} -result 1
+
+test filterbench-op-fail-1 {a missing filter prints no figure} -body {
+    failed_on [run_bench op [file join $cases missing_cell.spice]] "unknown subckt"
 } -result 1
 
 # Distortion against stand-ins of known harmonics
