@@ -128,26 +128,26 @@ filter-cell: filter-views
 # draw the filter's Bode plot from its last sign-off run, and a picture of its layout
 filter-plots: build/gds/$(FILTER).gds
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set"; exit 1; }
-	tclsh doc/plots/bode.tcl --runs build/signoff/$(FILTER) --png docs/$(FILTER)_bode.png
-	$(PYTHON_EXE) doc/plots/layout_png.py build/gds/$(FILTER).gds docs/$(FILTER)_layout.png
+	tclsh doc/plots/bode.tcl --runs build/signoff/$(FILTER) --png doc/$(FILTER)_bode.png
+	$(PYTHON_EXE) doc/plots/layout_png.py build/gds/$(FILTER).gds doc/$(FILTER)_layout.png
 
 # sweep Gm against differential input at every corner and plot it, JOBS runs at once
 gm-plot: layout
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
 	signoff sim signoff/sweeps/$(CELL).toml gmsweep -j $(JOBS) --out build/sweeps/gmsweep
-	tclsh doc/plots/gm_vs_vdm.tcl --sweeps build/sweeps/gmsweep --png docs/$(CELL)_gm.png
+	tclsh doc/plots/gm_vs_vdm.tcl --sweeps build/sweeps/gmsweep --png doc/$(CELL)_gm.png
 
 # sweep the diffusor ratio at every corner and report it against the tool, JOBS runs at once
-# The report, its table and its plot are written to docs, outside CI.
+# The report, its table and its plot are written to doc, outside CI.
 ratio-sweep:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
-	bin/amiflatgm ratio-sweep --jobs $(JOBS) --folder build/ratio_sweep --out docs/ratio_sweep.md
+	bin/amiflatgm ratio-sweep --jobs $(JOBS) --folder build/ratio_sweep --out doc/ratio_sweep.md
 
 # run every bench of both blocks at the corner crossings and report them, JOBS runs at once
-# The report and its plot are written to docs, outside CI.
+# The report and its plot are written to doc, outside CI.
 crossings: layout
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
-	bin/amiflatgm crossings --jobs $(JOBS) --folder build/crossings --out docs/crossings.md
+	bin/amiflatgm crossings --jobs $(JOBS) --folder build/crossings --out doc/crossings.md
 
 # netlist the ratio sweep testbench over its committed deck
 ratio-sweep-deck:

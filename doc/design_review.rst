@@ -88,7 +88,7 @@ model changed.
        792.2 to 1097.1 Hz and needs a trim of 0.912 to 1.262.
      - Test ``filter-sizing-6`` (the prediction at a capacitor corner
        against a hand calculation), the sign-off of the filter in every CI
-       run, and ``docs/gmc_lowpass.md``.
+       run, and ``doc/gmc_lowpass.md``.
    * - DR7
      - The first steps were far larger than a working session.
      - low
@@ -207,7 +207,7 @@ model changed.
        leaves the band gives a lower bound, which the report marks with
        >= and never scores. The tool's band search runs to x = 10, past
        t = 3. In the sweep of commit 321fdae (``make ratio-sweep``,
-       ``docs/ratio_sweep.md``) every side left the band inside the
+       ``doc/ratio_sweep.md``) every side left the band inside the
        span, and m = 0.3 at 85 C gave 91.4 mV (ss_hot) and 90.7 mV
        (ff_hot).
      - Tests ``ratio_sweep-bound-1`` to ``-3``, ``ratio_sweep-read-3``

@@ -487,7 +487,7 @@ test review-DR10-1 {every crossing miss in the pending list has a row limited to
 } -result {1 1}
 
 # The committed report
-set report [slurp [file join docs crossings.md]]
+set report [slurp [file join doc crossings.md]]
 
 proc report_table {text block} {
     set start [string first "## $block\n" $text]

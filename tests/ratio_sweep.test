@@ -324,10 +324,10 @@ test ratio_sweep-report-1 {the report names its command and commit and holds a t
 
 test ratio_sweep-plot-1 {the plot script draws a measured, a closed-form and a corrected curve a corner into the PNG} -body {
     set rows [::amiflatgm::sweep::score [::amiflatgm::sweep::read_folder [sweep_folder plot {2_3_ff_hot bound.txt}]] $fits]
-    set script [::amiflatgm::sweep::format_script $rows build/ratio_sweep/ratio_sweep.dat docs/ratio_sweep.png \
+    set script [::amiflatgm::sweep::format_script $rows build/ratio_sweep/ratio_sweep.dat doc/ratio_sweep.png \
         "amiflatgm ratio-sweep"]
     set data [::amiflatgm::sweep::format_data $rows "amiflatgm ratio-sweep"]
-    list [lindex [split $script \n] 0] [regexp -line {^set output 'docs/ratio_sweep.png'$} $script] \
+    list [lindex [split $script \n] 0] [regexp -line {^set output 'doc/ratio_sweep.png'$} $script] \
         [regexp -all {title "[a-z_]+ measured"} $script] [regexp -all {title "[a-z_]+ closed form"} $script] \
         [regexp -all {title "[a-z_]+ corrected"} $script] \
         [regexp -all -line {^# (tt|ss_cold|ss_hot|ff_cold|ff_hot)$} $data] \

@@ -86,7 +86,7 @@ proc bode::write_script {results data png path} {
 }
 
 proc bode::main {arguments} {
-    set options [dict create --runs build/signoff/gmc_lowpass --png docs/gmc_lowpass_bode.png --work build/plots]
+    set options [dict create --runs build/signoff/gmc_lowpass --png doc/gmc_lowpass_bode.png --work build/plots]
     if {[llength $arguments] % 2} {
         puts stderr "usage: tclsh doc/plots/bode.tcl ?--runs FOLDER? ?--png FILE? ?--work FOLDER?"
         return 2

@@ -272,7 +272,7 @@ proc gmplot::run_gnuplot {script png} {
 }
 
 proc gmplot::main {arguments} {
-    set options [dict create --sweeps build/sweeps/gmsweep --png docs/symdiff_ota_gm.png \
+    set options [dict create --sweeps build/sweeps/gmsweep --png doc/symdiff_ota_gm.png \
         --work build/plots --limits signoff/symdiff_ota.limits.toml]
     set usage "usage: tclsh doc/plots/gm_vs_vdm.tcl ?--sweeps FOLDER? ?--png FILE? ?--work FOLDER? ?--limits FILE?"
     if {[llength $arguments] % 2} {

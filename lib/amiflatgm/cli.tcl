@@ -73,14 +73,14 @@ namespace eval ::amiflatgm::cli {
       runs benches/ratio_sweep/dcspan.spice on each at the five corners of
       the specification, at most N at once (default 1), each in its own
       folder under DIR (default build/ratio_sweep), and writes the report to
-      FILE (default docs/ratio_sweep.md) with its table (.tsv) and gnuplot
+      FILE (default doc/ratio_sweep.md) with its table (.tsv) and gnuplot
       plot (.png) beside it. It needs ngspice, gnuplot and git.}
     dict set entries crossings {crossings ?--jobs N? ?--folder DIR? ?--out FILE?
       runs every bench of both blocks at every corner of their crossing
       configurations (signoff/crossings/NAME.toml) on the extracted
       netlists, one signoff sim a run, at most N at once (default 1), each
       in its own folder under DIR (default build/crossings), and writes the
-      report to FILE (default docs/crossings.md) with a gnuplot plot (.png)
+      report to FILE (default doc/crossings.md) with a gnuplot plot (.png)
       of the cell's Gm0 and range against the tool's prediction. It needs
       the layouts of make layout, signoff, ngspice, gnuplot and git, and it
       exits 1 when a run fails or a miss at a crossing is not in
@@ -547,7 +547,7 @@ proc ::amiflatgm::cli::report_options {arguments name} {
     set given [options $arguments {jobs folder out}]
     set jobs 1
     set folder [file join build $name]
-    set out [file join docs $name.md]
+    set out [file join doc $name.md]
     dict with given {}
     if {![string is integer -strict $jobs] || $jobs < 1} {
         return -code error "--jobs must be a whole number of at least 1, got \"$jobs\""

@@ -13,7 +13,7 @@ Run both commands from the top of the repository.
 | `make` | draws the cell and filter layouts, netlists the testbenches and runs sign-off on the cell and on the filter |
 | `make test` | runs the tests, rebuilds the fits, the operating points, the output conductances, the views of the cell and the filter, the layout and the bench decks from source, and runs sign-off on the cell and on the filter |
 
-Other targets are `make test-equations` (runs only the scheme equation tests), `make time-schemes` (times the scheme table), `make layout` (writes `build/gds/symdiff_ota.gds` and then `build/gds/gmc_lowpass.gds`), `make check-layout` (checks its guard rings, matched pairs and dummies), `make gm-plot` (sweeps Gm against the differential input at every corner and draws the datasheet's plot, outside CI), `make fits` (fits the devices into `build/fit/fits.tsv`, `JOBS` runs at once, 2 by default), `make fit-table` (copies that table over the committed one), `make point` (measures the operating point of the input-side nfet into `build/fit/point.tsv`), `make point-table` (copies that table over the committed one), `make early` (measures the output conductances into `build/fit/early.tsv`), `make early-table` (copies that table over the committed one), `make views` (sizes the cell into `build/views/symdiff_ota/`), `make cell` (copies those views over `cells/symdiff_ota/`), `make filter-views` (sizes the filter into `build/views/gmc_lowpass/`), `make filter-cell` (copies those views over `cells/gmc_lowpass/`), `make filter-plots` (draws the filter's Bode plot from its last sign-off run and a picture of its layout), `make ratio-sweep` (measures the 10 % band range at eight diffusor ratios against the tool, outside CI), `make ratio-sweep-deck` (netlists its testbench over the committed deck), `make crossings` (runs every bench of both blocks at the corner crossings and writes `docs/crossings.md`, `JOBS` runs at once, outside CI), `make benches` (netlists the xschem testbenches into `build/benches/`), `make decks` (copies those decks over the committed ones after you edit a testbench or the cell) and `make clean`.
+Other targets are `make test-equations` (runs only the scheme equation tests), `make time-schemes` (times the scheme table), `make layout` (writes `build/gds/symdiff_ota.gds` and then `build/gds/gmc_lowpass.gds`), `make check-layout` (checks its guard rings, matched pairs and dummies), `make gm-plot` (sweeps Gm against the differential input at every corner and draws the datasheet's plot, outside CI), `make fits` (fits the devices into `build/fit/fits.tsv`, `JOBS` runs at once, 2 by default), `make fit-table` (copies that table over the committed one), `make point` (measures the operating point of the input-side nfet into `build/fit/point.tsv`), `make point-table` (copies that table over the committed one), `make early` (measures the output conductances into `build/fit/early.tsv`), `make early-table` (copies that table over the committed one), `make views` (sizes the cell into `build/views/symdiff_ota/`), `make cell` (copies those views over `cells/symdiff_ota/`), `make filter-views` (sizes the filter into `build/views/gmc_lowpass/`), `make filter-cell` (copies those views over `cells/gmc_lowpass/`), `make filter-plots` (draws the filter's Bode plot from its last sign-off run and a picture of its layout), `make ratio-sweep` (measures the 10 % band range at eight diffusor ratios against the tool, outside CI), `make ratio-sweep-deck` (netlists its testbench over the committed deck), `make crossings` (runs every bench of both blocks at the corner crossings and writes `doc/crossings.md`, `JOBS` runs at once, outside CI), `make benches` (netlists the xschem testbenches into `build/benches/`), `make decks` (copies those decks over the committed ones after you edit a testbench or the cell) and `make clean`.
 
 ## Tools
 
@@ -182,7 +182,7 @@ The table is the committed one. The CI run of commit 46fbd80 measured it afresh 
 
 The sizing tool writes the netlist `cells/symdiff_ota/symdiff_ota.spice`, the xschem symbol and schematic and the parameter file `symdiff_ota.params` beside it (see Sizing the cell). Each names the command that wrote it in its first line. Edit the tool, not the views, and run `make cell` and then `make decks`, because every bench deck carries a copy of the cell. The layout script `layout/symdiff_ota.tcl` reads every device size from that netlist, so a change to the netlist reaches the layout with `make layout`.
 
-The datasheet `docs/symdiff_ota.md` gives the cell's ports, operating conditions, figures at every corner and a plot of Gm against the differential input.
+The datasheet `doc/symdiff_ota.md` gives the cell's ports, operating conditions, figures at every corner and a plot of Gm against the differential input.
 
 ## Layout check
 
@@ -206,7 +206,7 @@ The testbenches are xschem schematics under `benches/symdiff_ota/`, netlisted to
 
 The gm_vs_tool row has a bench of its own, so that a post script that fails voids only its own figure and never those of dc. The post script reads `gm0_ns` from the run's `run.log` and the prediction from `cells/symdiff_ota/symdiff_ota.params`, and it exits non-zero and prints no figure when either is missing, repeated or not a number, or when the file holds no prediction for the corner.
 
-The sweep testbench `benches/symdiff_ota/gmsweep.sch` is the dc bench over +/-200 mV in 0.1 mV steps, and it writes the Gm curve of each run to a file. `make gm-plot` runs it at the five corners with `signoff sim signoff/sweeps/symdiff_ota.toml gmsweep`, a configuration that includes the cell's, and draws `docs/symdiff_ota_gm.png` with `doc/plots/gm_vs_vdm.tcl`. It needs gnuplot (the Debian package gnuplot-nox), which CI does not install, because CI never draws the plot. `make benches` netlists the sweep deck with the others, so the rebuilt check covers it. `tests/gmplot.test` holds the script's reading of the sweep files, and its range against a hand value on a curve of 1/cosh^2 with the narrower side on either hand.
+The sweep testbench `benches/symdiff_ota/gmsweep.sch` is the dc bench over +/-200 mV in 0.1 mV steps, and it writes the Gm curve of each run to a file. `make gm-plot` runs it at the five corners with `signoff sim signoff/sweeps/symdiff_ota.toml gmsweep`, a configuration that includes the cell's, and draws `doc/symdiff_ota_gm.png` with `doc/plots/gm_vs_vdm.tcl`. It needs gnuplot (the Debian package gnuplot-nox), which CI does not install, because CI never draws the plot. `make benches` netlists the sweep deck with the others, so the rebuilt check covers it. `tests/gmplot.test` holds the script's reading of the sweep files, and its range against a hand value on a curve of 1/cosh^2 with the narrower side on either hand.
 
 To run one bench while you design, use `signoff sim signoff/symdiff_ota.toml dc --corner tt`, and add `--schematic` to simulate the schematic netlist instead of the extracted one.
 
@@ -220,7 +220,7 @@ The closed form takes an nfet's current to go as exp((kappa VG - VS)/Ut), so tha
 
 ## Ratio sweep
 
-`make ratio-sweep` holds the tool's closed form against the circuit away from the committed ratio. It writes the cell with the tool's netlist view at the ratios 1:4, 3:10, 1:3, 2:5, 2:4, 3:5, 2:3 and 7:10 (diffusor to input units, with the committed unit, tails and load), runs the testbench `benches/ratio_sweep/dcspan.sch` on each at the five corners of the specification with plain ngspice, `JOBS` runs at once, and compares the measured band range and Gm0 with the closed form at the fitted nfet kappa and Ut of each corner and with the corrected model at the corner's operating point. The testbench is the dc bench with its span taken from a `.csparam`, set to +/-250 mV in 0.1 mV steps, and it also reports whether each side left the band and how far Gm rose over its zero-input value. The report is `docs/ratio_sweep.md`, with the figures in `docs/ratio_sweep.tsv` and the plot `docs/ratio_sweep.png`, and the runs stay in `build/ratio_sweep/`. In the sweep of commit 321fdae the closed form missed the circuit's range by -56.9 % (1:4 at ff_cold) to +15.3 % (3:10 at ff_hot), and by up to +15.3 % for m from 0.3 to 0.7. The corrected model missed by -2.9 to +4.5 % over all 40 lines, 1:4 included, and its Gm0 by at most +6.7 %, where the closed form's missed by up to -10.0 %. The target needs gnuplot, and `tests/ratio_sweep.test` holds its reading and scoring without running ngspice.
+`make ratio-sweep` holds the tool's closed form against the circuit away from the committed ratio. It writes the cell with the tool's netlist view at the ratios 1:4, 3:10, 1:3, 2:5, 2:4, 3:5, 2:3 and 7:10 (diffusor to input units, with the committed unit, tails and load), runs the testbench `benches/ratio_sweep/dcspan.sch` on each at the five corners of the specification with plain ngspice, `JOBS` runs at once, and compares the measured band range and Gm0 with the closed form at the fitted nfet kappa and Ut of each corner and with the corrected model at the corner's operating point. The testbench is the dc bench with its span taken from a `.csparam`, set to +/-250 mV in 0.1 mV steps, and it also reports whether each side left the band and how far Gm rose over its zero-input value. The report is `doc/ratio_sweep.md`, with the figures in `doc/ratio_sweep.tsv` and the plot `doc/ratio_sweep.png`, and the runs stay in `build/ratio_sweep/`. In the sweep of commit 321fdae the closed form missed the circuit's range by -56.9 % (1:4 at ff_cold) to +15.3 % (3:10 at ff_hot), and by up to +15.3 % for m from 0.3 to 0.7. The corrected model missed by -2.9 to +4.5 % over all 40 lines, 1:4 included, and its Gm0 by at most +6.7 %, where the closed form's missed by up to -10.0 %. The target needs gnuplot, and `tests/ratio_sweep.test` holds its reading and scoring without running ngspice.
 
 ## The low-pass filter
 
@@ -264,7 +264,7 @@ The filter's testbenches are xschem schematics under `benches/gmc_lowpass/`, net
 | ac | AC of 1 V on vin, 1 Hz to 100 kHz at 200 points a decade | `dc_gain_db` at 1 Hz, `fc_hz`, the first point 3.01 dB under it, interpolated in log frequency, and `peaking_db`, the greatest gain less the gain at 1 Hz |
 | thd | 100 mVpp sine at 200 Hz on vin, 5 periods to settle and 5 analysed | `thd_pct`, from a DFT of harmonics 1 to 9 over the 5 periods on a 10 us grid |
 
-`tests/filterbench.test` holds `fc_hz` against an RC stand-in (994.70 against 994.72 Hz), `peaking_db` against a stand-in of Q = 1 (1.24938 against 1.24939 dB), `thd_pct` against stand-ins with a known cubic term (1.03093 %) and square term (1.0 %), and the bias at -20, 27 and 85 C against Ib/2 (T + 273.15)/300.15. A stand-in that never falls 3 dB in the sweep prints no `fc_hz`, so signoff fails the run. `signoff run signoff/gmc_lowpass.toml` runs in CI. Signoff checks DRC, LVS and extraction of the filter's layout (see Filter layout) and runs its benches on the extracted netlist. The figures at every corner, on the schematic and after extraction, are in `docs/gmc_lowpass.md`.
+`tests/filterbench.test` holds `fc_hz` against an RC stand-in (994.70 against 994.72 Hz), `peaking_db` against a stand-in of Q = 1 (1.24938 against 1.24939 dB), `thd_pct` against stand-ins with a known cubic term (1.03093 %) and square term (1.0 %), and the bias at -20, 27 and 85 C against Ib/2 (T + 273.15)/300.15. A stand-in that never falls 3 dB in the sweep prints no `fc_hz`, so signoff fails the run. `signoff run signoff/gmc_lowpass.toml` runs in CI. Signoff checks DRC, LVS and extraction of the filter's layout (see Filter layout) and runs its benches on the extracted netlist. The figures at every corner, on the schematic and after extraction, are in `doc/gmc_lowpass.md`.
 
 The untrimmed prediction spans 862.8 to 1159.8 Hz, against the plan's estimate of 837 to 1168 Hz, so only the two capacitor corners leave the 900 to 1100 Hz window, and a trim of Ib from 0.862 to 1.159 would bring every corner to 1 kHz. `tests/filter.test` holds C1, C2, the unit's capacitance and the realised and predicted cutoffs against hand calculations, and the unit's capacitance against an ngspice AC run of one unit at tt (1.67968 pF from both).
 
@@ -288,13 +288,13 @@ Note that Magic extracts the m4 over each top plate as wiring capacitance to the
 
 The five corners of the specification pair the slow process with the low supply and the fast one with the high supply. `make crossings` runs every bench of both blocks once more at the crossings that the specification's ranges allow, on the extracted netlists. They are ss at -20 C and 1.98 V, ff at 85 C and 1.62 V, and sf and fs at -20 and 85 C with 1.62 and 1.98 V. The filter also runs ff at 85 C with the MiM capacitors high and ss at -20 C with them low, at both supplies. Those corners are defined in `signoff/crossings/symdiff_ota.toml` and `signoff/crossings/gmc_lowpass.toml`. Each file includes its block's own configuration, so every row of the block is judged at the crossings, and the cell's file adds the offset row with its 40 fixed-seed samples at every crossing. CI never runs these files.
 
-The target calls `amiflatgm crossings`, which runs `signoff sim CONFIG BENCH --corner CORNER -j 1` for every bench at every corner of both files, the block's own corners included, at most `JOBS` at once. Each run has its own folder under `build/crossings/BLOCK/CORNER/BENCH`, and every deck runs ngspice on one thread. The tool prints each run as it starts and ends, reads back the figures and verdicts that signoff wrote, and writes `docs/crossings.md` and its plot `docs/crossings.png` with the command and the commit. The report gives every row's figure and its margin to the nearer limit at each crossing, the worst of each row, and the tool's predicted Gm0 and 10 % band range of the cell against the measured ones. A run that fails, a folder without figures and a garbled figure line stop the tool, and so does a miss at a crossing that `signoff/pending` does not list. You need the layouts of `make layout`, signoff, ngspice, gnuplot and git.
+The target calls `amiflatgm crossings`, which runs `signoff sim CONFIG BENCH --corner CORNER -j 1` for every bench at every corner of both files, the block's own corners included, at most `JOBS` at once. Each run has its own folder under `build/crossings/BLOCK/CORNER/BENCH`, and every deck runs ngspice on one thread. The tool prints each run as it starts and ends, reads back the figures and verdicts that signoff wrote, and writes `doc/crossings.md` and its plot `doc/crossings.png` with the command and the commit. The report gives every row's figure and its margin to the nearer limit at each crossing, the worst of each row, and the tool's predicted Gm0 and 10 % band range of the cell against the measured ones. A run that fails, a folder without figures and a garbled figure line stop the tool, and so does a miss at a crossing that `signoff/pending` does not list. You need the layouts of `make layout`, signoff, ngspice, gnuplot and git.
 
 A crossing that misses a row is mended in the design, and the crossing then becomes a corner of the block's own configuration with its reason, so every locked row gates it in CI. A miss that is not mended keeps a row limited to that one corner in the crossing file (for example `cutoff_fs_cold_low`, with `corners = ["fs_cold_low"]`) and a row `amiflatgm:crossings:BLOCK:CORNER` in `signoff/pending` with its figure, while the block's own row goes on gating its own corners. `tests/crossings.test` holds the report's reading, margins, worst figures and predictions against made-up run folders, and checks both crossing files and the committed report.
 
 ## Results
 
-The figures of the extracted cell at the five corners of the specification, with their margins, are in the datasheet `docs/symdiff_ota.md`. They come from the CI run of a fresh clone of commit 8221f15, whose sign-off verdict was SIGNOFF PASS.
+The figures of the extracted cell at the five corners of the specification, with their margins, are in the datasheet `doc/symdiff_ota.md`. They come from the CI run of a fresh clone of commit 8221f15, whose sign-off verdict was SIGNOFF PASS.
 
 ## Planted faults
 
