@@ -305,6 +305,51 @@ test filterbench-op-fail-1 {a missing filter prints no figure} -body {
     failed_on [run_bench op [file join $cases missing_cell.spice]] "unknown subckt"
 } -result 1
 
+# The planted capacitor swap on the real filter, against its hand peaking
+
+# Write the cell and the filter, patched or not, into one file of the run folder
+proc filter_netlist {name {patch ""}} {
+    global run_folder
+    set copy [file join $run_folder $name]
+    file mkdir [file join $copy cells gmc_lowpass]
+    file copy -force cells/gmc_lowpass/gmc_lowpass.spice [file join $copy cells gmc_lowpass]
+    if {$patch ne ""} {
+        if {[auto_execok patch] eq ""} {
+            error "patch is not installed"
+        }
+        exec patch -s -p1 -d $copy < $patch
+    }
+    set path [file join $run_folder $name.spice]
+    set channel [open $path w]
+    puts $channel [slurp cells/symdiff_ota/symdiff_ota.spice]
+    puts $channel [slurp [file join $copy cells gmc_lowpass gmc_lowpass.spice]]
+    close $channel
+    return $path
+}
+
+test filterbench-ac-swap-1 {with C1 and C2 swapped the filter peaks by the hand 3.59 dB of Q = sqrt 2 within 0.1 dB} -body {
+    set log [run_bench ac [filter_netlist swapped tests/faults/capacitor_swap.patch]]
+    set quality [expr {sqrt(24.0 / 12.0)}]
+    set hand [expr {20 * log10($quality / sqrt(1 - 1 / (4 * $quality ** 2)))}]
+    set peaking [figure $log peaking_db]
+    puts "  Q $quality, hand value $hand dB, deck $peaking dB"
+    list [format %.2f $hand] [expr {abs($peaking - $hand) <= 0.1}]
+} -result {3.59 1}
+
+test filterbench-ac-swap-2 {the swap leaves f0, so the half-power point moves out by the hand sqrt 2 within 1 %} -body {
+    # |H|^2 = 1 / 2 at Q = sqrt 2 gives x^4 - 1.5 x^2 - 1 = 0, so x^2 = 2
+    set clean [figure [run_bench ac [filter_netlist clean]] fc_hz]
+    set swapped [figure [run_bench ac [filter_netlist swapped tests/faults/capacitor_swap.patch]] fc_hz]
+    puts "  clean $clean Hz, swapped $swapped Hz, ratio [expr {$swapped / $clean}]"
+    near [expr {$swapped / $clean}] [expr {sqrt(2)}] 0.01
+} -result 1
+
+test filterbench-ac-swap-3 {the clean filter at tt shows no peaking} -body {
+    set peaking [figure [run_bench ac [filter_netlist clean]] peaking_db]
+    puts "  deck $peaking dB"
+    expr {$peaking >= 0 && $peaking < 0.01}
+} -result 1
+
 # Distortion against stand-ins of known harmonics
 
 test filterbench-thd-cubic-1 {a cubic stand-in gives its hand HD3 within 2 %} -body {
