@@ -154,9 +154,11 @@ ratio-sweep-deck:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
 	benches/netlist.sh benches/ratio_sweep/dcspan.sch benches/ratio_sweep/dcspan.spice "make ratio-sweep-deck"
 
+# The filter's stretch misses after extraction must each stand in signoff/pending with its figure
 signoff: layout benches fits point early views filter-views
 	signoff run signoff/$(CELL).toml
 	signoff run signoff/$(FILTER).toml
+	bin/amiflatgm stretch --config signoff/$(FILTER).toml --run build/signoff/$(FILTER)
 
 test:
 	tclsh tests/all.tcl
@@ -164,6 +166,7 @@ test:
 	$(MAKE) layout check-layout benches fits point early views filter-views
 	signoff run signoff/$(CELL).toml
 	signoff run signoff/$(FILTER).toml
+	bin/amiflatgm stretch --config signoff/$(FILTER).toml --run build/signoff/$(FILTER)
 
 # run only the scheme equation tests
 test-equations:

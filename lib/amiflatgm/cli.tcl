@@ -85,6 +85,14 @@ namespace eval ::amiflatgm::cli {
       the layouts of make layout, signoff, ngspice, gnuplot and git, and it
       exits 1 when a run fails or a miss at a crossing is not in
       signoff/pending.}
+    dict set entries stretch {stretch ?--config FILE? ?--run DIR? ?--pending FILE?
+      judges the bounded stretch rows of a block's last sign-off run (DIR,
+      default build/signoff/gmc_lowpass) at every corner of its configuration
+      (FILE, default signoff/gmc_lowpass.toml) against the block's own rows
+      of the pending list (default signoff/pending), amiflatgm:filter:ROW:CORNER
+      for the filter. It exits 1 when a miss is not listed, a listed row meets
+      its window or does not give the run's figure, a row names no stretch
+      row and corner, or a figure is missing or comes from before extraction.}
     dict set entries help {help
       prints the usage of every command. Any command given --help or -h
       prints its own usage and runs nothing.}
@@ -715,6 +723,34 @@ proc ::amiflatgm::cli::crossings {arguments} {
     if {[llength $unlisted]} {
         return -code error "[llength $unlisted] misses are not in signoff/pending: [join $unlisted {; }]"
     }
+}
+
+# Judge the stretch rows of a block's last sign-off run against its own pending rows
+proc ::amiflatgm::cli::stretch {arguments} {
+    variable root
+    set config signoff/gmc_lowpass.toml
+    set run [file join build signoff gmc_lowpass]
+    set pending [file join signoff pending]
+    set given [options $arguments {config run pending}]
+    dict with given {}
+    set values_path [file join $run spec values.csv]
+    foreach name {config run pending values_path} {
+        if {[file pathtype [set $name]] eq "relative"} {
+            set $name [file join $root [set $name]]
+        }
+    }
+
+    set outcome [::amiflatgm::stretch::check [::amiflatgm::crossings::read_config $config] \
+        [::amiflatgm::stretch::read_values $values_path] [::amiflatgm::stretch::read_pending $pending]]
+    foreach line [dict get $outcome lines] {
+        puts "stretch: $line"
+    }
+    set problems [dict get $outcome problems]
+    if {[llength $problems]} {
+        return -code error "[llength $problems] stretch rows disagree with the pending list:\n[join $problems \n]"
+    }
+    set misses [llength [lsearch -all [dict get $outcome lines] "*, missed by *"]]
+    puts "stretch: $misses misses, each listed in the pending list with its figure"
 }
 
 # Print the usage of every command
