@@ -356,6 +356,13 @@ test crossings-report-1 {the report names its command and commit, and marks a mi
         [string match "*The row area comes from the layout*" $text]
 } -result {1 1 1 1 1 1}
 
+test crossings-report-6 {a row of an unbuilt bench is named as such, and a layout row as the layout's} -body {
+    set specs [list {name area figure symdiff_ota.area_um2} {name cutoff_trimmed figure trim.fc_hz} \
+        {name code figure trim.code}]
+    list [::amiflatgm::crossings::other_text [lrange $specs 0 0]] [::amiflatgm::crossings::other_text [lrange $specs 1 1]] \
+        [lindex [::amiflatgm::crossings::other_text $specs] 1]
+} -result {{{The row area comes from the layout, which no bench measures, so these runs leave it out. It is judged in the sign-off run of the block.}} {{The row cutoff_trimmed takes its figure from the bench trim, which is not built yet, so no run measures it.}} {The rows cutoff_trimmed, code take their figures from the bench trim, which is not built yet, so no run measures them.}}
+
 test crossings-report-2 {a miss that is not in the pending list says so} -body {
     set folder [file join $run_folder report]
     set records [::amiflatgm::crossings::read_block $folder block $config]

@@ -246,6 +246,38 @@ proc ::amiflatgm::crossings::other_rows {config} {
     bench_rows $config 0
 }
 
+# Sentences on the rows that no bench of the runs measures
+#
+# A figure named after a block comes from its layout and is judged in the
+# block's sign-off run. Any other names a bench that is not built yet.
+proc ::amiflatgm::crossings::other_text {specs} {
+    variable blocks
+    set layout {}
+    set unbuilt [dict create]
+    foreach spec $specs {
+        set source [lindex [split [dict get $spec figure] .] 0]
+        if {[dict exists $blocks $source]} {
+            lappend layout [dict get $spec name]
+        } else {
+            dict lappend unbuilt $source [dict get $spec name]
+        }
+    }
+    set sentences {}
+    if {[llength $layout] > 1} {
+        lappend sentences "The rows [join $layout {, }] come from the layout, which no bench measures, so these runs leave them out. They are judged in the sign-off run of the block."
+    } elseif {[llength $layout]} {
+        lappend sentences "The row $layout comes from the layout, which no bench measures, so these runs leave it out. It is judged in the sign-off run of the block."
+    }
+    dict for {bench rows} $unbuilt {
+        if {[llength $rows] > 1} {
+            lappend sentences "The rows [join $rows {, }] take their figures from the bench $bench, which is not built yet, so no run measures them."
+        } else {
+            lappend sentences "The row $rows takes its figure from the bench $bench, which is not built yet, so no run measures it."
+        }
+    }
+    return $sentences
+}
+
 # Every run of a block, as {block corner bench}, its own corners first
 #
 # A crossing file that adds no corner, or a block with no bench, would leave
@@ -715,11 +747,8 @@ proc ::amiflatgm::crossings::format_report {results predictions facts} {
             {*}[corner_table $crossings $specs] "" \
             "The block's own corners, from the same run:" "" \
             {*}[corner_table $own $specs]
-        set others [other_rows $config]
-        if {[llength $others]} {
-            lappend lines "" [format "%s no bench measures, so these runs leave %s out. %s judged in the sign-off run of the block." \
-                [expr {[llength $others] > 1 ? "The rows [join [names $others] {, }] come from the layout, which" : "The row [names $others] comes from the layout, which"}] \
-                [expr {[llength $others] > 1 ? "them" : "it"}] [expr {[llength $others] > 1 ? "They are" : "It is"}]]
+        foreach sentence [other_text [other_rows $config]] {
+            lappend lines "" $sentence
         }
     }
 
