@@ -156,28 +156,28 @@ foreach net [list $net_vdd $net_vss $net_in $net_out $net_bias] {
     }
 }
 
-# Split the array into columns, the smaller bank in the middle
+# Split the array into columns, the output's bank in the middle
+# The middle node drops onto the outer columns from both cells and the output
+# onto the middle ones from the gap between them, whichever bank is larger.
 set rows [dict get $rules array_rows]
 set total [llength [concat {*}[dict values $banks]]]
 set columns [expr {$total / $rows}]
-lassign [dict keys $banks] minor major
-if {[llength [dict get $banks $minor]] > [llength [dict get $banks $major]]} {
-    lassign [list $major $minor] minor major
-}
-set minor_columns [expr {[llength [dict get $banks $minor]] / $rows}]
-if {$columns * $rows != $total || $minor_columns * $rows != [llength [dict get $banks $minor]] \
-        || ($columns - $minor_columns) % 2 != 0} {
-    error "[llength [dict get $banks $major]] and [llength [dict get $banks $minor]] units fill no symmetric $rows-row array"
+set outer_net $net_mid
+set inner_net $net_out
+set inner_columns [expr {[llength [dict get $banks $inner_net]] / $rows}]
+if {$columns * $rows != $total || $inner_columns * $rows != [llength [dict get $banks $inner_net]] \
+        || ($columns - $inner_columns) % 2 != 0 || $inner_columns == $columns} {
+    error "[llength [dict get $banks $outer_net]] units on $outer_net and [llength [dict get $banks $inner_net]] on $inner_net fill no symmetric $rows-row array"
 }
 
-# Every row reads A A B B A A with the smaller bank B in the middle columns, so
+# Every row reads A A B B A A with the output's bank B in the middle columns, so
 # both banks share the array's centroid and a gradient in x or y leaves their ratio
-set side [expr {($columns - $minor_columns) / 2}]
+set side [expr {($columns - $inner_columns) / 2}]
 set column_nets {}
 for {set column 0} {$column < $columns} {incr column} {
-    lappend column_nets [expr {$column < $side || $column >= $side + $minor_columns ? $major : $minor}]
+    lappend column_nets [expr {$column < $side || $column >= $side + $inner_columns ? $outer_net : $inner_net}]
 }
-puts "layout: capacitor columns [join [lmap net $column_nets {expr {$net eq $major ? "A" : "B"}}]] ($major A, $minor B)"
+puts "layout: capacitor columns [join [lmap net $column_nets {expr {$net eq $outer_net ? "A" : "B"}}]] ($outer_net A, $inner_net B)"
 
 # Read the cell's own layout
 units internal
@@ -335,14 +335,14 @@ foreach run $runs {
     }
 }
 
-# Join the larger bank's runs below the array, under the middle columns
+# Join the outer runs below the array, under the middle columns
 set bus_low [expr {$array_bottom - $bus_gap}]
-foreach column [lsearch -all -exact $column_nets $major] {
+foreach column [lsearch -all -exact $column_nets $outer_net] {
     set x [expr {[lindex $column_x $column] + $plate_x}]
     paint_rect m4 [expr {$x - $strap}] [expr {$array_bottom + ($py0 - $uy0)}] \
         [expr {$x + $strap}] [expr {$bus_low - $bus_width}]
 }
-set low_x [lmap column [lsearch -all -exact $column_nets $major] {expr {[lindex $column_x $column] + $plate_x}}]
+set low_x [lmap column [lsearch -all -exact $column_nets $outer_net] {expr {[lindex $column_x $column] + $plate_x}}]
 paint_rect m4 [expr {[tcl::mathfunc::min {*}$low_x] - $strap}] [expr {$bus_low - $bus_width}] \
     [expr {[tcl::mathfunc::max {*}$low_x] + $strap}] $bus_low
 
