@@ -1,11 +1,14 @@
 Design review findings
 ======================
 
-This table carries every finding of the design review of the architecture
-(DR1 to DR18) and the findings made while the cell benches, the device fits,
-the sizing, the layout check and the corner crossings were built (P1 to P7).
-The two cases of the second review of the plan are DR13 (crossings that run
-only the op bench) and DR14 (a one-sided target). Severity is high where a
+This table carries the findings of the design review of the architecture
+(DR1 to DR18, and DR23) and the findings made while the cell benches, the
+device fits, the sizing, the layout check, the corner crossings and the
+filter's binding rows were built (P1 to P8). The two cases of the second
+review of the plan are DR13 (crossings that run only the op bench) and DR14
+(a one-sided target). DR19 to DR22 concern the trim, the topology check and
+the release, which are not built yet, so they stand in ``signoff/pending``
+until their parts are built. Severity is high where a
 block out of its specification could be signed off or a met row could never
 pass, medium where a check would mislead but a later check would still catch
 the fault, and low where only the plan is affected.
@@ -88,7 +91,11 @@ model changed.
        792.2 to 1097.1 Hz and needs a trim of 0.912 to 1.262.
      - Test ``filter-sizing-6`` (the prediction at a capacitor corner
        against a hand calculation), the sign-off of the filter in every CI
-       run, and ``doc/gmc_lowpass.md``.
+       run, and ``doc/gmc_lowpass.md``. The two corners that miss stand in
+       ``signoff/pending`` as ``amiflatgm:filter:cutoff:ss_cold`` and
+       ``amiflatgm:filter:cutoff:ss_cold_caphigh`` with their figures,
+       which ``amiflatgm stretch`` holds against the sign-off run in every
+       CI run.
    * - DR7
      - The first steps were far larger than a working session.
      - low
@@ -138,10 +145,16 @@ model changed.
    * - DR11
      - The project's own pending rows are never found stale.
      - medium
-     - The test runner fails an own row whose tests all pass. ``make
-       release`` is not written yet.
-     - Tests ``runner-item-1`` and ``runner-item-2``. Pending as
-       ``amiflatgm:review:DR11`` for ``make release``.
+     - The test runner fails an own row whose tests all pass. The
+       filter's rows of a stretch row at a corner
+       (``amiflatgm:filter:ROW:CORNER``) are held against the figures of
+       the filter's sign-off run by ``amiflatgm stretch``, which
+       ``make test`` runs after it, and a listed row whose corner meets its
+       window fails there. ``make release`` is not written yet.
+     - Tests ``runner-item-1`` and ``runner-item-2``, and
+       ``stretch-listed-2`` (a stale filter row) with the rest of
+       ``tests/stretch.test``. Pending as ``amiflatgm:review:DR11`` for
+       ``make release``.
    * - DR12
      - The guard-ring check was tested only on a removed ring.
      - high
@@ -157,7 +170,7 @@ model changed.
      - high
      - ``make crossings`` runs every bench of the block's configuration
        at every crossing: op, dc, offset (40 samples), gain and gmtool for
-       the cell, ac and thd for the filter, with sf and fs at -20 and
+       the cell, ac, thd and op for the filter, with sf and fs at -20 and
        85 C and at 1.62 and 1.98 V. The filter adds ff at 85 C with the
        capacitors high and ss at -20 C with them low, at both supplies.
      - Tests ``review-DR13-1`` and ``review-DR13-2`` (the plan and the
@@ -168,7 +181,9 @@ model changed.
        (fs, -20 C, 1.62 V) it gave a supply current of 19.08 nA, a range
        of 46 mV, a gain of 45.18 dB and an offset sigma of 2.11 mV. The
        worst range was 44.5 mV (sf, -20 C, 1.62 V), and the worst gain
-       44.26 dB (ff, 85 C, 1.62 V).
+       44.26 dB (ff, 85 C, 1.62 V). The run of commit cbab850 gave the
+       same figures for the cell and met every binding row of the filter
+       at its 14 crossings.
    * - DR14
      - The tool's linear-range target was not one-sided, so the plain pair
        met a 40 mV target with +/-20.4 mV.
@@ -244,6 +259,19 @@ model changed.
      - Test ``review-DR18-1``. In the run of commit 44461a5 the sigma was
        2.10 to 2.18 mV at the 10 crossings, worst 2.18 mV at fs, 85 C and
        1.62 V, and the mean -1.32 to +1.31 mV.
+   * - DR23
+     - Two steps of the plan were each well over three hours of work. The
+       filter's trim held its sizing, schematic, layout, bench and
+       crossings in one step, and the filter's rows held an op bench, a
+       planted fault, ``make release``, LEF views and a merge of the
+       document folders.
+     - low
+     - The work is split into steps that each end in one sign-off or
+       simulation run: the filter's binding rows with their op bench,
+       fault and one document folder, then ``make release`` with the LEF
+       views, the sizing of every scheme, the scheme study, the topology
+       check, the trim on the schematic and the trim in the layout.
+     - None. This is a finding of planning, so no test or run covers it.
    * - P1
      - A follower whose loop is positive (inputs swapped) still has a DC
        operating point, because an equilibrium is found whether it is
@@ -351,6 +379,34 @@ model changed.
        ``:ff_hot_low_caphigh`` and ``:ff_hot_high_caphigh``, each with a
        row limited to its corner in ``signoff/crossings/gmc_lowpass.toml``
        and checked by ``crossings-report-5`` and ``review-DR10-1``.
+   * - P8
+     - The filter's specification had stretch rows only, so signoff could
+       sign nothing off (its spec check stayed open under a ``tool:`` row)
+       and no row held Q or the current. With C1 and C2 swapped the filter
+       has Q = 1.41 and 3.57 dB of peaking at an unchanged f0, and with both
+       tails of one cell open the block draws only the other cell's
+       current, about half, yet both would have met every row that gated
+       anything.
+     - high
+     - The specification now has four binding rows after extraction at
+       all seven corners: passband_gain and peaking from the ac bench, and
+       supply_current and bias_delivered from the op bench
+       ``benches/gmc_lowpass/op.sch``, which measures the current into the
+       block's vdd pin with vin at vdd/2 and the PTAT shared bias ahead of
+       the probe. The planted fault ``capacitor_swap``
+       (``tests/faults/capacitor_swap.patch``) swaps the two banks in the
+       netlist. The layout script puts the output's bank in the middle
+       columns whichever bank is larger, so it draws the swapped netlist as
+       swapped.
+     - The filter's sign-off in the CI run of a fresh clone of commit
+       bbe6033 (SIGNOFF PASS): passband gain -0.0503 to -0.0489 dB, peaking
+       at most 1.2e-05 dB and supply current 32.59 to 48.11 nA at the seven
+       corners, and the fault caught by spec:peaking at 3.562 to 3.579 dB.
+       Tests ``filterbench-ac-swap-1`` to ``-3`` (3.572 dB on the
+       schematic at tt against the hand 3.590 dB of Q = sqrt(2)) and
+       ``filterbench-op-*``. Over the 14 crossings (``make crossings`` on
+       commit cbab850) the worst figures were -0.0541 dB, 5.9e-05 dB,
+       48.19 nA and 32.50 nA.
    * - unit_source_on_vss
      - One unit of the inn input device XM2 with its source on vss instead
        of s2. That unit runs in strong inversion with its gate at vdd/2 and

@@ -282,7 +282,7 @@ The untrimmed prediction spans 862.8 to 1159.8 Hz, against the plan's estimate o
 
 ## Filter layout
 
-`layout/gmc_lowpass.tcl` draws the filter from its netlist, which `netlist::read_block` in `layout/netlist.tcl` reads, and `make layout` runs it after the cell's script. It reads `build/gds/symdiff_ota.gds` and places that cell twice as a subcell, x1 on the left and x2 on the right, above a 6 by 6 array of one `sky130_fd_pr__cap_mim_m3_1` unit from the kit's generator. Every row of the array reads C1 C1 C2 C2 C1 C1, so the 12 units of C2 fill the two middle columns and both capacitors have their centroid at the centre of the array. One m3 sheet on vss joins the bottom plates. The top plates of each column are strapped on m4 and joined by m4 buses above the array, and the C1 columns are joined again below it.
+`layout/gmc_lowpass.tcl` draws the filter from its netlist, which `netlist::read_block` in `layout/netlist.tcl` reads, and `make layout` runs it after the cell's script. It reads `build/gds/symdiff_ota.gds` and places that cell twice as a subcell, x1 on the left and x2 on the right, above a 6 by 6 array of one `sky130_fd_pr__cap_mim_m3_1` unit from the kit's generator. Every row of the array reads C1 C1 C2 C2 C1 C1, so the 12 units of C2 fill the two middle columns and both capacitors have their centroid at the centre of the array. The bank on vout always takes the middle columns, because the output drops onto them from the gap between the cells, so a netlist with C1 and C2 swapped (the planted fault `capacitor_swap`) is drawn as C2 C1 C1 C1 C1 C2. One m3 sheet on vss joins the bottom plates. The top plates of each column are strapped on m4 and joined by m4 buses above the array, and the C1 columns are joined again below it.
 
 The cells keep their own guard rings, and a closed p+ tap ring on vss, 1.5 um outside everything else, surrounds the whole block. An m1 bar above the cells joins their n+ rings on vdd, and one below joins their p+ rings on vss and the block's ring, from which m1 fingers drop onto the m3 sheet. The cell uses metal up to m3, so its signal pins are reached on m4 through a via3 on the top track of each trunk. The output of x2 loops over its top to the gap between the cells, and both nbias tracks drop to one m2 line below the cells. The script prints a bounding box of 193.44 um by 230.78 um (44642 um2).
 
@@ -306,11 +306,13 @@ A crossing that misses a row is mended in the design, and the crossing then beco
 
 ## Results
 
-The figures of the extracted cell at the five corners of the specification, with their margins, are in the datasheet `doc/symdiff_ota.md`. They come from the CI run of a fresh clone of commit 8221f15, whose sign-off verdict was SIGNOFF PASS.
+Every document of the project is in `doc/`: the datasheets, the reports of the crossings and the ratio sweep, their plots, the scripts that draw the plots (`doc/plots/`) and the design review.
+
+The figures of the extracted cell at the five corners of the specification, with their margins, are in the datasheet `doc/symdiff_ota.md`. They come from the CI run of a fresh clone of commit 8221f15, whose sign-off verdict was SIGNOFF PASS. The filter's are in `doc/gmc_lowpass.md`, from the CI run of a fresh clone of commit bbe6033, whose verdict was SIGNOFF PASS on the four binding rows. There the filter draws 32.59 to 48.11 nA from vdd, its gain at 1 Hz is -0.0503 to -0.0489 dB and its peaking at most 1.2e-05 dB, while the untrimmed cutoff misses its stretch window at ss_cold (885.11 Hz) and ss_cold_caphigh (792.23 Hz).
 
 ## Planted faults
 
-The configuration plants six faults in a copy of the project, and each must fail a check that passes without it. The patches are under `tests/faults/`.
+The cell's configuration plants six faults in a copy of the project and the filter's one, and each must fail a check that passes without it. The patches are under `tests/faults/`.
 
 | Fault | Patch | Must fail |
 |---|---|---|
@@ -320,8 +322,9 @@ The configuration plants six faults in a copy of the project, and each must fail
 | mmgr_swap | the tool judges the linear range against 1/MMGR | the equation tests (`make test-equations`) |
 | guard_ring_missing | the p+ guard ring left out of the layout script | the layout check (`make check-layout`), which prints `no closed p+ guard ring around the NMOS devices` |
 | unit_source_on_vss | one unit of XM2 with its source on vss, in the netlist and the layout alike (`tests/cases/review/unit_source_on_vss.patch`, a case of the design review) | spec:dc_gain |
+| capacitor_swap | C1 and C2 swapped in the filter netlist, so the layout follows and Q rises to sqrt(2) at an unchanged f0 | spec:peaking of the filter |
 
-The CI run of a fresh clone of commit 8221f15 caught all six. The diffusor fault gave a linear range of 23 to 32.5 mV, the open tail drain a supply current of 12.56 to 13.28 nA and an LVS mismatch, the missing ring the check's message, and the reconnected unit a gain of -4.24 to +2.73 dB.
+The CI run of a fresh clone of commit 8221f15 caught all six faults of the cell. The diffusor fault gave a linear range of 23 to 32.5 mV, the open tail drain a supply current of 12.56 to 13.28 nA and an LVS mismatch, the missing ring the check's message, and the reconnected unit a gain of -4.24 to +2.73 dB. The CI run of a fresh clone of commit bbe6033 caught the filter's, with a peaking of 3.562 to 3.579 dB against the hand value of 3.59 dB.
 
 ## Design review
 
@@ -329,4 +332,4 @@ The findings of the design review, with their severity and the test or run that 
 
 ## Open items
 
-`signoff/pending` lists every row of the specification that is not met yet and every part that is not built yet. `make test` prints the test misses listed there, and the test runner fails when a listed item already passes. `.ci/run` prints the whole list, every row with its reason, as the last lines of its output before the verdict of the run, whether the run passed or not. `tclsh tests/all.tcl -list` prints it in the same form, and it fails on a list that is missing or garbled.
+`signoff/pending` lists every row of the specification that is not met yet and every part that is not built yet. A stretch row of the filter that misses at a corner of the specification has a row of its own, `amiflatgm:filter:ROW:CORNER`, which `bin/amiflatgm stretch` holds against the last sign-off run. `make test` prints the test misses listed there, and the test runner fails when a listed item already passes. `.ci/run` prints the whole list, every row with its reason, as the last lines of its output before the verdict of the run, whether the run passed or not. `tclsh tests/all.tcl -list` prints it in the same form, and it fails on a list that is missing or garbled.

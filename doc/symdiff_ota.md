@@ -67,7 +67,7 @@ The linear range is read from the dc bench in 0.5 mV steps, so each figure is th
 
 ## Corner crossings
 
-The cell was also run at the ten crossings that the specification's ranges allow: ss at -20 C and 1.98 V, ff at 85 C and 1.62 V, and sf and fs at -20 and 85 C with 1.62 and 1.98 V. `make crossings JOBS=6` on commit 44461a5 ran every bench there on the extracted cell, the offset bench with its 40 samples, and every row was met. The report [Corner crossings](crossings.md) gives each crossing on a line.
+The cell was also run at the ten crossings that the specification's ranges allow: ss at -20 C and 1.98 V, ff at 85 C and 1.62 V, and sf and fs at -20 and 85 C with 1.62 and 1.98 V. `make crossings JOBS=6` on commit 44461a5 ran every bench there on the extracted cell, the offset bench with its 40 samples, and every row was met. `make crossings JOBS=2` on commit cbab850 gave the same figures for the cell. The report [Corner crossings](crossings.md) gives each crossing on a line.
 
 | Row | Worst over the crossings | Crossing | Limit | Margin |
 |---|---|---|---|---|
