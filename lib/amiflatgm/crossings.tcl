@@ -339,20 +339,20 @@ proc ::amiflatgm::crossings::is_stretch {spec} {
     expr {[dict exists $spec stretch] && [dict get $spec stretch]}
 }
 
-# Figures that signoff wrote for one corner, from values.csv
+# Lines of a values.csv that signoff wrote, each as {number row corner value unit netlist}
 #
-# The result maps each row to its value. A line of another shape, a value
-# that is not a number, a corner not asked for and a row given twice are
-# refused.
-proc ::amiflatgm::crossings::read_values {dir path corner} {
-    set lines [lines_of $path "run folder $dir holds no figure ($path is missing)"]
+# The corner is the place of the line without its samples note. A header of
+# another shape, a line of another shape, a place that names no corner and
+# a value that is not a number are refused.
+proc ::amiflatgm::crossings::value_lines {path missing} {
+    set lines [lines_of $path $missing]
     while {[llength $lines] && [lindex $lines end] eq ""} {
         set lines [lrange $lines 0 end-1]
     }
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
         return -code error "garbled figures: $path begins \"[lindex $lines 0]\""
     }
-    set result [dict create]
+    set result {}
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
@@ -361,11 +361,28 @@ proc ::amiflatgm::crossings::read_values {dir path corner} {
             return -code error "garbled figures: $path line $number reads \"$line\""
         }
         lassign $fields row where value unit netlist
-        if {![regexp {^([A-Za-z0-9_]+)(?:, [a-z/0-9]+ of [0-9]+ samples)?$} $where -> place] || $place ne $corner} {
-            return -code error "garbled figures: $path line $number is at \"$where\", not at $corner"
+        if {![regexp {^([A-Za-z0-9_]+)(?:, [a-z/0-9]+ of [0-9]+ samples)?$} $where -> place]} {
+            return -code error "garbled figures: $path line $number is at \"$where\""
         }
         if {![is_number $value]} {
             return -code error "garbled figures: $path line $number gives $row \"$value\""
+        }
+        lappend result [list $number $row $place [expr {double($value)}] $unit $netlist]
+    }
+    return $result
+}
+
+# Figures that signoff wrote for one corner, from values.csv
+#
+# The result maps each row to its value. A line of another shape, a value
+# that is not a number, a corner not asked for and a row given twice are
+# refused.
+proc ::amiflatgm::crossings::read_values {dir path corner} {
+    set result [dict create]
+    foreach record [value_lines $path "run folder $dir holds no figure ($path is missing)"] {
+        lassign $record number row place value
+        if {$place ne $corner} {
+            return -code error "garbled figures: $path line $number is at \"$place\", not at $corner"
         }
         if {[dict exists $result $row]} {
             return -code error "garbled figures: $path gives $row twice"

@@ -1,7 +1,5 @@
 # Stretch rows of a sign-off run
 
-package require csv
-
 namespace eval ::amiflatgm::stretch {
     # The word of each block's own pending rows, amiflatgm:WORD:ROW:CORNER
     variable words {gmc_lowpass filter}
@@ -13,35 +11,15 @@ namespace eval ::amiflatgm::stretch {
 # line of another shape, a value that is not a number and a row given twice
 # at one corner are refused.
 proc ::amiflatgm::stretch::read_values {path} {
-    set lines [::amiflatgm::crossings::lines_of $path "the sign-off run left no figures ($path is missing)"]
-    while {[llength $lines] && [lindex $lines end] eq ""} {
-        set lines [lrange $lines 0 end-1]
-    }
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        return -code error "garbled figures: $path begins \"[lindex $lines 0]\""
-    }
     set result {}
     set seen {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set fields [::csv::split $line]
-        if {[llength $fields] != 5} {
-            return -code error "garbled figures: $path line $number reads \"$line\""
-        }
-        lassign $fields row where value unit netlist
-        if {![regexp {^([A-Za-z0-9_]+)(?:, [a-z/0-9]+ of [0-9]+ samples)?$} $where -> corner]} {
-            return -code error "garbled figures: $path line $number is at \"$where\""
-        }
-        if {![::amiflatgm::crossings::is_number $value]} {
-            return -code error "garbled figures: $path line $number gives $row \"$value\""
-        }
+    foreach record [::amiflatgm::crossings::value_lines $path "the sign-off run left no figures ($path is missing)"] {
+        lassign $record number row corner value unit netlist
         if {"$row $corner" in $seen} {
             return -code error "garbled figures: $path gives $row at $corner twice"
         }
         lappend seen "$row $corner"
-        lappend result [dict create row $row corner $corner value [expr {double($value)}] \
-            unit $unit netlist $netlist]
+        lappend result [dict create row $row corner $corner value $value unit $unit netlist $netlist]
     }
     return $result
 }
