@@ -403,7 +403,8 @@ model changed.
        at most 1.2e-05 dB and supply current 32.59 to 48.11 nA at the seven
        corners, and the fault caught by spec:peaking at 3.562 to 3.579 dB.
        Tests ``filterbench-ac-swap-1`` to ``-3`` (3.572 dB on the
-       schematic at tt against the hand 3.590 dB of Q = sqrt(2)) and
+       schematic at tt against the hand 3.590 dB of Q = sqrt(2), in the
+       CI run of commit 92ff14d) and
        ``filterbench-op-*``. Over the 14 crossings (``make crossings`` on
        commit cbab850) the worst figures were -0.0541 dB, 5.9e-05 dB,
        48.19 nA and 32.50 nA.

@@ -154,10 +154,22 @@ test stretch-input-6 {a block without own stretch rows is refused} -body {
         [values cell [csv_lines 1000 1000]] [pending]
 } -returnCodes error -result {block symdiff_ota has no own pending rows for its stretch rows}
 
+test stretch-input-8 {a configuration without a bounded stretch row has nothing to judge and fails} -body {
+    ::amiflatgm::stretch::check [::amiflatgm::crossings::read_config $cases/no_stretch.toml] \
+        [values bare [csv_lines 1000 1000]] [pending]
+} -returnCodes error -result {configuration of gmc_lowpass has no stretch row with a limit, so there is nothing to judge}
+
+test stretch-listed-6 {the count of listed misses follows the run} -body {
+    set tt {amiflatgm:filter:cutoff:tt {cutoff (stretch) 1100.50 Hz at tt}}
+    set cold {amiflatgm:filter:cutoff:ss_cold {cutoff (stretch) 885.11 Hz at ss_cold}}
+    list [dict get [::amiflatgm::stretch::check $config [values count_two [csv_lines 1100.5 885.114]] [pending {*}$tt {*}$cold]] misses] \
+        [dict get [::amiflatgm::stretch::check $config [values count_none [csv_lines 1000 1000]] [pending]] misses]
+} -result {2 0}
+
 test stretch-input-7 {a pending list line without a reason fails} -body {
     set path [file join $run_folder garbled_pending]
     spit $path "# rows\namiflatgm:filter:trim\n"
-    ::amiflatgm::stretch::read_pending $path
+    ::amiflatgm::crossings::read_pending $path
 } -returnCodes error -match glob -result {pending list * line 2 is not a key and a reason: amiflatgm:filter:trim}
 
 # The command

@@ -741,7 +741,7 @@ proc ::amiflatgm::cli::stretch {arguments} {
     }
 
     set outcome [::amiflatgm::stretch::check [::amiflatgm::crossings::read_config $config] \
-        [::amiflatgm::stretch::read_values $values_path] [::amiflatgm::stretch::read_pending $pending]]
+        [::amiflatgm::stretch::read_values $values_path] [::amiflatgm::crossings::read_pending $pending]]
     foreach line [dict get $outcome lines] {
         puts "stretch: $line"
     }
@@ -749,8 +749,7 @@ proc ::amiflatgm::cli::stretch {arguments} {
     if {[llength $problems]} {
         return -code error "[llength $problems] stretch rows disagree with the pending list:\n[join $problems \n]"
     }
-    set misses [llength [lsearch -all [dict get $outcome lines] "*, missed by *"]]
-    puts "stretch: $misses misses, each listed in the pending list with its figure"
+    puts "stretch: [dict get $outcome misses] misses, each listed in the pending list with its figure"
 }
 
 # Print the usage of every command

@@ -539,16 +539,25 @@ proc ::amiflatgm::crossings::pending_key {block corner} {
     return amiflatgm:crossings:$block:$corner
 }
 
-# Keys of the pending list
-proc ::amiflatgm::crossings::pending_keys {path} {
+# Rows of the pending list, as {key reason} pairs, and their keys alone
+proc ::amiflatgm::crossings::read_pending {path} {
     set result {}
+    set number 0
     foreach line [lines_of $path "pending list $path is missing"] {
+        incr number
         if {[regexp {^\s*(#|$)} $line]} {
             continue
         }
-        lappend result [lindex [regexp -inline {^\S+} $line] 0]
+        if {![regexp {^(\S+)\s+(\S.*)$} $line -> key reason]} {
+            return -code error "pending list $path line $number is not a key and a reason: $line"
+        }
+        lappend result [list $key $reason]
     }
     return $result
+}
+
+proc ::amiflatgm::crossings::pending_keys {path} {
+    lmap row [read_pending $path] {lindex $row 0}
 }
 
 # Tool's figures and errors at every record of the cell

@@ -24,23 +24,6 @@ proc ::amiflatgm::stretch::read_values {path} {
     return $result
 }
 
-# Rows of a pending list, as {key reason} pairs
-proc ::amiflatgm::stretch::read_pending {path} {
-    set result {}
-    set number 0
-    foreach line [::amiflatgm::crossings::lines_of $path "pending list $path is missing"] {
-        incr number
-        if {[regexp {^\s*(#|$)} $line]} {
-            continue
-        }
-        if {![regexp {^(\S+)\s+(\S.*)$} $line -> key reason]} {
-            return -code error "pending list $path line $number is not a key and a reason: $line"
-        }
-        lappend result [list $key $reason]
-    }
-    return $result
-}
-
 # A figure as the pending list gives it, two decimals and the unit
 proc ::amiflatgm::stretch::figure_text {value unit} {
     return "[format %.2f $value] $unit"
@@ -48,7 +31,8 @@ proc ::amiflatgm::stretch::figure_text {value unit} {
 
 # Judge every bounded stretch row of a block at every corner against its own pending rows
 #
-# The result holds lines, one a row and corner, and problems. A miss that no
+# The result holds lines, one a row and corner, problems and the count of
+# listed misses. A miss that no
 # row lists, a listed row whose figure meets its window (a stale row), a
 # listed row whose reason does not give the run's figure, a row of no
 # bounded stretch row or corner, a figure from before extraction and a
@@ -64,6 +48,7 @@ proc ::amiflatgm::stretch::check {config values pending} {
     set corners [::amiflatgm::crossings::names [dict get $config corners]]
     set lines {}
     set problems {}
+    set misses 0
 
     # Own rows of the block, by key
     set listed [dict create]
@@ -81,6 +66,9 @@ proc ::amiflatgm::stretch::check {config values pending} {
                 && ([dict exists $spec min] || [dict exists $spec max])} {
             dict set bounded [dict get $spec name] $spec
         }
+    }
+    if {![dict size $bounded]} {
+        return -code error "configuration of $block has no stretch row with a limit, so there is nothing to judge"
     }
     set found [dict create]
     foreach record $values {
@@ -135,6 +123,7 @@ proc ::amiflatgm::stretch::check {config values pending} {
             if {[string first $text [dict get $listed $key]] < 0} {
                 lappend problems "$key does not give the run's figure $text"
             }
+            incr misses
             lappend lines "$name at $corner $text, missed by $shortfall $unit ($window), listed as $key"
         }
     }
@@ -150,5 +139,5 @@ proc ::amiflatgm::stretch::check {config values pending} {
             lappend problems "$key names no bounded stretch row and corner of $block"
         }
     }
-    return [dict create lines $lines problems $problems]
+    return [dict create lines $lines problems $problems misses $misses]
 }

@@ -276,7 +276,7 @@ In the op bench the PTAT source of the shared bias hangs on the supply ahead of 
 
 The cutoff, the trimmed cutoff and the THD are stretch rows. signoff prints a stretch row's miss as a note and signs the block off on its binding rows, so each stretch miss at a corner is listed as a row of its own, `amiflatgm:filter:ROW:CORNER`, with its figure. After the filter's sign-off, `make test` runs `bin/amiflatgm stretch`, which reads the run's `build/signoff/gmc_lowpass/spec/values.csv` and fails when a miss has no row, when a listed row now meets its window (a stale row), when a row does not give the run's figure to two decimals, or when a figure is missing or comes from the schematic. A stretch row that no bench measures yet, such as `cutoff_trimmed`, must be named as `row NAME` by an own row, here `amiflatgm:filter:trim`. `tests/stretch.test` holds the command on made-up runs, with figures at and just past each limit.
 
-`tests/filterbench.test` holds `fc_hz` against an RC stand-in (994.70 against 994.72 Hz), `peaking_db` against a stand-in of Q = 1 (1.24938 against 1.24939 dB), `thd_pct` against stand-ins with a known cubic term (1.03093 %) and square term (1.0 %), `idd_na` against an 18 Mohm stand-in (100 nA, with the bias current left out), and the bias at -20, 27 and 85 C against Ib/2 (T + 273.15)/300.15. It also runs the ac bench on the real filter at tt with C1 and C2 swapped by the planted fault's patch: the peaking is 3.572 dB against the hand value of 3.590 dB for Q = sqrt(2), and the half-power point moves out by 1.4133 against the hand sqrt(2), because f0 is unchanged. A stand-in that never falls 3 dB in the sweep prints no `fc_hz`, so signoff fails the run. `signoff run signoff/gmc_lowpass.toml` runs in CI. Signoff checks DRC, LVS and extraction of the filter's layout (see Filter layout) and runs its benches on the extracted netlist. The figures at every corner, on the schematic and after extraction, are in `doc/gmc_lowpass.md`.
+`tests/filterbench.test` holds `fc_hz` against an RC stand-in (994.70 against 994.72 Hz), `peaking_db` against a stand-in of Q = 1 (1.24938 against 1.24939 dB), `thd_pct` against stand-ins with a known cubic term (1.03093 %) and square term (1.0 %), `idd_na` against an 18 Mohm stand-in (100 nA, with the bias current left out, in the CI run of commit 92ff14d), and the bias at -20, 27 and 85 C against Ib/2 (T + 273.15)/300.15. It also runs the ac bench on the real filter at tt with C1 and C2 swapped by the planted fault's patch. In the CI run of commit 92ff14d the peaking was 3.572 dB against the hand value of 3.590 dB for Q = sqrt(2), and the half-power point moved out by 1.4133 against the hand sqrt(2), because f0 is unchanged. A stand-in that never falls 3 dB in the sweep prints no `fc_hz`, so signoff fails the run. `signoff run signoff/gmc_lowpass.toml` runs in CI. Signoff checks DRC, LVS and extraction of the filter's layout (see Filter layout) and runs its benches on the extracted netlist. The figures at every corner, on the schematic and after extraction, are in `doc/gmc_lowpass.md`.
 
 The untrimmed prediction spans 862.8 to 1159.8 Hz, against the plan's estimate of 837 to 1168 Hz, so only the two capacitor corners leave the 900 to 1100 Hz window, and a trim of Ib from 0.862 to 1.159 would bring every corner to 1 kHz. `tests/filter.test` holds C1, C2, the unit's capacitance and the realised and predicted cutoffs against hand calculations, and the unit's capacitance against an ngspice AC run of one unit at tt (1.67968 pF from both).
 

@@ -1,6 +1,6 @@
 # gmc_lowpass
 
-`gmc_lowpass` is a second-order gm-C low-pass built from two `symdiff_ota` transconductors and two MiM capacitor arrays, with a Butterworth response (Q = 0.707) and a 1 kHz cutoff at 20 nA of bias. It draws 32.6 to 48.1 nA from vdd, has no peaking and a gain of -0.05 dB at 1 Hz, and passes a 100 mVpp input with a total harmonic distortion under 0.2 % at every corner. The filter is sized by the tool (`amiflatgm filter`) from the cell's predicted Gm0, and its layout places two copies of the cell's own layout above a 6 by 6 array of MiM units. It is signed off after extraction, with DRC and LVS clean, and its area is 44748 um2 (a bounding box of 193.44 um by 230.78 um as Magic writes it).
+`gmc_lowpass` is a second-order gm-C low-pass built from two `symdiff_ota` transconductors and two MiM capacitor arrays, with a Butterworth response (Q = 0.707) and a 1 kHz cutoff at 20 nA of bias. After extraction it draws 32.6 to 48.1 nA from vdd, has no peaking and a gain of -0.05 dB at 1 Hz, and passes a 100 mVpp input with a total harmonic distortion under 0.2 % at every corner (the sign-off in the CI run of commit bbe6033, below). The filter is sized by the tool (`amiflatgm filter`) from the cell's predicted Gm0, and its layout places two copies of the cell's own layout above a 6 by 6 array of MiM units. It is signed off after extraction, with DRC and LVS clean, and its area is 44748 um2 (a bounding box of 193.44 um by 230.78 um as Magic writes it).
 
 x1 drives n1 from vin and vout, and x2 drives vout from n1 and vout. C1 loads n1 and C2 loads vout, both with their bottom plates on vss. The transfer function is 1 / (1 + s C1/Gm + s^2 C1 C2/Gm^2), so f0 = Gm / (2 pi sqrt(C1 C2)) and Q = sqrt(C2/C1).
 
@@ -106,7 +106,7 @@ The capacitors keep their present size. Over all 21 corners and crossings the cu
 
 ## Planted fault
 
-The sign-off plants one fault of its own in a copy of the project. `tests/faults/capacitor_swap.patch` swaps C1 and C2 in the netlist, and `make layout` draws the swapped netlist, so C2's 12 units load n1 and C1's 24 units load vout. That gives Q = sqrt(2) at an unchanged f0 and, by hand, a peaking of 20 log10(Q / sqrt(1 - 1/(4 Q^2))) = 3.59 dB. The peaking row must fail. In the CI run of commit bbe6033 it did, with 3.562 to 3.579 dB at the seven corners after extraction. On the schematic at tt the ac bench gives 3.572 dB, and its half-power point moves out by 1.4133 against the hand sqrt(2) (`tests/filterbench.test`).
+The sign-off plants one fault of its own in a copy of the project. `tests/faults/capacitor_swap.patch` swaps C1 and C2 in the netlist, and `make layout` draws the swapped netlist, so C2's 12 units load n1 and C1's 24 units load vout. That gives Q = sqrt(2) at an unchanged f0 and, by hand, a peaking of 20 log10(Q / sqrt(1 - 1/(4 Q^2))) = 3.59 dB. The peaking row must fail. In the CI run of commit bbe6033 it did, with 3.562 to 3.579 dB at the seven corners after extraction. On the schematic at tt the ac bench gives 3.572 dB, and its half-power point moves out by 1.4133 against the hand sqrt(2) (`tests/filterbench.test` in the CI run of commit 92ff14d).
 
 ## Performance on the schematic
 
