@@ -14,7 +14,7 @@ SWEEP_DECKS = $(SWEEPS:%=build/benches/$(CELL)/%.spice)
 FILTER = gmc_lowpass
 FILTER_DECKS = $(patsubst benches/$(FILTER)/%.sch,build/benches/$(FILTER)/%.spice,$(wildcard benches/$(FILTER)/*.sch))
 
-.PHONY: all test test-equations time-schemes layout check-layout benches decks sweep-decks gm-plot ratio-sweep ratio-sweep-deck crossings fits fit-table point point-table early early-table views cell filter-views filter-cell filter-plots signoff clean
+.PHONY: all test test-equations time-schemes layout lef check-layout benches decks sweep-decks gm-plot ratio-sweep ratio-sweep-deck crossings fits fit-table point point-table early early-table views cell filter-views filter-cell filter-plots signoff clean
 
 all: layout benches signoff
 
@@ -32,6 +32,17 @@ build/gds/$(FILTER).gds: layout/$(FILTER).tcl layout/netlist.tcl layout/draw.tcl
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
 	mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$(FILTER).tcl < /dev/null
+	test -s $@
+
+# write the LEF abstract of each block from its GDS
+LEFS = build/lef/$(CELL).lef build/lef/$(FILTER).lef
+
+lef: $(LEFS)
+
+build/lef/%.lef: build/gds/%.gds layout/lef.tcl
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	mkdir -p build/lef
+	LEF_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl < /dev/null
 	test -s $@
 
 # check the guard rings, the matched pairs and the row-end dummies of the cell, alone and in the filter
@@ -155,15 +166,15 @@ ratio-sweep-deck:
 	benches/netlist.sh benches/ratio_sweep/dcspan.sch benches/ratio_sweep/dcspan.spice "make ratio-sweep-deck"
 
 # The filter's stretch misses after extraction must each stand in signoff/pending with its figure
-signoff: layout benches fits point early views filter-views
+signoff: layout lef benches fits point early views filter-views
 	signoff run signoff/$(CELL).toml
 	signoff run signoff/$(FILTER).toml
 	bin/amiflatgm stretch --config signoff/$(FILTER).toml --run build/signoff/$(FILTER)
 
 test:
 	tclsh tests/all.tcl
-	rm -rf build/gds build/benches build/fit build/views
-	$(MAKE) layout check-layout benches fits point early views filter-views
+	rm -rf build/gds build/lef build/benches build/fit build/views
+	$(MAKE) layout lef check-layout benches fits point early views filter-views
 	signoff run signoff/$(CELL).toml
 	signoff run signoff/$(FILTER).toml
 	bin/amiflatgm stretch --config signoff/$(FILTER).toml --run build/signoff/$(FILTER)
