@@ -14,7 +14,7 @@ SWEEP_DECKS = $(SWEEPS:%=build/benches/$(CELL)/%.spice)
 FILTER = gmc_lowpass
 FILTER_DECKS = $(patsubst benches/$(FILTER)/%.sch,build/benches/$(FILTER)/%.spice,$(wildcard benches/$(FILTER)/*.sch))
 
-.PHONY: all test test-equations time-schemes layout lef check-layout benches decks sweep-decks gm-plot ratio-sweep ratio-sweep-deck crossings fits fit-table point point-table early early-table views cell filter-views filter-cell filter-plots signoff clean
+.PHONY: all test test-equations time-schemes layout lef check-layout benches decks sweep-decks gm-plot ratio-sweep ratio-sweep-deck crossings fits fit-table point point-table early early-table views cell filter-views filter-cell filter-plots signoff release clean
 
 all: layout benches signoff
 
@@ -170,6 +170,17 @@ signoff: layout lef benches fits point early views filter-views
 	signoff run signoff/$(CELL).toml
 	signoff run signoff/$(FILTER).toml
 	bin/amiflatgm stretch --config signoff/$(FILTER).toml --run build/signoff/$(FILTER)
+
+# cut a release of both blocks into build/release, refused while a row of signoff/pending stands
+# Both sign-off runs go on past a failure, so that the release names every reason at once.
+# Each old report is removed first, so that a run that writes none is never read as passed.
+release:
+	bin/amiflatgm release --stage tree
+	$(MAKE) layout lef benches fits point early views filter-views
+	rm -f build/signoff/$(CELL)/report.json build/signoff/$(FILTER)/report.json
+	-signoff run signoff/$(CELL).toml --release
+	-signoff run signoff/$(FILTER).toml --release
+	bin/amiflatgm release
 
 test:
 	tclsh tests/all.tcl

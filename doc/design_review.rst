@@ -2,13 +2,13 @@ Design review findings
 ======================
 
 This table carries the findings of the design review of the architecture
-(DR1 to DR18, and DR23) and the findings made while the cell benches, the
-device fits, the sizing, the layout check, the corner crossings and the
+(DR1 to DR18, DR22 and DR23) and the findings made while the cell benches,
+the device fits, the sizing, the layout check, the corner crossings and the
 filter's binding rows were built (P1 to P8). The two cases of the second
 review of the plan are DR13 (crossings that run only the op bench) and DR14
-(a one-sided target). DR19 to DR22 concern the trim, the topology check and
-the release, which are not built yet, so they stand in ``signoff/pending``
-until their parts are built. Severity is high where a
+(a one-sided target). DR19 to DR21 concern the trim and the topology check,
+which are not built yet, so they stand in ``signoff/pending`` until their
+parts are built. Severity is high where a
 block out of its specification could be signed off or a met row could never
 pass, medium where a check would mislead but a later check would still catch
 the fault, and low where only the plan is affected.
@@ -150,11 +150,17 @@ model changed.
        (``amiflatgm:filter:ROW:CORNER``) are held against the figures of
        the filter's sign-off run by ``amiflatgm stretch``, which
        ``make test`` runs after it, and a listed row whose corner meets its
-       window fails there. ``make release`` is not written yet.
-     - Tests ``runner-item-1`` and ``runner-item-2``, and
+       window fails there. ``make release`` refuses while any row of
+       ``signoff/pending`` stands, names each one, and lets a row stand
+       only as DR22 allows. It refuses a tree with uncommitted changes as
+       well, so a row cannot be dropped from the list for a release
+       alone.
+     - Tests ``runner-item-1`` and ``runner-item-2``,
        ``stretch-listed-2`` (a stale filter row) with the rest of
-       ``tests/stretch.test``. Pending as ``amiflatgm:review:DR11`` for
-       ``make release``.
+       ``tests/stretch.test``, and ``review-DR11-1`` to ``review-DR11-3``
+       (every row of the committed list named in a copy of the project,
+       an own row without a figure, a row of sign-off's own) with the
+       rest of ``tests/release.test``.
    * - DR12
      - The guard-ring check was tested only on a removed ring.
      - high
@@ -259,6 +265,27 @@ model changed.
      - Test ``review-DR18-1``. In the run of commit 44461a5 the sigma was
        2.10 to 2.18 mV at the 10 crossings, worst 2.18 mV at fs, 85 C and
        1.62 V, and the mean -1.32 to +1.31 mV.
+   * - DR22
+     - ``make release`` could never run. The untrimmed cutoff is out of
+       reach by analysis, so its own rows stand for good, and the locked
+       cutoff row has no ``out_of_reach`` list that a release could read.
+     - high
+     - The mark is the specification's. ``make release`` (``amiflatgm
+       release``) accepts a stretch row ``amiflatgm:filter:ROW:CORNER`` or
+       a crossing row ``amiflatgm:crossings:BLOCK:CORNER`` only when the
+       row ROW of the specification, never one of the project's own
+       configuration, carries an ``out_of_reach`` list, every record it
+       names is committed, the figure still misses its window, and the
+       pending row gives the figure of the last run to two decimals: the
+       release's sign-off run for a stretch row, the run under
+       ``build/crossings`` for a crossing row. Every other row refuses the
+       release.
+     - Tests ``review-DR22-1`` to ``review-DR22-12`` in copies of the
+       project: a row accepted with its three records, a missing record,
+       an ignored record, a figure a hundredth above or below, no list, a
+       list in the project's own configuration, a stale row, a figure from
+       the schematic, garbled figures, a crossing row accepted and refused
+       against its run, a missing run and a corner that is no crossing.
    * - DR23
      - Two steps of the plan were each well over three hours of work. The
        filter's trim held its sizing, schematic, layout, bench and

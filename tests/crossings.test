@@ -139,6 +139,14 @@ foreach {number file message} {
     } -returnCodes error -match glob -result $message
 }
 
+test crossings-config-11 {a list over several lines reads as one, its comments and blank lines dropped} -body {
+    ::amiflatgm::crossings::read_toml $cases/long_list.toml
+} -result {{top {} {}} {array spec {name cutoff out_of_reach {doc/attempts/first.md doc/attempts/second.md doc/attempts/third.md} min 900}}}
+
+test crossings-config-12 {a list that is never closed fails} -body {
+    ::amiflatgm::crossings::read_toml $cases/open_list.toml
+} -returnCodes error -match glob -result {garbled configuration: the list of */open_list.toml line 4 is never closed}
+
 test crossings-config-7 {a corner defined in the block and again in the crossing file fails} -setup {
     spit $run_folder/again.toml "include = \"$cases/block.toml\"\n\n\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\n"
 } -body {

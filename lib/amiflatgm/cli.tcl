@@ -93,6 +93,19 @@ namespace eval ::amiflatgm::cli {
       for the filter. It exits 1 when a miss is not listed, a listed row meets
       its window or does not give the run's figure, a row names no stretch
       row and corner, or a figure is missing or comes from before extraction.}
+    dict set entries release {release ?--root DIR? ?--out DIR? ?--stage tree|all?
+      cuts a release of both blocks from the project at DIR (default this
+      one) into OUT (default build/release under DIR): the folder
+      amiflatgm-VERSION, VERSION being git describe --always, with each
+      block's GDS, LEF, schematic and extracted netlists, symbol, schematic,
+      parameter file and datasheet and a manifest of their SHA-256 sums,
+      and its tarball. It reads each block's last sign-off run, which must
+      be a SIGNOFF PASS of signoff run --release, and refuses on a tree with
+      uncommitted changes, a missing view or any row of signoff/pending. A
+      stretch or crossing row may stand only when its row of the
+      specification carries an out_of_reach list whose records are all
+      committed and the row gives the last run's figure. --stage tree looks
+      at the tree alone. It exits 1 and names every reason when it refuses.}
     dict set entries help {help
       prints the usage of every command. Any command given --help or -h
       prints its own usage and runs nothing.}
@@ -750,6 +763,46 @@ proc ::amiflatgm::cli::stretch {arguments} {
         return -code error "[llength $problems] stretch rows disagree with the pending list:\n[join $problems \n]"
     }
     puts "stretch: [dict get $outcome misses] misses, each listed in the pending list with its figure"
+}
+
+# Cut a release, or name everything that stops one
+proc ::amiflatgm::cli::release {arguments} {
+    variable root
+    set project $root
+    set stage all
+    set given [options $arguments {root out stage}]
+    if {[dict exists $given root]} {
+        set project [file normalize [dict get $given root]]
+    }
+    if {[dict exists $given stage]} {
+        set stage [dict get $given stage]
+    }
+    if {$stage ni {tree all}} {
+        return -code error "unknown stage \"$stage\", expected tree or all"
+    }
+    set out [file join $project build release]
+    if {[dict exists $given out]} {
+        set out [file normalize [dict get $given out]]
+    }
+
+    set outcome [::amiflatgm::release::judge $project $stage]
+    foreach line [dict get $outcome lines] {
+        puts "release: $line"
+    }
+    set problems [dict get $outcome problems]
+    if {[llength $problems]} {
+        foreach problem $problems {
+            puts "release: refused, $problem"
+        }
+        set count [llength $problems]
+        return -code error "release refused, [expr {$count == 1 ? "1 reason" : "$count reasons"}] given above"
+    }
+    if {$stage eq "tree"} {
+        return
+    }
+    set written [::amiflatgm::release::write $project $out [dict get $outcome files]]
+    puts "release: wrote [dict get $written folder] with [expr {[llength [dict get $outcome files]] / 3}] views and its manifest"
+    puts "release: wrote [dict get $written tarball], SHA-256 [dict get $written sha256]"
 }
 
 # Print the usage of every command

@@ -116,9 +116,28 @@ proc ::amiflatgm::crossings::read_toml {path} {
     set lines [lines_of $path "configuration $path is missing"]
     set sections [list [list top "" [dict create]]]
     set number 0
+    set open ""
     foreach line $lines {
         incr number
         set line [string trim $line]
+
+        # Join the lines of a list that runs on, up to its closing bracket
+        if {$open ne ""} {
+            if {$line eq "" || [string index $line 0] eq "#"} {
+                continue
+            }
+            append open " " [code_of $line]
+            if {![list_open $open]} {
+                set line $open
+                set open ""
+            } else {
+                continue
+            }
+        } elseif {[regexp {^[A-Za-z0-9_]+\s*=\s*\[} $line] && [list_open $line]} {
+            set open [code_of $line]
+            set start $number
+            continue
+        }
         set where "$path line $number"
         if {$line eq "" || [string index $line 0] eq "#"} {
             continue
@@ -141,19 +160,68 @@ proc ::amiflatgm::crossings::read_toml {path} {
         dict set values $key [value $text $where]
         lset sections end [list $kind $name $values]
     }
+    if {$open ne ""} {
+        return -code error "garbled configuration: the list of $path line $start is never closed"
+    }
     return $sections
+}
+
+# A line up to its comment, outside strings
+proc ::amiflatgm::crossings::code_of {line} {
+    set quoted 0
+    set previous ""
+    set index 0
+    foreach char [split $line ""] {
+        if {$quoted} {
+            if {$char eq "\"" && $previous ne "\\"} {
+                set quoted 0
+            }
+        } elseif {$char eq "\""} {
+            set quoted 1
+        } elseif {$char eq "#"} {
+            return [string trimright [string range $line 0 $index-1]]
+        }
+        set previous $char
+        incr index
+    }
+    return $line
+}
+
+# Whether a line opens a list that it does not close, outside strings and comments
+proc ::amiflatgm::crossings::list_open {line} {
+    set depth 0
+    set quoted 0
+    set previous ""
+    foreach char [split [code_of $line] ""] {
+        if {$quoted} {
+            if {$char eq "\"" && $previous ne "\\"} {
+                set quoted 0
+            }
+        } elseif {$char eq "\""} {
+            set quoted 1
+        } elseif {$char eq "\["} {
+            incr depth
+        } elseif {$char eq "\]"} {
+            incr depth -1
+        }
+        set previous $char
+    }
+    expr {$depth > 0}
 }
 
 # Corners, benches and rows of a configuration and every file it includes
 #
-# Paths are the project's, relative to root. Each corner and row carries own,
-# set when the top file itself defines it.
-proc ::amiflatgm::crossings::read_config {path {depth 0}} {
+# Paths are relative to base, the project's root unless another is given.
+# Each corner and row carries own, set when the top file itself defines it.
+proc ::amiflatgm::crossings::read_config {path {depth 0} {base ""}} {
     variable root
+    if {$base eq ""} {
+        set base $root
+    }
     if {$depth > 8} {
         return -code error "configuration $path includes too deeply"
     }
-    set full [expr {[file pathtype $path] eq "relative" ? [file join $root $path] : $path}]
+    set full [expr {[file pathtype $path] eq "relative" ? [file join $base $path] : $path}]
     set result [dict create name [file rootname [file tail $path]] corners {} benches {} specs {}]
     set sections [read_toml $full]
     set included {}
@@ -171,7 +239,7 @@ proc ::amiflatgm::crossings::read_config {path {depth 0}} {
 
     # Take the included files first, in order
     foreach inner $included {
-        set found [read_config $inner [expr {$depth + 1}]]
+        set found [read_config $inner [expr {$depth + 1}] $base]
         foreach key {corners benches specs} {
             dict set result $key [concat [dict get $result $key] [lmap item [dict get $found $key] {
                 dict replace $item own 0

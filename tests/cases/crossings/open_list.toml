@@ -1,0 +1,6 @@
+# Configuration of the crossing report tests with a list that is never closed
+[[spec]]
+name = "cutoff"
+out_of_reach = [
+    "doc/attempts/first.md",
+min = 900

@@ -13,7 +13,7 @@ Run both commands from the top of the repository.
 | `make` | draws the cell and filter layouts, netlists the testbenches and runs sign-off on the cell and on the filter |
 | `make test` | runs the tests, rebuilds the fits, the operating points, the output conductances, the views of the cell and the filter, the layout and the bench decks from source, runs sign-off on the cell and on the filter, and holds the filter's stretch misses against `signoff/pending` |
 
-Other targets are `make test-equations` (runs only the scheme equation tests), `make time-schemes` (times the scheme table), `make layout` (writes `build/gds/symdiff_ota.gds` and then `build/gds/gmc_lowpass.gds`), `make check-layout` (checks its guard rings, matched pairs and dummies), `make gm-plot` (sweeps Gm against the differential input at every corner and draws the datasheet's plot, outside CI), `make fits` (fits the devices into `build/fit/fits.tsv`, `JOBS` runs at once, 2 by default), `make fit-table` (copies that table over the committed one), `make point` (measures the operating point of the input-side nfet into `build/fit/point.tsv`), `make point-table` (copies that table over the committed one), `make early` (measures the output conductances into `build/fit/early.tsv`), `make early-table` (copies that table over the committed one), `make views` (sizes the cell into `build/views/symdiff_ota/`), `make cell` (copies those views over `cells/symdiff_ota/`), `make filter-views` (sizes the filter into `build/views/gmc_lowpass/`), `make filter-cell` (copies those views over `cells/gmc_lowpass/`), `make filter-plots` (draws the filter's Bode plot from its last sign-off run and a picture of its layout), `make ratio-sweep` (measures the 10 % band range at eight diffusor ratios against the tool, outside CI), `make ratio-sweep-deck` (netlists its testbench over the committed deck), `make crossings` (runs every bench of both blocks at the corner crossings and writes `doc/crossings.md`, `JOBS` runs at once, outside CI), `make benches` (netlists the xschem testbenches into `build/benches/`), `make decks` (copies those decks over the committed ones after you edit a testbench or the cell) and `make clean`.
+Other targets are `make test-equations` (runs only the scheme equation tests), `make time-schemes` (times the scheme table), `make layout` (writes `build/gds/symdiff_ota.gds` and then `build/gds/gmc_lowpass.gds`), `make lef` (writes the LEF abstract of each block to `build/lef/`), `make release` (cuts a release, see Releases), `make check-layout` (checks its guard rings, matched pairs and dummies), `make gm-plot` (sweeps Gm against the differential input at every corner and draws the datasheet's plot, outside CI), `make fits` (fits the devices into `build/fit/fits.tsv`, `JOBS` runs at once, 2 by default), `make fit-table` (copies that table over the committed one), `make point` (measures the operating point of the input-side nfet into `build/fit/point.tsv`), `make point-table` (copies that table over the committed one), `make early` (measures the output conductances into `build/fit/early.tsv`), `make early-table` (copies that table over the committed one), `make views` (sizes the cell into `build/views/symdiff_ota/`), `make cell` (copies those views over `cells/symdiff_ota/`), `make filter-views` (sizes the filter into `build/views/gmc_lowpass/`), `make filter-cell` (copies those views over `cells/gmc_lowpass/`), `make filter-plots` (draws the filter's Bode plot from its last sign-off run and a picture of its layout), `make ratio-sweep` (measures the 10 % band range at eight diffusor ratios against the tool, outside CI), `make ratio-sweep-deck` (netlists its testbench over the committed deck), `make crossings` (runs every bench of both blocks at the corner crossings and writes `doc/crossings.md`, `JOBS` runs at once, outside CI), `make benches` (netlists the xschem testbenches into `build/benches/`), `make decks` (copies those decks over the committed ones after you edit a testbench or the cell) and `make clean`.
 
 ## Tools
 
@@ -303,6 +303,27 @@ The five corners of the specification pair the slow process with the low supply 
 The target calls `amiflatgm crossings`, which runs `signoff sim CONFIG BENCH --corner CORNER -j 1` for every bench at every corner of both files, the block's own corners included, at most `JOBS` at once. Each run has its own folder under `build/crossings/BLOCK/CORNER/BENCH`, and every deck runs ngspice on one thread. The tool prints each run as it starts and ends, reads back the figures and verdicts that signoff wrote, and writes `doc/crossings.md` and its plot `doc/crossings.png` with the command and the commit. The report gives every row's figure and its margin to the nearer limit at each crossing, the worst of each row, and the tool's predicted Gm0 and 10 % band range of the cell against the measured ones. A run that fails, a folder without figures and a garbled figure line stop the tool, and so does a miss at a crossing that `signoff/pending` does not list. You need the layouts of `make layout`, signoff, ngspice, gnuplot and git.
 
 A crossing that misses a row is mended in the design, and the crossing then becomes a corner of the block's own configuration with its reason, so every locked row gates it in CI. A miss that is not mended keeps a row limited to that one corner in the crossing file (for example `cutoff_fs_cold_low`, with `corners = ["fs_cold_low"]`) and a row `amiflatgm:crossings:BLOCK:CORNER` in `signoff/pending` with its figure, while the block's own row goes on gating its own corners. `tests/crossings.test` holds the report's reading, margins, worst figures and predictions against made-up run folders, and checks both crossing files and the committed report.
+
+## Releases
+
+`make lef` runs `layout/lef.tcl` in Magic on each block's GDS and writes `build/lef/symdiff_ota.lef` and `build/lef/gmc_lowpass.lef`. Each abstract has the block's size and its pins on the metal and at the place of its port labels, and every other shape on li1 and metal is covered by an obstruction, so a digital floor plan can place the block as one piece. Both sign-off configurations hand the abstracts to signoff's lef check, which `make test` runs.
+
+`make release` first refuses a tree with uncommitted changes, untracked files included. It then rebuilds the views, runs `signoff run --release` on both blocks and calls `amiflatgm release`, which refuses when either run was not a SIGNOFF PASS of a release run, when a view is missing or differs from the one that signoff judged, and while any row of `signoff/pending` stands. It names every reason. A stretch row of the filter (`amiflatgm:filter:ROW:CORNER`) or a crossing row (`amiflatgm:crossings:BLOCK:CORNER`) may stand only when its row of the specification carries an `out_of_reach` list, every record that the list names is committed, the figure still misses, and the pending row gives the figure of the last run to two decimals. For a crossing row that run is the one under `build/crossings`, so run `make crossings` first. Only the specification sets such a list, and a list in the project's own configuration does not count.
+
+A release is written to `build/release/amiflatgm-VERSION/`, where VERSION is `git describe --always`, with its tarball `amiflatgm-VERSION.tar.gz` beside it. The tarball takes the commit's time and no owner, so one commit always gives the same bytes.
+
+| File | Source |
+|---|---|
+| `BLOCK/BLOCK.gds` | `build/gds/`, as signoff judged it |
+| `BLOCK/BLOCK.lef` | `build/lef/`, as signoff judged it |
+| `BLOCK/BLOCK.spice` | the schematic netlist, `cells/BLOCK/` |
+| `BLOCK/BLOCK_extracted.spice` | the netlist that sign-off extracted and simulated, `build/signoff/BLOCK/netlists/` |
+| `BLOCK/BLOCK.sym`, `BLOCK/BLOCK.sch` | the xschem symbol and schematic, `cells/BLOCK/` |
+| `BLOCK/BLOCK.params` | the parameter file, `cells/BLOCK/` |
+| `BLOCK/BLOCK.md` and its pictures | the datasheet, `doc/` |
+| `MANIFEST.sha256` | the SHA-256 sum of every other file, which `sha256sum -c MANIFEST.sha256` checks in the folder |
+
+`tests/release.test` builds each case in a copy of the project with a repository of its own, so the committed lists are never edited.
 
 ## Results
 
