@@ -50,6 +50,8 @@ The two cells sit side by side above the capacitor array, x1 on the left and x2 
 | vout | m4, between the cells |
 | nbias | m2, the bias line below the cells |
 
+`make lef` writes the LEF abstract `build/lef/gmc_lowpass.lef` from the GDS with Magic, for placing the filter in a digital floor plan. It is a block of 193.70 um by 231.04 um, a little larger than the drawn 193.44 um by 230.78 um because the wells are taken in. Each pin lies on its port's metal as the table gives it, and everything else on li1 and m1 to m4 is under an obstruction. Signoff's lef check passed the abstract of commit 81c6a4a, and the cell's beside it, in the `make release` run of that commit (size, 5 pins on their own nets, no metal outside a pin or an obstruction).
+
 ## Performance after extraction
 
 These figures come from `signoff run signoff/gmc_lowpass.toml` in the CI run (`.ci/run`) of a fresh clone of commit bbe6033 on 2 cores, read from its `build/signoff/gmc_lowpass/spec/values.csv`. DRC, LVS (52 devices and 5 ports) and extraction passed, and the verdict was SIGNOFF PASS. The binding rows are the first four of the table below, and the cutoff and the THD are stretch rows, which gate nothing.

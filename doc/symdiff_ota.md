@@ -102,3 +102,16 @@ The greatest Gm of each corner lies only 0.12 to 0.17 % above Gm0, 5 to 11 mV fr
 ## Layout check
 
 `make check-layout` runs `layout/check_layout.py` on the GDS, and `make test` runs it in every CI run. It finds a closed p+ tap ring whose hole holds every NMOS gate and a closed n+ ring around every PMOS gate, and it names the net that each ring lies on. It takes the centroid of every matched group from the instance names that the layout script gives each unit, and it requires the members of a group to share one centroid within one 5 nm grid step. It groups the devices into rows and requires each row to end, on both sides, in a device whose gate lies on the net of its ring. In the CI run of commit 07f4932 it reported both rings closed (on `vss` and `vdd`), a centroid offset of 0.000 um for the inputs and for the diffusors, and tied dummies at both ends of all four rows.
+
+## Abstract
+
+`make lef` writes the LEF abstract `build/lef/symdiff_ota.lef` from the GDS with Magic, for placing the cell in a digital floor plan. It is a block of 48.06 um by 32.37 um with its origin 24.03 um right of and 1.07 um above the lower left corner. Every pin is a 0.34 um square on the port's label, or a bar for nbias, and everything else on li1, m1, m2 and m3 is under an obstruction, so a router must reach each pin from above or from its side. The figures are from the abstract of commit 81c6a4a, which signoff's lef check passed in the `make release` run of that commit (size, 6 pins on their own nets, no metal outside a pin or an obstruction).
+
+| Pin | Layer | Centre (um, from the origin) |
+|---|---|---|
+| vdd | m1 | 0, 30.83 |
+| vss | m1 | 0, -0.77 |
+| inp | m2 | -22.62, 16.76 |
+| inn | m2 | 22.62, 17.46 |
+| out | m2 | 21.92, 22.98 |
+| nbias | m3 | 0, 0.57, 8.9 um wide |
