@@ -166,8 +166,9 @@ proc ::amiflatgm::crossings::read_toml {path} {
     return $sections
 }
 
-# A line up to its comment, outside strings
-proc ::amiflatgm::crossings::code_of {line} {
+# A line up to its comment, and the depth of the lists it leaves open, outside strings
+proc ::amiflatgm::crossings::scan_line {line} {
+    set depth 0
     set quoted 0
     set previous ""
     set index 0
@@ -179,34 +180,24 @@ proc ::amiflatgm::crossings::code_of {line} {
         } elseif {$char eq "\""} {
             set quoted 1
         } elseif {$char eq "#"} {
-            return [string trimright [string range $line 0 $index-1]]
-        }
-        set previous $char
-        incr index
-    }
-    return $line
-}
-
-# Whether a line opens a list that it does not close, outside strings and comments
-proc ::amiflatgm::crossings::list_open {line} {
-    set depth 0
-    set quoted 0
-    set previous ""
-    foreach char [split [code_of $line] ""] {
-        if {$quoted} {
-            if {$char eq "\"" && $previous ne "\\"} {
-                set quoted 0
-            }
-        } elseif {$char eq "\""} {
-            set quoted 1
+            return [list [string trimright [string range $line 0 $index-1]] $depth]
         } elseif {$char eq "\["} {
             incr depth
         } elseif {$char eq "\]"} {
             incr depth -1
         }
         set previous $char
+        incr index
     }
-    expr {$depth > 0}
+    return [list $line $depth]
+}
+
+proc ::amiflatgm::crossings::code_of {line} {
+    lindex [scan_line $line] 0
+}
+
+proc ::amiflatgm::crossings::list_open {line} {
+    expr {[lindex [scan_line $line] 1] > 0}
 }
 
 # Corners, benches and rows of a configuration and every file it includes
