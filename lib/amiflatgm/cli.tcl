@@ -37,7 +37,7 @@ namespace eval ::amiflatgm::cli {
       build/fit/point.tsv).}
     dict set entries size {size ?--target MV? ?--mmgr M? ?--ib A? ?--vdd-low V? ?--vdd-high V?
       ?--gain DB? ?--offset MV? ?--units N? ?--fits FILE? ?--early FILE?
-      ?--kit NAME? ?--out DIR?
+      ?--kit NAME? ?--scheme NAME ?--cell FILE? ?--bench FILE?? ?--out DIR?
       sizes the symmetric-diffusor cell symdiff_ota. The target is one-sided
       (40 means +/-40 mV, the default) and is held against half the linear
       range at MMGR (default 0.9) at the fitted corner of least range. Ib
@@ -47,7 +47,14 @@ namespace eval ::amiflatgm::cli {
       specification's sigma, default 5 mV). --units (default 16) bounds the
       units of the ratio p:q. The fits default to benches/fit/fits.tsv and
       the output conductances to benches/fit/early.tsv. With --out the
-      symbol, schematic, netlist and parameter file are written to DIR.}
+      symbol, schematic, netlist and parameter file are written to DIR.
+      With --scheme it sizes instead a cell of that scheme, named after it,
+      at its flat ratio in whole units, from the unit, tails and load of the
+      committed cell (--cell, default cells/symdiff_ota/symdiff_ota.params),
+      and takes no --target. It names the input common mode that keeps the
+      tails 4 Ut above vss, says which rule of inversion, gain, offset and
+      saturation it cannot keep and by how much, and with --bench writes the
+      cell's bias bench to FILE.}
     dict set entries filter {filter ?--cell FILE? ?--cutoff HZ? ?--q Q? ?--max-units N? ?--kit NAME? ?--out DIR?
       sizes the second-order gm-C low-pass gmc_lowpass from the cell's parameter
       file (default cells/symdiff_ota/symdiff_ota.params): C1 and C2 for the
@@ -408,10 +415,18 @@ proc ::amiflatgm::cli::size_options {given} {
     return $options
 }
 
-# Size the symmetric-diffusor cell and write its views
+# Size the symmetric-diffusor cell, or a scheme cell, and write its views
 proc ::amiflatgm::cli::size {arguments} {
-    set allowed {target mmgr ib vdd-low vdd-high gain offset units fits early point kit out}
+    set allowed {target mmgr ib vdd-low vdd-high gain offset units fits early point kit scheme cell bench out}
     set given [options $arguments $allowed]
+    if {[dict exists $given scheme]} {
+        return [scheme_cell $given $allowed]
+    }
+    foreach name {cell bench} {
+        if {[dict exists $given $name]} {
+            return -code error "--$name needs --scheme"
+        }
+    }
     set options [size_options $given]
 
     # Name every option but the output folder, so that both copies are equal
@@ -428,6 +443,89 @@ proc ::amiflatgm::cli::size {arguments} {
         foreach path [::amiflatgm::views::write $sizing $command [dict get $given out]] {
             puts "size: wrote $path"
         }
+    }
+}
+
+# Size a scheme cell from the committed cell's devices and write its views and bias bench
+proc ::amiflatgm::cli::scheme_cell {given allowed} {
+    variable root
+    if {[dict exists $given target]} {
+        return -code error "--target does not apply to a scheme cell, which is sized for its flat ratio"
+    }
+    set scheme [::amiflatgm::schemes::check [dict get $given scheme]]
+    set options [dict remove [size_options $given] target]
+    dict set options scheme $scheme
+    dict set options cell [file join $root $::amiflatgm::cells::cell_parameters]
+    if {[dict exists $given cell]} {
+        dict set options cell [dict get $given cell]
+    }
+
+    set command "amiflatgm size"
+    foreach name [lrange $allowed 0 end-2] {
+        if {[dict exists $given $name]} {
+            append command " --$name [dict get $given $name]"
+        }
+    }
+    set sizing [::amiflatgm::cells::size $options]
+    scheme_report $sizing
+    if {[dict exists $given out]} {
+        foreach path [::amiflatgm::cells::write $sizing $command [dict get $given out]] {
+            puts "size: wrote $path"
+        }
+    }
+    if {[dict exists $given bench]} {
+        set path [dict get $given bench]
+        file mkdir [file dirname $path]
+        set channel [open $path w]
+        puts -nonewline $channel [::amiflatgm::cells::bench $sizing $command]
+        close $channel
+        puts "size: wrote $path"
+    }
+}
+
+# Print a scheme cell's sizing
+proc ::amiflatgm::cli::scheme_report {sizing} {
+    set scheme [dict get $sizing scheme]
+    set whole [dict get $sizing ratio]
+    set ib [dict get $sizing ib]
+    set narrowest [dict get $sizing narrowest]
+    if {[dict size [dict get $sizing flat]]} {
+        puts [format "size: %s, flat ratio m = %.6g drawn as %d:%d units" $scheme \
+            [dict get $sizing flat m] [dict get $whole p] [dict get $whole q]]
+        set error [dict get $sizing rounding m]
+        puts [format "size: rounding of m, G''(0)/G(0) = %.4g, range change %+.3f mV" \
+            [dict get $error curvature] [expr {1e3 * [dict get $error change]}]]
+        if {[dict exists $sizing rounding r]} {
+            set error [dict get $sizing rounding r]
+            puts [format "size: tail ratio r = %.6g drawn as %d:%d tail units (plain to asymmetric), G''(0)/G(0) = %.4g, range change %+.3f mV" \
+                [dict get $error exact] [dict get $error whole p] [dict get $error whole q] \
+                [dict get $error curvature] [expr {1e3 * [dict get $error change]}]]
+        }
+    } else {
+        puts "size: $scheme, no ratio"
+    }
+    puts [format "size: closed form +/-%.2f mV at MMGR %g at %s, %s C" [expr {1e3 * [dict get $sizing range half]}] \
+        [dict get $sizing mmgr] [dict get $narrowest process] [dict get $narrowest temp_c]]
+    set tails [lmap {node tail} [dict get $sizing tails nodes] {
+        format "%s %d units %.3g nA" $node [dict get $tail units] [expr {1e9 * $ib * [dict get $tail share]}]
+    }]
+    puts [format "size: tails %s; reference %.4g nA" [join $tails {, }] [expr {1e9 * $ib * [dict get $sizing tails reference]}]]
+    lassign [dict get $sizing busiest] name ic
+    set offset [dict get $sizing offset_estimate]
+    puts [format "size: %d input-side units, inversion coefficient %.3g (%s); gain estimate %.2f dB; offset estimate %.3f mV at %s, %s C" \
+        [dict get $sizing input_units] $ic $name [dict get $sizing gain_db] [expr {1e3 * [dict get $offset sigma]}] \
+        [dict get $offset process] [dict get $offset temp_c]]
+    lassign [dict get $sizing common_mode node] node value
+    set gate [expr {$scheme eq "single_diffusor" ? ", diffusor gate at the same" : ""}]
+    puts [format "size: common mode %s%s; at vdd/2, ss, -20 C the tail node %s sits %.0f mV over vss" \
+        [dict get $sizing vcm_text] $gate $node [expr {1e3 * $value}]]
+    set typical [dict get $sizing bias tt 27]
+    set vds [lmap {device value} [dict get $typical vds] {format "%s %.0f" $device [expr {1e3 * $value}]}]
+    set nodes [lmap {node value} [dict get $typical tails] {format "%s %.0f" $node [expr {1e3 * $value}]}]
+    puts "size: at tt, 27 C, [format %g [dict get $typical vdd]] V: tail nodes (mV) [join $nodes {, }]; input VDS (mV) [join $vds {, }]"
+    puts [format "size: area estimate %.0f um2 from the cell's row model, no layout" [dict get $sizing area_um2]]
+    foreach rule [dict get $sizing broken] {
+        puts "size: rule not kept: $rule"
     }
 }
 

@@ -11,6 +11,35 @@ proc ::amiflatgm::point::bench {} {
     return [file join $root benches fit nfet_point.spice]
 }
 
+# Gate voltage and current density of the bench's operating point, the latter in A per unit W/L
+proc ::amiflatgm::point::conditions {} {
+    set path [bench]
+    if {![file readable $path]} {
+        return -code error "operating-point bench $path is missing"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set values [dict create]
+    foreach {name pattern} {
+        w {^\.param\s.*\mw_unit\s*=\s*(\S+)}
+        l {^\.param\s.*\ml_unit\s*=\s*(\S+)}
+        gate {^\.csparam\s.*\mvcm\s*=\s*(\S+)}
+        current {^\.csparam\s.*\mid_unit\s*=\s*(\S+)}
+    } {
+        if {![regexp -line $pattern $text -> value]} {
+            return -code error "operating-point bench $path gives no $name"
+        }
+        set value [string map {n e-9} $value]
+        if {![string is double -strict $value] || $value <= 0} {
+            return -code error "operating-point bench $path gives $name as \"$value\""
+        }
+        dict set values $name $value
+    }
+    dict with values {}
+    return [dict create gate $gate density [expr {$current / ($w / double($l))}]]
+}
+
 proc ::amiflatgm::point::run_name {process temp} {
     return nfet_01v8_point_${process}_${temp}C
 }

@@ -96,8 +96,11 @@ E {}
 "
 }
 
-# xschem symbol with the cell's ports
-proc ::amiflatgm::views::symbol {command} {
+# xschem symbol with the cell's ports, and with vcm set a pin for a diffusor's gate
+proc ::amiflatgm::views::symbol {command {vcm 0}} {
+    set gate_stub [expr {$vcm ? "L 4 -40 -80 -40 -50 {}\n" : ""}]
+    set gate_pin [expr {$vcm ? "B 5 -42.5 -82.5 -37.5 -77.5 {name=vcm dir=in}\n" : ""}]
+    set gate_text [expr {$vcm ? "T {vcm} -36 -78 0 0 0.15 0.15 {}\n" : ""}]
     return "[symbol_head $command]L 4 -60 -60 -60 60 {}
 L 4 -60 -60 60 0 {}
 L 4 -60 60 60 0 {}
@@ -107,13 +110,13 @@ L 4 60 0 80 0 {}
 L 4 0 -80 0 -30 {}
 L 4 0 30 0 80 {}
 L 4 -40 50 -40 80 {}
-B 5 -2.5 -82.5 2.5 -77.5 {name=vdd dir=inout}
+${gate_stub}B 5 -2.5 -82.5 2.5 -77.5 {name=vdd dir=inout}
 B 5 -2.5 77.5 2.5 82.5 {name=vss dir=inout}
 B 5 -82.5 -32.5 -77.5 -27.5 {name=inp dir=in}
 B 5 -82.5 27.5 -77.5 32.5 {name=inn dir=in}
 B 5 77.5 -2.5 82.5 2.5 {name=out dir=out}
 B 5 -42.5 77.5 -37.5 82.5 {name=nbias dir=in}
-T {@symname} -30 -6 0 0 0.2 0.2 {}
+${gate_pin}T {@symname} -30 -6 0 0 0.2 0.2 {}
 T {@name} 20 -40 0 0 0.2 0.2 {}
 T {+} -55 -38 0 0 0.25 0.25 {}
 T {-} -55 22 0 0 0.25 0.25 {}
@@ -123,7 +126,50 @@ T {nbias} -36 64 0 0 0.15 0.15 {}
 T {inp} -80 -44 0 0 0.15 0.15 {}
 T {inn} -80 16 0 0 0.15 0.15 {}
 T {out} 64 -14 0 0 0.15 0.15 {}
-"
+${gate_text}"
+}
+
+# Wires and parts of one kit device on a schematic, its pins labelled by net
+#
+# The label counter is the caller's, so that every label of a sheet has its
+# own name.
+proc ::amiflatgm::views::device_lines {name model width length count x y drain gate source bulk labelVar} {
+    variable geometry
+    upvar 1 $labelVar label
+    set wires {}
+    set parts {}
+    set right [expr {$x + 20}]
+
+    # The nfet symbol has its drain on top, the pfet its source
+    set drain_y [expr {$model eq "pfet_01v8" ? $y + 30 : $y - 30}]
+    set source_y [expr {2 * $y - $drain_y}]
+    set drain_end [expr {$drain_y + ($drain_y > $y ? 20 : -20)}]
+    set source_end [expr {$source_y + ($source_y > $y ? 20 : -20)}]
+    foreach {x0 y0 x1 y1 net} [list \
+            $right $drain_y $right $drain_end $drain \
+            $right $source_y $right $source_end $source \
+            [expr {$x - 20}] $y [expr {$x - 40}] $y $gate \
+            $right $y [expr {$x + 40}] $y $bulk] {
+        lappend wires "N $x0 $y0 $x1 $y1 {lab=$net}"
+    }
+    foreach {px py flip net} [list \
+            $right $drain_end 1 $drain \
+            $right $source_end 1 $source \
+            [expr {$x - 40}] $y 0 $gate \
+            [expr {$x + 40}] $y 1 $bulk] {
+        incr label
+        lappend parts "C {devices/lab_pin.sym} $px $py 0 $flip {name=p$label sig_type=std_logic lab=$net}"
+    }
+    lappend parts "C {sky130_fd_pr/$model.sym} $x $y 0 0 {name=[string range $name 1 end]
+L=[number $length]
+W=[number $width]
+nf=1
+mult=$count
+$geometry
+model=$model
+spiceprefix=X
+}"
+    return [list $wires $parts]
 }
 
 # xschem schematic drawn from the kit's device symbols
@@ -131,7 +177,6 @@ proc ::amiflatgm::views::schematic {sizing command} {
     variable instances
     variable drawn
     variable places
-    variable geometry
     set roles [roles $sizing]
     set wires {}
     set parts {}
@@ -141,37 +186,10 @@ proc ::amiflatgm::views::schematic {sizing command} {
         lassign [lrange $instances $index+1 $index+5] role drain gate source bulk
         lassign [dict get $places $name] x y
         lassign [dict get $roles $role] model width length count
-        set right [expr {$x + 20}]
-
-        # The nfet symbol has its drain on top, the pfet its source
-        set drain_y [expr {$model eq "pfet_01v8" ? $y + 30 : $y - 30}]
-        set source_y [expr {2 * $y - $drain_y}]
-        set drain_end [expr {$drain_y + ($drain_y > $y ? 20 : -20)}]
-        set source_end [expr {$source_y + ($source_y > $y ? 20 : -20)}]
-        foreach {x0 y0 x1 y1 net} [list \
-                $right $drain_y $right $drain_end $drain \
-                $right $source_y $right $source_end $source \
-                [expr {$x - 20}] $y [expr {$x - 40}] $y $gate \
-                $right $y [expr {$x + 40}] $y $bulk] {
-            lappend wires "N $x0 $y0 $x1 $y1 {lab=$net}"
-        }
-        foreach {px py flip net} [list \
-                $right $drain_end 1 $drain \
-                $right $source_end 1 $source \
-                [expr {$x - 40}] $y 0 $gate \
-                [expr {$x + 40}] $y 1 $bulk] {
-            incr label
-            lappend parts "C {devices/lab_pin.sym} $px $py 0 $flip {name=p$label sig_type=std_logic lab=$net}"
-        }
-        lappend parts "C {sky130_fd_pr/$model.sym} $x $y 0 0 {name=[string range $name 1 end]
-L=[number $length]
-W=[number $width]
-nf=1
-mult=$count
-$geometry
-model=$model
-spiceprefix=X
-}"
+        lassign [device_lines $name $model $width $length $count $x $y $drain $gate $source $bulk label] \
+            device_wires device_parts
+        lappend wires {*}$device_wires
+        lappend parts {*}$device_parts
     }
 
     set texts [list \
