@@ -14,7 +14,7 @@ SWEEP_DECKS = $(SWEEPS:%=build/benches/$(CELL)/%.spice)
 FILTER = gmc_lowpass
 FILTER_DECKS = $(patsubst benches/$(FILTER)/%.sch,build/benches/$(FILTER)/%.spice,$(wildcard benches/$(FILTER)/*.sch))
 
-.PHONY: all test test-equations time-schemes layout lef check-layout benches decks sweep-decks gm-plot ratio-sweep ratio-sweep-deck crossings fits fit-table point point-table early early-table views cell filter-views filter-cell filter-plots signoff release clean
+.PHONY: all test test-equations time-schemes layout lef check-layout benches decks sweep-decks gm-plot ratio-sweep ratio-sweep-deck crossings fits fit-table point point-table early early-table views cell scheme-views scheme-cells filter-views filter-cell filter-plots signoff release clean
 
 all: layout benches signoff
 
@@ -123,6 +123,24 @@ $(VIEWS:%=build/views/$(CELL)/%) &: benches/fit/fits.tsv benches/fit/early.tsv b
 cell: views
 	cp $(VIEWS:%=build/views/$(CELL)/%) cells/$(CELL)/
 
+# size a cell of every scheme of the paper from the committed cell's devices, with its bias bench
+SCHEMES = basic_pair diode_degeneration single_diffusor symmetric_diffusors two_pairs three_pairs
+
+scheme-views:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	for scheme in $(SCHEMES); do \
+	    bin/amiflatgm size --scheme $$scheme --out build/views/schemes/$$scheme \
+	        --bench build/benches/schemes/$$scheme.spice || exit 1; \
+	done
+
+# copy freshly sized scheme cells and benches over the committed ones
+scheme-cells: scheme-views
+	for scheme in $(SCHEMES); do \
+	    mkdir -p cells/schemes/$$scheme benches/schemes && \
+	    cp build/views/schemes/$$scheme/* cells/schemes/$$scheme/ && \
+	    cp build/benches/schemes/$$scheme.spice benches/schemes/ || exit 1; \
+	done
+
 # size the low-pass from the committed cell's parameter file
 FILTER_VIEWS = $(FILTER).sym $(FILTER).sch $(FILTER).spice $(FILTER).params
 
@@ -166,7 +184,7 @@ ratio-sweep-deck:
 	benches/netlist.sh benches/ratio_sweep/dcspan.sch benches/ratio_sweep/dcspan.spice "make ratio-sweep-deck"
 
 # The filter's stretch misses after extraction must each stand in signoff/pending with its figure
-signoff: layout lef benches fits point early views filter-views
+signoff: layout lef benches fits point early views scheme-views filter-views
 	signoff run signoff/$(CELL).toml
 	signoff run signoff/$(FILTER).toml
 	bin/amiflatgm stretch --config signoff/$(FILTER).toml --run build/signoff/$(FILTER)
@@ -176,7 +194,7 @@ signoff: layout lef benches fits point early views filter-views
 # Each old report is removed first, so that a run that writes none is never read as passed.
 release:
 	bin/amiflatgm release --stage tree
-	$(MAKE) layout lef benches fits point early views filter-views
+	$(MAKE) layout lef benches fits point early views scheme-views filter-views
 	rm -f build/signoff/$(CELL)/report.json build/signoff/$(FILTER)/report.json
 	-signoff run signoff/$(CELL).toml --release
 	-signoff run signoff/$(FILTER).toml --release
@@ -185,7 +203,7 @@ release:
 test:
 	tclsh tests/all.tcl
 	rm -rf build/gds build/lef build/benches build/fit build/views
-	$(MAKE) layout lef check-layout benches fits point early views filter-views
+	$(MAKE) layout lef check-layout benches fits point early views scheme-views filter-views
 	signoff run signoff/$(CELL).toml
 	signoff run signoff/$(FILTER).toml
 	bin/amiflatgm stretch --config signoff/$(FILTER).toml --run build/signoff/$(FILTER)

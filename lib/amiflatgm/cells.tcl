@@ -858,3 +858,90 @@ proc ::amiflatgm::cells::run_bias {netlist bench folder kit} {
     }
     return [::amiflatgm::crossings::read_printed [file join $folder run.log]]
 }
+
+namespace eval ::amiflatgm::cells {
+    # How far the bias bench may read from the tool at tt: tail current in
+    # percent, tail node and VDS in mV. The load's drop, from the fit near
+    # its current, reads about 30 mV low, and that error lands on the VDS of
+    # the devices on d1.
+    variable bias_limits {tail_pct 5 node_mv 10 vds_mv 40}
+}
+
+# Hold what the bias bench printed against the tool's figures at tt and 27 C
+#
+# The result holds lines, one a figure, and problems: a figure out of its
+# limit, a missing figure, and an input device under 4 Ut anywhere in the
+# sweep, by the bench or by the tool.
+proc ::amiflatgm::cells::compare_bias {sizing printed} {
+    variable bias_limits
+    dict with bias_limits {}
+    set ib [dict get $sizing ib]
+    set typical [dict get $sizing bias tt 27]
+    set floor [expr {1e3 * $::amiflatgm::size::saturation * [dict get $typical ut]}]
+    set lines {}
+    set problems {}
+    foreach device [dict get $sizing devices] {
+        set name [string tolower [dict get $device name]]
+        switch -- [dict get $device role] {
+            tail {
+                set tool [expr {1e9 * $ib * [dict get $device current]}]
+                set key tail_${name}_na
+                if {![dict exists $printed $key]} {
+                    lappend problems "the bench printed no $key"
+                    continue
+                }
+                set value [dict get $printed $key]
+                set error [expr {100.0 * ($value - $tool) / $tool}]
+                lappend lines [format "%s tail %.3f nA, tool %.3f nA, %+.2f %%" $name $value $tool $error]
+                if {abs($error) > $tail_pct} {
+                    lappend problems [format "tail %s carries %.3f nA, %+.2f %% from the tool's %.3f nA, over %g %%" \
+                        $name $value $error $tool $tail_pct]
+                }
+            }
+            input {
+                set tool [expr {1e3 * [dict get $typical vds [dict get $device name]]}]
+                foreach {key limit} [list vds_${name}_mv $vds_mv least_vds_${name}_mv ""] {
+                    if {![dict exists $printed $key]} {
+                        lappend problems "the bench printed no $key"
+                        continue
+                    }
+                    set value [dict get $printed $key]
+                    if {$limit ne ""} {
+                        lappend lines [format "%s VDS %.1f mV, tool %.1f mV" $name $value $tool]
+                        if {abs($value - $tool) > $limit} {
+                            lappend problems [format "VDS of %s is %.1f mV, %+.1f mV from the tool's %.1f mV, over %g mV" \
+                                $name $value [expr {$value - $tool}] $tool $limit]
+                        }
+                    } elseif {$value < $floor} {
+                        lappend problems [format "VDS of %s falls to %.1f mV in the sweep, under 4 Ut (%.1f mV)" $name $value $floor]
+                    }
+                }
+                if {$tool < $floor} {
+                    lappend problems [format "the tool puts %s at VDS %.1f mV, under 4 Ut (%.1f mV)" $name $tool $floor]
+                }
+            }
+        }
+    }
+    dict for {node value} [dict get $typical tails] {
+        set tool [expr {1e3 * $value}]
+        set key node_${node}_mv
+        if {![dict exists $printed $key]} {
+            lappend problems "the bench printed no $key"
+            continue
+        }
+        set measured [dict get $printed $key]
+        lappend lines [format "node %s %.1f mV, tool %.1f mV" $node $measured $tool]
+        if {abs($measured - $tool) > $node_mv} {
+            lappend problems [format "node %s sits at %.1f mV, %+.1f mV from the tool's %.1f mV, over %g mV" \
+                $node $measured [expr {$measured - $tool}] $tool $node_mv]
+        }
+        set key least_node_${node}_mv
+        if {![dict exists $printed $key]} {
+            lappend problems "the bench printed no $key"
+        } elseif {[dict get $printed $key] < $floor} {
+            lappend problems [format "node %s falls to %.1f mV in the sweep, under 4 Ut (%.1f mV)" \
+                $node [dict get $printed $key] $floor]
+        }
+    }
+    return [dict create lines $lines problems $problems]
+}
