@@ -498,5 +498,16 @@ test sizing-symdiff_ota-20 {the area estimate agrees with the bounding box of th
     expr {[apart $estimate $built] < 0.05}
 } -result 1
 
+# The cell's tail node against the kit's transistor
+
+test size-tail_node-1 {the cell's tail-node estimate lies within 10 mV of the source that the operating-point bench measured at tt and 27 C} -body {
+    # A unit carries 2.5 nA with its gate at 0.9 V there, as size::cell calls the estimate
+    set row [::amiflatgm::fit::lookup $fits nfet_01v8 tt 27]
+    set estimate [::amiflatgm::size::tail_node $row 0.9 2.5e-9 [expr {1.0 / 4.0 / 0.5}]]
+    set measured [dict get [::amiflatgm::point::lookup [::amiflatgm::point::read_table $point_path] tt 27] source_v]
+    puts [format "  estimate %.1f mV, measured %.1f mV" [expr {1e3 * $estimate}] [expr {1e3 * $measured}]]
+    expr {abs($estimate - $measured) < 0.010}
+} -result 1
+
 file delete -force $run_folder
 cleanupTests

@@ -431,10 +431,6 @@ proc ::amiflatgm::cells::size {options} {
         dict set rounding m [::amiflatgm::size::rounding $scheme [dict get $flat m] $m $electrical]
         if {$scheme eq "three_pairs"} {
             set exact [dict get $design r]
-            if {$exact <= 0} {
-                return -code error [format "three pairs drawn at %d:%d need a plain-pair tail of r = %.4g, which no tail units can draw" \
-                    [dict get $whole p] [dict get $whole q] $exact]
-            }
             set tail_whole [::amiflatgm::size::ratio $exact $units]
             set split [list [dict get $tail_whole q] [dict get $tail_whole p]]
             dict set design r [dict get $tail_whole m]
