@@ -4,7 +4,7 @@ Design review findings
 This table carries the findings of the design review of the architecture
 (DR1 to DR18, DR22 and DR23) and the findings made while the cell benches,
 the device fits, the sizing, the layout check, the corner crossings and the
-filter's binding rows were built (P1 to P8). The two cases of the second
+filter's binding rows and the scheme cells were built (P1 to P9). The two cases of the second
 review of the plan are DR13 (crossings that run only the op bench) and DR14
 (a one-sided target). DR19 to DR21 concern the trim and the topology check,
 which are not built yet, so they stand in ``signoff/pending`` until their
@@ -435,6 +435,29 @@ model changed.
        ``filterbench-op-*``. Over the 14 crossings (``make crossings`` on
        commit cbab850) the worst figures were -0.0541 dB, 5.9e-05 dB,
        48.19 nA and 32.50 nA.
+   * - P9
+     - The sizing's tail-node estimate, kappa VG - Ut ln(I / (I0 S)) from
+       the fit with the source coefficient taken as 1, reads 342.3 mV at
+       tt, 27 C where the operating-point bench measures the source at
+       389.3 mV. It is 47 mV on the safe side for the cell's headroom, but
+       it would raise diode degeneration's common mode too far. Worked by
+       hand at ss, -20 C with the fit, its tail needs about 1.41 V at the
+       inputs, against the 1.28 V of the operating point, and there the
+       input devices leave saturation.
+     - medium
+     - The scheme cells take their tail nodes from the operating point:
+       the source moves kappa / sigma with the gate and Ut / sigma for each
+       e-fold of current about the measured source, with kappa and sigma
+       of ``benches/fit/point.tsv``. The cell's own estimate stays, because
+       its views must not change in the step of the scheme cells, and its
+       test stands as a miss.
+     - Tests ``cells-bias-*``, which run each scheme cell's bias bench at
+       tt in ngspice. Every tail node lay within 4 mV of the operating
+       point's estimate, and every VDS on the output within 4 mV and on d1
+       within 32 mV (the load's drop from the pfet fit reads low). Test
+       ``size-tail_node-1`` holds the cell's estimate to 10 mV of the
+       measured source and fails, listed as
+       ``amiflatgm:miss:size-tail_node-1``.
    * - unit_source_on_vss
      - One unit of the inn input device XM2 with its source on vss instead
        of s2. That unit runs in strong inversion with its gate at vdd/2 and

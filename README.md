@@ -13,7 +13,7 @@ Run both commands from the top of the repository.
 | `make` | draws the cell and filter layouts, netlists the testbenches and runs sign-off on the cell and on the filter |
 | `make test` | runs the tests, rebuilds the fits, the operating points, the output conductances, the views of the cell and the filter, the layout and the bench decks from source, runs sign-off on the cell and on the filter, and holds the filter's stretch misses against `signoff/pending` |
 
-Other targets are `make test-equations` (runs only the scheme equation tests), `make time-schemes` (times the scheme table), `make layout` (writes `build/gds/symdiff_ota.gds` and then `build/gds/gmc_lowpass.gds`), `make lef` (writes the LEF abstract of each block to `build/lef/`), `make release` (cuts a release, see Releases), `make check-layout` (checks its guard rings, matched pairs and dummies), `make gm-plot` (sweeps Gm against the differential input at every corner and draws the datasheet's plot, outside CI), `make fits` (fits the devices into `build/fit/fits.tsv`, `JOBS` runs at once, 2 by default), `make fit-table` (copies that table over the committed one), `make point` (measures the operating point of the input-side nfet into `build/fit/point.tsv`), `make point-table` (copies that table over the committed one), `make early` (measures the output conductances into `build/fit/early.tsv`), `make early-table` (copies that table over the committed one), `make views` (sizes the cell into `build/views/symdiff_ota/`), `make cell` (copies those views over `cells/symdiff_ota/`), `make filter-views` (sizes the filter into `build/views/gmc_lowpass/`), `make filter-cell` (copies those views over `cells/gmc_lowpass/`), `make filter-plots` (draws the filter's Bode plot from its last sign-off run and a picture of its layout), `make ratio-sweep` (measures the 10 % band range at eight diffusor ratios against the tool, outside CI), `make ratio-sweep-deck` (netlists its testbench over the committed deck), `make crossings` (runs every bench of both blocks at the corner crossings and writes `doc/crossings.md`, `JOBS` runs at once, outside CI), `make benches` (netlists the xschem testbenches into `build/benches/`), `make decks` (copies those decks over the committed ones after you edit a testbench or the cell) and `make clean`.
+Other targets are `make test-equations` (runs only the scheme equation tests), `make time-schemes` (times the scheme table), `make layout` (writes `build/gds/symdiff_ota.gds` and then `build/gds/gmc_lowpass.gds`), `make lef` (writes the LEF abstract of each block to `build/lef/`), `make release` (cuts a release, see Releases), `make check-layout` (checks its guard rings, matched pairs and dummies), `make gm-plot` (sweeps Gm against the differential input at every corner and draws the datasheet's plot, outside CI), `make fits` (fits the devices into `build/fit/fits.tsv`, `JOBS` runs at once, 2 by default), `make fit-table` (copies that table over the committed one), `make point` (measures the operating point of the input-side nfet into `build/fit/point.tsv`), `make point-table` (copies that table over the committed one), `make early` (measures the output conductances into `build/fit/early.tsv`), `make early-table` (copies that table over the committed one), `make views` (sizes the cell into `build/views/symdiff_ota/`), `make cell` (copies those views over `cells/symdiff_ota/`), `make scheme-views` and `make scheme-cells` (the same for the six scheme cells, see Scheme cells), `make filter-views` (sizes the filter into `build/views/gmc_lowpass/`), `make filter-cell` (copies those views over `cells/gmc_lowpass/`), `make filter-plots` (draws the filter's Bode plot from its last sign-off run and a picture of its layout), `make ratio-sweep` (measures the 10 % band range at eight diffusor ratios against the tool, outside CI), `make ratio-sweep-deck` (netlists its testbench over the committed deck), `make crossings` (runs every bench of both blocks at the corner crossings and writes `doc/crossings.md`, `JOBS` runs at once, outside CI), `make benches` (netlists the xschem testbenches into `build/benches/`), `make decks` (copies those decks over the committed ones after you edit a testbench or the cell) and `make clean`.
 
 ## Tools
 
@@ -105,6 +105,25 @@ The offset rule sets the load and the unit's width, and the gain rule the unit's
 | three_pairs | 8:1 | 70.72 | yes | 20 | 2149 | yes |
 
 The least area is symmetric diffusors. The diffusor schemes are drawn with an even p and q, as the cell is. The rows of tails and loads are wider than the input rows of the basic pair and diode degeneration, so these share one area. At ratios that whole units can draw, three pairs reach every target that diode degeneration reaches.
+
+## Scheme cells
+
+`amiflatgm size --scheme NAME` sizes a cell of any of the six schemes, named after the scheme, and `make scheme-views` writes all six into `build/views/schemes/NAME/` with a bias bench each in `build/benches/schemes/NAME.spice`. `make scheme-cells` copies them over the committed `cells/schemes/` and `benches/schemes/`, and sign-off's rebuilt check compares the two in CI. Without `--scheme` the command sizes `symdiff_ota` as before.
+
+Every scheme takes the committed cell's unit device (W = 1 um, L = 4 um), its tails (W = 1 um, L = 8 um, each unit a one-to-one copy of the bias diode) and its mirror load (W = 5 um, L = 8 um), read from `cells/symdiff_ota/symdiff_ota.params`. The ratio is the flat one in whole units within `--units` (16 by default), with an even p and q for the diffusor schemes as in the cell. The plain pair and diode degeneration have two units in each input device and each diode. For three pairs the tail ratio r is re-solved at the drawn m and then drawn in whole tail units, so the reference current is Ib over the number of tail units. The flatness error of each rounding, G''(0)/G(0) and the change of the closed-form range, goes into the parameter file.
+
+The tool holds each cell to the cell's rules: the busiest unit's inversion coefficient at most 0.1, the gain estimate 3 dB over 40 dB, the offset estimate under half of the 5 mV sigma, and the VDS of every input device and every tail at least 4 Ut. A rule that a scheme cannot keep is printed and listed under `broken` with its figure and by how much, and the cell is written all the same. The input common mode is vdd/2 when the tails sit 4 Ut above vss there at 1.62 V and ss, -20 C, and otherwise the least 10 mV step that holds at all five corners of the specification. The single diffusor's gate is its own port `vcm`, at the input common mode. The tail nodes and each input device's VDS come from the kit's operating point (`benches/fit/point.tsv`: the source, kappa and sigma of the nfet at its gate of 0.9 V), and the load's drop from the pfet fit near its current.
+
+| Scheme | Drawn | Tails | Common mode | Area estimate (um2) | Rules not kept |
+|---|---|---|---|---|---|
+| basic_pair | 2 units an input | one of 2 units, Ib | vdd/2 | 1444 | none |
+| diode_degeneration | 2 units an input and a diode | one of 2 units, Ib | 1.28 V | 1444 | offset 4.38 mV, input out of saturation at ss at 1.62 V |
+| single_diffusor | 2:8 | 1 and 1 unit, Ib/2 each | vdd/2, gate at vdd/2 | 2050 | offset 5.16 mV |
+| symmetric_diffusors | 2:4 | 1 and 1 unit, Ib/2 each | vdd/2 | 1549 | none |
+| two_pairs | 11:3 | 1 and 1 unit, Ib/2 each | vdd/2 | 2885 | none |
+| three_pairs | 8:1, r as 5:8 | 8, 8 and 5 units, Ib/(2 + r) and r Ib/(2 + r) | vdd/2 | 7021 | offset 2.79 mV |
+
+The table is what `make scheme-views` printed on commit 28e747d. The areas come from the row and overhead model of the cell, whose layout gave 1555.5 um2 against its 1549.5, and none of these cells has a layout. The 21 tail units of three pairs make its tail row the widest. Each bias bench runs the cell on its schematic at tt, 27 C and 1.8 V with the output held at vdd/2, prints each tail's current, each tail node and each input device's VDS at zero input, and then the least of each over +/-100 mV. `tests/cells.test` runs all six and requires each tail current within 5 % of the tool's, each tail node within 10 mV and each VDS within 40 mV (the load's drop from the fit reads about 30 mV low), and no device or node under 4 Ut in the sweep. The cells are measured at the five corners by the scheme study, and until then each stands in `signoff/pending` as `amiflatgm:schemes:NAME`.
 
 ## Device fits
 
