@@ -400,15 +400,7 @@ proc ::amiflatgm::cells::size {options} {
     variable corners
     dict with options {}
     ::amiflatgm::schemes::check $scheme
-    foreach name {vdd_low vdd_high gain offset ib mmgr} {
-        set value [set $name]
-        if {![string is double -strict $value] || $value <= 0} {
-            return -code error "$name must be a positive number, got \"$value\""
-        }
-    }
-    if {$vdd_low > $vdd_high} {
-        return -code error "the lowest supply $vdd_low V lies above the highest $vdd_high V"
-    }
+    ::amiflatgm::size::check_inputs [dict filter $options key vdd_low vdd_high gain offset ib mmgr]
     set fits [::amiflatgm::fit::read_table $fits]
     set early [::amiflatgm::early::read_table $early]
     set coefficients [::amiflatgm::size::mismatch $kit]
@@ -844,14 +836,7 @@ proc ::amiflatgm::cells::run_bias {netlist bench folder kit} {
     set channel [open [file join $folder run.spice] w]
     puts $channel "* bias run, written by amiflatgm\n.lib [::amiflatgm::fit::library $kit] tt\n.temp 27\n.include [file normalize $netlist]\n.include [file normalize $bench]"
     close $channel
-    set ::env(OMP_NUM_THREADS) 1
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b run.spice > run.log 2>@1} message]
-    cd $here
-    if {$status} {
-        return -code error "ngspice failed on the bias bench ($message), see [file join $folder run.log]"
-    }
+    ::amiflatgm::fit::ngspice $folder "the bias bench"
     return [::amiflatgm::crossings::read_printed [file join $folder run.log]]
 }
 

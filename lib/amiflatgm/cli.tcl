@@ -415,6 +415,19 @@ proc ::amiflatgm::cli::size_options {given} {
     return $options
 }
 
+# The size command as given, for the first line of its views
+#
+# The output folder and bench are left out, so that both copies are equal.
+proc ::amiflatgm::cli::command_text {given allowed} {
+    set command "amiflatgm size"
+    foreach name $allowed {
+        if {$name ni {out bench} && [dict exists $given $name]} {
+            append command " --$name [dict get $given $name]"
+        }
+    }
+    return $command
+}
+
 # Size the symmetric-diffusor cell, or a scheme cell, and write its views
 proc ::amiflatgm::cli::size {arguments} {
     set allowed {target mmgr ib vdd-low vdd-high gain offset units fits early point kit scheme cell bench out}
@@ -429,14 +442,7 @@ proc ::amiflatgm::cli::size {arguments} {
     }
     set options [size_options $given]
 
-    # Name every option but the output folder, so that both copies are equal
-    set command "amiflatgm size"
-    foreach name [lrange $allowed 0 end-1] {
-        if {[dict exists $given $name]} {
-            append command " --$name [dict get $given $name]"
-        }
-    }
-
+    set command [command_text $given $allowed]
     set sizing [::amiflatgm::size::cell $options]
     report $sizing
     if {[dict exists $given out]} {
@@ -460,12 +466,7 @@ proc ::amiflatgm::cli::scheme_cell {given allowed} {
         dict set options cell [dict get $given cell]
     }
 
-    set command "amiflatgm size"
-    foreach name [lrange $allowed 0 end-2] {
-        if {[dict exists $given $name]} {
-            append command " --$name [dict get $given $name]"
-        }
-    }
+    set command [command_text $given $allowed]
     set sizing [::amiflatgm::cells::size $options]
     scheme_report $sizing
     if {[dict exists $given out]} {

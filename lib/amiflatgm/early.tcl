@@ -99,14 +99,7 @@ proc ::amiflatgm::early::run {folder kit} {
     close $channel
 
     # ngspice runs in the folder, on one thread
-    set ::env(OMP_NUM_THREADS) 1
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b run.spice > run.log 2>@1} message]
-    cd $here
-    if {$status} {
-        return -code error "ngspice failed ($message), see [file join $folder run.log]"
-    }
+    ::amiflatgm::fit::ngspice $folder
 
     # A measurement that finds no crossing leaves ngspice's status at 0, and
     # the rows it writes then belong to the wrong operating point.

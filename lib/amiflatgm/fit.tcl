@@ -108,6 +108,19 @@ proc ::amiflatgm::fit::run_name {device process temp} {
     return ${device}_${process}_${temp}C
 }
 
+# Run run.spice in a folder on one ngspice thread, its output in run.log
+proc ::amiflatgm::fit::ngspice {folder {what ""}} {
+    set ::env(OMP_NUM_THREADS) 1
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b run.spice > run.log 2>@1} message]
+    cd $here
+    if {$status} {
+        set on [expr {$what eq "" ? "" : " on $what"}]
+        return -code error "ngspice failed$on ($message), see [file join $folder run.log]"
+    }
+}
+
 # Deck that runs one bench at one process and temperature
 proc ::amiflatgm::fit::deck {device process temp kit} {
     check_process $process

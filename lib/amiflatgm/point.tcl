@@ -107,13 +107,7 @@ proc ::amiflatgm::point::run {folder kit {processes ""} {temperatures ""}} {
             set channel [open [file join $dir run.spice] w]
             puts $channel "* $name, written by amiflatgm point\n.lib $library $process\n.temp $temp\n.include [bench]\n.end"
             close $channel
-            set here [pwd]
-            cd $dir
-            set status [catch {exec ngspice -b run.spice > run.log 2>@1} message]
-            cd $here
-            if {$status} {
-                return -code error "ngspice failed on $name ($message), see [file join $dir run.log]"
-            }
+            ::amiflatgm::fit::ngspice $dir $name
             set fitted [row $process $temp [read_output [file join $dir run.log]]]
             puts [format "point: %s source %.4f V, kappa %.4f, sigma %.4f, rho %.4f" $name \
                 [dict get $fitted source_v] [dict get $fitted kappa] [dict get $fitted sigma] [dict get $fitted rho]]

@@ -292,6 +292,18 @@ proc ::amiflatgm::size::cell_rows {cell} {
         [list pmos 4 $load_l $load_w]]
 }
 
+# Refuse a sizing input that is not a positive number, and supplies the wrong way round
+proc ::amiflatgm::size::check_inputs {values} {
+    dict for {name value} $values {
+        if {![string is double -strict $value] || $value <= 0} {
+            return -code error "$name must be a positive number, got \"$value\""
+        }
+    }
+    if {[dict get $values vdd_low] > [dict get $values vdd_high]} {
+        return -code error "the lowest supply [dict get $values vdd_low] V lies above the highest [dict get $values vdd_high] V"
+    }
+}
+
 # Size the cell
 #
 # The options are a dict of target (one-sided, in V), mmgr, ib (A),
@@ -305,15 +317,7 @@ proc ::amiflatgm::size::cell {options} {
     variable saturation
     dict with options {}
     ::amiflatgm::range::check_target $target
-    foreach name {vdd_low vdd_high gain offset} {
-        set value [set $name]
-        if {![string is double -strict $value] || $value <= 0} {
-            return -code error "$name must be a positive number, got \"$value\""
-        }
-    }
-    if {$vdd_low > $vdd_high} {
-        return -code error "the lowest supply $vdd_low V lies above the highest $vdd_high V"
-    }
+    check_inputs [dict filter $options key vdd_low vdd_high gain offset]
     set fits [::amiflatgm::fit::read_table $fits]
     set early [::amiflatgm::early::read_table $early]
     set points [::amiflatgm::point::read_table $point]
