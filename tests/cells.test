@@ -217,6 +217,24 @@ test cells-rules-6 {a rule that cannot be kept is named with its figure and amou
         [lsearch -glob -inline [dict get [sizing diode_degeneration] broken] "input stage out of saturation at ss, -20 C*"]
 } -match glob -result {{{offset estimate 5.161 mV at fs, 85 C over half the 5 mV sigma, by 2.661 mV}} 0 {input stage out of saturation at ss, -20 C, 1.62 V: VDS of XM1 * mV under 4 Ut (87 mV), by * mV}}
 
+test cells-rules-7 {the gain, offset and inversion rules hold just inside their bounds and break just past them} -body {
+    set gain [dict get [sizing two_pairs] gain_db]
+    set sigma [dict get [sizing single_diffusor] offset_estimate sigma]
+    set ic [lindex [dict get [sizing basic_pair] busiest] 1]
+    set counts {}
+    foreach {scheme changes} [list \
+            two_pairs [list gain [expr {$gain - 3.0 - 0.001}]] \
+            two_pairs [list gain [expr {$gain - 3.0 + 0.001}]] \
+            single_diffusor [list offset [expr {2.0 * $sigma * 1.0001}]] \
+            single_diffusor [list offset [expr {2.0 * $sigma * 0.9999}]] \
+            basic_pair [list ib [expr {20e-9 * 0.1 / $ic * 0.9999}]] \
+            basic_pair [list ib [expr {20e-9 * 0.1 / $ic * 1.0001}]]] {
+        set broken [dict get [::amiflatgm::cells::size [options $scheme {*}$changes]] broken]
+        lappend counts [llength [lsearch -all -regexp $broken {^(gain|offset|inversion)}]]
+    }
+    set counts
+} -result {0 1 0 1 0 1}
+
 # Common mode
 
 test cells-mode-1 {every scheme but diode degeneration sits at vdd/2, and the single diffusor's gate with it} -body {

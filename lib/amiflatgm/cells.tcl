@@ -512,6 +512,12 @@ proc ::amiflatgm::cells::size {options} {
         set found [dict get $at $process $temp]
         set least [dict get $found least_vds]
         set limit [expr {$saturation * [dict get $found ut]}]
+        lassign [dict get $found least_tail] node value
+        if {$value < $limit} {
+            lappend broken [format "tail node %s at %s, %s C, %g V at %.0f mV, under %g Ut (%.0f mV), by %.0f mV" \
+                $node $process $temp [dict get $found vdd] [expr {1e3 * $value}] $saturation \
+                [expr {1e3 * $limit}] [expr {1e3 * ($limit - $value)}]]
+        }
         if {[lindex $least 1] < $limit} {
             lappend broken [format "input stage out of saturation at %s, %s C, %g V: VDS of %s %.0f mV under %g Ut (%.0f mV), by %.0f mV" \
                 $process $temp [dict get $found vdd] [lindex $least 0] [expr {1e3 * [lindex $least 1]}] \
