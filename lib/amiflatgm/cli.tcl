@@ -92,6 +92,15 @@ namespace eval ::amiflatgm::cli {
       the layouts of make layout, signoff, ngspice, gnuplot and git, and it
       exits 1 when a run fails or a miss at a crossing is not in
       signoff/pending.}
+    dict set entries schemes-study {schemes-study ?--jobs N? ?--folder DIR? ?--out FILE?
+      runs each scheme cell of cells/schemes on its schematic at the five
+      corners of the specification with benches/ratio_sweep/dcspan.spice over
+      +/-250 mV in 0.1 mV steps, and its follower over 40 fixed-seed mismatch
+      samples at tt (signoff sim signoff/schemes.toml), at most N at once
+      (default 1), each in its own folder under DIR (default
+      build/schemes-study), and writes the report to FILE (default
+      doc/schemes.md) with its table (.tsv) and a plot of G/G0 at tt (.png).
+      It needs ngspice, signoff, gnuplot and git.}
     dict set entries stretch {stretch ?--config FILE? ?--run DIR? ?--pending FILE?
       judges the bounded stretch rows of a block's last sign-off run (DIR,
       default build/signoff/gmc_lowpass) at every corner of its configuration
@@ -834,6 +843,63 @@ proc ::amiflatgm::cli::crossings {arguments} {
     puts [format "crossings: %d runs with %d jobs in %.1f s" $runs $jobs $seconds]
     if {[llength $unlisted]} {
         return -code error "[llength $unlisted] misses are not in signoff/pending: [join $unlisted {; }]"
+    }
+}
+
+# Measure every scheme cell and report it against the paper and the tool
+proc ::amiflatgm::cli::schemes_study {arguments} {
+    variable root
+    lassign [report_options $arguments schemes-study] jobs folder out
+    set folder [file normalize $folder]
+    set png [file rootname $out].png
+    set table [file rootname $out].tsv
+    if {[auto_execok gnuplot] eq ""} {
+        return -code error "gnuplot is not installed"
+    }
+    set facts [::amiflatgm::sweep::provenance $root [list $out $png $table]]
+    set command "amiflatgm schemes-study"
+
+    # Run every cell and read the runs back
+    set started [clock milliseconds]
+    set runs [::amiflatgm::study::run $folder [kit {}] $jobs]
+    set seconds [expr {([clock milliseconds] - $started) / 1e3}]
+    lassign [::amiflatgm::study::read_folder $folder] measured offsets
+    set parameters [dict create]
+    set estimates [dict create]
+    foreach scheme [::amiflatgm::schemes::names] {
+        set cell [::amiflatgm::study::cell $scheme]
+        dict set parameters $scheme [dict get $cell parameters]
+        set estimate [dict get $cell parameters offset_mv]
+        dict set estimates $scheme [format "%.3f (%s, %s C)" [dict get $estimate sigma] \
+            [dict get $estimate process] [dict get $estimate temp_c]]
+    }
+    set fits [::amiflatgm::fit::read_table [file join $root benches fit fits.tsv]]
+    set points [::amiflatgm::point::read_table [file join $root benches fit point.tsv]]
+    set records [::amiflatgm::study::score $measured $offsets $fits $points $parameters]
+
+    # Write the report, its table and the plot
+    dict set facts command $command
+    dict set facts runs $runs
+    dict set facts jobs $jobs
+    dict set facts seconds $seconds
+    dict set facts plot [file tail $png]
+    dict set facts table [file tail $table]
+    dict set facts estimates $estimates
+    file mkdir [file dirname $out]
+    set data [file join $folder schemes.dat]
+    set script [file join $folder schemes.gp]
+    write_outputs schemes-study [list \
+        $out [::amiflatgm::study::format_report $records $facts] \
+        $table [::amiflatgm::study::format_table $records $command] \
+        $data [::amiflatgm::study::format_data $folder $command] \
+        $script [::amiflatgm::study::format_script $data $png $command]] \
+        $script $png
+    foreach scheme [::amiflatgm::schemes::names] {
+        set record [::amiflatgm::study::worst $records $scheme]
+        puts [format "schemes-study: %s worst at %s, band %.2f mV, LR(0.99) %.2f mV, efficiency %.1f %%, Gm0 %.1f nS, offset %.3f mV" \
+            $scheme [dict get $record corner] [dict get $record measured band_mv] [dict get $record measured lr_0.99] \
+            [dict get $record measured efficiency_pct] [dict get $record measured gm0_ns] \
+            [dict get [::amiflatgm::study::offset_of $records $scheme] sigma_mv]]
     }
 }
 
