@@ -424,7 +424,7 @@ proc ::amiflatgm::study::run {folder kit jobs} {
             lappend queue [list $name $dir]
         } else {
             set command [list signoff sim $config offset_$scheme --corner tt --schematic \
-                --samples $samples -j 1 --out [file normalize $dir]]
+                --samples $samples -j 1 --out [file join [file normalize $dir] sim]]
             lappend queue [list $name $dir $command $root]
         }
     }
@@ -452,7 +452,7 @@ proc ::amiflatgm::study::run {folder kit jobs} {
 # Folder of the samples of an offset run
 proc ::amiflatgm::study::offset_folder {dir} {
     set scheme [file tail [file dirname $dir]]
-    return [file join $dir spec offset_$scheme]
+    return [file join $dir sim spec offset_$scheme]
 }
 
 # Every run of a folder read back: measured figures by {scheme corner} and offsets by scheme
