@@ -490,10 +490,10 @@ proc ::amiflatgm::study::signed {value} {
 proc ::amiflatgm::study::figures {} {
     return {
         gm0_ns {Gm0 nS}
-        band_mv {10 % band range, one-sided mV}
-        lr_0.9 {LR at MMGR 0.9, full width mV}
-        lr_0.99 {LR at MMGR 0.99, full width mV}
-        efficiency_pct {Efficiency at the 0.99 edge %}
+        band_mv {{10 % band range, one-sided} mV}
+        lr_0.9 {{LR at MMGR 0.9, full width} mV}
+        lr_0.99 {{LR at MMGR 0.99, full width} mV}
+        efficiency_pct {{Efficiency at the 0.99 edge} %}
     }
 }
 
@@ -552,7 +552,7 @@ proc ::amiflatgm::study::format_report {records facts} {
             [dict get $facts estimates $scheme]]
     }
     lappend lines "" "## Transconductance against input at tt" "" \
-        "![G/G0 against the differential input at tt for the six schemes]([dict get $facts plot])" ""
+        "!\[G/G0 against the differential input at tt for the six schemes\]([dict get $facts plot])" ""
     return [join $lines \n]
 }
 
