@@ -890,9 +890,9 @@ proc ::amiflatgm::cli::schemes_study {arguments} {
     set script [file join $folder schemes.gp]
     write_outputs schemes-study [list \
         $out [::amiflatgm::study::format_report $records $facts] \
-        $table [::amiflatgm::study::format_table $records $command] \
+        $table [::amiflatgm::study::format_table $records $command [dict get $facts commit]] \
         $data [::amiflatgm::study::format_data $folder $command] \
-        $script [::amiflatgm::study::format_script $data $png $command]] \
+        $script [::amiflatgm::study::format_script $data $png $command [dict get $facts commit]]] \
         $script $png
     foreach scheme [::amiflatgm::schemes::names] {
         set record [::amiflatgm::study::worst $records $scheme]

@@ -1,0 +1,272 @@
+# Scheme study tests
+
+package require tcltest
+namespace import ::tcltest::*
+::tcltest::configure {*}$argv
+
+lappend auto_path [file join [pwd] lib]
+package require amiflatgm
+
+set cases [file join [pwd] tests cases study]
+set table [file join doc schemes.tsv]
+
+# Make a run folder under the system's temporary folder
+close [file tempfile run_folder study]
+file delete $run_folder
+file mkdir $run_folder
+
+proc spit {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# A curve of Ib idm(x) of a scheme over +/-span in steps, with the tail current from vdd
+proc synthetic {scheme design ut kappa {span 0.25} {step 1e-4} {skew 0.0}} {
+    set ib 20e-9
+    set lines [list " v-sweep gm i(vout) i(vidd)"]
+    set count [expr {int(round($span / $step))}]
+    for {set k -$count} {$k <= $count} {incr k} {
+        set v [expr {$k * $step}]
+        set x [expr {$kappa * $v / $ut}]
+        set gm [expr {$ib * $kappa / $ut * [::amiflatgm::schemes::gm $scheme $x $design] * (1.0 + $skew * $v)}]
+        set iout [expr {$ib * [::amiflatgm::schemes::idm $scheme $x $design]}]
+        lappend lines [format "%.8e %.8e %.8e %.8e" $v $gm $iout $ib]
+    }
+    return "[join $lines \n]\n"
+}
+
+proc curve {name text} {
+    global run_folder
+    set path [file join $run_folder $name curve.txt]
+    spit $path $text
+    ::amiflatgm::study::read_curve $path
+}
+
+# Readings against closed forms
+
+test study-efficiency-1 {a tanh curve reads LR at 0.99 as 4 Ut/kappa acosh(1/sqrt(0.99)) and its efficiency as sqrt(1 - 0.99)} -body {
+    set ut 0.0257
+    set kappa 0.7
+    set points [curve tanh [synthetic basic_pair {kappa 0.7} $ut $kappa]]
+    set found [::amiflatgm::study::mmgr_range $points 0.99]
+    set lr [expr {4.0 * $ut / $kappa * log(1.0 / sqrt(0.99) + sqrt(1.0 / 0.99 - 1.0))}]
+    set efficiency [::amiflatgm::study::efficiency $points [expr {[dict get $found lr] / 2.0}]]
+    list [format %.1f [expr {1e3 * [dict get $found lr]}]] [format %.1f [expr {1e3 * $lr}]] [dict get $found open] \
+        [format %.3f $efficiency] [format %.3f [expr {sqrt(1.0 - 0.99)}]]
+} -result {14.7 14.7 0 0.100 0.100}
+
+test study-efficiency-2 {three pairs read their LR at 0.99 within a step of the closed form, and their efficiency within 1 %} -body {
+    set design {kappa 0.7 m 7.87298 r 0.643804}
+    set points [curve three [synthetic three_pairs $design 0.0257 0.7]]
+    set found [::amiflatgm::study::mmgr_range $points 0.99]
+    set closed [::amiflatgm::range::measure three_pairs [::amiflatgm::range::electrical mmgr 0.99] $design]
+    set efficiency [::amiflatgm::study::efficiency $points [expr {[dict get $found lr] / 2.0}]]
+    list [expr {abs([dict get $found lr] - [dict get $closed lr]) <= 2e-4}] \
+        [expr {abs($efficiency - [dict get $closed efficiency]) / [dict get $closed efficiency] < 0.01}]
+} -result {1 1}
+
+test study-mmgr-1 {a curve that never falls under MMGR in the sweep is an open range at the sweep end} -body {
+    set points [curve flat [synthetic basic_pair {kappa 0.7} 0.0257 0.7 0.004]]
+    ::amiflatgm::study::mmgr_range $points 0.9
+} -result {lr 0.008 open 1}
+
+test study-mmgr-2 {the least and greatest are taken over both sides, so a skewed curve narrows the range} -body {
+    set even [::amiflatgm::study::mmgr_range [curve even [synthetic basic_pair {kappa 0.7} 0.0257 0.7]] 0.9]
+    set skewed [::amiflatgm::study::mmgr_range [curve skewed [synthetic basic_pair {kappa 0.7} 0.0257 0.7 0.25 1e-4 2.0]] 0.9]
+    expr {[dict get $skewed lr] < [dict get $even lr]}
+} -result 1
+
+test study-mmgr-3 {a ratio just over MMGR holds, and one just under it ends the range halfway into its step, in either order} -body {
+    set text " v-sweep gm i(vout) i(vidd)\n-2e-4 0.98999 -2 1\n-1e-4 1.0 -1 1\n0 1.0 0 1\n1e-4 0.99001 1 1\n2e-4 0.99001 2 1\n"
+    set points [curve edge $text]
+    lmap order [list $points [lreverse $points]] {
+        set found [::amiflatgm::study::mmgr_range $order 0.99]
+        list [format %.6f [dict get $found lr]] [dict get $found open]
+    }
+} -result {{0.000300 0} {0.000300 0}}
+
+test study-gm0-1 {the plain pair's measured Gm0 at tt lies within 10 % of Ib kappa / (2 Ut) by hand} -body {
+    set fits [::amiflatgm::fit::read_table benches/fit/fits.tsv]
+    set row [::amiflatgm::fit::lookup $fits nfet_01v8 tt 27]
+    set hand [expr {1e9 * 20e-9 * [dict get $row kappa] / (2.0 * [dict get $row ut_v])}]
+    set measured ""
+    foreach entry [::amiflatgm::study::read_table $table] {
+        if {[dict get $entry scheme] eq "basic_pair" && [dict get $entry corner] eq "tt"} {
+            set measured [dict get $entry gm0_ns]
+            set closed [dict get $entry closed_gm0_ns]
+        }
+    }
+    puts [format "  measured %.2f nS, hand %.2f nS" $measured $hand]
+    list [expr {abs($measured - $hand) / $hand < 0.10}] [expr {abs($closed - $hand) < 0.01}]
+} -result {1 1}
+
+# Band readings
+
+# A dc run folder with a log of the dc bench and a curve
+proc dc_folder {name lower upper {open_lower 0} {open_upper 0}} {
+    global run_folder
+    set dir [file join $run_folder $name]
+    set flat [expr {min($lower, $upper)}]
+    spit [file join $dir run.log] "gm0_ns = 180.0\nflat_mv = $flat\nlower_mv = $lower\nupper_mv = $upper\nopen_lower = $open_lower\nopen_upper = $open_upper\npeak_pct = 0.1\n"
+    spit [file join $dir curve.txt] [synthetic basic_pair {kappa 0.7} 0.0257 0.7]
+    return $dir
+}
+
+test study-band-1 {the band range is the narrower side, on either hand} -body {
+    list [dict get [::amiflatgm::study::read_dc [dc_folder left 30.0 34.0]] band_mv] \
+        [dict get [::amiflatgm::study::read_dc [dc_folder right 34.0 30.0]] band_mv]
+} -result {30.0 30.0}
+
+test study-band-2 {a band whose narrower side reaches the sweep end is a lower bound, and is never scored} -body {
+    set figures [::amiflatgm::study::read_dc [dc_folder open 250.0 260.0 1 0]]
+    set fits [::amiflatgm::fit::read_table benches/fit/fits.tsv]
+    set points [::amiflatgm::point::read_table benches/fit/point.tsv]
+    set parameters [dict create basic_pair [::amiflatgm::views::read_parameters cells/schemes/basic_pair/basic_pair.params]]
+    set record [lindex [::amiflatgm::study::score [dict create {basic_pair tt} $figures] {} $fits $points $parameters] 0]
+    list [dict get $figures band_bound] [dict get $record errors tool band_mv] [expr {[dict get $record errors tool gm0_ns] ne ""}]
+} -result {1 {} 1}
+
+# Worst picks
+
+proc record {scheme corner band error} {
+    dict create scheme $scheme corner $corner measured [dict create band_mv $band] errors [dict create tool [dict create band_mv $error]]
+}
+
+test study-worst-1 {the corner of least band range is picked in either order, and a tie goes to the first} -body {
+    set a [record two_pairs tt 50.0 1.0]
+    set b [record two_pairs ss_cold 46.0 -3.0]
+    set c [record two_pairs ff_cold 46.0 2.0]
+    list [dict get [::amiflatgm::study::worst [list $a $b] two_pairs] corner] \
+        [dict get [::amiflatgm::study::worst [list $b $a] two_pairs] corner] \
+        [dict get [::amiflatgm::study::worst [list $b $c] two_pairs] corner]
+} -result {ss_cold ss_cold ss_cold}
+
+test study-worst-2 {the greatest error in magnitude is picked in either order, an unscored one skipped} -body {
+    set a [record two_pairs tt 50.0 4.0]
+    set b [record two_pairs ss_cold 46.0 -6.0]
+    set c [record two_pairs ff_cold 46.0 ""]
+    list [lindex [::amiflatgm::study::worst_error [list $a $b $c] tool band_mv] 0] \
+        [lindex [::amiflatgm::study::worst_error [list $c $b $a] tool band_mv] 0] \
+        [::amiflatgm::study::worst_error [list $c] tool band_mv]
+} -result {-6.0 -6.0 {}}
+
+test study-worst-3 {a scheme with no record fails} -body {
+    ::amiflatgm::study::worst [list [record two_pairs tt 50.0 1.0]] three_pairs
+} -returnCodes error -result {no record of three_pairs}
+
+# The goal's limit
+
+proc goal_rows {error} {
+    set rows {}
+    foreach corner [dict keys $::amiflatgm::sweep::corners] {
+        set row [dict create scheme two_pairs corner $corner]
+        foreach name {gm0_ns band_mv lr_0.9 lr_0.99} {
+            dict set row tool_error_$name 0.0
+        }
+        lappend rows $row
+    }
+    lset rows 1 [dict replace [lindex $rows 1] tool_error_band_mv $error]
+    return $rows
+}
+
+test study-goal-1 {an error just inside 5 % meets the goal and one just past it misses, above and below} -body {
+    lmap error {4.99 -4.99 5.01 -5.01} {
+        llength [::amiflatgm::study::goal [goal_rows $error] two_pairs 5]
+    }
+} -result {0 0 1 1}
+
+test study-goal-2 {a scheme short of a corner fails, and an unscored error judges nothing} -body {
+    set rows [goal_rows ""]
+    list [::amiflatgm::study::goal $rows two_pairs 5] \
+        [catch {::amiflatgm::study::goal [lrange $rows 0 3] two_pairs 5} message] $message
+} -result {{} 1 {the study table has no row of two_pairs at ff_hot}}
+
+# Missing and garbled inputs
+
+test study-read-1 {a run folder without its curve fails} -body {
+    set dir [dc_folder no_curve 30.0 34.0]
+    file delete [file join $dir curve.txt]
+    ::amiflatgm::study::read_dc $dir
+} -returnCodes error -match glob -result {curve */no_curve/curve.txt is missing}
+
+test study-read-2 {a garbled curve line fails} -body {
+    set dir [dc_folder garbled_curve 30.0 34.0]
+    spit [file join $dir curve.txt] " v-sweep gm i(vout) i(vidd)\n0 1e-7 0 2e-8\n1e-4 1.0x-7 1e-12 2e-8\n2e-4 1e-7 2e-12 2e-8\n"
+    ::amiflatgm::study::read_dc $dir
+} -returnCodes error -match glob -result {garbled curve */garbled_curve/curve.txt: line 3 reads "1e-4 1.0x-7 1e-12 2e-8"}
+
+test study-read-3 {a run folder without its log, or whose log lacks a figure, fails} -body {
+    set dir [dc_folder no_log 30.0 34.0]
+    file delete [file join $dir run.log]
+    set first [catch {::amiflatgm::study::read_dc $dir} message]
+    spit [file join $dir run.log] "gm0_ns = 180.0\n"
+    set second [catch {::amiflatgm::study::read_dc $dir} other]
+    list $first [string match "run log * is missing" $message] $second [string match "run log * prints no flat_mv" $other]
+} -result {1 1 1 1}
+
+# An offset run folder with samples
+proc offset_folder {name values} {
+    global run_folder
+    set dir [file join $run_folder $name]
+    set k 0
+    foreach value $values {
+        incr k
+        spit [file join $dir tt_sample_$k run.log] "Circuit: offset\nvos_mv = $value\n"
+    }
+    return $dir
+}
+
+test study-offset-1 {the offset is the mean and the sample sigma of the 40 samples, by hand} -body {
+    set values {}
+    for {set k 0} {$k < 40} {incr k} {
+        lappend values [expr {$k % 2 ? 1.0 : -3.0}]
+    }
+    set found [::amiflatgm::study::read_offset [offset_folder even $values]]
+    list [format %.4f [dict get $found mean_mv]] [format %.4f [dict get $found sigma_mv]] [format %.4f [expr {sqrt(40 * 4.0 / 39)}]]
+} -result {-1.0000 2.0255 2.0255}
+
+test study-offset-2 {a missing sample and a garbled one fail} -body {
+    set values [lrepeat 39 1.0]
+    set first [catch {::amiflatgm::study::read_offset [offset_folder short $values]} message]
+    set dir [offset_folder garbled [concat $values 1.0]]
+    spit [file join $dir tt_sample_7 run.log] "vos_mv = 1.0.0\n"
+    set second [catch {::amiflatgm::study::read_offset $dir} other]
+    list $first [string match "*tt_sample_40/run.log is missing" $message] $second [string match "deck log * gives vos_mv \"1.0.0\"" $other]
+} -result {1 1 1 1}
+
+test study-deck-1 {a dc bench without the lines to replace fails} -body {
+    ::amiflatgm::study::body "Vvdd vdd GND {vdd}\n.control\n.endc" basic_pair {reference 1e-08 vcm vdd/2}
+} -returnCodes error -result {the dc bench has 0 lines that start "Ibias vdd nbias ", not one}
+
+test study-deck-2 {the dc bench takes the cell, its reference and its raised common mode, and writes the curve} -body {
+    set text [::amiflatgm::sweep::bench_body benches/ratio_sweep/dcspan.spice]
+    set body [::amiflatgm::study::body $text diode_degeneration [::amiflatgm::study::cell diode_degeneration]]
+    list [regexp -line {^Ibias vdd nbias 1e-08$} $body] [regexp -line {^xdut vdd_cell GND inp inn out nbias diode_degeneration$} $body] \
+        [regexp -line {^Vcm cm GND 1.28$} $body] [regexp -line {^wrdata curve.txt gm i\(vout\) i\(vidd\)$} $body]
+} -result {1 1 1 1}
+
+test study-table-1 {a missing study table, a garbled one and one without rows fail} -body {
+    spit [file join $run_folder bad.tsv] "# generated by test\nscheme\tcorner\tgm0_ns\ntwo_pairs\ttt\t1x\n"
+    spit [file join $run_folder empty.tsv] "# generated by test\nscheme\tcorner\tgm0_ns\n"
+    lmap path [list [file join $run_folder absent.tsv] [file join $run_folder bad.tsv] [file join $run_folder empty.tsv]] {
+        catch {::amiflatgm::study::read_table $path} message
+        set message
+    }
+} -match glob -result {{study table */absent.tsv is missing} {garbled study table */bad.tsv: line 3 gives gm0_ns "1x"} {study table */empty.tsv holds no row}}
+
+# The tool within 5 % of every scheme cell at every corner, from the committed study
+
+foreach scheme [::amiflatgm::schemes::names] {
+    test scheme_model_$scheme "the tool lies within 5 % of the $scheme cell in Gm0, band range and both LRs at every corner" -body {
+        set misses [::amiflatgm::study::goal [::amiflatgm::study::read_table $table] $scheme 5]
+        foreach miss $misses {
+            puts "  $miss"
+        }
+        llength $misses
+    } -result 0
+}
+
+file delete -force $run_folder
+cleanupTests
