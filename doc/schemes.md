@@ -4,29 +4,29 @@ This report measures a cell of each of the paper's six schemes on the kit's tran
 
 The band range is the specification's: the input on the worse side up to which Gm stays within 10 % of Gm0. LR is the paper's full width over which the least Gm stays at least MMGR of the greatest. The efficiency is the differential output current at the one-sided edge of LR at 0.99 over the total tail current at zero input. The paper's figures are its closed form at Ut = 25.7 mV, kappa = 0.7 and the flat ratio, which are the paper's own 14.7, 35.8, 116.8, 58.4, 58.4 and 98.1 mV. The closed form is taken at the drawn ratio with the fit's kappa and Ut at each corner. The tool's model takes the kit's operating point (`benches/fit/point.tsv`), and for the diffusor schemes the effective ratio m rho / sigma. The pair schemes have no correction. Each error is (model - measured) / measured.
 
-`amiflatgm schemes-study` ran 36 runs, 2 at once, on commit bb73228, in 128 s. The table is in `schemes.tsv`.
+`amiflatgm schemes-study` ran 36 runs, 2 at once, on commit d49f2d5, in 113 s. The table is in `schemes.tsv`.
 
 ## Each scheme at its corner of least band range
 
 | Scheme | Corner | Band (mV) | Tool | LR 0.99 (mV) | Paper | Tool | Efficiency (%) | Paper | Gm0 (nS) | Tool | Offset sigma at tt (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| basic_pair | ss_cold | 22.60 | 21.87 | 12.00 | 14.73 | 13.40 | 8.6 | 10.0 | 272.6 | 299.4 | 2.288 |
-| diode_degeneration | ff_cold | 51.50 | 54.88 | 31.40 | 35.78 | 33.63 | 10.3 | 10.0 | 125.4 | 119.3 | 5.090 |
-| single_diffusor | ss_cold | 53.10 | 87.19 | 39.00 | 116.81 | 69.46 | 10.6 | 26.5 | 104.7 | 106.0 | 3.908 |
-| symmetric_diffusors | ss_cold | 45.50 | 47.07 | 32.40 | 58.40 | 42.50 | 16.6 | 26.5 | 195.6 | 205.6 | 1.872 |
-| two_pairs | ss_cold | 46.40 | 49.40 | 39.20 | 58.40 | 49.17 | 20.4 | 26.5 | 200.4 | 201.7 | 2.004 |
-| three_pairs | ff_cold | 72.00 | 73.21 | 90.00 | 98.11 | 95.77 | 37.2 | 36.4 | 166.1 | 162.3 | 2.318 |
+| basic_pair | ss_cold | 22.60 | 21.87 | 12.07 | 14.73 | 13.40 | 8.6 | 10.0 | 272.6 | 299.4 | 2.288 |
+| diode_degeneration | ff_cold | 51.50 | 54.88 | 31.41 | 35.78 | 33.63 | 10.3 | 10.0 | 125.4 | 119.3 | 5.090 |
+| single_diffusor | ss_cold | 53.10 | 87.19 | 39.19 | 116.81 | 69.46 | 10.7 | 26.5 | 104.7 | 106.0 | 3.908 |
+| symmetric_diffusors | ss_cold | 45.50 | 47.07 | 32.42 | 58.40 | 42.50 | 16.6 | 26.5 | 195.6 | 205.6 | 1.872 |
+| two_pairs | ss_cold | 46.40 | 49.40 | 39.32 | 58.40 | 49.17 | 20.5 | 26.5 | 200.4 | 201.7 | 2.004 |
+| three_pairs | ff_cold | 72.00 | 73.21 | 90.12 | 98.11 | 95.77 | 37.3 | 36.4 | 166.1 | 162.3 | 2.318 |
 
 ## The tool's worst errors
 
 | Scheme | Gm0 | Band | LR 0.9 | LR 0.99 |
 |---|---|---|---|---|
-| basic_pair | +9.9 % (ss_cold) | -6.3 % (ss_hot) | -6.3 % (ss_hot) | +11.7 % (ss_cold) |
-| diode_degeneration | +88.8 % (ss_cold) | +33.5 % (ss_hot) | +78.6 % (ss_cold) | +484.9 % (ss_cold) |
-| single_diffusor | -2.1 % (ff_hot) | +64.2 % (ss_cold) | +69.3 % (ss_cold) | +455.7 % (ff_hot) |
-| symmetric_diffusors | +5.1 % (ss_cold) | +3.5 % (ss_cold) | +4.1 % (ss_cold) | +31.2 % (ss_cold) |
-| two_pairs | -4.6 % (ff_hot) | +6.5 % (ss_cold) | +6.5 % (ss_cold) | +25.4 % (ss_cold) |
-| three_pairs | -4.2 % (ff_hot) | +1.8 % (ff_hot) | +2.0 % (ff_hot) | +7.7 % (ss_cold) |
+| basic_pair | +9.9 % (ss_cold) | -6.3 % (ss_hot) | -6.5 % (ff_cold) | +11.1 % (ss_cold) |
+| diode_degeneration | +88.8 % (ss_cold) | +33.5 % (ss_hot) | +78.4 % (ss_cold) | +476.2 % (ss_cold) |
+| single_diffusor | -2.1 % (ff_hot) | +64.2 % (ss_cold) | +69.1 % (ss_cold) | +455.2 % (ff_hot) |
+| symmetric_diffusors | +5.1 % (ss_cold) | +3.5 % (ss_cold) | +3.9 % (ss_cold) | +31.1 % (ss_cold) |
+| two_pairs | -4.6 % (ff_hot) | +6.5 % (ss_cold) | +6.3 % (ss_cold) | +25.1 % (ss_cold) |
+| three_pairs | -4.2 % (ff_hot) | +1.8 % (ff_hot) | +2.0 % (ff_hot) | +7.6 % (ss_cold) |
 
 ## Gm0
 
@@ -102,88 +102,88 @@ The band range is the specification's: the input on the worse side up to which G
 
 | Scheme | Corner | Measured (mV) | Paper | Closed form | Tool | Paper error (%) | Closed-form error (%) | Tool error (%) |
 |---|---|---|---|---|---|---|---|---|
-| basic_pair | tt | 53.80 | - | 50.50 | 50.67 | - | -6.1 | -5.8 |
-| basic_pair | ss_cold | 45.20 | - | 42.76 | 43.74 | - | -5.4 | -3.2 |
-| basic_pair | ss_hot | 63.80 | - | 60.23 | 59.78 | - | -5.6 | -6.3 |
-| basic_pair | ff_cold | 46.40 | - | 42.70 | 43.51 | - | -8.0 | -6.2 |
-| basic_pair | ff_hot | 61.00 | - | 60.22 | 59.49 | - | -1.3 | -2.5 |
+| basic_pair | tt | 53.87 | - | 50.50 | 50.67 | - | -6.2 | -5.9 |
+| basic_pair | ss_cold | 45.29 | - | 42.76 | 43.74 | - | -5.6 | -3.4 |
+| basic_pair | ss_hot | 63.84 | - | 60.23 | 59.78 | - | -5.7 | -6.4 |
+| basic_pair | ff_cold | 46.52 | - | 42.70 | 43.51 | - | -8.2 | -6.5 |
+| basic_pair | ff_hot | 61.19 | - | 60.22 | 59.49 | - | -1.6 | -2.8 |
 | diode_degeneration | tt | 118.80 | - | 125.78 | 126.47 | - | +5.9 | +6.5 |
-| diode_degeneration | ss_cold | 62.00 | - | 106.76 | 110.71 | - | +72.2 | +78.6 |
-| diode_degeneration | ss_hot | 110.20 | - | 149.95 | 148.19 | - | +36.1 | +34.5 |
-| diode_degeneration | ff_cold | 103.00 | - | 106.52 | 109.75 | - | +3.4 | +6.6 |
-| diode_degeneration | ff_hot | 136.00 | - | 149.94 | 147.05 | - | +10.2 | +8.1 |
-| single_diffusor | tt | 121.20 | - | 233.85 | 192.74 | - | +92.9 | +59.0 |
-| single_diffusor | ss_cold | 103.00 | - | 198.01 | 174.39 | - | +92.2 | +69.3 |
-| single_diffusor | ss_hot | 137.00 | - | 278.88 | 217.23 | - | +103.6 | +58.6 |
-| single_diffusor | ff_cold | 110.00 | - | 197.74 | 173.35 | - | +79.8 | +57.6 |
-| single_diffusor | ff_hot | 140.60 | - | 278.86 | 216.28 | - | +98.3 | +53.8 |
-| symmetric_diffusors | tt | 107.00 | - | 116.93 | 106.61 | - | +9.3 | -0.4 |
-| symmetric_diffusors | ss_cold | 90.40 | - | 99.01 | 94.14 | - | +9.5 | +4.1 |
-| symmetric_diffusors | ss_hot | 124.00 | - | 139.44 | 123.04 | - | +12.5 | -0.8 |
-| symmetric_diffusors | ff_cold | 94.00 | - | 98.87 | 93.61 | - | +5.2 | -0.4 |
-| symmetric_diffusors | ff_hot | 122.60 | - | 139.43 | 122.47 | - | +13.7 | -0.1 |
-| two_pairs | tt | 109.80 | - | 114.07 | 114.46 | - | +3.9 | +4.2 |
-| two_pairs | ss_cold | 92.80 | - | 96.59 | 98.81 | - | +4.1 | +6.5 |
-| two_pairs | ss_hot | 131.20 | - | 136.03 | 135.03 | - | +3.7 | +2.9 |
-| two_pairs | ff_cold | 93.00 | - | 96.46 | 98.27 | - | +3.7 | +5.7 |
-| two_pairs | ff_hot | 127.40 | - | 136.02 | 134.38 | - | +6.8 | +5.5 |
-| three_pairs | tt | 168.60 | - | 169.43 | 170.01 | - | +0.5 | +0.8 |
-| three_pairs | ss_cold | 144.20 | - | 143.47 | 146.76 | - | -0.5 | +1.8 |
-| three_pairs | ss_hot | 201.00 | - | 202.06 | 200.57 | - | +0.5 | -0.2 |
-| three_pairs | ff_cold | 143.20 | - | 143.27 | 145.97 | - | +0.0 | +1.9 |
-| three_pairs | ff_hot | 195.60 | - | 202.05 | 199.60 | - | +3.3 | +2.0 |
+| diode_degeneration | ss_cold | 62.07 | - | 106.76 | 110.71 | - | +72.0 | +78.4 |
+| diode_degeneration | ss_hot | 110.38 | - | 149.95 | 148.19 | - | +35.9 | +34.3 |
+| diode_degeneration | ff_cold | 103.18 | - | 106.52 | 109.75 | - | +3.2 | +6.4 |
+| diode_degeneration | ff_hot | 136.03 | - | 149.94 | 147.05 | - | +10.2 | +8.1 |
+| single_diffusor | tt | 121.39 | - | 233.85 | 192.74 | - | +92.6 | +58.8 |
+| single_diffusor | ss_cold | 103.11 | - | 198.01 | 174.39 | - | +92.0 | +69.1 |
+| single_diffusor | ss_hot | 137.09 | - | 278.88 | 217.23 | - | +103.4 | +58.5 |
+| single_diffusor | ff_cold | 110.14 | - | 197.74 | 173.35 | - | +79.5 | +57.4 |
+| single_diffusor | ff_hot | 140.63 | - | 278.86 | 216.28 | - | +98.3 | +53.8 |
+| symmetric_diffusors | tt | 107.12 | - | 116.93 | 106.61 | - | +9.2 | -0.5 |
+| symmetric_diffusors | ss_cold | 90.57 | - | 99.01 | 94.14 | - | +9.3 | +3.9 |
+| symmetric_diffusors | ss_hot | 124.13 | - | 139.44 | 123.04 | - | +12.3 | -0.9 |
+| symmetric_diffusors | ff_cold | 94.14 | - | 98.87 | 93.61 | - | +5.0 | -0.6 |
+| symmetric_diffusors | ff_hot | 122.68 | - | 139.43 | 122.47 | - | +13.7 | -0.2 |
+| two_pairs | tt | 109.92 | - | 114.07 | 114.46 | - | +3.8 | +4.1 |
+| two_pairs | ss_cold | 92.92 | - | 96.59 | 98.81 | - | +3.9 | +6.3 |
+| two_pairs | ss_hot | 131.38 | - | 136.03 | 135.03 | - | +3.5 | +2.8 |
+| two_pairs | ff_cold | 93.03 | - | 96.46 | 98.27 | - | +3.7 | +5.6 |
+| two_pairs | ff_hot | 127.59 | - | 136.02 | 134.38 | - | +6.6 | +5.3 |
+| three_pairs | tt | 168.63 | - | 169.43 | 170.01 | - | +0.5 | +0.8 |
+| three_pairs | ss_cold | 144.36 | - | 143.47 | 146.76 | - | -0.6 | +1.7 |
+| three_pairs | ss_hot | 201.06 | - | 202.06 | 200.57 | - | +0.5 | -0.2 |
+| three_pairs | ff_cold | 143.39 | - | 143.27 | 145.97 | - | -0.1 | +1.8 |
+| three_pairs | ff_hot | 195.73 | - | 202.05 | 199.60 | - | +3.2 | +2.0 |
 
 ## LR at MMGR 0.99, full width
 
 | Scheme | Corner | Measured (mV) | Paper | Closed form | Tool | Paper error (%) | Closed-form error (%) | Tool error (%) |
 |---|---|---|---|---|---|---|---|---|
-| basic_pair | tt | 16.00 | 14.73 | 15.47 | 15.53 | -7.9 | -3.3 | -3.0 |
-| basic_pair | ss_cold | 12.00 | 14.73 | 13.10 | 13.40 | +22.8 | +9.2 | +11.7 |
-| basic_pair | ss_hot | 19.20 | 14.73 | 18.45 | 18.32 | -23.3 | -3.9 | -4.6 |
-| basic_pair | ff_cold | 13.80 | 14.73 | 13.08 | 13.33 | +6.8 | -5.2 | -3.4 |
-| basic_pair | ff_hot | 17.60 | 14.73 | 18.45 | 18.23 | -16.3 | +4.8 | +3.6 |
-| diode_degeneration | tt | 36.20 | 35.78 | 38.54 | 38.75 | -1.1 | +6.5 | +7.0 |
-| diode_degeneration | ss_cold | 5.80 | 35.78 | 32.71 | 33.92 | +517.0 | +464.0 | +484.9 |
-| diode_degeneration | ss_hot | 25.80 | 35.78 | 45.95 | 45.41 | +38.7 | +78.1 | +76.0 |
-| diode_degeneration | ff_cold | 31.40 | 35.78 | 32.64 | 33.63 | +14.0 | +4.0 | +7.1 |
-| diode_degeneration | ff_hot | 40.40 | 35.78 | 45.94 | 45.06 | -11.4 | +13.7 | +11.5 |
-| single_diffusor | tt | 18.80 | 116.81 | 122.66 | 72.46 | +521.3 | +552.5 | +285.4 |
-| single_diffusor | ss_cold | 39.00 | 116.81 | 103.87 | 69.46 | +199.5 | +166.3 | +78.1 |
-| single_diffusor | ss_hot | 21.20 | 116.81 | 146.29 | 78.11 | +451.0 | +590.0 | +268.5 |
-| single_diffusor | ff_cold | 18.20 | 116.81 | 103.73 | 69.00 | +541.8 | +469.9 | +279.1 |
-| single_diffusor | ff_hot | 14.00 | 116.81 | 146.28 | 77.80 | +734.3 | +944.8 | +455.7 |
-| symmetric_diffusors | tt | 46.20 | 58.40 | 61.33 | 46.20 | +26.4 | +32.8 | -0.0 |
-| symmetric_diffusors | ss_cold | 32.40 | 58.40 | 51.93 | 42.50 | +80.3 | +60.3 | +31.2 |
-| symmetric_diffusors | ss_hot | 52.60 | 58.40 | 73.14 | 51.39 | +11.0 | +39.1 | -2.3 |
-| symmetric_diffusors | ff_cold | 41.80 | 58.40 | 51.86 | 42.24 | +39.7 | +24.1 | +1.1 |
-| symmetric_diffusors | ff_hot | 53.40 | 58.40 | 73.14 | 51.17 | +9.4 | +37.0 | -4.2 |
+| basic_pair | tt | 16.17 | 14.73 | 15.47 | 15.53 | -8.9 | -4.3 | -4.0 |
+| basic_pair | ss_cold | 12.07 | 14.73 | 13.10 | 13.40 | +22.1 | +8.6 | +11.1 |
+| basic_pair | ss_hot | 19.29 | 14.73 | 18.45 | 18.32 | -23.6 | -4.3 | -5.0 |
+| basic_pair | ff_cold | 13.99 | 14.73 | 13.08 | 13.33 | +5.3 | -6.5 | -4.7 |
+| basic_pair | ff_hot | 17.65 | 14.73 | 18.45 | 18.23 | -16.5 | +4.5 | +3.3 |
+| diode_degeneration | tt | 36.21 | 35.78 | 38.54 | 38.75 | -1.2 | +6.4 | +7.0 |
+| diode_degeneration | ss_cold | 5.89 | 35.78 | 32.71 | 33.92 | +507.8 | +455.6 | +476.2 |
+| diode_degeneration | ss_hot | 25.84 | 35.78 | 45.95 | 45.41 | +38.5 | +77.8 | +75.7 |
+| diode_degeneration | ff_cold | 31.41 | 35.78 | 32.64 | 33.63 | +13.9 | +3.9 | +7.1 |
+| diode_degeneration | ff_hot | 40.44 | 35.78 | 45.94 | 45.06 | -11.5 | +13.6 | +11.4 |
+| single_diffusor | tt | 18.93 | 116.81 | 122.66 | 72.46 | +517.0 | +547.9 | +282.7 |
+| single_diffusor | ss_cold | 39.19 | 116.81 | 103.87 | 69.46 | +198.1 | +165.1 | +77.3 |
+| single_diffusor | ss_hot | 21.25 | 116.81 | 146.29 | 78.11 | +449.6 | +588.3 | +267.5 |
+| single_diffusor | ff_cold | 18.27 | 116.81 | 103.73 | 69.00 | +539.4 | +467.8 | +277.7 |
+| single_diffusor | ff_hot | 14.01 | 116.81 | 146.28 | 77.80 | +733.5 | +943.8 | +455.2 |
+| symmetric_diffusors | tt | 46.27 | 58.40 | 61.33 | 46.20 | +26.2 | +32.5 | -0.2 |
+| symmetric_diffusors | ss_cold | 32.42 | 58.40 | 51.93 | 42.50 | +80.2 | +60.2 | +31.1 |
+| symmetric_diffusors | ss_hot | 52.69 | 58.40 | 73.14 | 51.39 | +10.8 | +38.8 | -2.5 |
+| symmetric_diffusors | ff_cold | 41.81 | 58.40 | 51.86 | 42.24 | +39.7 | +24.1 | +1.0 |
+| symmetric_diffusors | ff_hot | 53.51 | 58.40 | 73.14 | 51.17 | +9.1 | +36.7 | -4.4 |
 | two_pairs | tt | 48.80 | 58.40 | 56.77 | 56.96 | +19.7 | +16.3 | +16.7 |
-| two_pairs | ss_cold | 39.20 | 58.40 | 48.07 | 49.17 | +49.0 | +22.6 | +25.4 |
-| two_pairs | ss_hot | 58.80 | 58.40 | 67.70 | 67.20 | -0.7 | +15.1 | +14.3 |
-| two_pairs | ff_cold | 40.60 | 58.40 | 48.00 | 48.90 | +43.8 | +18.2 | +20.5 |
-| two_pairs | ff_hot | 57.80 | 58.40 | 67.69 | 66.87 | +1.0 | +17.1 | +15.7 |
-| three_pairs | tt | 106.40 | 98.11 | 111.16 | 111.54 | -7.8 | +4.5 | +4.8 |
-| three_pairs | ss_cold | 89.40 | 98.11 | 94.13 | 96.29 | +9.7 | +5.3 | +7.7 |
-| three_pairs | ss_hot | 127.40 | 98.11 | 132.57 | 131.59 | -23.0 | +4.1 | +3.3 |
-| three_pairs | ff_cold | 90.00 | 98.11 | 94.00 | 95.77 | +9.0 | +4.4 | +6.4 |
-| three_pairs | ff_hot | 125.60 | 98.11 | 132.56 | 130.96 | -21.9 | +5.5 | +4.3 |
+| two_pairs | ss_cold | 39.32 | 58.40 | 48.07 | 49.17 | +48.5 | +22.3 | +25.1 |
+| two_pairs | ss_hot | 58.93 | 58.40 | 67.70 | 67.20 | -0.9 | +14.9 | +14.0 |
+| two_pairs | ff_cold | 40.71 | 58.40 | 48.00 | 48.90 | +43.5 | +17.9 | +20.1 |
+| two_pairs | ff_hot | 57.96 | 58.40 | 67.69 | 66.87 | +0.8 | +16.8 | +15.4 |
+| three_pairs | tt | 106.46 | 98.11 | 111.16 | 111.54 | -7.8 | +4.4 | +4.8 |
+| three_pairs | ss_cold | 89.50 | 98.11 | 94.13 | 96.29 | +9.6 | +5.2 | +7.6 |
+| three_pairs | ss_hot | 127.56 | 98.11 | 132.57 | 131.59 | -23.1 | +3.9 | +3.2 |
+| three_pairs | ff_cold | 90.12 | 98.11 | 94.00 | 95.77 | +8.9 | +4.3 | +6.3 |
+| three_pairs | ff_hot | 125.75 | 98.11 | 132.56 | 130.96 | -22.0 | +5.4 | +4.1 |
 
 ## Efficiency at the 0.99 edge
 
 | Scheme | Corner | Measured (%) | Paper | Closed form | Tool | Paper error (%) | Closed-form error (%) | Tool error (%) |
 |---|---|---|---|---|---|---|---|---|
-| basic_pair | tt | 9.91 | 10.00 | 10.00 | 10.00 | +0.9 | +0.9 | +0.9 |
+| basic_pair | tt | 10.03 | 10.00 | 10.00 | 10.00 | -0.3 | -0.3 | -0.3 |
 | basic_pair | ss_cold | 8.61 | 10.00 | 10.00 | 10.00 | +16.1 | +16.1 | +16.1 |
 | basic_pair | ss_hot | 10.03 | 10.00 | 10.00 | 10.00 | -0.3 | -0.3 | -0.3 |
-| basic_pair | ff_cold | 9.96 | 10.00 | 10.00 | 10.00 | +0.4 | +0.4 | +0.4 |
+| basic_pair | ff_cold | 10.10 | 10.00 | 10.00 | 10.00 | -1.0 | -1.0 | -1.0 |
 | basic_pair | ff_hot | 9.29 | 10.00 | 10.00 | 10.00 | +7.6 | +7.6 | +7.6 |
 | diode_degeneration | tt | 10.26 | 10.00 | 10.00 | 10.00 | -2.6 | -2.6 | -2.6 |
 | diode_degeneration | ss_cold | 1.31 | 10.00 | 10.00 | 10.00 | +661.0 | +661.0 | +661.0 |
 | diode_degeneration | ss_hot | 6.06 | 10.00 | 10.00 | 10.00 | +65.1 | +65.1 | +65.1 |
 | diode_degeneration | ff_cold | 10.32 | 10.00 | 10.00 | 10.00 | -3.1 | -3.1 | -3.1 |
 | diode_degeneration | ff_hot | 9.79 | 10.00 | 10.00 | 10.00 | +2.1 | +2.1 | +2.1 |
-| single_diffusor | tt | 4.46 | 26.46 | 26.46 | 16.84 | +493.3 | +493.3 | +277.7 |
-| single_diffusor | ss_cold | 10.63 | 26.46 | 26.46 | 18.35 | +148.8 | +148.8 | +72.6 |
+| single_diffusor | tt | 4.51 | 26.46 | 26.46 | 16.84 | +487.1 | +487.1 | +273.7 |
+| single_diffusor | ss_cold | 10.69 | 26.46 | 26.46 | 18.35 | +147.6 | +147.6 | +71.7 |
 | single_diffusor | ss_hot | 4.33 | 26.46 | 26.46 | 15.67 | +511.3 | +511.3 | +262.1 |
 | single_diffusor | ff_cold | 4.95 | 26.46 | 26.46 | 18.34 | +434.7 | +434.7 | +270.5 |
 | single_diffusor | ff_hot | 2.86 | 26.46 | 26.46 | 15.68 | +826.7 | +826.7 | +449.3 |
@@ -191,17 +191,17 @@ The band range is the specification's: the input on the worse side up to which G
 | symmetric_diffusors | ss_cold | 16.58 | 26.46 | 26.46 | 21.79 | +59.5 | +59.5 | +31.4 |
 | symmetric_diffusors | ss_hot | 19.80 | 26.46 | 26.46 | 19.62 | +33.6 | +33.6 | -0.9 |
 | symmetric_diffusors | ff_cold | 21.43 | 26.46 | 26.46 | 21.78 | +23.5 | +23.5 | +1.6 |
-| symmetric_diffusors | ff_hot | 20.23 | 26.46 | 26.46 | 19.63 | +30.8 | +30.8 | -3.0 |
+| symmetric_diffusors | ff_hot | 20.30 | 26.46 | 26.46 | 19.63 | +30.3 | +30.3 | -3.3 |
 | two_pairs | tt | 21.79 | 26.46 | 24.73 | 24.73 | +21.4 | +13.5 | +13.5 |
-| two_pairs | ss_cold | 20.43 | 26.46 | 24.73 | 24.73 | +29.5 | +21.0 | +21.0 |
-| two_pairs | ss_hot | 22.02 | 26.46 | 24.73 | 24.73 | +20.1 | +12.3 | +12.3 |
-| two_pairs | ff_cold | 21.37 | 26.46 | 24.73 | 24.73 | +23.8 | +15.7 | +15.7 |
-| two_pairs | ff_hot | 21.91 | 26.46 | 24.73 | 24.73 | +20.7 | +12.9 | +12.9 |
+| two_pairs | ss_cold | 20.53 | 26.46 | 24.73 | 24.73 | +28.9 | +20.4 | +20.4 |
+| two_pairs | ss_hot | 22.10 | 26.46 | 24.73 | 24.73 | +19.7 | +11.9 | +11.9 |
+| two_pairs | ff_cold | 21.48 | 26.46 | 24.73 | 24.73 | +23.2 | +15.1 | +15.1 |
+| two_pairs | ff_hot | 21.99 | 26.46 | 24.73 | 24.73 | +20.3 | +12.5 | +12.5 |
 | three_pairs | tt | 37.46 | 36.38 | 38.85 | 38.85 | -2.9 | +3.7 | +3.7 |
-| three_pairs | ss_cold | 36.53 | 36.38 | 38.85 | 38.85 | -0.4 | +6.4 | +6.4 |
-| three_pairs | ss_hot | 37.67 | 36.38 | 38.85 | 38.85 | -3.4 | +3.1 | +3.1 |
-| three_pairs | ff_cold | 37.24 | 36.38 | 38.85 | 38.85 | -2.3 | +4.3 | +4.3 |
-| three_pairs | ff_hot | 37.67 | 36.38 | 38.85 | 38.85 | -3.4 | +3.1 | +3.1 |
+| three_pairs | ss_cold | 36.61 | 36.38 | 38.85 | 38.85 | -0.6 | +6.1 | +6.1 |
+| three_pairs | ss_hot | 37.73 | 36.38 | 38.85 | 38.85 | -3.6 | +3.0 | +3.0 |
+| three_pairs | ff_cold | 37.32 | 36.38 | 38.85 | 38.85 | -2.5 | +4.1 | +4.1 |
+| three_pairs | ff_hot | 37.73 | 36.38 | 38.85 | 38.85 | -3.6 | +3.0 | +3.0 |
 
 ## Offset
 
