@@ -4,7 +4,8 @@ Design review findings
 This table carries the findings of the design review of the architecture
 (DR1 to DR18, DR22 and DR23) and the findings made while the cell benches,
 the device fits, the sizing, the layout check, the corner crossings and the
-filter's binding rows and the scheme cells were built (P1 to P9). The two cases of the second
+filter's binding rows, the scheme cells and the scheme study were built
+(P1 to P10). The two cases of the second
 review of the plan are DR13 (crossings that run only the op bench) and DR14
 (a one-sided target). DR19 to DR21 concern the trim and the topology check,
 which are not built yet, so they stand in ``signoff/pending`` until their
@@ -458,6 +459,36 @@ model changed.
        ``size-tail_node-1`` holds the cell's estimate to 10 mV of the
        measured source and fails, listed as
        ``amiflatgm:miss:size-tail_node-1``.
+   * - P10
+     - The paper's figures do not all carry over to the kit's
+       transistors. Drawn by the tool and run on their schematics at the
+       five corners, three pairs hold their closed form best (band within
+       1.8 %, efficiency 37.3 % at ff, -20 C against the paper's 36.4 %).
+       The single diffusor, the paper's widest scheme, reaches a band of
+       only 53.1 to 74.2 mV against a closed form of 99.0 to 139.4 mV, and
+       its Gm rises about 1 % above Gm0 near +/-15 mV at tt, so its LR at
+       MMGR 0.99 is 14.0 to 39.2 mV against the paper's 116.8 mV. LR at
+       0.99 is a 1 % window, so it reads any residual curvature and the
+       offset of the peak: for symmetric diffusors at ss, -20 C it is
+       32.4 mV against 51.9 mV of the closed form, while the 10 % band
+       stays within 3.5 % of the tool. Diode degeneration at its raised
+       common mode of 1.28 V loses half its Gm0 at ss, -20 C (62.7 nS
+       against 118.3 nS), where the tool had said its input devices leave
+       saturation, and its offset sigma at tt is 5.09 mV.
+     - medium
+     - The flatness solve keeps the paper's closed form, and the
+       specification's rows stay on the 10 % band, which holds. The tool
+       misses 5 % for every scheme in at least one figure, and the six
+       misses stand as ``amiflatgm:miss:scheme_model_NAME`` with their
+       worst errors. The single diffusor needs a correction of its own
+       before the topology check can trust its range, and the topology
+       check must hold diode degeneration's refusal at 1.62 V to these
+       figures.
+     - ``make schemes`` on commit d49f2d5 (the Scheme study report, its
+       table and plot). Tests ``study-*`` (readings against closed forms:
+       LR and efficiency of a tanh curve, three pairs, the plain pair's
+       Gm0 by hand) and ``scheme_model_*``, which hold the committed table
+       to 5 % and fail as listed.
    * - unit_source_on_vss
      - One unit of the inn input device XM2 with its source on vss instead
        of s2. That unit runs in strong inversion with its gate at vdd/2 and

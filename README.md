@@ -13,7 +13,7 @@ Run both commands from the top of the repository.
 | `make` | draws the cell and filter layouts, netlists the testbenches and runs sign-off on the cell and on the filter |
 | `make test` | runs the tests, rebuilds the fits, the operating points, the output conductances, the views of the cell and the filter, the layout and the bench decks from source, runs sign-off on the cell and on the filter, and holds the filter's stretch misses against `signoff/pending` |
 
-Other targets are `make test-equations` (runs only the scheme equation tests), `make time-schemes` (times the scheme table), `make layout` (writes `build/gds/symdiff_ota.gds` and then `build/gds/gmc_lowpass.gds`), `make lef` (writes the LEF abstract of each block to `build/lef/`), `make release` (cuts a release, see Releases), `make check-layout` (checks its guard rings, matched pairs and dummies), `make gm-plot` (sweeps Gm against the differential input at every corner and draws the datasheet's plot, outside CI), `make fits` (fits the devices into `build/fit/fits.tsv`, `JOBS` runs at once, 2 by default), `make fit-table` (copies that table over the committed one), `make point` (measures the operating point of the input-side nfet into `build/fit/point.tsv`), `make point-table` (copies that table over the committed one), `make early` (measures the output conductances into `build/fit/early.tsv`), `make early-table` (copies that table over the committed one), `make views` (sizes the cell into `build/views/symdiff_ota/`), `make cell` (copies those views over `cells/symdiff_ota/`), `make scheme-views` and `make scheme-cells` (the same for the six scheme cells, see Scheme cells), `make filter-views` (sizes the filter into `build/views/gmc_lowpass/`), `make filter-cell` (copies those views over `cells/gmc_lowpass/`), `make filter-plots` (draws the filter's Bode plot from its last sign-off run and a picture of its layout), `make ratio-sweep` (measures the 10 % band range at eight diffusor ratios against the tool, outside CI), `make ratio-sweep-deck` (netlists its testbench over the committed deck), `make crossings` (runs every bench of both blocks at the corner crossings and writes `doc/crossings.md`, `JOBS` runs at once, outside CI), `make benches` (netlists the xschem testbenches into `build/benches/`), `make decks` (copies those decks over the committed ones after you edit a testbench or the cell) and `make clean`.
+Other targets are `make test-equations` (runs only the scheme equation tests), `make time-schemes` (times the scheme table), `make layout` (writes `build/gds/symdiff_ota.gds` and then `build/gds/gmc_lowpass.gds`), `make lef` (writes the LEF abstract of each block to `build/lef/`), `make release` (cuts a release, see Releases), `make check-layout` (checks its guard rings, matched pairs and dummies), `make gm-plot` (sweeps Gm against the differential input at every corner and draws the datasheet's plot, outside CI), `make fits` (fits the devices into `build/fit/fits.tsv`, `JOBS` runs at once, 2 by default), `make fit-table` (copies that table over the committed one), `make point` (measures the operating point of the input-side nfet into `build/fit/point.tsv`), `make point-table` (copies that table over the committed one), `make early` (measures the output conductances into `build/fit/early.tsv`), `make early-table` (copies that table over the committed one), `make views` (sizes the cell into `build/views/symdiff_ota/`), `make cell` (copies those views over `cells/symdiff_ota/`), `make scheme-views` and `make scheme-cells` (the same for the six scheme cells, see Scheme cells), `make filter-views` (sizes the filter into `build/views/gmc_lowpass/`), `make filter-cell` (copies those views over `cells/gmc_lowpass/`), `make filter-plots` (draws the filter's Bode plot from its last sign-off run and a picture of its layout), `make ratio-sweep` (measures the 10 % band range at eight diffusor ratios against the tool, outside CI), `make ratio-sweep-deck` (netlists its testbench over the committed deck), `make schemes` (measures the scheme cells, see Scheme study), `make crossings` (runs every bench of both blocks at the corner crossings and writes `doc/crossings.md`, `JOBS` runs at once, outside CI), `make benches` (netlists the xschem testbenches into `build/benches/`), `make decks` (copies those decks over the committed ones after you edit a testbench or the cell) and `make clean`.
 
 ## Tools
 
@@ -124,6 +124,12 @@ The tool holds each cell to the cell's rules: the busiest unit's inversion coeff
 | three_pairs | 8:1, r as 5:8 | 8, 8 and 5 units, Ib/(2 + r) and r Ib/(2 + r) | vdd/2 | 7021 | offset 2.79 mV |
 
 The table is what `make scheme-views` printed on commit 28e747d. The areas come from the row and overhead model of the cell, whose layout gave 1555.5 um2 against its 1549.5, and none of these cells has a layout. The 21 tail units of three pairs make its tail row the widest. Each bias bench runs the cell on its schematic at tt, 27 C and 1.8 V with the output held at vdd/2, prints each tail's current, each tail node and each input device's VDS at zero input, and then the least of each over +/-100 mV. `tests/cells.test` runs all six and requires each tail current within 5 % of the tool's, each tail node within 10 mV and each VDS within 40 mV (the load's drop from the fit reads about 30 mV low), and no device or node under 4 Ut in the sweep. The cells are measured at the five corners by the scheme study, and until then each stands in `signoff/pending` as `amiflatgm:schemes:NAME`.
+
+## Scheme study
+
+`make schemes` runs `amiflatgm schemes-study`, outside CI. Each scheme cell runs on its schematic at the five corners of the specification with the ratio sweep's dc bench over +/-250 mV in 0.1 mV steps, at the common mode that the tool names for it, each run in its own folder under `build/schemes-study/` with one ngspice thread and at most `JOBS` at once. Its follower runs over 40 fixed-seed mismatch samples at tt through `signoff sim signoff/schemes.toml`. The report `doc/schemes.md`, its table `doc/schemes.tsv` and the plot `doc/schemes.png` give Gm0, the 10 % band range, LR at MMGR 0.9 and 0.99 and the efficiency of every scheme and corner beside the paper's figure, the closed form at the corner's fit and the tool's model, each with its error. You need ngspice, signoff, gnuplot and git.
+
+`make schemes` on commit d49f2d5 gave, at each scheme's corner of least band range, bands of 22.6 mV (basic pair), 51.5 mV (diode degeneration), 53.1 mV (single diffusor), 45.5 mV (symmetric diffusors), 46.4 mV (two pairs) and 72.0 mV (three pairs), and offset sigmas at tt of 1.87 to 5.09 mV. `tests/study.test` holds the tool to 5 % of every cell in Gm0, band range and both LRs at every corner, from the committed table. Every scheme misses that somewhere, and each miss stands as `amiflatgm:miss:scheme_model_NAME` with its worst errors.
 
 ## Device fits
 
