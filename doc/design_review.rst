@@ -465,7 +465,7 @@ model changed.
        five corners, three pairs hold their closed form best (band within
        1.8 %, efficiency 37.3 % at ff, -20 C against the paper's 36.4 %).
        The single diffusor, the paper's widest scheme, reaches a band of
-       only 53.1 to 74.2 mV against a closed form of 99.0 to 139.4 mV, and
+       only 53.1 to 74.2 mV against a closed form of 98.9 to 139.4 mV, and
        its Gm rises about 1 % above Gm0 near +/-15 mV at tt, so its LR at
        MMGR 0.99 is 14.0 to 39.2 mV against the paper's 116.8 mV. LR at
        0.99 is a 1 % window, so it reads any residual curvature and the
@@ -473,7 +473,7 @@ model changed.
        32.4 mV against 51.9 mV of the closed form, while the 10 % band
        stays within 3.5 % of the tool. Diode degeneration at its raised
        common mode of 1.28 V loses half its Gm0 at ss, -20 C (62.7 nS
-       against 118.3 nS), where the tool had said its input devices leave
+       against the tool's 118.3 nS), where it had said its input devices leave
        saturation, and its offset sigma at tt is 5.09 mV.
      - medium
      - The flatness solve keeps the paper's closed form, and the
