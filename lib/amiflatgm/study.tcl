@@ -77,12 +77,28 @@ proc ::amiflatgm::study::body {text scheme cell} {
     if {[dict get $cell vcm] ne "vdd/2"} {
         set lines [replace $lines "Vcm cm GND " "Vcm cm GND [dict get $cell vcm]"]
     }
+    # Keep every tail's current through the sweep, for the efficiency
+    set tails {}
+    dict for {name device} [dict get $cell parameters devices] {
+        if {[dict get $device role] eq "tail"} {
+            lappend tails "@m.xdut.[string tolower $name].msky130_fd_pr__nfet_01v8\[id\]"
+        }
+    }
+    if {![llength $tails]} {
+        return -code error "the parameter file of $scheme names no tail"
+    }
+    set sweep [lsearch -all -glob $lines "dc Vdm *"]
+    if {[llength $sweep] != 1} {
+        return -code error "the dc bench has [llength $sweep] sweeps of Vdm, not one"
+    }
+    set lines [linsert $lines $sweep "save all [join $tails]"]
     set end [lsearch -exact $lines .endc]
     if {$end < 0} {
         return -code error "the dc bench has no .endc"
     }
     set lines [linsert $lines $end "* write the curve for the ranges and the efficiency" \
-        "set wr_singlescale" "set wr_vecnames" "wrdata curve.txt gm i(vout) i(vidd)"]
+        "let tails = [join $tails { + }]" \
+        "set wr_singlescale" "set wr_vecnames" "wrdata curve.txt gm i(vout) tails"]
     return [join $lines \n]
 }
 
@@ -124,7 +140,7 @@ proc ::amiflatgm::study::offset_deck {scheme cell} {
     return "[join $lines \n]\n"
 }
 
-# Points of a written curve, each {vdm gm iout idd}
+# Points of a written curve, each {vdm gm iout tails}
 proc ::amiflatgm::study::read_curve {path} {
     if {![file readable $path]} {
         return -code error "curve $path is missing"
@@ -202,12 +218,12 @@ proc ::amiflatgm::study::mmgr_range {curve mmgr} {
 }
 
 # Efficiency: the differential output current at the one-sided edge of a
-# range over the total tail current, taken from vdd at zero input
+# range over the total tail current at zero input
 proc ::amiflatgm::study::efficiency {curve half} {
     set mid [middle $curve]
     set total [lindex $curve $mid 3]
     if {$total <= 0} {
-        return -code error "the curve gives no current from vdd at zero input"
+        return -code error "the curve gives no tail current at zero input"
     }
     set high ""
     set low ""
