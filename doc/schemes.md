@@ -4,18 +4,18 @@ This report measures a cell of each of the paper's six schemes on the kit's tran
 
 The band range is the specification's: the input on the worse side up to which Gm stays within 10 % of Gm0. LR is the paper's full width over which the least Gm stays at least MMGR of the greatest. The efficiency is the differential output current at the one-sided edge of LR at 0.99 over the total tail current at zero input. The paper's figures are its closed form at Ut = 25.7 mV, kappa = 0.7 and the flat ratio, which are the paper's own 14.7, 35.8, 116.8, 58.4, 58.4 and 98.1 mV. The closed form is taken at the drawn ratio with the fit's kappa and Ut at each corner. The tool's model takes the kit's operating point (`benches/fit/point.tsv`), and for the diffusor schemes the effective ratio m rho / sigma. The pair schemes have no correction. Each error is (model - measured) / measured.
 
-`amiflatgm schemes-study` ran 36 runs, 2 at once, on commit d49f2d5, in 113 s. The table is in `schemes.tsv`.
+`amiflatgm schemes-study` ran 36 runs, 2 at once, on commit 3768506, in 155 s. The table is in `schemes.tsv`.
 
 ## Each scheme at its corner of least band range
 
 | Scheme | Corner | Band (mV) | Tool | LR 0.99 (mV) | Paper | Tool | Efficiency (%) | Paper | Gm0 (nS) | Tool | Offset sigma at tt (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| basic_pair | ss_cold | 22.60 | 21.87 | 12.07 | 14.73 | 13.40 | 8.6 | 10.0 | 272.6 | 299.4 | 2.288 |
+| basic_pair | ss_cold | 22.60 | 21.87 | 12.07 | 14.73 | 13.40 | 8.5 | 10.0 | 272.6 | 299.4 | 2.288 |
 | diode_degeneration | ff_cold | 51.50 | 54.88 | 31.41 | 35.78 | 33.63 | 10.3 | 10.0 | 125.4 | 119.3 | 5.090 |
-| single_diffusor | ss_cold | 53.10 | 87.19 | 39.19 | 116.81 | 69.46 | 10.7 | 26.5 | 104.7 | 106.0 | 3.908 |
-| symmetric_diffusors | ss_cold | 45.50 | 47.07 | 32.42 | 58.40 | 42.50 | 16.6 | 26.5 | 195.6 | 205.6 | 1.872 |
-| two_pairs | ss_cold | 46.40 | 49.40 | 39.32 | 58.40 | 49.17 | 20.5 | 26.5 | 200.4 | 201.7 | 2.004 |
-| three_pairs | ff_cold | 72.00 | 73.21 | 90.12 | 98.11 | 95.77 | 37.3 | 36.4 | 166.1 | 162.3 | 2.318 |
+| single_diffusor | ss_cold | 53.10 | 87.19 | 39.19 | 116.81 | 69.46 | 10.6 | 26.5 | 104.7 | 106.0 | 3.908 |
+| symmetric_diffusors | ss_cold | 45.50 | 47.07 | 32.42 | 58.40 | 42.50 | 16.4 | 26.5 | 195.6 | 205.6 | 1.872 |
+| two_pairs | ss_cold | 46.40 | 49.40 | 39.32 | 58.40 | 49.17 | 20.3 | 26.5 | 200.4 | 201.7 | 2.004 |
+| three_pairs | ff_cold | 72.00 | 73.21 | 90.12 | 98.11 | 95.77 | 37.4 | 36.4 | 166.1 | 162.3 | 2.318 |
 
 ## The tool's worst errors
 
@@ -172,36 +172,36 @@ The band range is the specification's: the input on the worse side up to which G
 
 | Scheme | Corner | Measured (%) | Paper | Closed form | Tool | Paper error (%) | Closed-form error (%) | Tool error (%) |
 |---|---|---|---|---|---|---|---|---|
-| basic_pair | tt | 10.03 | 10.00 | 10.00 | 10.00 | -0.3 | -0.3 | -0.3 |
-| basic_pair | ss_cold | 8.61 | 10.00 | 10.00 | 10.00 | +16.1 | +16.1 | +16.1 |
+| basic_pair | tt | 10.02 | 10.00 | 10.00 | 10.00 | -0.2 | -0.2 | -0.2 |
+| basic_pair | ss_cold | 8.46 | 10.00 | 10.00 | 10.00 | +18.2 | +18.2 | +18.2 |
 | basic_pair | ss_hot | 10.03 | 10.00 | 10.00 | 10.00 | -0.3 | -0.3 | -0.3 |
-| basic_pair | ff_cold | 10.10 | 10.00 | 10.00 | 10.00 | -1.0 | -1.0 | -1.0 |
-| basic_pair | ff_hot | 9.29 | 10.00 | 10.00 | 10.00 | +7.6 | +7.6 | +7.6 |
-| diode_degeneration | tt | 10.26 | 10.00 | 10.00 | 10.00 | -2.6 | -2.6 | -2.6 |
-| diode_degeneration | ss_cold | 1.31 | 10.00 | 10.00 | 10.00 | +661.0 | +661.0 | +661.0 |
-| diode_degeneration | ss_hot | 6.06 | 10.00 | 10.00 | 10.00 | +65.1 | +65.1 | +65.1 |
+| basic_pair | ff_cold | 10.09 | 10.00 | 10.00 | 10.00 | -0.9 | -0.9 | -0.9 |
+| basic_pair | ff_hot | 9.40 | 10.00 | 10.00 | 10.00 | +6.4 | +6.4 | +6.4 |
+| diode_degeneration | tt | 10.26 | 10.00 | 10.00 | 10.00 | -2.5 | -2.5 | -2.5 |
+| diode_degeneration | ss_cold | 0.99 | 10.00 | 10.00 | 10.00 | +906.2 | +906.2 | +906.2 |
+| diode_degeneration | ss_hot | 6.05 | 10.00 | 10.00 | 10.00 | +65.3 | +65.3 | +65.3 |
 | diode_degeneration | ff_cold | 10.32 | 10.00 | 10.00 | 10.00 | -3.1 | -3.1 | -3.1 |
-| diode_degeneration | ff_hot | 9.79 | 10.00 | 10.00 | 10.00 | +2.1 | +2.1 | +2.1 |
-| single_diffusor | tt | 4.51 | 26.46 | 26.46 | 16.84 | +487.1 | +487.1 | +273.7 |
-| single_diffusor | ss_cold | 10.69 | 26.46 | 26.46 | 18.35 | +147.6 | +147.6 | +71.7 |
-| single_diffusor | ss_hot | 4.33 | 26.46 | 26.46 | 15.67 | +511.3 | +511.3 | +262.1 |
-| single_diffusor | ff_cold | 4.95 | 26.46 | 26.46 | 18.34 | +434.7 | +434.7 | +270.5 |
-| single_diffusor | ff_hot | 2.86 | 26.46 | 26.46 | 15.68 | +826.7 | +826.7 | +449.3 |
-| symmetric_diffusors | tt | 20.45 | 26.46 | 26.46 | 20.63 | +29.4 | +29.4 | +0.9 |
-| symmetric_diffusors | ss_cold | 16.58 | 26.46 | 26.46 | 21.79 | +59.5 | +59.5 | +31.4 |
-| symmetric_diffusors | ss_hot | 19.80 | 26.46 | 26.46 | 19.62 | +33.6 | +33.6 | -0.9 |
+| diode_degeneration | ff_hot | 9.86 | 10.00 | 10.00 | 10.00 | +1.4 | +1.4 | +1.4 |
+| single_diffusor | tt | 4.51 | 26.46 | 26.46 | 16.84 | +486.7 | +486.7 | +273.4 |
+| single_diffusor | ss_cold | 10.62 | 26.46 | 26.46 | 18.35 | +149.1 | +149.1 | +72.8 |
+| single_diffusor | ss_hot | 4.33 | 26.46 | 26.46 | 15.67 | +510.8 | +510.8 | +261.8 |
+| single_diffusor | ff_cold | 4.95 | 26.46 | 26.46 | 18.34 | +434.2 | +434.2 | +270.2 |
+| single_diffusor | ff_hot | 2.87 | 26.46 | 26.46 | 15.68 | +821.0 | +821.0 | +446.0 |
+| symmetric_diffusors | tt | 20.44 | 26.46 | 26.46 | 20.63 | +29.4 | +29.4 | +0.9 |
+| symmetric_diffusors | ss_cold | 16.38 | 26.46 | 26.46 | 21.79 | +61.5 | +61.5 | +33.0 |
+| symmetric_diffusors | ss_hot | 19.81 | 26.46 | 26.46 | 19.62 | +33.6 | +33.6 | -0.9 |
 | symmetric_diffusors | ff_cold | 21.43 | 26.46 | 26.46 | 21.78 | +23.5 | +23.5 | +1.6 |
-| symmetric_diffusors | ff_hot | 20.30 | 26.46 | 26.46 | 19.63 | +30.3 | +30.3 | -3.3 |
-| two_pairs | tt | 21.79 | 26.46 | 24.73 | 24.73 | +21.4 | +13.5 | +13.5 |
-| two_pairs | ss_cold | 20.53 | 26.46 | 24.73 | 24.73 | +28.9 | +20.4 | +20.4 |
-| two_pairs | ss_hot | 22.10 | 26.46 | 24.73 | 24.73 | +19.7 | +11.9 | +11.9 |
-| two_pairs | ff_cold | 21.48 | 26.46 | 24.73 | 24.73 | +23.2 | +15.1 | +15.1 |
-| two_pairs | ff_hot | 21.99 | 26.46 | 24.73 | 24.73 | +20.3 | +12.5 | +12.5 |
-| three_pairs | tt | 37.46 | 36.38 | 38.85 | 38.85 | -2.9 | +3.7 | +3.7 |
-| three_pairs | ss_cold | 36.61 | 36.38 | 38.85 | 38.85 | -0.6 | +6.1 | +6.1 |
-| three_pairs | ss_hot | 37.73 | 36.38 | 38.85 | 38.85 | -3.6 | +3.0 | +3.0 |
-| three_pairs | ff_cold | 37.32 | 36.38 | 38.85 | 38.85 | -2.5 | +4.1 | +4.1 |
-| three_pairs | ff_hot | 37.73 | 36.38 | 38.85 | 38.85 | -3.6 | +3.0 | +3.0 |
+| symmetric_diffusors | ff_hot | 20.49 | 26.46 | 26.46 | 19.63 | +29.1 | +29.1 | -4.2 |
+| two_pairs | tt | 21.81 | 26.46 | 24.73 | 24.73 | +21.3 | +13.4 | +13.4 |
+| two_pairs | ss_cold | 20.30 | 26.46 | 24.73 | 24.73 | +30.4 | +21.8 | +21.8 |
+| two_pairs | ss_hot | 22.13 | 26.46 | 24.73 | 24.73 | +19.6 | +11.8 | +11.8 |
+| two_pairs | ff_cold | 21.50 | 26.46 | 24.73 | 24.73 | +23.0 | +15.0 | +15.0 |
+| two_pairs | ff_hot | 22.22 | 26.46 | 24.73 | 24.73 | +19.1 | +11.3 | +11.3 |
+| three_pairs | tt | 37.49 | 36.38 | 38.85 | 38.85 | -2.9 | +3.6 | +3.6 |
+| three_pairs | ss_cold | 36.28 | 36.38 | 38.85 | 38.85 | +0.3 | +7.1 | +7.1 |
+| three_pairs | ss_hot | 37.78 | 36.38 | 38.85 | 38.85 | -3.7 | +2.8 | +2.8 |
+| three_pairs | ff_cold | 37.37 | 36.38 | 38.85 | 38.85 | -2.6 | +4.0 | +4.0 |
+| three_pairs | ff_hot | 38.06 | 36.38 | 38.85 | 38.85 | -4.4 | +2.1 | +2.1 |
 
 ## Offset
 
