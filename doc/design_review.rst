@@ -5,7 +5,7 @@ This table carries the findings of the design review of the architecture
 (DR1 to DR18, DR22 and DR23) and the findings made while the cell benches,
 the device fits, the sizing, the layout check, the corner crossings and the
 filter's binding rows, the scheme cells and the scheme study were built
-(P1 to P10). The two cases of the second
+(P1 to P11). The two cases of the second
 review of the plan are DR13 (crossings that run only the op bench) and DR14
 (a one-sided target). DR19 to DR21 concern the trim and the topology check,
 which are not built yet, so they stand in ``signoff/pending`` until their
@@ -463,7 +463,7 @@ model changed.
      - The paper's figures do not all carry over to the kit's
        transistors. Drawn by the tool and run on their schematics at the
        five corners, three pairs hold their closed form best (band within
-       1.8 %, efficiency 37.3 % at ff, -20 C against the paper's 36.4 %).
+       1.8 %, efficiency 37.4 % at ff, -20 C against the paper's 36.4 %).
        The single diffusor, the paper's widest scheme, reaches a band of
        only 53.1 to 74.2 mV against a closed form of 98.9 to 139.4 mV, and
        its Gm rises about 1 % above Gm0 near +/-15 mV at tt, so its LR at
@@ -484,11 +484,35 @@ model changed.
        before the topology check can trust its range, and the topology
        check must hold diode degeneration's refusal at 1.62 V to these
        figures.
-     - ``make schemes`` on commit d49f2d5 (the Scheme study report, its
+     - ``make schemes`` on commit 3768506 (the Scheme study report, its
        table and plot). Tests ``study-*`` (readings against closed forms:
        LR and efficiency of a tanh curve, three pairs, the plain pair's
        Gm0 by hand) and ``scheme_model_*``, which hold the committed table
        to 5 % and fail as listed.
+   * - P11
+     - The cell's prediction ignores the supply, and reads Gm0 and range
+       high on 1.62 V. Probed one voltage at a time on the schematic at
+       ss, -20 C: raising the supply alone from 1.62 to 1.98 V (common
+       mode and output held at 0.81 V) leaves the tails' current as it was
+       (+0.01 %) but moves Gm0 by -0.62 % and the band by +4.62 %. Raising
+       the common mode from 0.81 to 0.99 V then raises the tails' current
+       by 1.72 %, Gm0 by 3.40 % and the band by -2.10 %, and raising the
+       output from 0.81 to 0.99 V moves Gm0 by -0.48 % and the band by
+       +1.72 % at the same current.
+     - medium
+     - Not mended yet. The common mode acts through the tails' Early
+       effect (the tail node follows it, and the 8 um nfet has
+       VA = 5.85 V) and through the operating point, which the model takes
+       at a gate of 0.9 V at every supply. The supply and the output act
+       at the same current, through the drains of the input devices on d1
+       and on out, which tilt G about zero input and so move the band's
+       worse side. The model needs the operating point at each corner's
+       common mode and a term for the drains before the ratio sweep and
+       the crossings are run again, so ``amiflatgm:miss:scheme_model_*``
+       stand.
+     - ``tclsh benches/probes/supply.tcl`` on commit 3768506, which writes
+       each probe from the ratio sweep's dc bench and prints Gm0, the band
+       and the tails' current of each against the one before.
    * - unit_source_on_vss
      - One unit of the inn input device XM2 with its source on vss instead
        of s2. That unit runs in strong inversion with its gate at vdd/2 and
