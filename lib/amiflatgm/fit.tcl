@@ -532,8 +532,9 @@ proc ::amiflatgm::fit::format_table {rows command} {
 # Read a table that the tool wrote back into a list of row dicts
 #
 # The first line must name the command that wrote it, the second the
-# columns. Every column but those named in words must hold a number.
-proc ::amiflatgm::fit::read_generated {path label columns words} {
+# columns. Every column but those named in words must hold a number, and
+# those named in blank may also be empty.
+proc ::amiflatgm::fit::read_generated {path label columns words {blank {}}} {
     if {![file readable $path]} {
         return -code error "$label $path is missing"
     }
@@ -556,7 +557,7 @@ proc ::amiflatgm::fit::read_generated {path label columns words} {
         }
         set row [dict create]
         foreach column $columns value $values {
-            if {$column ni $words && ![string is double -strict $value]} {
+            if {$column ni $words && !($column in $blank && $value eq "") && ![string is double -strict $value]} {
                 return -code error "garbled $label $path: line $number has $column \"$value\""
             }
             dict set row $column $value
