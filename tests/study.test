@@ -128,6 +128,17 @@ test study-band-2 {a band whose narrower side reaches the sweep end is a lower b
     list [dict get $figures band_bound] [dict get $record errors tool band_mv] [expr {[dict get $record errors tool gm0_ns] ne ""}]
 } -result {1 {} 1}
 
+test study-tail-1 {the tool's Gm0 error at the measured tail current is its Gm0 scaled by the current over Ib, by hand} -body {
+    set figures [dict create gm0_ns 180.0 band_mv 30.0 band_bound 0 lower_mv 30.0 upper_mv 31.0 \
+        lr_0.9 60.0 lr_0.9_open 0 lr_0.99 20.0 lr_0.99_open 0 efficiency_pct 9.0 tail_na 19.0]
+    set fits [::amiflatgm::fit::read_table benches/fit/fits.tsv]
+    set points [::amiflatgm::point::read_table benches/fit/point.tsv]
+    set parameters [dict create basic_pair [::amiflatgm::views::read_parameters cells/schemes/basic_pair/basic_pair.params]]
+    set record [lindex [::amiflatgm::study::score [dict create {basic_pair tt} $figures] {} $fits $points $parameters] 0]
+    set tool [dict get $record predicted tool gm0_ns]
+    list [format %.4f [dict get $record errors tool gm0_at_tail]] [format %.4f [expr {100.0 * ($tool * 19.0 / 20.0 - 180.0) / 180.0}]]
+} -match regexp -result {^(\S+) \1$}
+
 # Worst picks
 
 proc record {scheme corner band error} {

@@ -357,6 +357,9 @@ proc ::amiflatgm::study::score {measured offsets fits points parameters} {
                 dict set errors $model $name [expr {$open ? "" : [error [dict get $predicted $model $name] [dict get $figures $name]]}]
             }
         }
+        # The tool's Gm0 at the tails' measured current, which it takes as Ib
+        dict set errors tool gm0_at_tail [error [expr {[dict get $predicted tool gm0_ns] \
+            * [dict get $figures tail_na] / (1e9 * $::amiflatgm::study::ib)}] [dict get $figures gm0_ns]]
         foreach name {lr_0.99 efficiency_pct} {
             set open [dict get $figures lr_0.99_open]
             dict set errors paper $name [expr {$open ? "" : [error [dict get $predicted paper $name] [dict get $figures $name]]}]
@@ -567,6 +570,15 @@ proc ::amiflatgm::study::format_report {records facts} {
                 [signed [dict get $record errors closed $name]] [signed [dict get $record errors tool $name]]]
         }
     }
+    lappend lines "" "## Tail current" "" \
+        "The tool takes the tails' current as Ib. The runs measure it from the tail devices at zero input, and the last column gives the tool's Gm0 error once its Gm0 is scaled to that current." "" \
+        "| Scheme | Corner | Tails (nA) | Against Ib (%) | Tool's Gm0 error (%) | At the measured current (%) |" "|---|---|---|---|---|---|"
+    foreach record $records {
+        set tail [dict get $record measured tail_na]
+        lappend lines [format "| %s | %s | %.3f | %+.2f | %s | %s |" [dict get $record scheme] [dict get $record corner] $tail \
+            [expr {100.0 * ($tail / (1e9 * $::amiflatgm::study::ib) - 1.0)}] [signed [dict get $record errors tool gm0_ns]] \
+            [signed [dict get $record errors tool gm0_at_tail]]]
+    }
     lappend lines "" "## Offset" "" "| Scheme | Sigma (mV) | Mean (mV) | Tool's estimate, worst corner (mV) |" "|---|---|---|---|"
     foreach scheme $schemes {
         set offset [offset_of $records $scheme]
@@ -594,7 +606,7 @@ proc ::amiflatgm::study::columns {} {
     dict for {name label} [figures] {
         lappend header $name paper_$name closed_$name tool_$name closed_error_$name tool_error_$name
     }
-    lappend header offset_sigma_mv offset_mean_mv
+    lappend header tail_na tool_error_gm0_at_tail offset_sigma_mv offset_mean_mv
     return $header
 }
 
@@ -619,6 +631,7 @@ proc ::amiflatgm::study::format_table {records command {commit ""}} {
                 lappend row [expr {$value eq "" ? "" : [format %.3f $value]}]
             }
         }
+        lappend row [format %.4f [dict get $record measured tail_na]] [format %.3f [dict get $record errors tool gm0_at_tail]]
         if {[dict exists $record offset]} {
             lappend row [format %.4f [dict get $record offset sigma_mv]] [format %.4f [dict get $record offset mean_mv]]
         } else {
