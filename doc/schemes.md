@@ -4,7 +4,7 @@ This report measures a cell of each of the paper's six schemes on the kit's tran
 
 The band range is the specification's: the input on the worse side up to which Gm stays within 10 % of Gm0. LR is the paper's full width over which the least Gm stays at least MMGR of the greatest. The efficiency is the differential output current at the one-sided edge of LR at 0.99 over the total tail current at zero input. The paper's figures are its closed form at Ut = 25.7 mV, kappa = 0.7 and the flat ratio, which are the paper's own 14.7, 35.8, 116.8, 58.4, 58.4 and 98.1 mV. The closed form is taken at the drawn ratio with the fit's kappa and Ut at each corner. The tool's model takes the kit's operating point (`benches/fit/point.tsv`), and for the diffusor schemes the effective ratio m rho / sigma. The pair schemes have no correction. Each error is (model - measured) / measured.
 
-`amiflatgm schemes-study` ran 36 runs, 2 at once, on commit 3768506, in 155 s. The table is in `schemes.tsv`.
+`amiflatgm schemes-study` ran 36 runs, 2 at once, on commit ec795a7, in 102 s. The table is in `schemes.tsv`.
 
 ## Each scheme at its corner of least band range
 
@@ -202,6 +202,43 @@ The band range is the specification's: the input on the worse side up to which G
 | three_pairs | ss_hot | 37.78 | 36.38 | 38.85 | 38.85 | -3.7 | +2.8 | +2.8 |
 | three_pairs | ff_cold | 37.37 | 36.38 | 38.85 | 38.85 | -2.6 | +4.0 | +4.0 |
 | three_pairs | ff_hot | 38.06 | 36.38 | 38.85 | 38.85 | -4.4 | +2.1 | +2.1 |
+
+## Tail current
+
+The tool takes the tails' current as Ib. The runs measure it from the tail devices at zero input, and the last column gives the tool's Gm0 error once its Gm0 is scaled to that current.
+
+| Scheme | Corner | Tails (nA) | Against Ib (%) | Tool's Gm0 error (%) | At the measured current (%) |
+|---|---|---|---|---|---|
+| basic_pair | tt | 19.733 | -1.33 | +5.5 | +4.1 |
+| basic_pair | ss_cold | 19.280 | -3.60 | +9.9 | +5.9 |
+| basic_pair | ss_hot | 19.745 | -1.28 | +5.9 | +4.6 |
+| basic_pair | ff_cold | 19.760 | -1.20 | +5.4 | +4.1 |
+| basic_pair | ff_hot | 20.118 | +0.59 | +2.2 | +2.8 |
+| diode_degeneration | tt | 19.325 | -3.38 | -5.8 | -9.0 |
+| diode_degeneration | ss_cold | 18.287 | -8.56 | +88.8 | +72.6 |
+| diode_degeneration | ss_hot | 19.589 | -2.05 | -4.0 | -5.9 |
+| diode_degeneration | ff_cold | 19.019 | -4.90 | -4.9 | -9.5 |
+| diode_degeneration | ff_hot | 19.760 | -1.20 | -7.9 | -9.0 |
+| single_diffusor | tt | 19.821 | -0.90 | -0.3 | -1.2 |
+| single_diffusor | ss_cold | 19.374 | -3.13 | +1.3 | -1.9 |
+| single_diffusor | ss_hot | 19.834 | -0.83 | -0.1 | -0.9 |
+| single_diffusor | ff_cold | 19.848 | -0.76 | -0.7 | -1.5 |
+| single_diffusor | ff_hot | 20.206 | +1.03 | -2.1 | -1.1 |
+| symmetric_diffusors | tt | 19.778 | -1.11 | +2.3 | +1.1 |
+| symmetric_diffusors | ss_cold | 19.329 | -3.36 | +5.1 | +1.6 |
+| symmetric_diffusors | ss_hot | 19.791 | -1.05 | +2.7 | +1.6 |
+| symmetric_diffusors | ff_cold | 19.805 | -0.98 | +1.8 | +0.8 |
+| symmetric_diffusors | ff_hot | 20.163 | +0.81 | -0.2 | +0.6 |
+| two_pairs | tt | 19.855 | -0.73 | -2.2 | -2.9 |
+| two_pairs | ss_cold | 19.409 | -2.96 | +0.6 | -2.4 |
+| two_pairs | ss_hot | 19.868 | -0.66 | -1.2 | -1.9 |
+| two_pairs | ff_cold | 19.882 | -0.59 | -3.5 | -4.1 |
+| two_pairs | ff_hot | 20.240 | +1.20 | -4.6 | -3.5 |
+| three_pairs | tt | 20.018 | +0.09 | -1.2 | -1.1 |
+| three_pairs | ss_cold | 19.463 | -2.69 | +2.5 | -0.3 |
+| three_pairs | ss_hot | 20.024 | +0.12 | -0.4 | -0.2 |
+| three_pairs | ff_cold | 20.056 | +0.28 | -2.3 | -2.0 |
+| three_pairs | ff_hot | 20.488 | +2.44 | -4.2 | -1.9 |
 
 ## Offset
 
