@@ -484,7 +484,7 @@ model changed.
        before the topology check can trust its range, and the topology
        check must hold diode degeneration's refusal at 1.62 V to these
        figures.
-     - ``make schemes`` on commit 3768506 (the Scheme study report, its
+     - ``make schemes`` on commit ec795a7 (the Scheme study report, its
        table and plot). Tests ``study-*`` (readings against closed forms:
        LR and efficiency of a tanh curve, three pairs, the plain pair's
        Gm0 by hand) and ``scheme_model_*``, which hold the committed table
@@ -498,7 +498,11 @@ model changed.
        the common mode from 0.81 to 0.99 V then raises the tails' current
        by 1.72 %, Gm0 by 3.40 % and the band by -2.10 %, and raising the
        output from 0.81 to 0.99 V moves Gm0 by -0.48 % and the band by
-       +1.72 % at the same current.
+       +1.72 % at the same current. Over the scheme study the tails at ss,
+       -20 C and 1.62 V run 2.7 to 3.6 % under Ib in every scheme but diode
+       degeneration (8.6 %), and scaled to the measured current the tool's
+       Gm0 of symmetric diffusors lies within +1.6 % at every corner,
+       against +5.1 % at ss, -20 C as it stands.
      - medium
      - Not mended yet. The common mode acts through the tails' Early
        effect (the tail node follows it, and the 8 um nfet has
@@ -512,7 +516,9 @@ model changed.
        stand.
      - ``tclsh benches/probes/supply.tcl`` on commit 3768506, which writes
        each probe from the ratio sweep's dc bench and prints Gm0, the band
-       and the tails' current of each against the one before.
+       and the tails' current of each against the one before, and the Tail
+       current table of the Scheme study report (``make schemes`` on commit
+       ec795a7).
    * - unit_source_on_vss
      - One unit of the inn input device XM2 with its source on vss instead
        of s2. That unit runs in strong inversion with its gate at vdd/2 and
