@@ -453,7 +453,8 @@ model changed.
        its views must not change in the step of the scheme cells, and its
        test stands as a miss.
      - Tests ``cells-bias-*``, which run each scheme cell's bias bench at
-       tt in ngspice. Every tail node lay within 4 mV of the operating
+       tt in ngspice. In the CI run of a fresh clone of commit b902b5c
+       every tail node lay within 4 mV of the operating
        point's estimate, and every VDS on the output within 4 mV and on d1
        within 32 mV (the load's drop from the pfet fit reads low). Test
        ``size-tail_node-1`` holds the cell's estimate to 10 mV of the

@@ -137,6 +137,10 @@ test cells-units-1 {a ratio that cannot be drawn within --units fails} -body {
     command size --scheme two_pairs --units 3
 } -result {1 {amiflatgm: no ratio of whole units fits a limit of 3 units}}
 
+test cells-units-3 {three pairs fail within four units, where no whole ratio near 7.87 fits} -body {
+    command size --scheme three_pairs --units 4
+} -result {1 {amiflatgm: no ratio of whole units fits a limit of 4 units}}
+
 test cells-units-2 {three pairs, whose 7:1 needs eight units, fail within seven} -body {
     command size --scheme three_pairs --units 7
 } -result {1 {amiflatgm: no ratio of whole units fits a limit of 7 units}}

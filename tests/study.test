@@ -176,6 +176,9 @@ proc goal_rows {error} {
         foreach name {gm0_ns band_mv lr_0.9 lr_0.99} {
             dict set row tool_error_$name 0.0
         }
+        foreach flag {band_bound lr_0.9_open lr_0.99_open} {
+            dict set row $flag 0
+        }
         lappend rows $row
     }
     lset rows 1 [dict replace [lindex $rows 1] tool_error_band_mv $error]
@@ -188,11 +191,22 @@ test study-goal-1 {an error just inside 5 % meets the goal and one just past it 
     }
 } -result {0 0 1 1}
 
-test study-goal-2 {a scheme short of a corner fails, and an unscored error judges nothing} -body {
+test study-goal-2 {a scheme short of a corner fails, and an error left out for a lower bound judges nothing} -body {
     set rows [goal_rows ""]
+    lset rows 1 [dict replace [lindex $rows 1] band_bound 1]
     list [::amiflatgm::study::goal $rows two_pairs 5] \
         [catch {::amiflatgm::study::goal [lrange $rows 0 3] two_pairs 5} message] $message
 } -result {{} 1 {the study table has no row of two_pairs at ff_hot}}
+
+test study-goal-3 {an error left out for a figure that was no lower bound fails, the range's and Gm0's alike} -body {
+    set rows [goal_rows ""]
+    set gm0 [goal_rows 0.0]
+    lset gm0 2 [dict replace [lindex $gm0 2] tool_error_gm0_ns ""]
+    lmap case [list $rows $gm0] {
+        catch {::amiflatgm::study::goal $case two_pairs 5} message
+        set message
+    }
+} -result {{the study table gives no error of band_mv for two_pairs at ss_cold, and that figure is no lower bound} {the study table gives no error of gm0_ns for two_pairs at ss_hot, and that figure is no lower bound}}
 
 # Missing and garbled inputs
 
