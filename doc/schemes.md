@@ -4,7 +4,7 @@ This report measures a cell of each of the paper's six schemes on the kit's tran
 
 The band range is the specification's: the input on the worse side up to which Gm stays within 10 % of Gm0. LR is the paper's full width over which the least Gm stays at least MMGR of the greatest. The efficiency is the differential output current at the one-sided edge of LR at 0.99 over the total tail current at zero input. The paper's figures are its closed form at Ut = 25.7 mV, kappa = 0.7 and the flat ratio, which are the paper's own 14.7, 35.8, 116.8, 58.4, 58.4 and 98.1 mV. The closed form is taken at the drawn ratio with the fit's kappa and Ut at each corner. The tool's model takes the kit's operating point (`benches/fit/point.tsv`), and for the diffusor schemes the effective ratio m rho / sigma. The pair schemes have no correction. Each error is (model - measured) / measured.
 
-`amiflatgm schemes-study` ran 36 runs, 2 at once, on commit ec795a7, in 102 s. The table is in `schemes.tsv`.
+`amiflatgm schemes-study` ran 36 runs, 2 at once, on commit f59fbc3, in 100 s. The table is in `schemes.tsv`.
 
 ## Each scheme at its corner of least band range
 
