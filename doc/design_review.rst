@@ -485,7 +485,7 @@ model changed.
        before the topology check can trust its range, and the topology
        check must hold diode degeneration's refusal at 1.62 V to these
        figures.
-     - ``make schemes`` on commit ec795a7 (the Scheme study report, its
+     - ``make schemes`` on commit f59fbc3 (the Scheme study report, its
        table and plot). Tests ``study-*`` (readings against closed forms:
        LR and efficiency of a tanh curve, three pairs, the plain pair's
        Gm0 by hand) and ``scheme_model_*``, which hold the committed table
@@ -519,7 +519,7 @@ model changed.
        each probe from the ratio sweep's dc bench and prints Gm0, the band
        and the tails' current of each against the one before, and the Tail
        current table of the Scheme study report (``make schemes`` on commit
-       ec795a7).
+       f59fbc3).
    * - unit_source_on_vss
      - One unit of the inn input device XM2 with its source on vss instead
        of s2. That unit runs in strong inversion with its gate at vdd/2 and

@@ -129,7 +129,7 @@ The table is what `make scheme-views` printed on commit 28e747d. The areas come 
 
 `make schemes` runs `amiflatgm schemes-study`, outside CI. Each scheme cell runs on its schematic at the five corners of the specification with the ratio sweep's dc bench over +/-250 mV in 0.1 mV steps, at the common mode that the tool names for it, each run in its own folder under `build/schemes-study/` with one ngspice thread and at most `JOBS` at once. Its follower runs over 40 fixed-seed mismatch samples at tt through `signoff sim signoff/schemes.toml`. The report `doc/schemes.md`, its table `doc/schemes.tsv` and the plot `doc/schemes.png` give Gm0, the 10 % band range, LR at MMGR 0.9 and 0.99 and the efficiency of every scheme and corner beside the paper's figure, the closed form at the corner's fit and the tool's model, each with its error. You need ngspice, signoff, gnuplot and git.
 
-`make schemes` on commit ec795a7 gave, at each scheme's corner of least band range, bands of 22.6 mV (basic pair), 51.5 mV (diode degeneration), 53.1 mV (single diffusor), 45.5 mV (symmetric diffusors), 46.4 mV (two pairs) and 72.0 mV (three pairs), and offset sigmas at tt of 1.87 to 5.09 mV. `tests/study.test` holds the tool to 5 % of every cell in Gm0, band range and both LRs at every corner, from the committed table. Every scheme misses that somewhere, and each miss stands as `amiflatgm:miss:scheme_model_NAME` with its worst errors.
+`make schemes` on commit f59fbc3 gave, at each scheme's corner of least band range, bands of 22.6 mV (basic pair), 51.5 mV (diode degeneration), 53.1 mV (single diffusor), 45.5 mV (symmetric diffusors), 46.4 mV (two pairs) and 72.0 mV (three pairs), and offset sigmas at tt of 1.87 to 5.09 mV. `tests/study.test` holds the tool to 5 % of every cell in Gm0, band range and both LRs at every corner, from the committed table. Every scheme misses that somewhere, and each miss stands as `amiflatgm:miss:scheme_model_NAME` with its worst errors.
 
 ## Device fits
 
