@@ -1,12 +1,25 @@
-* nfet_01v8 fit device at the cell's operating point
-.param w_unit=2 l_unit=4 vcm=0.9
-.csparam vcm=0.9 id_unit=5n
+* nfet_01v8 fit device at the cell's operating point, with the cell's tail and load
+* The run deck sets vdd before it includes this file; the gate sits at vdd/2.
+.param w_unit=2 l_unit=4 tail_w=1 tail_l=8 load_w=5 load_l=8 id_tail=10n id_load=10n
+.param vcm={vdd/2}
+.csparam vcm={vdd/2} id_unit=5n id_tail=10n id_load=10n
 
 * bulk at the rail, gate and drain at the common mode, source swept
 Vs source 0 0
 Vg gate 0 {vcm}
 Vd drain 0 {vcm}
 XM1 drain gate source 0 sky130_fd_pr__nfet_01v8 W={w_unit} L={l_unit} nf=1 mult=1 m=1
+
+* a tail as the cell's, mirrored from a diode at its share of Ib, its drain held apart
+Iref 0 ref {id_tail}
+XMref ref ref 0 0 sky130_fd_pr__nfet_01v8 W={tail_w} L={tail_l} nf=1 mult=1 m=1
+Vt tail 0 0
+XMt tail ref 0 0 sky130_fd_pr__nfet_01v8 W={tail_w} L={tail_l} nf=1 mult=1 m=1
+
+* a diode-connected load as the cell's, at its share of Ib from the supply
+Vdd supply 0 {vdd}
+Iload load 0 {id_load}
+XMl load load supply supply sky130_fd_pr__pfet_01v8 W={load_w} L={load_l} nf=1 mult=1 m=1
 
 .control
 * run on one thread
@@ -56,4 +69,21 @@ let id = -i(vd)
 let channel_ratio = (id[2] - id[0]) / 0.001 / $isat
 print channel_ratio
 echo "source_v = $vs"
+
+* tail current with its drain at the source, over its share
+alter Vg dc = $top
+alter Vd dc = $top
+alter Vt dc = $vs
+op
+let tail_ratio = -i(vt) / const.id_tail
+print tail_ratio
+
+* the load's drain, and the device's current with its drain there over that at vdd/2
+let load_v = v(load)
+set load = $&load_v
+print load_v
+alter Vd dc = $load
+op
+let drain_ratio = -i(vd) / $isat
+print drain_ratio
 .endc

@@ -649,11 +649,16 @@ proc ::amiflatgm::crossings::predict {records parameters points fits} {
         }
         set bound [expr {$range >= $sweep_end_mv - 1e-6}]
 
-        # Corrected model at the operating point
-        set point [::amiflatgm::point::lookup $points $process $temp]
-        set found [::amiflatgm::range::corrected_band $m $point $band]
+        # Supply-aware model at the operating point of the run's own supply
+        set point [::amiflatgm::point::lookup $points $process $temp [dict get $record vdd]]
+        set found [::amiflatgm::range::supply_band $m $point $band]
         set tool_range [expr {1e3 * [dict get $found half]}]
-        set tool_gm0 [expr {1e9 * [::amiflatgm::size::corrected_gm0 $point $m $ib]}]
+        set tool_gm0 [expr {1e9 * [::amiflatgm::size::supply_gm0 $point $m $ib]}]
+
+        # Corrected model at the typical supply's operating point, as the sizing takes it
+        set typical [::amiflatgm::point::lookup $points $process $temp]
+        set corrected_range [expr {1e3 * [dict get [::amiflatgm::range::corrected_band $m $typical $band] half]}]
+        set corrected_gm0 [expr {1e9 * [::amiflatgm::size::corrected_gm0 $typical $m $ib]}]
 
         # Closed form at the fit table's kappa
         set fit [::amiflatgm::fit::lookup $fits nfet_01v8 $process $temp]
@@ -667,9 +672,13 @@ proc ::amiflatgm::crossings::predict {records parameters points fits} {
             vdd [dict get $record vdd] crossing [dict get $record crossing] \
             gm0_ns $gm0 range_mv $range bound $bound \
             tool_gm0_ns $tool_gm0 tool_range_mv $tool_range tool_edge [dict get $found edge] \
+            tool_side [dict get $found side] \
+            corrected_gm0_ns $corrected_gm0 corrected_range_mv $corrected_range \
             closed_gm0_ns $closed_gm0 closed_range_mv $closed_range \
             gm0_error_pct [expr {100.0 * ($tool_gm0 - $gm0) / $gm0}] \
             range_error_pct [expr {$bound ? "" : 100.0 * ($tool_range - $range) / $range}] \
+            corrected_gm0_error_pct [expr {100.0 * ($corrected_gm0 - $gm0) / $gm0}] \
+            corrected_range_error_pct [expr {$bound ? "" : 100.0 * ($corrected_range - $range) / $range}] \
             closed_gm0_error_pct [expr {100.0 * ($closed_gm0 - $gm0) / $gm0}] \
             closed_range_error_pct [expr {$bound ? "" : 100.0 * ($closed_range - $range) / $range}]]
     }
@@ -840,36 +849,40 @@ proc ::amiflatgm::crossings::format_report {results predictions facts} {
     # Predictions of the tool
     set band_pct [format %g [expr {100.0 * $band}]]
     lappend lines "" "## Predictions of the tool" "" \
-        "The tool predicts Gm0 and the linear range of the cell at each process and temperature. Its model is the one that the sizing uses, the closed form at the effective ratio m rho / sigma with kappa, sigma and rho from the operating-point table `benches/fit/point.tsv`, and its range is the band range at the specification's $band_pct %. The closed form at the fit table's kappa (`benches/fit/fits.tsv`) is given beside it. The measured Gm0 is the one that the gmtool bench prints, and the measured range is the linear_range row's figure, in the dc bench's 0.5 mV steps. Both errors are (tool - measured) / measured, and the supply does not enter the prediction." \
-        "" "The picture `$plot` draws the measured and predicted figures at every corner and crossing." "" \
-        "| Corner | Setting | Measured Gm0 (nS) | Tool (nS) | Error (%) | Closed form (nS) | Error (%) | Measured range (mV) | Tool (mV) | Edge | Error (%) | Closed form (mV) | Error (%) |" \
-        "|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+        "The tool predicts Gm0 and the linear range of the cell at each process, temperature and supply. Its model is the supply-aware one: the closed form at the effective ratio m rho / sigma, with kappa, sigma and rho from the operating-point table `benches/fit/point.tsv` at the run's own supply and the gate at vdd/2, its curve centred where the drains of the input devices put it, and its Gm0 at the tails' current. Its range is the band range at the specification's $band_pct % on the worse side. The corrected model that the sizing takes, the same closed form at the typical supply's operating point, and the closed form at the fit table's kappa (`benches/fit/fits.tsv`) are given beside it. The measured Gm0 is the one that the gmtool bench prints, and the measured range is the linear_range row's figure, in the dc bench's 0.5 mV steps. Every error is (model - measured) / measured." \
+        "" "The picture `$plot` draws the measured figures and the tool's at every corner and crossing." "" \
+        "| Corner | Setting | Measured Gm0 (nS) | Tool (nS) | Error (%) | Corrected (nS) | Error (%) | Closed form (nS) | Error (%) | Measured range (mV) | Tool (mV) | Side | Error (%) | Corrected (mV) | Error (%) | Closed form (mV) | Error (%) |" \
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
     foreach row $predictions {
         set measured [format %.1f [dict get $row range_mv]]
         if {[dict get $row bound]} {
             set measured ">= $measured"
         }
-        lappend lines [format "| %s%s | %s, %g C, %g V | %.2f | %.2f | %s | %.2f | %s | %s | %.2f | %s | %s | %.2f | %s |" \
+        lappend lines [format "| %s%s | %s, %g C, %g V | %.2f | %.2f | %s | %.2f | %s | %.2f | %s | %s | %.2f | %s | %s | %.2f | %s | %.2f | %s |" \
             [dict get $row corner] [expr {[dict get $row crossing] ? "" : " (own)"}] \
             [dict get $row process] [dict get $row temp] [dict get $row vdd] \
             [dict get $row gm0_ns] [dict get $row tool_gm0_ns] [signed [dict get $row gm0_error_pct]] \
+            [dict get $row corrected_gm0_ns] [signed [dict get $row corrected_gm0_error_pct]] \
             [dict get $row closed_gm0_ns] [signed [dict get $row closed_gm0_error_pct]] \
-            $measured [dict get $row tool_range_mv] [dict get $row tool_edge] [signed [dict get $row range_error_pct]] \
+            $measured [dict get $row tool_range_mv] [dict get $row tool_side] [signed [dict get $row range_error_pct]] \
+            [dict get $row corrected_range_mv] [signed [dict get $row corrected_range_error_pct]] \
             [dict get $row closed_range_mv] [signed [dict get $row closed_range_error_pct]]]
     }
     lappend lines ""
     lassign [split_records $predictions] crossing_rows own_rows
     foreach {label rows} [list "the crossings" $crossing_rows "every corner and crossing" $predictions] {
-        set parts {}
-        foreach {key what} {gm0_error_pct Gm0 range_error_pct range} {
-            set found [worst_error $rows $key]
-            if {$found eq ""} {
-                lappend parts "no $what error was scored"
-            } else {
-                lappend parts [format "%s %+.2f %% at %s" $what [dict get $found $key] [dict get $found corner]]
+        foreach {model prefix} {"the tool" "" "the corrected model" corrected_} {
+            set parts {}
+            foreach {key what} {gm0_error_pct Gm0 range_error_pct range} {
+                set found [worst_error $rows $prefix$key]
+                if {$found eq ""} {
+                    lappend parts "no $what error was scored"
+                } else {
+                    lappend parts [format "%s %+.2f %% at %s" $what [dict get $found $prefix$key] [dict get $found corner]]
+                }
             }
+            lappend lines "Over $label the worst errors of $model are [join $parts { and }]."
         }
-        lappend lines "Over $label the worst errors of the tool are [join $parts { and }]."
     }
     set bounds [lsearch -all -exact [lmap row $predictions {dict get $row bound}] 1]
     if {[llength $bounds]} {

@@ -1,9 +1,13 @@
-# Operating point of the input-side nfet
+# Operating point of the input-side nfet, with the cell's tail and load, at each supply
 
 namespace eval ::amiflatgm::point {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-    variable columns {device process temp_c ut_v source_v kappa sigma rho}
-    variable figures {source_v source_slope gate_slope channel_ratio}
+    variable columns {device process temp_c vdd_v ut_v source_v kappa sigma rho tail_ratio load_v center_mv}
+    variable figures {source_v source_slope gate_slope channel_ratio tail_ratio load_v drain_ratio}
+
+    # Supplies of the specification's corners and crossings, the gate at half of each
+    variable supplies {1.62 1.8 1.98}
+    variable typical 1.8
 }
 
 proc ::amiflatgm::point::bench {} {
@@ -11,8 +15,10 @@ proc ::amiflatgm::point::bench {} {
     return [file join $root benches fit nfet_point.spice]
 }
 
-# Gate voltage and current density of the bench's operating point, the latter in A per unit W/L
+# Gate voltage at the typical supply and current density of the bench's
+# operating point, the latter in A per unit W/L
 proc ::amiflatgm::point::conditions {} {
+    variable typical
     set path [bench]
     if {![file readable $path]} {
         return -code error "operating-point bench $path is missing"
@@ -24,7 +30,6 @@ proc ::amiflatgm::point::conditions {} {
     foreach {name pattern} {
         w {^\.param\s.*\mw_unit\s*=\s*(\S+)}
         l {^\.param\s.*\ml_unit\s*=\s*(\S+)}
-        gate {^\.csparam\s.*\mvcm\s*=\s*(\S+)}
         current {^\.csparam\s.*\mid_unit\s*=\s*(\S+)}
     } {
         if {![regexp -line $pattern $text -> value]} {
@@ -36,12 +41,15 @@ proc ::amiflatgm::point::conditions {} {
         }
         dict set values $name $value
     }
+    if {![regexp -line {^\.param\s.*\mvcm\s*=\s*\{vdd/2\}} $text]} {
+        return -code error "operating-point bench $path does not set its gate at vdd/2"
+    }
     dict with values {}
-    return [dict create gate $gate density [expr {$current / ($w / double($l))}]]
+    return [dict create gate [expr {$typical / 2.0}] density [expr {$current / ($w / double($l))}]]
 }
 
-proc ::amiflatgm::point::run_name {process temp} {
-    return nfet_01v8_point_${process}_${temp}C
+proc ::amiflatgm::point::run_name {process temp vdd} {
+    return nfet_01v8_point_${process}_${temp}C_${vdd}V
 }
 
 # Read the figures that one run printed, each exactly once
@@ -72,18 +80,33 @@ proc ::amiflatgm::point::read_output {path} {
     return $result
 }
 
-# Turn the bench's slopes, in 1/V, into coefficients at a temperature
-proc ::amiflatgm::point::row {process temp output} {
+# Turn the bench's slopes, in 1/V, into coefficients at a temperature and supply
+#
+# The tail ratio is the tail's current with its drain at the source over
+# its share of Ib. The centre is the input at which the output current of a
+# cell with the device's drain on the load's diode (d1) and its twin's on
+# vdd/2 is zero: the drain scales the device's current as a gate shift of
+# Ut / kappa times the log of the drain ratio would, so the centre lies
+# that far the other way.
+proc ::amiflatgm::point::row {process temp vdd output} {
     set ut [::amiflatgm::fit::thermal_voltage $temp]
-    return [dict create device nfet_01v8 process $process temp_c $temp ut_v $ut \
+    set kappa [expr {$ut * [dict get $output gate_slope]}]
+    return [dict create device nfet_01v8 process $process temp_c $temp vdd_v $vdd ut_v $ut \
         source_v [dict get $output source_v] \
-        kappa [expr {$ut * [dict get $output gate_slope]}] \
+        kappa $kappa \
         sigma [expr {$ut * [dict get $output source_slope]}] \
-        rho [expr {$ut * [dict get $output channel_ratio]}]]
+        rho [expr {$ut * [dict get $output channel_ratio]}] \
+        tail_ratio [dict get $output tail_ratio] \
+        load_v [dict get $output load_v] \
+        center_mv [expr {-1e3 * $ut / $kappa * log([dict get $output drain_ratio])}]]
 }
 
-# Run the bench at every process and temperature given, one after another
-proc ::amiflatgm::point::run {folder kit {processes ""} {temperatures ""}} {
+# Run the bench at every process, temperature and supply given, one after another
+proc ::amiflatgm::point::run {folder kit {processes ""} {temperatures ""} {vdds ""}} {
+    variable supplies
+    if {$vdds eq ""} {
+        set vdds $supplies
+    }
     if {$processes eq ""} {
         set processes $::amiflatgm::fit::processes
     }
@@ -100,19 +123,24 @@ proc ::amiflatgm::point::run {folder kit {processes ""} {temperatures ""}} {
         ::amiflatgm::fit::check_process $process
         foreach temp $temperatures {
             ::amiflatgm::fit::check_temperature $temp
-            set name [run_name $process $temp]
-            set dir [file join $folder $name]
-            file delete -force $dir
-            file mkdir $dir
-            set channel [open [file join $dir run.spice] w]
-            puts $channel "* $name, written by amiflatgm point\n.lib $library $process\n.temp $temp\n.include [bench]\n.end"
-            close $channel
-            ::amiflatgm::fit::ngspice $dir $name
-            set fitted [row $process $temp [read_output [file join $dir run.log]]]
-            puts [format "point: %s source %.4f V, kappa %.4f, sigma %.4f, rho %.4f" $name \
-                [dict get $fitted source_v] [dict get $fitted kappa] [dict get $fitted sigma] [dict get $fitted rho]]
-            flush stdout
-            lappend rows $fitted
+            foreach vdd $vdds {
+                check_supply $vdd
+                set name [run_name $process $temp $vdd]
+                set dir [file join $folder $name]
+                file delete -force $dir
+                file mkdir $dir
+                set channel [open [file join $dir run.spice] w]
+                puts $channel "* $name, written by amiflatgm point\n.lib $library $process\n.temp $temp"
+                puts $channel ".param vdd=$vdd\n.csparam vdd=$vdd\n.include [bench]\n.end"
+                close $channel
+                ::amiflatgm::fit::ngspice $dir $name
+                set fitted [row $process $temp $vdd [read_output [file join $dir run.log]]]
+                puts [format "point: %s source %.4f V, kappa %.4f, sigma %.4f, rho %.4f, tail %.4f, centre %+.3f mV" \
+                    $name [dict get $fitted source_v] [dict get $fitted kappa] [dict get $fitted sigma] \
+                    [dict get $fitted rho] [dict get $fitted tail_ratio] [dict get $fitted center_mv]]
+                flush stdout
+                lappend rows $fitted
+            }
         }
     }
     return $rows
@@ -123,9 +151,10 @@ proc ::amiflatgm::point::format_table {rows command} {
     set lines [list "# generated by $command, do not edit" [join $columns \t]]
     foreach row $rows {
         lappend lines [join [list [dict get $row device] [dict get $row process] [dict get $row temp_c] \
-            [format %.6f [dict get $row ut_v]] [format %.4f [dict get $row source_v]] \
+            [dict get $row vdd_v] [format %.6f [dict get $row ut_v]] [format %.4f [dict get $row source_v]] \
             [format %.5f [dict get $row kappa]] [format %.5f [dict get $row sigma]] \
-            [format %.5f [dict get $row rho]]] \t]
+            [format %.5f [dict get $row rho]] [format %.5f [dict get $row tail_ratio]] \
+            [format %.4f [dict get $row load_v]] [format %.4f [dict get $row center_mv]]] \t]
     }
     return "[join $lines \n]\n"
 }
@@ -136,22 +165,59 @@ proc ::amiflatgm::point::read_table {path} {
     if {![llength $rows]} {
         return -code error "operating-point table $path holds no rows"
     }
+    set seen [dict create]
     foreach row $rows {
         ::amiflatgm::fit::check_process [dict get $row process]
-        foreach name {kappa sigma rho} {
+        set where "[dict get $row process], [dict get $row temp_c] C, [dict get $row vdd_v] V"
+        foreach name {kappa sigma rho tail_ratio} {
             if {[dict get $row $name] <= 0 || [dict get $row $name] > 1.5} {
-                return -code error "operating-point table $path gives $name [dict get $row $name] at [dict get $row process], [dict get $row temp_c] C"
+                return -code error "operating-point table $path gives $name [dict get $row $name] at $where"
             }
         }
+        if {[dict get $row load_v] <= 0 || [dict get $row load_v] >= [dict get $row vdd_v]} {
+            return -code error "operating-point table $path gives load_v [dict get $row load_v] at $where"
+        }
+        set key [list [dict get $row process] [expr {double([dict get $row temp_c])}] [expr {double([dict get $row vdd_v])}]]
+        if {[dict exists $seen $key]} {
+            return -code error "operating-point table $path gives $where twice"
+        }
+        dict set seen $key 1
     }
     return $rows
 }
 
-proc ::amiflatgm::point::lookup {rows process temp} {
+proc ::amiflatgm::point::check_supply {vdd} {
+    if {![string is double -strict $vdd] || $vdd < 1.0 || $vdd > 2.5} {
+        return -code error "supply must be a number of volts from 1 to 2.5, got \"$vdd\""
+    }
+}
+
+# Row of a process and temperature at a supply, the typical one unless given
+proc ::amiflatgm::point::lookup {rows process temp {vdd ""}} {
+    variable typical
+    if {$vdd eq ""} {
+        set vdd $typical
+    }
     foreach row $rows {
-        if {[dict get $row process] eq $process && [dict get $row temp_c] == $temp} {
+        if {[dict get $row process] eq $process && [dict get $row temp_c] == $temp
+                && abs([dict get $row vdd_v] - $vdd) < 1e-9} {
             return $row
         }
     }
-    return -code error "no operating point at $process, $temp C"
+    return -code error "no operating point at $process, $temp C, $vdd V"
+}
+
+# Rows at one supply, the typical one unless given
+proc ::amiflatgm::point::at_supply {rows {vdd ""}} {
+    variable typical
+    if {$vdd eq ""} {
+        set vdd $typical
+    }
+    set result [lmap row $rows {
+        expr {abs([dict get $row vdd_v] - $vdd) < 1e-9 ? $row : [continue]}
+    }]
+    if {![llength $result]} {
+        return -code error "no operating point at $vdd V"
+    }
+    return $result
 }

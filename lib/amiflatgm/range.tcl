@@ -195,3 +195,93 @@ proc ::amiflatgm::range::corrected_band {m point tolerance} {
     set found [band_range symmetric_diffusors $electrical [dict create kappa $kappa m $effective] $tolerance]
     return [dict replace $found m $effective]
 }
+
+# Band range in volts of a scheme whose curve is centred off zero input
+#
+# With the curve's centre at c volts, G(v) = Gc(v - c) for the scheme's own
+# curve Gc, which is even. The band is read from G(0) on each side, as the
+# specification's row reads it, and the worse side gives the range. The
+# result holds half, x and edge of that side, and side, lower or upper, the
+# side of the input that ends it.
+proc ::amiflatgm::range::centred_band {scheme electrical design tolerance center} {
+    ::amiflatgm::schemes::check $scheme
+    if {![string is double -strict $center]} {
+        return -code error "centre must be a number of volts, got \"$center\""
+    }
+    set scale [expr {[dict get $electrical kappa] / [dict get $electrical ut]}]
+    set shift [expr {$center * $scale}]
+    set result ""
+    foreach side {upper lower} sign {-1.0 1.0} {
+        set conductance [list ::apply {{scheme design offset x} {
+            ::amiflatgm::schemes::gm $scheme [expr {$x + $offset}] $design
+        }} $scheme $design [expr {$sign * $shift}]]
+        set found [band $conductance $tolerance]
+        if {$result eq "" || [dict get $found x] < [dict get $result x]} {
+            set result [dict merge $found [dict create side $side]]
+        }
+    }
+    dict set result half [expr {[dict get $result x] / $scale}]
+    return $result
+}
+
+# MMGR range and efficiency of a scheme whose curve is centred off zero input
+#
+# As measure, but the window [-v, v] about zero input holds Gc(v - c) and
+# Gc(v + c), and the efficiency is the mean of the output current at
+# either edge, as a circuit's is read. The result holds lr (full width in
+# volts), half and efficiency.
+proc ::amiflatgm::range::centred_measure {scheme electrical design center} {
+    variable step
+    variable widest
+    variable tolerance
+    ::amiflatgm::schemes::check $scheme
+    set scale [expr {[dict get $electrical kappa] / [dict get $electrical ut]}]
+    set shift [expr {$center * $scale}]
+    set mmgr [dict get $electrical mmgr]
+    set g [::amiflatgm::schemes::gm $scheme $shift $design]
+    set least $g
+    set greatest $g
+    set steps [expr {int(ceil($widest / $step))}]
+    for {set k 1} {$k <= $steps} {incr k} {
+        set x [expr {$k * $step}]
+        if {[window $scheme $design $shift $least $greatest $mmgr $x] < 0} {
+            interp alias {} ::amiflatgm::range::window_target {} ::amiflatgm::range::window \
+                $scheme $design $shift $least $greatest $mmgr
+            set x [::math::calculus::root_bisection ::amiflatgm::range::window_target \
+                [expr {($k - 1) * $step}] $x $tolerance]
+            set idm [expr {([::amiflatgm::schemes::idm $scheme [expr {$x - $shift}] $design]
+                + [::amiflatgm::schemes::idm $scheme [expr {$x + $shift}] $design]) / 2.0}]
+            return [dict create lr [expr {2.0 * $x / $scale}] half [expr {$x / $scale}] efficiency $idm]
+        }
+        foreach value [list [::amiflatgm::schemes::gm $scheme [expr {$x - $shift}] $design] \
+                [::amiflatgm::schemes::gm $scheme [expr {$x + $shift}] $design]] {
+            set least [expr {min($least, $value)}]
+            set greatest [expr {max($greatest, $value)}]
+        }
+    }
+    return -code error "min(G)/max(G) stays above $mmgr up to x = $widest"
+}
+
+# Least over greatest G of the window out to x, less mmgr
+proc ::amiflatgm::range::window {scheme design shift least greatest mmgr x} {
+    foreach value [list [::amiflatgm::schemes::gm $scheme [expr {$x - $shift}] $design] \
+            [::amiflatgm::schemes::gm $scheme [expr {$x + $shift}] $design]] {
+        set least [expr {min($least, $value)}]
+        set greatest [expr {max($greatest, $value)}]
+    }
+    return [expr {$least / $greatest - $mmgr}]
+}
+
+# Band range in volts of the supply-aware model of the cell at one operating point
+#
+# The corrected model at the operating point of the corner's own supply,
+# with the curve centred where the drains of the input devices put it. The
+# result holds half, x, edge, side and the effective ratio m.
+proc ::amiflatgm::range::supply_band {m point tolerance} {
+    set effective [corrected_ratio $m $point]
+    set kappa [dict get $point kappa]
+    set electrical [electrical ut [dict get $point ut_v] kappa $kappa]
+    set found [centred_band symmetric_diffusors $electrical [dict create kappa $kappa m $effective] \
+        $tolerance [expr {1e-3 * [dict get $point center_mv]}]]
+    return [dict replace $found m $effective]
+}

@@ -320,7 +320,7 @@ proc ::amiflatgm::size::cell {options} {
     check_inputs [dict filter $options key vdd_low vdd_high gain offset]
     set fits [::amiflatgm::fit::read_table $fits]
     set early [::amiflatgm::early::read_table $early]
-    set points [::amiflatgm::point::read_table $point]
+    set points [::amiflatgm::point::at_supply [::amiflatgm::point::read_table $point]]
     set coefficients [mismatch $kit]
     set scheme symmetric_diffusors
 
@@ -421,4 +421,16 @@ proc ::amiflatgm::size::better {key best} {
         }
     }
     return 0
+}
+
+# Zero-input Gm in siemens of the supply-aware model at an operating point
+#
+# The corrected model at the corner's own supply, with the tails' current
+# at their drain's voltage. The centre's shift lowers G(0) from the peak,
+# which a flat curve hardly shows.
+proc ::amiflatgm::size::supply_gm0 {row m ib} {
+    set design [dict create m [::amiflatgm::range::corrected_ratio $m $row]]
+    set shift [expr {1e-3 * [dict get $row center_mv] * [dict get $row kappa] / [dict get $row ut_v]}]
+    return [expr {$ib * [dict get $row tail_ratio] * [dict get $row kappa] / [dict get $row ut_v]
+        * [::amiflatgm::schemes::gm symmetric_diffusors $shift $design]}]
 }

@@ -287,16 +287,20 @@ proc ::amiflatgm::study::design {scheme parameters kappa} {
 }
 
 # Figures of a model: Gm0 (nS), band (mV), full LR at each MMGR (mV) and the efficiency at 0.99 (%)
-proc ::amiflatgm::study::model {scheme design ut kappa} {
+#
+# A centre (V) other than zero moves the curve off zero input, and the tail
+# ratio scales the tails' current from Ib.
+proc ::amiflatgm::study::model {scheme design ut kappa {center 0.0} {tail 1.0}} {
     variable band
     variable mmgrs
-    set ib $::amiflatgm::sweep::ib
+    set ib [expr {$::amiflatgm::sweep::ib * $tail}]
     set electrical [::amiflatgm::range::electrical ut $ut kappa $kappa]
+    set shift [expr {$center * $kappa / $ut}]
     set result [dict create \
-        gm0_ns [expr {1e9 * $ib * $kappa / $ut * [::amiflatgm::schemes::gm $scheme 0.0 $design]}] \
-        band_mv [expr {1e3 * [dict get [::amiflatgm::range::band_range $scheme $electrical $design $band] half]}]]
+        gm0_ns [expr {1e9 * $ib * $kappa / $ut * [::amiflatgm::schemes::gm $scheme $shift $design]}] \
+        band_mv [expr {1e3 * [dict get [::amiflatgm::range::centred_band $scheme $electrical $design $band $center] half]}]]
     foreach mmgr $mmgrs {
-        set found [::amiflatgm::range::measure $scheme [dict replace $electrical mmgr $mmgr] $design]
+        set found [::amiflatgm::range::centred_measure $scheme [dict replace $electrical mmgr $mmgr] $design $center]
         dict set result lr_$mmgr [expr {1e3 * [dict get $found lr]}]
         if {$mmgr == 0.99} {
             dict set result efficiency_pct [expr {100.0 * [dict get $found efficiency]}]
@@ -316,20 +320,32 @@ proc ::amiflatgm::study::paper {scheme} {
 # Predictions of one scheme at one corner
 #
 # The closed form takes the fit's kappa and Ut at the corner. The tool's
-# model takes the operating point's kappa and Ut, and for the diffusor
-# schemes the effective ratio m rho / sigma, the correction found for the
-# cell. The pair schemes have no correction.
+# corrected model takes the typical supply's operating point, its kappa and
+# Ut, and for the diffusor schemes the effective ratio m rho / sigma, the
+# correction found for the cell. The supply-aware model, the tool's, takes
+# the same at the operating point of the corner's own supply, centres the
+# curve where the drains of the input devices put it and scales Gm0 by the
+# tails' current. The pair schemes have no correction of their ratio.
 proc ::amiflatgm::study::predict {scheme corner parameters fits points} {
     lassign [dict get $::amiflatgm::sweep::corners $corner] process vdd temp
     set fit [::amiflatgm::fit::lookup $fits nfet_01v8 $process $temp]
-    set point [::amiflatgm::point::lookup $points $process $temp]
     set closed [model $scheme [design $scheme $parameters [dict get $fit kappa]] [dict get $fit ut_v] [dict get $fit kappa]]
-    set design [design $scheme $parameters [dict get $point kappa]]
-    if {$scheme in {single_diffusor symmetric_diffusors}} {
-        dict set design m [::amiflatgm::range::corrected_ratio [dict get $design m] $point]
+    set result [dict create paper [paper $scheme] closed $closed]
+    foreach {name point} [list corrected [::amiflatgm::point::lookup $points $process $temp] \
+            tool [::amiflatgm::point::lookup $points $process $temp $vdd]] {
+        set design [design $scheme $parameters [dict get $point kappa]]
+        if {$scheme in {single_diffusor symmetric_diffusors}} {
+            dict set design m [::amiflatgm::range::corrected_ratio [dict get $design m] $point]
+        }
+        if {$name eq "corrected"} {
+            dict set result $name [model $scheme $design [dict get $point ut_v] [dict get $point kappa]]
+        } else {
+            dict set result $name [model $scheme $design [dict get $point ut_v] [dict get $point kappa] \
+                [expr {1e-3 * [dict get $point center_mv]}] [dict get $point tail_ratio]]
+            dict set result $name tail_na [expr {1e9 * $::amiflatgm::sweep::ib * [dict get $point tail_ratio]}]
+        }
     }
-    set tool [model $scheme $design [dict get $point ut_v] [dict get $point kappa]]
-    return [dict create paper [paper $scheme] closed $closed tool $tool]
+    return $result
 }
 
 # Error in percent of a prediction against a measured figure
@@ -347,7 +363,7 @@ proc ::amiflatgm::study::score {measured offsets fits points parameters} {
         lassign $key scheme corner
         set predicted [predict $scheme $corner [dict get $parameters $scheme] $fits $points]
         set errors [dict create]
-        foreach model {closed tool} {
+        foreach model {closed corrected tool} {
             foreach name {gm0_ns band_mv lr_0.9 lr_0.99 efficiency_pct} {
                 set open [expr {($name eq "band_mv" && [dict get $figures band_bound])
                     || ($name in {lr_0.9 lr_0.99} && [dict get $figures ${name}_open])
@@ -355,8 +371,8 @@ proc ::amiflatgm::study::score {measured offsets fits points parameters} {
                 dict set errors $model $name [expr {$open ? "" : [error [dict get $predicted $model $name] [dict get $figures $name]]}]
             }
         }
-        # The tool's Gm0 at the tails' measured current, which it takes as Ib
-        dict set errors tool gm0_at_tail [error [expr {[dict get $predicted tool gm0_ns] \
+        # The corrected model's Gm0 at the tails' measured current, which it takes as Ib
+        dict set errors corrected gm0_at_tail [error [expr {[dict get $predicted corrected gm0_ns] \
             * [dict get $figures tail_na] / (1e9 * $::amiflatgm::sweep::ib)}] [dict get $figures gm0_ns]]
         foreach name {lr_0.99 efficiency_pct} {
             set open [dict get $figures lr_0.99_open]
@@ -526,7 +542,7 @@ proc ::amiflatgm::study::format_report {records facts} {
     set lines [list "# Scheme study" "" \
         "This report measures a cell of each of the paper's six schemes on the kit's transistors and holds the paper's figures, the closed form and the tool's model against it. Each cell is the tool's own (\`amiflatgm size --scheme NAME\`, committed in \`cells/schemes/\`), with the committed cell's unit, tails and load, at the common mode that the tool names for it. Each runs on its schematic at the five corners of the specification with the ratio sweep's dc bench (\`benches/ratio_sweep/dcspan.spice\`) over +/-250 mV in 0.1 mV steps, the output held at vdd/2. The offset of each is the follower's over 40 fixed-seed mismatch samples at tt, from \`signoff sim signoff/schemes.toml\`." \
         "" \
-        "The band range is the specification's: the input on the worse side up to which Gm stays within 10 % of Gm0. LR is the paper's full width over which the least Gm stays at least MMGR of the greatest. The efficiency is the differential output current at the one-sided edge of LR at 0.99 over the total tail current at zero input. The paper's figures are its closed form at Ut = 25.7 mV, kappa = 0.7 and the flat ratio, which are the paper's own 14.7, 35.8, 116.8, 58.4, 58.4 and 98.1 mV. The closed form is taken at the drawn ratio with the fit's kappa and Ut at each corner. The tool's model takes the kit's operating point (\`benches/fit/point.tsv\`), and for the diffusor schemes the effective ratio m rho / sigma. The pair schemes have no correction. Each error is (model - measured) / measured." \
+        "The band range is the specification's: the input on the worse side up to which Gm stays within 10 % of Gm0. LR is the paper's full width over which the least Gm stays at least MMGR of the greatest. The efficiency is the differential output current at the one-sided edge of LR at 0.99 over the total tail current at zero input. The paper's figures are its closed form at Ut = 25.7 mV, kappa = 0.7 and the flat ratio, which are the paper's own 14.7, 35.8, 116.8, 58.4, 58.4 and 98.1 mV. The closed form is taken at the drawn ratio with the fit's kappa and Ut at each corner. The corrected model takes the kit's operating point (\`benches/fit/point.tsv\`) at the typical 1.8 V, and for the diffusor schemes the effective ratio m rho / sigma; it was the tool's model before the supply entered. The tool's model, the supply-aware one, takes the operating point at the corner's own supply with the gate at vdd/2, centres the curve where the drains of the input devices put it (one on the load's diode, the other on the output at vdd/2), and scales Gm0 by the tails' current at their drain's voltage. The pair schemes have no correction of their ratio. Each error is (model - measured) / measured." \
         "" \
         "\`[dict get $facts command]\` ran [dict get $facts runs] runs, [dict get $facts jobs] at once, on commit [dict get $facts commit][expr {[dict get $facts dirty] ? " with uncommitted changes" : ""}], in [format %.0f [dict get $facts seconds]] s. The table is in \`[dict get $facts table]\`." \
         "" "## Each scheme at its corner of least band range" "" \
@@ -544,38 +560,42 @@ proc ::amiflatgm::study::format_report {records facts} {
             [show [dict get $offset sigma_mv] %.3f]]
     }
     lappend lines "" "## The tool's worst errors" "" \
-        "| Scheme | Gm0 | Band | LR 0.9 | LR 0.99 |" "|---|---|---|---|---|"
+        "| Scheme | Model | Gm0 | Band | LR 0.9 | LR 0.99 |" "|---|---|---|---|---|---|"
     foreach scheme $schemes {
         set own [lmap record $records {expr {[dict get $record scheme] eq $scheme ? $record : [continue]}}]
-        set cells {}
-        foreach name {gm0_ns band_mv lr_0.9 lr_0.99} {
-            set found [worst_error $own tool $name]
-            lappend cells [expr {$found eq "" ? "-" : "[signed [lindex $found 0]] % ([dict get [lindex $found 1] corner])"}]
+        foreach model {corrected tool} label {"corrected, before" "tool, supply-aware"} {
+            set cells {}
+            foreach name {gm0_ns band_mv lr_0.9 lr_0.99} {
+                set found [worst_error $own $model $name]
+                lappend cells [expr {$found eq "" ? "-" : "[signed [lindex $found 0]] % ([dict get [lindex $found 1] corner])"}]
+            }
+            lappend lines "| $scheme | $label | [join $cells { | }] |"
         }
-        lappend lines "| $scheme | [join $cells { | }] |"
     }
     dict for {name label} [figures] {
         lassign $label title unit
         lappend lines "" "## $title" "" \
-            "| Scheme | Corner | Measured ($unit) | Paper | Closed form | Tool | Paper error (%) | Closed-form error (%) | Tool error (%) |" \
-            "|---|---|---|---|---|---|---|---|---|"
+            "| Scheme | Corner | Measured ($unit) | Paper | Closed form | Corrected | Tool | Paper error (%) | Closed-form error (%) | Corrected error (%) | Tool error (%) |" \
+            "|---|---|---|---|---|---|---|---|---|---|---|"
         foreach record $records {
             set paper [expr {[dict exists $record predicted paper $name] ? [dict get $record predicted paper $name] : ""}]
             set paper_error [expr {[dict exists $record errors paper $name] ? [dict get $record errors paper $name] : ""}]
-            lappend lines [format "| %s | %s | %s | %s | %s | %s | %s | %s | %s |" [dict get $record scheme] [dict get $record corner] \
+            lappend lines [format "| %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s |" [dict get $record scheme] [dict get $record corner] \
                 [show [dict get $record measured $name]] [show $paper] [show [dict get $record predicted closed $name]] \
-                [show [dict get $record predicted tool $name]] [signed $paper_error] \
-                [signed [dict get $record errors closed $name]] [signed [dict get $record errors tool $name]]]
+                [show [dict get $record predicted corrected $name]] [show [dict get $record predicted tool $name]] [signed $paper_error] \
+                [signed [dict get $record errors closed $name]] [signed [dict get $record errors corrected $name]] \
+                [signed [dict get $record errors tool $name]]]
         }
     }
     lappend lines "" "## Tail current" "" \
-        "The tool takes the tails' current as Ib. The runs measure it from the tail devices at zero input, and the last column gives the tool's Gm0 error once its Gm0 is scaled to that current." "" \
-        "| Scheme | Corner | Tails (nA) | Against Ib (%) | Tool's Gm0 error (%) | At the measured current (%) |" "|---|---|---|---|---|---|"
+        "The corrected model takes the tails' current as Ib, and the tool takes it from the operating point's tail at the corner's supply, whose drain sits at the symmetric-diffusor cell's source. The runs measure it from the tail devices at zero input. The last column gives the corrected model's Gm0 error once its Gm0 is scaled to the measured current." "" \
+        "| Scheme | Corner | Tails (nA) | Against Ib (%) | Tool's tails (nA) | Corrected model's Gm0 error (%) | At the measured current (%) | Tool's Gm0 error (%) |" "|---|---|---|---|---|---|---|---|"
     foreach record $records {
         set tail [dict get $record measured tail_na]
-        lappend lines [format "| %s | %s | %.3f | %+.2f | %s | %s |" [dict get $record scheme] [dict get $record corner] $tail \
-            [expr {100.0 * ($tail / (1e9 * $::amiflatgm::sweep::ib) - 1.0)}] [signed [dict get $record errors tool gm0_ns]] \
-            [signed [dict get $record errors tool gm0_at_tail]]]
+        lappend lines [format "| %s | %s | %.3f | %+.2f | %.3f | %s | %s | %s |" [dict get $record scheme] [dict get $record corner] $tail \
+            [expr {100.0 * ($tail / (1e9 * $::amiflatgm::sweep::ib) - 1.0)}] [dict get $record predicted tool tail_na] \
+            [signed [dict get $record errors corrected gm0_ns]] \
+            [signed [dict get $record errors corrected gm0_at_tail]] [signed [dict get $record errors tool gm0_ns]]]
     }
     lappend lines "" "## Offset" "" "| Scheme | Sigma (mV) | Mean (mV) | Tool's estimate, worst corner (mV) |" "|---|---|---|---|"
     foreach scheme $schemes {
@@ -602,9 +622,9 @@ proc ::amiflatgm::study::offset_of {records scheme} {
 proc ::amiflatgm::study::columns {} {
     set header {scheme corner}
     dict for {name label} [figures] {
-        lappend header $name paper_$name closed_$name tool_$name closed_error_$name tool_error_$name
+        lappend header $name paper_$name closed_$name corrected_$name tool_$name closed_error_$name corrected_error_$name tool_error_$name
     }
-    lappend header band_bound lr_0.9_open lr_0.99_open tail_na tool_error_gm0_at_tail offset_sigma_mv offset_mean_mv
+    lappend header band_bound lr_0.9_open lr_0.99_open tail_na tool_tail_na corrected_error_gm0_at_tail offset_sigma_mv offset_mean_mv
     return $header
 }
 
@@ -623,8 +643,9 @@ proc ::amiflatgm::study::format_table {records command {commit ""}} {
         dict for {name label} [figures] {
             set paper [expr {[dict exists $record predicted paper $name] ? [format %.4f [dict get $record predicted paper $name]] : ""}]
             lappend row [format %.4f [dict get $record measured $name]] $paper \
-                [format %.4f [dict get $record predicted closed $name]] [format %.4f [dict get $record predicted tool $name]]
-            foreach model {closed tool} {
+                [format %.4f [dict get $record predicted closed $name]] [format %.4f [dict get $record predicted corrected $name]] \
+                [format %.4f [dict get $record predicted tool $name]]
+            foreach model {closed corrected tool} {
                 set value [dict get $record errors $model $name]
                 lappend row [expr {$value eq "" ? "" : [format %.3f $value]}]
             }
@@ -632,7 +653,8 @@ proc ::amiflatgm::study::format_table {records command {commit ""}} {
         foreach flag {band_bound lr_0.9_open lr_0.99_open} {
             lappend row [dict get $record measured $flag]
         }
-        lappend row [format %.4f [dict get $record measured tail_na]] [format %.3f [dict get $record errors tool gm0_at_tail]]
+        lappend row [format %.4f [dict get $record measured tail_na]] [format %.4f [dict get $record predicted tool tail_na]] \
+            [format %.3f [dict get $record errors corrected gm0_at_tail]]
         if {[dict exists $record offset]} {
             lappend row [format %.4f [dict get $record offset sigma_mv]] [format %.4f [dict get $record offset mean_mv]]
         } else {

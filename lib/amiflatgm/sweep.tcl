@@ -27,7 +27,8 @@ namespace eval ::amiflatgm::sweep {
     variable columns [concat \
         {p q m corner process vdd_v temp_c kappa ut_v gm0_ns flat_mv lower_mv upper_mv} \
         {open_lower open_upper bound peak_pct tool_mv tool_edge range_error_pct tool_gm0_ns gm0_error_pct} \
-        {corrected_m corrected_mv corrected_edge corrected_error_pct corrected_gm0_ns corrected_gm0_error_pct}]
+        {corrected_m corrected_mv corrected_edge corrected_error_pct corrected_gm0_ns corrected_gm0_error_pct} \
+        {supply_mv supply_side supply_error_pct supply_gm0_ns supply_gm0_error_pct}]
 
     # Tool curves closer than this fraction at every ratio are named as coinciding in the report
     variable coincide 0.005
@@ -224,6 +225,17 @@ proc ::amiflatgm::sweep::score {rows fits {points ""}} {
         dict set row corrected_error_pct [expr {[dict get $row bound] ? "" : 100.0 * ($corrected_mv - $measured) / $measured}]
         dict set row corrected_gm0_ns $corrected_gm0
         dict set row corrected_gm0_error_pct [expr {100.0 * ($corrected_gm0 - [dict get $row gm0_ns]) / [dict get $row gm0_ns]}]
+
+        # Supply-aware model at the operating point of the corner's own supply
+        set point [::amiflatgm::point::lookup $points [dict get $row process] [dict get $row temp_c] [dict get $row vdd_v]]
+        set aware [::amiflatgm::range::supply_band [dict get $row m] $point $band]
+        set aware_mv [expr {1e3 * [dict get $aware half]}]
+        set aware_gm0 [expr {1e9 * [::amiflatgm::size::supply_gm0 $point [dict get $row m] $ib]}]
+        dict set row supply_mv $aware_mv
+        dict set row supply_side [dict get $aware side]
+        dict set row supply_error_pct [expr {[dict get $row bound] ? "" : 100.0 * ($aware_mv - $measured) / $measured}]
+        dict set row supply_gm0_ns $aware_gm0
+        dict set row supply_gm0_error_pct [expr {100.0 * ($aware_gm0 - [dict get $row gm0_ns]) / [dict get $row gm0_ns]}]
         lappend result $row
     }
     return $result
@@ -276,11 +288,14 @@ proc ::amiflatgm::sweep::summary {rows} {
         }
         dict set result corners $corner [worst [inside $own] range_error_pct]
         dict set result corrected_corners $corner [worst [inside $own] corrected_error_pct]
+        dict set result supply_corners $corner [worst [inside $own] supply_error_pct]
     }
     dict set result range [worst $rows range_error_pct]
     dict set result gm0 [worst $rows gm0_error_pct]
     dict set result corrected_range [worst $rows corrected_error_pct]
     dict set result corrected_gm0 [worst $rows corrected_gm0_error_pct]
+    dict set result supply_range [worst $rows supply_error_pct]
+    dict set result supply_gm0 [worst $rows supply_gm0_error_pct]
     return $result
 }
 
@@ -390,15 +405,16 @@ proc ::amiflatgm::sweep::format_report {rows summary facts} {
         [format "This report holds the sizing tool's closed form for symmetric diffusors, and its corrected model, against the circuit at %d ratios of diffusor to input units. Every cell keeps the unit (W = 1 um, L = 4 um), the tails and the load of the committed cell, and only the units p and q of the diffusors and inputs change, so m = p/q. The testbench `benches/ratio_sweep/dcspan.spice` holds the output at vdd/2 and sweeps the differential input over +/-%s mV in 0.1 mV steps with Ib = %g nA." \
             [llength [lsort -unique [lmap row $rows {list [dict get $row p] [dict get $row q]}]]] $span_mv [expr {1e9 * $ib}]] \
         "" \
-        "The measured range is the one-sided input on the worse side up to which Gm stays within $band_pct % of its zero-input value. The closed form's range is its band range at the same $band_pct %, taken at the fitted nfet kappa and Ut of the corner's process and temperature, and its Gm0 is its zero-input Gm at the same fit. The corrected model is the same closed form at the effective ratio m rho / sigma, with kappa, sigma and rho from the operating-point table `benches/fit/point.tsv` of the corner's process and temperature, which is what the sizing now uses. Both errors are (tool - measured) / measured. The edge names the side of the band that ends the closed form's range. It is upper where the closed form's Gm rises more than $band_pct % above its zero-input value before it falls, and the measured peak gives the greatest rise of the circuit's Gm inside the sweep. A range given as >= is a lower bound, because Gm stayed inside the band up to the end of the sweep on that side, and its line is not scored." \
+        "The measured range is the one-sided input on the worse side up to which Gm stays within $band_pct % of its zero-input value. The closed form's range is its band range at the same $band_pct %, taken at the fitted nfet kappa and Ut of the corner's process and temperature, and its Gm0 is its zero-input Gm at the same fit. The corrected model is the same closed form at the effective ratio m rho / sigma, with kappa, sigma and rho from the operating-point table `benches/fit/point.tsv` of the corner's process and temperature, which is what the sizing now uses. The supply-aware model takes the same closed form at the operating point of the corner's own supply, with the gate at vdd/2, and moves the curve's centre to where the drains of the input devices put it, one on the load's diode and one on the output at vdd/2; its Gm0 takes the tails' current at their drain's voltage. Every error is (tool - measured) / measured. The edge names the side of the band that ends the closed form's range. It is upper where the closed form's Gm rises more than $band_pct % above its zero-input value before it falls, and the measured peak gives the greatest rise of the circuit's Gm inside the sweep. A range given as >= is a lower bound, because Gm stayed inside the band up to the end of the sweep on that side, and its line is not scored." \
         "" \
         "The $runs runs were made on commit $commit $state. They took [format %.0f $seconds] s with $jobs jobs at once. You can repeat them with `make ratio-sweep`, which needs gnuplot for the plot." \
         "" "## Summary" "" \
-        "| Corner | Worst closed-form range error for m = $low to $high (%) | Ratio | Worst corrected range error (%) | Ratio |" \
-        "|---|---|---|---|---|"]
+        "| Corner | Worst closed-form range error for m = $low to $high (%) | Ratio | Worst corrected range error (%) | Ratio | Worst supply-aware range error (%) | Ratio |" \
+        "|---|---|---|---|---|---|---|"]
     dict for {corner row} [dict get $summary corners] {
         set cells {}
-        foreach {key found} [list range_error_pct $row corrected_error_pct [dict get $summary corrected_corners $corner]] {
+        foreach {key found} [list range_error_pct $row corrected_error_pct [dict get $summary corrected_corners $corner] \
+                supply_error_pct [dict get $summary supply_corners $corner]] {
             if {$found eq ""} {
                 lappend cells "none scored" ""
             } else {
@@ -426,6 +442,14 @@ proc ::amiflatgm::sweep::format_report {rows summary facts} {
     set gm0 [dict get $summary corrected_gm0]
     lappend lines [format "With the corrected model the worst Gm0 error is %+.1f %%, at ratio %s." \
         [dict get $gm0 corrected_gm0_error_pct] [where $gm0]]
+    set range [dict get $summary supply_range]
+    if {$range ne ""} {
+        lappend lines [format "With the supply-aware model the worst range error over every scored line is %+.1f %%, at ratio %s." \
+            [dict get $range supply_error_pct] [where $range]]
+    }
+    set gm0 [dict get $summary supply_gm0]
+    lappend lines [format "With the supply-aware model the worst Gm0 error is %+.1f %%, at ratio %s." \
+        [dict get $gm0 supply_gm0_error_pct] [where $gm0]]
     lappend lines "" "The plot `$plot` draws the measured range (solid), the closed form's range (dashed) and the corrected model's range (dotted) against m, one colour a corner, and `$table` holds every figure of the tables below for scripts."
     set pairs [coinciding $rows]
     if {[llength $pairs]} {
@@ -449,15 +473,17 @@ proc ::amiflatgm::sweep::format_report {rows summary facts} {
         lappend lines "" "### $corner" "" \
             [format "Process %s, %g V, %g C, fitted nfet kappa %.4f and Ut %.3f mV." $process $vdd $temp \
                 [dict get $first kappa] [expr {1e3 * [dict get $first ut_v]}]] "" \
-            "| Ratio | m | Measured range (mV) | Closed form (mV) | Edge | Error (%) | Corrected (mV) | Effective m | Error (%) | Measured peak (%) | Measured Gm0 (nS) | Closed form (nS) | Error (%) | Corrected (nS) | Error (%) |" \
-            "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+            "| Ratio | m | Measured range (mV) | Closed form (mV) | Edge | Error (%) | Corrected (mV) | Effective m | Error (%) | Supply-aware (mV) | Side | Error (%) | Measured peak (%) | Measured Gm0 (nS) | Closed form (nS) | Error (%) | Corrected (nS) | Error (%) | Supply-aware (nS) | Error (%) |" \
+            "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
         foreach row $own {
-            lappend lines [format "| %s | %.4g | %s | %.1f | %s | %s | %.1f | %.4f | %s | %.2f | %.2f | %.2f | %s | %.2f | %s |" \
+            lappend lines [format "| %s | %.4g | %s | %.1f | %s | %s | %.1f | %.4f | %s | %.1f | %s | %s | %.2f | %.2f | %.2f | %s | %.2f | %s | %.2f | %s |" \
                 [ratio_text [dict get $row p] [dict get $row q]] [dict get $row m] [measured_text $row] \
                 [dict get $row tool_mv] [dict get $row tool_edge] [show [dict get $row range_error_pct] %+.1f] \
                 [dict get $row corrected_mv] [dict get $row corrected_m] [show [dict get $row corrected_error_pct] %+.1f] \
+                [dict get $row supply_mv] [dict get $row supply_side] [show [dict get $row supply_error_pct] %+.1f] \
                 [dict get $row peak_pct] [dict get $row gm0_ns] [dict get $row tool_gm0_ns] [show [dict get $row gm0_error_pct] %+.1f] \
-                [dict get $row corrected_gm0_ns] [show [dict get $row corrected_gm0_error_pct] %+.1f]]
+                [dict get $row corrected_gm0_ns] [show [dict get $row corrected_gm0_error_pct] %+.1f] \
+                [dict get $row supply_gm0_ns] [show [dict get $row supply_gm0_error_pct] %+.1f]]
         }
     }
     return "[join $lines \n]\n"
@@ -472,7 +498,8 @@ proc ::amiflatgm::sweep::format_table {rows command} {
         foreach column $columns {
             set value [dict get $row $column]
             if {$column in {m kappa ut_v gm0_ns flat_mv lower_mv upper_mv peak_pct tool_mv range_error_pct tool_gm0_ns gm0_error_pct
-                    corrected_m corrected_mv corrected_error_pct corrected_gm0_ns corrected_gm0_error_pct}
+                    corrected_m corrected_mv corrected_error_pct corrected_gm0_ns corrected_gm0_error_pct
+                    supply_mv supply_error_pct supply_gm0_ns supply_gm0_error_pct}
                     && $value ne ""} {
                 set value [format %.6g $value]
             }
@@ -487,7 +514,7 @@ proc ::amiflatgm::sweep::format_table {rows command} {
 proc ::amiflatgm::sweep::read_table {path} {
     variable columns
     ::amiflatgm::fit::read_generated $path "ratio sweep table" [lrange $columns 0 end] \
-        {corner process tool_edge range_error_pct corrected_edge corrected_error_pct}
+        {corner process tool_edge range_error_pct corrected_edge corrected_error_pct supply_side supply_error_pct}
 }
 
 # Plot data, one block a corner of m, measured range, tool range and bound
