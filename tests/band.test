@@ -116,4 +116,56 @@ test band-cli-2 {a ratio without one scheme, a scheme without a ratio and a bad 
         [tool schemes --scheme symmetric_diffusors --ratio -1] [tool schemes --band 100]
 } -result {{1 {amiflatgm: --ratio needs --scheme single_diffusor, symmetric_diffusors or two_pairs}} {1 {amiflatgm: --ratio needs --scheme single_diffusor, symmetric_diffusors or two_pairs}} {1 {amiflatgm: --ratio must be a positive number, got "-1"}} {1 {amiflatgm: --band must be a tolerance in percent between 0 and 100, got "100"}}}
 
+# A curve centred off zero input
+#
+# The plain pair's G(x) = sech^2(x / 2) in x = kappa V / Ut. Centred at
+# s, G(0) = sech^2(s / 2), and the side away from the centre leaves the 10 %
+# band where sech^2((x + s) / 2) = 0.9 sech^2(s / 2), at
+# x = 2 acosh(cosh(s / 2) / sqrt(0.9)) - s.
+proc acosh_of {y} {
+    expr {log($y + sqrt($y * $y - 1.0))}
+}
+
+proc pair_centred {center} {
+    global electrical
+    ::amiflatgm::range::centred_band basic_pair $electrical [dict create kappa 0.67] 0.1 $center
+}
+
+test band-centre-1 {a pair centred 2 mV to either side leaves the band on the far side, as by hand} -body {
+    set s [expr {0.002 * 0.67 / 0.0258}]
+    set hand [expr {(2.0 * [acosh_of [expr {cosh($s / 2.0) / sqrt(0.9)}]] - $s) * 0.0258 / 0.67}]
+    set right [pair_centred 0.002]
+    set left [pair_centred -0.002]
+    puts [format "  tool %.5f and %.5f mV, hand %.5f mV" [expr {1e3 * [dict get $right half]}] \
+        [expr {1e3 * [dict get $left half]}] [expr {1e3 * $hand}]]
+    list [expr {abs([dict get $right half] - $hand) < 1e-8}] [dict get $right side] \
+        [expr {abs([dict get $left half] - $hand) < 1e-8}] [dict get $left side]
+} -result {1 lower 1 upper}
+
+test band-centre-2 {at a centre of zero the band is the scheme's own} -body {
+    set own [::amiflatgm::range::band_range symmetric_diffusors $electrical [dict create kappa 0.67 m 0.5] 0.1]
+    set centred [::amiflatgm::range::centred_band symmetric_diffusors $electrical [dict create kappa 0.67 m 0.5] 0.1 0.0]
+    expr {abs([dict get $own half] - [dict get $centred half]) < 1e-12}
+} -result 1
+
+test band-centre-3 {a centre that is no number fails} -body {
+    pair_centred 2mV
+} -returnCodes error -result {centre must be a number of volts, got "2mV"}
+
+# The window [-v, v] about zero input holds the pair's peak once v passes
+# s, and its least G is sech^2((v + s) / 2), so at MMGR 0.9 its half width
+# is v = 2 acosh(1 / sqrt(0.9)) - s, and the efficiency the mean of
+# tanh((v - s) / 2) and tanh((v + s) / 2).
+test band-centre-4 {a centred pair's MMGR range and efficiency against the hand's} -body {
+    set s [expr {0.002 * 0.67 / 0.0258}]
+    set v [expr {2.0 * [acosh_of [expr {1.0 / sqrt(0.9)}]] - $s}]
+    set found [::amiflatgm::range::centred_measure basic_pair [dict replace $electrical mmgr 0.9] \
+        [dict create kappa 0.67] 0.002]
+    set efficiency [expr {(tanh(($v - $s) / 2.0) + tanh(($v + $s) / 2.0)) / 2.0}]
+    puts [format "  tool LR %.5f mV, hand %.5f mV; efficiency %.6f, hand %.6f" [expr {1e3 * [dict get $found lr]}] \
+        [expr {2e3 * $v * 0.0258 / 0.67}] [dict get $found efficiency] $efficiency]
+    list [expr {abs([dict get $found lr] - 2.0 * $v * 0.0258 / 0.67) < 1e-8}] \
+        [expr {abs([dict get $found efficiency] - $efficiency) < 1e-8}]
+} -result {1 1}
+
 cleanupTests

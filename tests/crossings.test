@@ -305,34 +305,55 @@ test crossings-read-12 {a run folder that is not there at all fails} -body {
 } -returnCodes error -match glob -result {run folder */block/fs_cold_low/gmtool holds no figure (*)}
 
 # Predictions against hand figures
-test crossings-predict-1 {Gm0 of the tool at tt and 27 C against a hand calculation} -body {
+test crossings-predict-1 {Gm0 of the tool and of the corrected model at tt and 27 C against a hand calculation} -body {
     set folder [write_runs predict $good]
     set records [::amiflatgm::crossings::read_block $folder block $config]
     set row [lindex [::amiflatgm::crossings::predict $records $parameters $points $fits] 0]
 
-    # m rho / sigma = 0.5 * 0.92037 / 0.81527, a = 2m / (1 + 2m), Gm0 = Ib kappa / Ut a / (1 + a)
+    # m rho / sigma = 0.5 * 0.92037 / 0.81527, a = 2m / (1 + 2m), Gm0 = Ib kappa / Ut a / (1 + a),
+    # and the tool's at the tails' 0.98921 of Ib; the centre of 0.11 mV moves G(0) by less than 1e-6
     set effective [expr {0.5 * 0.92037 / 0.81527}]
     set a [expr {2 * $effective / (1 + 2 * $effective)}]
-    set hand [expr {20e-9 * 0.66856 / 0.025865 * $a / (1 + $a) * 1e9}]
+    set corrected [expr {20e-9 * 0.66856 / 0.025865 * $a / (1 + $a) * 1e9}]
+    set hand [expr {$corrected * 0.98921}]
     list [dict get $row corner] [format %.2f $hand] [format %.2f [dict get $row tool_gm0_ns]] \
-        [format %.3f [expr {100.0 * ($hand - 175.2) / 175.2}]] [format %.3f [dict get $row gm0_error_pct]]
-} -result {tt 179.14 179.14 2.248 2.248}
+        [format %.3f [expr {100.0 * ($hand - 175.2) / 175.2}]] [format %.3f [dict get $row gm0_error_pct]] \
+        [format %.2f $corrected] [format %.2f [dict get $row corrected_gm0_ns]] \
+        [format %.3f [expr {100.0 * ($corrected - 175.2) / 175.2}]] [format %.3f [dict get $row corrected_gm0_error_pct]]
+} -result {tt 177.21 177.21 1.145 1.145 179.14 179.14 2.248 2.248}
 
 # Band edge by hand at fs and -20 C: G(c)/G(0) = (1 + a)(c + a) / (1 + a c)^2 with c = cosh(x),
-# a = 2m / (1 + 2m) at m = 0.5 rho / sigma, set to 0.9, and the range x Ut / kappa
+# a = 2m / (1 + 2m) at m = 0.5 rho / sigma. The corrected model sets it to 0.9 at the 1.8 V
+# operating point, and its range is x Ut / kappa.
 set effective [expr {0.5 * 0.87346 / 0.79783}]
 set a [expr {2 * $effective / (1 + 2 * $effective)}]
 set quadratic [list [expr {0.9 * $a * $a}] [expr {2 * $a * 0.9 - 1 - $a}] [expr {0.9 - $a * (1 + $a)}]]
 lassign $quadratic A B C
 set c [expr {(-$B + sqrt($B * $B - 4 * $A * $C)) / (2 * $A)}]
 set band [expr {1e3 * log($c + sqrt($c * $c - 1)) * 0.021815 / 0.65337}]
-test crossings-predict-2 {the tool's range at fs and -20 C against a hand calculation, and its error} -body {
+
+# The tool takes the 1.62 V operating point of the crossing, whose curve is
+# centred s = 0.8949 mV kappa / Ut to the positive side. G(0) is G at s, and
+# the negative side leaves the band where (c + a) / (1 + a c)^2 with
+# c = cosh(x + s) falls to R = 0.9 (c0 + a) / (1 + a c0)^2, c0 = cosh(s),
+# the root of R a^2 c^2 + (2 R a - 1) c + R - a = 0, at x = acosh(c) - s.
+set effective [expr {0.5 * 0.88100 / 0.79731}]
+set a [expr {2 * $effective / (1 + 2 * $effective)}]
+set s [expr {0.8949e-3 * 0.64847 / 0.021815}]
+set c0 [expr {cosh($s)}]
+set R [expr {0.9 * ($c0 + $a) / (1 + $a * $c0) ** 2}]
+lassign [list [expr {$R * $a * $a}] [expr {2 * $R * $a - 1}] [expr {$R - $a}]] A B C
+set c [expr {(-$B + sqrt($B * $B - 4 * $A * $C)) / (2 * $A)}]
+set aware [expr {1e3 * (log($c + sqrt($c * $c - 1)) - $s) * 0.021815 / 0.64847}]
+test crossings-predict-2 {the tool's and the corrected model's range at fs and -20 C against a hand calculation, and their errors} -body {
     set records [::amiflatgm::crossings::read_block [file join $run_folder predict] block $config]
     set row [lindex [::amiflatgm::crossings::predict $records $parameters $points $fits] 2]
-    list [dict get $row corner] [format %.3f $band] [format %.3f [dict get $row tool_range_mv]] \
-        [format %.3f [expr {100.0 * ($band - 46.0) / 46.0}]] [format %.3f [dict get $row range_error_pct]] \
+    list [dict get $row corner] [format %.3f $aware] [format %.3f [dict get $row tool_range_mv]] \
+        [format %.3f [expr {100.0 * ($aware - 46.0) / 46.0}]] [format %.3f [dict get $row range_error_pct]] \
+        [dict get $row tool_side] [format %.3f $band] [format %.3f [dict get $row corrected_range_mv]] \
+        [format %.3f [expr {100.0 * ($band - 46.0) / 46.0}]] [format %.3f [dict get $row corrected_range_error_pct]] \
         [dict get $row tool_edge] [dict get $row bound]
-} -result {fs_cold_low 47.110 47.110 2.413 2.413 lower 0}
+} -result {fs_cold_low 46.232 46.232 0.505 0.505 lower 47.110 47.110 2.413 2.413 lower 0}
 
 test crossings-predict-3 {a range at the end of the dc sweep is a lower bound and is not scored} -body {
     set folder [write_runs bound [changed sf_hot_high linear_range 100]]

@@ -204,20 +204,40 @@ test ratio_sweep-worst-4 {a corner's worst lies inside m = 0.3 to 0.7 and the wh
         1 4 tt 40.0 1.0  3 10 tt -9.0 -2.0  2 4 tt 8.0 3.5  7 10 tt 9.5 1.0
         1 4 ss_cold {} 1.0  3 10 ss_cold 2.0 1.0  7 10 ss_cold -6.0 -4.0
     } {
+        # The supply-aware errors take the two columns the other way round
         lappend rows [dict create p $p q $q m [expr {double($p) / $q}] corner $corner \
-            range_error_pct $range gm0_error_pct $gm0 corrected_error_pct $range corrected_gm0_error_pct $gm0]
+            range_error_pct $range gm0_error_pct $gm0 corrected_error_pct $range corrected_gm0_error_pct $gm0 \
+            supply_error_pct $gm0 supply_gm0_error_pct $range]
     }
     set summary [::amiflatgm::sweep::summary $rows]
     set corners [dict get $summary corners]
     set corrected [dict get $summary corrected_corners]
+    set supply [dict get $summary supply_corners]
     lmap row [list [dict get $corners tt] [dict get $corners ss_cold] [dict get $corners ff_hot] \
             [dict get $summary range] [dict get $summary gm0] [dict get $corrected tt] \
-            [dict get $summary corrected_range] [dict get $summary corrected_gm0]] {
+            [dict get $summary corrected_range] [dict get $summary corrected_gm0] \
+            [dict get $supply tt] [dict get $summary supply_range] [dict get $summary supply_gm0]] {
         expr {$row eq "" ? "none" : [::amiflatgm::sweep::where $row]}
     }
-} -result {{7:10 (m = 0.7) at tt} {7:10 (m = 0.7) at ss_cold} none {1:4 (m = 0.25) at tt} {7:10 (m = 0.7) at ss_cold} {7:10 (m = 0.7) at tt} {1:4 (m = 0.25) at tt} {7:10 (m = 0.7) at ss_cold}}
+} -result {{7:10 (m = 0.7) at tt} {7:10 (m = 0.7) at ss_cold} none {1:4 (m = 0.25) at tt} {7:10 (m = 0.7) at ss_cold} {7:10 (m = 0.7) at tt} {1:4 (m = 0.25) at tt} {7:10 (m = 0.7) at ss_cold} {2:4 (m = 0.5) at tt} {7:10 (m = 0.7) at ss_cold} {1:4 (m = 0.25) at tt}}
 
 # Tool figures
+
+test ratio_sweep-supply-1 {the supply-aware figures at ss_cold come from the operating point at 1.62 V} -body {
+    set rows [::amiflatgm::sweep::score [list [dict create p 2 q 4 m 0.5 corner ss_cold process ss vdd_v 1.62 \
+        temp_c -20 gm0_ns 195.6 flat_mv 45.5 bound 0]] $fits]
+    set row [lindex $rows 0]
+    set point [::amiflatgm::point::lookup [::amiflatgm::point::read_table [file join benches fit point.tsv]] ss -20 1.62]
+    set band [::amiflatgm::range::supply_band 0.5 $point 0.1]
+    set gm0 [expr {1e9 * [::amiflatgm::size::supply_gm0 $point 0.5 20e-9]}]
+    puts [format "  supply-aware %.3f mV (%s), %.3f nS; corrected %.3f mV, %.3f nS" [dict get $row supply_mv] \
+        [dict get $row supply_side] [dict get $row supply_gm0_ns] [dict get $row corrected_mv] [dict get $row corrected_gm0_ns]]
+    list [expr {abs([dict get $row supply_mv] - 1e3 * [dict get $band half]) < 1e-9}] \
+        [expr {abs([dict get $row supply_gm0_ns] - $gm0) < 1e-9}] \
+        [expr {abs([dict get $row supply_error_pct] - 100.0 * ([dict get $row supply_mv] - 45.5) / 45.5) < 1e-9}] \
+        [expr {[dict get $row supply_mv] < [dict get $row corrected_mv]}] \
+        [expr {[dict get $row supply_gm0_ns] < [dict get $row corrected_gm0_ns]}]
+} -result {1 1 1 1 1}
 
 test ratio_sweep-band-1 {the band range at m = 0.5 is 1.5163 Ut/kappa at the tt fit} -body {
     # At m = 0.5 Gm falls from its peak at zero, so the 10 % band ends where

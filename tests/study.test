@@ -128,16 +128,35 @@ test study-band-2 {a band whose narrower side reaches the sweep end is a lower b
     list [dict get $figures band_bound] [dict get $record errors tool band_mv] [expr {[dict get $record errors tool gm0_ns] ne ""}]
 } -result {1 {} 1}
 
-test study-tail-1 {the tool's Gm0 error at the measured tail current is its Gm0 scaled by the current over Ib, by hand} -body {
+test study-tail-1 {the corrected model's Gm0 error at the measured tail current is its Gm0 scaled by the current over Ib, by hand} -body {
     set figures [dict create gm0_ns 180.0 band_mv 30.0 band_bound 0 lower_mv 30.0 upper_mv 31.0 \
         lr_0.9 60.0 lr_0.9_open 0 lr_0.99 20.0 lr_0.99_open 0 efficiency_pct 9.0 tail_na 19.0]
     set fits [::amiflatgm::fit::read_table benches/fit/fits.tsv]
     set points [::amiflatgm::point::read_table benches/fit/point.tsv]
     set parameters [dict create basic_pair [::amiflatgm::views::read_parameters cells/schemes/basic_pair/basic_pair.params]]
     set record [lindex [::amiflatgm::study::score [dict create {basic_pair tt} $figures] {} $fits $points $parameters] 0]
-    set tool [dict get $record predicted tool gm0_ns]
-    list [format %.4f [dict get $record errors tool gm0_at_tail]] [format %.4f [expr {100.0 * ($tool * 19.0 / 20.0 - 180.0) / 180.0}]]
+    set corrected [dict get $record predicted corrected gm0_ns]
+    list [format %.4f [dict get $record errors corrected gm0_at_tail]] [format %.4f [expr {100.0 * ($corrected * 19.0 / 20.0 - 180.0) / 180.0}]]
 } -match regexp -result {^(\S+) \1$}
+
+# By hand at ss, -20 C and 1.62 V: the plain pair's G(x) = sech^2(x / 2) / 2
+# in units of Ib kappa / Ut, taken at the centre's x = 1.1665 mV kappa / Ut,
+# with the tails at 0.96693 of Ib, and the corrected model's at 1.8 V
+# without either.
+test study-tail-2 {the tool's Gm0 of the plain pair at ss_cold takes the tails' current and the centre, by hand} -body {
+    set figures [dict create gm0_ns 270.0 band_mv 22.0 band_bound 0 lower_mv 22.0 upper_mv 23.0 \
+        lr_0.9 45.0 lr_0.9_open 0 lr_0.99 12.0 lr_0.99_open 0 efficiency_pct 9.0 tail_na 19.3]
+    set fits [::amiflatgm::fit::read_table benches/fit/fits.tsv]
+    set points [::amiflatgm::point::read_table benches/fit/point.tsv]
+    set parameters [dict create basic_pair [::amiflatgm::views::read_parameters cells/schemes/basic_pair/basic_pair.params]]
+    set record [lindex [::amiflatgm::study::score [dict create {basic_pair ss_cold} $figures] {} $fits $points $parameters] 0]
+    set x [expr {1.1665e-3 * 0.64835 / 0.021815}]
+    set hand [expr {1e9 * 20e-9 * 0.96693 * 0.64835 / 0.021815 / (2.0 * cosh($x / 2.0) ** 2)}]
+    set before [expr {1e9 * 20e-9 * 0.65319 / 0.021815 / 2.0}]
+    list [format %.3f $hand] [format %.3f [dict get $record predicted tool gm0_ns]] \
+        [format %.3f $before] [format %.3f [dict get $record predicted corrected gm0_ns]] \
+        [format %.3f [dict get $record predicted tool tail_na]]
+} -match regexp -result {^(\S+) \1 (\S+) \2 19.339$}
 
 # Worst picks
 
