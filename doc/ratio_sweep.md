@@ -3,24 +3,26 @@
 
 This report holds the sizing tool's closed form for symmetric diffusors, and its corrected model, against the circuit at 8 ratios of diffusor to input units. Every cell keeps the unit (W = 1 um, L = 4 um), the tails and the load of the committed cell, and only the units p and q of the diffusors and inputs change, so m = p/q. The testbench `benches/ratio_sweep/dcspan.spice` holds the output at vdd/2 and sweeps the differential input over +/-250 mV in 0.1 mV steps with Ib = 20 nA.
 
-The measured range is the one-sided input on the worse side up to which Gm stays within 10 % of its zero-input value. The closed form's range is its band range at the same 10 %, taken at the fitted nfet kappa and Ut of the corner's process and temperature, and its Gm0 is its zero-input Gm at the same fit. The corrected model is the same closed form at the effective ratio m rho / sigma, with kappa, sigma and rho from the operating-point table `benches/fit/point.tsv` of the corner's process and temperature, which is what the sizing now uses. Both errors are (tool - measured) / measured. The edge names the side of the band that ends the closed form's range. It is upper where the closed form's Gm rises more than 10 % above its zero-input value before it falls, and the measured peak gives the greatest rise of the circuit's Gm inside the sweep. A range given as >= is a lower bound, because Gm stayed inside the band up to the end of the sweep on that side, and its line is not scored.
+The measured range is the one-sided input on the worse side up to which Gm stays within 10 % of its zero-input value. The closed form's range is its band range at the same 10 %, taken at the fitted nfet kappa and Ut of the corner's process and temperature, and its Gm0 is its zero-input Gm at the same fit. The corrected model is the same closed form at the effective ratio m rho / sigma, with kappa, sigma and rho from the operating-point table `benches/fit/point.tsv` of the corner's process and temperature, which is what the sizing now uses. The supply-aware model takes the same closed form at the operating point of the corner's own supply, with the gate at vdd/2, and moves the curve's centre to where the drains of the input devices put it, one on the load's diode and one on the output at vdd/2; its Gm0 takes the tails' current at their drain's voltage. Every error is (tool - measured) / measured. The edge names the side of the band that ends the closed form's range. It is upper where the closed form's Gm rises more than 10 % above its zero-input value before it falls, and the measured peak gives the greatest rise of the circuit's Gm inside the sweep. A range given as >= is a lower bound, because Gm stayed inside the band up to the end of the sweep on that side, and its line is not scored.
 
-The 40 runs were made on commit 321fdae with a clean tree. They took 87 s with 6 jobs at once. You can repeat them with `make ratio-sweep`, which needs gnuplot for the plot.
+The 40 runs were made on commit a77ba6e with a clean tree. They took 102 s with 2 jobs at once. You can repeat them with `make ratio-sweep`, which needs gnuplot for the plot.
 
 ## Summary
 
-| Corner | Worst closed-form range error for m = 0.3 to 0.7 (%) | Ratio | Worst corrected range error (%) | Ratio |
-|---|---|---|---|---|
-| tt | +10.9 | 3:10 (m = 0.3) | -2.4 | 2:3 (m = 0.6667) |
-| ss_cold | +9.6 | 2:5 (m = 0.4) | +4.5 | 7:10 (m = 0.7) |
-| ss_hot | +14.4 | 3:10 (m = 0.3) | -2.9 | 2:3 (m = 0.6667) |
-| ff_cold | +6.7 | 3:10 (m = 0.3) | -2.5 | 2:3 (m = 0.6667) |
-| ff_hot | +15.3 | 3:10 (m = 0.3) | +1.7 | 3:10 (m = 0.3) |
+| Corner | Worst closed-form range error for m = 0.3 to 0.7 (%) | Ratio | Worst corrected range error (%) | Ratio | Worst supply-aware range error (%) | Ratio |
+|---|---|---|---|---|---|---|
+| tt | +10.9 | 3:10 (m = 0.3) | -2.4 | 2:3 (m = 0.6667) | -2.6 | 2:3 (m = 0.6667) |
+| ss_cold | +9.6 | 2:5 (m = 0.4) | +4.5 | 7:10 (m = 0.7) | +2.6 | 3:10 (m = 0.3) |
+| ss_hot | +14.4 | 3:10 (m = 0.3) | -2.9 | 2:3 (m = 0.6667) | -2.7 | 2:3 (m = 0.6667) |
+| ff_cold | +6.7 | 3:10 (m = 0.3) | -2.5 | 2:3 (m = 0.6667) | -2.9 | 2:3 (m = 0.6667) |
+| ff_hot | +15.3 | 3:10 (m = 0.3) | +1.7 | 3:10 (m = 0.3) | -3.7 | 2:3 (m = 0.6667) |
 
 The worst range error over every scored line is -56.9 %, at ratio 1:4 (m = 0.25) at ff_cold.
 The worst Gm0 error is -10.0 %, at ratio 3:10 (m = 0.3) at ff_hot.
 With the corrected model the worst range error over every scored line is +4.5 %, at ratio 7:10 (m = 0.7) at ss_cold.
 With the corrected model the worst Gm0 error is +6.7 %, at ratio 2:3 (m = 0.6667) at ss_cold.
+With the supply-aware model the worst range error over every scored line is -3.7 %, at ratio 2:3 (m = 0.6667) at ff_hot.
+With the supply-aware model the worst Gm0 error is +2.6 %, at ratio 2:3 (m = 0.6667) at ss_cold.
 
 The plot `ratio_sweep.png` draws the measured range (solid), the closed form's range (dashed) and the corrected model's range (dotted) against m, one colour a corner, and `ratio_sweep.tsv` holds every figure of the tables below for scripts.
 At every ratio the closed form's ranges differ by less than 0.5 % between ss_cold and ff_cold and between ss_hot and ff_hot, because the fitted kappa and Ut of those corners are nearly equal, so their dashed curves lie on top of each other.
@@ -31,73 +33,73 @@ At every ratio the closed form's ranges differ by less than 0.5 % between ss_col
 
 Process tt, 1.8 V, 27 C, fitted nfet kappa 0.6708 and Ut 25.865 mV.
 
-| Ratio | m | Measured range (mV) | Closed form (mV) | Edge | Error (%) | Corrected (mV) | Effective m | Error (%) | Measured peak (%) | Measured Gm0 (nS) | Closed form (nS) | Error (%) | Corrected (nS) | Error (%) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1:4 | 0.25 | 92.8 | 41.6 | upper | -55.2 | 91.9 | 0.2822 | -0.9 | 6.77 | 134.32 | 129.68 | -3.5 | 137.07 | +2.0 |
-| 3:10 | 0.3 | 79.1 | 87.7 | lower | +10.9 | 80.3 | 0.3387 | +1.6 | 4.12 | 149.76 | 141.47 | -5.5 | 148.71 | -0.7 |
-| 1:3 | 0.3333 | 74.6 | 81.1 | lower | +8.7 | 74.0 | 0.3763 | -0.9 | 1.72 | 150.41 | 148.21 | -1.5 | 155.30 | +3.3 |
-| 2:5 | 0.4 | 63.6 | 70.2 | lower | +10.3 | 63.8 | 0.4516 | +0.2 | 0.69 | 164.06 | 159.61 | -2.7 | 166.37 | +1.4 |
-| 2:4 | 0.5 | 53.8 | 58.5 | lower | +8.7 | 53.3 | 0.5645 | -0.9 | 0.14 | 175.18 | 172.91 | -1.3 | 179.14 | +2.3 |
-| 3:5 | 0.6 | 47.3 | 50.7 | lower | +7.3 | 46.8 | 0.6773 | -1.2 | 0.06 | 186.04 | 183.08 | -1.6 | 188.80 | +1.5 |
-| 2:3 | 0.6667 | 44.8 | 47.1 | lower | +5.1 | 43.7 | 0.7526 | -2.4 | 0.03 | 187.53 | 188.63 | +0.6 | 194.03 | +3.5 |
-| 7:10 | 0.7 | 42.6 | 45.6 | lower | +7.0 | 42.5 | 0.7902 | -0.2 | 0.04 | 197.87 | 191.11 | -3.4 | 196.36 | -0.8 |
+| Ratio | m | Measured range (mV) | Closed form (mV) | Edge | Error (%) | Corrected (mV) | Effective m | Error (%) | Supply-aware (mV) | Side | Error (%) | Measured peak (%) | Measured Gm0 (nS) | Closed form (nS) | Error (%) | Corrected (nS) | Error (%) | Supply-aware (nS) | Error (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1:4 | 0.25 | 92.8 | 41.6 | upper | -55.2 | 91.9 | 0.2822 | -0.9 | 91.8 | lower | -1.1 | 6.77 | 134.32 | 129.68 | -3.5 | 137.07 | +2.0 | 135.59 | +0.9 |
+| 3:10 | 0.3 | 79.1 | 87.7 | lower | +10.9 | 80.3 | 0.3387 | +1.6 | 80.2 | lower | +1.4 | 4.12 | 149.76 | 141.47 | -5.5 | 148.71 | -0.7 | 147.10 | -1.8 |
+| 1:3 | 0.3333 | 74.6 | 81.1 | lower | +8.7 | 74.0 | 0.3763 | -0.9 | 73.9 | lower | -1.0 | 1.72 | 150.41 | 148.21 | -1.5 | 155.30 | +3.3 | 153.63 | +2.1 |
+| 2:5 | 0.4 | 63.6 | 70.2 | lower | +10.3 | 63.8 | 0.4516 | +0.2 | 63.6 | lower | +0.1 | 0.69 | 164.06 | 159.61 | -2.7 | 166.37 | +1.4 | 164.58 | +0.3 |
+| 2:4 | 0.5 | 53.8 | 58.5 | lower | +8.7 | 53.3 | 0.5645 | -0.9 | 53.2 | lower | -1.1 | 0.14 | 175.18 | 172.91 | -1.3 | 179.14 | +2.3 | 177.21 | +1.2 |
+| 3:5 | 0.6 | 47.3 | 50.7 | lower | +7.3 | 46.8 | 0.6773 | -1.2 | 46.6 | lower | -1.4 | 0.06 | 186.04 | 183.08 | -1.6 | 188.80 | +1.5 | 186.76 | +0.4 |
+| 2:3 | 0.6667 | 44.8 | 47.1 | lower | +5.1 | 43.7 | 0.7526 | -2.4 | 43.6 | lower | -2.6 | 0.03 | 187.53 | 188.63 | +0.6 | 194.03 | +3.5 | 191.93 | +2.4 |
+| 7:10 | 0.7 | 42.6 | 45.6 | lower | +7.0 | 42.5 | 0.7902 | -0.2 | 42.4 | lower | -0.5 | 0.04 | 197.87 | 191.11 | -3.4 | 196.36 | -0.8 | 194.24 | -1.8 |
 
 ### ss_cold
 
 Process ss, 1.62 V, -20 C, fitted nfet kappa 0.6682 and Ut 21.815 mV.
 
-| Ratio | m | Measured range (mV) | Closed form (mV) | Edge | Error (%) | Corrected (mV) | Effective m | Error (%) | Measured peak (%) | Measured Gm0 (nS) | Closed form (nS) | Error (%) | Corrected (nS) | Error (%) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1:4 | 0.25 | 80.4 | 35.2 | upper | -56.2 | 81.0 | 0.2741 | +0.8 | 6.84 | 149.91 | 153.15 | +2.2 | 156.59 | +4.5 |
-| 3:10 | 0.3 | 68.0 | 74.3 | lower | +9.2 | 70.9 | 0.3289 | +4.3 | 4.34 | 167.80 | 167.07 | -0.4 | 170.12 | +1.4 |
-| 1:3 | 0.3333 | 64.1 | 68.6 | lower | +7.1 | 65.4 | 0.3655 | +2.0 | 1.75 | 167.64 | 175.03 | +4.4 | 177.80 | +6.1 |
-| 2:5 | 0.4 | 54.2 | 59.4 | lower | +9.6 | 56.4 | 0.4385 | +4.0 | 0.77 | 183.35 | 188.49 | +2.8 | 190.71 | +4.0 |
-| 2:4 | 0.5 | 45.5 | 49.5 | lower | +8.8 | 47.1 | 0.5482 | +3.5 | 0.18 | 195.60 | 204.20 | +4.4 | 205.64 | +5.1 |
-| 3:5 | 0.6 | 39.9 | 43.0 | lower | +7.7 | 41.2 | 0.6578 | +3.2 | 0.09 | 208.00 | 216.21 | +4.0 | 216.97 | +4.3 |
-| 2:3 | 0.6667 | 37.8 | 39.9 | lower | +5.5 | 38.4 | 0.7309 | +1.7 | 0.05 | 209.09 | 222.77 | +6.5 | 223.11 | +6.7 |
-| 7:10 | 0.7 | 35.7 | 38.6 | lower | +8.1 | 37.3 | 0.7675 | +4.5 | 0.07 | 221.94 | 225.70 | +1.7 | 225.85 | +1.8 |
+| Ratio | m | Measured range (mV) | Closed form (mV) | Edge | Error (%) | Corrected (mV) | Effective m | Error (%) | Supply-aware (mV) | Side | Error (%) | Measured peak (%) | Measured Gm0 (nS) | Closed form (nS) | Error (%) | Corrected (nS) | Error (%) | Supply-aware (nS) | Error (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1:4 | 0.25 | 80.4 | 35.2 | upper | -56.2 | 81.0 | 0.2741 | +0.8 | 79.9 | lower | -0.6 | 6.84 | 149.91 | 153.15 | +2.2 | 156.59 | +4.5 | 150.97 | +0.7 |
+| 3:10 | 0.3 | 68.0 | 74.3 | lower | +9.2 | 70.9 | 0.3289 | +4.3 | 69.8 | lower | +2.6 | 4.34 | 167.80 | 167.07 | -0.4 | 170.12 | +1.4 | 163.93 | -2.3 |
+| 1:3 | 0.3333 | 64.1 | 68.6 | lower | +7.1 | 65.4 | 0.3655 | +2.0 | 64.2 | lower | +0.1 | 1.75 | 167.64 | 175.03 | +4.4 | 177.80 | +6.1 | 171.29 | +2.2 |
+| 2:5 | 0.4 | 54.2 | 59.4 | lower | +9.6 | 56.4 | 0.4385 | +4.0 | 55.2 | lower | +1.8 | 0.77 | 183.35 | 188.49 | +2.8 | 190.71 | +4.0 | 183.65 | +0.2 |
+| 2:4 | 0.5 | 45.5 | 49.5 | lower | +8.8 | 47.1 | 0.5482 | +3.5 | 45.9 | lower | +0.9 | 0.18 | 195.60 | 204.20 | +4.4 | 205.64 | +5.1 | 197.93 | +1.2 |
+| 3:5 | 0.6 | 39.9 | 43.0 | lower | +7.7 | 41.2 | 0.6578 | +3.2 | 40.1 | lower | +0.4 | 0.09 | 208.00 | 216.21 | +4.0 | 216.97 | +4.3 | 208.75 | +0.4 |
+| 2:3 | 0.6667 | 37.8 | 39.9 | lower | +5.5 | 38.4 | 0.7309 | +1.7 | 37.3 | lower | -1.2 | 0.05 | 209.09 | 222.77 | +6.5 | 223.11 | +6.7 | 214.62 | +2.6 |
+| 7:10 | 0.7 | 35.7 | 38.6 | lower | +8.1 | 37.3 | 0.7675 | +4.5 | 36.2 | lower | +1.5 | 0.07 | 221.94 | 225.70 | +1.7 | 225.85 | +1.8 | 217.23 | -2.1 |
 
 ### ss_hot
 
 Process ss, 1.62 V, 85 C, fitted nfet kappa 0.6712 and Ut 30.863 mV.
 
-| Ratio | m | Measured range (mV) | Closed form (mV) | Edge | Error (%) | Corrected (mV) | Effective m | Error (%) | Measured peak (%) | Measured Gm0 (nS) | Closed form (nS) | Error (%) | Corrected (nS) | Error (%) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1:4 | 0.25 | 107.1 | 49.6 | upper | -53.7 | 106.2 | 0.2905 | -0.8 | 5.93 | 115.09 | 108.74 | -5.5 | 117.76 | +2.3 |
-| 3:10 | 0.3 | 91.4 | 104.6 | lower | +14.4 | 92.7 | 0.3486 | +1.4 | 3.51 | 127.92 | 118.63 | -7.3 | 127.60 | -0.3 |
-| 1:3 | 0.3333 | 85.9 | 96.7 | lower | +12.5 | 85.3 | 0.3874 | -0.8 | 1.42 | 128.62 | 124.28 | -3.4 | 133.16 | +3.5 |
-| 2:5 | 0.4 | 73.5 | 83.7 | lower | +13.9 | 73.4 | 0.4648 | -0.1 | 0.56 | 139.92 | 133.84 | -4.4 | 142.47 | +1.8 |
-| 2:4 | 0.5 | 62.3 | 69.7 | lower | +11.9 | 61.5 | 0.5810 | -1.3 | 0.13 | 149.20 | 144.99 | -2.8 | 153.19 | +2.7 |
-| 3:5 | 0.6 | 55.0 | 60.5 | lower | +10.0 | 54.1 | 0.6973 | -1.6 | 0.06 | 158.16 | 153.52 | -2.9 | 161.27 | +2.0 |
-| 2:3 | 0.6667 | 52.2 | 56.2 | lower | +7.6 | 50.7 | 0.7747 | -2.9 | 0.03 | 159.51 | 158.17 | -0.8 | 165.64 | +3.8 |
-| 7:10 | 0.7 | 49.8 | 54.4 | lower | +9.2 | 49.3 | 0.8135 | -1.0 | 0.04 | 167.81 | 160.25 | -4.5 | 167.59 | -0.1 |
+| Ratio | m | Measured range (mV) | Closed form (mV) | Edge | Error (%) | Corrected (mV) | Effective m | Error (%) | Supply-aware (mV) | Side | Error (%) | Measured peak (%) | Measured Gm0 (nS) | Closed form (nS) | Error (%) | Corrected (nS) | Error (%) | Supply-aware (nS) | Error (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1:4 | 0.25 | 107.1 | 49.6 | upper | -53.7 | 106.2 | 0.2905 | -0.8 | 106.3 | lower | -0.8 | 5.93 | 115.09 | 108.74 | -5.5 | 117.76 | +2.3 | 116.21 | +1.0 |
+| 3:10 | 0.3 | 91.4 | 104.6 | lower | +14.4 | 92.7 | 0.3486 | +1.4 | 92.7 | lower | +1.4 | 3.51 | 127.92 | 118.63 | -7.3 | 127.60 | -0.3 | 125.86 | -1.6 |
+| 1:3 | 0.3333 | 85.9 | 96.7 | lower | +12.5 | 85.3 | 0.3874 | -0.8 | 85.2 | lower | -0.8 | 1.42 | 128.62 | 124.28 | -3.4 | 133.16 | +3.5 | 131.32 | +2.1 |
+| 2:5 | 0.4 | 73.5 | 83.7 | lower | +13.9 | 73.4 | 0.4648 | -0.1 | 73.4 | lower | -0.1 | 0.56 | 139.92 | 133.84 | -4.4 | 142.47 | +1.8 | 140.45 | +0.4 |
+| 2:4 | 0.5 | 62.3 | 69.7 | lower | +11.9 | 61.5 | 0.5810 | -1.3 | 61.5 | lower | -1.3 | 0.13 | 149.20 | 144.99 | -2.8 | 153.19 | +2.7 | 150.94 | +1.2 |
+| 3:5 | 0.6 | 55.0 | 60.5 | lower | +10.0 | 54.1 | 0.6973 | -1.6 | 54.1 | lower | -1.5 | 0.06 | 158.16 | 153.52 | -2.9 | 161.27 | +2.0 | 158.85 | +0.4 |
+| 2:3 | 0.6667 | 52.2 | 56.2 | lower | +7.6 | 50.7 | 0.7747 | -2.9 | 50.8 | lower | -2.7 | 0.03 | 159.51 | 158.17 | -0.8 | 165.64 | +3.8 | 163.13 | +2.3 |
+| 7:10 | 0.7 | 49.8 | 54.4 | lower | +9.2 | 49.3 | 0.8135 | -1.0 | 49.4 | lower | -0.8 | 0.04 | 167.81 | 160.25 | -4.5 | 167.59 | -0.1 | 165.03 | -1.7 |
 
 ### ff_cold
 
 Process ff, 1.98 V, -20 C, fitted nfet kappa 0.6691 and Ut 21.815 mV.
 
-| Ratio | m | Measured range (mV) | Closed form (mV) | Edge | Error (%) | Corrected (mV) | Effective m | Error (%) | Measured peak (%) | Measured Gm0 (nS) | Closed form (nS) | Error (%) | Corrected (nS) | Error (%) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1:4 | 0.25 | 81.6 | 35.2 | upper | -56.9 | 80.5 | 0.2742 | -1.3 | 7.53 | 154.90 | 153.36 | -1.0 | 157.47 | +1.7 |
-| 3:10 | 0.3 | 69.5 | 74.2 | lower | +6.7 | 70.5 | 0.3290 | +1.5 | 4.79 | 173.49 | 167.30 | -3.6 | 171.07 | -1.4 |
-| 1:3 | 0.3333 | 65.8 | 68.5 | lower | +4.2 | 65.0 | 0.3656 | -1.2 | 1.96 | 173.68 | 175.27 | +0.9 | 178.79 | +2.9 |
-| 2:5 | 0.4 | 56.0 | 59.3 | lower | +6.0 | 56.1 | 0.4387 | +0.1 | 0.82 | 190.15 | 188.75 | -0.7 | 191.77 | +0.9 |
-| 2:4 | 0.5 | 47.3 | 49.4 | lower | +4.5 | 46.8 | 0.5484 | -1.1 | 0.15 | 203.21 | 204.48 | +0.6 | 206.78 | +1.8 |
-| 3:5 | 0.6 | 41.4 | 42.9 | lower | +3.6 | 40.9 | 0.6580 | -1.1 | 0.06 | 216.34 | 216.51 | +0.1 | 218.17 | +0.8 |
-| 2:3 | 0.6667 | 39.2 | 39.8 | lower | +1.6 | 38.2 | 0.7311 | -2.5 | 0.03 | 217.66 | 223.07 | +2.5 | 224.35 | +3.1 |
-| 7:10 | 0.7 | 37.1 | 38.6 | lower | +3.9 | 37.1 | 0.7677 | +0.0 | 0.05 | 231.01 | 226.00 | -2.2 | 227.10 | -1.7 |
+| Ratio | m | Measured range (mV) | Closed form (mV) | Edge | Error (%) | Corrected (mV) | Effective m | Error (%) | Supply-aware (mV) | Side | Error (%) | Measured peak (%) | Measured Gm0 (nS) | Closed form (nS) | Error (%) | Corrected (nS) | Error (%) | Supply-aware (nS) | Error (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1:4 | 0.25 | 81.6 | 35.2 | upper | -56.9 | 80.5 | 0.2742 | -1.3 | 80.4 | lower | -1.5 | 7.53 | 154.90 | 153.36 | -1.0 | 157.47 | +1.7 | 156.36 | +0.9 |
+| 3:10 | 0.3 | 69.5 | 74.2 | lower | +6.7 | 70.5 | 0.3290 | +1.5 | 70.4 | lower | +1.3 | 4.79 | 173.49 | 167.30 | -3.6 | 171.07 | -1.4 | 169.93 | -2.1 |
+| 1:3 | 0.3333 | 65.8 | 68.5 | lower | +4.2 | 65.0 | 0.3656 | -1.2 | 64.9 | lower | -1.4 | 1.96 | 173.68 | 175.27 | +0.9 | 178.79 | +2.9 | 177.63 | +2.3 |
+| 2:5 | 0.4 | 56.0 | 59.3 | lower | +6.0 | 56.1 | 0.4387 | +0.1 | 56.0 | lower | -0.0 | 0.82 | 190.15 | 188.75 | -0.7 | 191.77 | +0.9 | 190.60 | +0.2 |
+| 2:4 | 0.5 | 47.3 | 49.4 | lower | +4.5 | 46.8 | 0.5484 | -1.1 | 46.7 | lower | -1.2 | 0.15 | 203.21 | 204.48 | +0.6 | 206.78 | +1.8 | 205.60 | +1.2 |
+| 3:5 | 0.6 | 41.4 | 42.9 | lower | +3.6 | 40.9 | 0.6580 | -1.1 | 40.8 | lower | -1.4 | 0.06 | 216.34 | 216.51 | +0.1 | 218.17 | +0.8 | 216.99 | +0.3 |
+| 2:3 | 0.6667 | 39.2 | 39.8 | lower | +1.6 | 38.2 | 0.7311 | -2.5 | 38.1 | lower | -2.9 | 0.03 | 217.66 | 223.07 | +2.5 | 224.35 | +3.1 | 223.17 | +2.5 |
+| 7:10 | 0.7 | 37.1 | 38.6 | lower | +3.9 | 37.1 | 0.7677 | +0.0 | 37.0 | lower | -0.4 | 0.05 | 231.01 | 226.00 | -2.2 | 227.10 | -1.7 | 225.93 | -2.2 |
 
 ### ff_hot
 
 Process ff, 1.98 V, 85 C, fitted nfet kappa 0.6713 and Ut 30.863 mV.
 
-| Ratio | m | Measured range (mV) | Closed form (mV) | Edge | Error (%) | Corrected (mV) | Effective m | Error (%) | Measured peak (%) | Measured Gm0 (nS) | Closed form (nS) | Error (%) | Corrected (nS) | Error (%) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1:4 | 0.25 | 106.2 | 49.6 | upper | -53.3 | 105.8 | 0.2904 | -0.4 | 6.82 | 118.52 | 108.75 | -8.2 | 118.32 | -0.2 |
-| 3:10 | 0.3 | 90.7 | 104.6 | lower | +15.3 | 92.3 | 0.3485 | +1.7 | 4.13 | 131.80 | 118.63 | -10.0 | 128.20 | -2.7 |
-| 1:3 | 0.3333 | 85.3 | 96.7 | lower | +13.3 | 84.9 | 0.3873 | -0.5 | 1.84 | 132.70 | 124.28 | -6.3 | 133.79 | +0.8 |
-| 2:5 | 0.4 | 72.9 | 83.7 | lower | +14.8 | 73.1 | 0.4647 | +0.3 | 0.75 | 144.45 | 133.84 | -7.3 | 143.15 | -0.9 |
-| 2:4 | 0.5 | 61.6 | 69.7 | lower | +13.2 | 61.2 | 0.5809 | -0.6 | 0.15 | 154.24 | 145.00 | -6.0 | 153.91 | -0.2 |
-| 3:5 | 0.6 | 54.2 | 60.5 | lower | +11.6 | 53.9 | 0.6971 | -0.6 | 0.05 | 163.62 | 153.53 | -6.2 | 162.04 | -1.0 |
-| 2:3 | 0.6667 | 51.3 | 56.2 | lower | +9.5 | 50.5 | 0.7745 | -1.6 | 0.02 | 165.15 | 158.18 | -4.2 | 166.43 | +0.8 |
-| 7:10 | 0.7 | 48.8 | 54.4 | lower | +11.4 | 49.1 | 0.8132 | +0.6 | 0.03 | 173.68 | 160.26 | -7.7 | 168.39 | -3.0 |
+| Ratio | m | Measured range (mV) | Closed form (mV) | Edge | Error (%) | Corrected (mV) | Effective m | Error (%) | Supply-aware (mV) | Side | Error (%) | Measured peak (%) | Measured Gm0 (nS) | Closed form (nS) | Error (%) | Corrected (nS) | Error (%) | Supply-aware (nS) | Error (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1:4 | 0.25 | 106.2 | 49.6 | upper | -53.3 | 105.8 | 0.2904 | -0.4 | 104.7 | upper | -1.4 | 6.82 | 118.52 | 108.75 | -8.2 | 118.32 | -0.2 | 119.65 | +1.0 |
+| 3:10 | 0.3 | 90.7 | 104.6 | lower | +15.3 | 92.3 | 0.3485 | +1.7 | 91.2 | upper | +0.6 | 4.13 | 131.80 | 118.63 | -10.0 | 128.20 | -2.7 | 129.70 | -1.6 |
+| 1:3 | 0.3333 | 85.3 | 96.7 | lower | +13.3 | 84.9 | 0.3873 | -0.5 | 83.9 | upper | -1.7 | 1.84 | 132.70 | 124.28 | -6.3 | 133.79 | +0.8 | 135.38 | +2.0 |
+| 2:5 | 0.4 | 72.9 | 83.7 | lower | +14.8 | 73.1 | 0.4647 | +0.3 | 72.1 | upper | -1.1 | 0.75 | 144.45 | 133.84 | -7.3 | 143.15 | -0.9 | 144.90 | +0.3 |
+| 2:4 | 0.5 | 61.6 | 69.7 | lower | +13.2 | 61.2 | 0.5809 | -0.6 | 60.2 | upper | -2.3 | 0.15 | 154.24 | 145.00 | -6.0 | 153.91 | -0.2 | 155.86 | +1.1 |
+| 3:5 | 0.6 | 54.2 | 60.5 | lower | +11.6 | 53.9 | 0.6971 | -0.6 | 52.8 | upper | -2.6 | 0.05 | 163.62 | 153.53 | -6.2 | 162.04 | -1.0 | 164.14 | +0.3 |
+| 2:3 | 0.6667 | 51.3 | 56.2 | lower | +9.5 | 50.5 | 0.7745 | -1.6 | 49.4 | upper | -3.7 | 0.02 | 165.15 | 158.18 | -4.2 | 166.43 | +0.8 | 168.62 | +2.1 |
+| 7:10 | 0.7 | 48.8 | 54.4 | lower | +11.4 | 49.1 | 0.8132 | +0.6 | 48.0 | upper | -1.7 | 0.03 | 173.68 | 160.26 | -7.7 | 168.39 | -3.0 | 170.61 | -1.8 |
