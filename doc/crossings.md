@@ -5,7 +5,7 @@ The five corners of the specification pair slow with the low supply and fast wit
 
 Each bench ran through `signoff sim CONFIG BENCH --corner CORNER -j 1` in its own folder, with one ngspice thread a run. The block's own corners ran in the same way, as a reference. A margin is the distance from the figure to the nearer limit of its row, in the row's unit, and it is negative for a miss. Misses are in bold.
 
-The 138 runs were made with `amiflatgm crossings` on commit cbab850 with a clean tree. They took 390 s with 2 jobs at once. You can repeat them with `make crossings JOBS=2`, which needs the layouts of `make layout`, signoff, ngspice, gnuplot and git.
+The 138 runs were made with `amiflatgm crossings` on commit 9f5fa8f with a clean tree. They took 350 s with 2 jobs at once. You can repeat them with `make crossings JOBS=2`, which needs the layouts of `make layout`, signoff, ngspice, gnuplot and git.
 
 ## Misses
 
@@ -104,27 +104,29 @@ The row cutoff_trimmed takes its figure from the bench trim, which is not built 
 
 ## Predictions of the tool
 
-The tool predicts Gm0 and the linear range of the cell at each process and temperature. Its model is the one that the sizing uses, the closed form at the effective ratio m rho / sigma with kappa, sigma and rho from the operating-point table `benches/fit/point.tsv`, and its range is the band range at the specification's 10 %. The closed form at the fit table's kappa (`benches/fit/fits.tsv`) is given beside it. The measured Gm0 is the one that the gmtool bench prints, and the measured range is the linear_range row's figure, in the dc bench's 0.5 mV steps. Both errors are (tool - measured) / measured, and the supply does not enter the prediction.
+The tool predicts Gm0 and the linear range of the cell at each process, temperature and supply. Its model is the supply-aware one: the closed form at the effective ratio m rho / sigma, with kappa, sigma and rho from the operating-point table `benches/fit/point.tsv` at the run's own supply and the gate at vdd/2, its curve centred where the drains of the input devices put it, and its Gm0 at the tails' current. Its range is the band range at the specification's 10 % on the worse side. The corrected model that the sizing takes, the same closed form at the typical supply's operating point, and the closed form at the fit table's kappa (`benches/fit/fits.tsv`) are given beside it. The measured Gm0 is the one that the gmtool bench prints, and the measured range is the linear_range row's figure, in the dc bench's 0.5 mV steps. Every error is (model - measured) / measured.
 
-The picture `crossings.png` draws the measured and predicted figures at every corner and crossing.
+The picture `crossings.png` draws the measured figures and the tool's at every corner and crossing.
 
-| Corner | Setting | Measured Gm0 (nS) | Tool (nS) | Error (%) | Closed form (nS) | Error (%) | Measured range (mV) | Tool (mV) | Edge | Error (%) | Closed form (mV) | Error (%) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt (own) | tt, 27 C, 1.8 V | 175.18 | 179.14 | +2.26 | 172.91 | -1.30 | 53.5 | 53.31 | lower | -0.36 | 58.46 | +9.28 |
-| ss_cold (own) | ss, -20 C, 1.62 V | 195.38 | 205.64 | +5.25 | 204.20 | +4.52 | 45.5 | 47.07 | lower | +3.45 | 49.50 | +8.80 |
-| ss_hot (own) | ss, 85 C, 1.62 V | 149.19 | 153.19 | +2.68 | 144.99 | -2.82 | 62.0 | 61.52 | lower | -0.78 | 69.72 | +12.45 |
-| ff_cold (own) | ff, -20 C, 1.98 V | 203.28 | 206.78 | +1.72 | 204.48 | +0.59 | 47.0 | 46.80 | lower | -0.42 | 49.44 | +5.18 |
-| ff_hot (own) | ff, 85 C, 1.98 V | 154.30 | 153.91 | -0.25 | 145.00 | -6.03 | 61.5 | 61.24 | lower | -0.43 | 69.72 | +13.36 |
-| ss_cold_high | ss, -20 C, 1.98 V | 199.91 | 205.64 | +2.86 | 204.20 | +2.14 | 47.0 | 47.07 | lower | +0.15 | 49.50 | +5.33 |
-| ff_hot_low | ff, 85 C, 1.62 V | 151.27 | 153.91 | +1.75 | 145.00 | -4.15 | 62.0 | 61.24 | lower | -1.23 | 69.72 | +12.45 |
-| sf_cold_low | sf, -20 C, 1.62 V | 199.18 | 206.82 | +3.83 | 204.28 | +2.56 | 44.5 | 46.76 | lower | +5.08 | 49.48 | +11.20 |
-| sf_cold_high | sf, -20 C, 1.98 V | 203.68 | 206.82 | +1.54 | 204.28 | +0.30 | 46.5 | 46.76 | lower | +0.56 | 49.48 | +6.42 |
-| sf_hot_low | sf, 85 C, 1.62 V | 151.54 | 153.96 | +1.60 | 144.97 | -4.33 | 61.5 | 61.20 | lower | -0.49 | 69.73 | +13.38 |
-| sf_hot_high | sf, 85 C, 1.98 V | 154.52 | 153.96 | -0.36 | 144.97 | -6.18 | 61.5 | 61.20 | lower | -0.49 | 69.73 | +13.38 |
-| fs_cold_low | fs, -20 C, 1.62 V | 194.93 | 205.60 | +5.47 | 204.24 | +4.77 | 46.0 | 47.11 | lower | +2.41 | 49.49 | +7.59 |
-| fs_cold_high | fs, -20 C, 1.98 V | 199.57 | 205.60 | +3.02 | 204.24 | +2.34 | 47.5 | 47.11 | lower | -0.82 | 49.49 | +4.20 |
-| fs_hot_low | fs, 85 C, 1.62 V | 148.96 | 153.15 | +2.81 | 144.95 | -2.69 | 62.5 | 61.56 | lower | -1.51 | 69.74 | +11.58 |
-| fs_hot_high | fs, 85 C, 1.98 V | 152.02 | 153.15 | +0.74 | 144.95 | -4.65 | 61.5 | 61.56 | lower | +0.09 | 69.74 | +13.39 |
+| Corner | Setting | Measured Gm0 (nS) | Tool (nS) | Error (%) | Corrected (nS) | Error (%) | Closed form (nS) | Error (%) | Measured range (mV) | Tool (mV) | Side | Error (%) | Corrected (mV) | Error (%) | Closed form (mV) | Error (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt (own) | tt, 27 C, 1.8 V | 175.18 | 177.21 | +1.15 | 179.14 | +2.26 | 172.91 | -1.30 | 53.5 | 53.19 | lower | -0.57 | 53.31 | -0.36 | 58.46 | +9.28 |
+| ss_cold (own) | ss, -20 C, 1.62 V | 195.38 | 197.93 | +1.31 | 205.64 | +5.25 | 204.20 | +4.52 | 45.5 | 45.92 | lower | +0.93 | 47.07 | +3.45 | 49.50 | +8.80 |
+| ss_hot (own) | ss, 85 C, 1.62 V | 149.19 | 150.94 | +1.17 | 153.19 | +2.68 | 144.99 | -2.82 | 62.0 | 61.51 | lower | -0.80 | 61.52 | -0.78 | 69.72 | +12.45 |
+| ff_cold (own) | ff, -20 C, 1.98 V | 203.28 | 205.60 | +1.14 | 206.78 | +1.72 | 204.48 | +0.59 | 47.0 | 46.72 | lower | -0.60 | 46.80 | -0.42 | 49.44 | +5.18 |
+| ff_hot (own) | ff, 85 C, 1.98 V | 154.30 | 155.86 | +1.01 | 153.91 | -0.25 | 145.00 | -6.03 | 61.5 | 60.21 | upper | -2.10 | 61.24 | -0.43 | 69.72 | +13.36 |
+| ss_cold_high | ss, -20 C, 1.98 V | 199.91 | 203.12 | +1.60 | 205.64 | +2.86 | 204.20 | +2.14 | 47.0 | 46.88 | lower | -0.27 | 47.07 | +0.15 | 49.50 | +5.33 |
+| ff_hot_low | ff, 85 C, 1.62 V | 151.27 | 152.51 | +0.82 | 153.91 | +1.75 | 145.00 | -4.15 | 62.0 | 61.21 | upper | -1.28 | 61.24 | -1.23 | 69.72 | +12.45 |
+| sf_cold_low | sf, -20 C, 1.62 V | 199.18 | 201.00 | +0.91 | 206.82 | +3.83 | 204.28 | +2.56 | 44.5 | 45.43 | lower | +2.09 | 46.76 | +5.08 | 49.48 | +11.20 |
+| sf_cold_high | sf, -20 C, 1.98 V | 203.68 | 206.22 | +1.25 | 206.82 | +1.54 | 204.28 | +0.30 | 46.5 | 46.43 | lower | -0.15 | 46.76 | +0.56 | 49.48 | +6.42 |
+| sf_hot_low | sf, 85 C, 1.62 V | 151.54 | 152.87 | +0.88 | 153.96 | +1.60 | 144.97 | -4.33 | 61.5 | 61.02 | lower | -0.77 | 61.20 | -0.49 | 69.73 | +13.38 |
+| sf_hot_high | sf, 85 C, 1.98 V | 154.52 | 156.15 | +1.05 | 153.96 | -0.36 | 144.97 | -6.18 | 61.5 | 60.42 | upper | -1.76 | 61.20 | -0.49 | 69.73 | +13.38 |
+| fs_cold_low | fs, -20 C, 1.62 V | 194.93 | 197.11 | +1.12 | 205.60 | +5.47 | 204.24 | +4.77 | 46.0 | 46.23 | lower | +0.51 | 47.11 | +2.41 | 49.49 | +7.59 |
+| fs_cold_high | fs, -20 C, 1.98 V | 199.57 | 202.45 | +1.45 | 205.60 | +3.02 | 204.24 | +2.34 | 47.5 | 47.04 | upper | -0.96 | 47.11 | -0.82 | 49.49 | +4.20 |
+| fs_hot_low | fs, 85 C, 1.62 V | 148.96 | 150.55 | +1.07 | 153.15 | +2.81 | 144.95 | -2.69 | 62.5 | 61.38 | upper | -1.79 | 61.56 | -1.51 | 69.74 | +11.58 |
+| fs_hot_high | fs, 85 C, 1.98 V | 152.02 | 153.89 | +1.23 | 153.15 | +0.74 | 144.95 | -4.65 | 61.5 | 60.40 | upper | -1.79 | 61.56 | +0.09 | 69.74 | +13.39 |
 
-Over the crossings the worst errors of the tool are Gm0 +5.47 % at fs_cold_low and range +5.08 % at sf_cold_low.
-Over every corner and crossing the worst errors of the tool are Gm0 +5.47 % at fs_cold_low and range +5.08 % at sf_cold_low.
+Over the crossings the worst errors of the tool are Gm0 +1.60 % at ss_cold_high and range +2.09 % at sf_cold_low.
+Over the crossings the worst errors of the corrected model are Gm0 +5.47 % at fs_cold_low and range +5.08 % at sf_cold_low.
+Over every corner and crossing the worst errors of the tool are Gm0 +1.60 % at ss_cold_high and range -2.10 % at ff_hot.
+Over every corner and crossing the worst errors of the corrected model are Gm0 +5.47 % at fs_cold_low and range +5.08 % at sf_cold_low.
