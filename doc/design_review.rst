@@ -491,7 +491,7 @@ model changed.
        Gm0 by hand) and ``scheme_model_*``, which hold the committed table
        to 5 % and fail as listed.
    * - P11
-     - The cell's prediction ignores the supply, and reads Gm0 and range
+     - The cell's prediction ignored the supply, and read Gm0 and range
        high on 1.62 V. Probed one voltage at a time on the schematic at
        ss, -20 C: raising the supply alone from 1.62 to 1.98 V (common
        mode and output held at 0.81 V) leaves the tails' current as it was
@@ -501,25 +501,48 @@ model changed.
        output from 0.81 to 0.99 V moves Gm0 by -0.48 % and the band by
        +1.72 % at the same current. Over the scheme study the tails at ss,
        -20 C and 1.62 V run 2.7 to 3.6 % under Ib in every scheme but diode
-       degeneration (8.6 %), and scaled to the measured current the tool's
-       Gm0 of symmetric diffusors lies within +1.6 % at every corner,
-       against +5.1 % at ss, -20 C as it stands.
+       degeneration (8.6 %). The drain probe then lifted the drain of the
+       input device on d1 alone by 0.36 V at 1.62 V, through a source in
+       series in a copy of the cell: the band's sides went from 45.5
+       (negative) and 49.2 mV (positive) to 49.1 and 47.6 mV, the same
+       figures as the whole supply step gives, so the supply acts through
+       that drain and not through the mirror. Lifting the output by 0.18 V
+       moved them the other way, to 44.7 and 50.9 mV. The drains shift the
+       curve, by about 7 mV a volt of drain difference, rather than bend
+       it.
      - medium
-     - Not mended yet. The common mode acts through the tails' Early
-       effect (the tail node follows it, and the 8 um nfet has
-       VA = 5.85 V) and through the operating point, which the model takes
-       at a gate of 0.9 V at every supply. The supply and the output act
-       at the same current, through the drains of the input devices on d1
-       and on out, which tilt G about zero input and so move the band's
-       worse side. The model needs the operating point at each corner's
-       common mode and a term for the drains before the ratio sweep and
-       the crossings are run again, so ``amiflatgm:miss:scheme_model_*``
-       stand.
-     - ``tclsh benches/probes/supply.tcl`` on commit 3768506, which writes
-       each probe from the ratio sweep's dc bench and prints Gm0, the band
-       and the tails' current of each against the one before, and the Tail
-       current table of the Scheme study report (``make schemes`` on commit
-       f59fbc3).
+     - Mended in the tool's supply-aware model, which the ratio sweep, the
+       crossings and the scheme study now take. The operating-point bench
+       runs at 1.62, 1.8 and 1.98 V with the gate at vdd/2, and also gives
+       the tail's current with its drain at the source (0.967 of its share
+       at ss, -20 C, 1.62 V) and the device's current with its drain on the
+       load's diode over that at vdd/2. A drain that scales a device's
+       current is a gate shift of Ut/kappa times its log, and at zero input
+       that shift is exactly the input offset in every scheme, so the
+       curve's centre lies there (+1.17 mV at ss, -20 C, 1.62 V, where the
+       cell's output current crosses zero at +1.26 mV). Gm0 takes the tail
+       ratio and the band is read on the worse side of the centred curve.
+       Still open: the band's own centre at that corner is +1.85 mV, so
+       about 0.6 mV of the sides' difference is a tilt that the centre
+       does not carry, which LR at MMGR 0.99, a 1 % window, reads most.
+       The sizing keeps the corrected model at 1.8 V, so that the
+       committed cell and its parameter file stay as they are.
+     - ``tclsh benches/probes/supply.tcl`` on commit 3768506 and
+       ``tclsh benches/probes/drain.tcl`` on commit a77ba6e. Tests
+       ``point-kit-4`` (the centre, the tail ratio and d1 against the cell
+       at ss, -20 C, 1.62 V), ``point-row-2``, ``band-centre-1`` to ``-4``,
+       ``ratio_sweep-supply-1``, ``crossings-predict-1`` and ``-2`` and
+       ``study-tail-2``. ``make ratio-sweep`` on commit a77ba6e: over all
+       40 lines the worst range error went from +4.5 % (corrected) to
+       -3.7 % (supply-aware) and the worst Gm0 error from +6.7 % to
+       +2.6 %. ``make schemes`` on commit 4d140f6: for symmetric diffusors
+       Gm0 from +5.1 to +1.2 %, the band from +3.5 to -2.3 % and LR at 0.99
+       from +31.1 to +22.2 %, which stays listed as
+       ``amiflatgm:miss:scheme_model_symmetric_diffusors``. ``make
+       crossings`` on commit 9f5fa8f: over the cell's corners and
+       crossings the worst Gm0 error went from +5.47 % (fs, -20 C, 1.62 V)
+       to +1.60 % (ss, -20 C, 1.98 V) and the worst range error from
+       +5.08 % (sf, -20 C, 1.62 V) to -2.10 % (ff, 85 C, 1.98 V).
    * - unit_source_on_vss
      - One unit of the inn input device XM2 with its source on vss instead
        of s2. That unit runs in strong inversion with its gate at vdd/2 and

@@ -239,13 +239,15 @@ To run one bench while you design, use `signoff sim signoff/symdiff_ota.toml dc 
 
 The closed form takes an nfet's current to go as exp((kappa VG - VS)/Ut), so that the source of an input device couples exactly as strongly as a diffusor conducts near VDS = 0. The kit's nfet does not. At the cell's operating point its forward current goes as exp((kappa VG - sigma VS)/Ut) with sigma of 0.80 to 0.83, while a diffusor conducts rho times the saturated current over Ut, with rho of 0.87 to 0.96 (the committed `benches/fit/point.tsv`, which the CI run of commit 9eeadc8 found equal to a fresh run). rho lies under 1 because the saturated current still rises with the drain voltage (at tt and 27 C the fit device carried 0.955 of its current at VDS = 0.5 V with VDS at 0.2 V), and an input runs with about 0.5 V across it. To first order the diffusors then act as a ratio of m rho / sigma, which at a drawn 0.5 is 0.548 to 0.581. This is the gap that the design review measured: the circuit behaves as if its ratio were higher than drawn, so its range is narrower, and at m = 0.25 the closed form's Gm peak above +10 % does not appear.
 
-`amiflatgm point` runs `benches/fit/nfet_point.spice` at every process and temperature and writes `benches/fit/point.tsv`. The bench holds the nfet fit device (W = 2 um, L = 4 um) with its gate and drain at 0.9 V and raises the source until the device carries 5 nA, the current density of a unit in the cell at Ib = 20 nA, which puts the source where the cell's tail node sits (0.389 V at tt and 27 C against 0.386 V in the cell's op bench). It then steps the source, the gate and the drain by a few millivolts to give sigma, kappa and rho. The corrected model is the closed form at the effective ratio m rho / sigma, with that kappa and the corner's Ut. It serves the band range, the target check and the Gm0 prediction only. The flatness solve keeps the paper's closed form, so the cell stays at 2:4, and the parameter file names the model and gives the corrected band range, effective ratio and G''(0)/G(0) of the drawn ratio (`range_corrected`).
+`amiflatgm point` runs `benches/fit/nfet_point.spice` at every process and temperature, at each supply of 1.62, 1.8 and 1.98 V, and writes `benches/fit/point.tsv` (45 rows). The bench holds the nfet fit device (W = 2 um, L = 4 um) with its gate and drain at vdd/2 and raises the source until the device carries 5 nA, the current density of a unit in the cell at Ib = 20 nA, which puts the source where the cell's tail node sits (0.389 V at tt, 27 C and 1.8 V against 0.386 V in the cell's op bench). It then steps the source, the gate and the drain by a few millivolts to give sigma, kappa and rho. It also holds a tail as the cell's (W = 1 um, L = 8 um) mirrored from a diode at 10 nA, with its drain at that source, and a diode-connected load as the cell's (W = 5 um, L = 8 um) at 10 nA from vdd, and it gives the tail's current over its share (`tail_ratio`), the load's drain, which is the cell's d1 (`load_v`), and the device's current with its drain on d1 over that with its drain at vdd/2. The rows at 1.8 V are the ones the sizing and the scheme cells take. The corrected model is the closed form at the effective ratio m rho / sigma, with that kappa and the corner's Ut. It serves the band range, the target check and the Gm0 prediction only. The flatness solve keeps the paper's closed form, so the cell stays at 2:4, and the parameter file names the model and gives the corrected band range, effective ratio and G''(0)/G(0) of the drawn ratio (`range_corrected`).
 
-`tests/point.test` holds sigma against a second simulation that finds the gate voltage for 5 nA at two source voltages, so that sigma / kappa is the gate shift per volt of source (0.81525 against 0.81527 at tt and 27 C in the CI run of commit 9eeadc8), and rho against the channel current 1 mV above the source (0.9219 against 0.9204). `tests/size.test` holds the corrected range at tt and 27 C within 5 % of the dc bench on the schematic, where the closed form is not. The model was found by testing one effect at a time on the schematic at tt and 27 C, with one-off ngspice decks made from the committed dc bench deck (unchanged since commit ad0919e) and not kept. Ideal tail currents moved the range from 53.5 to 53.5 mV and an ideal mirror with both drains held at vdd/2 to 54.0 mV, so neither the tails' output resistance nor the drain voltages explain the gap. The kappa at the cell's source voltage is 0.669, close to the window fit's 0.671, so kappa does not explain the gap either (the operating-window fit with the source at the bulk, 0.635, would widen the range). sigma and rho do.
+`tests/point.test` holds sigma against a second simulation that finds the gate voltage for 5 nA at two source voltages, so that sigma / kappa is the gate shift per volt of source (0.81525 against 0.81527 at tt and 27 C in the CI run of commit 9eeadc8), and rho against the channel current 1 mV above the source (0.9219 against 0.9204). `tests/size.test` holds the corrected range at tt and 27 C within 5 % of the dc bench on the schematic, where the closed form is not. The supply-aware model is the tool's model for the ratio sweep, the crossings and the scheme study. It takes the corrected model at the operating point of the corner's own supply, with the gate at vdd/2, and adds two effects that the design review's finding P11 found one at a time on the schematic. The tails run under their share at low supply, because their drains sit at the source, below the reference diode's gate, so Gm0 takes `tail_ratio`. The input device on d1 and its twin on the output see different drains, and a drain that scales a device's current acts as a gate shift of Ut/kappa times the log of that scale. Worked through the circuit's node equations at zero input, that shift is exactly the input offset for each of the six schemes, because the input on that side drives the device alone, or, for symmetric diffusors, because the diffusors' share cancels. So the curve's centre lies at -Ut/kappa ln(I(d1)/I(vdd/2)) (`center_mv`, +1.17 mV at ss, -20 C and 1.62 V, where the cell's output current crosses zero at +1.26 mV), and the band is read from G(0) on the worse side of the centred curve. The sizing keeps the corrected model at 1.8 V, so the committed cell and its parameter file stay as they were. `tests/point.test` holds the centre, the tail ratio and the load's drain against the cell at ss, -20 C and 1.62 V, and `tests/band.test` holds the centred band and MMGR range of the plain pair against hand forms.
+
+The corrected model was found by testing one effect at a time on the schematic at tt and 27 C, with one-off ngspice decks made from the committed dc bench deck (unchanged since commit ad0919e) and not kept. Ideal tail currents moved the range from 53.5 to 53.5 mV and an ideal mirror with both drains held at vdd/2 to 54.0 mV, so neither the tails' output resistance nor the drain voltages explain the gap. The kappa at the cell's source voltage is 0.669, close to the window fit's 0.671, so kappa does not explain the gap either (the operating-window fit with the source at the bulk, 0.635, would widen the range). sigma and rho do.
 
 ## Ratio sweep
 
-`make ratio-sweep` holds the tool's closed form against the circuit away from the committed ratio. It writes the cell with the tool's netlist view at the ratios 1:4, 3:10, 1:3, 2:5, 2:4, 3:5, 2:3 and 7:10 (diffusor to input units, with the committed unit, tails and load), runs the testbench `benches/ratio_sweep/dcspan.sch` on each at the five corners of the specification with plain ngspice, `JOBS` runs at once, and compares the measured band range and Gm0 with the closed form at the fitted nfet kappa and Ut of each corner and with the corrected model at the corner's operating point. The testbench is the dc bench with its span taken from a `.csparam`, set to +/-250 mV in 0.1 mV steps, and it also reports whether each side left the band and how far Gm rose over its zero-input value. The report is `doc/ratio_sweep.md`, with the figures in `doc/ratio_sweep.tsv` and the plot `doc/ratio_sweep.png`, and the runs stay in `build/ratio_sweep/`. In the sweep of commit 321fdae the closed form missed the circuit's range by -56.9 % (1:4 at ff_cold) to +15.3 % (3:10 at ff_hot), and by up to +15.3 % for m from 0.3 to 0.7. The corrected model missed by -2.9 to +4.5 % over all 40 lines, 1:4 included, and its Gm0 by at most +6.7 %, where the closed form's missed by up to -10.0 %. The target needs gnuplot, and `tests/ratio_sweep.test` holds its reading and scoring without running ngspice.
+`make ratio-sweep` holds the tool's closed form against the circuit away from the committed ratio. It writes the cell with the tool's netlist view at the ratios 1:4, 3:10, 1:3, 2:5, 2:4, 3:5, 2:3 and 7:10 (diffusor to input units, with the committed unit, tails and load), runs the testbench `benches/ratio_sweep/dcspan.sch` on each at the five corners of the specification with plain ngspice, `JOBS` runs at once, and compares the measured band range and Gm0 with the closed form at the fitted nfet kappa and Ut of each corner and with the corrected model at the corner's operating point. The testbench is the dc bench with its span taken from a `.csparam`, set to +/-250 mV in 0.1 mV steps, and it also reports whether each side left the band and how far Gm rose over its zero-input value. The report is `doc/ratio_sweep.md`, with the figures in `doc/ratio_sweep.tsv` and the plot `doc/ratio_sweep.png`, and the runs stay in `build/ratio_sweep/`. In the sweep of commit 321fdae the closed form missed the circuit's range by -56.9 % (1:4 at ff_cold) to +15.3 % (3:10 at ff_hot), and by up to +15.3 % for m from 0.3 to 0.7. The corrected model missed by -2.9 to +4.5 % over all 40 lines, 1:4 included, and its Gm0 by at most +6.7 %, where the closed form's missed by up to -10.0 %. In the sweep of commit a77ba6e the supply-aware model missed the range by -3.7 to +2.6 % over all 40 lines (worst -3.7 % at 2:3 at ff_hot) and Gm0 by at most +2.6 % (2:3 at ss_cold), against +4.5 % and +6.7 % for the corrected model in the same run. The target needs gnuplot, and `tests/ratio_sweep.test` holds its reading and scoring without running ngspice.
 
 ## The low-pass filter
 

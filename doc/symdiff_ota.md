@@ -81,7 +81,7 @@ The cell was also run at the ten crossings that the specification's ranges allow
 
 ![Gm0 and linear range against the tool's prediction at every corner and crossing](crossings.png)
 
-The tool's prediction is its corrected model at the process and temperature of each corner, so it ignores the supply. Over the five corners and the ten crossings it is within +5.47 % of the measured Gm0 (fs, -20 C, 1.62 V) and within +5.08 % of the measured range (sf, -20 C, 1.62 V). It reads highest on the low supply, where the measured Gm0 is 1.9 to 2.3 % below that of the same process and temperature on the high supply.
+The plot gives the tool's supply-aware model, which takes the kit's operating point at each run's own supply, the tails' current there and the centre that the drains of the input devices give the curve (Range model in the README). Over the five corners and the ten crossings it is within +1.60 % of the measured Gm0 (ss, -20 C, 1.98 V) and within -2.10 % of the measured range (ff, 85 C, 1.98 V), in `make crossings` on commit 9f5fa8f. The sizing's corrected model, whose Gm0 the parameter file carries and the gm_vs_tool row holds the cell to, takes the operating point at 1.8 V for every supply. In the same run it was within +5.47 % of the measured Gm0 (fs, -20 C, 1.62 V) and +5.08 % of the measured range (sf, -20 C, 1.62 V), reading highest on the low supply.
 
 ## Transconductance against input
 
