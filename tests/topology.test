@@ -28,7 +28,8 @@ proc tool {args} {
 
 proc judge {args} {
     global fits_path
-    set options [dict create target 0.04 mmgr 0.9 ib 20e-9 vdd_low 1.62 vcm "" units 16 fits $fits_path]
+    set options [dict create target 0.04 mmgr 0.9 ib 20e-9 vdd_low 1.62 vcm "" units 16 fits $fits_path \
+        cell [file join cells symdiff_ota symdiff_ota.params]]
     ::amiflatgm::topology::judge [dict merge $options $args]
 }
 
@@ -62,7 +63,7 @@ test sizing-topology_choice-1 {at 6 units diode degeneration, symmetric diffusor
 test sizing-topology_choice-2 {the command names the least-area scheme that meets the target} -body {
     lassign [tool topology --target 36 --mmgr 0.95 --units 6] code output
     list $code [lindex [split $output \n] end]
-} -result {0 {topology: least area two_pairs, 1399 um2}}
+} -result {0 {topology: least area two_pairs, 1444 um2}}
 
 test sizing-topology_choice-3 {the single diffusor is offered only with a common-mode control voltage} -body {
     list [dict get [judge] schemes single_diffusor refusal] [dict get [judge vcm 0.9] schemes single_diffusor refusal]
@@ -78,15 +79,23 @@ test sizing-topology_choice-5 {a target just past the symmetric diffusors' range
         [dict get [judge target [expr {$half * (1 + 1e-9)}]] choice]
 } -result {symmetric_diffusors three_pairs}
 
-test sizing-topology_choice-6 {the area of three pairs and two pairs grows with their units} -body {
+test sizing-topology_choice-6 {the area of two pairs grows with their units, and three pairs' with their 21 tail units} -body {
     set judged [judge]
     set rows {}
     foreach scheme {symmetric_diffusors three_pairs two_pairs} {
         lappend rows [dict get $judged schemes $scheme units]
     }
-    list $rows [expr {[dict get $judged schemes symmetric_diffusors area] < [dict get $judged schemes three_pairs area]}] \
-        [expr {[dict get $judged schemes three_pairs area] < [dict get $judged schemes two_pairs area]}]
+    list $rows [expr {[dict get $judged schemes symmetric_diffusors area] < [dict get $judged schemes two_pairs area]}] \
+        [expr {[dict get $judged schemes two_pairs area] < [dict get $judged schemes three_pairs area]}]
 } -result {{12 20 28} 1 1}
+
+test topology-area-1 {every scheme's area is its scheme cell's, from the committed cell's row and overhead model} -body {
+    set judged [judge]
+    lmap scheme [::amiflatgm::schemes::names] {
+        set cell [::amiflatgm::views::read_parameters [file join cells schemes $scheme $scheme.params]]
+        expr {abs([dict get $judged schemes $scheme area] - [dict get $cell area_um2]) < 0.1}
+    }
+} -result {1 1 1 1 1 1}
 
 test sizing-topology_choice-7 {equal areas go to the fewer units} -body {
     # At 3 V diode degeneration (8 units) has its headroom and two pairs

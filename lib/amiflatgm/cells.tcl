@@ -388,6 +388,27 @@ proc ::amiflatgm::cells::committed_sizes {path} {
     return $result
 }
 
+# Area of a scheme cell from the row and overhead model of the committed
+# cell, whose layout confirmed it
+#
+# whole holds the units p and q of the ratio, split the tail units of three
+# pairs, and sizes the unit, tail and load of the committed cell. The result
+# holds input_units, tail_units and area (um2).
+proc ::amiflatgm::cells::layout_area {scheme whole split sizes} {
+    set tails [tails $scheme $split]
+    set devices [devices $scheme [dict get $whole p] [dict get $whole q] $tails]
+    set input_units 0
+    foreach device $devices {
+        if {[dict get $device role] in {input diode diffusor}} {
+            incr input_units [dict get $device units]
+        }
+    }
+    set rows [::amiflatgm::topology::rows $input_units [dict get $tails total] \
+        [dict get $sizes unit] [dict get $sizes tail] [dict get $sizes load]]
+    return [dict create input_units $input_units tail_units [dict get $tails total] \
+        area [::amiflatgm::size::area $rows]]
+}
+
 # Size a scheme cell from the committed cell's devices
 #
 # The options are a dict of scheme, mmgr, ib (A), vdd_low, vdd_high, gain
@@ -526,15 +547,9 @@ proc ::amiflatgm::cells::size {options} {
     }
 
     # Area from the cell's row and overhead model
-    set input_units 0
-    foreach device $devices {
-        if {[dict get $device role] in {input diode diffusor}} {
-            incr input_units [dict get $device units]
-        }
-    }
-    set rows [::amiflatgm::topology::rows $input_units [dict get $tails total] \
-        [dict get $sizes unit] [dict get $sizes tail] [dict get $sizes load]]
-    set area [::amiflatgm::size::area $rows]
+    set found [layout_area $scheme $whole $split $sizes]
+    set input_units [dict get $found input_units]
+    set area [dict get $found area]
 
     return [dict merge $options [dict create flat $flat ratio $whole split $split rounding $rounding \
         design $design range $range narrowest $narrowest sizes $sizes tails $tails devices $devices \

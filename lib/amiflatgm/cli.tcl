@@ -642,7 +642,8 @@ proc ::amiflatgm::cli::topology {arguments} {
     }
     set options [dict create target [expr {[number $given target 0] / 1e3}] \
         mmgr [number $given mmgr 0.9] ib [number $given ib 20e-9] \
-        vdd_low [number $given vdd-low 1.62] vcm $vcm units $units fits $fits]
+        vdd_low [number $given vdd-low 1.62] vcm $vcm units $units fits $fits \
+        cell [file join $root cells symdiff_ota symdiff_ota.params]]
     set judged [::amiflatgm::topology::judge $options]
 
     # One row a scheme

@@ -56,7 +56,9 @@ proc ::amiflatgm::topology::rows {units tails unit tail load} {
 #
 # The options are a dict of target (V), mmgr, ib (A), vdd_low (V), vcm (V,
 # empty when no common-mode control voltage is given), units (largest
-# p + q) and fits (a path). The result holds one dict a scheme under
+# p + q), fits (a path) and cell (the committed cell's parameter file, whose
+# unit, tail and load every scheme takes). The area is the scheme cell's, from
+# the row and overhead model of the committed cell. The result holds one dict a scheme under
 # schemes, and the least-area scheme that meets the target and can be
 # offered under choice, empty when there is none.
 proc ::amiflatgm::topology::judge {options} {
@@ -78,12 +80,8 @@ proc ::amiflatgm::topology::judge {options} {
     set slow_cold [::amiflatgm::fit::coldest $fits nfet_01v8 ss]
     set floor [expr {$::amiflatgm::size::saturation * [dict get $slow_cold ut_v]}]
 
-    # Unit devices of the fits, tails of the shared bias
-    set nfet [lindex [::amiflatgm::size::rows_of $fits nfet_01v8] 0]
-    set pfet [lindex [::amiflatgm::size::rows_of $fits pfet_01v8] 0]
-    set unit [dict create w [dict get $nfet w_um] l [dict get $nfet l_um]]
-    set load [dict create w [dict get $pfet w_um] l [dict get $pfet l_um]]
-    set tail $::amiflatgm::size::tail
+    # Unit, tail and load of the committed cell, as every scheme cell takes them
+    set sizes [::amiflatgm::cells::committed_sizes $cell]
 
     set judged [dict create]
     foreach scheme [::amiflatgm::schemes::names] {
@@ -96,19 +94,29 @@ proc ::amiflatgm::topology::judge {options} {
                 continue
             }
             set design [::amiflatgm::size::drawn $scheme [dict get $whole m] $kappa]
+            set split {}
             if {[dict exists $design r] && [dict get $design r] <= 0} {
                 dict set judged $scheme [dict create ratio $whole half 0.0 meets 0 units 0 \
                     area 0.0 tail_node 0.0 refusal [format "no plain-pair tail at %d:%d" \
                     [dict get $whole p] [dict get $whole q]]]
                 continue
             }
+            if {$scheme eq "three_pairs"} {
+                # The plain pair's tail in whole tail units, as the scheme cell draws it
+                set tail_whole [::amiflatgm::size::ratio [dict get $design r] $units]
+                set split [list [dict get $tail_whole q] [dict get $tail_whole p]]
+                dict set design r [dict get $tail_whole m]
+            }
         } else {
             set whole [dict create p 0 q 2 m 0]
             set design [dict create kappa $kappa]
+            set split {}
         }
         set result [::amiflatgm::range::measure $scheme $electrical $design]
         set stock [inventory $scheme $whole $design]
-        set size [::amiflatgm::size::area [rows [dict get $stock units] [dict get $stock tails] $unit $tail $load]]
+        set layout [::amiflatgm::cells::layout_area $scheme $whole $split $sizes]
+        set size [dict get $layout area]
+        dict set stock units [dict get $layout input_units]
 
         # Headroom of the tails at the lowest supply, from the slow and cold fit
         set node [::amiflatgm::size::tail_node $slow_cold [expr {$vdd_low / 2.0}] \
