@@ -93,18 +93,18 @@ The offset rule sets the load and the unit's width, and the gain rule the unit's
 
 ## Choosing a topology
 
-`amiflatgm topology --target MV` judges every scheme against a one-sided target at MMGR (0.9 by default) at the fitted corner of least range. Each scheme is drawn at its whole-unit ratio with the fitted unit devices, and its area is estimated as for the cell. The single diffusor is offered only when you give its common-mode control voltage with `--vcm`, because its range collapses when the common mode leaves the diffusor's gate voltage. A scheme is not offered when its tail node, with the inputs at half of `--vdd-low` (1.62 V) and the slow and cold fit, lies less than 4 Ut above the rail. Among the schemes that meet the target and are offered, the least area wins, and equal areas go to the fewer units. When no scheme that can be offered meets the target, the command exits with code 1 and names the widest. `bin/amiflatgm topology --target 40` printed this table on commit ad0919e.
+`amiflatgm topology --target MV` judges every scheme against a one-sided target at MMGR (0.9 by default) at the fitted corner of least range. Each scheme is drawn at its whole-unit ratio, and three pairs with the plain pair's tail in whole tail units, as its scheme cell is (see Scheme cells). Its area is its scheme cell's, from the row and overhead model of the committed cell with that cell's unit, tail and load; the committed cell's layout confirmed that model (1549.5 um2 estimated, against the 1555.5 um2 that sign-off measures on its GDS). The single diffusor is offered only when you give its common-mode control voltage with `--vcm`, because its range collapses when the common mode leaves the diffusor's gate voltage. A scheme is not offered when its tail node, with the inputs at half of `--vdd-low` (1.62 V) and the slow and cold fit, lies less than 4 Ut above the rail. Among the schemes that meet the target and are offered, the least area wins, and equal areas go to the fewer units. When no scheme that can be offered meets the target, the command exits with code 1 and names the widest. `bin/amiflatgm topology --target 40` printed this table on commit 19cbf7c.
 
 | Scheme | Ratio | Range (mV) | Meets | Units | Area (um2) | Offered |
 |---|---|---|---|---|---|---|
-| basic_pair | none | 21.35 | no | 4 | 1399 | yes |
-| diode_degeneration | none | 53.26 | yes | 8 | 1399 | no, tail node at -157 mV at 1.62 V, ss, -20 C |
-| single_diffusor | 2:8 | 98.87 | yes | 18 | 1987 | no, needs a common-mode control voltage |
-| symmetric_diffusors | 2:4 | 49.44 | yes | 12 | 1501 | yes |
-| two_pairs | 11:3 | 48.23 | yes | 28 | 2796 | yes |
-| three_pairs | 8:1 | 70.72 | yes | 20 | 2149 | yes |
+| basic_pair | none | 21.35 | no | 4 | 1444 | yes |
+| diode_degeneration | none | 53.26 | yes | 8 | 1444 | no, tail node at -157 mV at 1.62 V, ss, -20 C |
+| single_diffusor | 2:8 | 98.87 | yes | 18 | 2050 | no, needs a common-mode control voltage |
+| symmetric_diffusors | 2:4 | 49.44 | yes | 12 | 1549 | yes |
+| two_pairs | 11:3 | 48.23 | yes | 28 | 2885 | yes |
+| three_pairs | 8:1 | 71.64 | yes | 20 | 7021 | yes |
 
-The least area is symmetric diffusors. The diffusor schemes are drawn with an even p and q, as the cell is. The rows of tails and loads are wider than the input rows of the basic pair and diode degeneration, so these share one area. At ratios that whole units can draw, three pairs reach every target that diode degeneration reaches.
+The least area is symmetric diffusors. The diffusor schemes are drawn with an even p and q, as the cell is. The rows of tails and loads are wider than the input rows of the basic pair and diode degeneration, so these share one area. Three pairs take 21 tail units of the committed tail (8:1 with the plain pair's tail at 5:8 of a pair's), and that row makes them the largest.
 
 ## Scheme cells
 
@@ -123,7 +123,7 @@ The tool holds each cell to the cell's rules: the busiest unit's inversion coeff
 | two_pairs | 11:3 | 1 and 1 unit, Ib/2 each | vdd/2 | 2885 | none |
 | three_pairs | 8:1, r as 5:8 | 8, 8 and 5 units, Ib/(2 + r) and r Ib/(2 + r) | vdd/2 | 7021 | offset 2.79 mV |
 
-The table is what `make scheme-views` printed on commit 28e747d. The areas come from the row and overhead model of the cell, whose layout gave 1555.5 um2 against its 1549.5, and none of these cells has a layout. The 21 tail units of three pairs make its tail row the widest. Each bias bench runs the cell on its schematic at tt, 27 C and 1.8 V with the output held at vdd/2, prints each tail's current, each tail node and each input device's VDS at zero input, and then the least of each over +/-100 mV. `tests/cells.test` runs all six and requires each tail current within 5 % of the tool's, each tail node within 10 mV and each VDS within 40 mV (the load's drop from the fit reads about 30 mV low), and no device or node under 4 Ut in the sweep. The cells are measured at the five corners by the scheme study, and until then each stands in `signoff/pending` as `amiflatgm:schemes:NAME`.
+The table is what `make scheme-views` printed on commit 28e747d. The areas come from the row and overhead model of the cell, whose layout gave 1555.5 um2 against its 1549.5, and none of these cells has a layout. The 21 tail units of three pairs make its tail row the widest. Each bias bench runs the cell on its schematic at tt, 27 C and 1.8 V with the output held at vdd/2, prints each tail's current, each tail node and each input device's VDS at zero input, and then the least of each over +/-100 mV. `tests/cells.test` runs all six and requires each tail current within 5 % of the tool's, each tail node within 10 mV and each VDS within 40 mV (the load's drop from the fit reads about 30 mV low), and no device or node under 4 Ut in the sweep. The scheme study measures the cells at the five corners (see Scheme study).
 
 ## Scheme study
 
