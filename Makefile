@@ -14,7 +14,7 @@ SWEEP_DECKS = $(SWEEPS:%=build/benches/$(CELL)/%.spice)
 FILTER = gmc_lowpass
 FILTER_DECKS = $(patsubst benches/$(FILTER)/%.sch,build/benches/$(FILTER)/%.spice,$(wildcard benches/$(FILTER)/*.sch))
 
-.PHONY: all test test-equations time-schemes layout lef check-layout benches decks sweep-decks gm-plot ratio-sweep ratio-sweep-deck schemes crossings fits fit-table point point-table early early-table views cell scheme-views scheme-cells filter-views filter-cell filter-plots signoff release clean
+.PHONY: all test test-equations time-schemes layout lef check-layout benches decks sweep-decks gm-plot ratio-sweep ratio-sweep-deck schemes topology-check crossings fits fit-table point point-table early early-table views cell scheme-views scheme-cells filter-views filter-cell filter-plots signoff release clean
 
 all: layout benches signoff
 
@@ -177,6 +177,12 @@ ratio-sweep:
 schemes:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
 	bin/amiflatgm schemes-study --jobs $(JOBS) --folder build/schemes-study --out doc/schemes.md
+
+# hold the topology command's picks against the scheme cells, JOBS runs at once
+# The report and its tables are written to doc, outside CI.
+topology-check:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	bin/amiflatgm topology-check --jobs $(JOBS) --folder build/topology-check --out doc/topology.md
 
 # run every bench of both blocks at the corner crossings and report them, JOBS runs at once
 # The report and its plot are written to doc, outside CI.

@@ -8,7 +8,7 @@ lappend auto_path [file join [pwd] lib]
 package require amiflatgm
 
 set tool [file join [pwd] bin amiflatgm]
-set commands {schemes fit early point size filter topology ratio-sweep crossings schemes-study stretch release help}
+set commands {schemes fit early point size filter topology ratio-sweep crossings schemes-study topology-check stretch release help}
 set names [list {*}[::amiflatgm::schemes::names]]
 
 # Make a run folder under the system's temporary folder

@@ -159,4 +159,24 @@ test review-DR1-3 {the cell's own sizing never leaves symmetric diffusors} -body
     dict get [::amiflatgm::views::read_parameters [file join cells symdiff_ota symdiff_ota.params]] scheme
 } -result symmetric_diffusors
 
+test topology-tsv-1 {--format tsv prints a header and one line a scheme, the pick marked} -body {
+    lassign [tool topology --target 40 --format tsv] code output
+    set lines [split $output \n]
+    set picked {}
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line \t]
+        if {[lindex $fields end] eq "yes"} {
+            lappend picked [lindex $fields 0]
+        }
+    }
+    list $code [lindex $lines 0] [llength $lines] [lrange [split [lindex $lines 1] \t] 0 6] $picked \
+        [lrange [split [lindex $lines 4] \t] 0 2]
+} -result [list 0 [join {scheme p q range_mv meets units area_um2 offered refusal choice} \t] 7 {basic_pair {} {} 21.3517 no 4 1443.7} symmetric_diffusors {symmetric_diffusors 2 4}]
+
+test topology-tsv-2 {an unknown format fails, and a target that no scheme meets prints its lines and exits 1} -body {
+    lassign [tool topology --target 40 --format csv] one message
+    lassign [tool topology --target 200 --format tsv] two output
+    list $one $message $two [llength [split $output \n]] [lindex [split $output \n] end]
+} -result {1 {amiflatgm: unknown format "csv", expected table or tsv} 1 8 {amiflatgm: no scheme that can be offered reaches +/-200 mV}}
+
 cleanupTests

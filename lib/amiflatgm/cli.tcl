@@ -66,14 +66,18 @@ namespace eval ::amiflatgm::cli {
       absolute temperature. With --out the netlist, symbol, schematic and
       parameter file are written to DIR.}
     dict set entries topology {topology --target MV ?--mmgr M? ?--ib A? ?--vdd-low V? ?--vcm V? ?--units N?
-      ?--fits FILE?
+      ?--fits FILE? ?--format table|tsv?
       judges every scheme at its whole-unit ratio against a one-sided target
-      at MMGR (default 0.9) and the fitted corner of least range, estimates
-      its area from the fitted unit devices and names the least-area scheme
-      that meets the target. The single diffusor is offered only with --vcm,
-      its common-mode control voltage, and no scheme is offered whose tails
-      lose their headroom with the inputs at half of --vdd-low (default
-      1.62 V) at the slow and cold fit.}
+      at MMGR (default 0.9) and the fitted corner of least range, takes its
+      area from its scheme cell's rows with the committed cell's unit, tail
+      and load, and names the least-area scheme that meets the target. The
+      single diffusor is offered only with --vcm, its common-mode control
+      voltage, and no scheme is offered whose tails lose their headroom with
+      the inputs at half of --vdd-low (default 1.62 V) at the slow and cold
+      fit. --format tsv prints a tab-separated header line (scheme, p, q,
+      range_mv, meets, units, area_um2, offered, refusal, choice) and one
+      line a scheme, for scripts; p and q are empty for a scheme without a
+      ratio, and choice is yes on the scheme named.}
     dict set entries ratio-sweep {ratio-sweep ?--jobs N? ?--folder DIR? ?--out FILE?
       sizes the cell as size does at its defaults, writes its netlist at each
       diffusor to input ratio of the sweep with the unit, tails and load kept,
@@ -101,6 +105,18 @@ namespace eval ::amiflatgm::cli {
       build/schemes-study), and writes the report to FILE (default
       doc/schemes.md) with its table (.tsv) and a plot of G/G0 at tt (.png).
       It needs ngspice, signoff, gnuplot and git.}
+    dict set entries topology-check {topology-check ?--jobs N? ?--folder DIR? ?--out FILE?
+      runs diode degeneration at vdd/2 and the single diffusor with its gate
+      on vdd and 25 and 50 mV either side of the input common mode, with
+      benches/ratio_sweep/dcspan.spice at the five corners of the
+      specification, at most N at once (default 1), each in its own folder
+      under DIR (default build/topology-check), and writes their figures
+      beside FILE (default doc/topology.md) as _runs.tsv. It then judges the
+      topology command's pick at each one-sided target of 15 to 60 mV in
+      5 mV steps, without --vcm and with --vcm 0.9, against the scheme
+      study's table (doc/schemes.tsv) and those runs, and writes the report
+      to FILE with its table (.tsv). It exits 1 when a run fails or a target
+      that fails is not in signoff/pending as amiflatgm:topology:TARGET.}
     dict set entries stretch {stretch ?--config FILE? ?--run DIR? ?--pending FILE?
       judges the bounded stretch rows of a block's last sign-off run (DIR,
       default build/signoff/gmc_lowpass) at every corner of its configuration
@@ -624,9 +640,16 @@ proc ::amiflatgm::cli::filter {arguments} {
 # Judge every scheme against a target and pick the least area
 proc ::amiflatgm::cli::topology {arguments} {
     variable root
-    set given [options $arguments {target mmgr ib vdd-low vcm units fits}]
+    set given [options $arguments {target mmgr ib vdd-low vcm units fits format}]
     if {![dict exists $given target]} {
         return -code error "topology needs --target, a one-sided range in mV"
+    }
+    set format table
+    if {[dict exists $given format]} {
+        set format [dict get $given format]
+    }
+    if {$format ni {table tsv}} {
+        return -code error "unknown format \"$format\", expected table or tsv"
     }
     set units 16
     if {[dict exists $given units]} {
@@ -645,6 +668,25 @@ proc ::amiflatgm::cli::topology {arguments} {
         vdd_low [number $given vdd-low 1.62] vcm $vcm units $units fits $fits \
         cell [file join $root cells symdiff_ota symdiff_ota.params]]
     set judged [::amiflatgm::topology::judge $options]
+    set choice [dict get $judged choice]
+
+    # Tab-separated, one line a scheme, with no choice failing as the table does
+    if {$format eq "tsv"} {
+        puts [join {scheme p q range_mv meets units area_um2 offered refusal choice} \t]
+        dict for {scheme row} [dict get $judged schemes] {
+            set whole [dict get $row ratio]
+            set drawn [expr {[dict get $whole p] > 0}]
+            puts [join [list $scheme [expr {$drawn ? [dict get $whole p] : ""}] [expr {$drawn ? [dict get $whole q] : ""}] \
+                [format %.4f [expr {1e3 * [dict get $row half]}]] [expr {[dict get $row meets] ? "yes" : "no"}] \
+                [dict get $row units] [format %.1f [dict get $row area]] \
+                [expr {[dict get $row refusal] eq "" ? "yes" : "no"}] [dict get $row refusal] \
+                [expr {$scheme eq $choice ? "yes" : "no"}]] \t]
+        }
+        if {$choice eq ""} {
+            return -code error [format "no scheme that can be offered reaches +/-%g mV" [expr {1e3 * [dict get $options target]}]]
+        }
+        return
+    }
 
     # One row a scheme
     set narrowest [dict get $judged narrowest]
@@ -664,7 +706,6 @@ proc ::amiflatgm::cli::topology {arguments} {
         }
     }
 
-    set choice [dict get $judged choice]
     if {$choice eq ""} {
         return -code error [format "no scheme that can be offered reaches +/-%g mV; the widest is %s with +/-%.2f mV" \
             [expr {1e3 * [dict get $options target]}] $widest [expr {1e3 * [dict get $judged schemes $widest half]}]]
@@ -901,6 +942,75 @@ proc ::amiflatgm::cli::schemes_study {arguments} {
             $scheme [dict get $record corner] [dict get $record measured band_mv] [dict get $record measured lr_0.99] \
             [dict get $record measured efficiency_pct] [dict get $record measured gm0_ns] \
             [dict get [::amiflatgm::study::offset_of $records $scheme] sigma_mv]]
+    }
+}
+
+# Hold the topology command's picks against the scheme cells
+proc ::amiflatgm::cli::topology_check {arguments} {
+    variable root
+    lassign [report_options $arguments topology-check] jobs folder out
+    set folder [file normalize $folder]
+    set base [file rootname $out]
+    set table $base.tsv
+    set runs_table ${base}_runs.tsv
+    set facts [::amiflatgm::sweep::provenance $root [list $out $table $runs_table]]
+    set command "amiflatgm topology-check"
+
+    # The study's table comes first, so that a missing or garbled one stops before any run
+    set study_path [file join $root doc schemes.tsv]
+    set study [::amiflatgm::study::read_table $study_path]
+    set first [::amiflatgm::topocheck::first_line $study_path]
+    if {![regexp {on commit (\S+),} $first -> study_commit]} {
+        return -code error "the study table $study_path does not name the commit that made it"
+    }
+    set points [::amiflatgm::point::read_table [file join $root benches fit point.tsv]]
+
+    set started [clock milliseconds]
+    set bias [::amiflatgm::topocheck::run $folder [kit {}] $jobs $points]
+    set seconds [expr {([clock milliseconds] - $started) / 1e3}]
+
+    set options [dict create mmgr 0.9 ib 20e-9 vdd_low 1.62 units 16 \
+        fits [file join $root benches fit fits.tsv] cell [file join $root cells symdiff_ota symdiff_ota.params]]
+    set lines [::amiflatgm::topocheck::check $study $bias $options]
+
+    dict set facts command $command
+    dict set facts runs [llength $bias]
+    dict set facts jobs $jobs
+    dict set facts seconds $seconds
+    dict set facts table [file tail $table]
+    dict set facts bias_table [file tail $runs_table]
+    dict set facts study_commit "the run on commit $study_commit"
+    file mkdir [file dirname $out]
+    foreach {path text} [list $runs_table [::amiflatgm::topocheck::format_bias_table $bias $command [dict get $facts commit]] \
+            $table [::amiflatgm::topocheck::format_table $lines $command [dict get $facts commit]] \
+            $out [::amiflatgm::topocheck::format_report $lines $bias $facts]] {
+        set channel [open $path w]
+        puts -nonewline $channel $text
+        close $channel
+        puts "topology-check: wrote $path"
+    }
+
+    # Every failing target must stand in the pending list
+    set rows [::amiflatgm::topocheck::pending_rows [file join $root signoff pending]]
+    set unlisted {}
+    foreach line $lines {
+        set target [dict get $line target]
+        if {[dict get $line verdict] eq "pass"} {
+            puts [format "topology-check: +/-%s mV %s: %s passes, band %.2f mV at %s" $target \
+                [::amiflatgm::topocheck::variant_text [dict get $line variant]] [dict get $line pick] \
+                [dict get $line worst band_mv] [dict get $line worst corner]]
+            continue
+        }
+        set listed [expr {$target in $rows}]
+        puts [format "topology-check: +/-%s mV %s fails: %s%s" $target \
+            [::amiflatgm::topocheck::variant_text [dict get $line variant]] [join [dict get $line reasons] {; }] \
+            [expr {$listed ? ", listed as amiflatgm:topology:$target" : ", not listed"}]]
+        if {!$listed} {
+            lappend unlisted $target
+        }
+    }
+    if {[llength $unlisted]} {
+        return -code error "failing targets not in signoff/pending: [join [lsort -unique $unlisted] {, }]"
     }
 }
 

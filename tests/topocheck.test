@@ -1,0 +1,219 @@
+# Topology check tests
+
+package require tcltest
+namespace import ::tcltest::*
+::tcltest::configure {*}$argv
+
+lappend auto_path [file join [pwd] lib]
+package require amiflatgm
+
+set cases [file join [pwd] tests cases topocheck]
+set corners {tt ss_cold ss_hot ff_cold ff_hot}
+
+# Make a run folder under the system's temporary folder
+close [file tempfile run_folder topocheck]
+file delete $run_folder
+file mkdir $run_folder
+
+proc spit {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Study rows of one scheme, a band a corner in the order of the corners
+proc study_rows {scheme bands {bounds {0 0 0 0 0}}} {
+    global corners
+    lmap corner $corners band $bands bound $bounds {
+        dict create scheme $scheme corner $corner band_mv $band band_bound $bound
+    }
+}
+
+# Rows of runs at one condition, a band and a tail node a corner
+proc bias_rows {scheme condition bands tails} {
+    global corners
+    lmap corner $corners band $bands tail $tails {
+        dict create scheme $scheme condition $condition corner $corner band_mv $band band_bound 0 tail_node_mv $tail
+    }
+}
+
+# A topology result: the choice and one row a scheme as {meets refusal area}
+proc judged {choice args} {
+    set schemes [dict create]
+    foreach {scheme meets refusal area} $args {
+        dict set schemes $scheme [dict create meets $meets refusal $refusal area $area]
+    }
+    dict create choice $choice schemes $schemes
+}
+
+# The pick
+
+test topocheck-pick-1 {a pick a hundredth of a millivolt over the target passes, and one under fails} -body {
+    set over [study_rows symmetric_diffusors {53.8 40.01 62.3 47.3 61.6}]
+    set under [study_rows symmetric_diffusors {53.8 39.99 62.3 47.3 61.6}]
+    set result [judged symmetric_diffusors symmetric_diffusors 1 "" 1549.5]
+    set one [::amiflatgm::topocheck::judge $result $over {} 40]
+    set two [::amiflatgm::topocheck::judge $result $under {} 40]
+    list [dict get $one verdict] [dict get $one pick_meets] [dict get $two verdict] [dict get $two reasons]
+} -result {pass 1 fail {{the pick symmetric_diffusors misses +/-40 mV at ss_cold}}}
+
+test topocheck-pick-2 {a target met at four corners of five fails at the fifth} -body {
+    set rows [study_rows three_pairs {84.7 72.5 101.0 49.0 98.3}]
+    set line [::amiflatgm::topocheck::judge [judged three_pairs three_pairs 1 "" 7020.6] $rows {} 50]
+    list [dict get $line verdict] [dict get $line worst corner] [dict get $line worst band_mv]
+} -result {fail ff_cold 49.0}
+
+test topocheck-pick-3 {no pick fails} -body {
+    set line [::amiflatgm::topocheck::judge [judged "" basic_pair 0 "" 1443.7] [study_rows basic_pair {26.9 22.6 31.9 23.2 30.6}] {} 200]
+    list [dict get $line verdict] [dict get $line reasons]
+} -result {fail {{no scheme was picked}}}
+
+test topocheck-worst-1 {the least band is picked in either order, and a tie goes to the corner listed first} -body {
+    set low [dict create ss_cold {band_mv 45.5} ff_cold {band_mv 47.3}]
+    set high [dict create ff_cold {band_mv 47.3} ss_cold {band_mv 45.5}]
+    set tie [dict create ss_hot {band_mv 45.5} ss_cold {band_mv 45.5}]
+    lmap given [list $low $high $tie] {dict get [::amiflatgm::topocheck::least_band $given] corner}
+} -result {ss_cold ss_cold ss_hot}
+
+test topocheck-worst-2 {a band that stayed open to the end of the sweep never misses} -body {
+    set open [::amiflatgm::topocheck::by_corner [study_rows two_pairs {30 30 30 30 30} {1 1 1 1 1}] two_pairs]
+    list [::amiflatgm::topocheck::misses $open 40] \
+        [::amiflatgm::topocheck::misses [::amiflatgm::topocheck::by_corner [study_rows two_pairs {30 30 30 30 30}] two_pairs] 40]
+} -result {{} {tt ss_cold ss_hot ff_cold ff_hot}}
+
+# Schemes refused on range
+
+test topocheck-range-1 {a scheme refused on range must miss the target at some corner} -body {
+    set rows [concat [study_rows symmetric_diffusors {53.8 45.5 62.3 47.3 61.6}] [study_rows basic_pair {26.9 22.6 31.9 23.2 30.6}]]
+    set result [judged symmetric_diffusors symmetric_diffusors 1 "" 1549.5 basic_pair 0 "" 1443.7]
+    set held [::amiflatgm::topocheck::judge $result $rows {} 25]
+    set wrong [::amiflatgm::topocheck::judge $result $rows {} 22]
+    list [dict get $held verdict] [dict get $held texts basic_pair] [dict get $wrong verdict] [dict get $wrong reasons]
+} -result {pass {refused on range, misses at ss_cold, ff_cold: band 22.60 mV at ss_cold} fail {{basic_pair was refused on range but meets +/-22 mV at every corner}}}
+
+# Schemes refused for their bias
+
+set own_study [concat [study_rows basic_pair {26.9 22.6 31.9 23.2 30.6}] \
+    [study_rows diode_degeneration {59.4 53.7 55.5 51.5 68.0}] \
+    [study_rows single_diffusor {63.8 53.1 71.9 58.0 74.2}]]
+set pick [judged basic_pair basic_pair 1 "" 1443.7 \
+    diode_degeneration 1 "tail node at -157 mV at 1.62 V, ss, -20 C" 1443.7 \
+    single_diffusor 1 "needs a common-mode control voltage" 2050.5]
+
+test topocheck-bias-1 {a refusal for bias is shown by a tail node under 4 Ut, and by a collapsed band} -body {
+    # 4 Ut is 87.3 mV at -20 C; the single diffusor falls to under half its own band at ss_cold
+    set bias [concat [bias_rows diode_degeneration vdd2 {63.8 63.0 60.0 60.0 70.0} {150 87.2 170 150 200}] \
+        [bias_rows single_diffusor gate_vdd {32.0 26.5 35.0 28.0 36.0} {270 270 270 270 270}]]
+    set line [::amiflatgm::topocheck::judge $pick $own_study $bias 15]
+    list [dict get $line verdict] [dict get $line texts diode_degeneration] [dict get $line texts single_diffusor]
+} -result {pass {refused, tail node at -157 mV at 1.62 V, ss, -20 C; shown at vdd2: tail node 87.2 mV under 4 Ut (87.3 mV) at ss_cold; at its own conditions band 51.50 mV at ff_cold} {refused, needs a common-mode control voltage; shown at gate_vdd: band collapsed to 26.50 mV from 53.10 mV at its own conditions at ss_cold; at its own conditions band 53.10 mV at ss_cold}}
+
+test topocheck-bias-2 {a refusal for bias that the circuit does not show fails the target} -body {
+    # A tail node 0.1 mV over 4 Ut and a band just over half of its own
+    set bias [concat [bias_rows diode_degeneration vdd2 {63.8 63.0 60.0 60.0 70.0} {150 87.4 170 150 200}] \
+        [bias_rows single_diffusor gate_vdd {32.0 26.6 36.0 29.1 37.2} {270 270 270 270 270}]]
+    set line [::amiflatgm::topocheck::judge $pick $own_study $bias 15]
+    list [dict get $line verdict] [dict get $line reasons]
+} -result {fail {{diode_degeneration was refused (tail node at -157 mV at 1.62 V, ss, -20 C) but at vdd2 the circuit shows no such refusal} {single_diffusor was refused (needs a common-mode control voltage) but at gate_vdd the circuit shows no such refusal}}}
+
+test topocheck-bias-3 {a refusal for bias is shown by a band that misses the target at the pick's conditions} -body {
+    set bias [concat [bias_rows diode_degeneration vdd2 {63.8 63.0 60.0 60.0 70.0} {0.2 0.1 1.0 0.5 2.0}] \
+        [bias_rows single_diffusor gate_vdd {32.0 26.6 36.0 29.1 37.2} {270 270 270 270 270}]]
+    set line [::amiflatgm::topocheck::judge $pick $own_study $bias 30]
+    list [dict get $line verdict] [dict get $line texts single_diffusor]
+} -result {fail {refused, needs a common-mode control voltage; shown at gate_vdd: band 26.60 mV at ss_cold misses the target; at its own conditions band 53.10 mV at ss_cold}}
+
+test topocheck-bias-4 {a scheme refused for its bias without the runs to hold it fails} -body {
+    set result [judged basic_pair basic_pair 1 "" 1443.7 two_pairs 1 "tail node at 10 mV at 1.62 V, ss, -20 C" 2885.5]
+    set rows [concat [study_rows basic_pair {26.9 22.6 31.9 23.2 30.6}] [study_rows two_pairs {54.9 46.4 65.6 46.5 63.7}]]
+    dict get [::amiflatgm::topocheck::judge $result $rows {} 15] reasons
+} -result {{two_pairs was refused (tail node at 10 mV at 1.62 V, ss, -20 C) and no run holds that refusal}}
+
+# Areas
+
+test topocheck-area-1 {of two schemes that meet and are offered the smaller is picked, in either order} -body {
+    set small [dict create meets 1 refusal "" area 1549.5 units 12]
+    set large [dict create meets 1 refusal "" area 2885.5 units 28]
+    list [::amiflatgm::topology::least [dict create symmetric_diffusors $small two_pairs $large]] \
+        [::amiflatgm::topology::least [dict create two_pairs $large symmetric_diffusors $small]]
+} -result {symmetric_diffusors symmetric_diffusors}
+
+# Tables
+
+test topocheck-table-1 {a study table that is missing, garbled or short of a corner fails} -body {
+    set lines [split [string trimright [::tcltest::viewFile [file join doc schemes.tsv]] \n] \n]
+    set garbled [file join $run_folder garbled.tsv]
+    spit $garbled [join [lreplace $lines 2 2 [join [lreplace [split [lindex $lines 2] \t] 2 2 wide] \t]] \n]\n
+    set rows [::amiflatgm::study::read_table [file join doc schemes.tsv]]
+    set short [lrange $rows 1 end]
+    list [catch {::amiflatgm::study::read_table [file join $run_folder absent.tsv]} one] [string match {*is missing} $one] \
+        [catch {::amiflatgm::study::read_table $garbled} two] [string match {garbled study table *} $two] \
+        [catch {::amiflatgm::topocheck::by_corner $short basic_pair} three] $three
+} -result {1 1 1 1 1 {the table has no row of basic_pair at tt}}
+
+test topocheck-table-2 {a runs table that is missing, garbled, empty or gives a corner twice fails} -body {
+    set header "# generated by amiflatgm topology-check, do not edit\n[join $::amiflatgm::topocheck::bias_columns \t]\n"
+    set good "diode_degeneration\tvdd2\ttt\t20.0\t60.00\t0\t150.00\t\n"
+    spit [file join $run_folder empty.tsv] $header
+    spit [file join $run_folder bad.tsv] "$header[string map {150.00 low} $good]"
+    spit [file join $run_folder twice.tsv] "$header$good$good"
+    set rows [::amiflatgm::topocheck::read_bias_table [file join $run_folder twice.tsv]]
+    list [catch {::amiflatgm::topocheck::read_bias_table [file join $run_folder absent.tsv]} one] [string match {*is missing} $one] \
+        [catch {::amiflatgm::topocheck::read_bias_table [file join $run_folder empty.tsv]} two] [string match {*holds no row} $two] \
+        [catch {::amiflatgm::topocheck::read_bias_table [file join $run_folder bad.tsv]} three] [string match {garbled topology runs table *tail_node_mv "low"} $three] \
+        [catch {::amiflatgm::topocheck::by_corner $rows diode_degeneration vdd2} four] $four
+} -result {1 1 1 1 1 1 1 {the table gives diode_degeneration (vdd2) at tt twice}}
+
+test topocheck-table-3 {a run that prints a tail node twice or not at all fails} -body {
+    set cell [::amiflatgm::study::cell diode_degeneration]
+    set messages {}
+    foreach {name text} {none "" twice "tail_node_tail = 0.1\ntail_node_tail = 0.2\n"} {
+        set dir [file join $run_folder run_$name]
+        spit [file join $dir run.log] "gm0_ns = 180.0\nflat_mv = 50\nlower_mv = 50\nupper_mv = 51\nopen_lower = 0\nopen_upper = 0\npeak_pct = 0.1\n$text"
+        spit [file join $dir curve.txt] " v-sweep gm i(vout) tails\n-0.001 1e-7 -1e-10 2e-8\n0 1e-7 0 2e-8\n0.001 1e-7 1e-10 2e-8\n"
+        catch {::amiflatgm::topocheck::read_run $dir $cell} message
+        lappend messages [regsub {^\S+/} $message {}]
+    }
+    set messages
+} -result {{run.log gives tail_node_tail 0 times or garbled, not once} {run.log gives tail_node_tail 2 times or garbled, not once}}
+
+# Decks
+
+test topocheck-body-1 {the runs move the common mode or the diffusor's gate, and print every tail node} -body {
+    set text [::amiflatgm::sweep::bench_body [file join benches ratio_sweep dcspan.spice]]
+    set found {}
+    foreach {scheme condition} {diode_degeneration vdd2 single_diffusor gate_vdd single_diffusor gate_m25} {
+        set lines [split [::amiflatgm::topocheck::body $text $scheme [::amiflatgm::study::cell $scheme] $condition] \n]
+        lappend found [lsearch -all -inline -regexp $lines {^(Vcm |Vgate |xdut |echo "tail_node)}]
+    }
+    set found
+} -result {{{xdut vdd_cell GND inp inn out nbias diode_degeneration} {Vcm cm GND {vdd/2}} {echo "tail_node_tail = $&tail_tail_v"}} {{xdut vdd_cell GND inp inn out nbias vdd single_diffusor} {Vcm cm GND {vdd/2}} {echo "tail_node_s1 = $&tail_s1_v"} {echo "tail_node_s2 = $&tail_s2_v"}} {{xdut vdd_cell GND inp inn out nbias gate single_diffusor} {Vcm cm GND {vdd/2}} {Vgate gate cm -0.025} {echo "tail_node_s1 = $&tail_s1_v"} {echo "tail_node_s2 = $&tail_s2_v"}}}
+
+# By hand: with its gate 25 mV over the common mode the diffusor conducts
+# exp(kappa 0.025 / Ut) times as strongly, so the tool's band at ss_cold is
+# the centred band of the single diffusor at m rho / sigma times that.
+test topocheck-tool-1 {the tool's band with the gate moved is the supply-aware band at the raised ratio, by hand} -body {
+    set points [::amiflatgm::point::read_table [file join benches fit point.tsv]]
+    set parameters [dict get [::amiflatgm::study::cell single_diffusor] parameters]
+    set tool [::amiflatgm::topocheck::tool_band single_diffusor gate_p25 ss_cold $parameters $points]
+    # ss, -20 C, 1.62 V: kappa 0.64835, Ut 21.815 mV, sigma 0.79627, rho 0.88102, centre 1.1665 mV
+    set m [expr {[dict get $parameters ratio] * 0.88102 / 0.79627 * exp(0.64835 * 0.025 / 0.021815)}]
+    set electrical [::amiflatgm::range::electrical ut 0.021815 kappa 0.64835]
+    set hand [expr {1e3 * [dict get [::amiflatgm::range::centred_band single_diffusor $electrical \
+        [dict create kappa 0.64835 m $m] 0.1 1.1665e-3] half]}]
+    puts [format "  tool %.3f mV, hand %.3f mV" $tool $hand]
+    list [expr {abs($tool - $hand) < 1e-6}] [::amiflatgm::topocheck::tool_band single_diffusor gate_vdd ss_cold $parameters $points]
+} -result {1 {}}
+
+# The committed report against the pending list
+
+test topocheck-pending-1 {every target that fails in the committed check stands in signoff/pending, and no other} -body {
+    set lines [::amiflatgm::topocheck::read_table [file join doc topology.tsv]]
+    set failing [lsort -unique [lmap line $lines {expr {[dict get $line verdict] eq "pass" ? [continue] : [dict get $line target_mv]}}]]
+    set rows [lsort -unique [::amiflatgm::topocheck::pending_rows [file join signoff pending]]]
+    list [llength $lines] [expr {$failing eq $rows}]
+} -result {20 1}
+
+file delete -force $run_folder
+cleanupTests
