@@ -107,7 +107,7 @@ test topocheck-bias-1 {a refusal for bias is shown by a tail node under 4 Ut, an
         [bias_rows single_diffusor gate_vdd {32.0 26.5 35.0 28.0 36.0} {270 270 270 270 270}]]
     set line [::amiflatgm::topocheck::judge $pick $own_study $bias 15]
     list [dict get $line verdict] [dict get $line texts diode_degeneration] [dict get $line texts single_diffusor]
-} -result {pass {refused, tail node at -157 mV at 1.62 V, ss, -20 C; shown at vdd2: tail node 87.2 mV under 4 Ut (87.3 mV) at ss_cold; at its own conditions band 51.50 mV at ff_cold} {refused, needs a common-mode control voltage; shown at gate_vdd: band collapsed to 26.50 mV from 53.10 mV at its own conditions at ss_cold; at its own conditions band 53.10 mV at ss_cold}}
+} -result {pass {refused, tail node at -157 mV at 1.62 V, ss, -20 C; shown at vdd2: tail node under 4 Ut at ss_cold, least 87.2 mV (4 Ut is 87.3 mV) at ss_cold; at its own conditions band 51.50 mV at ff_cold} {refused, needs a common-mode control voltage; shown at gate_vdd: band collapsed to 26.50 mV from 53.10 mV at its own conditions at ss_cold; at its own conditions band 53.10 mV at ss_cold}}
 
 test topocheck-bias-2 {a refusal for bias that the circuit does not show fails the target} -body {
     # A tail node 0.1 mV over 4 Ut and a band just over half of its own
