@@ -2,14 +2,13 @@ Design review findings
 ======================
 
 This table carries the findings of the design review of the architecture
-(DR1 to DR18, DR22 and DR23) and the findings made while the cell benches,
+(DR1 to DR18, DR20, DR22 and DR23) and the findings made while the cell benches,
 the device fits, the sizing, the layout check, the corner crossings and the
 filter's binding rows, the scheme cells and the scheme study were built
 (P1 to P11). The two cases of the second
 review of the plan are DR13 (crossings that run only the op bench) and DR14
-(a one-sided target). DR19 to DR21 concern the trim and the topology check,
-which are not built yet, so they stand in ``signoff/pending`` until their
-parts are built. Severity is high where a
+(a one-sided target). DR19 and DR21 concern the trim, which is not built
+yet, so they stand in ``signoff/pending`` until it is built. Severity is high where a
 block out of its specification could be signed off or a met row could never
 pass, medium where a check would mislead but a later check would still catch
 the fault, and low where only the plan is affected.
@@ -266,6 +265,48 @@ model changed.
      - Test ``review-DR18-1``. In the run of commit 44461a5 the sigma was
        2.10 to 2.18 mV at the 10 crossings, worst 2.18 mV at fs, 85 C and
        1.62 V, and the mean -1.32 to +1.31 mV.
+   * - DR20
+     - The topology check could fail a correct tool. Run at its own
+       control voltage, the single diffusor reaches far more than the
+       schemes picked before it, and diode degeneration at its raised
+       common mode reaches about 53 mV at less area than symmetric
+       diffusors. Held to "no smaller scheme meets", most targets from
+       +/-22 to +/-60 mV would be false misses, and the easy mend would be
+       to offer those schemes and give up the bias rules.
+     - medium
+     - ``make topology-check`` (``amiflatgm topology-check``) holds each
+       refused scheme to the reason it was refused. A scheme refused on
+       range must miss the target at some corner of the scheme study. A
+       scheme refused for its bias runs at the pick's conditions, the
+       inputs at vdd/2 and no control voltage: diode degeneration at vdd/2
+       instead of its raised common mode, the single diffusor with its gate
+       on vdd. It must show the refusal at some corner with a tail node
+       under 4 Ut, a band that misses the target, or a band under half of
+       its band at its own conditions, and those own figures are given
+       beside and judge nothing. Every area is the scheme cell's, from the
+       committed cell's row and overhead model, which the topology command
+       now takes as well.
+     - Tests ``topocheck-*`` (a pick a hundredth of a millivolt either
+       side of its target, a target met at four corners of five, the least
+       band in both orders, a refusal on range that the circuit does not
+       hold, a refusal for bias shown by a tail node, a collapse or a miss
+       and one that the circuit does not show, tables missing, garbled,
+       short of a corner or with a corner twice), ``topology-area-1`` and
+       ``topology-tsv-*``. ``make topology-check`` on commit e5e673a:
+       without ``--vcm`` every pick of the ten targets meets it at all five
+       corners (basic_pair at 15 and 20 mV with 22.60 mV at ss_cold,
+       symmetric_diffusors from 25 to 45 mV with 45.50 mV, three_pairs from
+       50 to 60 mV with 72.00 mV at ff_cold). With ``--vcm 0.9`` the single
+       diffusor is picked from 50 mV and reaches only 53.10 mV at ss_cold,
+       so 55 and 60 mV fail and stand as ``amiflatgm:topology:55`` and
+       ``:60``. Every refusal held: diode degeneration at vdd/2 has its tail
+       node under 4 Ut at all five corners (0.23 mV at ss_cold), and the
+       single diffusor with its gate on vdd falls to 21.2 to 30.4 mV, under
+       half of its own band at every corner. With the gate 25 and 50 mV
+       over the common mode its band falls to 37.3 and 29.5 mV at ss_cold,
+       within 6 % of the tool; 25 and 50 mV under it, its Gm0 falls from
+       104.7 to 61.2 and 32.2 nS at ss_cold while its band widens, and the
+       tool reads 33 to 61 % low there.
    * - DR22
      - ``make release`` could never run. The untrimmed cutoff is out of
        reach by analysis, so its own rows stand for good, and the locked

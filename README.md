@@ -13,7 +13,7 @@ Run both commands from the top of the repository.
 | `make` | draws the cell and filter layouts, netlists the testbenches and runs sign-off on the cell and on the filter |
 | `make test` | runs the tests, rebuilds the fits, the operating points, the output conductances, the views of the cell and the filter, the layout and the bench decks from source, runs sign-off on the cell and on the filter, and holds the filter's stretch misses against `signoff/pending` |
 
-Other targets are `make test-equations` (runs only the scheme equation tests), `make time-schemes` (times the scheme table), `make layout` (writes `build/gds/symdiff_ota.gds` and then `build/gds/gmc_lowpass.gds`), `make lef` (writes the LEF abstract of each block to `build/lef/`), `make release` (cuts a release, see Releases), `make check-layout` (checks its guard rings, matched pairs and dummies), `make gm-plot` (sweeps Gm against the differential input at every corner and draws the datasheet's plot, outside CI), `make fits` (fits the devices into `build/fit/fits.tsv`, `JOBS` runs at once, 2 by default), `make fit-table` (copies that table over the committed one), `make point` (measures the operating point of the input-side nfet into `build/fit/point.tsv`), `make point-table` (copies that table over the committed one), `make early` (measures the output conductances into `build/fit/early.tsv`), `make early-table` (copies that table over the committed one), `make views` (sizes the cell into `build/views/symdiff_ota/`), `make cell` (copies those views over `cells/symdiff_ota/`), `make scheme-views` and `make scheme-cells` (the same for the six scheme cells, see Scheme cells), `make filter-views` (sizes the filter into `build/views/gmc_lowpass/`), `make filter-cell` (copies those views over `cells/gmc_lowpass/`), `make filter-plots` (draws the filter's Bode plot from its last sign-off run and a picture of its layout), `make ratio-sweep` (measures the 10 % band range at eight diffusor ratios against the tool, outside CI), `make ratio-sweep-deck` (netlists its testbench over the committed deck), `make schemes` (measures the scheme cells, see Scheme study), `make crossings` (runs every bench of both blocks at the corner crossings and writes `doc/crossings.md`, `JOBS` runs at once, outside CI), `make benches` (netlists the xschem testbenches into `build/benches/`), `make decks` (copies those decks over the committed ones after you edit a testbench or the cell) and `make clean`.
+Other targets are `make test-equations` (runs only the scheme equation tests), `make time-schemes` (times the scheme table), `make layout` (writes `build/gds/symdiff_ota.gds` and then `build/gds/gmc_lowpass.gds`), `make lef` (writes the LEF abstract of each block to `build/lef/`), `make release` (cuts a release, see Releases), `make check-layout` (checks its guard rings, matched pairs and dummies), `make gm-plot` (sweeps Gm against the differential input at every corner and draws the datasheet's plot, outside CI), `make fits` (fits the devices into `build/fit/fits.tsv`, `JOBS` runs at once, 2 by default), `make fit-table` (copies that table over the committed one), `make point` (measures the operating point of the input-side nfet into `build/fit/point.tsv`), `make point-table` (copies that table over the committed one), `make early` (measures the output conductances into `build/fit/early.tsv`), `make early-table` (copies that table over the committed one), `make views` (sizes the cell into `build/views/symdiff_ota/`), `make cell` (copies those views over `cells/symdiff_ota/`), `make scheme-views` and `make scheme-cells` (the same for the six scheme cells, see Scheme cells), `make filter-views` (sizes the filter into `build/views/gmc_lowpass/`), `make filter-cell` (copies those views over `cells/gmc_lowpass/`), `make filter-plots` (draws the filter's Bode plot from its last sign-off run and a picture of its layout), `make ratio-sweep` (measures the 10 % band range at eight diffusor ratios against the tool, outside CI), `make ratio-sweep-deck` (netlists its testbench over the committed deck), `make schemes` (measures the scheme cells, see Scheme study), `make topology-check` (holds the topology choice against the scheme cells, see Topology check), `make crossings` (runs every bench of both blocks at the corner crossings and writes `doc/crossings.md`, `JOBS` runs at once, outside CI), `make benches` (netlists the xschem testbenches into `build/benches/`), `make decks` (copies those decks over the committed ones after you edit a testbench or the cell) and `make clean`.
 
 ## Tools
 
@@ -105,6 +105,12 @@ The offset rule sets the load and the unit's width, and the gain rule the unit's
 | three_pairs | 8:1 | 71.64 | yes | 20 | 7021 | yes |
 
 The least area is symmetric diffusors. The diffusor schemes are drawn with an even p and q, as the cell is. The rows of tails and loads are wider than the input rows of the basic pair and diode degeneration, so these share one area. Three pairs take 21 tail units of the committed tail (8:1 with the plain pair's tail at 5:8 of a pair's), and that row makes them the largest.
+
+## Topology check
+
+`make topology-check` (`amiflatgm topology-check`, outside CI) holds each pick of `amiflatgm topology` against the scheme cells on transistors, at the one-sided targets of 15 to 60 mV in 5 mV steps (MMGR 0.9), once without `--vcm` and once with `--vcm 0.9`. It reads the measured bands of the scheme study (`doc/schemes.tsv`) with the specification's band definition. The pick must meet its target at all five corners. A scheme refused on range must miss the target at some corner. A scheme refused for its bias runs at the pick's conditions, with the inputs at vdd/2 and no control voltage (diode degeneration at vdd/2, the single diffusor with its gate on vdd), and must show the refusal at some corner: a tail node under 4 Ut, a band that misses the target, or a band under half of its own. The same runs move the single diffusor's gate 25 and 50 mV either side of the input common mode. The report is `doc/topology.md`, with one line a target in `doc/topology.tsv` and the runs' figures in `doc/topology_runs.tsv`. A target whose check fails stands in `signoff/pending` as `amiflatgm:topology:TARGET`, and the command exits 1 when one is not listed. `amiflatgm topology --format tsv` prints the choice as tab-separated lines for scripts.
+
+In the check of commit e5e673a every pick without `--vcm` met its target. With `--vcm 0.9` the single diffusor is the pick from 50 mV, and on transistors it reaches 53.10 mV at ss, -20 C, 1.62 V against the closed form's 98.87 mV, so the targets of 55 and 60 mV fail. `tests/topocheck.test` holds the judgement to hand cases and the committed report to the pending list.
 
 ## Scheme cells
 
