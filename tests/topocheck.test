@@ -139,6 +139,11 @@ test topocheck-area-1 {of two schemes that meet and are offered the smaller is p
         [::amiflatgm::topology::least [dict create two_pairs $large symmetric_diffusors $small]]
 } -result {symmetric_diffusors symmetric_diffusors}
 
+test topocheck-area-2 {every area in the report says where it comes from} -body {
+    list [::amiflatgm::topocheck::area_text symmetric_diffusors 1549.5] [::amiflatgm::topocheck::area_text three_pairs 7020.6] \
+        [::amiflatgm::topocheck::area_text "" ""]
+} -result {{1549.5 (estimate; the committed cell's layout measures 1555.5)} {7020.6 (estimate from the committed cell's row and overhead model; no layout)} -}
+
 # Tables
 
 test topocheck-table-1 {a study table that is missing, garbled or short of a corner fails} -body {

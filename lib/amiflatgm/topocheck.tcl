@@ -468,7 +468,7 @@ proc ::amiflatgm::topocheck::format_report {lines bias facts} {
         "" \
         "The pick must meet its target at all five corners. Each scheme that the tool refused is held to the reason it was refused. A scheme refused on range must miss the target at some corner. A scheme refused for its bias must show that refusal on transistors at the pick's conditions, with the inputs at vdd/2 and no control voltage: diode degeneration runs at vdd/2 instead of its raised common mode, and the single diffusor with its gate on vdd, the one voltage a block without a control input has to turn its diffusor on. It shows its refusal at some corner with a tail node under 4 Ut, a band that misses the target, or a band that collapses to under half of its band at its own conditions at the same corner. Its figures at its own conditions are given beside and judge nothing. A scheme that meets the target but is larger than the pick is not judged." \
         "" \
-        "Every area is the scheme cell's estimate from the row and overhead model of the committed cell, whose layout confirmed it (1549.5 um2 estimated against the 1555.5 um2 that sign-off measures on its GDS). None of the other five scheme cells has a layout." \
+        "Every area is the scheme cell's estimate from the row and overhead model of the committed cell, whose layout confirmed it (1549.5 um2 estimated against the 1555.5 um2 that sign-off measures on its GDS). Symmetric diffusors are that cell; none of the other five scheme cells has a layout, and each of their areas says so." \
         "" \
         "The [dict get $facts runs] runs at the pick's conditions were made with \`[dict get $facts command]\` on commit [dict get $facts commit] $state, [dict get $facts jobs] at once, in [format %.0f [dict get $facts seconds]] s, with the ratio sweep's dc bench over +/-250 mV in 0.1 mV steps. Their figures are in \`[dict get $facts bias_table]\`, and the lines below in \`[dict get $facts table]\`."]
     foreach variant {plain vcm} {
@@ -487,7 +487,7 @@ proc ::amiflatgm::topocheck::format_report {lines bias facts} {
                 }
             }
             lappend out [format "| %s | %s | %s | %s | %s | %s | %s |" [dict get $line target] [dict get $line pick] \
-                [text [dict get $line area] "%.1f (estimate)" -] \
+                [area_text [dict get $line pick] [dict get $line area]] \
                 [text [expr {$worst eq "" ? "" : [dict get $worst band_mv]}] %.2f -] \
                 [expr {$worst eq "" ? "-" : [dict get $worst corner]}] \
                 [expr {[dict get $line verdict] eq "pass" ? "pass" : "**fail**: [join [dict get $line reasons] {; }]"}] \
@@ -552,4 +552,15 @@ proc ::amiflatgm::topocheck::text {value format none} {
         return $none
     }
     return [format $format $value]
+}
+
+# Area of a pick as the report gives it, saying where it comes from
+proc ::amiflatgm::topocheck::area_text {scheme area} {
+    if {$area eq ""} {
+        return -
+    }
+    if {$scheme eq "symmetric_diffusors"} {
+        return [format "%.1f (estimate; the committed cell's layout measures 1555.5)" $area]
+    }
+    return [format "%.1f (estimate from the committed cell's row and overhead model; no layout)" $area]
 }
