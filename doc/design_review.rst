@@ -292,7 +292,7 @@ model changed.
        hold, a refusal for bias shown by a tail node, a collapse or a miss
        and one that the circuit does not show, tables missing, garbled,
        short of a corner or with a corner twice), ``topology-area-1`` and
-       ``topology-tsv-*``. ``make topology-check`` on commit e5e673a:
+       ``topology-tsv-*``. ``make topology-check`` on commit c57b8c2:
        without ``--vcm`` every pick of the ten targets meets it at all five
        corners (basic_pair at 15 and 20 mV with 22.60 mV at ss_cold,
        symmetric_diffusors from 25 to 45 mV with 45.50 mV, three_pairs from

@@ -110,7 +110,7 @@ The least area is symmetric diffusors. The diffusor schemes are drawn with an ev
 
 `make topology-check` (`amiflatgm topology-check`, outside CI) holds each pick of `amiflatgm topology` against the scheme cells on transistors, at the one-sided targets of 15 to 60 mV in 5 mV steps (MMGR 0.9), once without `--vcm` and once with `--vcm 0.9`. It reads the measured bands of the scheme study (`doc/schemes.tsv`) with the specification's band definition. The pick must meet its target at all five corners. A scheme refused on range must miss the target at some corner. A scheme refused for its bias runs at the pick's conditions, with the inputs at vdd/2 and no control voltage (diode degeneration at vdd/2, the single diffusor with its gate on vdd), and must show the refusal at some corner: a tail node under 4 Ut, a band that misses the target, or a band under half of its own. The same runs move the single diffusor's gate 25 and 50 mV either side of the input common mode. The report is `doc/topology.md`, with one line a target in `doc/topology.tsv` and the runs' figures in `doc/topology_runs.tsv`. A target whose check fails stands in `signoff/pending` as `amiflatgm:topology:TARGET`, and the command exits 1 when one is not listed. `amiflatgm topology --format tsv` prints the choice as tab-separated lines for scripts.
 
-In the check of commit e5e673a every pick without `--vcm` met its target. With `--vcm 0.9` the single diffusor is the pick from 50 mV, and on transistors it reaches 53.10 mV at ss, -20 C, 1.62 V against the closed form's 98.87 mV, so the targets of 55 and 60 mV fail. `tests/topocheck.test` holds the judgement to hand cases and the committed report to the pending list.
+In the check of commit c57b8c2 every pick without `--vcm` met its target. With `--vcm 0.9` the single diffusor is the pick from 50 mV, and on transistors it reaches 53.10 mV at ss, -20 C, 1.62 V against the closed form's 98.87 mV, so the targets of 55 and 60 mV fail. `tests/topocheck.test` holds the judgement to hand cases and the committed report to the pending list.
 
 ## Scheme cells
 

@@ -5,39 +5,39 @@ This report holds each choice of `amiflatgm topology` against the scheme cells o
 
 The pick must meet its target at all five corners. Each scheme that the tool refused is held to the reason it was refused. A scheme refused on range must miss the target at some corner. A scheme refused for its bias must show that refusal on transistors at the pick's conditions, with the inputs at vdd/2 and no control voltage: diode degeneration runs at vdd/2 instead of its raised common mode, and the single diffusor with its gate on vdd, the one voltage a block without a control input has to turn its diffusor on. It shows its refusal at some corner with a tail node under 4 Ut, a band that misses the target, or a band that collapses to under half of its band at its own conditions at the same corner. Its figures at its own conditions are given beside and judge nothing. A scheme that meets the target but is larger than the pick is not judged.
 
-Every area is the scheme cell's estimate from the row and overhead model of the committed cell, whose layout confirmed it (1549.5 um2 estimated against the 1555.5 um2 that sign-off measures on its GDS). None of the other five scheme cells has a layout.
+Every area is the scheme cell's estimate from the row and overhead model of the committed cell, whose layout confirmed it (1549.5 um2 estimated against the 1555.5 um2 that sign-off measures on its GDS). Symmetric diffusors are that cell; none of the other five scheme cells has a layout, and each of their areas says so.
 
-The 30 runs at the pick's conditions were made with `amiflatgm topology-check` on commit e5e673a with a clean tree, 1 at once, in 145 s, with the ratio sweep's dc bench over +/-250 mV in 0.1 mV steps. Their figures are in `topology_runs.tsv`, and the lines below in `topology.tsv`.
+The 30 runs at the pick's conditions were made with `amiflatgm topology-check` on commit c57b8c2 with a clean tree, 1 at once, in 147 s, with the ratio sweep's dc bench over +/-250 mV in 0.1 mV steps. Their figures are in `topology_runs.tsv`, and the lines below in `topology.tsv`.
 
 ## Without --vcm
 
 | Target (mV) | Pick | Area (um2) | Worst band (mV) | Corner | Verdict | Refused schemes and what the circuit showed |
 |---|---|---|---|---|---|---|
-| 15 | basic_pair | 1443.7 (estimate) | 22.60 | ss_cold | pass | diode_degeneration: refused, tail node at -157 mV at 1.62 V, ss, -20 C; shown at vdd2: tail node under 4 Ut at tt, ss_cold, ss_hot, ff_cold, ff_hot, least 0.2 mV (4 Ut is 87.3 mV) at ss_cold; at its own conditions band 51.50 mV at ff_cold<br>single_diffusor: refused, needs a common-mode control voltage; shown at gate_vdd: band collapsed to 25.50 mV from 63.80 mV at its own conditions at tt; at its own conditions band 53.10 mV at ss_cold |
-| 20 | basic_pair | 1443.7 (estimate) | 22.60 | ss_cold | pass | diode_degeneration: refused, tail node at -157 mV at 1.62 V, ss, -20 C; shown at vdd2: tail node under 4 Ut at tt, ss_cold, ss_hot, ff_cold, ff_hot, least 0.2 mV (4 Ut is 87.3 mV) at ss_cold; at its own conditions band 51.50 mV at ff_cold<br>single_diffusor: refused, needs a common-mode control voltage; shown at gate_vdd: band collapsed to 25.50 mV from 63.80 mV at its own conditions at tt; at its own conditions band 53.10 mV at ss_cold |
-| 25 | symmetric_diffusors | 1549.5 (estimate) | 45.50 | ss_cold | pass | basic_pair: refused on range, misses at ss_cold, ff_cold: band 22.60 mV at ss_cold<br>diode_degeneration: refused, tail node at -157 mV at 1.62 V, ss, -20 C; shown at vdd2: tail node under 4 Ut at tt, ss_cold, ss_hot, ff_cold, ff_hot, least 0.2 mV (4 Ut is 87.3 mV) at ss_cold; at its own conditions band 51.50 mV at ff_cold<br>single_diffusor: refused, needs a common-mode control voltage; shown at gate_vdd: band 21.20 mV at ss_cold misses the target, band collapsed to 25.50 mV from 63.80 mV at its own conditions at tt; at its own conditions band 53.10 mV at ss_cold |
-| 30 | symmetric_diffusors | 1549.5 (estimate) | 45.50 | ss_cold | pass | basic_pair: refused on range, misses at tt, ss_cold, ff_cold: band 22.60 mV at ss_cold<br>diode_degeneration: refused, tail node at -157 mV at 1.62 V, ss, -20 C; shown at vdd2: tail node under 4 Ut at tt, ss_cold, ss_hot, ff_cold, ff_hot, least 0.2 mV (4 Ut is 87.3 mV) at ss_cold; at its own conditions band 51.50 mV at ff_cold<br>single_diffusor: refused, needs a common-mode control voltage; shown at gate_vdd: band 21.20 mV at ss_cold misses the target, band collapsed to 25.50 mV from 63.80 mV at its own conditions at tt; at its own conditions band 53.10 mV at ss_cold |
-| 35 | symmetric_diffusors | 1549.5 (estimate) | 45.50 | ss_cold | pass | basic_pair: refused on range, misses at tt, ss_cold, ss_hot, ff_cold, ff_hot: band 22.60 mV at ss_cold<br>diode_degeneration: refused, tail node at -157 mV at 1.62 V, ss, -20 C; shown at vdd2: tail node under 4 Ut at tt, ss_cold, ss_hot, ff_cold, ff_hot, least 0.2 mV (4 Ut is 87.3 mV) at ss_cold; at its own conditions band 51.50 mV at ff_cold<br>single_diffusor: refused, needs a common-mode control voltage; shown at gate_vdd: band 21.20 mV at ss_cold misses the target, band collapsed to 25.50 mV from 63.80 mV at its own conditions at tt; at its own conditions band 53.10 mV at ss_cold |
-| 40 | symmetric_diffusors | 1549.5 (estimate) | 45.50 | ss_cold | pass | basic_pair: refused on range, misses at tt, ss_cold, ss_hot, ff_cold, ff_hot: band 22.60 mV at ss_cold<br>diode_degeneration: refused, tail node at -157 mV at 1.62 V, ss, -20 C; shown at vdd2: tail node under 4 Ut at tt, ss_cold, ss_hot, ff_cold, ff_hot, least 0.2 mV (4 Ut is 87.3 mV) at ss_cold; at its own conditions band 51.50 mV at ff_cold<br>single_diffusor: refused, needs a common-mode control voltage; shown at gate_vdd: band 21.20 mV at ss_cold misses the target, band collapsed to 25.50 mV from 63.80 mV at its own conditions at tt; at its own conditions band 53.10 mV at ss_cold |
-| 45 | symmetric_diffusors | 1549.5 (estimate) | 45.50 | ss_cold | pass | basic_pair: refused on range, misses at tt, ss_cold, ss_hot, ff_cold, ff_hot: band 22.60 mV at ss_cold<br>diode_degeneration: refused, tail node at -157 mV at 1.62 V, ss, -20 C; shown at vdd2: tail node under 4 Ut at tt, ss_cold, ss_hot, ff_cold, ff_hot, least 0.2 mV (4 Ut is 87.3 mV) at ss_cold; at its own conditions band 51.50 mV at ff_cold<br>single_diffusor: refused, needs a common-mode control voltage; shown at gate_vdd: band 21.20 mV at ss_cold misses the target, band collapsed to 25.50 mV from 63.80 mV at its own conditions at tt; at its own conditions band 53.10 mV at ss_cold |
-| 50 | three_pairs | 7020.6 (estimate) | 72.00 | ff_cold | pass | basic_pair: refused on range, misses at tt, ss_cold, ss_hot, ff_cold, ff_hot: band 22.60 mV at ss_cold<br>diode_degeneration: refused, tail node at -157 mV at 1.62 V, ss, -20 C; shown at vdd2: tail node under 4 Ut at tt, ss_cold, ss_hot, ff_cold, ff_hot, least 0.2 mV (4 Ut is 87.3 mV) at ss_cold; at its own conditions band 51.50 mV at ff_cold<br>single_diffusor: refused, needs a common-mode control voltage; shown at gate_vdd: band 21.20 mV at ss_cold misses the target, band collapsed to 25.50 mV from 63.80 mV at its own conditions at tt; at its own conditions band 53.10 mV at ss_cold<br>symmetric_diffusors: refused on range, misses at ss_cold, ff_cold: band 45.50 mV at ss_cold<br>two_pairs: refused on range, misses at ss_cold, ff_cold: band 46.40 mV at ss_cold |
-| 55 | three_pairs | 7020.6 (estimate) | 72.00 | ff_cold | pass | basic_pair: refused on range, misses at tt, ss_cold, ss_hot, ff_cold, ff_hot: band 22.60 mV at ss_cold<br>diode_degeneration: refused, tail node at -157 mV at 1.62 V, ss, -20 C; shown at vdd2: tail node under 4 Ut at tt, ss_cold, ss_hot, ff_cold, ff_hot, least 0.2 mV (4 Ut is 87.3 mV) at ss_cold; at its own conditions band 51.50 mV at ff_cold<br>single_diffusor: refused, needs a common-mode control voltage; shown at gate_vdd: band 21.20 mV at ss_cold misses the target, band collapsed to 25.50 mV from 63.80 mV at its own conditions at tt; at its own conditions band 53.10 mV at ss_cold<br>symmetric_diffusors: refused on range, misses at tt, ss_cold, ff_cold: band 45.50 mV at ss_cold<br>two_pairs: refused on range, misses at tt, ss_cold, ff_cold: band 46.40 mV at ss_cold |
-| 60 | three_pairs | 7020.6 (estimate) | 72.00 | ff_cold | pass | basic_pair: refused on range, misses at tt, ss_cold, ss_hot, ff_cold, ff_hot: band 22.60 mV at ss_cold<br>diode_degeneration: refused, tail node at -157 mV at 1.62 V, ss, -20 C; shown at vdd2: tail node under 4 Ut at tt, ss_cold, ss_hot, ff_cold, ff_hot, least 0.2 mV (4 Ut is 87.3 mV) at ss_cold; at its own conditions band 51.50 mV at ff_cold<br>single_diffusor: refused, needs a common-mode control voltage; shown at gate_vdd: band 21.20 mV at ss_cold misses the target, band collapsed to 25.50 mV from 63.80 mV at its own conditions at tt; at its own conditions band 53.10 mV at ss_cold<br>symmetric_diffusors: refused on range, misses at tt, ss_cold, ff_cold: band 45.50 mV at ss_cold<br>two_pairs: refused on range, misses at tt, ss_cold, ff_cold: band 46.40 mV at ss_cold |
+| 15 | basic_pair | 1443.7 (estimate from the committed cell's row and overhead model; no layout) | 22.60 | ss_cold | pass | diode_degeneration: refused, tail node at -157 mV at 1.62 V, ss, -20 C; shown at vdd2: tail node under 4 Ut at tt, ss_cold, ss_hot, ff_cold, ff_hot, least 0.2 mV (4 Ut is 87.3 mV) at ss_cold; at its own conditions band 51.50 mV at ff_cold<br>single_diffusor: refused, needs a common-mode control voltage; shown at gate_vdd: band collapsed to 25.50 mV from 63.80 mV at its own conditions at tt; at its own conditions band 53.10 mV at ss_cold |
+| 20 | basic_pair | 1443.7 (estimate from the committed cell's row and overhead model; no layout) | 22.60 | ss_cold | pass | diode_degeneration: refused, tail node at -157 mV at 1.62 V, ss, -20 C; shown at vdd2: tail node under 4 Ut at tt, ss_cold, ss_hot, ff_cold, ff_hot, least 0.2 mV (4 Ut is 87.3 mV) at ss_cold; at its own conditions band 51.50 mV at ff_cold<br>single_diffusor: refused, needs a common-mode control voltage; shown at gate_vdd: band collapsed to 25.50 mV from 63.80 mV at its own conditions at tt; at its own conditions band 53.10 mV at ss_cold |
+| 25 | symmetric_diffusors | 1549.5 (estimate; the committed cell's layout measures 1555.5) | 45.50 | ss_cold | pass | basic_pair: refused on range, misses at ss_cold, ff_cold: band 22.60 mV at ss_cold<br>diode_degeneration: refused, tail node at -157 mV at 1.62 V, ss, -20 C; shown at vdd2: tail node under 4 Ut at tt, ss_cold, ss_hot, ff_cold, ff_hot, least 0.2 mV (4 Ut is 87.3 mV) at ss_cold; at its own conditions band 51.50 mV at ff_cold<br>single_diffusor: refused, needs a common-mode control voltage; shown at gate_vdd: band 21.20 mV at ss_cold misses the target, band collapsed to 25.50 mV from 63.80 mV at its own conditions at tt; at its own conditions band 53.10 mV at ss_cold |
+| 30 | symmetric_diffusors | 1549.5 (estimate; the committed cell's layout measures 1555.5) | 45.50 | ss_cold | pass | basic_pair: refused on range, misses at tt, ss_cold, ff_cold: band 22.60 mV at ss_cold<br>diode_degeneration: refused, tail node at -157 mV at 1.62 V, ss, -20 C; shown at vdd2: tail node under 4 Ut at tt, ss_cold, ss_hot, ff_cold, ff_hot, least 0.2 mV (4 Ut is 87.3 mV) at ss_cold; at its own conditions band 51.50 mV at ff_cold<br>single_diffusor: refused, needs a common-mode control voltage; shown at gate_vdd: band 21.20 mV at ss_cold misses the target, band collapsed to 25.50 mV from 63.80 mV at its own conditions at tt; at its own conditions band 53.10 mV at ss_cold |
+| 35 | symmetric_diffusors | 1549.5 (estimate; the committed cell's layout measures 1555.5) | 45.50 | ss_cold | pass | basic_pair: refused on range, misses at tt, ss_cold, ss_hot, ff_cold, ff_hot: band 22.60 mV at ss_cold<br>diode_degeneration: refused, tail node at -157 mV at 1.62 V, ss, -20 C; shown at vdd2: tail node under 4 Ut at tt, ss_cold, ss_hot, ff_cold, ff_hot, least 0.2 mV (4 Ut is 87.3 mV) at ss_cold; at its own conditions band 51.50 mV at ff_cold<br>single_diffusor: refused, needs a common-mode control voltage; shown at gate_vdd: band 21.20 mV at ss_cold misses the target, band collapsed to 25.50 mV from 63.80 mV at its own conditions at tt; at its own conditions band 53.10 mV at ss_cold |
+| 40 | symmetric_diffusors | 1549.5 (estimate; the committed cell's layout measures 1555.5) | 45.50 | ss_cold | pass | basic_pair: refused on range, misses at tt, ss_cold, ss_hot, ff_cold, ff_hot: band 22.60 mV at ss_cold<br>diode_degeneration: refused, tail node at -157 mV at 1.62 V, ss, -20 C; shown at vdd2: tail node under 4 Ut at tt, ss_cold, ss_hot, ff_cold, ff_hot, least 0.2 mV (4 Ut is 87.3 mV) at ss_cold; at its own conditions band 51.50 mV at ff_cold<br>single_diffusor: refused, needs a common-mode control voltage; shown at gate_vdd: band 21.20 mV at ss_cold misses the target, band collapsed to 25.50 mV from 63.80 mV at its own conditions at tt; at its own conditions band 53.10 mV at ss_cold |
+| 45 | symmetric_diffusors | 1549.5 (estimate; the committed cell's layout measures 1555.5) | 45.50 | ss_cold | pass | basic_pair: refused on range, misses at tt, ss_cold, ss_hot, ff_cold, ff_hot: band 22.60 mV at ss_cold<br>diode_degeneration: refused, tail node at -157 mV at 1.62 V, ss, -20 C; shown at vdd2: tail node under 4 Ut at tt, ss_cold, ss_hot, ff_cold, ff_hot, least 0.2 mV (4 Ut is 87.3 mV) at ss_cold; at its own conditions band 51.50 mV at ff_cold<br>single_diffusor: refused, needs a common-mode control voltage; shown at gate_vdd: band 21.20 mV at ss_cold misses the target, band collapsed to 25.50 mV from 63.80 mV at its own conditions at tt; at its own conditions band 53.10 mV at ss_cold |
+| 50 | three_pairs | 7020.6 (estimate from the committed cell's row and overhead model; no layout) | 72.00 | ff_cold | pass | basic_pair: refused on range, misses at tt, ss_cold, ss_hot, ff_cold, ff_hot: band 22.60 mV at ss_cold<br>diode_degeneration: refused, tail node at -157 mV at 1.62 V, ss, -20 C; shown at vdd2: tail node under 4 Ut at tt, ss_cold, ss_hot, ff_cold, ff_hot, least 0.2 mV (4 Ut is 87.3 mV) at ss_cold; at its own conditions band 51.50 mV at ff_cold<br>single_diffusor: refused, needs a common-mode control voltage; shown at gate_vdd: band 21.20 mV at ss_cold misses the target, band collapsed to 25.50 mV from 63.80 mV at its own conditions at tt; at its own conditions band 53.10 mV at ss_cold<br>symmetric_diffusors: refused on range, misses at ss_cold, ff_cold: band 45.50 mV at ss_cold<br>two_pairs: refused on range, misses at ss_cold, ff_cold: band 46.40 mV at ss_cold |
+| 55 | three_pairs | 7020.6 (estimate from the committed cell's row and overhead model; no layout) | 72.00 | ff_cold | pass | basic_pair: refused on range, misses at tt, ss_cold, ss_hot, ff_cold, ff_hot: band 22.60 mV at ss_cold<br>diode_degeneration: refused, tail node at -157 mV at 1.62 V, ss, -20 C; shown at vdd2: tail node under 4 Ut at tt, ss_cold, ss_hot, ff_cold, ff_hot, least 0.2 mV (4 Ut is 87.3 mV) at ss_cold; at its own conditions band 51.50 mV at ff_cold<br>single_diffusor: refused, needs a common-mode control voltage; shown at gate_vdd: band 21.20 mV at ss_cold misses the target, band collapsed to 25.50 mV from 63.80 mV at its own conditions at tt; at its own conditions band 53.10 mV at ss_cold<br>symmetric_diffusors: refused on range, misses at tt, ss_cold, ff_cold: band 45.50 mV at ss_cold<br>two_pairs: refused on range, misses at tt, ss_cold, ff_cold: band 46.40 mV at ss_cold |
+| 60 | three_pairs | 7020.6 (estimate from the committed cell's row and overhead model; no layout) | 72.00 | ff_cold | pass | basic_pair: refused on range, misses at tt, ss_cold, ss_hot, ff_cold, ff_hot: band 22.60 mV at ss_cold<br>diode_degeneration: refused, tail node at -157 mV at 1.62 V, ss, -20 C; shown at vdd2: tail node under 4 Ut at tt, ss_cold, ss_hot, ff_cold, ff_hot, least 0.2 mV (4 Ut is 87.3 mV) at ss_cold; at its own conditions band 51.50 mV at ff_cold<br>single_diffusor: refused, needs a common-mode control voltage; shown at gate_vdd: band 21.20 mV at ss_cold misses the target, band collapsed to 25.50 mV from 63.80 mV at its own conditions at tt; at its own conditions band 53.10 mV at ss_cold<br>symmetric_diffusors: refused on range, misses at tt, ss_cold, ff_cold: band 45.50 mV at ss_cold<br>two_pairs: refused on range, misses at tt, ss_cold, ff_cold: band 46.40 mV at ss_cold |
 
 ## With --vcm 0.9
 
 | Target (mV) | Pick | Area (um2) | Worst band (mV) | Corner | Verdict | Refused schemes and what the circuit showed |
 |---|---|---|---|---|---|---|
-| 15 | basic_pair | 1443.7 (estimate) | 22.60 | ss_cold | pass | diode_degeneration: refused, tail node at -157 mV at 1.62 V, ss, -20 C; shown at vdd2: tail node under 4 Ut at tt, ss_cold, ss_hot, ff_cold, ff_hot, least 0.2 mV (4 Ut is 87.3 mV) at ss_cold; at its own conditions band 51.50 mV at ff_cold |
-| 20 | basic_pair | 1443.7 (estimate) | 22.60 | ss_cold | pass | diode_degeneration: refused, tail node at -157 mV at 1.62 V, ss, -20 C; shown at vdd2: tail node under 4 Ut at tt, ss_cold, ss_hot, ff_cold, ff_hot, least 0.2 mV (4 Ut is 87.3 mV) at ss_cold; at its own conditions band 51.50 mV at ff_cold |
-| 25 | symmetric_diffusors | 1549.5 (estimate) | 45.50 | ss_cold | pass | basic_pair: refused on range, misses at ss_cold, ff_cold: band 22.60 mV at ss_cold<br>diode_degeneration: refused, tail node at -157 mV at 1.62 V, ss, -20 C; shown at vdd2: tail node under 4 Ut at tt, ss_cold, ss_hot, ff_cold, ff_hot, least 0.2 mV (4 Ut is 87.3 mV) at ss_cold; at its own conditions band 51.50 mV at ff_cold |
-| 30 | symmetric_diffusors | 1549.5 (estimate) | 45.50 | ss_cold | pass | basic_pair: refused on range, misses at tt, ss_cold, ff_cold: band 22.60 mV at ss_cold<br>diode_degeneration: refused, tail node at -157 mV at 1.62 V, ss, -20 C; shown at vdd2: tail node under 4 Ut at tt, ss_cold, ss_hot, ff_cold, ff_hot, least 0.2 mV (4 Ut is 87.3 mV) at ss_cold; at its own conditions band 51.50 mV at ff_cold |
-| 35 | symmetric_diffusors | 1549.5 (estimate) | 45.50 | ss_cold | pass | basic_pair: refused on range, misses at tt, ss_cold, ss_hot, ff_cold, ff_hot: band 22.60 mV at ss_cold<br>diode_degeneration: refused, tail node at -157 mV at 1.62 V, ss, -20 C; shown at vdd2: tail node under 4 Ut at tt, ss_cold, ss_hot, ff_cold, ff_hot, least 0.2 mV (4 Ut is 87.3 mV) at ss_cold; at its own conditions band 51.50 mV at ff_cold |
-| 40 | symmetric_diffusors | 1549.5 (estimate) | 45.50 | ss_cold | pass | basic_pair: refused on range, misses at tt, ss_cold, ss_hot, ff_cold, ff_hot: band 22.60 mV at ss_cold<br>diode_degeneration: refused, tail node at -157 mV at 1.62 V, ss, -20 C; shown at vdd2: tail node under 4 Ut at tt, ss_cold, ss_hot, ff_cold, ff_hot, least 0.2 mV (4 Ut is 87.3 mV) at ss_cold; at its own conditions band 51.50 mV at ff_cold |
-| 45 | symmetric_diffusors | 1549.5 (estimate) | 45.50 | ss_cold | pass | basic_pair: refused on range, misses at tt, ss_cold, ss_hot, ff_cold, ff_hot: band 22.60 mV at ss_cold<br>diode_degeneration: refused, tail node at -157 mV at 1.62 V, ss, -20 C; shown at vdd2: tail node under 4 Ut at tt, ss_cold, ss_hot, ff_cold, ff_hot, least 0.2 mV (4 Ut is 87.3 mV) at ss_cold; at its own conditions band 51.50 mV at ff_cold |
-| 50 | single_diffusor | 2050.5 (estimate) | 53.10 | ss_cold | pass | basic_pair: refused on range, misses at tt, ss_cold, ss_hot, ff_cold, ff_hot: band 22.60 mV at ss_cold<br>diode_degeneration: refused, tail node at -157 mV at 1.62 V, ss, -20 C; shown at vdd2: tail node under 4 Ut at tt, ss_cold, ss_hot, ff_cold, ff_hot, least 0.2 mV (4 Ut is 87.3 mV) at ss_cold; at its own conditions band 51.50 mV at ff_cold<br>symmetric_diffusors: refused on range, misses at ss_cold, ff_cold: band 45.50 mV at ss_cold<br>two_pairs: refused on range, misses at ss_cold, ff_cold: band 46.40 mV at ss_cold |
-| 55 | single_diffusor | 2050.5 (estimate) | 53.10 | ss_cold | **fail**: the pick single_diffusor misses +/-55 mV at ss_cold | basic_pair: refused on range, misses at tt, ss_cold, ss_hot, ff_cold, ff_hot: band 22.60 mV at ss_cold<br>diode_degeneration: refused, tail node at -157 mV at 1.62 V, ss, -20 C; shown at vdd2: tail node under 4 Ut at tt, ss_cold, ss_hot, ff_cold, ff_hot, least 0.2 mV (4 Ut is 87.3 mV) at ss_cold; at its own conditions band 51.50 mV at ff_cold<br>symmetric_diffusors: refused on range, misses at tt, ss_cold, ff_cold: band 45.50 mV at ss_cold<br>two_pairs: refused on range, misses at tt, ss_cold, ff_cold: band 46.40 mV at ss_cold |
-| 60 | single_diffusor | 2050.5 (estimate) | 53.10 | ss_cold | **fail**: the pick single_diffusor misses +/-60 mV at ss_cold, ff_cold | basic_pair: refused on range, misses at tt, ss_cold, ss_hot, ff_cold, ff_hot: band 22.60 mV at ss_cold<br>diode_degeneration: refused, tail node at -157 mV at 1.62 V, ss, -20 C; shown at vdd2: tail node under 4 Ut at tt, ss_cold, ss_hot, ff_cold, ff_hot, least 0.2 mV (4 Ut is 87.3 mV) at ss_cold; at its own conditions band 51.50 mV at ff_cold<br>symmetric_diffusors: refused on range, misses at tt, ss_cold, ff_cold: band 45.50 mV at ss_cold<br>two_pairs: refused on range, misses at tt, ss_cold, ff_cold: band 46.40 mV at ss_cold |
+| 15 | basic_pair | 1443.7 (estimate from the committed cell's row and overhead model; no layout) | 22.60 | ss_cold | pass | diode_degeneration: refused, tail node at -157 mV at 1.62 V, ss, -20 C; shown at vdd2: tail node under 4 Ut at tt, ss_cold, ss_hot, ff_cold, ff_hot, least 0.2 mV (4 Ut is 87.3 mV) at ss_cold; at its own conditions band 51.50 mV at ff_cold |
+| 20 | basic_pair | 1443.7 (estimate from the committed cell's row and overhead model; no layout) | 22.60 | ss_cold | pass | diode_degeneration: refused, tail node at -157 mV at 1.62 V, ss, -20 C; shown at vdd2: tail node under 4 Ut at tt, ss_cold, ss_hot, ff_cold, ff_hot, least 0.2 mV (4 Ut is 87.3 mV) at ss_cold; at its own conditions band 51.50 mV at ff_cold |
+| 25 | symmetric_diffusors | 1549.5 (estimate; the committed cell's layout measures 1555.5) | 45.50 | ss_cold | pass | basic_pair: refused on range, misses at ss_cold, ff_cold: band 22.60 mV at ss_cold<br>diode_degeneration: refused, tail node at -157 mV at 1.62 V, ss, -20 C; shown at vdd2: tail node under 4 Ut at tt, ss_cold, ss_hot, ff_cold, ff_hot, least 0.2 mV (4 Ut is 87.3 mV) at ss_cold; at its own conditions band 51.50 mV at ff_cold |
+| 30 | symmetric_diffusors | 1549.5 (estimate; the committed cell's layout measures 1555.5) | 45.50 | ss_cold | pass | basic_pair: refused on range, misses at tt, ss_cold, ff_cold: band 22.60 mV at ss_cold<br>diode_degeneration: refused, tail node at -157 mV at 1.62 V, ss, -20 C; shown at vdd2: tail node under 4 Ut at tt, ss_cold, ss_hot, ff_cold, ff_hot, least 0.2 mV (4 Ut is 87.3 mV) at ss_cold; at its own conditions band 51.50 mV at ff_cold |
+| 35 | symmetric_diffusors | 1549.5 (estimate; the committed cell's layout measures 1555.5) | 45.50 | ss_cold | pass | basic_pair: refused on range, misses at tt, ss_cold, ss_hot, ff_cold, ff_hot: band 22.60 mV at ss_cold<br>diode_degeneration: refused, tail node at -157 mV at 1.62 V, ss, -20 C; shown at vdd2: tail node under 4 Ut at tt, ss_cold, ss_hot, ff_cold, ff_hot, least 0.2 mV (4 Ut is 87.3 mV) at ss_cold; at its own conditions band 51.50 mV at ff_cold |
+| 40 | symmetric_diffusors | 1549.5 (estimate; the committed cell's layout measures 1555.5) | 45.50 | ss_cold | pass | basic_pair: refused on range, misses at tt, ss_cold, ss_hot, ff_cold, ff_hot: band 22.60 mV at ss_cold<br>diode_degeneration: refused, tail node at -157 mV at 1.62 V, ss, -20 C; shown at vdd2: tail node under 4 Ut at tt, ss_cold, ss_hot, ff_cold, ff_hot, least 0.2 mV (4 Ut is 87.3 mV) at ss_cold; at its own conditions band 51.50 mV at ff_cold |
+| 45 | symmetric_diffusors | 1549.5 (estimate; the committed cell's layout measures 1555.5) | 45.50 | ss_cold | pass | basic_pair: refused on range, misses at tt, ss_cold, ss_hot, ff_cold, ff_hot: band 22.60 mV at ss_cold<br>diode_degeneration: refused, tail node at -157 mV at 1.62 V, ss, -20 C; shown at vdd2: tail node under 4 Ut at tt, ss_cold, ss_hot, ff_cold, ff_hot, least 0.2 mV (4 Ut is 87.3 mV) at ss_cold; at its own conditions band 51.50 mV at ff_cold |
+| 50 | single_diffusor | 2050.5 (estimate from the committed cell's row and overhead model; no layout) | 53.10 | ss_cold | pass | basic_pair: refused on range, misses at tt, ss_cold, ss_hot, ff_cold, ff_hot: band 22.60 mV at ss_cold<br>diode_degeneration: refused, tail node at -157 mV at 1.62 V, ss, -20 C; shown at vdd2: tail node under 4 Ut at tt, ss_cold, ss_hot, ff_cold, ff_hot, least 0.2 mV (4 Ut is 87.3 mV) at ss_cold; at its own conditions band 51.50 mV at ff_cold<br>symmetric_diffusors: refused on range, misses at ss_cold, ff_cold: band 45.50 mV at ss_cold<br>two_pairs: refused on range, misses at ss_cold, ff_cold: band 46.40 mV at ss_cold |
+| 55 | single_diffusor | 2050.5 (estimate from the committed cell's row and overhead model; no layout) | 53.10 | ss_cold | **fail**: the pick single_diffusor misses +/-55 mV at ss_cold | basic_pair: refused on range, misses at tt, ss_cold, ss_hot, ff_cold, ff_hot: band 22.60 mV at ss_cold<br>diode_degeneration: refused, tail node at -157 mV at 1.62 V, ss, -20 C; shown at vdd2: tail node under 4 Ut at tt, ss_cold, ss_hot, ff_cold, ff_hot, least 0.2 mV (4 Ut is 87.3 mV) at ss_cold; at its own conditions band 51.50 mV at ff_cold<br>symmetric_diffusors: refused on range, misses at tt, ss_cold, ff_cold: band 45.50 mV at ss_cold<br>two_pairs: refused on range, misses at tt, ss_cold, ff_cold: band 46.40 mV at ss_cold |
+| 60 | single_diffusor | 2050.5 (estimate from the committed cell's row and overhead model; no layout) | 53.10 | ss_cold | **fail**: the pick single_diffusor misses +/-60 mV at ss_cold, ff_cold | basic_pair: refused on range, misses at tt, ss_cold, ss_hot, ff_cold, ff_hot: band 22.60 mV at ss_cold<br>diode_degeneration: refused, tail node at -157 mV at 1.62 V, ss, -20 C; shown at vdd2: tail node under 4 Ut at tt, ss_cold, ss_hot, ff_cold, ff_hot, least 0.2 mV (4 Ut is 87.3 mV) at ss_cold; at its own conditions band 51.50 mV at ff_cold<br>symmetric_diffusors: refused on range, misses at tt, ss_cold, ff_cold: band 45.50 mV at ss_cold<br>two_pairs: refused on range, misses at tt, ss_cold, ff_cold: band 46.40 mV at ss_cold |
 
 ## The single diffusor with its gate off the input common mode
 
