@@ -520,26 +520,14 @@ proc ::amiflatgm::topocheck::format_report {lines bias facts} {
 
 # First line of a file
 proc ::amiflatgm::topocheck::first_line {path} {
-    if {![file readable $path]} {
-        return -code error "$path is missing"
-    }
-    set channel [open $path]
-    set line [gets $channel]
-    close $channel
-    return $line
+    lindex [::amiflatgm::crossings::lines_of $path "$path is missing"] 0
 }
 
 # Targets of the amiflatgm:topology rows of a pending list
 proc ::amiflatgm::topocheck::pending_rows {path} {
-    if {![file readable $path]} {
-        return -code error "pending list $path is missing"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
     set result {}
-    foreach line [split $text \n] {
-        if {[regexp {^amiflatgm:topology:(\S+)\s+\S} $line -> target]} {
+    foreach key [::amiflatgm::crossings::pending_keys $path] {
+        if {[regexp {^amiflatgm:topology:(\S+)$} $key -> target]} {
             lappend result $target
         }
     }
