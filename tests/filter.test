@@ -173,5 +173,68 @@ test filter-views-2 {the committed views equal a fresh sizing} -body {
     }
 } -result {1 1 1 1}
 
+# The trim array
+
+set trim_point [::amiflatgm::point::lookup [::amiflatgm::point::read_table [file join benches fit point.tsv]] tt 27]
+
+test trim-width-1 {the array's widths and their widest step, by hand on two bits} -body {
+    # Fixed 2 units and bits of 0.5 and 1 units give widths 2, 2.5, 3 and 3.5;
+    # the widest step of 1/width is 1/2 - 1/2.5 = 0.1
+    set weights [dict create fixed 2 bits {0.5 1.0}]
+    list [lmap code {0 1 2 3} {::amiflatgm::filter::array_width $weights $code}] \
+        [format %.6f [::amiflatgm::filter::widest_gap $weights]]
+} -result {{2.0 2.5 3.0 3.5} 0.100000}
+
+test trim-width-2 {bit k of n is a stack of 2^(n-1-k) units, with the point table's weights} -body {
+    set weights [::amiflatgm::filter::branch_weights $trim_point 5 3]
+    list [dict get $weights fixed] [expr {[lrange [dict get $weights bits] 0 3] eq [list [dict get $trim_point stack_16] \
+        [dict get $trim_point stack_8] [dict get $trim_point stack_4] [dict get $trim_point stack_2]]}] [lindex [dict get $weights bits] end] \
+        [catch {::amiflatgm::filter::branch_weights $trim_point 6 3} message] $message
+} -result {3 1 1.0 1 {the operating point gives no weight for a stack of 32 units}}
+
+test trim-array-1 {the array covers its range in steps of at most 4 % of Ib, by hand at both ends} -body {
+    set array [::amiflatgm::filter::trim_array 0.84 1.26 $trim_point 20e-9]
+    set weights [dict get $array weights]
+    set full [expr {(1 << [dict get $array bits]) - 1}]
+    set width_full [expr {[dict get $weights fixed] + [::tcl::mathop::+ {*}[dict get $weights bits]]}]
+    # The tails carry Iref (tail over unit) / width, so at Iref and Ib/2 = 10 nA the factor is
+    set a [expr {[dict get $array reference] / 10e-9 * [dict get $trim_point tail_ratio] / [dict get $trim_point unit_ratio]}]
+    puts [format "  %d bits, %d fixed units, %.1f nA, range %.4f to %.4f, step %.2f %%" [dict get $array bits] \
+        [dict get $array fixed] [expr {1e9 * [dict get $array reference]}] {*}[dict get $array range] [expr {100 * [dict get $array step]}]]
+    list [expr {abs($a - [dict get $array a]) < 1e-9}] \
+        [expr {abs([lindex [dict get $array range] 1] - $a / [dict get $weights fixed]) < 1e-9}] \
+        [expr {abs([lindex [dict get $array range] 0] - $a / $width_full) < 1e-9}] \
+        [expr {[lindex [dict get $array range] 0] <= 0.84 && [lindex [dict get $array range] 1] >= 1.26}] \
+        [expr {[dict get $array step] <= 0.04}]
+} -result {1 1 1 1 1}
+
+test trim-array-2 {a step limit a hair under the chosen array's step refuses it, and one a hair over keeps it} -body {
+    set array [::amiflatgm::filter::trim_array 0.84 1.26 $trim_point 20e-9]
+    set kept $::amiflatgm::filter::step_limit
+    try {
+        set ::amiflatgm::filter::step_limit [expr {[dict get $array step] + 1e-6}]
+        set over [::amiflatgm::filter::trim_array 0.84 1.26 $trim_point 20e-9]
+        set ::amiflatgm::filter::step_limit [expr {[dict get $array step] - 1e-6}]
+        if {[catch {::amiflatgm::filter::trim_array 0.84 1.26 $trim_point 20e-9} under]} {
+            set under {}
+        }
+    } finally {
+        set ::amiflatgm::filter::step_limit $kept
+    }
+    list [expr {[dict get $over fixed] == [dict get $array fixed] && [dict get $over bits] == [dict get $array bits]}] \
+        [expr {$under eq "" || [dict get $under step] < [dict get $array step] - 1e-7}]
+} -result {1 1}
+
+test trim-array-3 {a range that no array covers, or no range at all, fails} -body {
+    list [catch {::amiflatgm::filter::trim_array 0.3 3.0 $trim_point 20e-9} one] $one \
+        [catch {::amiflatgm::filter::trim_array 1.2 0.9 $trim_point 20e-9} two] $two
+} -result {1 {no array of 3, 4, 5 bits and at most 12 fixed units covers the bias factors 0.3000 to 3.0000 in steps of 0.04 of Ib} 1 {the trim range must run from a positive low to a higher high, got 1.2 to 0.9}}
+
+test trim-code-1 {the code nearest a wanted factor is picked from either side, and a tie goes to the lower code} -body {
+    # One fixed unit and one bit of one unit: factors 1 at code 0 and 0.5 at code 1
+    set array [dict create bits 1 a 1.0 weights [dict create fixed 1 bits {1.0}]]
+    lmap wanted {0.8 0.7 0.75} {dict get [::amiflatgm::filter::code_for $array $wanted] code}
+} -result {0 1 0}
+
 file delete -force $run_folder
 cleanupTests

@@ -16,6 +16,40 @@ XMref ref ref 0 0 sky130_fd_pr__nfet_01v8 W={tail_w} L={tail_l} nf=1 mult=1 m=1
 Vt tail 0 0
 XMt tail ref 0 0 sky130_fd_pr__nfet_01v8 W={tail_w} L={tail_l} nf=1 mult=1 m=1
 
+* the filter trim array's unit and its series stacks, gates on the tail's reference and
+* drains held at that gate, as each diode-connected branch of the array has them
+.param trim_w=1 trim_l=20
+.subckt trim1 d g s
+XM d g s 0 sky130_fd_pr__nfet_01v8 W={trim_w} L={trim_l} nf=1 mult=1 m=1
+.ends
+.subckt trim2 d g s
+Xa d g m trim1
+Xb m g s trim1
+.ends
+.subckt trim4 d g s
+Xa d g m trim2
+Xb m g s trim2
+.ends
+.subckt trim8 d g s
+Xa d g m trim4
+Xb m g s trim4
+.ends
+.subckt trim16 d g s
+Xa d g m trim8
+Xb m g s trim8
+.ends
+Ecopy held 0 ref 0 1
+Vk1 held k1 0
+Xk1 k1 ref 0 trim1
+Vk2 held k2 0
+Xk2 k2 ref 0 trim2
+Vk4 held k4 0
+Xk4 k4 ref 0 trim4
+Vk8 held k8 0
+Xk8 k8 ref 0 trim8
+Vk16 held k16 0
+Xk16 k16 ref 0 trim16
+
 * a diode-connected load as the cell's, at its share of Ib from the supply
 Vdd supply 0 {vdd}
 Iload load 0 {id_load}
@@ -86,4 +120,12 @@ alter Vd dc = $load
 op
 let drain_ratio = -i(vd) / $isat
 print drain_ratio
+
+* the trim unit over the tail's share, and each stack over one unit
+let unit_ratio = i(vk1) / const.id_tail
+let stack_2 = i(vk2) / i(vk1)
+let stack_4 = i(vk4) / i(vk1)
+let stack_8 = i(vk8) / i(vk1)
+let stack_16 = i(vk16) / i(vk1)
+print unit_ratio stack_2 stack_4 stack_8 stack_16
 .endc

@@ -21,6 +21,17 @@ namespace eval ::amiflatgm::filter {
 
     # The bias is proportional to absolute temperature and equals Ib/2 at this one
     variable reference_temp 27.0
+
+    # The trim array: no step over this share of Ib, bits tried, the fixed
+    # units tried, the grid of its reference current (A), the share of the
+    # cutoff that the extracted wiring takes off at most, and the margin kept
+    # on either end of the range for the spread of the array's own weights
+    variable step_limit 0.04
+    variable bit_counts {3 4 5}
+    variable most_fixed 12
+    variable reference_grid 0.5e-9
+    variable wiring 0.051
+    variable trim_margin 0.03
 }
 
 # Area capacitance (F/um2) and width shrink (um) of the MiM model at a capacitor corner
@@ -162,6 +173,120 @@ proc ::amiflatgm::filter::size {options} {
         model $model realised $realised quality $quality \
         f0_error [expr {($realised - $f0) / $f0}] q_error [expr {($quality - $q) / $q}] \
         predictions $predictions trims [trim_range $predictions]]]
+}
+
+# Current weights of the trim array's branches, in units of one unit's current
+#
+# The array holds fixed units in parallel and one switched branch a bit;
+# bit k of n is a series stack of 2^(n-1-k) units, so the most significant
+# bit is one unit. The weights are the point table's stacks at one
+# operating point. The result holds fixed and bits, least significant
+# first.
+proc ::amiflatgm::filter::branch_weights {point bits fixed} {
+    set weights {}
+    for {set k 0} {$k < $bits} {incr k} {
+        set stack [expr {1 << ($bits - 1 - $k)}]
+        if {$stack == 1} {
+            lappend weights 1.0
+        } elseif {[dict exists $point stack_$stack]} {
+            lappend weights [dict get $point stack_$stack]
+        } else {
+            return -code error "the operating point gives no weight for a stack of $stack units"
+        }
+    }
+    return [dict create fixed $fixed bits $weights]
+}
+
+# Array width in units at a code
+proc ::amiflatgm::filter::array_width {weights code} {
+    set width [expr {double([dict get $weights fixed])}]
+    set k 0
+    foreach weight [dict get $weights bits] {
+        if {($code >> $k) & 1} {
+            set width [expr {$width + $weight}]
+        }
+        incr k
+    }
+    return $width
+}
+
+# Greatest step between neighbouring widths of the array, as a difference of 1/width
+proc ::amiflatgm::filter::widest_gap {weights} {
+    set count [expr {1 << [llength [dict get $weights bits]]}]
+    set widths [lsort -real [lmap code [lsearch -all [lrepeat $count x] x] {array_width $weights $code}]]
+    set gap 0.0
+    foreach low [lrange $widths 0 end-1] high [lrange $widths 1 end] {
+        set gap [expr {max($gap, 1.0 / $low - 1.0 / $high)}]
+    }
+    return $gap
+}
+
+# Size the trim array
+#
+# The tails carry Iref (tail over unit) / width(code), so the bias factor
+# against Ib/2 is a / width with a = Iref / (Ib/2) (tail over unit). The
+# factor must reach high at code 0 and low at the full code, and no step
+# may exceed the step limit of Ib. The least units win, then the least
+# reference current, which sits on its grid nearest the middle of what is
+# allowed. low and high are bias factors; point is an operating-point row.
+# The result holds bits, fixed, weights, reference (A), factor a, units and
+# the realised range and greatest step.
+proc ::amiflatgm::filter::trim_array {low high point ib} {
+    variable step_limit
+    variable bit_counts
+    variable most_fixed
+    variable reference_grid
+    if {!($low > 0 && $high > $low)} {
+        return -code error "the trim range must run from a positive low to a higher high, got $low to $high"
+    }
+    set tail_over_unit [expr {[dict get $point tail_ratio] / [dict get $point unit_ratio]}]
+    set best ""
+    foreach bits $bit_counts {
+        for {set fixed 1} {$fixed <= $most_fixed} {incr fixed} {
+            set weights [branch_weights $point $bits $fixed]
+            set full [expr {(1 << $bits) - 1}]
+            set least_a [expr {$high * $fixed}]
+            set most_a [expr {min($low * [array_width $weights $full], $step_limit / [widest_gap $weights])}]
+            if {$least_a > $most_a} {
+                continue
+            }
+
+            # Reference current on its grid nearest the middle of the allowed span
+            set scale [expr {$ib / 2.0 / $tail_over_unit}]
+            set reference [expr {$reference_grid * round(($least_a + $most_a) / 2.0 * $scale / $reference_grid)}]
+            set a [expr {$reference / $scale}]
+            if {$a < $least_a || $a > $most_a} {
+                continue
+            }
+            set units [expr {$fixed + $full}]
+            if {$best eq "" || $units < [dict get $best units]
+                    || ($units == [dict get $best units] && $reference < [dict get $best reference])} {
+                set best [dict create bits $bits fixed $fixed weights $weights reference $reference a $a \
+                    units $units tail_over_unit $tail_over_unit \
+                    range [list [expr {$a / [array_width $weights $full]}] [expr {$a / $fixed}]] \
+                    step [expr {$a * [widest_gap $weights]}]]
+            }
+        }
+    }
+    if {$best eq ""} {
+        return -code error [format "no array of %s bits and at most %d fixed units covers the bias factors %.4f to %.4f in steps of %g of Ib" \
+            [join $bit_counts {, }] $most_fixed $low $high $step_limit]
+    }
+    return $best
+}
+
+# Code whose bias factor lies nearest a wanted one, the lower code winning a tie
+proc ::amiflatgm::filter::code_for {array wanted} {
+    set count [expr {1 << [dict get $array bits]}]
+    set best ""
+    for {set code 0} {$code < $count} {incr code} {
+        set factor [expr {[dict get $array a] / [array_width [dict get $array weights] $code]}]
+        set error [expr {abs($factor - $wanted)}]
+        if {$best eq "" || $error < [lindex $best 1] - 1e-12} {
+            set best [list $code $error $factor]
+        }
+    }
+    return [dict create code [lindex $best 0] factor [lindex $best 2]]
 }
 
 # Least and greatest bias trim over the corners, the first listed winning a tie

@@ -2,8 +2,13 @@
 
 namespace eval ::amiflatgm::point {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-    variable columns {device process temp_c vdd_v ut_v source_v kappa sigma rho tail_ratio load_v center_mv}
-    variable figures {source_v source_slope gate_slope channel_ratio tail_ratio load_v drain_ratio}
+    variable columns {device process temp_c vdd_v ut_v source_v kappa sigma rho tail_ratio load_v center_mv
+        unit_ratio stack_2 stack_4 stack_8 stack_16}
+    variable figures {source_v source_slope gate_slope channel_ratio tail_ratio load_v drain_ratio
+        unit_ratio stack_2 stack_4 stack_8 stack_16}
+
+    # Series stacks of the filter trim array's unit that the bench measures
+    variable stacks {2 4 8 16}
 
     # Supplies of the specification's corners and crossings, the gate at half of each
     variable supplies {1.62 1.8 1.98}
@@ -87,7 +92,9 @@ proc ::amiflatgm::point::read_output {path} {
 # cell with the device's drain on the load's diode (d1) and its twin's on
 # vdd/2 is zero: the drain scales the device's current as a gate shift of
 # Ut / kappa times the log of the drain ratio would, so the centre lies
-# that far the other way.
+# that far the other way. The unit ratio is the filter trim array's unit
+# current over the tail's share at the tail's gate, and each stack the
+# current of that many units in series over one unit.
 proc ::amiflatgm::point::row {process temp vdd output} {
     set ut [::amiflatgm::fit::thermal_voltage $temp]
     set kappa [expr {$ut * [dict get $output gate_slope]}]
@@ -98,7 +105,8 @@ proc ::amiflatgm::point::row {process temp vdd output} {
         rho [expr {$ut * [dict get $output channel_ratio]}] \
         tail_ratio [dict get $output tail_ratio] \
         load_v [dict get $output load_v] \
-        center_mv [expr {-1e3 * $ut / $kappa * log([dict get $output drain_ratio])}]]
+        center_mv [expr {-1e3 * $ut / $kappa * log([dict get $output drain_ratio])}] \
+        {*}[dict filter $output key unit_ratio stack_*]]
 }
 
 # Run the bench at every process, temperature and supply given, one after another
@@ -154,14 +162,15 @@ proc ::amiflatgm::point::format_table {rows command} {
             [dict get $row vdd_v] [format %.6f [dict get $row ut_v]] [format %.4f [dict get $row source_v]] \
             [format %.5f [dict get $row kappa]] [format %.5f [dict get $row sigma]] \
             [format %.5f [dict get $row rho]] [format %.5f [dict get $row tail_ratio]] \
-            [format %.4f [dict get $row load_v]] [format %.4f [dict get $row center_mv]]] \t]
+            [format %.4f [dict get $row load_v]] [format %.4f [dict get $row center_mv]] \
+            {*}[lmap name {unit_ratio stack_2 stack_4 stack_8 stack_16} {format %.5f [dict get $row $name]}]] \t]
     }
     return "[join $lines \n]\n"
 }
 
 proc ::amiflatgm::point::read_table {path} {
     variable columns
-    set rows [::amiflatgm::fit::read_generated $path "operating-point table" $columns {device process}]
+    set rows [::amiflatgm::fit::read_generated $path "operating-point table" [lrange $columns 0 end] {device process}]
     if {![llength $rows]} {
         return -code error "operating-point table $path holds no rows"
     }
@@ -169,7 +178,7 @@ proc ::amiflatgm::point::read_table {path} {
     foreach row $rows {
         ::amiflatgm::fit::check_process [dict get $row process]
         set where "[dict get $row process], [dict get $row temp_c] C, [dict get $row vdd_v] V"
-        foreach name {kappa sigma rho tail_ratio} {
+        foreach name {kappa sigma rho tail_ratio unit_ratio stack_2 stack_4 stack_8 stack_16} {
             if {[dict get $row $name] <= 0 || [dict get $row $name] > 1.5} {
                 return -code error "operating-point table $path gives $name [dict get $row $name] at $where"
             }
