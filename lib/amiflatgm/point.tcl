@@ -53,6 +53,26 @@ proc ::amiflatgm::point::conditions {} {
     return [dict create gate [expr {$typical / 2.0}] density [expr {$current / ($w / double($l))}]]
 }
 
+# Width and length in um of the filter trim array's unit, as the bench measures it
+proc ::amiflatgm::point::trim_unit {} {
+    set path [bench]
+    if {![file readable $path]} {
+        return -code error "operating-point bench $path is missing"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set result [dict create]
+    foreach {name key} {w trim_w l trim_l} {
+        if {![regexp -line "^\\.param\\s.*\\m$key\\s*=\\s*(\\S+)" $text -> value]
+                || ![string is double -strict $value] || $value <= 0} {
+            return -code error "operating-point bench $path gives no trim unit $key"
+        }
+        dict set result $name $value
+    }
+    return $result
+}
+
 proc ::amiflatgm::point::run_name {process temp vdd} {
     return nfet_01v8_point_${process}_${temp}C_${vdd}V
 }
