@@ -12,6 +12,7 @@ file delete -force $gds_path
 
 source layout/netlist.tcl
 source layout/draw.tcl
+source layout/trim.tcl
 
 # Spacings and widths, in um
 set rules [dict create \
@@ -40,7 +41,9 @@ set rules [dict create \
     ring_gap 1.5 \
     ring_width 0.5 \
     contact_width 0.17 \
-    contact_end 0.12]
+    contact_end 0.12 \
+    trim_gap 3.0 \
+    trim_row 8]
 
 # Paint a square of one layer centred on a point
 proc paint_square {layer x y size} {
@@ -93,6 +96,7 @@ set netlist [netlist::read_block $netlist_path $cell_name]
 set ports [dict get $netlist ports]
 set instances [dict get $netlist instances]
 set capacitors [dict get $netlist capacitors]
+set devices [dict get $netlist devices]
 set ota_ports [dict get [netlist::read_cell $ota_netlist_path $ota_name] ports]
 
 # Name each instance's nets by the cell's ports
@@ -409,6 +413,16 @@ dict for {name x} $ota_at {
 paint_rect m2 $array_x0 [expr {$bias_y - $bias_half}] \
     [expr {$ota_x + [dict get $ota_pins nbias x] + $bias_half}] [expr {$bias_y + $bias_half}]
 
+# Draw the trim array below the capacitors, and run its nbias spine up to the bias line
+puts "layout: drawing the trim array"
+set trim_top [expr {$bus_low - $bus_width - [dict get $rules trim_gap]}]
+set spine_x [on_grid [expr {$array_x0 - 1.0}]]
+set trim_array [trim::draw $devices [expr {$array_x0 + 1.0}] $trim_top $spine_x [dict get $rules trim_row]]
+trim::wire m2 [list $spine_x [dict get $trim_array spine_top] $spine_x $bias_y $array_x0 $bias_y]
+puts [format "layout: trim array from y = %.2f down to %.2f um, trim lines at x = %s, vss spine at x = %.2f" \
+    $trim_top [dict get $trim_array bottom] [join [lmap {bit point} [dict get $trim_array trims] {format %.2f [lindex $point 0]}] {, }] \
+    [dict get $trim_array vss_x]]
+
 # Join both rings on m1 bars, and drop m1 fingers from the vss bar onto the sheet
 puts "layout: routing the supplies"
 paint_rect m1 $array_x0 $ty0 $array_x1 [expr {$ty0 + $supply_width}]
@@ -440,6 +454,12 @@ tap_strip psd psc [expr {$ix0 - $width}] $iy0 $ix0 $iy1
 tap_strip psd psc $ix1 $iy0 [expr {$ix1 + $width}] $iy1
 paint_rect m1 $ix0 $vss_bottom $array_x0 $sy1
 
+# Join the trim array's vss spine to the ring below it
+set vss_x [dict get $trim_array vss_x]
+set trim_bottom [dict get $trim_array vss_bottom]
+trim::via via1 $vss_x $trim_bottom
+paint_rect m1 [expr {$vss_x - 0.15}] [expr {$iy0 - $width / 2.0}] [expr {$vss_x + 0.15}] $trim_bottom
+
 # Label every port on metal, in the netlist's order
 puts "layout: labelling the ports"
 set half [expr {[dict get $rules wire_width] / 2.0}]
@@ -450,6 +470,10 @@ set places [dict create \
     $net_out [list m4 -$half [expr {$loop_y - $half}] $half [expr {$loop_y + $half}]] \
     $net_bias [list m2 $array_x0 [expr {$bias_y - $bias_half}] [expr {$array_x0 + 2 * $bias_half}] \
         [expr {$bias_y + $bias_half}]]]
+dict for {bit point} [dict get $trim_array trims] {
+    lassign $point x y
+    dict set places trim$bit [list m3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$y + 0.3}]]
+}
 set index 0
 foreach port $ports {
     incr index

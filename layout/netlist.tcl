@@ -215,16 +215,35 @@ namespace eval netlist {
 # Read one block of subcircuit instances and capacitors: a dict of name, ports, instances and capacitors
 proc netlist::read_block {path cell} {
     variable capacitor_models
+    variable classes
     lassign [subcircuit $path $cell] ports cards
     set instances [dict create]
     set capacitors [dict create]
+    set devices [dict create]
     foreach entry $cards {
         lassign $entry where card
         regsub -all {\s*=\s*} $card = card
         set words [regexp -all -inline {\S+} $card]
         set keyword [string tolower [lindex $words 0]]
         if {[string index $keyword 0] ne "x"} {
-            error "$where: [lindex $words 0] is not a subcircuit instance or a capacitor"
+            error "$where: [lindex $words 0] is not a subcircuit instance, a transistor or a capacitor"
+        }
+
+        # A transistor of the kit is read as a device
+        set positional [lsearch -all -inline -not [lrange $words 1 end] *=*]
+        set transistor 0
+        foreach {pattern kind} $classes {
+            if {[string match -nocase $pattern [lindex $positional end]]} {
+                set transistor 1
+            }
+        }
+        if {$transistor} {
+            lassign [parse_device $where $card] name device
+            if {[dict exists $instances $name] || [dict exists $capacitors $name] || [dict exists $devices $name]} {
+                error "$where: $name is defined twice"
+            }
+            dict set devices $name $device
+            continue
         }
 
         # Split positional words from parameters
@@ -241,7 +260,7 @@ proc netlist::read_block {path cell} {
                 error "$where: parameter $word of $name is garbled"
             }
         }
-        if {[dict exists $instances $name] || [dict exists $capacitors $name]} {
+        if {[dict exists $instances $name] || [dict exists $capacitors $name] || [dict exists $devices $name]} {
             error "$where: $name is defined twice"
         }
         set model [lindex $positional end]
@@ -277,5 +296,5 @@ proc netlist::read_block {path cell} {
         }
         dict set capacitors $name $capacitor
     }
-    return [dict create name $cell ports $ports instances $instances capacitors $capacitors]
+    return [dict create name $cell ports $ports instances $instances capacitors $capacitors devices $devices]
 }
