@@ -411,7 +411,7 @@ proc ::amiflatgm::filter::netlist {sizing command} {
 proc ::amiflatgm::filter::symbol {sizing command} {
     set trims ""
     for {set k 0} {$k < [dict get $sizing trim bits]} {incr k} {
-        set x [expr {-20 + 20 * $k}]
+        set x [expr {10 + 10 * $k}]
         append trims "L 4 $x 40 $x 60 {}\nB 5 [expr {$x - 2.5}] 57.5 [expr {$x + 2.5}] 62.5 {name=trim$k dir=in}\n"
         append trims "T {t$k} [expr {$x - 6}] 28 0 0 0.1 0.1 {}\n"
     }
