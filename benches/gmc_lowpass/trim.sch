@@ -51,6 +51,8 @@ set num_threads=1
 op
 let corner_vdd = v(vdd)
 let corner_temp = v(tsense)
+let corner_cm = v(cm)
+set corner_cm = \\"$&corner_cm\\"
 set corner_vdd = \\"$&corner_vdd\\"
 set corner_temp = \\"$&corner_temp\\"
 
@@ -59,6 +61,7 @@ set corner_temp = \\"$&corner_temp\\"
 * would reload the corner's own temperature (design review DR21).
 option temp=27
 alter Vvdd dc = 1.8
+alter Vcm dc = 0.9
 set best_code = -1
 set best_error = 1e30
 set code = 0
@@ -82,7 +85,8 @@ while $code < 32
   op
   let search_vdd = v(vdd)
   let search_temp = v(tsense)
-  echo \\"search: code $code at $&search_temp C and $&search_vdd V\\"
+  let search_cm = v(cm)
+  echo \\"search: code $code at $&search_temp C and $&search_vdd V, common mode $&search_cm V\\"
   ac dec 100 1 100k
   let f = real(frequency)
   let gain = db(v(vout) / v(vin))
@@ -116,6 +120,7 @@ end
 if $best_code >= 0
   option temp=$corner_temp
   alter Vvdd dc = $corner_vdd
+  alter Vcm dc = $corner_cm
   let code_now = $best_code
   let bit = floor(code_now / 1) - 2 * floor(code_now / 2)
   let level = $corner_vdd * bit
@@ -135,7 +140,8 @@ if $best_code >= 0
   op
   let hold_vdd = v(vdd)
   let hold_temp = v(tsense)
-  echo \\"hold: code $best_code at $&hold_temp C and $&hold_vdd V\\"
+  let hold_cm = v(cm)
+  echo \\"hold: code $best_code at $&hold_temp C and $&hold_vdd V, common mode $&hold_cm V\\"
   ac dec 200 1 100k
   let f = real(frequency)
   let gain = db(v(vout) / v(vin))
