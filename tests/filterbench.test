@@ -469,6 +469,17 @@ test filterbench-trim-fail-2 {a missing filter prints no figure} -body {
     failed_on [run_bench trim [file join $cases missing_cell.spice]] "unknown subckt"
 } -result 1
 
+# One cell's tail open, against the bias_delivered row's 30 nA
+
+test filterbench-op-tail-1 {with one cell's tail open the filter draws under the bias_delivered row's 30 nA at tt and ss_cold} -body {
+    set netlist [filter_netlist tail_open [file join $cases tail_open.patch]]
+    set tt [figure [run_at op $netlist tt 27 1.8] idd_na]
+    set cold [figure [run_at op $netlist ss -20 1.62] idd_na]
+    set clean [figure [run_at op [filter_netlist clean] tt 27 1.8] idd_na]
+    puts "  one tail open: $tt nA at tt, $cold nA at ss_cold; whole: $clean nA at tt"
+    list [expr {$tt < 30}] [expr {$cold < 30}] [expr {$clean >= 30}]
+} -result {1 1 1}
+
 # PTAT bias against its hand value
 
 foreach bench $benches {

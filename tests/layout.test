@@ -42,7 +42,7 @@ proc build {name args} {
     set folder [file join $run_folder $name]
     file delete -force $folder
     file mkdir [file join $folder layout] [file join $folder cells symdiff_ota]
-    foreach file {symdiff_ota.tcl netlist.tcl draw.tcl} {
+    foreach file {symdiff_ota.tcl netlist.tcl draw.tcl trim.tcl} {
         file copy [file join $root layout $file] [file join $folder layout]
     }
     file copy [file join $root cells symdiff_ota symdiff_ota.spice] [file join $folder cells symdiff_ota]

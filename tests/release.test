@@ -148,7 +148,8 @@ proc crossing_runs {copy corner cutoff} {
     set figures [dict create \
         ac [list passband_gain -0.05 dB 0.45 peaking 1e-05 dB 0.49999 cutoff $cutoff Hz ""] \
         thd [list thd 0.15 % 0.85] \
-        op [list supply_current 40.1 nA 19.9 bias_delivered 40.1 nA 10.1]]
+        op [list supply_current 40.1 nA 19.9 bias_delivered 40.1 nA 10.1] \
+        trim [list cutoff_trimmed 1001.2 Hz 98.8]]
     dict for {bench rows} $figures {
         set values [list row,where,value,unit,netlist]
         set log [list "$bench $corner: done"]
