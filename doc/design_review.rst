@@ -2,13 +2,12 @@ Design review findings
 ======================
 
 This table carries the findings of the design review of the architecture
-(DR1 to DR18, DR20, DR22 and DR23) and the findings made while the cell benches,
+(DR1 to DR23) and the findings made while the cell benches,
 the device fits, the sizing, the layout check, the corner crossings and the
 filter's binding rows, the scheme cells and the scheme study were built
 (P1 to P11). The two cases of the second
 review of the plan are DR13 (crossings that run only the op bench) and DR14
-(a one-sided target). DR19 and DR21 concern the trim, which is not built
-yet, so they stand in ``signoff/pending`` until it is built. Severity is high where a
+(a one-sided target). Severity is high where a
 block out of its specification could be signed off or a met row could never
 pass, medium where a check would mislead but a later check would still catch
 the fault, and low where only the plan is affected.
@@ -265,7 +264,38 @@ model changed.
      - Test ``review-DR18-1``. In the run of commit 44461a5 the sigma was
        2.10 to 2.18 mV at the 10 crossings, worst 2.18 mV at fs, 85 C and
        1.62 V, and the mean -1.32 to +1.31 mV.
-   * - DR20
+   * - DR19
+     - A trim mirror with a turnaround from vdd would break both of the
+       filter's supply rows: at ff_hot the cells and the trim would draw
+       about 72 nA against the 60 nA row, and with one cell open tt would
+       still read about 39.8 nA, over the 30 nA floor.
+     - high
+     - The trim sits on the reference side. The reference current enters
+       the block's nbias pin and flows into a binary-weighted array of
+       diode-connected nfet units (W = 1 um, L = 20 um, the tail's width
+       and the kit's longest single device), which forms the cells' nbias
+       line; five static pins switch its bits. The array draws nothing
+       from vdd. Bit k is a stack of 2^(4-k) units in series behind its
+       switch, so the least significant bit is weak without a narrow or
+       over-long device, and three fixed units stay on. ``amiflatgm
+       filter`` takes the stacks' weights and the unit's current against
+       the tail's from the operating-point table. It sizes the array to
+       cover the predicted spread of the bias factor (0.8623 to 1.1590),
+       what the extracted wiring takes off the cutoff (up to 5.1 %) and
+       3 % each way for its own weights, 0.8364 to 1.2579, in steps of at
+       most 4 % of Ib. The result is 5 bits, 3 fixed units and a reference of
+       17 nA at 27 C (PTAT), a range of 0.8009 to 1.3478, a greatest step of
+       3.28 % and the nominal code 15 (0.99867).
+     - Tests ``trim-*`` of ``tests/filter.test`` (widths and the widest
+       step by hand, the array at both ends by hand, a step limit a hair
+       either side of the chosen array's step, a range that no array
+       covers, the nearest code from either side and a tie),
+       ``filterbench-op-tail-1`` (one cell's tail open, ``tests/cases/filterbench/tail_open.patch``:
+       29.92 nA at tt and 24.45 nA at ss_cold against the 30 nA floor) and
+       ``filterbench-*-deck-2`` and ``-bias-*``. ``signoff run
+       signoff/gmc_lowpass.toml`` on the trim's branch (SIGNOFF PASS): DRC
+       and LVS clean with the array drawn, supply 32.66 to 48.80 nA on the
+       schematic (``signoff sim ... --schematic``).
      - The topology check could fail a correct tool. Run at its own
        control voltage, the single diffusor reaches far more than the
        schemes picked before it, and diode degeneration at its raised
@@ -307,7 +337,26 @@ model changed.
        within 6 % of the tool; 25 and 50 mV under it, its Gm0 falls from
        104.7 to 61.2 and 32.2 nS at ss_cold while its band widens, and the
        tool reads 33 to 61 % low there.
-   * - DR22
+   * - DR21
+     - The trim search could silently run at the corner's own temperature:
+       in ngspice 45 a ``reset`` reloads the deck with the corner's
+       ``.temp`` line, so every corner would be trimmed at its own
+       temperature and land within the code error by construction.
+     - high
+     - The trim bench reads the corner's supply, common mode and
+       temperature off the circuit first, then sets ``option temp=27``,
+       1.8 V and 0.9 V by ``alter`` and changes the code by ``alter`` on the
+       pins' sources, never by a reset. It runs an op (for the log) and an
+       ac at each of the 32 codes, keeps the cutoff nearest 1 kHz (the lower
+       code on a tie), and then holds that code at the corner's own values
+       and prints ``trim_code`` and ``fc_hz``. A search that finds no cutoff
+       prints neither.
+     - Tests ``filterbench-trim-temperature-1`` (at ss_cold the first op
+       at -20 C, then 64 analyses at 27 C, 1.8 V and 0.9 V, then two at
+       -20 C, 1.62 V and 0.81 V), ``filterbench-trim-search-1`` (the ac bench
+       at every code at ss, 27 C, 1.8 V gives the same nearest code, 14, and
+       the same held cutoff, 945.954 Hz), ``-ends-1``, ``-tie-1`` and
+       ``-fail-1`` and ``-2`` on stand-ins of known cutoff.
      - ``make release`` could never run. The untrimmed cutoff is out of
        reach by analysis, so its own rows stand for good, and the locked
        cutoff row has no ``out_of_reach`` list that a release could read.

@@ -116,6 +116,12 @@ test stretch-unmeasured-1 {a stretch row that no bench measures must be named by
     list [lindex $covered end] $uncovered
 } -result {{cutoff_trimmed not measured, listed under amiflatgm:filter:trim} {{cutoff_trimmed is measured by no bench, and no amiflatgm:filter row names it as row cutoff_trimmed}}}
 
+test stretch-unmeasured-4 {an own row that stands for a stretch row is stale once a bench measures that row} -body {
+    set text "[csv_lines 1000 1000]cutoff_trimmed,tt,995.82,Hz,layout\ncutoff_trimmed,ss_cold,951.48,Hz,layout\n"
+    set records [values trimmed $text]
+    list [problems $records [pending]] [problems $records {}]
+} -result {{{amiflatgm:filter:trim still stands for row cutoff_trimmed, which is now measured}} {}}
+
 test stretch-unmeasured-2 {a measured stretch row without a figure at one corner fails} -body {
     set text [join [lsearch -all -inline -not [split [csv_lines 1000 1000] \n] cutoff,ss_cold,*] \n]
     problems [values one_corner $text] [pending]

@@ -37,7 +37,8 @@ proc ::amiflatgm::stretch::figure_text {value unit} {
 # listed row whose reason does not give the run's figure, a row of no
 # bounded stretch row or corner, a figure from before extraction and a
 # corner without a figure are each a problem. A stretch row that no bench
-# measures must be named as "row NAME" by an own row of the block.
+# measures must be named as "row NAME" by an own row of the block, and such
+# a row is stale once a bench measures it.
 proc ::amiflatgm::stretch::check {config values pending} {
     variable words
     set block [dict get $config name]
@@ -91,6 +92,13 @@ proc ::amiflatgm::stretch::check {config values pending} {
                 lappend problems "$name is measured by no bench, and no $prefix row names it as row $name"
             }
             continue
+        }
+
+        # A row that names it as unmeasured is stale once it is measured
+        dict for {key reason} $listed {
+            if {[llength [split $key :]] != 4 && [regexp "\\mrow $name\\M" $reason]} {
+                lappend problems "$key still stands for row $name, which is now measured"
+            }
         }
 
         foreach corner $corners {
