@@ -129,7 +129,27 @@ set filter_netlist [file join cells gmc_lowpass gmc_lowpass.spice]
 test netlist-block-1 {the filter netlist gives its ports and instances in order} -body {
     set block [netlist::read_block $filter_netlist gmc_lowpass]
     list [dict get $block ports] [dict get $block instances]
-} -result {{vdd vss vin vout nbias} {x1 {cell symdiff_ota nets {vdd vss vin vout n1 nbias}} x2 {cell symdiff_ota nets {vdd vss n1 vout vout nbias}}}}
+} -result {{vdd vss vin vout nbias trim0 trim1 trim2 trim3 trim4} {x1 {cell symdiff_ota nets {vdd vss vin vout n1 nbias}} x2 {cell symdiff_ota nets {vdd vss n1 vout vout nbias}}}}
+
+test netlist-block-5 {the filter netlist's trim array is read as transistors: the fixed units, 31 stacked units and 5 switches} -body {
+    set devices [dict get [netlist::read_block $filter_netlist gmc_lowpass] devices]
+    set units [dict filter $devices key XMB*]
+    set switches [dict filter $devices key XMS*]
+    list [dict get $devices XMF m] [dict get $devices XMF pins] [dict size $units] \
+        [lsort -unique [lmap {name device} $units {list [dict get $device w] [dict get $device l] [dict get $device pins g]}]] \
+        [lmap {name device} $switches {dict get $device pins g}]
+} -result {3 {d nbias g nbias s vss b vss} 31 {{1 20 nbias}} {trim0 trim1 trim2 trim3 trim4}}
+
+test netlist-block-6 {the trim array's chains are followed from nbias to each switch, and a broken chain or a stray transistor fails} -body {
+    source [file join layout trim.tcl]
+    set devices [dict get [netlist::read_block $filter_netlist gmc_lowpass] devices]
+    set found [trim::chains $devices]
+    set broken [dict replace $devices XMB0_5 [dict replace [dict get $devices XMB0_5] pins \
+        [dict replace [dict get $devices XMB0_5 pins] d b0_9]]]
+    set stray [dict replace $devices XMX [dict get $devices XMB4_1]]
+    list [dict get $found fixed] [lmap bit [dict get $found bits] {llength [lindex $bit 0]}] [dict get $found switch] \
+        [catch {trim::chains $broken} one] $one [catch {trim::chains $stray} two] $two
+} -result {3 {16 8 4 2 1} {1 0.15} 1 {XMB0_5 does not continue bit 0's chain of units from b0_4} 1 {the netlist has 38 transistors, the trim array draws 37}}
 
 test netlist-block-2 {the filter netlist gives 24 units on n1 and 12 on vout, bottom plates on vss} -body {
     set counts [dict create]

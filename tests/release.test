@@ -11,8 +11,8 @@ set root [pwd]
 set tool [file join $root bin amiflatgm]
 
 # Figures of the filter's cutoff at each corner of the last sign-off run
-set cutoffs {tt 934.71 ss_cold 885.11 ss_hot 943.04 ff_cold 921.76 ff_hot 975.30
-    ss_cold_caphigh 792.23 ff_hot_caplow 1097.07}
+set cutoffs {tt 943.15 ss_cold 887.13 ss_hot 951.39 ff_cold 930.16 ff_hot 988.77
+    ss_cold_caphigh 794.05 ff_hot_caplow 1112.19}
 
 # Records that mark the cutoff row out of reach in a copy
 set records {doc/attempts/cutoff_sizing.md doc/attempts/cutoff_centred.md doc/attempts/cutoff_third.md}
@@ -122,7 +122,7 @@ proc accepted_copy {name {keep {}}} {
     foreach record $records {
         spit $copy/$record "# Attempt at the cutoff row\n"
     }
-    keep_rows $copy [concat {amiflatgm:filter:cutoff:ss_cold amiflatgm:filter:cutoff:ss_cold_caphigh} $keep]
+    keep_rows $copy [concat {amiflatgm:filter:cutoff:ss_cold amiflatgm:filter:cutoff:ss_cold_caphigh amiflatgm:filter:cutoff:ff_hot_caplow} $keep]
     commit $copy
     fake_build $copy
     return $copy
@@ -205,7 +205,7 @@ test release-pending-1 {a garbled pending list is refused} -body {
     fake_build $copy
     lassign [release $copy] code output
     list $code [refusals $output]
-} -match glob -result {1 {{release: refused, pending list */signoff/pending line 3 is not a key and a reason: amiflatgm:filter:cutoff:tt}}}
+} -match glob -result {1 {{release: refused, pending list */signoff/pending line 4 is not a key and a reason: amiflatgm:filter:cutoff:tt}}}
 
 # The tree
 
@@ -309,8 +309,8 @@ test review-DR22-1 {a row whose records all exist and whose figures match is acc
     set version [git_in $copy describe --always]
     set folder $copy/build/release/amiflatgm-$version
     list $code [refusals $output] \
-        [regexp {amiflatgm:filter:cutoff:ss_cold stands as out of reach: cutoff at ss_cold 885.11 Hz, out of reach with 3 records} $output] \
-        [regexp {amiflatgm:filter:cutoff:ss_cold_caphigh stands as out of reach: cutoff at ss_cold_caphigh 792.23 Hz} $output] \
+        [regexp {amiflatgm:filter:cutoff:ss_cold stands as out of reach: cutoff at ss_cold 887.13 Hz, out of reach with 3 records} $output] \
+        [regexp {amiflatgm:filter:cutoff:ss_cold_caphigh stands as out of reach: cutoff at ss_cold_caphigh 794.05 Hz} $output] \
         [lsort [glob -tails -directory $folder/gmc_lowpass *]] \
         [lsort [glob -tails -directory $folder/symdiff_ota *]] \
         [file isfile $copy/build/release/amiflatgm-$version.tar.gz]
@@ -323,7 +323,7 @@ test review-DR22-2 {a record that is missing is refused and named} -body {
     fake_build $copy
     lassign [release $copy] code output
     list $code [refusals $output]
-} -result {1 {{release: refused, amiflatgm:filter:cutoff:ss_cold stands: record doc/attempts/cutoff_third.md of row cutoff is not in the tree} {release: refused, amiflatgm:filter:cutoff:ss_cold_caphigh stands: record doc/attempts/cutoff_third.md of row cutoff is not in the tree}}}
+} -result {1 {{release: refused, amiflatgm:filter:cutoff:ss_cold stands: record doc/attempts/cutoff_third.md of row cutoff is not in the tree} {release: refused, amiflatgm:filter:cutoff:ss_cold_caphigh stands: record doc/attempts/cutoff_third.md of row cutoff is not in the tree} {release: refused, amiflatgm:filter:cutoff:ff_hot_caplow stands: record doc/attempts/cutoff_third.md of row cutoff is not in the tree}}}
 
 test review-DR22-3 {a record that is there but ignored by git is not in the tree} -body {
     set copy [accepted_copy ignored_record]
@@ -371,7 +371,7 @@ test review-DR22-7 {a row whose figure now meets its window is stale} -body {
 test review-DR22-8 {a figure from the schematic and a run without the figure are refused} -body {
     set copy [accepted_copy schematic]
     set path $copy/build/signoff/gmc_lowpass/spec/values.csv
-    spit $path [string map {cutoff,ss_cold,885.11,Hz,layout cutoff,ss_cold,885.11,Hz,schematic cutoff,ss_cold_caphigh,792.23,Hz,layout cutoff,ss_hot_other,792.23,Hz,layout} [slurp $path]]
+    spit $path [string map {cutoff,ss_cold,887.13,Hz,layout cutoff,ss_cold,887.13,Hz,schematic cutoff,ss_cold_caphigh,794.05,Hz,layout cutoff,ss_hot_other,794.05,Hz,layout} [slurp $path]]
     lassign [release $copy] code output
     list $code [refusals $output]
 } -result {1 {{release: refused, amiflatgm:filter:cutoff:ss_cold stands: the last sign-off run gives cutoff at ss_cold from the schematic netlist, not after extraction} {release: refused, amiflatgm:filter:cutoff:ss_cold_caphigh stands: the last sign-off run of gmc_lowpass gives no figure of cutoff at ss_cold_caphigh}}}

@@ -265,11 +265,18 @@ The corrected model was found by testing one effect at a time on the schematic a
 | vss | supply | ground, and the bottom plate of every capacitor |
 | vin | input | signal around the common mode vdd/2 |
 | vout | output | low-passed signal |
-| nbias | input | tail gate line shared by both cells |
+| nbias | input | the reference current of the trim array, whose diode-connected units form the cells' tail gate line |
+| trim0 to trim4 | input | static trim code, each pin at vdd for 1 or at vss for 0, trim0 the least significant |
 
-`amiflatgm filter` sizes it from the cell's parameter file, a cutoff (`--cutoff`, 1000 Hz) and a Q (`--q`, 0.707). It takes the cell's predicted Gm0 at tt and 27 C, computes C1 = Gm / (2 pi f0 Q) and C2 = Q^2 C1, and realises both as whole numbers of one square `sky130_fd_pr__cap_mim_m3_1` unit of at most 30 um. The counts keep n2/n1 nearest Q^2 with the fewest units, and the unit's side, on a 0.01 um grid, then sets f0. The capacitance of a unit comes from the kit's MiM model, the area capacitance and width shrink of `parameters_cap_nom.spice` (2 fF/um2 and 0.15 um), and the capacitor corners from `parameters_cap_high.spice` and `parameters_cap_low.spice`. `--max-units` (64) bounds the units, and a cutoff that would need more fails with the capacitance it needs. `make filter-views` writes the netlist, symbol, schematic and parameter file to `build/views/gmc_lowpass/`, and `make filter-cell` copies them over `cells/gmc_lowpass/`. The netlist holds the two cells as two instances and every capacitor unit on a line of its own.
+`amiflatgm filter` sizes it from the cell's parameter file, a cutoff (`--cutoff`, 1000 Hz) and a Q (`--q`, 0.707). It takes the cell's predicted Gm0 at tt and 27 C, computes C1 = Gm / (2 pi f0 Q) and C2 = Q^2 C1, and realises both as whole numbers of one square `sky130_fd_pr__cap_mim_m3_1` unit of at most 30 um. The counts keep n2/n1 nearest Q^2 with the fewest units, and the unit's side, on a 0.01 um grid, then sets f0. The capacitance of a unit comes from the kit's MiM model, the area capacitance and width shrink of `parameters_cap_nom.spice` (2 fF/um2 and 0.15 um), and the capacitor corners from `parameters_cap_high.spice` and `parameters_cap_low.spice`. `--max-units` (64) bounds the units, and a cutoff that would need more fails with the capacitance it needs. `make filter-views` writes the netlist, symbol, schematic and parameter file to `build/views/gmc_lowpass/`, and `make filter-cell` copies them over `cells/gmc_lowpass/`. The netlist holds the two cells as two instances, every capacitor unit on a line of its own and the trim array's devices.
 
-The filter's benches feed `nbias` from a current proportional to absolute temperature, Ib/2 at 27 C, through the diode stand-in of the cell's benches. With that bias Gm follows kappa alone, and the tool predicts each corner's cutoff from the cell's Gm0 at that process and temperature, scaled by the absolute temperature over 300.15 K, and from the unit's capacitance at that capacitor corner. The bias trim of a corner is the ratio of Ib that would bring its cutoff to 1 kHz, because Gm is proportional to Ib.
+The filter's benches feed `nbias` from a current proportional to absolute temperature, the trim array's reference at 27 C, and hold the trim pins at the nominal code. With that bias Gm follows kappa alone, and the tool predicts each corner's cutoff from the cell's Gm0 at that process and temperature, scaled by the absolute temperature over 300.15 K, and from the unit's capacitance at that capacitor corner. The bias trim of a corner is the ratio of Ib that would bring its cutoff to 1 kHz, because Gm is proportional to Ib.
+
+### Trim
+
+The cutoff is proportional to the cells' tail current, so the filter trims that current. The trim sits on the reference side and draws nothing from vdd (design review DR19): the reference current enters `nbias` and flows into an array of diode-connected nfet units that forms the cells' tail gate line. The tails then carry the reference times the tail's current over a unit's, divided by the array's width in units. Three units are always on, and bit k of the five is a stack of 2^(4-k) units in series behind an nfet switch whose gate is the pin trimk. Every unit is W = 1 um, L = 20 um, the tail's width and the longest single device of the kit's models, so no narrow or over-long device sets the small bits. The operating-point table gives the unit's current against the tail's and each stack's against one unit (a stack of 2 carries 0.541 of a unit, not 0.5, at tt and 27 C), and `amiflatgm filter` sizes the array from those weights. It must cover the predicted bias trims, 0.8623 to 1.1590, and also what the extracted wiring takes off the cutoff (up to 5.1 %) and 3 % each way for its own weights, which comes to 0.8364 to 1.2579. No step may exceed 4 % of Ib. The fewest units win, then the least reference, on a 0.5 nA grid. The result is 3 fixed units and 5 bits, 34 units in all, a reference of 17.0 nA at 27 C, a range of 0.8009 to 1.3478 of Ib and a greatest step of 3.28 %. The nominal code, 15, gives 0.99867 of Ib. The parameter file gives the array and each corner's predicted code.
+
+The trim bench (`benches/gmc_lowpass/trim.sch`, the row `cutoff_trimmed`) finds the code once, as a production test would. It first reads the corner's supply, common mode and temperature off the circuit. It then sets 27 C, 1.8 V and 0.9 V by `option temp` and `alter`, runs an ac analysis at each of the 32 codes, changing the code with `alter` on the pins' sources and never with a reset (design review DR21), and keeps the cutoff nearest 1 kHz, the lower code on a tie. It then holds that code at the corner's own values and prints `trim_code` and `fc_hz`. `tests/filterbench.test` runs it at ss, -20 C and 1.62 V on the filter, where every analysis of the search logs 27 C, 1.8 V and 0.9 V and the last ones the corner's values. It holds the code against the ac bench run at every code (both give 14 there, and the same held cutoff, 945.954 Hz). It also runs the bench on stand-ins whose best code lies at either end, on two codes equally near 1 kHz, and on one that never falls 3 dB, which prints no figure.
 
 `bin/amiflatgm filter` printed this sizing on commit f635b35, and it is the committed `cells/gmc_lowpass/gmc_lowpass.params`.
 
@@ -297,6 +304,7 @@ The filter's testbenches are xschem schematics under `benches/gmc_lowpass/`, net
 | ac | AC of 1 V on vin, 1 Hz to 100 kHz at 200 points a decade | `dc_gain_db` at 1 Hz, `fc_hz`, the first point 3.01 dB under it, interpolated in log frequency, and `peaking_db`, the greatest gain less the gain at 1 Hz |
 | thd | 100 mVpp sine at 200 Hz on vin, 5 periods to settle and 5 analysed | `thd_pct`, from a DFT of harmonics 1 to 9 over the 5 periods on a 10 us grid |
 | op | vin at vdd/2, vout free, a 0 V probe between the supply and the block's vdd pin | `idd_na`, the current into the block's vdd pin |
+| trim | as ac, with the code searched at 27 C, 1.8 V and 0.9 V and then held at the corner | `trim_code` and `fc_hz`, the trimmed cutoff |
 
 In the op bench the PTAT source of the shared bias hangs on the supply ahead of the probe, so the diode's Ib/2 is left out of `idd_na`, as in the cell's op bench. The filter's specification judges four binding rows after extraction at all seven corners:
 
@@ -307,9 +315,9 @@ In the op bench the PTAT source of the shared bias hangs on the supply ahead of 
 | supply_current | `op.idd_na` | at most 60 nA |
 | bias_delivered | `op.idd_na` | at least 30 nA |
 
-The cutoff, the trimmed cutoff and the THD are stretch rows. signoff prints a stretch row's miss as a note and signs the block off on its binding rows, so each stretch miss at a corner is listed as a row of its own, `amiflatgm:filter:ROW:CORNER`, with its figure. After the filter's sign-off, `make test` runs `bin/amiflatgm stretch`, which reads the run's `build/signoff/gmc_lowpass/spec/values.csv` and fails when a miss has no row, when a listed row now meets its window (a stale row), when a row does not give the run's figure to two decimals, or when a figure is missing or comes from the schematic. A stretch row that no bench measures yet, such as `cutoff_trimmed`, must be named as `row NAME` by an own row, here `amiflatgm:filter:trim`. `tests/stretch.test` holds the command on made-up runs, with figures at and just past each limit.
+The cutoff, the trimmed cutoff and the THD are stretch rows. signoff prints a stretch row's miss as a note and signs the block off on its binding rows, so each stretch miss at a corner is listed as a row of its own, `amiflatgm:filter:ROW:CORNER`, with its figure. After the filter's sign-off, `make test` runs `bin/amiflatgm stretch`, which reads the run's `build/signoff/gmc_lowpass/spec/values.csv` and fails when a miss has no row, when a listed row now meets its window (a stale row), when a row does not give the run's figure to two decimals, or when a figure is missing or comes from the schematic. A stretch row that no bench measures yet must be named as `row NAME` by an own row, and that own row is stale once a bench measures the row. `tests/stretch.test` holds the command on made-up runs, with figures at and just past each limit.
 
-`tests/filterbench.test` holds `fc_hz` against an RC stand-in (994.70 against 994.72 Hz), `peaking_db` against a stand-in of Q = 1 (1.24938 against 1.24939 dB), `thd_pct` against stand-ins with a known cubic term (1.03093 %) and square term (1.0 %), `idd_na` against an 18 Mohm stand-in (100 nA, with the bias current left out, in the CI run of commit 92ff14d), and the bias at -20, 27 and 85 C against Ib/2 (T + 273.15)/300.15. It also runs the ac bench on the real filter at tt with C1 and C2 swapped by the planted fault's patch. In the CI run of commit 92ff14d the peaking was 3.572 dB against the hand value of 3.590 dB for Q = sqrt(2), and the half-power point moved out by 1.4133 against the hand sqrt(2), because f0 is unchanged. A stand-in that never falls 3 dB in the sweep prints no `fc_hz`, so signoff fails the run. `signoff run signoff/gmc_lowpass.toml` runs in CI. Signoff checks DRC, LVS and extraction of the filter's layout (see Filter layout) and runs its benches on the extracted netlist. The figures at every corner, on the schematic and after extraction, are in `doc/gmc_lowpass.md`.
+`tests/filterbench.test` holds `fc_hz` against an RC stand-in (994.70 against 994.72 Hz), `peaking_db` against a stand-in of Q = 1 (1.24938 against 1.24939 dB), `thd_pct` against stand-ins with a known cubic term (1.03093 %) and square term (1.0 %), `idd_na` against an 18 Mohm stand-in (100 nA, with the bias current left out, in the CI run of commit 92ff14d), and the reference at -20, 27 and 85 C against 17 nA (T + 273.15)/300.15. With one cell's tail cut open (`tests/cases/filterbench/tail_open.patch`) the filter draws 29.92 nA at tt and 24.45 nA at ss, -20 C, under the bias_delivered row's 30 nA. It also runs the ac bench on the real filter at tt with C1 and C2 swapped by the planted fault's patch. In the CI run of commit 92ff14d the peaking was 3.572 dB against the hand value of 3.590 dB for Q = sqrt(2), and the half-power point moved out by 1.4133 against the hand sqrt(2), because f0 is unchanged. A stand-in that never falls 3 dB in the sweep prints no `fc_hz`, so signoff fails the run. `signoff run signoff/gmc_lowpass.toml` runs in CI. Signoff checks DRC, LVS and extraction of the filter's layout (see Filter layout) and runs its benches on the extracted netlist. The figures at every corner, on the schematic and after extraction, are in `doc/gmc_lowpass.md`.
 
 The untrimmed prediction spans 862.8 to 1159.8 Hz, against the plan's estimate of 837 to 1168 Hz, so only the two capacitor corners leave the 900 to 1100 Hz window, and a trim of Ib from 0.862 to 1.159 would bring every corner to 1 kHz. `tests/filter.test` holds C1, C2, the unit's capacitance and the realised and predicted cutoffs against hand calculations, and the unit's capacitance against an ngspice AC run of one unit at tt (1.67968 pF from both).
 
@@ -317,7 +325,9 @@ The untrimmed prediction spans 862.8 to 1159.8 Hz, against the plan's estimate o
 
 `layout/gmc_lowpass.tcl` draws the filter from its netlist, which `netlist::read_block` in `layout/netlist.tcl` reads, and `make layout` runs it after the cell's script. It reads `build/gds/symdiff_ota.gds` and places that cell twice as a subcell, x1 on the left and x2 on the right, above a 6 by 6 array of one `sky130_fd_pr__cap_mim_m3_1` unit from the kit's generator. Every row of the array reads C1 C1 C2 C2 C1 C1, so the 12 units of C2 fill the two middle columns and both capacitors have their centroid at the centre of the array. The bank on vout always takes the middle columns, because the output drops onto them from the gap between the cells, so a netlist with C1 and C2 swapped (the planted fault `capacitor_swap`) is drawn as C2 C1 C1 C1 C1 C2. One m3 sheet on vss joins the bottom plates. The top plates of each column are strapped on m4 and joined by m4 buses above the array, and the C1 columns are joined again below it.
 
-The cells keep their own guard rings, and a closed p+ tap ring on vss, 1.5 um outside everything else, surrounds the whole block. An m1 bar above the cells joins their n+ rings on vdd, and one below joins their p+ rings on vss and the block's ring, from which m1 fingers drop onto the m3 sheet. The cell uses metal up to m3, so its signal pins are reached on m4 through a via3 on the top track of each trunk. The output of x2 loops over its top to the gap between the cells, and both nbias tracks drop to one m2 line below the cells. The script prints a bounding box of 193.44 um by 230.78 um (44642 um2).
+The cells keep their own guard rings, and a closed p+ tap ring on vss, 1.5 um outside everything else, surrounds the whole block. An m1 bar above the cells joins their n+ rings on vdd, and one below joins their p+ rings on vss and the block's ring, from which m1 fingers drop onto the m3 sheet. The cell uses metal up to m3, so its signal pins are reached on m4 through a via3 on the top track of each trunk. The output of x2 loops over its top to the gap between the cells, and both nbias tracks drop to one m2 line below the cells.
+
+The trim array lies below the capacitors (`layout/trim.tcl`, which reads the array's devices from the netlist and refuses a chain it cannot follow). Each row holds one chain of kit-generator units from left to right, joined source to drain on m1, with at most 8 units a row, so bit 0's 16 units fold onto a second row through an m2 return. All the gates of a row sit on one m1 line that meets the m2 nbias spine at the left, which runs up the block's left side to the bias line. A chain that starts at nbias ties its first drain to that line. Each bit ends in its switch, whose gate rises to an m3 trim line running down past the array. The switches' sources, the fixed units' sources and the p+ tap strips between the rows reach an m2 vss spine at the right, which drops onto the block's ring. The script prints a bounding box of 194.33 um by 263.53 um (51212 um2), and sign-off measures 51326 um2 on the GDS.
 
 | Port | Layer | Place |
 |---|---|---|
@@ -326,6 +336,7 @@ The cells keep their own guard rings, and a closed p+ tap ring on vss, 1.5 um ou
 | vin | m4 | left edge, level with the input trunk of x1 |
 | vout | m4 | top of the output loop, between the cells |
 | nbias | m2 | left end of the bias line |
+| trim0 to trim4 | m3 | bottom end of each trim line, below the trim array |
 
 Note that Magic extracts the m4 over each top plate as wiring capacitance to the m3 bottom plate, about 68 fF a unit (84.03 aF/um2 in the kit's tech file). The kit's Magic tech file orders the MiM plane after metal4, so the top plate between them shields nothing in the extraction. How much of that coupling the plate removes in silicon was not established here, so the tool does not allow for it and the extracted cutoff carries it. In the extracted netlist of the CI run of commit 9da7a48 all the capacitance on n1 adds up to 1.93 pF and on vout to 1.02 pF, 4.8 and 5.0 % of C1 and C2, so the cutoff is 4.1 to 5.1 % below that of the schematic at every corner, still with no peaking. `make check-layout` also runs `layout/check_layout.py` with `--cell symdiff_ota` on the filter's GDS, so the guard rings, centroids and dummies of the cell are checked as the filter places it. On the filter's own top cell the check finds the block's p+ ring around every NMOS device, and it fails there because the two cells' PMOS devices sit in two n+ rings rather than one.
 
