@@ -465,35 +465,32 @@ model changed.
        ``sizing-rounding_error-5``, and ``make check-layout`` in every CI
        run.
    * - P7
-     - The filter's cutoff misses its stretch window of 900 to 1100 Hz at
-       three crossings, after extraction: 882.97 Hz at fs, -20 C and
-       1.62 V, 855.99 Hz at ff, 85 C and 1.62 V with the capacitors high,
-       and 872.97 Hz at ff, 85 C and 1.98 V with the capacitors high (run
-       of ``make crossings`` on commit 44461a5). Every other crossing and
-       every thd figure is met.
+     - The filter's untrimmed cutoff, at the trim's nominal code 15,
+       misses its stretch window of 900 to 1100 Hz after extraction at
+       three corners and three crossings: 887.13 Hz at ss_cold, 794.05 Hz at
+       ss_cold_caphigh and 1112.19 Hz at ff_hot_caplow (``signoff run
+       signoff/gmc_lowpass.toml`` with the trim array), and 881.90 Hz at fs,
+       -20 C and 1.62 V, 867.58 Hz at ff, 85 C and 1.62 V with the capacitors
+       high, and 885.01 Hz at ff, 85 C and 1.98 V with the capacitors high
+       (``make crossings`` on commit a60b53c). Every other corner and
+       crossing, and every thd figure, is met.
      - low
-     - Not mended. The row is a stretch row, and the specification's trim
-       figure covers the spread. Over all 21 corners and crossings the
-       cutoff spans 792.2 to 1097.1 Hz, a ratio of 1.385 against the
-       window's 1.222, so no choice of capacitors meets every corner. The
-       MiM corners alone move the cutoff by -10.5 % (ff, 85 C, 1.62 V) and
-       +12.5 % (ss, -20 C, 1.98 V). Scaling both capacitors to centre the
-       spread (about 7 % smaller) would bring all three crossings and
-       ss_cold inside and leave ss_cold_caphigh and ff_hot_caplow outside.
-       It would also undo the 4.1 to 5.1 % that extraction takes off the
-       cutoff. That loss is the m4 over each top plate, which Magic counts
-       as 84.03 aF/um2 of overlap to the m3 bottom plate, because the
-       kit's Magic tech file orders the MiM plane after metal4 (its
-       comment says that the MiM layers were put out of order on
-       purpose), so the top plate between them shields nothing in the
-       extraction. How much of that coupling the plate removes in silicon
-       was not established, so the capacitors keep the schematic's
-       centring. On the schematic, which leaves out all wiring, the same
-       crossings gave 925.11, 892.06 and 909.74 Hz (``signoff sim
-       signoff/crossings/gmc_lowpass.toml ac --schematic`` at the 14
-       crossings on commit 0ee6414), so only ff, 85 C, 1.62 V with the
-       capacitors high misses there, by 7.9 Hz.
-     - Pending as ``amiflatgm:crossings:gmc_lowpass:fs_cold_low``,
+     - Mended by the trim, not by the untrimmed row. Over all 21 corners
+       and crossings the untrimmed cutoff spans 794.05 to 1112.19 Hz, a
+       ratio of 1.401 against the window's 1.222, so no choice of
+       capacitors meets every corner. The MiM corners alone move the cutoff
+       by about -10.5 and +12.5 %. The extracted cutoff also lies 4.1 to
+       5.1 % under the schematic's, because Magic counts the m4 over each
+       top plate as overlap to the m3 bottom plate (the kit's Magic tech
+       file orders the MiM plane after metal4, on purpose, by its comment),
+       and how much of that coupling the plate removes in silicon was not
+       established. The trim, found at 27 C and 1.8 V and held, brings the
+       cutoff to 945.97 to 1043.7 Hz at every corner and crossing (the same
+       crossings run). The three attempts at the untrimmed row that the
+       specification's ``out_of_reach`` mark needs are not yet recorded.
+     - Pending as ``amiflatgm:filter:cutoff:ss_cold``, ``:ss_cold_caphigh``
+       and ``:ff_hot_caplow`` (checked by ``amiflatgm stretch`` in CI) and as
+       ``amiflatgm:crossings:gmc_lowpass:fs_cold_low``,
        ``:ff_hot_low_caphigh`` and ``:ff_hot_high_caphigh``, each with a
        row limited to its corner in ``signoff/crossings/gmc_lowpass.toml``
        and checked by ``crossings-report-5`` and ``review-DR10-1``.

@@ -455,7 +455,7 @@ test review-DR13-1 {every bench of each block runs at every crossing, sf and fs 
         lappend result [lsort [::amiflatgm::crossings::names [dict get $own_config benches]]] $missing $mixed
     }
     set result
-} -result {{dc gain gmtool offset op} 0 8 {ac op thd} 0 8}
+} -result {{dc gain gmtool offset op} 0 8 {ac op thd trim} 0 8}
 
 test review-DR13-2 {the filter's crossings are the cell's and the capacitor corners paired the other way} -body {
     set corners [dict get [dict get $real gmc_lowpass] corners]

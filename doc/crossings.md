@@ -5,15 +5,15 @@ The five corners of the specification pair slow with the low supply and fast wit
 
 Each bench ran through `signoff sim CONFIG BENCH --corner CORNER -j 1` in its own folder, with one ngspice thread a run. The block's own corners ran in the same way, as a reference. A margin is the distance from the figure to the nearer limit of its row, in the row's unit, and it is negative for a miss. Misses are in bold.
 
-The 138 runs were made with `amiflatgm crossings` on commit 9f5fa8f with a clean tree. They took 350 s with 2 jobs at once. You can repeat them with `make crossings JOBS=2`, which needs the layouts of `make layout`, signoff, ngspice, gnuplot and git.
+The 159 runs were made with `amiflatgm crossings` on commit a60b53c with a clean tree. They took 607 s with 2 jobs at once. You can repeat them with `make crossings JOBS=2`, which needs the layouts of `make layout`, signoff, ngspice, gnuplot and git.
 
 ## Misses
 
 | Block | Crossing | Row | Figure | Margin | Pending row |
 |---|---|---|---|---|---|
-| gmc_lowpass | fs_cold_low | cutoff (stretch) | 882.97 Hz | -17.032 | `amiflatgm:crossings:gmc_lowpass:fs_cold_low` |
-| gmc_lowpass | ff_hot_low_caphigh | cutoff (stretch) | 855.99 Hz | -44.015 | `amiflatgm:crossings:gmc_lowpass:ff_hot_low_caphigh` |
-| gmc_lowpass | ff_hot_high_caphigh | cutoff (stretch) | 872.97 Hz | -27.027 | `amiflatgm:crossings:gmc_lowpass:ff_hot_high_caphigh` |
+| gmc_lowpass | fs_cold_low | cutoff (stretch) | 881.9 Hz | -18.099 | `amiflatgm:crossings:gmc_lowpass:fs_cold_low` |
+| gmc_lowpass | ff_hot_low_caphigh | cutoff (stretch) | 867.58 Hz | -32.421 | `amiflatgm:crossings:gmc_lowpass:ff_hot_low_caphigh` |
+| gmc_lowpass | ff_hot_high_caphigh | cutoff (stretch) | 885.01 Hz | -14.989 | `amiflatgm:crossings:gmc_lowpass:ff_hot_high_caphigh` |
 
 ## symdiff_ota
 
@@ -62,45 +62,44 @@ Worst figure of every row over the 14 crossings:
 
 | Row | Limit | Unit | Worst | Where | Margin | Status |
 |---|---|---|---|---|---|---|
-| passband_gain | -0.5 to 0.5 | dB | -0.054118 | sf_cold_low | 0.44588 | met |
-| peaking | at most 0.5 | dB | 5.8886e-05 | ss_cold_high_caplow | 0.49994 | met |
-| supply_current | at most 60 | nA | 48.19 | sf_hot_high | 11.81 | met |
-| bias_delivered | at least 30 | nA | 32.504 | fs_cold_low | 2.5039 | met |
-| cutoff | 900 to 1100 (stretch) | Hz | 855.99 | ff_hot_low_caphigh | -44.015 | missed (stretch) |
-| thd | at most 1 (stretch) | % | 0.16197 | fs_cold_low | 0.83803 | met |
+| passband_gain | -0.5 to 0.5 | dB | -0.054138 | sf_cold_low | 0.44586 | met |
+| peaking | at most 0.5 | dB | 5.8587e-05 | ss_cold_high_caplow | 0.49994 | met |
+| supply_current | at most 60 | nA | 49.002 | sf_hot_high | 10.998 | met |
+| bias_delivered | at least 30 | nA | 32.463 | fs_cold_low | 2.4633 | met |
+| cutoff | 900 to 1100 (stretch) | Hz | 867.58 | ff_hot_low_caphigh | -32.421 | missed (stretch) |
+| thd | at most 1 (stretch) | % | 0.1622 | fs_cold_low | 0.83781 | met |
+| cutoff_trimmed | 900 to 1100 (stretch) | Hz | 945.97 | fs_cold_low | 45.965 | met |
 
 Every crossing:
 
-| Corner | Setting | passband_gain (dB) | Margin | peaking (dB) | Margin | supply_current (nA) | Margin | bias_delivered (nA) | Margin | cutoff (Hz) | Margin | thd (%) | Margin |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_high | ss, -20 C, 1.98 V | -0.046102 | 0.4539 | 1.9399e-05 | 0.49998 | 33.199 | 26.801 | 33.199 | 3.1987 | 906.52 | 6.516 | 0.1353 | 0.8647 |
-| ff_hot_low | ff, 85 C, 1.62 V | -0.053326 | 0.44667 | 0 | 0.5 | 47.518 | 12.482 | 47.518 | 17.518 | 956.33 | 56.328 | 0.10751 | 0.89248 |
-| sf_cold_low | sf, -20 C, 1.62 V | -0.054118 | 0.44588 | 3.8482e-06 | 0.5 | 32.975 | 27.025 | 32.975 | 2.9753 | 902.44 | 2.438 | 0.14958 | 0.85042 |
-| sf_cold_high | sf, -20 C, 1.98 V | -0.048212 | 0.45179 | 1.222e-05 | 0.49999 | 33.575 | 26.425 | 33.575 | 3.575 | 923.74 | 23.735 | 0.12878 | 0.87122 |
-| sf_hot_low | sf, 85 C, 1.62 V | -0.05346 | 0.44654 | 0 | 0.5 | 47.6 | 12.4 | 47.6 | 17.6 | 957.56 | 57.556 | 0.10757 | 0.89243 |
-| sf_hot_high | sf, 85 C, 1.98 V | -0.049008 | 0.45099 | 5.6477e-07 | 0.5 | 48.19 | 11.81 | 48.19 | 18.19 | 976.64 | 76.645 | 0.095524 | 0.90448 |
-| fs_cold_low | fs, -20 C, 1.62 V | -0.049996 | 0.45 | 9.4818e-06 | 0.49999 | 32.504 | 27.496 | 32.504 | 2.5039 | **882.97** | -17.032 | 0.16197 | 0.83803 |
-| fs_cold_high | fs, -20 C, 1.98 V | -0.046992 | 0.45301 | 1.6694e-05 | 0.49998 | 33.116 | 26.884 | 33.116 | 3.1156 | 904.97 | 4.97 | 0.13394 | 0.86606 |
-| fs_hot_low | fs, 85 C, 1.62 V | -0.050777 | 0.44922 | 1.0501e-07 | 0.5 | 47.127 | 12.873 | 47.127 | 17.127 | 941.91 | 41.909 | 0.11503 | 0.88497 |
-| fs_hot_high | fs, 85 C, 1.98 V | -0.047998 | 0.452 | 1.477e-06 | 0.5 | 47.725 | 12.275 | 47.725 | 17.725 | 961.07 | 61.072 | 0.099599 | 0.9004 |
-| ff_hot_low_caphigh | ff, 85 C, 1.62 V, capacitors high | -0.053326 | 0.44667 | 0 | 0.5 | 47.518 | 12.482 | 47.518 | 17.518 | **855.99** | -44.015 | 0.12147 | 0.87853 |
-| ff_hot_high_caphigh | ff, 85 C, 1.98 V, capacitors high | -0.049849 | 0.45015 | 0 | 0.5 | 48.105 | 11.895 | 48.105 | 18.105 | **872.97** | -27.027 | 0.1069 | 0.8931 |
-| ss_cold_low_caplow | ss, -20 C, 1.62 V, capacitors low | -0.049919 | 0.45008 | 4.5057e-05 | 0.49995 | 32.587 | 27.413 | 32.587 | 2.5865 | 995.66 | 95.658 | 0.14148 | 0.85852 |
-| ss_cold_high_caplow | ss, -20 C, 1.98 V, capacitors low | -0.046102 | 0.4539 | 5.8886e-05 | 0.49994 | 33.199 | 26.801 | 33.199 | 3.1987 | 1019.7 | 80.26 | 0.11882 | 0.88118 |
+| Corner | Setting | passband_gain (dB) | Margin | peaking (dB) | Margin | supply_current (nA) | Margin | bias_delivered (nA) | Margin | cutoff (Hz) | Margin | thd (%) | Margin | cutoff_trimmed (Hz) | Margin |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_high | ss, -20 C, 1.98 V | -0.046103 | 0.4539 | 1.9247e-05 | 0.49998 | 33.277 | 26.723 | 33.277 | 3.277 | 908.57 | 8.572 | 0.13492 | 0.86508 | 974.25 | 74.252 |
+| ff_hot_low | ff, 85 C, 1.62 V | -0.053324 | 0.44668 | 0 | 0.5 | 48.197 | 11.803 | 48.197 | 18.197 | 969.23 | 69.232 | 0.1058 | 0.8942 | 1023.3 | 76.73 |
+| sf_cold_low | sf, -20 C, 1.62 V | -0.054138 | 0.44586 | 3.829e-06 | 0.5 | 33.404 | 26.596 | 33.404 | 3.4041 | 913.75 | 13.75 | 0.14725 | 0.85275 | 946.69 | 46.691 |
+| sf_cold_high | sf, -20 C, 1.98 V | -0.048217 | 0.45178 | 1.2209e-05 | 0.49999 | 34.01 | 25.99 | 34.01 | 4.0104 | 935.27 | 35.275 | 0.12683 | 0.87317 | 968.88 | 68.876 |
+| sf_hot_low | sf, 85 C, 1.62 V | -0.053464 | 0.44654 | 0 | 0.5 | 48.404 | 11.596 | 48.404 | 18.404 | 973.21 | 73.212 | 0.10552 | 0.89448 | 1008.9 | 91.13 |
+| sf_hot_high | sf, 85 C, 1.98 V | -0.049002 | 0.451 | 5.9687e-07 | 0.5 | 49.002 | 10.998 | 49.002 | 19.002 | 992.56 | 92.556 | 0.093717 | 0.90628 | 1028.8 | 71.18 |
+| fs_cold_low | fs, -20 C, 1.62 V | -0.049996 | 0.45 | 9.3416e-06 | 0.49999 | 32.463 | 27.537 | 32.463 | 2.4633 | **881.9** | -18.099 | 0.1622 | 0.83781 | 945.97 | 45.965 |
+| fs_cold_high | fs, -20 C, 1.98 V | -0.046991 | 0.45301 | 1.6512e-05 | 0.49998 | 33.074 | 26.926 | 33.074 | 3.0743 | 903.88 | 3.876 | 0.13413 | 0.86587 | 969.31 | 69.313 |
+| fs_hot_low | fs, 85 C, 1.62 V | -0.050775 | 0.44922 | 1.0188e-07 | 0.5 | 47.434 | 12.566 | 47.434 | 17.434 | 947.84 | 47.84 | 0.11419 | 0.88581 | 1018.1 | 81.89 |
+| fs_hot_high | fs, 85 C, 1.98 V | -0.047995 | 0.452 | 1.4663e-06 | 0.5 | 48.035 | 11.965 | 48.035 | 18.035 | 967.14 | 67.137 | 0.098868 | 0.90113 | 1038.7 | 61.34 |
+| ff_hot_low_caphigh | ff, 85 C, 1.62 V, capacitors high | -0.053324 | 0.44668 | 0 | 0.5 | 48.197 | 11.803 | 48.197 | 18.197 | **867.58** | -32.421 | 0.11953 | 0.88047 | 1018.1 | 81.85 |
+| ff_hot_high_caphigh | ff, 85 C, 1.98 V, capacitors high | -0.049842 | 0.45016 | 0 | 0.5 | 48.791 | 11.209 | 48.791 | 18.791 | **885.01** | -14.989 | 0.1052 | 0.8948 | 1038.2 | 61.79 |
+| ss_cold_low_caplow | ss, -20 C, 1.62 V, capacitors low | -0.049921 | 0.45008 | 4.4789e-05 | 0.49996 | 32.664 | 27.336 | 32.664 | 2.6637 | 997.93 | 97.932 | 0.14108 | 0.85892 | 956.02 | 56.022 |
+| ss_cold_high_caplow | ss, -20 C, 1.98 V, capacitors low | -0.046103 | 0.4539 | 5.8587e-05 | 0.49994 | 33.277 | 26.723 | 33.277 | 3.277 | 1022.1 | 77.93 | 0.11848 | 0.88152 | 979.27 | 79.267 |
 
 The block's own corners, from the same run:
 
-| Corner | Setting | passband_gain (dB) | Margin | peaking (dB) | Margin | supply_current (nA) | Margin | bias_delivered (nA) | Margin | cutoff (Hz) | Margin | thd (%) | Margin |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | tt, 27 C, 1.8 V | -0.049141 | 0.45086 | 4.9128e-06 | 0.5 | 39.584 | 20.416 | 39.584 | 9.5838 | 934.71 | 34.711 | 0.12068 | 0.87932 |
-| ss_cold | ss, -20 C, 1.62 V | -0.049919 | 0.45008 | 1.1675e-05 | 0.49999 | 32.587 | 27.413 | 32.587 | 2.5865 | **885.11** | -14.886 | 0.16188 | 0.83812 |
-| ss_hot | ss, 85 C, 1.62 V | -0.050276 | 0.44972 | 2.486e-07 | 0.5 | 47.206 | 12.794 | 47.206 | 17.206 | 943.04 | 43.037 | 0.11516 | 0.88484 |
-| ff_cold | ff, -20 C, 1.98 V | -0.048894 | 0.45111 | 9.3957e-06 | 0.49999 | 33.489 | 26.511 | 33.489 | 3.4886 | 921.76 | 21.758 | 0.12737 | 0.87263 |
-| ff_hot | ff, 85 C, 1.98 V | -0.049849 | 0.45015 | 1.0154e-07 | 0.5 | 48.105 | 11.895 | 48.105 | 18.105 | 975.3 | 75.3 | 0.094849 | 0.90515 |
-| ss_cold_caphigh | ss, -20 C, 1.62 V, capacitors high | -0.049919 | 0.45008 | 4.1441e-07 | 0.5 | 32.587 | 27.413 | 32.587 | 2.5865 | **792.23** | -107.77 | 0.18403 | 0.81597 |
-| ff_hot_caplow | ff, 85 C, 1.98 V, capacitors low | -0.049849 | 0.45015 | 1.1246e-05 | 0.49999 | 48.105 | 11.895 | 48.105 | 18.105 | 1097.1 | 2.93 | 0.083576 | 0.91642 |
-
-The row cutoff_trimmed takes its figure from the bench trim, which is not built yet, so no run measures it.
+| Corner | Setting | passband_gain (dB) | Margin | peaking (dB) | Margin | supply_current (nA) | Margin | bias_delivered (nA) | Margin | cutoff (Hz) | Margin | thd (%) | Margin | cutoff_trimmed (Hz) | Margin |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | tt, 27 C, 1.8 V | -0.049141 | 0.45086 | 4.891e-06 | 0.5 | 39.953 | 20.047 | 39.953 | 9.9532 | 943.15 | 43.149 | 0.11939 | 0.88061 | 995.82 | 95.819 |
+| ss_cold | ss, -20 C, 1.62 V | -0.049921 | 0.45008 | 1.1554e-05 | 0.49999 | 32.664 | 27.336 | 32.664 | 2.6637 | **887.13** | -12.873 | 0.16142 | 0.83858 | 951.48 | 51.484 |
+| ss_hot | ss, 85 C, 1.62 V | -0.050275 | 0.44972 | 2.4991e-07 | 0.5 | 47.639 | 12.361 | 47.639 | 17.639 | 951.39 | 51.394 | 0.11397 | 0.88603 | 1021.8 | 78.18 |
+| ff_cold | ff, -20 C, 1.98 V | -0.048896 | 0.4511 | 9.3576e-06 | 0.49999 | 33.806 | 26.194 | 33.806 | 3.806 | 930.16 | 30.164 | 0.12598 | 0.87402 | 981.37 | 81.368 |
+| ff_hot | ff, 85 C, 1.98 V | -0.049842 | 0.45016 | 1.1086e-07 | 0.5 | 48.791 | 11.209 | 48.791 | 18.791 | 988.77 | 88.775 | 0.09334 | 0.90666 | 1043.7 | 56.29 |
+| ss_cold_caphigh | ss, -20 C, 1.62 V, capacitors high | -0.049921 | 0.45008 | 3.942e-07 | 0.5 | 32.664 | 27.336 | 32.664 | 2.6637 | **794.05** | -105.95 | 0.1835 | 0.8165 | 949.4 | 49.396 |
+| ff_hot_caplow | ff, 85 C, 1.98 V, capacitors low | -0.049842 | 0.45016 | 1.1351e-05 | 0.49999 | 48.791 | 11.209 | 48.791 | 18.791 | **1112.2** | -12.19 | 0.082251 | 0.91775 | 1036.7 | 63.31 |
 
 ## Predictions of the tool
 
