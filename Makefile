@@ -154,10 +154,15 @@ $(FILTER_VIEWS:%=build/views/$(FILTER)/%) &: cells/$(CELL)/$(CELL).params $(wild
 filter-cell: filter-views
 	cp $(FILTER_VIEWS:%=build/views/$(FILTER)/%) cells/$(FILTER)/
 
-# draw the filter's Bode plot from its last sign-off run, and a picture of its layout
+# draw the filter's Bode plots from its last sign-off run, and a picture of its layout
+# The trimmed plot holds the corners where the untrimmed cutoff misses its window.
+TRIMMED_PLOT_CORNERS = ss_cold ss_cold_caphigh ff_hot_caplow
+
 filter-plots: build/gds/$(FILTER).gds
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set"; exit 1; }
 	tclsh doc/plots/bode.tcl --runs build/signoff/$(FILTER) --png doc/$(FILTER)_bode.png
+	tclsh doc/plots/bode.tcl --runs build/signoff/$(FILTER) --bench trim --corners "$(TRIMMED_PLOT_CORNERS)" \
+	    --title "gain from vin to vout after extraction, trimmed at 27 C and 1.8 V and held" --png doc/$(FILTER)_bode_trimmed.png
 	$(PYTHON_EXE) doc/plots/layout_png.py build/gds/$(FILTER).gds doc/$(FILTER)_layout.png
 
 # sweep Gm against differential input at every corner and plot it, JOBS runs at once

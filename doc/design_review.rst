@@ -293,9 +293,10 @@ model changed.
        ``filterbench-op-tail-1`` (one cell's tail open, ``tests/cases/filterbench/tail_open.patch``:
        29.92 nA at tt and 24.45 nA at ss_cold against the 30 nA floor) and
        ``filterbench-*-deck-2`` and ``-bias-*``. ``signoff run
-       signoff/gmc_lowpass.toml`` on the trim's branch (SIGNOFF PASS): DRC
-       and LVS clean with the array drawn, supply 32.66 to 48.80 nA on the
-       schematic (``signoff sim ... --schematic``).
+       signoff/gmc_lowpass.toml`` in the CI run of commit 7880e92 (SIGNOFF
+       PASS): DRC and LVS clean with the array drawn, supply 32.66 to
+       48.79 nA after extraction.
+   * - DR20
      - The topology check could fail a correct tool. Run at its own
        control voltage, the single diffusor reaches far more than the
        schemes picked before it, and diode degeneration at its raised
@@ -357,6 +358,7 @@ model changed.
        at every code at ss, 27 C, 1.8 V gives the same nearest code, 14, and
        the same held cutoff, 945.954 Hz), ``-ends-1``, ``-tie-1`` and
        ``-fail-1`` and ``-2`` on stand-ins of known cutoff.
+   * - DR22
      - ``make release`` could never run. The untrimmed cutoff is out of
        reach by analysis, so its own rows stand for good, and the locked
        cutoff row has no ``out_of_reach`` list that a release could read.
@@ -469,31 +471,56 @@ model changed.
        misses its stretch window of 900 to 1100 Hz after extraction at
        three corners and three crossings: 887.13 Hz at ss_cold, 794.05 Hz at
        ss_cold_caphigh and 1112.19 Hz at ff_hot_caplow (``signoff run
-       signoff/gmc_lowpass.toml`` with the trim array), and 881.90 Hz at fs,
-       -20 C and 1.62 V, 867.58 Hz at ff, 85 C and 1.62 V with the capacitors
-       high, and 885.01 Hz at ff, 85 C and 1.98 V with the capacitors high
-       (``make crossings`` on commit a60b53c). Every other corner and
-       crossing, and every thd figure, is met.
+       signoff/gmc_lowpass.toml`` in the CI run of commit 7880e92), and
+       881.90 Hz at fs, -20 C and 1.62 V, 867.58 Hz at ff, 85 C and 1.62 V
+       with the capacitors high, and 885.01 Hz at ff, 85 C and 1.98 V with
+       the capacitors high (``make crossings`` on commit a60b53c). Every
+       other corner and crossing, and every thd figure, is met.
      - low
-     - Mended by the trim, not by the untrimmed row. Over all 21 corners
-       and crossings the untrimmed cutoff spans 794.05 to 1112.19 Hz, a
-       ratio of 1.401 against the window's 1.222, so no choice of
-       capacitors meets every corner. The MiM corners alone move the cutoff
-       by about -10.5 and +12.5 %. The extracted cutoff also lies 4.1 to
+     - Mended by the trim, not by the untrimmed row, which is out of reach.
+       The analysis: the cutoff goes as Gm over C. The kit's MiM corners
+       alone move a unit from 1.48513 to 1.88514 pF, a ratio of 1.269,
+       against the window's 1.100 / 0.900 = 1.222, and the specification
+       pairs the high capacitors with slow, cold transistors and the low
+       ones with fast, hot transistors, which move Gm the same way. So no
+       capacitor size meets both capacitor corners, whatever Gm does. Over
+       all 21 corners and crossings the untrimmed cutoff spans 794.05 to
+       1112.19 Hz, a ratio of 1.401. The extracted cutoff also lies 4.1 to
        5.1 % under the schematic's, because Magic counts the m4 over each
        top plate as overlap to the m3 bottom plate (the kit's Magic tech
        file orders the MiM plane after metal4, on purpose, by its comment),
        and how much of that coupling the plate removes in silicon was not
-       established. The trim, found at 27 C and 1.8 V and held, brings the
-       cutoff to 945.97 to 1043.7 Hz at every corner and crossing (the same
-       crossings run). The three attempts at the untrimmed row that the
-       specification's ``out_of_reach`` mark needs are not yet recorded.
+       established. Three attempts, each a run after extraction at the
+       seven corners, are recorded in the tree, one record each under
+       ``doc/attempts``. Attempt 1, the tool's
+       present sizing (the record "Untrimmed cutoff, attempt 1: the tool's present
+       sizing", the CI run of commit 7880e92): 794.05 to 1112.19 Hz, missed by 106.0 Hz at
+       ss_cold_caphigh. Attempt 2, the units shrunk from 28.83 to 28.00 um
+       so that the extracted tt lands on 1 kHz
+       (the record "Untrimmed cutoff, attempt 2: capacitors
+       re-centred for the extracted cutoff", ``signoff run --only
+       drc,lvs,pex,spec`` on a patched clone of commit 7880e92): 841.46 to
+       1179.01 Hz, missed by 58.5 Hz at ss_cold_caphigh and 79.0 Hz at
+       ff_hot_caplow. Attempt 3, those units and a bias that goes as T to
+       the power 0.81 instead of 1, which takes out the cutoff's slope over
+       temperature (the record "Untrimmed cutoff, attempt 3: a flatter bias over
+       temperature, with the capacitors re-centred", the same kind of
+       run): 868.33 to 1141.08 Hz, a ratio of 1.314, missed by 31.7 Hz at
+       ss_cold_caphigh and 41.1 Hz at ff_hot_caplow. All three miss. The
+       committed design keeps attempt 1's capacitors, which the tool sizes,
+       and the trim, found at 27 C and 1.8 V and held, brings the cutoff to
+       945.97 to 1043.7 Hz at every corner and crossing (the same crossings
+       run). Attempt 3 trims to 977.99 to 1010.11 Hz, so a bias generator
+       with a slope of 0.81 would halve the trimmed spread; that is for the
+       later design that provides the bias.
      - Pending as ``amiflatgm:filter:cutoff:ss_cold``, ``:ss_cold_caphigh``
        and ``:ff_hot_caplow`` (checked by ``amiflatgm stretch`` in CI) and as
        ``amiflatgm:crossings:gmc_lowpass:fs_cold_low``,
        ``:ff_hot_low_caphigh`` and ``:ff_hot_high_caphigh``, each with a
        row limited to its corner in ``signoff/crossings/gmc_lowpass.toml``
-       and checked by ``crossings-report-5`` and ``review-DR10-1``.
+       and checked by ``crossings-report-5`` and ``review-DR10-1``. With the
+       three records committed, the specification can mark the locked row
+       ``out_of_reach`` (design review DR22); until then these rows stand.
    * - P8
      - The filter's specification had stretch rows only, so signoff could
        sign nothing off (its spec check stayed open under a ``tool:`` row)

@@ -22,14 +22,14 @@ proc first_order {cutoff} {
 }
 
 # Write a response for each corner named into a signoff-like run folder
-proc runs {name corners} {
+proc runs {name corners {bench ac} {response bode.txt} {cutoff 1000.0}} {
     global run_folder
     set folder [file join $run_folder $name]
     foreach corner $corners {
-        set dir [file join $folder spec ac $corner]
+        set dir [file join $folder spec $bench $corner]
         file mkdir $dir
-        set channel [open [file join $dir bode.txt] w]
-        foreach point [first_order 1000.0] {
+        set channel [open [file join $dir $response] w]
+        foreach point [first_order $cutoff] {
             puts $channel [join $point " "]
         }
         close $channel
@@ -62,6 +62,27 @@ test bode-read-2 {a garbled response fails} -body {
     catch {bode::read_corners $folder} message
     string match {garbled sweep file *: line 1002 is not two numbers: "1e6 nan"} $message
 } -result 1
+
+test bode-read-3 {the trim bench's held responses are read from its own folders, and not the ac bench's} -body {
+    set folder [runs trimmed {ss_cold ss_cold_caphigh} trim trimmed.txt 950.0]
+    runs trimmed {ss_cold ss_cold_caphigh} ac bode.txt 800.0
+    set found [bode::read_corners $folder trim {ss_cold ss_cold_caphigh}]
+    list [dict keys $found] [format %.1f [bode::cutoff [dict get $found ss_cold_caphigh] trimmed]] \
+        [catch {bode::read_corners [runs acs {ss_cold} ac bode.txt] trim {ss_cold}} message] \
+        [string match {corner ss_cold has no response in *trimmed.txt is missing)} $message]
+} -result {{ss_cold ss_cold_caphigh} 950.0 1 1}
+
+test bode-read-4 {a bench that writes no response fails} -body {
+    bode::read_corners [runs thd {tt}] thd {tt}
+} -returnCodes error -result {bench thd writes no response; the plot reads ac and trim}
+
+test bode-main-1 {a plot of no corner, or of more corners than it has colours, fails} -body {
+    set folder [runs many {c1 c2 c3 c4 c5 c6 c7 c8}]
+    set work [file join $run_folder work]
+    list [bode::main [list --runs $folder --corners {} --work $work --png [file join $work none.png]]] \
+        [bode::main [list --runs $folder --corners {c1 c2 c3 c4 c5 c6 c7 c8} --work $work --png [file join $work many.png]]] \
+        [file exists [file join $work many.png]]
+} -result {1 1 0}
 
 file delete -force $run_folder
 cleanupTests

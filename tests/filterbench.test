@@ -454,6 +454,34 @@ test filterbench-trim-ends-1 {a cutoff nearest 1 kHz at either end of the codes 
     }
 } -result {{0 1000.0} {31 1000.0}}
 
+test filterbench-trim-response-1 {the held response that the trim bench writes is the found code's, at its printed cutoff} -body {
+    # trim_low is nearest 1 kHz at code 0 and reaches 2550 Hz at code 31,
+    # the search's last, so a response written inside the search would show it.
+    set name [file rootname [file tail [file join $cases trim_low.spice]]]
+    set text [join [list "* trim bench with $name" ".lib [models] tt" ".temp 27" ".param vdd=1.8" \
+        [slurp [file join $cases trim_low.spice]] [deck_body [file join $decks trim.spice]]] \n]
+    file delete [file join $run_folder trimmed.txt]
+    set log [simulate trim-response-$name $text]
+    set points [lmap line [split [string trim [slurp [file join $run_folder trimmed.txt]]] \n] {
+        if {[llength $line] != 2 || ![string is double -strict [lindex $line 0]] || ![string is double -strict [lindex $line 1]]} {
+            error "trimmed.txt has a garbled line: \"$line\""
+        }
+        set line
+    }]
+    set edge [expr {[lindex $points 0 1] - 10.0 * log10(2.0)}]
+    set written ""
+    foreach previous [lrange $points 0 end-1] point [lrange $points 1 end] {
+        if {[lindex $point 1] < $edge} {
+            lassign $previous f0 g0
+            lassign $point f1 g1
+            set written [expr {$f0 * ($f1 / $f0) ** (($g0 - $edge) / ($g0 - $g1))}]
+            break
+        }
+    }
+    puts [format "  %d points, written cutoff %.3f Hz, printed fc_hz %.3f Hz" [llength $points] $written [figure $log fc_hz]]
+    list [figure $log trim_code] [llength $points] [expr {abs($written / [figure $log fc_hz] - 1.0) < 1e-4}]
+} -result {0 1001 1}
+
 test filterbench-trim-tie-1 {two codes equally near 1 kHz go to the lower} -body {
     set log [run_bench trim [file join $cases trim_tie.spice]]
     set steps [regexp -all -inline -line {^search: code (10|11) gives (\S+) Hz$} $log]

@@ -145,6 +145,10 @@ if $best_code >= 0
   ac dec 200 1 100k
   let f = real(frequency)
   let gain = db(v(vout) / v(vin))
+
+  * write the held response into the run's own folder, for the datasheet's plot
+  set wr_singlescale
+  wrdata trimmed.txt gain
   let n = length(f)
   let dc = gain[0]
   let edge = dc - 10 * log10(2)

@@ -13,7 +13,7 @@ Run both commands from the top of the repository.
 | `make` | draws the cell and filter layouts, netlists the testbenches and runs sign-off on the cell and on the filter |
 | `make test` | runs the tests, rebuilds the fits, the operating points, the output conductances, the views of the cell and the filter, the layout and the bench decks from source, runs sign-off on the cell and on the filter, and holds the filter's stretch misses against `signoff/pending` |
 
-Other targets are `make test-equations` (runs only the scheme equation tests), `make time-schemes` (times the scheme table), `make layout` (writes `build/gds/symdiff_ota.gds` and then `build/gds/gmc_lowpass.gds`), `make lef` (writes the LEF abstract of each block to `build/lef/`), `make release` (cuts a release, see Releases), `make check-layout` (checks its guard rings, matched pairs and dummies), `make gm-plot` (sweeps Gm against the differential input at every corner and draws the datasheet's plot, outside CI), `make fits` (fits the devices into `build/fit/fits.tsv`, `JOBS` runs at once, 2 by default), `make fit-table` (copies that table over the committed one), `make point` (measures the operating point of the input-side nfet into `build/fit/point.tsv`), `make point-table` (copies that table over the committed one), `make early` (measures the output conductances into `build/fit/early.tsv`), `make early-table` (copies that table over the committed one), `make views` (sizes the cell into `build/views/symdiff_ota/`), `make cell` (copies those views over `cells/symdiff_ota/`), `make scheme-views` and `make scheme-cells` (the same for the six scheme cells, see Scheme cells), `make filter-views` (sizes the filter into `build/views/gmc_lowpass/`), `make filter-cell` (copies those views over `cells/gmc_lowpass/`), `make filter-plots` (draws the filter's Bode plot from its last sign-off run and a picture of its layout), `make ratio-sweep` (measures the 10 % band range at eight diffusor ratios against the tool, outside CI), `make ratio-sweep-deck` (netlists its testbench over the committed deck), `make schemes` (measures the scheme cells, see Scheme study), `make topology-check` (holds the topology choice against the scheme cells, see Topology check), `make crossings` (runs every bench of both blocks at the corner crossings and writes `doc/crossings.md`, `JOBS` runs at once, outside CI), `make benches` (netlists the xschem testbenches into `build/benches/`), `make decks` (copies those decks over the committed ones after you edit a testbench or the cell) and `make clean`.
+Other targets are `make test-equations` (runs only the scheme equation tests), `make time-schemes` (times the scheme table), `make layout` (writes `build/gds/symdiff_ota.gds` and then `build/gds/gmc_lowpass.gds`), `make lef` (writes the LEF abstract of each block to `build/lef/`), `make release` (cuts a release, see Releases), `make check-layout` (checks its guard rings, matched pairs and dummies), `make gm-plot` (sweeps Gm against the differential input at every corner and draws the datasheet's plot, outside CI), `make fits` (fits the devices into `build/fit/fits.tsv`, `JOBS` runs at once, 2 by default), `make fit-table` (copies that table over the committed one), `make point` (measures the operating point of the input-side nfet into `build/fit/point.tsv`), `make point-table` (copies that table over the committed one), `make early` (measures the output conductances into `build/fit/early.tsv`), `make early-table` (copies that table over the committed one), `make views` (sizes the cell into `build/views/symdiff_ota/`), `make cell` (copies those views over `cells/symdiff_ota/`), `make scheme-views` and `make scheme-cells` (the same for the six scheme cells, see Scheme cells), `make filter-views` (sizes the filter into `build/views/gmc_lowpass/`), `make filter-cell` (copies those views over `cells/gmc_lowpass/`), `make filter-plots` (draws the filter's Bode plots from its last sign-off run, untrimmed and trimmed, and a picture of its layout), `make ratio-sweep` (measures the 10 % band range at eight diffusor ratios against the tool, outside CI), `make ratio-sweep-deck` (netlists its testbench over the committed deck), `make schemes` (measures the scheme cells, see Scheme study), `make topology-check` (holds the topology choice against the scheme cells, see Topology check), `make crossings` (runs every bench of both blocks at the corner crossings and writes `doc/crossings.md`, `JOBS` runs at once, outside CI), `make benches` (netlists the xschem testbenches into `build/benches/`), `make decks` (copies those decks over the committed ones after you edit a testbench or the cell) and `make clean`.
 
 ## Tools
 
@@ -276,7 +276,7 @@ The filter's benches feed `nbias` from a current proportional to absolute temper
 
 The cutoff is proportional to the cells' tail current, so the filter trims that current. The trim sits on the reference side and draws nothing from vdd (design review DR19): the reference current enters `nbias` and flows into an array of diode-connected nfet units that forms the cells' tail gate line. The tails then carry the reference times the tail's current over a unit's, divided by the array's width in units. Three units are always on, and bit k of the five is a stack of 2^(4-k) units in series behind an nfet switch whose gate is the pin trimk. Every unit is W = 1 um, L = 20 um, the tail's width and the longest single device of the kit's models, so no narrow or over-long device sets the small bits. The operating-point table gives the unit's current against the tail's and each stack's against one unit (a stack of 2 carries 0.541 of a unit, not 0.5, at tt and 27 C), and `amiflatgm filter` sizes the array from those weights. It must cover the predicted bias trims, 0.8623 to 1.1590, and also what the extracted wiring takes off the cutoff (up to 5.1 %) and 3 % each way for its own weights, which comes to 0.8364 to 1.2579. No step may exceed 4 % of Ib. The fewest units win, then the least reference, on a 0.5 nA grid. The result is 3 fixed units and 5 bits, 34 units in all, a reference of 17.0 nA at 27 C, a range of 0.8009 to 1.3478 of Ib and a greatest step of 3.28 %. The nominal code, 15, gives 0.99867 of Ib. The parameter file gives the array and each corner's predicted code.
 
-The trim bench (`benches/gmc_lowpass/trim.sch`, the row `cutoff_trimmed`) finds the code once, as a production test would. It first reads the corner's supply, common mode and temperature off the circuit. It then sets 27 C, 1.8 V and 0.9 V by `option temp` and `alter`, runs an ac analysis at each of the 32 codes, changing the code with `alter` on the pins' sources and never with a reset (design review DR21), and keeps the cutoff nearest 1 kHz, the lower code on a tie. It then holds that code at the corner's own values and prints `trim_code` and `fc_hz`. `tests/filterbench.test` runs it at ss, -20 C and 1.62 V on the filter, where every analysis of the search logs 27 C, 1.8 V and 0.9 V and the last ones the corner's values. It holds the code against the ac bench run at every code (both give 14 there, and the same held cutoff, 945.954 Hz). It also runs the bench on stand-ins whose best code lies at either end, on two codes equally near 1 kHz, and on one that never falls 3 dB, which prints no figure.
+The trim bench (`benches/gmc_lowpass/trim.sch`, the row `cutoff_trimmed`) finds the code once, as a production test would. It first reads the corner's supply, common mode and temperature off the circuit. It then sets 27 C, 1.8 V and 0.9 V by `option temp` and `alter`, runs an ac analysis at each of the 32 codes, changing the code with `alter` on the pins' sources and never with a reset (design review DR21), and keeps the cutoff nearest 1 kHz, the lower code on a tie. It then holds that code at the corner's own values, prints `trim_code` and `fc_hz` and writes the held response into its run folder as `trimmed.txt`, which `make filter-plots` draws. `tests/filterbench.test` runs it at ss, -20 C and 1.62 V on the filter, where every analysis of the search logs 27 C, 1.8 V and 0.9 V and the last ones the corner's values. It holds the code against the ac bench run at every code (both give 14 there, and the same held cutoff, 945.954 Hz). It also runs the bench on stand-ins whose best code lies at either end, on two codes equally near 1 kHz, and on one that never falls 3 dB, which prints no figure.
 
 `bin/amiflatgm filter` printed this sizing on commit f635b35, and it is the committed `cells/gmc_lowpass/gmc_lowpass.params`.
 
