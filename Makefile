@@ -28,7 +28,7 @@ build/gds/$(CELL).gds: layout/$(CELL).tcl layout/netlist.tcl layout/draw.tcl cel
 	test -s $@
 
 # The filter places the cell's GDS as a subcell, so it is drawn after the cell
-build/gds/$(FILTER).gds: layout/$(FILTER).tcl layout/netlist.tcl layout/draw.tcl cells/$(FILTER)/$(FILTER).spice cells/$(CELL)/$(CELL).spice build/gds/$(CELL).gds
+build/gds/$(FILTER).gds: layout/$(FILTER).tcl layout/trim.tcl layout/netlist.tcl layout/draw.tcl cells/$(FILTER)/$(FILTER).spice cells/$(CELL)/$(CELL).spice build/gds/$(CELL).gds
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
 	mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$(FILTER).tcl < /dev/null
@@ -45,13 +45,17 @@ build/lef/%.lef: build/gds/%.gds layout/lef.tcl
 	LEF_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl < /dev/null
 	test -s $@
 
-# check the guard rings, the matched pairs and the row-end dummies of the cell, alone and in the filter
+# check the guard rings, the matched pairs and the row-end dummies of the cell, alone and in the filter,
+# and of the filter's trim array, whose binary bits share the array's centroid and whose middle row
+# holds the fixed units and the least bit within one unit pitch of it
 MATCHED = --group inputs=XM1,XM2 --group diffusors=XM3,XM4
+TRIM_MATCHED = --only 'trim[0-9]+_.*' --centred trim_bits=XMB0,XMB1,XMB2,XMB3 --centred trim_middle=XMB0,XMF,XMB4:21.2
 
 check-layout: build/gds/$(CELL).gds build/gds/$(FILTER).gds
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set"; exit 1; }
 	$(PYTHON_EXE) layout/check_layout.py build/gds/$(CELL).gds $(MATCHED)
 	$(PYTHON_EXE) layout/check_layout.py build/gds/$(FILTER).gds --cell $(CELL) $(MATCHED)
+	$(PYTHON_EXE) layout/check_layout.py build/gds/$(FILTER).gds $(TRIM_MATCHED)
 
 # netlist the testbenches into build/benches
 # The sweep decks are netlisted too, because the rebuilt check of sign-off

@@ -222,6 +222,25 @@ def check_group(label, members, placed):
     return worst
 
 
+def check_centred(label, members, tolerance, placed):
+    """Centroid of each member of a group of any unit counts, against the first."""
+    centres = []
+    for member in members:
+        units = [unit for unit in placed if unit_device(unit["name"]) == member]
+        if not units:
+            raise CheckError(f"{label}: no unit of {member} found")
+        centres.append((member, len(units), centroid(units)))
+    parts = [f"{member} {count} units at ({x:.3f}, {y:.3f}) um" for member, count, (x, y) in centres]
+    print(f"centred {label}: " + ", ".join(parts))
+    first = centres[0]
+    for member, _, (x, y) in centres[1:]:
+        dx = x - first[2][0]
+        dy = y - first[2][1]
+        print(f"centred {label}: {member} against {first[0]} offset ({dx:.3f}, {dy:.3f}) um, within {tolerance:.3f} um")
+        if abs(dx) > tolerance + 1e-6 or abs(dy) > tolerance + 1e-6:
+            raise CheckError(f"{label} do not share a centroid: {member} lies ({dx:.3f}, {dy:.3f}) um from {first[0]}")
+
+
 def rows_of(placed):
     """Group devices whose gates overlap in y into rows, bottom first."""
     rows = []
@@ -256,6 +275,27 @@ def check_dummies(rows, connectivity, ring_nets, layout):
         print(f"dummies: row {number} at y {y:.2f} um ({len(units)} devices): " + ", ".join(ends))
 
 
+def parse_centred(text):
+    body, colon, tolerance = text.partition(":")
+    label, names = parse_group(body)
+    if not colon:
+        return label, names, GRID
+    try:
+        value = float(tolerance)
+    except ValueError:
+        value = -1.0
+    if not value >= 0.0 or value != value:
+        raise argparse.ArgumentTypeError(f"a tolerance is a distance in um of at least 0, got \"{tolerance}\"")
+    return label, names, value
+
+
+def parse_only(text):
+    try:
+        return re.compile(text)
+    except re.error as error:
+        raise argparse.ArgumentTypeError(f"\"{text}\" is no regular expression: {error}")
+
+
 def parse_group(text):
     label, _, members = text.partition("=")
     names = [name for name in members.split(",") if name]
@@ -270,6 +310,10 @@ def main():
     parser.add_argument("--cell", help="check this cell of the GDS in place of its top cell")
     parser.add_argument("--group", action="append", type=parse_group, default=[],
                         help="a matched group, NAME=DEVICE,DEVICE")
+    parser.add_argument("--centred", action="append", type=parse_centred, default=[],
+                        help="a group of any unit counts on one centroid, NAME=DEVICE,DEVICE[:TOLERANCE_UM]")
+    parser.add_argument("--only", type=parse_only,
+                        help="check only the device instances whose whole name matches this regular expression")
     options = parser.parse_args()
 
     try:
@@ -277,14 +321,34 @@ def main():
         print(f"check_layout: reading {options.gds}, {'cell' if options.cell else 'top cell'} {top.name}")
         layers = Layers(layout, top)
 
+        # The devices to check: every instance with a gate, or those that --only names
+        placed = devices(layout, top, layers)
+        if options.only is not None:
+            placed = [unit for unit in placed if options.only.fullmatch(unit["name"] or "")]
+            if not placed:
+                raise CheckError(f"no device instance matches --only {options.only.pattern}")
+            print(f"check_layout: {len(placed)} device instances match --only {options.only.pattern}")
+            nmos_gates = db.Region()
+            pmos_gates = db.Region()
+            for unit in placed:
+                if unit["nmos"]:
+                    nmos_gates += unit["gate"]
+                else:
+                    pmos_gates += unit["gate"]
+            kinds = [kind for kind, gates in (("nmos", nmos_gates), ("pmos", pmos_gates)) if not gates.is_empty()]
+        else:
+            nmos_gates = layers.nmos_gates
+            pmos_gates = layers.pmos_gates
+            kinds = ["nmos", "pmos"]
+
         # Guard rings
-        p_ring, p_contacts = check_ring(layers, "p+", layers.p_tap, layers.nmos_gates, "NMOS")
-        n_ring, n_contacts = check_ring(layers, "n+", layers.n_tap, layers.pmos_gates, "PMOS")
         connectivity = Connectivity(layout, top)
         ring_nets = {}
-        for kind, contacts, gates, label in (
-                ("nmos", p_contacts, layers.nmos_gates, "p+"),
-                ("pmos", n_contacts, layers.pmos_gates, "n+")):
+        for kind in kinds:
+            label, tap, gates, name = {
+                "nmos": ("p+", layers.p_tap, nmos_gates, "NMOS"),
+                "pmos": ("n+", layers.n_tap, pmos_gates, "PMOS")}[kind]
+            ring, contacts = check_ring(layers, label, tap, gates, name)
             net = connectivity.net_at("tap", next(contacts.each()).bbox().center())
             if net is None:
                 raise CheckError(f"the {label} guard ring is on no net")
@@ -292,17 +356,25 @@ def main():
             print(f"guard ring {label}: closed around {gates.count()} gates, {contacts.count()} contacts, net {net[1]}")
 
         # Every gate must belong to a device instance that the rows can see
-        placed = devices(layout, top, layers)
         in_devices = sum(unit["gate"].count() for unit in placed)
-        flat = layers.nmos_gates.count() + layers.pmos_gates.count()
+        if options.only is not None:
+            hull = db.Region()
+            for unit in placed:
+                hull += db.Region(unit["box"])
+            hull = db.Region(hull.bbox())
+            flat = ((layers.nmos_gates + layers.pmos_gates) & hull).count()
+        else:
+            flat = layers.nmos_gates.count() + layers.pmos_gates.count()
         if in_devices != flat:
             raise CheckError(f"{flat - in_devices} of {flat} gates lie outside the device instances")
 
         # Matched groups
-        if not options.group:
+        if not options.group and not options.centred:
             raise CheckError("no matched group given, so no centroid was checked")
         for label, members in options.group:
             check_group(label, members, placed)
+        for label, members, tolerance in options.centred:
+            check_centred(label, members, tolerance, placed)
 
         # Dummies at the row ends
         check_dummies(rows_of(placed), connectivity, ring_nets, layout)

@@ -43,7 +43,7 @@ set rules [dict create \
     contact_width 0.17 \
     contact_end 0.12 \
     trim_gap 3.0 \
-    trim_row 8]
+    trim_row 6]
 
 # Paint a square of one layer centred on a point
 proc paint_square {layer x y size} {
@@ -417,9 +417,10 @@ paint_rect m2 $array_x0 [expr {$bias_y - $bias_half}] \
 puts "layout: drawing the trim array"
 set trim_top [expr {$bus_low - $bus_width - [dict get $rules trim_gap]}]
 set spine_x [on_grid [expr {$array_x0 - 1.0}]]
-set trim_array [trim::draw $devices [expr {$array_x0 + 1.0}] $trim_top $spine_x [dict get $rules trim_row]]
+set trim_array [trim::draw $devices [expr {$array_x0 + 1.0}] $trim_top $spine_x [dict get $rules trim_row] 0.0]
 trim::wire m2 [list $spine_x [dict get $trim_array spine_top] $spine_x $bias_y $array_x0 $bias_y]
-puts [format "layout: trim array from y = %.2f down to %.2f um, trim lines at x = %s, vss spine at x = %.2f" \
+puts [format "layout: trim array of %d rows from x = %.2f to %.2f and y = %.2f down to %.2f um, trim lines at x = %s, vss spine at x = %.2f" \
+    [dict get $trim_array rows] [dict get $trim_array left] [dict get $trim_array right] \
     $trim_top [dict get $trim_array bottom] [join [lmap {bit point} [dict get $trim_array trims] {format %.2f [lindex $point 0]}] {, }] \
     [dict get $trim_array vss_x]]
 

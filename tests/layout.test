@@ -214,5 +214,72 @@ test layout-filter-1 {the cell placed twice in the filter passes in place, a cel
         [lindex [check $gds {*}$groups] 1]
 } -result {{0 {check_layout: PASS}} 1 {check_layout: FAIL no closed n+ guard ring around the PMOS devices}}
 
+# The filter's trim array
+
+# Draw the filter in a folder of its own beside the clean cell, after the given patches
+proc build_filter {name args} {
+    global root run_folder env
+    set clean [file join $run_folder clean]
+    set folder [file join $run_folder filter_$name]
+    file delete -force $folder
+    file mkdir [file join $folder build gds] [file join $folder cells]
+    file copy [file join $clean layout] [file join $folder layout]
+    foreach file {gmc_lowpass.tcl trim.tcl netlist.tcl draw.tcl} {
+        file copy -force [file join $root layout $file] [file join $folder layout]
+    }
+    file copy [file join $root cells gmc_lowpass] [file join $folder cells]
+    file copy [file join $clean cells symdiff_ota] [file join $folder cells]
+    file copy [file join $clean build gds symdiff_ota.gds] [file join $folder build gds]
+    foreach patch $args {
+        puts "  applying [file tail $patch]"
+        exec patch -s -p1 -d $folder -i $patch
+    }
+    puts "  drawing the filter $name"
+    set here [pwd]
+    cd $folder
+    catch {exec magic -dnull -noconsole -rcfile [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc] \
+        layout/gmc_lowpass.tcl < /dev/null} output
+    cd $here
+    set gds [file join $folder build gds gmc_lowpass.gds]
+    if {![file exists $gds]} {
+        error "magic wrote no filter GDS for $name: $output"
+    }
+    return $gds
+}
+
+set trim_only [list --only {trim[0-9]+_.*}]
+set trim_bits [list --centred trim_bits=XMB0,XMB1,XMB2,XMB3]
+set trim_filter [build_filter clean]
+
+test layout-trim-1 {the trim array's binary bits share one centroid, its middle row lies within a unit pitch of it, and every row ends in a dummy} -body {
+    list [check $trim_filter {*}$trim_only {*}$trim_bits --centred trim_middle=XMB0,XMF,XMB4:21.2] \
+        [lines $trim_filter {offset|^dummies: row (1|6) |match --only} {*}$trim_only {*}$trim_bits --centred trim_middle=XMB0,XMF,XMB4:21.2]
+} -result {{0 {check_layout: PASS}} {{check_layout: 66 device instances match --only trim[0-9]+_.*} {centred trim_bits: XMB1 against XMB0 offset (0.000, 0.000) um, within 0.005 um} {centred trim_bits: XMB2 against XMB0 offset (0.000, 0.000) um, within 0.005 um} {centred trim_bits: XMB3 against XMB0 offset (0.000, 0.000) um, within 0.005 um} {centred trim_middle: XMF against XMB0 offset (-3.530, 0.000) um, within 21.200 um} {centred trim_middle: XMB4 against XMB0 offset (10.590, 0.000) um, within 21.200 um} {dummies: row 1 at y -240.38 um (8 devices): left trim11_dummy_left tied to vss, right trim11_dummy_switch tied to vss} {dummies: row 6 at y -217.88 um (8 devices): left trim6_dummy_left tied to vss, right trim6_dummy_switch tied to vss}}}
+
+test layout-trim-2 {the least bit half a unit pitch off the centre fails a tolerance a hair under it and passes one a hair over} -body {
+    list [lindex [check $trim_filter {*}$trim_only --centred trim_middle=XMB0,XMB4:10.58] 1] \
+        [lindex [check $trim_filter {*}$trim_only --centred trim_middle=XMB0,XMB4:10.60] 1]
+} -result {{check_layout: FAIL trim_middle do not share a centroid: XMB4 lies (10.590, 0.000) um from XMB0} {check_layout: PASS}}
+
+test layout-trim-3 {rows that start at one left edge instead of the centre line fail the bits' centroid, whichever bit comes first} -body {
+    # By hand: a row of 4 units has its centroid 2.5 slots from its left
+    # dummy, a row of 2 units 1.5 and a row of 1 unit 1, so at a pitch of
+    # 21.18 um bit 2 lies one pitch left of bit 0 and bit 0 1.5 pitches right of bit 3.
+    set gds [build_filter left_aligned [file join $cases trim_left_aligned.patch]]
+    list [lindex [check $gds {*}$trim_only {*}$trim_bits] 1] \
+        [lindex [check $gds {*}$trim_only --centred trim_bits=XMB3,XMB0] 1]
+} -result {{check_layout: FAIL trim_bits do not share a centroid: XMB2 lies (-21.180, 0.000) um from XMB0} {check_layout: FAIL trim_bits do not share a centroid: XMB0 lies (31.770, 0.000) um from XMB3}}
+
+test layout-trim-4 {a row that ends in its switch, with no dummy after it, fails} -body {
+    check [build_filter undummied [file join $cases trim_switch_undummied.patch]] {*}$trim_only {*}$trim_bits
+} -result {1 {check_layout: FAIL row 1 has no dummy at its right end}}
+
+test layout-trim-5 {an --only that matches nothing, a garbled tolerance and a garbled expression fail} -body {
+    list [check $trim_filter --only {nosuch_.*} {*}$trim_bits] \
+        [lindex [check $trim_filter {*}$trim_only --centred trim_bits=XMB0,XMB1:wide] 0] \
+        [lindex [check $trim_filter {*}$trim_only --centred trim_bits=XMB0,XMB1:-1] 0] \
+        [lindex [check $trim_filter --only {trim[} {*}$trim_bits] 0]
+} -result {{1 {check_layout: FAIL no device instance matches --only nosuch_.*}} 2 2 2}
+
 file delete -force $run_folder
 cleanupTests

@@ -151,6 +151,51 @@ test netlist-block-6 {the trim array's chains are followed from nbias to each sw
         [catch {trim::chains $broken} one] $one [catch {trim::chains $stray} two] $two
 } -result {3 {16 8 4 2 1} {1 0.15} 1 {XMB0_5 does not continue bit 0's chain of units from b0_4} 1 {the netlist has 38 transistors, the trim array draws 37}}
 
+# Row sizes top to bottom, each bit's chain order by row, and each bit's centroid in unit pitches and rows
+proc plan_summary {rows} {
+    set middle [expr {([llength $rows] - 1) / 2.0}]
+    set sizes {}
+    set sums [dict create]
+    foreach row $rows number [lsearch -all $rows *] {
+        set units [dict get $row units]
+        lappend sizes [llength $units]
+        set n [llength $units]
+        foreach name $units slot [lsearch -all $units *] {
+            regexp {^(XM[A-Z][0-9]*)} $name -> device
+            dict lappend sums $device [list [expr {$slot - ($n - 1) / 2.0}] [expr {$number - $middle}]]
+        }
+    }
+    set centres {}
+    foreach device [lsort [dict keys $sums]] {
+        set points [dict get $sums $device]
+        set x [expr {[tcl::mathop::+ {*}[lmap point $points {lindex $point 0}]] / double([llength $points])}]
+        set y [expr {[tcl::mathop::+ {*}[lmap point $points {lindex $point 1}]] / double([llength $points])}]
+        lappend centres $device [format "%.3f %.3f" $x $y]
+    }
+    return [list $sizes $centres]
+}
+
+test netlist-block-7 {the trim array's rows mirror every even bit about the middle row, where the fixed units hold the least bit} -body {
+    source [file join layout trim.tcl]
+    set rows [trim::plan [trim::chains [dict get [netlist::read_block $filter_netlist gmc_lowpass] devices]] 6]
+    list {*}[plan_summary $rows] [lmap row $rows {list [dict get $row bit] [dict get $row order]}] \
+        [dict get [lindex $rows 5] units] [dict get [lindex $rows 0] units] [dict get [lindex $rows end] units]
+} -result {{4 4 4 2 1 4 1 2 4 4 4} {XMB0 {0.000 0.000} XMB1 {0.000 0.000} XMB2 {0.000 0.000} XMB3 {0.000 0.000} XMB4 {0.500 0.000} XMF {-0.167 0.000}} {{0 0} {0 1} {1 0} {2 0} {3 0} {{} 0} {3 1} {2 1} {1 1} {0 2} {0 3}} {XMF_1 XMF_2 XMB4_1 XMF_3} {XMB0_1 XMB0_2 XMB0_3 XMB0_4} {XMB0_13 XMB0_14 XMB0_15 XMB0_16}}
+
+test netlist-block-8 {a row limit just under a half's units adds a row, and the rows stay balanced and mirrored} -body {
+    set found [dict create fixed 2 unit {1 20} switch {1 0.15} bits [list \
+        [list [lmap k {1 2 3 4 5 6 7 8 9 10 11 12 13 14} {string cat XMB0_ $k}] XMS0] [list {XMB1_1} XMS1]]]
+    lmap most {7 6 3} {lindex [plan_summary [trim::plan $found $most]] 0}
+} -result {{7 3 7} {4 3 3 3 4} {3 2 2 3 2 2 3}}
+
+test netlist-block-9 {an odd bit, two single-unit bits, an empty middle row and a row of no unit fail} -body {
+    set base [dict create fixed 0 unit {1 20} switch {1 0.15}]
+    list [catch {trim::plan [dict replace $base fixed 1 bits {{{XMB0_1 XMB0_2 XMB0_3} XMS0}}] 6} one] $one \
+        [catch {trim::plan [dict replace $base fixed 1 bits {{{XMB0_1} XMS0} {{XMB1_1} XMS1}}] 6} two] $two \
+        [catch {trim::plan [dict replace $base bits {{{XMB0_1 XMB0_2} XMS0}}] 6} three] $three \
+        [catch {trim::plan [dict replace $base fixed 1 bits {{{XMB0_1 XMB0_2} XMS0}}] 0} four] $four
+} -result {1 {bit 0 has 3 units, an odd count that no mirrored placement holds} 1 {bits 0 and 1 have one unit each, and the middle row holds one} 1 {the middle row has no unit} 1 {a row must hold at least one unit, not 0}}
+
 test netlist-block-2 {the filter netlist gives 24 units on n1 and 12 on vout, bottom plates on vss} -body {
     set counts [dict create]
     dict for {name capacitor} [dict get [netlist::read_block $filter_netlist gmc_lowpass] capacitors] {

@@ -327,7 +327,7 @@ The untrimmed prediction spans 862.8 to 1159.8 Hz, against the plan's estimate o
 
 The cells keep their own guard rings, and a closed p+ tap ring on vss, 1.5 um outside everything else, surrounds the whole block. An m1 bar above the cells joins their n+ rings on vdd, and one below joins their p+ rings on vss and the block's ring, from which m1 fingers drop onto the m3 sheet. The cell uses metal up to m3, so its signal pins are reached on m4 through a via3 on the top track of each trunk. The output of x2 loops over its top to the gap between the cells, and both nbias tracks drop to one m2 line below the cells.
 
-The trim array lies below the capacitors (`layout/trim.tcl`, which reads the array's devices from the netlist and refuses a chain it cannot follow). Each row holds one chain of kit-generator units from left to right, joined source to drain on m1, with at most 8 units a row, so bit 0's 16 units fold onto a second row through an m2 return. All the gates of a row sit on one m1 line that meets the m2 nbias spine at the left, which runs up the block's left side to the bias line. A chain that starts at nbias ties its first drain to that line. Each bit ends in its switch, whose gate rises to an m3 trim line running down past the array. The switches' sources, the fixed units' sources and the p+ tap strips between the rows reach an m2 vss spine at the right, which drops onto the block's ring. The script prints a bounding box of 194.33 um by 263.53 um (51212 um2), and sign-off measures 51326 um2 on the GDS.
+The trim array lies below the capacitors (`layout/trim.tcl`, which reads the array's devices from the netlist and refuses a chain it cannot follow). Its units are matched like the cell's pair. The rows are centred on the block's centre line, and each bit whose units are even in number fills rows of at most 6 units above a middle row and the same rows mirrored below it, so that bits 0 to 3 share one centroid at the array's centre: bit 0 on two rows of 4 on either side, bits 1, 2 and 3 on one row of 4, 2 and 1. The middle row holds the three fixed units with bit 4's single unit among them. A bit is one chain of units in series, joined source to drain on m1 within a row, that starts at nbias on its outermost upper row and snakes right to left, then left to right, through its rows; each turn runs on an m3 track in a channel beside the rows, so the chain's last row, the outermost lower one, ends at the right in the bit's switch. Every row ends at either side in a dummy unit whose gate, drain and source are tied on m1 to the p+ tap strip under the row, and a row with a switch ends in a switch-sized dummy after it. All the gates of a row sit on one m1 line that meets the m2 nbias spine at the left, which runs up the block's left side to the bias line, and a chain's first unit ties its drain to that line. Each switch's gate rises to an m3 trim line running down past the array. The switches' sources, the fixed units' sources and the tap strips reach an m2 vss spine at the right, which drops onto the block's ring. The array has 11 rows; the script prints a bounding box of 194.33 um by 282.65 um (54927 um2) for the block.
 
 | Port | Layer | Place |
 |---|---|---|
@@ -338,7 +338,7 @@ The trim array lies below the capacitors (`layout/trim.tcl`, which reads the arr
 | nbias | m2 | left end of the bias line |
 | trim0 to trim4 | m3 | bottom end of each trim line, below the trim array |
 
-Note that Magic extracts the m4 over each top plate as wiring capacitance to the m3 bottom plate, about 68 fF a unit (84.03 aF/um2 in the kit's tech file). The kit's Magic tech file orders the MiM plane after metal4, so the top plate between them shields nothing in the extraction. How much of that coupling the plate removes in silicon was not established here, so the tool does not allow for it and the extracted cutoff carries it. In the extracted netlist of the CI run of commit 9da7a48 all the capacitance on n1 adds up to 1.93 pF and on vout to 1.02 pF, 4.8 and 5.0 % of C1 and C2, so the cutoff is 4.1 to 5.1 % below that of the schematic at every corner, still with no peaking. `make check-layout` also runs `layout/check_layout.py` with `--cell symdiff_ota` on the filter's GDS, so the guard rings, centroids and dummies of the cell are checked as the filter places it. On the filter's own top cell the check finds the block's p+ ring around every NMOS device, and it fails there because the two cells' PMOS devices sit in two n+ rings rather than one.
+Note that Magic extracts the m4 over each top plate as wiring capacitance to the m3 bottom plate, about 68 fF a unit (84.03 aF/um2 in the kit's tech file). The kit's Magic tech file orders the MiM plane after metal4, so the top plate between them shields nothing in the extraction. How much of that coupling the plate removes in silicon was not established here, so the tool does not allow for it and the extracted cutoff carries it. In the extracted netlist of the CI run of commit 9da7a48 all the capacitance on n1 adds up to 1.93 pF and on vout to 1.02 pF, 4.8 and 5.0 % of C1 and C2, so the cutoff is 4.1 to 5.1 % below that of the schematic at every corner, still with no peaking. `make check-layout` also runs `layout/check_layout.py` with `--cell symdiff_ota` on the filter's GDS, so the guard rings, centroids and dummies of the cell are checked as the filter places it. On the filter's own top cell the check finds the block's p+ ring around every NMOS device, and it fails there because the two cells' PMOS devices sit in two n+ rings rather than one. A third run checks the trim array alone: `--only 'trim[0-9]+_.*'` takes only the instances that the trim's layout names (`trimROW_DEVICE_UNIT` and `trimROW_dummy_SIDE`), judges the ring around their gates and the dummies at their rows' ends, and counts as stray any gate inside their bounding box that is not one of them. `--centred trim_bits=XMB0,XMB1,XMB2,XMB3` requires the four binary bits, of 16, 8, 4 and 2 units, to share one centroid within one grid step, and `--centred trim_middle=XMB0,XMF,XMB4:21.2` holds the three fixed units and the single unit of the least bit within one unit pitch of it, since the middle row of four units has no unit on its centre line.
 
 ## Corner crossings
 
