@@ -392,6 +392,17 @@ test crossings-report-6 {a row of an unbuilt bench is named as such, and a layou
         [lindex [::amiflatgm::crossings::other_text $specs] 1]
 } -result {{{The row area comes from the layout, which no bench measures, so these runs leave it out. It is judged in the sign-off run of the block.}} {{The row cutoff_trimmed takes its figure from the bench trim, which is not built yet, so no run measures it.}} {The rows cutoff_trimmed, code take their figures from the bench trim, which is not built yet, so no run measures them.}}
 
+test crossings-report-7 {the code table gives each trim run's code and cutoff, none where no code was printed, and no table without a trim run} -body {
+    set record [dict create corner fs_cold_low process fs temp -20 vdd 1.62 cap "" crossing 1 \
+        rows [dict create cutoff_trimmed [dict create value 945.97 margin 45.97 status met]] \
+        printed [dict create trim.trim_code 11.0 trim.fc_hz 945.97]]
+    set silent [dict replace $record corner ss_cold_high printed [dict create]]
+    set untrimmed [dict replace $record corner tt rows [dict create]]
+    list [::amiflatgm::crossings::code_table [list $record $silent $untrimmed]] \
+        [::amiflatgm::crossings::code_table [list $untrimmed]] \
+        [catch {::amiflatgm::crossings::code_table [list [dict replace $record printed [dict create trim.trim_code 11.5]]]} message] $message
+} -result {{{| Corner | Setting | Code | Trimmed fc (Hz) |} |---|---|---|---| {| fs_cold_low | fs, -20 C, 1.62 V | 11 | 945.97 |} {| ss_cold_high | fs, -20 C, 1.62 V | none | 945.97 |} {| tt | fs, -20 C, 1.62 V | not run | not run |}} {} 1 {the trim run at fs_cold_low printed the code 11.5, which is no code}}
+
 test crossings-report-2 {a miss that is not in the pending list says so} -body {
     set folder [file join $run_folder report]
     set records [::amiflatgm::crossings::read_block $folder block $config]

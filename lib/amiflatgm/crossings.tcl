@@ -750,6 +750,32 @@ proc ::amiflatgm::crossings::corner_table {records specs} {
     return $lines
 }
 
+# The code that the trim bench found and held at each record, and the cutoff there
+#
+# The result is empty when no record ran the trim bench. A record whose
+# trim run printed no code is given as none, for its search found no cutoff.
+proc ::amiflatgm::crossings::code_table {records} {
+    set ran 0
+    set lines [list "| Corner | Setting | Code | Trimmed fc (Hz) |" "|---|---|---|---|"]
+    foreach record $records {
+        if {![dict exists $record rows cutoff_trimmed]} {
+            lappend lines "| [dict get $record corner] | [setting $record] | not run | not run |"
+            continue
+        }
+        set ran 1
+        set code none
+        if {[dict exists $record printed trim.trim_code]} {
+            set value [dict get $record printed trim.trim_code]
+            if {$value != round($value) || $value < 0} {
+                return -code error "the trim run at [dict get $record corner] printed the code $value, which is no code"
+            }
+            set code [expr {int(round($value))}]
+        }
+        lappend lines "| [dict get $record corner] | [setting $record] | $code | [figure [dict get $record rows cutoff_trimmed value]] |"
+    }
+    return [expr {$ran ? $lines : {}}]
+}
+
 # Worst of every row over some records
 proc ::amiflatgm::crossings::worst_table {records specs} {
     set lines [list "| Row | Limit | Unit | Worst | Where | Margin | Status |" "|---|---|---|---|---|---|---|"]
@@ -841,6 +867,10 @@ proc ::amiflatgm::crossings::format_report {results predictions facts} {
             {*}[corner_table $crossings $specs] "" \
             "The block's own corners, from the same run:" "" \
             {*}[corner_table $own $specs]
+        set codes [code_table [concat $crossings $own]]
+        if {[llength $codes]} {
+            lappend lines "" "The code that the trim bench found at 27 C and 1.8 V and held at each crossing and corner:" "" {*}$codes
+        }
         foreach sentence [other_text [other_rows $config]] {
             lappend lines "" $sentence
         }
