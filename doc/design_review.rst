@@ -469,9 +469,10 @@ model changed.
    * - P7
      - The filter's untrimmed cutoff, at the trim's nominal code 15,
        misses its stretch window of 900 to 1100 Hz after extraction at
-       three corners and three crossings: 887.13 Hz at ss_cold, 794.05 Hz at
-       ss_cold_caphigh and 1112.19 Hz at ff_hot_caplow (``signoff run
-       signoff/gmc_lowpass.toml`` in the CI run of commit 7880e92), and
+       three corners and three crossings: 887.14 Hz at ss_cold, 794.05 Hz at
+       ss_cold_caphigh and 1112.21 Hz at ff_hot_caplow (``signoff run
+       signoff/gmc_lowpass.toml`` on a fresh clone of commit f27377b, with
+       the trim array's units placed for matching), and
        881.90 Hz at fs, -20 C and 1.62 V, 867.58 Hz at ff, 85 C and 1.62 V
        with the capacitors high, and 885.01 Hz at ff, 85 C and 1.98 V with
        the capacitors high (``make crossings`` on commit a60b53c). Every
@@ -485,7 +486,7 @@ model changed.
        ones with fast, hot transistors, which move Gm the same way. So no
        capacitor size meets both capacitor corners, whatever Gm does. Over
        all 21 corners and crossings the untrimmed cutoff spans 794.05 to
-       1112.19 Hz, a ratio of 1.401. The extracted cutoff also lies 4.1 to
+       1112.21 Hz, a ratio of 1.401. The extracted cutoff also lies 4.1 to
        5.1 % under the schematic's, because Magic counts the m4 over each
        top plate as overlap to the m3 bottom plate (the kit's Magic tech
        file orders the MiM plane after metal4, on purpose, by its comment),

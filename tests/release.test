@@ -11,11 +11,11 @@ set root [pwd]
 set tool [file join $root bin amiflatgm]
 
 # Figures of the filter's cutoff at each corner of the last sign-off run
-set cutoffs {tt 943.15 ss_cold 887.13 ss_hot 951.39 ff_cold 930.16 ff_hot 988.77
-    ss_cold_caphigh 794.05 ff_hot_caplow 1112.19}
+set cutoffs {tt 943.16 ss_cold 887.14 ss_hot 951.40 ff_cold 930.17 ff_hot 988.78
+    ss_cold_caphigh 794.05 ff_hot_caplow 1112.21}
 
 # Records that mark the cutoff row out of reach in a copy
-set records {doc/attempts/cutoff_sizing.md doc/attempts/cutoff_centred.md doc/attempts/cutoff_third.md}
+set records {doc/attempts/cutoff_present.md doc/attempts/cutoff_centred.md doc/attempts/cutoff_bias_slope.md}
 
 # Make a scratch folder under the system's temporary folder
 close [file tempfile scratch release]
@@ -309,7 +309,7 @@ test review-DR22-1 {a row whose records all exist and whose figures match is acc
     set version [git_in $copy describe --always]
     set folder $copy/build/release/amiflatgm-$version
     list $code [refusals $output] \
-        [regexp {amiflatgm:filter:cutoff:ss_cold stands as out of reach: cutoff at ss_cold 887.13 Hz, out of reach with 3 records} $output] \
+        [regexp {amiflatgm:filter:cutoff:ss_cold stands as out of reach: cutoff at ss_cold 887.14 Hz, out of reach with 3 records} $output] \
         [regexp {amiflatgm:filter:cutoff:ss_cold_caphigh stands as out of reach: cutoff at ss_cold_caphigh 794.05 Hz} $output] \
         [lsort [glob -tails -directory $folder/gmc_lowpass *]] \
         [lsort [glob -tails -directory $folder/symdiff_ota *]] \
@@ -371,7 +371,7 @@ test review-DR22-7 {a row whose figure now meets its window is stale} -body {
 test review-DR22-8 {a figure from the schematic and a run without the figure are refused} -body {
     set copy [accepted_copy schematic]
     set path $copy/build/signoff/gmc_lowpass/spec/values.csv
-    spit $path [string map {cutoff,ss_cold,887.13,Hz,layout cutoff,ss_cold,887.13,Hz,schematic cutoff,ss_cold_caphigh,794.05,Hz,layout cutoff,ss_hot_other,794.05,Hz,layout} [slurp $path]]
+    spit $path [string map {cutoff,ss_cold,887.14,Hz,layout cutoff,ss_cold,887.14,Hz,schematic cutoff,ss_cold_caphigh,794.05,Hz,layout cutoff,ss_hot_other,794.05,Hz,layout} [slurp $path]]
     lassign [release $copy] code output
     list $code [refusals $output]
 } -result {1 {{release: refused, amiflatgm:filter:cutoff:ss_cold stands: the last sign-off run gives cutoff at ss_cold from the schematic netlist, not after extraction} {release: refused, amiflatgm:filter:cutoff:ss_cold_caphigh stands: the last sign-off run of gmc_lowpass gives no figure of cutoff at ss_cold_caphigh}}}

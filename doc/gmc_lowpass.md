@@ -1,6 +1,6 @@
 # gmc_lowpass
 
-`gmc_lowpass` is a second-order gm-C low-pass built from two `symdiff_ota` transconductors and two MiM capacitor arrays, with a Butterworth response (Q = 0.707) and a 1 kHz cutoff at 20 nA of bias. Its cutoff is trimmed once, as a production test would trim it, by a 5-bit array on the bias reference side. After extraction it draws 32.7 to 48.8 nA from vdd, has no peaking and a gain of -0.05 dB at 1 Hz, passes a 100 mVpp input with a total harmonic distortion under 0.2 % at every corner, and its trimmed cutoff lies within 949.4 to 1043.7 Hz at the seven corners of the specification (the sign-off in the CI run of commit 7880e92, below). Untrimmed, at the trim's nominal code, the cutoff misses its stretch window at three corners. The filter and its trim are sized by the tool (`amiflatgm filter`) from the cell's predicted Gm0. Its layout places two copies of the cell's own layout above a 6 by 6 array of MiM units and the trim array below them. It is signed off after extraction, with DRC and LVS clean, and its area is 51326 um2 (a bounding box of 194.58 um by 263.78 um as the GDS holds it).
+`gmc_lowpass` is a second-order gm-C low-pass built from two `symdiff_ota` transconductors and two MiM capacitor arrays, with a Butterworth response (Q = 0.707) and a 1 kHz cutoff at 20 nA of bias. Its cutoff is trimmed once, as a production test would trim it, by a 5-bit array on the bias reference side. After extraction it draws 32.7 to 48.8 nA from vdd, has no peaking and a gain of -0.05 dB at 1 Hz, passes a 100 mVpp input with a total harmonic distortion under 0.2 % at every corner, and its trimmed cutoff lies within 949.4 to 1043.7 Hz at the seven corners of the specification (the sign-off of commit f27377b, below). Untrimmed, at the trim's nominal code, the cutoff misses its stretch window at three corners. The filter and its trim are sized by the tool (`amiflatgm filter`) from the cell's predicted Gm0. Its layout places two copies of the cell's own layout above a 6 by 6 array of MiM units and the trim array, its units matched, below them. It is signed off after extraction, with DRC and LVS clean, and its area is 55047 um2 (a bounding box of 194.58 um by 282.90 um as the GDS holds it).
 
 x1 drives n1 from vin and vout, and x2 drives vout from n1 and vout. C1 loads n1 and C2 loads vout, both with their bottom plates on vss. The transfer function is 1 / (1 + s C1/Gm + s^2 C1 C2/Gm^2), so f0 = Gm / (2 pi sqrt(C1 C2)) and Q = sqrt(C2/C1).
 
@@ -65,9 +65,9 @@ These are the committed `cells/gmc_lowpass/gmc_lowpass.params`, which `bin/amifl
 
 The two cells sit side by side above the capacitor array, x1 on the left and x2 on the right, each with its own guard rings, and a closed p+ ring on vss surrounds the whole block. Every row of the array reads C1 C1 C2 C2 C1 C1, so the 12 units of C2 fill the two middle columns and C1 and C2 share their centroid at the centre of the array, which holds their ratio, and so Q, under a linear gradient. Every bottom plate lies on one m3 sheet on vss, so its parasitic does not load n1 or vout. The top plates are strapped on m4 by column.
 
-The trim array lies below the capacitors, drawn from the netlist by `layout/trim.tcl`: one row for each stack of a bit, the 16 units of bit 0 folded onto two rows, and a row for the three fixed units, with a tap strip on vss between the rows. Each row's gates sit on one m1 line that meets the m2 nbias spine at its left, each stack ends in its switch, and each switch's gate rises to an m3 trim line that runs down to the block's bottom edge, where its pin lies. Its 34 units and 5 switches span 170.4 um by 28.6 um, and with the trim lines and its vss spine about 176.5 um by 29.6 um, some 5200 um2 or a tenth of the block (read off the GDS of the CI run of commit 7880e92 with KLayout). The units are not yet placed for matching and the rows have no dummies at their ends; that is open (see Open items).
+The trim array lies below the capacitors, drawn from the netlist by `layout/trim.tcl`, and its units are matched like the cell's pair. Its 11 rows are centred on the block's centre line. Each bit's rows above the middle row are mirrored below it, so that bits 0 to 3 (16, 8, 4 and 2 units) share one centroid at the array's centre; the middle row holds the three fixed units with bit 4's single unit among them, 3.53 um and 10.59 um off that centroid, since a row of four has no unit on its centre line. Each bit is one chain of units in series that starts at nbias on its outermost upper row and snakes through its rows, each turn on an m3 track in a channel beside the rows, and ends at the right of its outermost lower row in its switch. Every row ends on either side in a dummy unit whose gate, drain and source lie on the p+ tap strip under the row, and a row with a switch ends in a switch-sized dummy. Each row's gates sit on one m1 line that meets the m2 nbias spine at its left, and each switch's gate rises to an m3 trim line that runs down to the block's bottom edge, where its pin lies. `make check-layout` checks the array's ring, its rows' dummies and both centroids. Its 66 devices (34 units, 5 switches and 27 dummies) span 129.4 um by 46.9 um, and with its channels, trim lines and vss spine about 141.5 um by 49.5 um, some 7000 um2 or an eighth of the block (read off the GDS of the sign-off run of commit f27377b with KLayout).
 
-The picture was drawn by `make filter-plots` (`doc/plots/layout_png.py` with KLayout) from the GDS of the CI run of commit LAYOUT_COMMIT.
+The picture was drawn by `make filter-plots` (`doc/plots/layout_png.py` with KLayout) from the GDS of the sign-off run of commit f27377b.
 
 | Port | Layer |
 |---|---|
@@ -78,11 +78,11 @@ The picture was drawn by `make filter-plots` (`doc/plots/layout_png.py` with KLa
 | nbias | m2, the bias line below the cells |
 | trim0 to trim4 | m3, at the bottom edge, right of the array, trim0 leftmost |
 
-`make lef` writes the LEF abstract `build/lef/gmc_lowpass.lef` from the GDS with Magic, for placing the filter in a digital floor plan. It is a block of 194.59 um by 263.79 um, a little larger than the drawn 194.58 um by 263.78 um because the wells are taken in. Each pin lies on its port's metal as the table gives it, and everything else on li1 and m1 to m4 is under an obstruction. Signoff's lef check passed the abstract, and the cell's beside it, in the CI run of commit 7880e92 (size, 10 pins on their own nets, no metal outside a pin or an obstruction).
+`make lef` writes the LEF abstract `build/lef/gmc_lowpass.lef` from the GDS with Magic, for placing the filter in a digital floor plan. It is a block of 194.59 um by 282.91 um, a little larger than the drawn 194.58 um by 282.90 um because the wells are taken in. Each pin lies on its port's metal as the table gives it, and everything else on li1 and m1 to m4 is under an obstruction. Signoff's lef check passed the abstract, and the cell's beside it, in the sign-off run of commit f27377b (size, 10 pins on their own nets, no metal outside a pin or an obstruction).
 
 ## Performance after extraction
 
-These figures come from `signoff run signoff/gmc_lowpass.toml` in the CI run (`.ci/run`) of a fresh clone of commit 7880e92 on 2 cores, read from its `build/signoff/gmc_lowpass/spec/values.csv` and, for the codes, from the trim bench's logs beside it. DRC, LVS (89 devices and 10 ports), extraction and the lef check passed, and the verdict was SIGNOFF PASS. The binding rows are the first four of the table below, and the two cutoffs and the THD are stretch rows, which gate nothing. The untrimmed rows are measured at the nominal code 15; the trimmed cutoff at the code that the trim bench finds at 27 C and 1.8 V and then holds at the corner.
+These figures come from `signoff run signoff/gmc_lowpass.toml` on a fresh clone of commit f27377b with `../shared` beside it, after `make layout lef check-layout benches fits point early views scheme-views filter-views`, read from its `build/signoff/gmc_lowpass/spec/values.csv` and, for the codes, from the trim bench's logs beside it. DRC, LVS (89 devices and 10 ports; the dummies, whose terminals are all on vss, are not counted), extraction and the lef check passed, and the verdict was SIGNOFF PASS. Before the trim array's units were placed for matching, the CI run of commit 7880e92 gave the same codes, supply currents and THD to the digits given here, and cutoffs within 0.02 Hz. The binding rows are the first four of the table below, and the two cutoffs and the THD are stretch rows, which gate nothing. The untrimmed rows are measured at the nominal code 15; the trimmed cutoff at the code that the trim bench finds at 27 C and 1.8 V and then holds at the corner.
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|
@@ -91,30 +91,30 @@ These figures come from `signoff run signoff/gmc_lowpass.toml` in the CI run (`.
 | supply_current | at most 60 nA | 48.79 nA at ff_hot and ff_hot_caplow | met |
 | bias_delivered | at least 30 nA | 32.66 nA at ss_cold and ss_cold_caphigh | met |
 | cutoff | 900 to 1100 Hz, stretch | 794.05 Hz at ss_cold_caphigh | missed at ss_cold, ss_cold_caphigh and ff_hot_caplow |
-| cutoff_trimmed | 900 to 1100 Hz, stretch | 1043.71 Hz at ff_hot | met at every corner |
-| thd | at most 1 %, stretch | 0.184 % at ss_cold_caphigh | met |
+| cutoff_trimmed | 900 to 1100 Hz, stretch | 1043.72 Hz at ff_hot | met at every corner |
+| thd | at most 1 %, stretch | 0.183 % at ss_cold_caphigh | met |
 
 | Corner | Gain at 1 Hz (dB) | Peaking (dB) | Supply current (nA) | Margin to 30 to 60 nA | Untrimmed fc (Hz) | Margin to 900 to 1100 Hz | Code | Trimmed fc (Hz) | Margin | THD (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | -0.0491 | 4.9e-06 | 39.95 | +9.95 | 943.15 | +43.1 | 12 | 995.82 | +95.8 | 0.119 |
-| ss_cold | -0.0499 | 1.2e-05 | 32.66 | +2.66 | 887.13 | -12.9 | 11 | 951.48 | +51.5 | 0.161 |
-| ss_hot | -0.0503 | 2.5e-07 | 47.64 | +12.36 | 951.39 | +51.4 | 11 | 1021.82 | +78.2 | 0.114 |
-| ff_cold | -0.0489 | 9.4e-06 | 33.81 | +3.81 | 930.16 | +30.2 | 12 | 981.37 | +81.4 | 0.126 |
-| ff_hot | -0.0498 | 1.1e-07 | 48.79 | +11.21 | 988.77 | +88.8 | 12 | 1043.71 | +56.3 | 0.093 |
-| ss_cold_caphigh | -0.0499 | 3.9e-07 | 32.66 | +2.66 | 794.05 | -106.0 | 5 | 949.40 | +49.4 | 0.184 |
-| ff_hot_caplow | -0.0498 | 1.1e-05 | 48.79 | +11.21 | 1112.19 | -12.2 | 21 | 1036.69 | +63.3 | 0.082 |
+| tt | -0.0491 | 5.0e-06 | 39.95 | +9.95 | 943.16 | +43.2 | 12 | 995.83 | +95.8 | 0.119 |
+| ss_cold | -0.0499 | 1.2e-05 | 32.66 | +2.66 | 887.14 | -12.9 | 11 | 951.49 | +51.5 | 0.161 |
+| ss_hot | -0.0503 | 2.7e-07 | 47.64 | +12.36 | 951.40 | +51.4 | 11 | 1021.83 | +78.2 | 0.114 |
+| ff_cold | -0.0489 | 9.5e-06 | 33.81 | +3.81 | 930.17 | +30.2 | 12 | 981.38 | +81.4 | 0.126 |
+| ff_hot | -0.0498 | 1.3e-07 | 48.79 | +11.21 | 988.78 | +88.8 | 12 | 1043.72 | +56.3 | 0.093 |
+| ss_cold_caphigh | -0.0499 | 4.2e-07 | 32.66 | +2.66 | 794.05 | -105.9 | 5 | 949.40 | +49.4 | 0.183 |
+| ff_hot_caplow | -0.0498 | 1.2e-05 | 48.79 | +11.21 | 1112.21 | -12.2 | 21 | 1036.70 | +63.3 | 0.082 |
 
 The supply current is the current into the block's vdd pin with vin at vdd/2. The reference current flows into the trim array, which is tied to vss, so none of it is counted. Each cell's tails carry 0.99867 of Ib/2 at the nominal code, so the block should draw about 2 Ib (T + 273.15)/300.15 times 0.99867: 40.0 nA at 27 C, 33.7 nA at -20 C and 47.7 nA at 85 C. The run gave 39.95 nA, 32.66 to 33.81 nA and 47.64 to 48.79 nA. The bias_delivered row holds the same figure from below, so that an open cell, which leaves the block with about one cell's current, is seen: with one cell's tail open the op bench reads 29.92 nA at tt and 24.45 nA at ss_cold on the schematic (`filterbench-op-tail-1`). The margin of a figure is the distance to the nearer edge of its window, negative outside it. The gain at 1 Hz is -0.05 dB at every corner because each cell's gain is finite.
 
-The untrimmed cutoff spans 794.05 to 1112.19 Hz after extraction. It misses the window at ss_cold, ss_cold_caphigh and ff_hot_caplow, which `signoff/pending` lists as `amiflatgm:filter:cutoff:ss_cold`, `:ss_cold_caphigh` and `:ff_hot_caplow`. That row is out of reach by analysis: the MiM corners alone move a unit's capacitance by a ratio of 1.269, more than the window's 1.222, and three recorded attempts at it missed (design review P7). The extracted cutoff lies 4.1 to 5.1 % below the schematic's at every corner, because Magic extracts the m4 over each top plate as wiring capacitance to the bottom plate, which the tool's sizing does not allow for; the trim's range takes it in.
+The untrimmed cutoff spans 794.05 to 1112.21 Hz after extraction. It misses the window at ss_cold, ss_cold_caphigh and ff_hot_caplow, which `signoff/pending` lists as `amiflatgm:filter:cutoff:ss_cold`, `:ss_cold_caphigh` and `:ff_hot_caplow`. That row is out of reach by analysis: the MiM corners alone move a unit's capacitance by a ratio of 1.269, more than the window's 1.222, and three recorded attempts at it missed (design review P7). The extracted cutoff lies 4.1 to 5.1 % below the schematic's at every corner, because Magic extracts the m4 over each top plate as wiring capacitance to the bottom plate, which the tool's sizing does not allow for; the trim's range takes it in.
 
-The trim finds codes 5 to 21 and brings every corner to 949.40 to 1043.71 Hz, at least 49.4 Hz inside the window. The codes lie 3 to 4 under the tool's predictions (15, and 9 and 25 at the capacitor corners), since the extracted cutoff is lower than the tool predicts and a lower code gives more current. A corner's trimmed cutoff stays off 1 kHz for two reasons: the code is found at 27 C and 1.8 V and the corner then moves with its temperature and supply (ss_hot's code 11 gives 1001.63 Hz in the search at 27 C and 1.8 V, and 1021.82 Hz held at 85 C and 1.62 V), and the code is whole, with steps of up to 3.28 %.
+The trim finds codes 5 to 21 and brings every corner to 949.40 to 1043.72 Hz, at least 49.4 Hz inside the window. The codes lie 3 to 4 under the tool's predictions (15, and 9 and 25 at the capacitor corners), since the extracted cutoff is lower than the tool predicts and a lower code gives more current. A corner's trimmed cutoff stays off 1 kHz for two reasons: the code is found at 27 C and 1.8 V and the corner then moves with its temperature and supply (ss_hot's code 11 gives 1001.64 Hz in the search at 27 C and 1.8 V, and 1021.83 Hz held at 85 C and 1.62 V), and the code is whole, with steps of up to 3.28 %.
 
 ![Gain from vin to vout at tt and the two capacitor corners, untrimmed](gmc_lowpass_bode.png)
 
 ![Gain from vin to vout, trimmed and held, at the three corners where the untrimmed cutoff misses](gmc_lowpass_bode_trimmed.png)
 
-Both Bode plots were drawn by `make filter-plots` (`doc/plots/bode.tcl` with gnuplot) from the filter's sign-off in the CI run of commit PLOT_COMMIT: the first from the ac bench's runs at the nominal code, the second from the response that the trim bench writes at the code it holds. The response falls at 40 dB a decade past the cutoff with no peaking. Between 20 and 28 kHz it reaches a notch of about -70 dB, and above it settles near -57 dB. The stop band was not characterised further.
+Both Bode plots were drawn by `make filter-plots` (`doc/plots/bode.tcl` with gnuplot) from the filter's sign-off run of commit f27377b: the first from the ac bench's runs at the nominal code, the second from the response that the trim bench writes at the code it holds. The response falls at 40 dB a decade past the cutoff with no peaking. Between 20 and 28 kHz it reaches a notch of about -70 dB, and above it settles near -57 dB. The stop band was not characterised further.
 
 ## Corner crossings
 
@@ -140,7 +140,7 @@ Over the crossings the untrimmed cutoff spans 867.58 to 1022.1 Hz and the trimme
 
 ## Planted fault
 
-The sign-off plants one fault of its own in a copy of the project. `tests/faults/capacitor_swap.patch` swaps C1 and C2 in the netlist, and `make layout` draws the swapped netlist, so C2's 12 units load n1 and C1's 24 units load vout. That gives Q = sqrt(2) at an unchanged f0 and, by hand, a peaking of 20 log10(Q / sqrt(1 - 1/(4 Q^2))) = 3.59 dB. The peaking row must fail. In the CI run of commit 7880e92 it did, with 3.562 to 3.579 dB at the seven corners after extraction, the trim at its nominal code. On the schematic at tt the ac bench gives 3.572 dB, and its half-power point moves out by 1.4133 against the hand sqrt(2) (`tests/filterbench.test` in the CI run of commit 92ff14d).
+The sign-off plants one fault of its own in a copy of the project. `tests/faults/capacitor_swap.patch` swaps C1 and C2 in the netlist, and `make layout` draws the swapped netlist, so C2's 12 units load n1 and C1's 24 units load vout. That gives Q = sqrt(2) at an unchanged f0 and, by hand, a peaking of 20 log10(Q / sqrt(1 - 1/(4 Q^2))) = 3.59 dB. The peaking row must fail. In the sign-off run of commit f27377b it did, with 3.562 to 3.579 dB at the seven corners after extraction, the trim at its nominal code. On the schematic at tt the ac bench gives 3.572 dB, and its half-power point moves out by 1.4133 against the hand sqrt(2) (`tests/filterbench.test` in the CI run of commit 92ff14d).
 
 ## Performance on the schematic
 
@@ -173,5 +173,4 @@ Every bench holds the trim pins at the nominal code 15 but the trim bench. The t
 ## Open items
 
 - The untrimmed cutoff misses its stretch window at ss_cold, ss_cold_caphigh and ff_hot_caplow and at three crossings. Three recorded attempts show it out of reach (design review P7), and its rows stand in `signoff/pending` until the specification marks the row.
-- The trim array's units are not yet placed for matching, and its rows have no dummies at their ends; `make check-layout` checks the cell's layout in the filter but not the array.
 - The crossings report gives no code for each crossing.
