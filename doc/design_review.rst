@@ -473,9 +473,9 @@ model changed.
        ss_cold_caphigh and 1112.21 Hz at ff_hot_caplow (``signoff run
        signoff/gmc_lowpass.toml`` on a fresh clone of commit f27377b, with
        the trim array's units placed for matching), and
-       881.90 Hz at fs, -20 C and 1.62 V, 867.58 Hz at ff, 85 C and 1.62 V
-       with the capacitors high, and 885.01 Hz at ff, 85 C and 1.98 V with
-       the capacitors high (``make crossings`` on commit a60b53c). Every
+       881.91 Hz at fs, -20 C and 1.62 V, 867.59 Hz at ff, 85 C and 1.62 V
+       with the capacitors high, and 885.02 Hz at ff, 85 C and 1.98 V with
+       the capacitors high (``make crossings`` on commit 3a1fef8). Every
        other corner and crossing, and every thd figure, is met.
      - low
      - Mended by the trim, not by the untrimmed row, which is out of reach.

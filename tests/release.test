@@ -387,11 +387,11 @@ test review-DR22-9 {a run with garbled figures is refused} -body {
 
 test review-DR22-10 {a crossing row is accepted against the crossing run, and refused when the run's figure differs} -body {
     set copy [accepted_copy crossing amiflatgm:crossings:gmc_lowpass:fs_cold_low]
-    crossing_runs $copy fs_cold_low 881.90
+    crossing_runs $copy fs_cold_low 881.91
     lassign [release $copy] code output
     crossing_runs $copy fs_cold_low 881.89
     lassign [release $copy] other_code other_output
-    list $code [regexp {amiflatgm:crossings:gmc_lowpass:fs_cold_low stands as out of reach: cutoff at fs_cold_low 881.90 Hz} $output] \
+    list $code [regexp {amiflatgm:crossings:gmc_lowpass:fs_cold_low stands as out of reach: cutoff at fs_cold_low 881.91 Hz} $output] \
         $other_code [refusals $other_output]
 } -result {0 1 1 {{release: refused, amiflatgm:crossings:gmc_lowpass:fs_cold_low stands: the row does not give the last run's figure of cutoff at fs_cold_low, 881.89 Hz}}}
 

@@ -5,15 +5,15 @@ The five corners of the specification pair slow with the low supply and fast wit
 
 Each bench ran through `signoff sim CONFIG BENCH --corner CORNER -j 1` in its own folder, with one ngspice thread a run. The block's own corners ran in the same way, as a reference. A margin is the distance from the figure to the nearer limit of its row, in the row's unit, and it is negative for a miss. Misses are in bold.
 
-The 159 runs were made with `amiflatgm crossings` on commit a60b53c with a clean tree. They took 607 s with 2 jobs at once. You can repeat them with `make crossings JOBS=2`, which needs the layouts of `make layout`, signoff, ngspice, gnuplot and git.
+The 159 runs were made with `amiflatgm crossings` on commit 3a1fef8 with a clean tree. They took 323 s with 4 jobs at once. You can repeat them with `make crossings JOBS=4`, which needs the layouts of `make layout`, signoff, ngspice, gnuplot and git.
 
 ## Misses
 
 | Block | Crossing | Row | Figure | Margin | Pending row |
 |---|---|---|---|---|---|
-| gmc_lowpass | fs_cold_low | cutoff (stretch) | 881.9 Hz | -18.099 | `amiflatgm:crossings:gmc_lowpass:fs_cold_low` |
-| gmc_lowpass | ff_hot_low_caphigh | cutoff (stretch) | 867.58 Hz | -32.421 | `amiflatgm:crossings:gmc_lowpass:ff_hot_low_caphigh` |
-| gmc_lowpass | ff_hot_high_caphigh | cutoff (stretch) | 885.01 Hz | -14.989 | `amiflatgm:crossings:gmc_lowpass:ff_hot_high_caphigh` |
+| gmc_lowpass | fs_cold_low | cutoff (stretch) | 881.91 Hz | -18.09 | `amiflatgm:crossings:gmc_lowpass:fs_cold_low` |
+| gmc_lowpass | ff_hot_low_caphigh | cutoff (stretch) | 867.59 Hz | -32.414 | `amiflatgm:crossings:gmc_lowpass:ff_hot_low_caphigh` |
+| gmc_lowpass | ff_hot_high_caphigh | cutoff (stretch) | 885.02 Hz | -14.981 | `amiflatgm:crossings:gmc_lowpass:ff_hot_high_caphigh` |
 
 ## symdiff_ota
 
@@ -63,43 +63,69 @@ Worst figure of every row over the 14 crossings:
 | Row | Limit | Unit | Worst | Where | Margin | Status |
 |---|---|---|---|---|---|---|
 | passband_gain | -0.5 to 0.5 | dB | -0.054138 | sf_cold_low | 0.44586 | met |
-| peaking | at most 0.5 | dB | 5.8587e-05 | ss_cold_high_caplow | 0.49994 | met |
+| peaking | at most 0.5 | dB | 5.8948e-05 | ss_cold_high_caplow | 0.49994 | met |
 | supply_current | at most 60 | nA | 49.002 | sf_hot_high | 10.998 | met |
 | bias_delivered | at least 30 | nA | 32.463 | fs_cold_low | 2.4633 | met |
-| cutoff | 900 to 1100 (stretch) | Hz | 867.58 | ff_hot_low_caphigh | -32.421 | missed (stretch) |
-| thd | at most 1 (stretch) | % | 0.1622 | fs_cold_low | 0.83781 | met |
-| cutoff_trimmed | 900 to 1100 (stretch) | Hz | 945.97 | fs_cold_low | 45.965 | met |
+| cutoff | 900 to 1100 (stretch) | Hz | 867.59 | ff_hot_low_caphigh | -32.414 | missed (stretch) |
+| thd | at most 1 (stretch) | % | 0.16218 | fs_cold_low | 0.83782 | met |
+| cutoff_trimmed | 900 to 1100 (stretch) | Hz | 945.97 | fs_cold_low | 45.974 | met |
 
 Every crossing:
 
 | Corner | Setting | passband_gain (dB) | Margin | peaking (dB) | Margin | supply_current (nA) | Margin | bias_delivered (nA) | Margin | cutoff (Hz) | Margin | thd (%) | Margin | cutoff_trimmed (Hz) | Margin |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_high | ss, -20 C, 1.98 V | -0.046103 | 0.4539 | 1.9247e-05 | 0.49998 | 33.277 | 26.723 | 33.277 | 3.277 | 908.57 | 8.572 | 0.13492 | 0.86508 | 974.25 | 74.252 |
-| ff_hot_low | ff, 85 C, 1.62 V | -0.053324 | 0.44668 | 0 | 0.5 | 48.197 | 11.803 | 48.197 | 18.197 | 969.23 | 69.232 | 0.1058 | 0.8942 | 1023.3 | 76.73 |
-| sf_cold_low | sf, -20 C, 1.62 V | -0.054138 | 0.44586 | 3.829e-06 | 0.5 | 33.404 | 26.596 | 33.404 | 3.4041 | 913.75 | 13.75 | 0.14725 | 0.85275 | 946.69 | 46.691 |
-| sf_cold_high | sf, -20 C, 1.98 V | -0.048217 | 0.45178 | 1.2209e-05 | 0.49999 | 34.01 | 25.99 | 34.01 | 4.0104 | 935.27 | 35.275 | 0.12683 | 0.87317 | 968.88 | 68.876 |
-| sf_hot_low | sf, 85 C, 1.62 V | -0.053464 | 0.44654 | 0 | 0.5 | 48.404 | 11.596 | 48.404 | 18.404 | 973.21 | 73.212 | 0.10552 | 0.89448 | 1008.9 | 91.13 |
-| sf_hot_high | sf, 85 C, 1.98 V | -0.049002 | 0.451 | 5.9687e-07 | 0.5 | 49.002 | 10.998 | 49.002 | 19.002 | 992.56 | 92.556 | 0.093717 | 0.90628 | 1028.8 | 71.18 |
-| fs_cold_low | fs, -20 C, 1.62 V | -0.049996 | 0.45 | 9.3416e-06 | 0.49999 | 32.463 | 27.537 | 32.463 | 2.4633 | **881.9** | -18.099 | 0.1622 | 0.83781 | 945.97 | 45.965 |
-| fs_cold_high | fs, -20 C, 1.98 V | -0.046991 | 0.45301 | 1.6512e-05 | 0.49998 | 33.074 | 26.926 | 33.074 | 3.0743 | 903.88 | 3.876 | 0.13413 | 0.86587 | 969.31 | 69.313 |
-| fs_hot_low | fs, 85 C, 1.62 V | -0.050775 | 0.44922 | 1.0188e-07 | 0.5 | 47.434 | 12.566 | 47.434 | 17.434 | 947.84 | 47.84 | 0.11419 | 0.88581 | 1018.1 | 81.89 |
-| fs_hot_high | fs, 85 C, 1.98 V | -0.047995 | 0.452 | 1.4663e-06 | 0.5 | 48.035 | 11.965 | 48.035 | 18.035 | 967.14 | 67.137 | 0.098868 | 0.90113 | 1038.7 | 61.34 |
-| ff_hot_low_caphigh | ff, 85 C, 1.62 V, capacitors high | -0.053324 | 0.44668 | 0 | 0.5 | 48.197 | 11.803 | 48.197 | 18.197 | **867.58** | -32.421 | 0.11953 | 0.88047 | 1018.1 | 81.85 |
-| ff_hot_high_caphigh | ff, 85 C, 1.98 V, capacitors high | -0.049842 | 0.45016 | 0 | 0.5 | 48.791 | 11.209 | 48.791 | 18.791 | **885.01** | -14.989 | 0.1052 | 0.8948 | 1038.2 | 61.79 |
-| ss_cold_low_caplow | ss, -20 C, 1.62 V, capacitors low | -0.049921 | 0.45008 | 4.4789e-05 | 0.49996 | 32.664 | 27.336 | 32.664 | 2.6637 | 997.93 | 97.932 | 0.14108 | 0.85892 | 956.02 | 56.022 |
-| ss_cold_high_caplow | ss, -20 C, 1.98 V, capacitors low | -0.046103 | 0.4539 | 5.8587e-05 | 0.49994 | 33.277 | 26.723 | 33.277 | 3.277 | 1022.1 | 77.93 | 0.11848 | 0.88152 | 979.27 | 79.267 |
+| ss_cold_high | ss, -20 C, 1.98 V | -0.046103 | 0.4539 | 1.9433e-05 | 0.49998 | 33.277 | 26.723 | 33.277 | 3.277 | 908.58 | 8.581 | 0.13492 | 0.86508 | 974.26 | 74.262 |
+| ff_hot_low | ff, 85 C, 1.62 V | -0.053324 | 0.44668 | 0 | 0.5 | 48.197 | 11.803 | 48.197 | 18.197 | 969.24 | 69.242 | 0.1058 | 0.89421 | 1023.3 | 76.72 |
+| sf_cold_low | sf, -20 C, 1.62 V | -0.054138 | 0.44586 | 3.9128e-06 | 0.5 | 33.404 | 26.596 | 33.404 | 3.4041 | 913.76 | 13.759 | 0.14723 | 0.85277 | 946.7 | 46.701 |
+| sf_cold_high | sf, -20 C, 1.98 V | -0.048217 | 0.45178 | 1.2358e-05 | 0.49999 | 34.01 | 25.99 | 34.01 | 4.0104 | 935.28 | 35.284 | 0.12682 | 0.87318 | 968.89 | 68.886 |
+| sf_hot_low | sf, 85 C, 1.62 V | -0.053464 | 0.44654 | 0 | 0.5 | 48.404 | 11.596 | 48.404 | 18.404 | 973.22 | 73.222 | 0.10552 | 0.89448 | 1008.9 | 91.12 |
+| sf_hot_high | sf, 85 C, 1.98 V | -0.049002 | 0.451 | 6.3009e-07 | 0.5 | 49.002 | 10.998 | 49.002 | 19.002 | 992.57 | 92.566 | 0.093716 | 0.90628 | 1028.8 | 71.16 |
+| fs_cold_low | fs, -20 C, 1.62 V | -0.049996 | 0.45 | 9.4719e-06 | 0.49999 | 32.463 | 27.537 | 32.463 | 2.4633 | **881.91** | -18.09 | 0.16218 | 0.83782 | 945.97 | 45.974 |
+| fs_cold_high | fs, -20 C, 1.98 V | -0.046991 | 0.45301 | 1.6683e-05 | 0.49998 | 33.074 | 26.926 | 33.074 | 3.0744 | 903.88 | 3.885 | 0.13412 | 0.86587 | 969.32 | 69.323 |
+| fs_hot_low | fs, 85 C, 1.62 V | -0.050775 | 0.44922 | 1.1588e-07 | 0.5 | 47.434 | 12.566 | 47.434 | 17.434 | 947.85 | 47.85 | 0.11418 | 0.88582 | 1018.1 | 81.87 |
+| fs_hot_high | fs, 85 C, 1.98 V | -0.047995 | 0.452 | 1.5181e-06 | 0.5 | 48.035 | 11.965 | 48.035 | 18.035 | 967.15 | 67.147 | 0.098868 | 0.90113 | 1038.7 | 61.33 |
+| ff_hot_low_caphigh | ff, 85 C, 1.62 V, capacitors high | -0.053324 | 0.44668 | 0 | 0.5 | 48.197 | 11.803 | 48.197 | 18.197 | **867.59** | -32.414 | 0.11952 | 0.88048 | 1018.1 | 81.85 |
+| ff_hot_high_caphigh | ff, 85 C, 1.98 V, capacitors high | -0.049842 | 0.45016 | 0 | 0.5 | 48.791 | 11.209 | 48.791 | 18.791 | **885.02** | -14.981 | 0.1052 | 0.8948 | 1038.2 | 61.78 |
+| ss_cold_low_caplow | ss, -20 C, 1.62 V, capacitors low | -0.049921 | 0.45008 | 4.5108e-05 | 0.49995 | 32.664 | 27.336 | 32.664 | 2.6637 | 997.94 | 97.944 | 0.14106 | 0.85894 | 956.03 | 56.033 |
+| ss_cold_high_caplow | ss, -20 C, 1.98 V, capacitors low | -0.046103 | 0.4539 | 5.8948e-05 | 0.49994 | 33.277 | 26.723 | 33.277 | 3.277 | 1022.1 | 77.92 | 0.11848 | 0.88152 | 979.28 | 79.278 |
 
 The block's own corners, from the same run:
 
 | Corner | Setting | passband_gain (dB) | Margin | peaking (dB) | Margin | supply_current (nA) | Margin | bias_delivered (nA) | Margin | cutoff (Hz) | Margin | thd (%) | Margin | cutoff_trimmed (Hz) | Margin |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | tt, 27 C, 1.8 V | -0.049141 | 0.45086 | 4.891e-06 | 0.5 | 39.953 | 20.047 | 39.953 | 9.9532 | 943.15 | 43.149 | 0.11939 | 0.88061 | 995.82 | 95.819 |
-| ss_cold | ss, -20 C, 1.62 V | -0.049921 | 0.45008 | 1.1554e-05 | 0.49999 | 32.664 | 27.336 | 32.664 | 2.6637 | **887.13** | -12.873 | 0.16142 | 0.83858 | 951.48 | 51.484 |
-| ss_hot | ss, 85 C, 1.62 V | -0.050275 | 0.44972 | 2.4991e-07 | 0.5 | 47.639 | 12.361 | 47.639 | 17.639 | 951.39 | 51.394 | 0.11397 | 0.88603 | 1021.8 | 78.18 |
-| ff_cold | ff, -20 C, 1.98 V | -0.048896 | 0.4511 | 9.3576e-06 | 0.49999 | 33.806 | 26.194 | 33.806 | 3.806 | 930.16 | 30.164 | 0.12598 | 0.87402 | 981.37 | 81.368 |
-| ff_hot | ff, 85 C, 1.98 V | -0.049842 | 0.45016 | 1.1086e-07 | 0.5 | 48.791 | 11.209 | 48.791 | 18.791 | 988.77 | 88.775 | 0.09334 | 0.90666 | 1043.7 | 56.29 |
-| ss_cold_caphigh | ss, -20 C, 1.62 V, capacitors high | -0.049921 | 0.45008 | 3.942e-07 | 0.5 | 32.664 | 27.336 | 32.664 | 2.6637 | **794.05** | -105.95 | 0.1835 | 0.8165 | 949.4 | 49.396 |
-| ff_hot_caplow | ff, 85 C, 1.98 V, capacitors low | -0.049842 | 0.45016 | 1.1351e-05 | 0.49999 | 48.791 | 11.209 | 48.791 | 18.791 | **1112.2** | -12.19 | 0.082251 | 0.91775 | 1036.7 | 63.31 |
+| tt | tt, 27 C, 1.8 V | -0.049141 | 0.45086 | 4.9857e-06 | 0.5 | 39.953 | 20.047 | 39.953 | 9.9532 | 943.16 | 43.158 | 0.11939 | 0.88061 | 995.83 | 95.829 |
+| ss_cold | ss, -20 C, 1.62 V | -0.049921 | 0.45008 | 1.1698e-05 | 0.49999 | 32.664 | 27.336 | 32.664 | 2.6637 | **887.14** | -12.864 | 0.1614 | 0.8386 | 951.49 | 51.493 |
+| ss_hot | ss, 85 C, 1.62 V | -0.050275 | 0.44972 | 2.7157e-07 | 0.5 | 47.639 | 12.361 | 47.639 | 17.639 | 951.4 | 51.404 | 0.11396 | 0.88604 | 1021.8 | 78.17 |
+| ff_cold | ff, -20 C, 1.98 V | -0.048896 | 0.4511 | 9.4881e-06 | 0.49999 | 33.806 | 26.194 | 33.806 | 3.806 | 930.17 | 30.174 | 0.12597 | 0.87403 | 981.38 | 81.378 |
+| ff_hot | ff, 85 C, 1.98 V | -0.049842 | 0.45016 | 1.2543e-07 | 0.5 | 48.791 | 11.209 | 48.791 | 18.791 | 988.78 | 88.785 | 0.09334 | 0.90666 | 1043.7 | 56.28 |
+| ss_cold_caphigh | ss, -20 C, 1.62 V, capacitors high | -0.049921 | 0.45008 | 4.1841e-07 | 0.5 | 32.664 | 27.336 | 32.664 | 2.6637 | **794.05** | -105.95 | 0.18348 | 0.81652 | 949.4 | 49.404 |
+| ff_hot_caplow | ff, 85 C, 1.98 V, capacitors low | -0.049842 | 0.45016 | 1.1511e-05 | 0.49999 | 48.791 | 11.209 | 48.791 | 18.791 | **1112.2** | -12.21 | 0.08225 | 0.91775 | 1036.7 | 63.3 |
+
+The code that the trim bench found at 27 C and 1.8 V and held at each crossing and corner:
+
+| Corner | Setting | Code | Trimmed fc (Hz) |
+|---|---|---|---|
+| ss_cold_high | ss, -20 C, 1.98 V | 11 | 974.26 |
+| ff_hot_low | ff, 85 C, 1.62 V | 12 | 1023.3 |
+| sf_cold_low | sf, -20 C, 1.62 V | 13 | 946.7 |
+| sf_cold_high | sf, -20 C, 1.98 V | 13 | 968.89 |
+| sf_hot_low | sf, 85 C, 1.62 V | 13 | 1008.9 |
+| sf_hot_high | sf, 85 C, 1.98 V | 13 | 1028.8 |
+| fs_cold_low | fs, -20 C, 1.62 V | 11 | 945.97 |
+| fs_cold_high | fs, -20 C, 1.98 V | 11 | 969.32 |
+| fs_hot_low | fs, 85 C, 1.62 V | 11 | 1018.1 |
+| fs_hot_high | fs, 85 C, 1.98 V | 11 | 1038.7 |
+| ff_hot_low_caphigh | ff, 85 C, 1.62 V, capacitors high | 6 | 1018.1 |
+| ff_hot_high_caphigh | ff, 85 C, 1.98 V, capacitors high | 6 | 1038.2 |
+| ss_cold_low_caplow | ss, -20 C, 1.62 V, capacitors low | 19 | 956.03 |
+| ss_cold_high_caplow | ss, -20 C, 1.98 V, capacitors low | 19 | 979.28 |
+| tt | tt, 27 C, 1.8 V | 12 | 995.83 |
+| ss_cold | ss, -20 C, 1.62 V | 11 | 951.49 |
+| ss_hot | ss, 85 C, 1.62 V | 11 | 1021.8 |
+| ff_cold | ff, -20 C, 1.98 V | 12 | 981.38 |
+| ff_hot | ff, 85 C, 1.98 V | 12 | 1043.7 |
+| ss_cold_caphigh | ss, -20 C, 1.62 V, capacitors high | 5 | 949.4 |
+| ff_hot_caplow | ff, 85 C, 1.98 V, capacitors low | 21 | 1036.7 |
 
 ## Predictions of the tool
 

@@ -118,7 +118,7 @@ Both Bode plots were drawn by `make filter-plots` (`doc/plots/bode.tcl` with gnu
 
 ## Corner crossings
 
-The filter was also run at 14 crossings: the cell's ten, and ff at 85 C with the MiM capacitors high and ss at -20 C with them low, at 1.62 and 1.98 V. `make crossings JOBS=2` on commit a60b53c ran the ac, thd, op and trim benches there on the extracted filter with the trim array. Every binding row holds at every crossing. The trimmed cutoff meets its window at every crossing, and the untrimmed cutoff misses at three crossings, which `signoff/pending` lists.
+The filter was also run at 14 crossings: the cell's ten, and ff at 85 C with the MiM capacitors high and ss at -20 C with them low, at 1.62 and 1.98 V. `make crossings JOBS=4` on commit 3a1fef8 ran the ac, thd, op and trim benches there on the extracted filter with the matched trim array. Every binding row holds at every crossing. The trimmed cutoff meets its window at every crossing, and the untrimmed cutoff misses at three crossings, which `signoff/pending` lists.
 
 | Row | Limit | Worst over the 14 crossings | Where |
 |---|---|---|---|
@@ -126,17 +126,17 @@ The filter was also run at 14 crossings: the cell's ten, and ff at 85 C with the
 | peaking | at most 0.5 dB | 5.9e-05 dB | ss, -20 C, 1.98 V, capacitors low |
 | supply_current | at most 60 nA | 49.00 nA | sf, 85 C, 1.98 V |
 | bias_delivered | at least 30 nA | 32.46 nA | fs, -20 C, 1.62 V |
-| cutoff | 900 to 1100 Hz, stretch | 867.58 Hz | ff, 85 C, 1.62 V, capacitors high |
+| cutoff | 900 to 1100 Hz, stretch | 867.59 Hz | ff, 85 C, 1.62 V, capacitors high |
 | cutoff_trimmed | 900 to 1100 Hz, stretch | 945.97 Hz | fs, -20 C, 1.62 V |
 | thd | at most 1 %, stretch | 0.162 % | fs, -20 C, 1.62 V |
 
-| Crossing | Untrimmed fc (Hz) | Margin to 900 to 1100 Hz | Trimmed fc (Hz) |
-|---|---|---|---|
-| fs, -20 C, 1.62 V | 881.90 | -18.1 | 945.97 |
-| ff, 85 C, 1.62 V, capacitors high | 867.58 | -32.4 | 1018.1 |
-| ff, 85 C, 1.98 V, capacitors high | 885.01 | -15.0 | 1038.2 |
+| Crossing | Untrimmed fc (Hz) | Margin to 900 to 1100 Hz | Code | Trimmed fc (Hz) |
+|---|---|---|---|---|
+| fs, -20 C, 1.62 V | 881.91 | -18.1 | 11 | 945.97 |
+| ff, 85 C, 1.62 V, capacitors high | 867.59 | -32.4 | 6 | 1018.1 |
+| ff, 85 C, 1.98 V, capacitors high | 885.02 | -15.0 | 6 | 1038.2 |
 
-Over the crossings the untrimmed cutoff spans 867.58 to 1022.1 Hz and the trimmed one 945.97 to 1038.7 Hz. The trim mends every crossing that the untrimmed cutoff misses, but the untrimmed row stays out of reach for the reason given above, so its three crossing rows stand with their figures, each limited to its corner in `signoff/crossings/gmc_lowpass.toml`. That run's report does not give the code found at each crossing. The report [Corner crossings](crossings.md) gives every crossing on a line.
+Over the crossings the untrimmed cutoff spans 867.59 to 1022.1 Hz and the trimmed one 945.97 to 1038.7 Hz, with codes 6 to 19. The trim mends every crossing that the untrimmed cutoff misses, but the untrimmed row stays out of reach for the reason given above, so its three crossing rows stand with their figures, each limited to its corner in `signoff/crossings/gmc_lowpass.toml`. The report [Corner crossings](crossings.md) gives every crossing on a line, and the code found at each.
 
 ## Planted fault
 
@@ -173,4 +173,3 @@ Every bench holds the trim pins at the nominal code 15 but the trim bench. The t
 ## Open items
 
 - The untrimmed cutoff misses its stretch window at ss_cold, ss_cold_caphigh and ff_hot_caplow and at three crossings. Three recorded attempts show it out of reach (design review P7), and its rows stand in `signoff/pending` until the specification marks the row.
-- The crossings report gives no code for each crossing.
