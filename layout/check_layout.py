@@ -197,14 +197,20 @@ def centroid(units):
     return round(sum(xs) / len(xs), 6) + 0.0, round(sum(ys) / len(ys), 6) + 0.0
 
 
-def check_group(label, members, placed):
-    """Centroid of each member of a matched group, against the first."""
+def member_centres(label, members, placed):
+    """Each member of a group with its count of units and their centroid."""
     centres = []
     for member in members:
         units = [unit for unit in placed if unit_device(unit["name"]) == member]
         if not units:
             raise CheckError(f"{label}: no unit of {member} found")
         centres.append((member, len(units), centroid(units)))
+    return centres
+
+
+def check_group(label, members, placed):
+    """Centroid of each member of a matched group, against the first."""
+    centres = member_centres(label, members, placed)
     counts = {count for _, count, _ in centres}
     parts = [f"{member} {count} units at ({x:.3f}, {y:.3f}) um" for member, count, (x, y) in centres]
     print(f"centroid {label}: " + ", ".join(parts))
@@ -224,12 +230,7 @@ def check_group(label, members, placed):
 
 def check_centred(label, members, tolerance, placed):
     """Centroid of each member of a group of any unit counts, against the first."""
-    centres = []
-    for member in members:
-        units = [unit for unit in placed if unit_device(unit["name"]) == member]
-        if not units:
-            raise CheckError(f"{label}: no unit of {member} found")
-        centres.append((member, len(units), centroid(units)))
+    centres = member_centres(label, members, placed)
     parts = [f"{member} {count} units at ({x:.3f}, {y:.3f}) um" for member, count, (x, y) in centres]
     print(f"centred {label}: " + ", ".join(parts))
     first = centres[0]

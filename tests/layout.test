@@ -281,5 +281,12 @@ test layout-trim-5 {an --only that matches nothing, a garbled tolerance and a ga
         [lindex [check $trim_filter --only {trim[} {*}$trim_bits] 0]
 } -result {{1 {check_layout: FAIL no device instance matches --only nosuch_.*}} 2 2 2}
 
+test layout-trim-6 {with --only, a gate inside the array that the expression leaves out counts as stray} -body {
+    # The box of the 34 units' and 5 switches' 39 gates leaves out, by hand, the
+    # left dummies of the 7 rows of 4 units and the switch dummies of the 3 of
+    # them that end in a switch, so 17 of the 27 dummies' gates lie inside it
+    check $trim_filter --only {trim[0-9]+_XM.*} {*}$trim_bits
+} -result {1 {check_layout: FAIL 17 of 56 gates lie outside the device instances}}
+
 file delete -force $run_folder
 cleanupTests

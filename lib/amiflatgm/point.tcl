@@ -20,10 +20,8 @@ proc ::amiflatgm::point::bench {} {
     return [file join $root benches fit nfet_point.spice]
 }
 
-# Gate voltage at the typical supply and current density of the bench's
-# operating point, the latter in A per unit W/L
-proc ::amiflatgm::point::conditions {} {
-    variable typical
+# The operating-point bench's path and text
+proc ::amiflatgm::point::bench_text {} {
     set path [bench]
     if {![file readable $path]} {
         return -code error "operating-point bench $path is missing"
@@ -31,6 +29,14 @@ proc ::amiflatgm::point::conditions {} {
     set channel [open $path]
     set text [read $channel]
     close $channel
+    return [list $path $text]
+}
+
+# Gate voltage at the typical supply and current density of the bench's
+# operating point, the latter in A per unit W/L
+proc ::amiflatgm::point::conditions {} {
+    variable typical
+    lassign [bench_text] path text
     set values [dict create]
     foreach {name pattern} {
         w {^\.param\s.*\mw_unit\s*=\s*(\S+)}
@@ -55,13 +61,7 @@ proc ::amiflatgm::point::conditions {} {
 
 # Width and length in um of the filter trim array's unit, as the bench measures it
 proc ::amiflatgm::point::trim_unit {} {
-    set path [bench]
-    if {![file readable $path]} {
-        return -code error "operating-point bench $path is missing"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    lassign [bench_text] path text
     set result [dict create]
     foreach {name key} {w trim_w l trim_l} {
         if {![regexp -line "^\\.param\\s.*\\m$key\\s*=\\s*(\\S+)" $text -> value]
