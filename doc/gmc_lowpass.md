@@ -130,13 +130,24 @@ The filter was also run at 14 crossings: the cell's ten, and ff at 85 C with the
 | cutoff_trimmed | 900 to 1100 Hz, stretch | 945.97 Hz | fs, -20 C, 1.62 V |
 | thd | at most 1 %, stretch | 0.162 % | fs, -20 C, 1.62 V |
 
-| Crossing | Untrimmed fc (Hz) | Margin to 900 to 1100 Hz | Code | Trimmed fc (Hz) |
-|---|---|---|---|---|
-| fs, -20 C, 1.62 V | 881.91 | -18.1 | 11 | 945.97 |
-| ff, 85 C, 1.62 V, capacitors high | 867.59 | -32.4 | 6 | 1018.1 |
-| ff, 85 C, 1.98 V, capacitors high | 885.02 | -15.0 | 6 | 1038.2 |
+| Crossing | Setting | Gain at 1 Hz (dB) | Peaking (dB) | Supply current (nA) | Untrimmed fc (Hz) | Code | Trimmed fc (Hz) | THD (%) |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold_high | ss, -20 C, 1.98 V | -0.0461 | 1.9e-05 | 33.28 | 908.58 | 11 | 974.26 | 0.135 |
+| ff_hot_low | ff, 85 C, 1.62 V | -0.0533 | 0 | 48.20 | 969.24 | 12 | 1023.3 | 0.106 |
+| sf_cold_low | sf, -20 C, 1.62 V | -0.0541 | 3.9e-06 | 33.40 | 913.76 | 13 | 946.7 | 0.147 |
+| sf_cold_high | sf, -20 C, 1.98 V | -0.0482 | 1.2e-05 | 34.01 | 935.28 | 13 | 968.89 | 0.127 |
+| sf_hot_low | sf, 85 C, 1.62 V | -0.0535 | 0 | 48.40 | 973.22 | 13 | 1008.9 | 0.106 |
+| sf_hot_high | sf, 85 C, 1.98 V | -0.0490 | 6.3e-07 | 49.00 | 992.57 | 13 | 1028.8 | 0.094 |
+| fs_cold_low | fs, -20 C, 1.62 V | -0.0500 | 9.5e-06 | 32.46 | 881.91 (missed) | 11 | 945.97 | 0.162 |
+| fs_cold_high | fs, -20 C, 1.98 V | -0.0470 | 1.7e-05 | 33.07 | 903.88 | 11 | 969.32 | 0.134 |
+| fs_hot_low | fs, 85 C, 1.62 V | -0.0508 | 1.2e-07 | 47.43 | 947.85 | 11 | 1018.1 | 0.114 |
+| fs_hot_high | fs, 85 C, 1.98 V | -0.0480 | 1.5e-06 | 48.03 | 967.15 | 11 | 1038.7 | 0.099 |
+| ff_hot_low_caphigh | ff, 85 C, 1.62 V, capacitors high | -0.0533 | 0 | 48.20 | 867.59 (missed) | 6 | 1018.1 | 0.120 |
+| ff_hot_high_caphigh | ff, 85 C, 1.98 V, capacitors high | -0.0498 | 0 | 48.79 | 885.02 (missed) | 6 | 1038.2 | 0.105 |
+| ss_cold_low_caplow | ss, -20 C, 1.62 V, capacitors low | -0.0499 | 4.5e-05 | 32.66 | 997.94 | 19 | 956.03 | 0.141 |
+| ss_cold_high_caplow | ss, -20 C, 1.98 V, capacitors low | -0.0461 | 5.9e-05 | 33.28 | 1022.1 | 19 | 979.28 | 0.118 |
 
-Over the crossings the untrimmed cutoff spans 867.59 to 1022.1 Hz and the trimmed one 945.97 to 1038.7 Hz, with codes 6 to 19. The trim mends every crossing that the untrimmed cutoff misses, but the untrimmed row stays out of reach for the reason given above, so its three crossing rows stand with their figures, each limited to its corner in `signoff/crossings/gmc_lowpass.toml`. The report [Corner crossings](crossings.md) gives every crossing on a line, and the code found at each.
+The supply current is also the bias_delivered row's figure, and every crossing meets both, as it meets the gain and peaking rows. Over the crossings the untrimmed cutoff spans 867.59 to 1022.1 Hz and the trimmed one 945.97 to 1038.7 Hz, with codes 6 to 19. The trim mends every crossing that the untrimmed cutoff misses, but the untrimmed row stays out of reach for the reason given above, so its three crossing rows stand with their figures, each limited to its corner in `signoff/crossings/gmc_lowpass.toml`. The report [Corner crossings](crossings.md) gives every figure with its margin, and the block's own corners from the same run.
 
 ## Planted fault
 
