@@ -15,7 +15,7 @@ set cutoffs {tt 943.16 ss_cold 887.14 ss_hot 951.40 ff_cold 930.17 ff_hot 988.78
     ss_cold_caphigh 794.05 ff_hot_caplow 1112.21}
 
 # Records that mark the cutoff row out of reach in a copy
-set records {doc/attempts/cutoff_present.md doc/attempts/cutoff_centred.md doc/attempts/cutoff_bias_slope.md}
+set records {doc/attempts/cutoff_sizing.md doc/attempts/cutoff_centred.md doc/attempts/cutoff_third.md}
 
 # Make a scratch folder under the system's temporary folder
 close [file tempfile scratch release]
@@ -314,7 +314,7 @@ test review-DR22-1 {a row whose records all exist and whose figures match is acc
         [lsort [glob -tails -directory $folder/gmc_lowpass *]] \
         [lsort [glob -tails -directory $folder/symdiff_ota *]] \
         [file isfile $copy/build/release/amiflatgm-$version.tar.gz]
-} -result {0 {} 1 1 {gmc_lowpass.gds gmc_lowpass.lef gmc_lowpass.md gmc_lowpass.params gmc_lowpass.sch gmc_lowpass.spice gmc_lowpass.sym gmc_lowpass_bode.png gmc_lowpass_extracted.spice gmc_lowpass_layout.png} {crossings.png symdiff_ota.gds symdiff_ota.lef symdiff_ota.md symdiff_ota.params symdiff_ota.sch symdiff_ota.spice symdiff_ota.sym symdiff_ota_extracted.spice symdiff_ota_gm.png} 1}
+} -result {0 {} 1 1 {gmc_lowpass.gds gmc_lowpass.lef gmc_lowpass.md gmc_lowpass.params gmc_lowpass.sch gmc_lowpass.spice gmc_lowpass.sym gmc_lowpass_bode.png gmc_lowpass_bode_trimmed.png gmc_lowpass_extracted.spice gmc_lowpass_layout.png} {crossings.png symdiff_ota.gds symdiff_ota.lef symdiff_ota.md symdiff_ota.params symdiff_ota.sch symdiff_ota.spice symdiff_ota.sym symdiff_ota_extracted.spice symdiff_ota_gm.png} 1}
 
 test review-DR22-2 {a record that is missing is refused and named} -body {
     set copy [accepted_copy missing_record]
@@ -423,7 +423,7 @@ test release-manifest-1 {the manifest agrees with sha256sum of the same files an
     set hand [lindex [exec sha256sum $folder/gmc_lowpass/gmc_lowpass.params] 0]
     list $code [llength [regexp -all -inline {: OK} $checked]] [expr {$listed eq $files}] \
         [string match "$hand  gmc_lowpass/gmc_lowpass.params*" [exec grep gmc_lowpass.params $folder/MANIFEST.sha256]]
-} -result {0 20 1 1}
+} -result {0 21 1 1}
 
 test release-manifest-2 {the tarball holds the folder, and a second release of the commit gives the same bytes} -body {
     set copy [accepted_copy tarball]
