@@ -425,31 +425,22 @@ proc ::amiflatgm::sweep::format_report {rows summary facts} {
         lappend lines "| $corner | [join $cells { | }] |"
     }
     lappend lines ""
-    set range [dict get $summary range]
-    if {$range eq ""} {
-        lappend lines "No line was scored for range."
-    } else {
-        lappend lines [format "The worst range error over every scored line is %+.1f %%, at ratio %s." \
-            [dict get $range range_error_pct] [where $range]]
+    foreach {prefix lead range_key gm0_key} {
+        "" "" range_error_pct gm0_error_pct
+        corrected_ "With the corrected model the" corrected_error_pct corrected_gm0_error_pct
+        supply_ "With the supply-aware model the" supply_error_pct supply_gm0_error_pct
+    } {
+        set lead [expr {$lead eq "" ? "The" : $lead}]
+        set range [dict get $summary ${prefix}range]
+        if {$range eq ""} {
+            lappend lines "$lead worst range error: no line was scored for range."
+        } else {
+            lappend lines [format "%s worst range error over every scored line is %+.1f %%, at ratio %s." \
+                $lead [dict get $range $range_key] [where $range]]
+        }
+        set gm0 [dict get $summary ${prefix}gm0]
+        lappend lines [format "%s worst Gm0 error is %+.1f %%, at ratio %s." $lead [dict get $gm0 $gm0_key] [where $gm0]]
     }
-    set gm0 [dict get $summary gm0]
-    lappend lines [format "The worst Gm0 error is %+.1f %%, at ratio %s." [dict get $gm0 gm0_error_pct] [where $gm0]]
-    set range [dict get $summary corrected_range]
-    if {$range ne ""} {
-        lappend lines [format "With the corrected model the worst range error over every scored line is %+.1f %%, at ratio %s." \
-            [dict get $range corrected_error_pct] [where $range]]
-    }
-    set gm0 [dict get $summary corrected_gm0]
-    lappend lines [format "With the corrected model the worst Gm0 error is %+.1f %%, at ratio %s." \
-        [dict get $gm0 corrected_gm0_error_pct] [where $gm0]]
-    set range [dict get $summary supply_range]
-    if {$range ne ""} {
-        lappend lines [format "With the supply-aware model the worst range error over every scored line is %+.1f %%, at ratio %s." \
-            [dict get $range supply_error_pct] [where $range]]
-    }
-    set gm0 [dict get $summary supply_gm0]
-    lappend lines [format "With the supply-aware model the worst Gm0 error is %+.1f %%, at ratio %s." \
-        [dict get $gm0 supply_gm0_error_pct] [where $gm0]]
     lappend lines "" "The plot `$plot` draws the measured range (solid), the closed form's range (dashed) and the corrected model's range (dotted) against m, one colour a corner, and `$table` holds every figure of the tables below for scripts."
     set pairs [coinciding $rows]
     if {[llength $pairs]} {
