@@ -327,7 +327,7 @@ The untrimmed prediction spans 862.8 to 1159.8 Hz, against the plan's estimate o
 
 The cells keep their own guard rings, and a closed p+ tap ring on vss, 1.5 um outside everything else, surrounds the whole block. An m1 bar above the cells joins their n+ rings on vdd, and one below joins their p+ rings on vss and the block's ring, from which m1 fingers drop onto the m3 sheet. The cell uses metal up to m3, so its signal pins are reached on m4 through a via3 on the top track of each trunk. The output of x2 loops over its top to the gap between the cells, and both nbias tracks drop to one m2 line below the cells.
 
-The trim array lies below the capacitors (`layout/trim.tcl`, which reads the array's devices from the netlist and refuses a chain it cannot follow). Its units are matched like the cell's pair. The rows are centred on the block's centre line, and each bit whose units are even in number fills rows of at most 6 units above a middle row and the same rows mirrored below it, so that bits 0 to 3 share one centroid at the array's centre: bit 0 on two rows of 4 on either side, bits 1, 2 and 3 on one row of 4, 2 and 1. The middle row holds the three fixed units with bit 4's single unit among them. A bit is one chain of units in series, joined source to drain on m1 within a row, that starts at nbias on its outermost upper row and snakes right to left, then left to right, through its rows; each turn runs on an m3 track in a channel beside the rows, so the chain's last row, the outermost lower one, ends at the right in the bit's switch. Every row ends at either side in a dummy unit whose gate, drain and source are tied on m1 to the p+ tap strip under the row, and a row with a switch ends in a switch-sized dummy after it. All the gates of a row sit on one m1 line that meets the m2 nbias spine at the left, which runs up the block's left side to the bias line, and a chain's first unit ties its drain to that line. Each switch's gate rises to an m3 trim line running down past the array. The switches' sources, the fixed units' sources and the tap strips reach an m2 vss spine at the right, which drops onto the block's ring. The array has 11 rows; the script prints a bounding box of 194.33 um by 282.65 um (54927 um2) for the block.
+The trim array lies below the capacitors (`layout/trim.tcl`, which reads the array's devices from the netlist and refuses a chain it cannot follow). Its units are matched like the cell's pair. The rows are centred on the block's centre line, and each bit whose units are even in number fills rows of at most 6 units above a middle row and the same rows mirrored below it, so that bits 0 to 3 share one centroid at the array's centre: bit 0 on two rows of 4 on either side, bits 1, 2 and 3 on one row of 4, 2 and 1. The middle row holds the three fixed units with bit 4's single unit among them. A bit is one chain of units in series, joined source to drain on m1 within a row, that starts at nbias on its outermost upper row and snakes right to left, then left to right, through its rows; each turn runs on an m3 track in a channel beside the rows, so the chain's last row, the outermost lower one, ends at the right in the bit's switch. Every row ends at either side in a dummy unit whose gate, drain and source are tied on m1 to the p+ tap strip under the row, and a row with a switch ends in a switch-sized dummy after it. All the gates of a row sit on one m1 line that meets the m2 nbias spine at the left, which runs up the block's left side to the bias line, and a chain's first unit ties its drain to that line. Each switch's gate rises to an m3 trim line running down past the array. The switches' sources, the fixed units' sources and the tap strips reach an m2 vss spine at the right, which drops onto the block's ring. The array has 11 rows; in `make layout` on commit f27377b the script printed a bounding box of 194.33 um by 282.65 um (54927 um2) for the block, and that run's sign-off measured 55047 um2 on the GDS.
 
 | Port | Layer | Place |
 |---|---|---|
