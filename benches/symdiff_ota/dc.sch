@@ -152,4 +152,25 @@ if gm0 > 0
   let flat_mv = floor(flat * 1e9 + 0.5) / 1e6
   echo \\"flat_mv = $&flat_mv\\"
 end
+
+* find the input nearest zero at which the output current changes sign
+* A sweep that never crosses prints no figure, so the row fails.
+if vecmin(vd) < -0.0999999 and vecmax(vd) > 0.0999999
+  let iout = i(vout)
+  let vos = 1
+  let k = 0
+  while k < n - 1
+    if iout[k] * iout[k + 1] <= 0 and not (iout[k] = iout[k + 1])
+      let cross = vd[k] - iout[k] * (vd[k + 1] - vd[k]) / (iout[k + 1] - iout[k])
+      if abs(cross) < abs(vos)
+        let vos = cross
+      end
+    end
+    let k = k + 1
+  end
+  if abs(vos) < 1
+    let vos_sys_mv = vos * 1e3
+    echo \\"vos_sys_mv = $&vos_sys_mv\\"
+  end
+end
 .endc"}
