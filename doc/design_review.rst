@@ -392,6 +392,54 @@ model changed.
        views, the sizing of every scheme, the scheme study, the topology
        check, the trim on the schematic and the trim in the layout.
      - None. This is a finding of planning, so no test or run covers it.
+   * - DR29
+     - Two new steps of the plan were far over three hours of work. The
+       wide-range cell held its views, benches, a new post script, layout,
+       sign-off, faults and datasheet in one step, and the bias
+       generator's layout step also held the filter fed by it, with a new
+       trim array, the filter's sign-off at seven corners and its
+       crossings.
+     - low
+     - The wide-range cell is split into two steps (its views and
+       schematic benches, then its layout and sign-off) and the bias
+       generator into three (its schematic, its layout and sign-off, then
+       the filter fed by it).
+     - None. This is a finding of planning, so no test or run covers it.
+   * - DR30
+     - An input unit of XM2 with its drain moved from out to inn passes
+       every row of the extracted cell. The offset bench's follower ties
+       inn to out, so the stray unit still sinks its current from the
+       output node, and the supply, band and gain hardly move. On the
+       open-loop cell the output current then crosses zero at -16.0 mV at
+       tt instead of +0.12 mV. Two more reconnections of the same unit's
+       drain, to inp and to vdd, put about 16 mV on the follower but
+       were caught by no gated row either.
+     - high
+     - The specification gains the row systematic_offset, the input at
+       which the output current crosses zero with the output held at
+       vdd/2, within +/-5 mV. The dc bench prints it as ``vos_sys_mv``,
+       the crossing nearest zero input, interpolated between the sweep's
+       0.5 mV points; a sweep that never crosses prints nothing, so the
+       row fails. The reconnection to inn is the planted fault
+       ``unit_drain_on_inn``, drawn in the netlist and the layout alike
+       (``tests/faults/unit_drain_on_inn.patch``), which LVS matches. On a
+       clone of commit f20d349 with the patch applied, ``signoff run
+       signoff/symdiff_ota.toml --only drc,lvs,pex,spec`` passed DRC and
+       LVS and every other row, with the offset row's mean over its 40
+       samples unmoved at -0.0138 mV at tt, and failed systematic_offset
+       at all five corners (-16.03 mV at tt, -12.94 to -19.80 mV). The
+       clean cell reads -1.10 to +1.19 mV there.
+     - The fault ``unit_drain_on_inn`` (``fails =
+       "spec:systematic_offset"``) in every CI run. Tests
+       ``review-DR30-1`` to ``-3`` run the dc bench on the schematic with
+       each reconnection (``tests/cases/review/unit_drain_on_inp.patch``
+       and ``unit_drain_on_vdd.patch`` for the other two) and require a
+       crossing past -5 mV, and the first also a follower offset under
+       2 mV. Tests ``bench-dc-vos-1`` to ``-6`` hold the figure against
+       stand-ins of known crossing (both signs, between two points, the
+       nearer of two crossings on either side, just inside and just past
+       the sweep's end), and ``bench-dc-vos-real-1`` holds it on the real
+       cell against a second run 0.05 mV either side of it.
    * - P1
      - A follower whose loop is positive (inputs swapped) still has a DC
        operating point, because an equilibrium is found whether it is

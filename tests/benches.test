@@ -98,7 +98,7 @@ proc run_bench {bench cell} {
 proc figures {log} {
     set found [dict create]
     foreach line [split $log \n] {
-        if {[regexp {^\s*(idd_na|gm0_ns|flat_mv|vos_mv|av_db|gout_ns)\s*=\s*(.*?)\s*$} $line -> name value]} {
+        if {[regexp {^\s*(idd_na|gm0_ns|flat_mv|vos_sys_mv|vos_mv|av_db|gout_ns)\s*=\s*(.*?)\s*$} $line -> name value]} {
             dict lappend found $name $value
         }
     }
@@ -276,6 +276,35 @@ test bench-dc-fail-3 {a figure printed without a value is refused} -body {
     figure "gm0_ns = 177.0\nflat_mv = \n" flat_mv
 } -returnCodes error -result {flat_mv is not a number: ''}
 
+# Systematic offset against stand-ins of known zero crossing
+
+test bench-dc-vos-1 {a crossing 3 mV above zero input comes out positive} -body {
+    near [figure [run_bench dc [file join $cases dc_vos_plus_3.spice]] vos_sys_mv] 3 1e-6
+} -result 1
+
+test bench-dc-vos-2 {a crossing 3 mV below zero input comes out negative} -body {
+    near [figure [run_bench dc [file join $cases dc_vos_minus_3.spice]] vos_sys_mv] -3 1e-6
+} -result 1
+
+test bench-dc-vos-3 {a crossing between two points of the sweep is interpolated} -body {
+    near [figure [run_bench dc [file join $cases dc_vos_between.spice]] vos_sys_mv] 0.2 1e-6
+} -result 1
+
+test bench-dc-vos-4 {of two crossings the one nearer zero wins, on either side} -body {
+    list [near [figure [run_bench dc [file join $cases dc_vos_near_plus.spice]] vos_sys_mv] 10 1e-6] \
+        [near [figure [run_bench dc [file join $cases dc_vos_near_minus.spice]] vos_sys_mv] -10 1e-6]
+} -result {1 1}
+
+test bench-dc-vos-5 {a crossing just inside the sweep's end is found, one just past it prints no offset} -body {
+    set past [run_bench dc [file join $cases dc_vos_past_end.spice]]
+    list [near [figure [run_bench dc [file join $cases dc_vos_inside_end.spice]] vos_sys_mv] 99.75 1e-6] \
+        [dict exists [figures $past] vos_sys_mv] [near [figure $past gm0_ns] 177 0.0001]
+} -result {1 0 1}
+
+test bench-dc-vos-6 {swapped inputs still cross at zero input} -body {
+    expr {abs([figure [run_bench dc [file join $cases dc_inverted.spice]] vos_sys_mv]) < 1e-6}
+} -result 1
+
 # Supply current against stand-ins of known current
 
 test bench-op-resistor-1 {the supply current of a 90 Mohm load is 20 nA} -body {
@@ -377,6 +406,33 @@ test bench-offset-real-1 {the matched cell has a small offset} -body {
     expr {abs($offset) < 2}
 } -result 1
 
+test bench-dc-vos-real-1 {the cell's output current changes sign 0.05 mV either side of the printed offset} -body {
+    # A second run sweeps only the two points around the dc bench's crossing
+    set offset [figure [run_bench dc $cell_netlist] vos_sys_mv]
+    set low [expr {($offset - 0.05) * 1e-3}]
+    set high [expr {($offset + 0.05) * 1e-3}]
+    set control [join [list .control "set num_threads=1" \
+        "dc Vdm $low $high [expr {($high - $low) / 2}]" "let iout = i(vout)" "let last = length(iout) - 1" \
+        {let below = iout[0]} {let above = iout[last]} {echo "below = $&below"} {echo "above = $&above"} .endc] \n]
+    set body [deck_body [file join $decks dc.spice]]
+    set start [string first .control $body]
+    set end [string first .endc $body]
+    if {$start < 0 || $end < $start} {
+        error "the dc deck has no control block"
+    }
+    set body [string replace $body $start [expr {$end + 4}] $control]
+    set path [file join $run_folder vos_points.spice]
+    set channel [open $path w]
+    puts $channel "* systematic offset check\n$body"
+    close $channel
+    set log [run_deck $path $cell_netlist]
+    if {![regexp -line {^below = (\S+)} $log -> below] || ![regexp -line {^above = (\S+)} $log -> above]} {
+        error "the check run printed no currents"
+    }
+    puts "  vos_sys_mv = $offset, i(vout) $below A at -0.05 mV and $above A at +0.05 mV from it"
+    list [expr {abs($offset) < 2}] [expr {$below * $above < 0}]
+} -result {1 1}
+
 test bench-gain-real-1 {the gain of the cell agrees with Gm times Rout from two DC sweeps} -body {
     # Gm from the dc bench and Rout from the output sweep, both at zero input
     set gain [figure [run_bench gain $cell_netlist] av_db]
@@ -386,6 +442,39 @@ test bench-gain-real-1 {the gain of the cell agrees with Gm times Rout from two 
     puts "  gain bench $gain dB; Gm $gm0 nS, Rout [expr {1 / $gout}] Gohm, Gm Rout $product dB"
     list [expr {abs($gain - $product) < 0.5}] [expr {$gain > 40}]
 } -result {1 1}
+
+# Miswired input units of the design review, DR30
+
+# Apply a patch to a scratch copy of the cell's netlist and layout script, and return the netlist
+proc patched_cell {name patch} {
+    global run_folder cell_netlist
+    set tree [file join $run_folder $name]
+    file mkdir [file join $tree cells symdiff_ota] [file join $tree layout]
+    file copy -force $cell_netlist [file join $tree cells symdiff_ota]
+    file copy -force [file join layout symdiff_ota.tcl] [file join $tree layout]
+    exec patch -p1 -s -d $tree -i [file normalize $patch]
+    return [file join $tree cells symdiff_ota symdiff_ota.spice]
+}
+
+test review-DR30-1 {with one unit's drain on inn the follower reads no offset, while the output current crosses zero past -5 mV} -body {
+    set cell [patched_cell drain_on_inn [file join tests faults unit_drain_on_inn.patch]]
+    set follower [figure [run_bench offset $cell] vos_mv]
+    set crossing [figure [run_bench dc $cell] vos_sys_mv]
+    puts "  follower vos_mv = $follower, vos_sys_mv = $crossing"
+    list [expr {abs($follower) < 2}] [expr {$crossing < -5}]
+} -result {1 1}
+
+test review-DR30-2 {with one unit's drain on inp the output current crosses zero past -5 mV} -body {
+    set crossing [figure [run_bench dc [patched_cell drain_on_inp [file join tests cases review unit_drain_on_inp.patch]]] vos_sys_mv]
+    puts "  vos_sys_mv = $crossing"
+    expr {$crossing < -5}
+} -result 1
+
+test review-DR30-3 {with one unit's drain on vdd the output current crosses zero past -5 mV} -body {
+    set crossing [figure [run_bench dc [patched_cell drain_on_vdd [file join tests cases review unit_drain_on_vdd.patch]]] vos_sys_mv]
+    puts "  vos_sys_mv = $crossing"
+    expr {$crossing < -5}
+} -result 1
 
 file delete -force $run_folder
 cleanupTests

@@ -14,6 +14,9 @@ set tool [file join $root bin amiflatgm]
 set cutoffs {tt 943.16 ss_cold 887.14 ss_hot 951.40 ff_cold 930.17 ff_hot 988.78
     ss_cold_caphigh 794.05 ff_hot_caplow 1112.21}
 
+# Figures of the filter's untrimmed cutoff at each crossing that misses, in the last crossing run
+set crossing_cutoffs {fs_cold_low 881.91 ff_hot_low_caphigh 867.59 ff_hot_high_caphigh 885.02}
+
 # Records that mark the cutoff row out of reach in a copy
 set records {doc/attempts/cutoff_sizing.md doc/attempts/cutoff_centred.md doc/attempts/cutoff_third.md}
 
@@ -382,6 +385,25 @@ test review-DR22-9 {a run with garbled figures is refused} -body {
     lassign [release $copy] code output
     list $code [lindex [refusals $output] 0]
 } -match glob -result {1 {release: refused, amiflatgm:filter:cutoff:ss_cold stands: garbled figures: */values.csv line 2 gives cutoff "885.1x"}}
+
+# The committed specification and pending list
+
+test release-spec-1 {the committed specification accepts every committed cutoff row with the run's figure, and refuses one a hundredth off} -body {
+    set figures [dict merge $cutoffs $crossing_cutoffs]
+    set accepted {}
+    set refused {}
+    foreach row [::amiflatgm::crossings::read_pending [file join $root signoff pending]] {
+        lassign $row key reason
+        if {![regexp {^amiflatgm:(?:filter:cutoff|crossings:gmc_lowpass):([a-z_]+)$} $key -> corner]} {
+            continue
+        }
+        set figure [dict get $figures $corner]
+        lappend accepted [::amiflatgm::release::judge_reach $root gmc_lowpass cutoff $corner $figure Hz $reason]
+        lappend refused [catch {::amiflatgm::release::judge_reach $root gmc_lowpass cutoff $corner \
+            [expr {$figure + 0.01}] Hz $reason}]
+    }
+    list [llength $accepted] [lsort -unique [regsub -all {[a-z_]+ [0-9.]+ Hz} $accepted {CORNER FIGURE}]] $refused
+} -result {6 {{cutoff at CORNER FIGURE, out of reach with 3 records}} {1 1 1 1 1 1}}
 
 # Crossing rows out of reach
 
