@@ -98,8 +98,19 @@ proc fake_build {copy {changes {}}} {
     spit $copy/build/signoff/gmc_lowpass/spec/values.csv "[join $lines \n]\n"
 }
 
-# Mark the filter's cutoff row out of reach in a copy's specification
+# Take the out_of_reach list off the filter's cutoff row in a copy's specification
+proc drop_out_of_reach {copy} {
+    set path $copy/signoff/gmc_lowpass.limits.toml
+    set text [slurp $path]
+    if {![regsub -line {^out_of_reach = \[.*\]\n} $text {} text]} {
+        error "$path carries no out_of_reach list"
+    }
+    spit $path $text
+}
+
+# Mark the filter's cutoff row out of reach in a copy's specification, with the records named
 proc mark_out_of_reach {copy names} {
+    drop_out_of_reach $copy
     set path $copy/signoff/gmc_lowpass.limits.toml
     set quoted [join [lmap name $names {string cat \" $name \"}] {, }]
     set text [string map [list "name = \"cutoff\"\n" "name = \"cutoff\"\nout_of_reach = \[$quoted\]\n"] [slurp $path]]
@@ -151,7 +162,7 @@ proc crossing_runs {copy corner cutoff} {
     set figures [dict create \
         ac [list passband_gain -0.05 dB 0.45 peaking 1e-05 dB 0.49999 cutoff $cutoff Hz ""] \
         thd [list thd 0.15 % 0.85] \
-        op [list supply_current 40.1 nA 19.9 bias_delivered 40.1 nA 10.1] \
+        op [list supply_current 40.1 nA 19.9 bias_delivered 40.1 nA 10.1 output_offset -0.12 mV 4.88] \
         trim [list cutoff_trimmed 1001.2 Hz 98.8]]
     dict for {bench rows} $figures {
         set values [list row,where,value,unit,netlist]
@@ -172,16 +183,25 @@ proc crossing_runs {copy corner cutoff} {
 
 # Rows that stand
 
-test review-DR11-1 {the project as committed is refused, and every row of its pending list is named} -body {
+test review-DR11-1 {the project as committed is refused, and every row of its pending list is named, the cutoff rows as out of reach} -body {
     set copy [project_copy committed]
     fake_build $copy
     lassign [release $copy] code output
     set keys [::amiflatgm::crossings::pending_keys $copy/signoff/pending]
-    set unnamed [lmap key $keys {
-        expr {[string match "*release: refused, $key stands: *" $output] ? [continue] : $key}
-    }]
-    list $code [expr {[llength $keys] > 0}] $unnamed [file exists $copy/build/release]
-} -result {1 1 {} 0}
+    set unnamed {}
+    set standing {}
+    foreach key $keys {
+        if {[string match "*release: refused, $key stands: *" $output]} {
+            continue
+        }
+        if {[string match "*$key stands as out of reach: *" $output]} {
+            lappend standing $key
+            continue
+        }
+        lappend unnamed $key
+    }
+    list $code [expr {[llength $keys] > 0}] $unnamed $standing [file exists $copy/build/release]
+} -result {1 1 {} {amiflatgm:filter:cutoff:ss_cold amiflatgm:filter:cutoff:ss_cold_caphigh amiflatgm:filter:cutoff:ff_hot_caplow} 0}
 
 test review-DR11-2 {one own row that gives no figure is refused and named, in a copy that could otherwise be released} -body {
     set copy [accepted_copy own_row]
@@ -347,7 +367,7 @@ test review-DR22-4 {a figure that differs from the last run's is refused, above 
 
 test review-DR22-5 {a row of the specification without an out_of_reach list is refused} -body {
     set copy [accepted_copy no_list]
-    spit $copy/signoff/gmc_lowpass.limits.toml [slurp $base/signoff/gmc_lowpass.limits.toml]
+    drop_out_of_reach $copy
     commit $copy
     lassign [release $copy] code output
     list $code [lindex [refusals $output] 0]
