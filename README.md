@@ -228,12 +228,14 @@ The testbenches are xschem schematics under `benches/symdiff_ota/`, netlisted to
 | Bench | Set-up | Figures |
 |---|---|---|
 | op | inputs and output at vdd/2 | `idd_na`, the current in the cell's vdd pin |
-| dc | output at vdd/2, differential input swept over +/-100 mV in 0.5 mV steps | `gm0_ns`, the zero-input Gm, and `flat_mv`, the input on the worse side up to which Gm stays within 10 % of `gm0_ns` |
+| dc | output at vdd/2, differential input swept over +/-100 mV in 0.5 mV steps | `gm0_ns`, the zero-input Gm, `flat_mv`, the input on the worse side up to which Gm stays within 10 % of `gm0_ns`, and `vos_sys_mv`, the input nearest zero at which the output current crosses zero, interpolated between steps and printed only when the sweep crosses |
 | offset | unity-gain follower with inp at vdd/2 | `vos_mv`, the output less the input, printed only when the follower's output resistance is positive, that is when its loop is negative |
 | gain | inp at vdd/2 with a 1 V AC signal, the output fed back to inn through a 1 TH inductor and inn held at AC ground by 1 F | `av_db`, the gain from inp to out at 1 Hz, printed only when it does not invert |
 | gmtool | as dc, swept over +/-5 mV, then the post script `benches/symdiff_ota/gmtool.tcl` | `gm0_ns`, and `gm_error_pct`, the measured against the parameter file's prediction for the corner's process and temperature, (measured - predicted) / predicted in percent |
 
 `signoff` runs the offset bench with 40 fixed-seed mismatch samples at each corner and judges their standard deviation. The stretch row `offset_mean` of `signoff/symdiff_ota.toml` reports the mean of the same samples at each corner, the systematic offset, and gates nothing. signoff prints it as a note of the spec check and writes it per corner to `build/signoff/symdiff_ota/spec/values.csv`. In the gain bench the feedback path holds the operating point at DC and is open at 1 Hz, so the output is unloaded.
+
+The follower of the offset bench ties inn to out, so an input unit whose drain was moved from out to inn changes none of its figures. The specification's systematic_offset row therefore reads `vos_sys_mv` of the open-loop dc bench, within +/-5 mV. `tests/benches.test` holds it against stand-ins of known crossing (+3 and -3 mV, 0.2 mV between two steps, the nearer of two crossings on either side, 99.75 mV just inside the sweep's end and 100.25 mV just past it, which prints nothing), and on the real cell at tt against a second run that finds the output current of opposite signs 0.05 mV either side of the printed 0.118 mV.
 
 The gm_vs_tool row has a bench of its own, so that a post script that fails voids only its own figure and never those of dc. The post script reads `gm0_ns` from the run's `run.log` and the prediction from `cells/symdiff_ota/symdiff_ota.params`, and it exits non-zero and prints no figure when either is missing, repeated or not a number, or when the file holds no prediction for the corner.
 
@@ -377,7 +379,7 @@ The figures of the extracted cell at the five corners of the specification, with
 
 ## Planted faults
 
-The cell's configuration plants six faults in a copy of the project and the filter's one, and each must fail a check that passes without it. The patches are under `tests/faults/`.
+The cell's configuration plants seven faults in a copy of the project and the filter's one, and each must fail a check that passes without it. The patches are under `tests/faults/`.
 
 | Fault | Patch | Must fail |
 |---|---|---|
@@ -387,9 +389,10 @@ The cell's configuration plants six faults in a copy of the project and the filt
 | mmgr_swap | the tool judges the linear range against 1/MMGR | the equation tests (`make test-equations`) |
 | guard_ring_missing | the p+ guard ring left out of the layout script | the layout check (`make check-layout`), which prints `no closed p+ guard ring around the NMOS devices` |
 | unit_source_on_vss | one unit of XM2 with its source on vss, in the netlist and the layout alike (`tests/cases/review/unit_source_on_vss.patch`, a case of the design review) | spec:dc_gain |
+| unit_drain_on_inn | one unit of XM2 with its drain on inn instead of out, in the netlist and the layout alike, which the offset bench's follower cannot see (design review DR30) | spec:systematic_offset |
 | capacitor_swap | C1 and C2 swapped in the filter netlist, so the layout follows and Q rises to sqrt(2) at an unchanged f0 | spec:peaking of the filter |
 
-The CI run of a fresh clone of commit 8221f15 caught all six faults of the cell. The diffusor fault gave a linear range of 23 to 32.5 mV, the open tail drain a supply current of 12.56 to 13.28 nA and an LVS mismatch, the missing ring the check's message, and the reconnected unit a gain of -4.24 to +2.73 dB. The CI run of a fresh clone of commit bbe6033 caught the filter's, with a peaking of 3.562 to 3.579 dB against the hand value of 3.59 dB.
+The CI run of a fresh clone of commit 8221f15 caught all six faults of the cell. The diffusor fault gave a linear range of 23 to 32.5 mV, the open tail drain a supply current of 12.56 to 13.28 nA and an LVS mismatch, the missing ring the check's message, and the reconnected unit a gain of -4.24 to +2.73 dB. With the unit's drain on inn, `signoff run signoff/symdiff_ota.toml --only drc,lvs,pex,spec` on a fresh clone of commit f20d349 with the patch applied matched LVS and met every other row, and gave a systematic offset of -12.94 to -19.80 mV at the five corners. The CI run of a fresh clone of commit bbe6033 caught the filter's, with a peaking of 3.562 to 3.579 dB against the hand value of 3.59 dB.
 
 ## Design review
 

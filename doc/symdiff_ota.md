@@ -49,6 +49,7 @@ These figures come from `signoff run signoff/symdiff_ota.toml` in the CI run (`.
 | supply_current (nA) | 19.77 | 19.08 | 19.80 | 19.81 | 20.36 | at most 30 | 9.64 |
 | bias_delivered (nA) | 19.77 | 19.08 | 19.80 | 19.81 | 20.36 | at least 15 | 4.08 |
 | linear_range (mV) | 53.5 | 45.5 | 62.0 | 47.0 | 61.5 | at least 40 | 5.5 |
+| systematic_offset (mV) | +0.118 | +1.195 | +0.052 | +0.086 | -1.098 | -5 to +5 | 3.805 |
 | offset_sigma (mV, 40 samples) | 2.105 | 2.106 | 2.183 | 2.096 | 2.168 | at most 5 | 2.817 |
 | offset_mean (mV, 40 samples) | -0.014 | -1.084 | +0.052 | +0.019 | +1.196 | none, it gates nothing | |
 | dc_gain (dB) | 45.05 | 45.42 | 44.84 | 45.07 | 44.55 | at least 40 | 4.55 |
@@ -63,7 +64,7 @@ These figures come from `signoff run signoff/symdiff_ota.toml` in the CI run (`.
 | ff_cold | ff | 1.98 | -20 |
 | ff_hot | ff | 1.98 | 85 |
 
-The linear range is read from the dc bench in 0.5 mV steps, so each figure is the last step inside the band. The offset is the input offset of the cell as a unity-gain follower over 40 fixed-seed mismatch samples at each corner. The specification bounds its standard deviation only, so the mean of the same samples, the systematic offset, is given as the stretch row offset_mean, which gates nothing. It stays within 1.2 mV of zero. The mean of 40 samples has a spread of its own of about 2.1/sqrt(40) = 0.33 mV, but the samples use the same seeds at every corner, so the move from -1.08 mV at ss_cold to +1.20 mV at ff_hot is systematic.
+The linear range is read from the dc bench in 0.5 mV steps, so each figure is the last step inside the band. The systematic offset is the differential input at which the output current crosses zero in the same bench, with the output held at vdd/2, interpolated between its steps. Its row was added with the design review's finding DR30, and its figures come from `signoff run signoff/symdiff_ota.toml --only drc,lvs,pex,spec` on a fresh clone of commit f20d349, which gave every other row the figures above. The follower of the offset bench cannot see an input unit whose drain lies on inn, because the follower ties inn to out, while the open-loop crossing moves to -16.0 mV at tt. The offset is the input offset of the cell as a unity-gain follower over 40 fixed-seed mismatch samples at each corner. The specification bounds its standard deviation only, so the mean of the same samples, the systematic offset, is given as the stretch row offset_mean, which gates nothing. It stays within 1.2 mV of zero. The mean of 40 samples has a spread of its own of about 2.1/sqrt(40) = 0.33 mV, but the samples use the same seeds at every corner, so the move from -1.08 mV at ss_cold to +1.20 mV at ff_hot is systematic.
 
 ## Corner crossings
 
