@@ -280,23 +280,32 @@ test sizing-symdiff_ota-22 {a gain floor just above the chosen estimate moves th
 } -result {1 0 1}
 
 test sizing-symdiff_ota-23 {a lowest supply just short of the chosen unit's headroom moves the unit} -body {
-    # The tail node kappa vdd/2 - Ut ln(I / (I0 S)) reaches 4 Ut at this supply
-    set row [dict get [sizing] slow_cold]
-    set ut [dict get $row ut_v]
-    set drop [expr {$ut * log(2.5e-9 / ([dict get $row i0_a] * 1.0 / 4.0 / 0.5))}]
-    set limit [expr {2.0 * (4.0 * $ut + $drop) / [dict get $row kappa]}]
+    # The tail node is the operating point's source at ss, -20 C and 1.8 V
+    # (gate 0.9 V, 5 nA in W/L = 2/4), moved by kappa / sigma with the gate
+    # to vdd_low / 2 and by -Ut / sigma ln(density) for the unit of 1 um by
+    # 4 um at 2.5 nA. It reaches 4 Ut at this supply.
+    set row [::amiflatgm::point::lookup [::amiflatgm::point::read_table $point_path] ss -20 1.8]
+    lassign [lmap name {source_v kappa sigma ut_v} {dict get $row $name}] source kappa sigma ut
+    set log [expr {log(2.5e-9 / (1.0 / 4.0) / (5e-9 / (2.0 / 4.0)))}]
+    set limit [expr {2.0 * (0.9 + (4.0 * $ut - $source + $ut / $sigma * $log) * $sigma / $kappa)}]
     puts "  lowest supply at the limit $limit V"
-    list [lindex [sizes [::amiflatgm::size::cell [cell_options vdd_low [expr {$limit * (1 + 1e-6)}]]]] 2] \
-        [expr {[lindex [sizes [::amiflatgm::size::cell [cell_options vdd_low [expr {$limit * (1 - 1e-6)}]]]] 2] != 1}]
-} -result {1 1}
+    list [lrange [sizes [::amiflatgm::size::cell [cell_options vdd_low [expr {$limit * (1 + 1e-6)}]]]] 2 3] \
+        [expr {[lrange [sizes [::amiflatgm::size::cell [cell_options vdd_low [expr {$limit * (1 - 1e-6)}]]]] 2 3] ne {1 4}}]
+} -result {{1 4} 1}
 
 test sizing-symdiff_ota-12 {the tail node equals a hand calculation at ss, -20 C and 1.62 V} -body {
-    set row [dict get [sizing] slow_cold]
-    set ut [dict get $row ut_v]
-    set hand [expr {[dict get $row kappa] * 0.81 - $ut * log(2.5e-9 / ([dict get $row i0_a] * 1.0 / 4.0 / 0.5))}]
-    puts "  hand [expr {1e3 * $hand}] mV, tool [expr {1e3 * [dict get [sizing] tail_node]}] mV"
-    list [dict get $row process] [dict get $row temp_c] [expr {abs([dict get [sizing] tail_node] - $hand) < 1e-12}]
-} -result {ss -20 1}
+    # The source of the operating point at ss, -20 C and 1.8 V (gate 0.9 V,
+    # 5 nA in W/L = 2/4), with the gate moved to 0.81 V and the current
+    # density to the unit's 2.5 nA in W/L = 1/4
+    set row [::amiflatgm::point::lookup [::amiflatgm::point::read_table $point_path] ss -20 1.8]
+    lassign [lmap name {source_v kappa sigma ut_v} {dict get $row $name}] source kappa sigma ut
+    set hand [expr {$source + $kappa / $sigma * (0.81 - 0.9)
+        - $ut / $sigma * log(2.5e-9 / (1.0 / 4.0) / (5e-9 / (2.0 / 4.0)))}]
+    set node [dict get [sizing] tail_node]
+    puts "  hand [expr {1e3 * $hand}] mV, tool [expr {1e3 * $node}] mV"
+    set used [dict get [sizing] tail_point]
+    list [dict get $used process] [dict get $used temp_c] [dict get $used vdd_v] [expr {abs($node - $hand) < 1e-9}]
+} -result {ss -20 1.8 1}
 
 test sizing-symdiff_ota-13 {a supply too low for the tails is refused} -body {
     list [catch {::amiflatgm::size::cell [cell_options vdd_low 0.9 vdd_high 1.98]} message] $message
@@ -501,13 +510,102 @@ test sizing-symdiff_ota-20 {the area estimate agrees with the bounding box of th
 # The cell's tail node against the kit's transistor
 
 test size-tail_node-1 {the cell's tail-node estimate lies within 10 mV of the source that the operating-point bench measured at tt and 27 C} -body {
-    # A unit carries 2.5 nA with its gate at 0.9 V there, as size::cell calls the estimate
-    set row [::amiflatgm::fit::lookup $fits nfet_01v8 tt 27]
-    set estimate [::amiflatgm::size::tail_node $row 0.9 2.5e-9 [expr {1.0 / 4.0 / 0.5}]]
+    # size::cell's call, with its unit at Ib/(2q), at tt and 27 C with the gate at 1.8 V / 2
+    set sized [sizing]
+    set cell [dict get $sized cell]
+    set points [::amiflatgm::point::at_supply [::amiflatgm::point::read_table $point_path]]
+    set estimate [::amiflatgm::size::point_tail_node $points tt 27 [expr {1.8 / 2.0}] \
+        [expr {[dict get $sized ib] / (2.0 * [dict get $cell q])}] [expr {[dict get $cell unit_w] / double([dict get $cell unit_l])}]]
     set measured [dict get [::amiflatgm::point::lookup [::amiflatgm::point::read_table $point_path] tt 27] source_v]
     puts [format "  estimate %.1f mV, measured %.1f mV" [expr {1e3 * $estimate}] [expr {1e3 * $measured}]]
     expr {abs($estimate - $measured) < 0.010}
 } -result 1
+
+test size-tail_node-2 {the estimate moves with the gate and the current density as a hand calculation} -body {
+    # A unit of 2 um by 4 um at 2.5 nA runs at half the bench's density
+    # (5 nA in W/L = 2/4), its gate at 0.7 V, at ss and 85 C
+    set points [::amiflatgm::point::at_supply [::amiflatgm::point::read_table $point_path]]
+    set row [::amiflatgm::point::lookup $points ss 85]
+    lassign [lmap name {source_v kappa sigma ut_v} {dict get $row $name}] source kappa sigma ut
+    set hand [expr {$source + $kappa / $sigma * (0.7 - 0.9) - $ut / $sigma * log(0.5)}]
+    set node [::amiflatgm::size::point_tail_node $points ss 85 0.7 2.5e-9 0.5]
+    puts "  hand [expr {1e3 * $hand}] mV, tool [expr {1e3 * $node}] mV"
+    expr {abs($node - $hand) < 1e-9}
+} -result 1
+
+test size-tail_node-3 {the cell's estimate equals the scheme cell's tail node of the same devices at ss, -20 C and 1.62 V} -body {
+    set sized [sizing]
+    set cell [dict get $sized cell]
+    set tails [::amiflatgm::cells::tails symmetric_diffusors {}]
+    set devices [::amiflatgm::cells::devices symmetric_diffusors [dict get $cell p] [dict get $cell q] $tails]
+    set point [::amiflatgm::point::lookup [::amiflatgm::point::read_table $point_path] ss -20]
+    set nodes [::amiflatgm::cells::nodes $devices $point [::amiflatgm::point::conditions] 0.81 20e-9 \
+        [dict create w [dict get $cell unit_w] l [dict get $cell unit_l]]]
+    puts "  scheme cell s1 [expr {1e3 * [dict get $nodes s1]}] mV, s2 [expr {1e3 * [dict get $nodes s2]}] mV, cell [expr {1e3 * [dict get $sized tail_node]}] mV"
+    list [expr {abs([dict get $nodes s1] - [dict get $sized tail_node]) < 1e-12}] \
+        [expr {abs([dict get $nodes s2] - [dict get $sized tail_node]) < 1e-12}]
+} -result {1 1}
+
+test size-tail_node-4 {the estimate at half the lowest and highest supplies lies within 10 mV of the source measured at those supplies} -body {
+    # The estimate takes the row at 1.8 V and moves the gate; the bench
+    # measured the same device with its gate at each supply's half
+    set table [::amiflatgm::point::read_table $point_path]
+    set points [::amiflatgm::point::at_supply $table]
+    set worst 0.0
+    foreach row $points {
+        set corner [list [dict get $row process] [dict get $row temp_c]]
+        foreach vdd {1.62 1.98} {
+            set estimate [::amiflatgm::size::point_tail_node $points {*}$corner [expr {$vdd / 2.0}] 5e-9 0.5]
+            set measured [dict get [::amiflatgm::point::lookup $table {*}$corner $vdd] source_v]
+            set worst [expr {max($worst, abs($estimate - $measured))}]
+        }
+    }
+    puts [format "  worst %.2f mV" [expr {1e3 * $worst}]]
+    expr {$worst < 0.010}
+} -result 1
+
+test size-tail_node-5 {a current or aspect just above zero is taken, zero, a negative or a word fails} -body {
+    set points [::amiflatgm::point::at_supply [::amiflatgm::point::read_table $point_path]]
+    set result {}
+    foreach {current aspect} {1e-300 0.25 2.5e-9 1e-300} {
+        lappend result [string is double -strict [::amiflatgm::size::point_tail_node $points ss -20 0.81 $current $aspect]]
+    }
+    foreach {vcm current aspect} {0.81 0 0.25 0.81 -2.5e-9 0.25 0.81 2.5e-9 0 0.81 2.5e-9 -0.25 0.81 x 0.25 x 2.5e-9 0.25} {
+        lappend result [catch {::amiflatgm::size::point_tail_node $points ss -20 $vcm $current $aspect} message] $message
+    }
+    set result
+} -result {1 1 1 {unit current must be a positive number, got "0"} 1 {unit current must be a positive number, got "-2.5e-9"} 1 {unit aspect must be a positive number, got "0"} 1 {unit aspect must be a positive number, got "-0.25"} 1 {unit current must be a positive number, got "x"} 1 {common mode must be a number of volts, got "x"}}
+
+test size-tail_node-6 {no point row at the corner and the typical supply, or a garbled one, fails} -body {
+    set table [::amiflatgm::point::read_table $point_path]
+    set result {}
+    # No row at ss and -20 C, and rows at ss and -20 C only at 1.62 V
+    set others [lmap row $table {expr {[dict get $row process] eq "ss" && [dict get $row temp_c] == -20 ? [continue] : $row}}]
+    set low [lmap row $table {expr {[dict get $row process] eq "ss" && [dict get $row temp_c] == -20
+        && [dict get $row vdd_v] != 1.62 ? [continue] : $row}}]
+    foreach points [list $others $low] {
+        lappend result [catch {::amiflatgm::size::point_tail_node $points ss -20 0.81 2.5e-9 0.25} message] $message
+    }
+    # A row whose sigma is garbled or zero, or missing
+    set row [::amiflatgm::point::lookup $table ss -20]
+    foreach garbled [list [dict replace $row sigma x] [dict replace $row sigma 0] [dict remove $row kappa]] {
+        lappend result [catch {::amiflatgm::size::point_tail_node [list $garbled] ss -20 0.81 2.5e-9 0.25} message] $message
+    }
+    set result
+} -result {1 {no operating point at ss, -20 C, 1.8 V} 1 {no operating point at ss, -20 C, 1.8 V} 1 {the operating point at ss, -20 C gives no usable sigma} 1 {the operating point at ss, -20 C gives no usable sigma} 1 {the operating point at ss, -20 C gives no usable kappa}}
+
+test size-tail_node-7 {the sizing fails on a point table without the slow and cold row at 1.8 V} -body {
+    set channel [open $point_path]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    set kept [lsearch -all -inline -not -regexp $lines {^nfet_01v8\tss\t-20\t1\.8\t}]
+    set path [file join $run_folder no_slow_cold.tsv]
+    set channel [open $path w]
+    puts $channel [join $kept \n]
+    close $channel
+    list [expr {[llength $lines] - [llength $kept]}] \
+        [catch {::amiflatgm::size::cell [cell_options point $path]} message] $message
+} -result {1 1 {no operating point at ss, -20 C, 1.8 V}}
 
 file delete -force $run_folder
 cleanupTests

@@ -578,8 +578,9 @@ proc ::amiflatgm::cli::report {sizing} {
         [dict get $cell unit_w] [dict get $cell unit_l] [dict get $sizing unit_ic] \
         [dict get $cell load_w] [dict get $cell load_l] [dict get $sizing load_ic] \
         [dict get $cell tail_w] [dict get $cell tail_l]]
-    puts [format "size: tail node %.0f mV over vss at %g V, ss, %s C" [expr {1e3 * [dict get $sizing tail_node]}] \
-        [dict get $sizing vdd_low] [dict get $sizing slow_cold temp_c]]
+    puts [format "size: tail node %.0f mV over vss at %g V, ss, %s C, inputs at %g V, from the operating point at %g V" \
+        [expr {1e3 * [dict get $sizing tail_node]}] [dict get $sizing vdd_low] [dict get $sizing tail_point temp_c] \
+        [expr {[dict get $sizing vdd_low] / 2.0}] [dict get $sizing tail_point vdd_v]]
     puts [format "size: gain estimate %.2f dB at tt, 27 C (floor %g dB); offset estimate %.3f mV at %s, %s C (bound %g mV)" \
         [dict get $sizing gain_db] [dict get $sizing gain_floor] [expr {1e3 * [dict get $offset sigma]}] \
         [dict get $offset process] [dict get $offset temp_c] [expr {1e3 * [dict get $sizing offset] / 2.0}]]

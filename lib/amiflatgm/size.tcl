@@ -244,9 +244,10 @@ proc ::amiflatgm::size::gain {cell fits early ib} {
     return [expr {20.0 * log10($gm / ($output + $load))}]
 }
 
-# Voltage of the tail node with the inputs at vcm, over the rail
+# Voltage of the tail node with the inputs at vcm, over the rail, from a fit row
 #
-# A device carrying I with S units of the fitted size sits at
+# The topology's headroom refusal takes this fit-based form; the cell's
+# sizing takes point_tail_node. A device carrying I with S units of the fitted size sits at
 # VS = kappa VG - Ut ln(I / (I0 S)), all from the bulk. With diodes set the
 # node goes down one more drop, through a diode-connected device in each
 # source.
@@ -259,6 +260,35 @@ proc ::amiflatgm::size::tail_node {row vcm current ratio {diodes 0}} {
         set node [expr {$kappa * $node - $drop}]
     }
     return $node
+}
+
+# Voltage of the cell's tail node over the rail, from the kit's operating point
+#
+# The source of a unit of aspect W/L that carries current with its gate at
+# vcm, from the operating point's row of the process and temperature at the
+# typical supply: the bench's source moved by kappa / sigma with the gate
+# from the bench's to vcm and by Ut / sigma for each e-fold of the unit's
+# current density over the bench's (::amiflatgm::cells::source). The
+# scheme cells take their tail nodes the same way, so the two agree.
+proc ::amiflatgm::size::point_tail_node {points process temp vcm current aspect} {
+    if {![string is double -strict $vcm]} {
+        return -code error "common mode must be a number of volts, got \"$vcm\""
+    }
+    foreach {name value} [list current $current aspect $aspect] {
+        if {![string is double -strict $value] || $value <= 0} {
+            return -code error "unit $name must be a positive number, got \"$value\""
+        }
+    }
+    set row [::amiflatgm::point::lookup $points $process $temp]
+    foreach name {source_v kappa sigma ut_v} {
+        if {![dict exists $row $name] || ![string is double -strict [dict get $row $name]]
+                || ($name ne "source_v" && [dict get $row $name] <= 0)} {
+            return -code error "the operating point at $process, $temp C gives no usable $name"
+        }
+    }
+    set operating [::amiflatgm::point::conditions]
+    set density [expr {$current / ($aspect * [dict get $operating density])}]
+    return [::amiflatgm::cells::source $row $operating $vcm $density]
 }
 
 # Bounding box of a cell laid out in rows, in um2
@@ -346,9 +376,9 @@ proc ::amiflatgm::size::cell {options} {
 
     # Search the unit and load sizes for the least area
     set slow_cold [::amiflatgm::fit::coldest $fits nfet_01v8 ss]
-    set fitted [rows_of $fits nfet_01v8]
-    set unit_fit [lindex $fitted 0]
-    set fit_ratio [expr {[dict get $unit_fit w_um] / double([dict get $unit_fit l_um])}]
+    # The tail node comes from the operating point of the slow process at
+    # its coldest fitted temperature, as the scheme cells take it
+    set tail_point [::amiflatgm::point::lookup $points ss [dict get $slow_cold temp_c]]
     set floor [expr {$gain + $gain_margin}]
     set best ""
     set refused [dict create]
@@ -360,9 +390,9 @@ proc ::amiflatgm::size::cell {options} {
                 dict incr refused "inversion coefficient of the unit"
                 continue
             }
-            set node [tail_node $slow_cold [expr {$vdd_low / 2.0}] $unit_current \
-                [expr {$unit_w / double($unit_l) / $fit_ratio}]]
-            if {$node < $saturation * [dict get $slow_cold ut_v]} {
+            set node [point_tail_node $points ss [dict get $tail_point temp_c] [expr {$vdd_low / 2.0}] \
+                $unit_current [expr {$unit_w / double($unit_l)}]]
+            if {$node < $saturation * [dict get $tail_point ut_v]} {
                 dict incr refused "tail headroom"
                 continue
             }
@@ -405,7 +435,7 @@ proc ::amiflatgm::size::cell {options} {
     dict set corrected curvature [curvature symmetric_diffusors [dict create m [dict get $corrected m]]]
 
     return [dict merge $options [dict create scheme $scheme flat $flat ratio $whole \
-        narrowest $narrowest rounding $error corrected $corrected slow_cold $slow_cold \
+        narrowest $narrowest rounding $error corrected $corrected slow_cold $slow_cold tail_point $tail_point \
         cell [dict get $best cell] gain_db [dict get $best gain] gain_floor $floor \
         offset_estimate [dict get $best offset] unit_ic [dict get $best unit_ic] \
         load_ic [dict get $best load_ic] tail_node [dict get $best tail_node] \
