@@ -64,7 +64,7 @@ The unit and the load are then searched over widths of 0.5 to 8 um and the lengt
 | Rule | Bound |
 |---|---|
 | inversion coefficient of a unit at Ib/(2q), against the least fitted specific current | at most 0.1 |
-| tail node with the inputs at half the lowest supply, from the slow and cold fit | at least 4 Ut |
+| tail node with the inputs at half the lowest supply, from the kit's operating point at ss and -20 C (the row at 1.8 V of `benches/fit/point.tsv`, its source moved by kappa/sigma with the gate and by Ut/sigma for each e-fold of the unit's current density), as the scheme cells take it | at least 4 Ut |
 | gain estimate at tt and 27 C | at least `--gain` (40 dB) plus 3 dB |
 | offset estimate, worst over the fitted corners | at most half of `--offset` (5 mV) |
 
@@ -81,7 +81,7 @@ The gain estimate is Gm0 / (gds_in 4m/(1 + 4m) + gds_load), with each gds taken 
 | tails | W = 1 um, L = 8 um |
 | closed-form range at MMGR 0.9 | +/-49.44 mV at ff and -20 C |
 | corrected band range at 10 % | +/-46.76 mV at sf and -20 C, effective ratio 0.549 |
-| tail node | 230 mV at 1.62 V, ss and -20 C |
+| tail node | 258.5 mV at 1.62 V, ss and -20 C (commit 96f21f9; the operating-point bench measured 258.4 mV at 1.62 V) |
 | gain estimate | 44.79 dB |
 | offset estimate | 2.404 mV at fs and 85 C |
 | area estimate | 1549 um2 |
