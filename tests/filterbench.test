@@ -145,7 +145,7 @@ proc run_bias {bench temperature} {
 proc figures {log} {
     set found [dict create]
     foreach line [split $log \n] {
-        if {[regexp {^\s*(fc_hz|peaking_db|dc_gain_db|thd_pct|idd_na|ibias_na|nbias_v|trim_code)\s*=\s*(.*?)\s*$} $line -> name value]} {
+        if {[regexp {^\s*(fc_hz|peaking_db|dc_gain_db|thd_pct|idd_na|vos_mv|ibias_na|nbias_v|trim_code)\s*=\s*(.*?)\s*$} $line -> name value]} {
             dict lappend found $name $value
         }
     }
@@ -247,6 +247,12 @@ test filterbench-op-deck-3 {the op deck holds vin at mid-supply and probes the b
         [regexp -line {^\s*let idd_na = i\(vidd\) \* 1e9$} $text]
 } -result {1 1 1 1}
 
+test filterbench-op-deck-5 {the op deck prints vout less vin in mV, only once the operating point exists} -body {
+    set text [slurp [file join $decks op.spice]]
+    list [regexp -line {^if length\(v\(vout\)\) = 1$\n^\s*let vos_mv = \(v\(vout\) - v\(vin\)\) \* 1e3$\n^\s*echo "vos_mv = \$&vos_mv"$\n^end$} $text] \
+        [regexp -all -line {^\s*echo "vos_mv} $text]
+} -result {1 1}
+
 test filterbench-ac-netlist-2 {a committed deck that lags its schematic by one line differs from a fresh netlisting} -body {
     set stale [string map {"ac dec 200 1 100k" "ac dec 100 1 100k"} [slurp [file join $decks ac.spice]]]
     list [string equal $stale [slurp [file join $decks ac.spice]]] \
@@ -322,6 +328,25 @@ test filterbench-op-load-2 {a stand-in that takes only the bias reads no supply 
 test filterbench-op-fail-1 {a missing filter prints no figure} -body {
     failed_on [run_bench op [file join $cases missing_cell.spice]] "unknown subckt"
 } -result 1
+
+# Output offset against stand-ins of known offset
+
+test filterbench-op-offset-1 {a stand-in that holds vout 3 mV above vin reads +3 mV within 1 uV} -body {
+    set offset [figure [run_bench op [file join $cases offset_up_3m.spice]] vos_mv]
+    puts "  hand value 3 mV, deck $offset mV"
+    expr {abs($offset - 3.0) <= 1e-3}
+} -result 1
+
+test filterbench-op-offset-2 {a stand-in that holds vout 3 mV below vin reads -3 mV within 1 uV} -body {
+    set offset [figure [run_bench op [file join $cases offset_down_3m.spice]] vos_mv]
+    puts "  hand value -3 mV, deck $offset mV"
+    expr {abs($offset + 3.0) <= 1e-3}
+} -result 1
+
+test filterbench-op-offset-3 {a missing filter prints no vos_mv line} -body {
+    set log [run_bench op [file join $cases missing_cell.spice]]
+    list [regexp -line {^\s*vos_mv\s*=} $log] [dict exists [figures $log] vos_mv]
+} -result {0 0}
 
 # The planted capacitor swap on the real filter, against its hand peaking
 
@@ -507,6 +532,14 @@ test filterbench-op-tail-1 {with one cell's tail open the filter draws under the
     puts "  one tail open: $tt nA at tt, $cold nA at ss_cold; whole: $clean nA at tt"
     list [expr {$tt < 30}] [expr {$cold < 30}] [expr {$clean >= 30}]
 } -result {1 1 1}
+
+# Output offset of the real filter
+
+test filterbench-op-offset-4 {the clean filter at tt holds vout within 1 mV of vin} -body {
+    set offset [figure [run_at op [filter_netlist clean] tt 27 1.8] vos_mv]
+    puts "  deck $offset mV"
+    expr {abs($offset) < 1.0}
+} -result 1
 
 # PTAT bias against its hand value
 

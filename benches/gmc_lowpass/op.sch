@@ -59,6 +59,12 @@ if length(i(vidd)) = 1
   let idd_na = i(vidd) * 1e9
   echo \\"idd_na = $&idd_na\\"
 end
+
+* print the output's DC offset from the input
+if length(v(vout)) = 1
+  let vos_mv = (v(vout) - v(vin)) * 1e3
+  echo \\"vos_mv = $&vos_mv\\"
+end
 .endc"}
 N 410 60 410 80 {lab=trim0}
 N 420 60 420 80 {lab=trim1}
