@@ -355,16 +355,24 @@ proc filter_netlist {name {patch ""}} {
     global run_folder
     set copy [file join $run_folder $name]
     file mkdir [file join $copy cells gmc_lowpass]
+    file mkdir [file join $copy cells symdiff_ota]
     file copy -force cells/gmc_lowpass/gmc_lowpass.spice [file join $copy cells gmc_lowpass]
+    file copy -force cells/symdiff_ota/symdiff_ota.spice [file join $copy cells symdiff_ota]
     if {$patch ne ""} {
         if {[auto_execok patch] eq ""} {
             error "patch is not installed"
+        }
+
+        # Copy the other files that the patch touches, such as the layout scripts, so that it applies whole
+        foreach {line touched} [regexp -all -inline -line {^\+\+\+ b/(\S+)} [slurp $patch]] {
+            file mkdir [file join $copy [file dirname $touched]]
+            file copy -force $touched [file join $copy $touched]
         }
         exec patch -s -p1 -d $copy < $patch
     }
     set path [file join $run_folder $name.spice]
     set channel [open $path w]
-    puts $channel [slurp cells/symdiff_ota/symdiff_ota.spice]
+    puts $channel [slurp [file join $copy cells symdiff_ota symdiff_ota.spice]]
     puts $channel [slurp [file join $copy cells gmc_lowpass gmc_lowpass.spice]]
     close $channel
     return $path
@@ -533,13 +541,23 @@ test filterbench-op-tail-1 {with one cell's tail open the filter draws under the
     list [expr {$tt < 30}] [expr {$cold < 30}] [expr {$clean >= 30}]
 } -result {1 1 1}
 
-# Output offset of the real filter
+# Output offset of the real filter, clean and with the planted input gate on s2
 
 test filterbench-op-offset-4 {the clean filter at tt holds vout within 1 mV of vin} -body {
     set offset [figure [run_at op [filter_netlist clean] tt 27 1.8] vos_mv]
     puts "  deck $offset mV"
     expr {abs($offset) < 1.0}
 } -result 1
+
+test filterbench-op-gate-1 {with one input unit of x1 gated from s2 the filter's offset at tt leaves the output_offset row's +/-5 mV} -body {
+    set netlist [filter_netlist gate_on_source tests/faults/input_gate_on_source.patch]
+    set text [slurp $netlist]
+    set offset [figure [run_at op $netlist tt 27 1.8] vos_mv]
+    puts "  planted fault: $offset mV"
+    list [regexp -line {^x1 vdd vss vin vout n1 nbias symdiff_ota_gate_on_source$} $text] \
+        [regexp -line {^x2 vdd vss n1 vout vout nbias symdiff_ota$} $text] \
+        [regexp -line {^XM9 d1 s2 s1 vss } $text] [expr {abs($offset) > 5.0}]
+} -result {1 1 1 1}
 
 # PTAT bias against its hand value
 
