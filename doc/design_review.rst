@@ -2,7 +2,7 @@ Design review findings
 ======================
 
 This table carries the findings of the design review of the architecture
-(DR1 to DR23) and the findings made while the cell benches,
+(DR1 to DR23 and DR29 to DR31) and the findings made while the cell benches,
 the device fits, the sizing, the layout check, the corner crossings and the
 filter's binding rows, the scheme cells and the scheme study were built
 (P1 to P11). The two cases of the second
@@ -13,7 +13,9 @@ pass, medium where a check would mislead but a later check would still catch
 the fault, and low where only the plan is affected.
 
 A finding whose part is not built yet is listed in ``signoff/pending`` under
-``amiflatgm:review:ID``. Where a row gives sign-off figures of the cell,
+``amiflatgm:review:ID``. DR24 to DR28, which concern the verified topology
+pick, the bias generator and the filter fed by it, stand there until those
+parts are built. Where a row gives sign-off figures of the cell,
 they come from ``signoff run signoff/symdiff_ota.toml`` in the CI run of a
 fresh clone of commit 07f4932, after extraction, at the five corners of the
 specification, unless the row names another run. The CI run of commit
@@ -379,6 +381,10 @@ model changed.
        list in the project's own configuration, a stale row, a figure from
        the schematic, garbled figures, a crossing row accepted and refused
        against its run, a missing run and a corner that is no crossing.
+       ``release-spec-1`` on the committed specification, which now marks
+       the cutoff row out of reach with the three records of P7: it
+       accepts all six committed cutoff rows with the runs' figures and
+       refuses each a hundredth off.
    * - DR23
      - Two steps of the plan were each well over three hours of work. The
        filter's trim held its sizing, schematic, layout, bench and
@@ -440,6 +446,39 @@ model changed.
        nearer of two crossings on either side, just inside and just past
        the sweep's end), and ``bench-dc-vos-real-1`` holds it on the real
        cell against a second run 0.05 mV either side of it.
+   * - DR31
+     - Most single reconnections in the filter pass its rows. A random draw
+       of 24 on the extracted filter was caught five times by the binding
+       rows. Seventeen survivors keep the filter inside its specification,
+       because the trim takes out their shift of the cutoff, and gain,
+       peaking and current hold. Two put DC offset on vout, which no row
+       measured: an input unit of x1 with its gate moved from vin to the
+       cell's other source node (-11.4 mV at tt), and a diffusor unit of
+       x2 with a terminal moved from a source node to n1, the cell's input
+       (-12.6 mV), against -0.12 mV clean.
+     - high
+     - The specification gains the row output_offset, vout less vin at DC
+       with vin at vdd/2, within +/-5 mV, which the op bench prints as
+       ``vos_mv``. The first survivor is the planted fault
+       ``input_gate_on_source`` (``tests/faults/input_gate_on_source.patch``):
+       x1 takes a copy of the cell whose unit XM9 of XM1 is gated from s2,
+       drawn into a GDS of its own for x1 alone, so LVS matches (90
+       devices) and x2 keeps the clean cell. On clones of commit 5ff28f3,
+       ``signoff run signoff/gmc_lowpass.toml --only drc,lvs,pex,spec``
+       gave the clean filter -1.147 to +1.027 mV at the seven corners
+       (-0.121 mV at tt), and with the patch -9.58 to -13.57 mV
+       (-11.37 mV at tt), where every other binding row still passed.
+     - The fault ``input_gate_on_source`` (``fails =
+       "spec:output_offset"``) in every CI run; ``signoff run
+       signoff/gmc_lowpass.toml --only faults`` on a clone of commit
+       5ff28f3 caught it at all seven corners. Tests
+       ``filterbench-op-offset-1`` to ``-4`` (stand-ins that hold vout 3 mV
+       above and below vin, a missing filter, the clean filter at tt on
+       the schematic), ``review-DR31-1`` (the fault's netlists on the
+       schematic at tt, -11.37 mV) and ``review-DR31-2`` (the second
+       survivor, one unit of x2's diffusor XM3 with its s2 terminal on n1,
+       ``tests/cases/filterbench/diffusor_on_input.patch``, on the
+       schematic at tt).
    * - P1
      - A follower whose loop is positive (inputs swapped) still has a DC
        operating point, because an equilibrium is found whether it is
@@ -568,8 +607,9 @@ model changed.
        ``:ff_hot_low_caphigh`` and ``:ff_hot_high_caphigh``, each with a
        row limited to its corner in ``signoff/crossings/gmc_lowpass.toml``
        and checked by ``crossings-report-5`` and ``review-DR10-1``. With the
-       three records committed, the specification can mark the locked row
-       ``out_of_reach`` (design review DR22); until then these rows stand.
+       three records committed, the specification now marks the locked
+       row ``out_of_reach`` (design review DR22), so these rows stand at a
+       release with their figures (``release-spec-1``).
    * - P8
      - The filter's specification had stretch rows only, so signoff could
        sign nothing off (its spec check stayed open under a ``tool:`` row)

@@ -549,7 +549,7 @@ test filterbench-op-offset-4 {the clean filter at tt holds vout within 1 mV of v
     expr {abs($offset) < 1.0}
 } -result 1
 
-test filterbench-op-gate-1 {with one input unit of x1 gated from s2 the filter's offset at tt leaves the output_offset row's +/-5 mV} -body {
+test review-DR31-1 {with one input unit of x1 gated from s2 the filter's offset at tt leaves the output_offset row's +/-5 mV} -body {
     set netlist [filter_netlist gate_on_source tests/faults/input_gate_on_source.patch]
     set text [slurp $netlist]
     set offset [figure [run_at op $netlist tt 27 1.8] vos_mv]
@@ -558,6 +558,14 @@ test filterbench-op-gate-1 {with one input unit of x1 gated from s2 the filter's
         [regexp -line {^x2 vdd vss n1 vout vout nbias symdiff_ota$} $text] \
         [regexp -line {^XM9 d1 s2 s1 vss } $text] [expr {abs($offset) > 5.0}]
 } -result {1 1 1 1}
+
+test review-DR31-2 {with one diffusor unit of x2 joined to n1 in place of s2 the filter's offset at tt leaves the output_offset row's +/-5 mV} -body {
+    set netlist [filter_netlist diffusor_on_input [file join $cases diffusor_on_input.patch]]
+    set offset [figure [run_at op $netlist tt 27 1.8] vos_mv]
+    puts "  diffusor on n1: $offset mV"
+    list [regexp -line {^x2 vdd vss n1 vout vout nbias symdiff_ota_diffusor_on_input$} [slurp $netlist]] \
+        [expr {abs($offset) > 5.0}]
+} -result {1 1}
 
 # PTAT bias against its hand value
 

@@ -305,10 +305,10 @@ The filter's testbenches are xschem schematics under `benches/gmc_lowpass/`, net
 |---|---|---|
 | ac | AC of 1 V on vin, 1 Hz to 100 kHz at 200 points a decade | `dc_gain_db` at 1 Hz, `fc_hz`, the first point 3.01 dB under it, interpolated in log frequency, and `peaking_db`, the greatest gain less the gain at 1 Hz |
 | thd | 100 mVpp sine at 200 Hz on vin, 5 periods to settle and 5 analysed | `thd_pct`, from a DFT of harmonics 1 to 9 over the 5 periods on a 10 us grid |
-| op | vin at vdd/2, vout free, a 0 V probe between the supply and the block's vdd pin | `idd_na`, the current into the block's vdd pin |
+| op | vin at vdd/2, vout free, a 0 V probe between the supply and the block's vdd pin | `idd_na`, the current into the block's vdd pin, and `vos_mv`, vout less vin in mV |
 | trim | as ac, with the code searched at 27 C, 1.8 V and 0.9 V and then held at the corner | `trim_code` and `fc_hz`, the trimmed cutoff |
 
-In the op bench the PTAT source of the shared bias hangs on the supply ahead of the probe, so the diode's Ib/2 is left out of `idd_na`, as in the cell's op bench. The filter's specification judges four binding rows after extraction at all seven corners:
+In the op bench the PTAT source of the shared bias hangs on the supply ahead of the probe, so the diode's Ib/2 is left out of `idd_na`, as in the cell's op bench. The filter's specification judges five binding rows after extraction at all seven corners:
 
 | Row | Figure | Limit |
 |---|---|---|
@@ -316,10 +316,11 @@ In the op bench the PTAT source of the shared bias hangs on the supply ahead of 
 | peaking | `ac.peaking_db` | at most 0.5 dB |
 | supply_current | `op.idd_na` | at most 60 nA |
 | bias_delivered | `op.idd_na` | at least 30 nA |
+| output_offset | `op.vos_mv` | -5 to +5 mV |
 
 The cutoff, the trimmed cutoff and the THD are stretch rows. signoff prints a stretch row's miss as a note and signs the block off on its binding rows, so each stretch miss at a corner is listed as a row of its own, `amiflatgm:filter:ROW:CORNER`, with its figure. After the filter's sign-off, `make test` runs `bin/amiflatgm stretch`, which reads the run's `build/signoff/gmc_lowpass/spec/values.csv` and fails when a miss has no row, when a listed row now meets its window (a stale row), when a row does not give the run's figure to two decimals, or when a figure is missing or comes from the schematic. A stretch row that no bench measures yet must be named as `row NAME` by an own row, and that own row is stale once a bench measures the row. `tests/stretch.test` holds the command on made-up runs, with figures at and just past each limit.
 
-`tests/filterbench.test` holds `fc_hz` against an RC stand-in (994.70 against 994.72 Hz), `peaking_db` against a stand-in of Q = 1 (1.24938 against 1.24939 dB), `thd_pct` against stand-ins with a known cubic term (1.03093 %) and square term (1.0 %), `idd_na` against an 18 Mohm stand-in (100 nA, with the bias current left out, in the CI run of commit 92ff14d), and the reference at -20, 27 and 85 C against 17 nA (T + 273.15)/300.15. With one cell's tail cut open (`tests/cases/filterbench/tail_open.patch`) the filter draws 29.92 nA at tt and 24.45 nA at ss, -20 C, under the bias_delivered row's 30 nA. It also runs the ac bench on the real filter at tt with C1 and C2 swapped by the planted fault's patch. In the CI run of commit 92ff14d the peaking was 3.572 dB against the hand value of 3.590 dB for Q = sqrt(2), and the half-power point moved out by 1.4133 against the hand sqrt(2), because f0 is unchanged. A stand-in that never falls 3 dB in the sweep prints no `fc_hz`, so signoff fails the run. `signoff run signoff/gmc_lowpass.toml` runs in CI. Signoff checks DRC, LVS and extraction of the filter's layout (see Filter layout) and runs its benches on the extracted netlist. The figures at every corner, on the schematic and after extraction, are in `doc/gmc_lowpass.md`.
+`tests/filterbench.test` holds `fc_hz` against an RC stand-in (994.70 against 994.72 Hz), `peaking_db` against a stand-in of Q = 1 (1.24938 against 1.24939 dB), `thd_pct` against stand-ins with a known cubic term (1.03093 %) and square term (1.0 %), `idd_na` against an 18 Mohm stand-in (100 nA, with the bias current left out, in the CI run of commit 92ff14d), and the reference at -20, 27 and 85 C against 17 nA (T + 273.15)/300.15. `vos_mv` is held against stand-ins that hold vout 3 mV above and below vin (3 and -3 mV within 1 uV), and the filter at tt gives -0.121 mV on the schematic. With one cell's tail cut open (`tests/cases/filterbench/tail_open.patch`) the filter draws 29.92 nA at tt and 24.45 nA at ss, -20 C, under the bias_delivered row's 30 nA. It also runs the ac bench on the real filter at tt with C1 and C2 swapped by the planted fault's patch. In the CI run of commit 92ff14d the peaking was 3.572 dB against the hand value of 3.590 dB for Q = sqrt(2), and the half-power point moved out by 1.4133 against the hand sqrt(2), because f0 is unchanged. A stand-in that never falls 3 dB in the sweep prints no `fc_hz`, so signoff fails the run. `signoff run signoff/gmc_lowpass.toml` runs in CI. Signoff checks DRC, LVS and extraction of the filter's layout (see Filter layout) and runs its benches on the extracted netlist. The figures at every corner, on the schematic and after extraction, are in `doc/gmc_lowpass.md`.
 
 The untrimmed prediction spans 862.8 to 1159.8 Hz, against the plan's estimate of 837 to 1168 Hz, so only the two capacitor corners leave the 900 to 1100 Hz window, and a trim of Ib from 0.862 to 1.159 would bring every corner to 1 kHz. `tests/filter.test` holds C1, C2, the unit's capacitance and the realised and predicted cutoffs against hand calculations, and the unit's capacitance against an ngspice AC run of one unit at tt (1.67968 pF from both).
 
@@ -379,7 +380,7 @@ The figures of the extracted cell at the five corners of the specification, with
 
 ## Planted faults
 
-The cell's configuration plants seven faults in a copy of the project and the filter's one, and each must fail a check that passes without it. The patches are under `tests/faults/`.
+The cell's configuration plants seven faults in a copy of the project and the filter's two, and each must fail a check that passes without it. The patches are under `tests/faults/`.
 
 | Fault | Patch | Must fail |
 |---|---|---|
@@ -391,8 +392,9 @@ The cell's configuration plants seven faults in a copy of the project and the fi
 | unit_source_on_vss | one unit of XM2 with its source on vss, in the netlist and the layout alike (`tests/cases/review/unit_source_on_vss.patch`, a case of the design review) | spec:dc_gain |
 | unit_drain_on_inn | one unit of XM2 with its drain on inn instead of out, in the netlist and the layout alike, which the offset bench's follower cannot see (design review DR30) | spec:systematic_offset |
 | capacitor_swap | C1 and C2 swapped in the filter netlist, so the layout follows and Q rises to sqrt(2) at an unchanged f0 | spec:peaking of the filter |
+| input_gate_on_source | one input unit of x1 with its gate on the cell's other source node s2 instead of vin, in the filter's netlist and in a layout of its own for x1, so LVS still matches (design review DR31) | spec:output_offset of the filter |
 
-The CI run of a fresh clone of commit 8221f15 caught all six faults of the cell. The diffusor fault gave a linear range of 23 to 32.5 mV, the open tail drain a supply current of 12.56 to 13.28 nA and an LVS mismatch, the missing ring the check's message, and the reconnected unit a gain of -4.24 to +2.73 dB. With the unit's drain on inn, `signoff run signoff/symdiff_ota.toml --only drc,lvs,pex,spec` on a fresh clone of commit f20d349 with the patch applied matched LVS and met every other row, and gave a systematic offset of -12.94 to -19.80 mV at the five corners. The CI run of a fresh clone of commit bbe6033 caught the filter's, with a peaking of 3.562 to 3.579 dB against the hand value of 3.59 dB.
+The CI run of a fresh clone of commit 8221f15 caught all six faults of the cell. The diffusor fault gave a linear range of 23 to 32.5 mV, the open tail drain a supply current of 12.56 to 13.28 nA and an LVS mismatch, the missing ring the check's message, and the reconnected unit a gain of -4.24 to +2.73 dB. With the unit's drain on inn, `signoff run signoff/symdiff_ota.toml --only drc,lvs,pex,spec` on a fresh clone of commit f20d349 with the patch applied matched LVS and met every other row, and gave a systematic offset of -12.94 to -19.80 mV at the five corners. The CI run of a fresh clone of commit bbe6033 caught the filter's capacitor swap, with a peaking of 3.562 to 3.579 dB against the hand value of 3.59 dB. `signoff run signoff/gmc_lowpass.toml --only faults` on a clone of commit 5ff28f3 caught both of the filter's faults, the gate on s2 with an output offset of -9.58 to -13.57 mV at the seven corners after extraction, against -1.15 to +1.03 mV clean, and no other row of the filter failed under it.
 
 ## Design review
 

@@ -82,7 +82,7 @@ The picture was drawn by `make filter-plots` (`doc/plots/layout_png.py` with KLa
 
 ## Performance after extraction
 
-These figures come from `signoff run signoff/gmc_lowpass.toml` on a fresh clone of commit f27377b with `../shared` beside it, after `make layout lef check-layout benches fits point early views scheme-views filter-views`, read from its `build/signoff/gmc_lowpass/spec/values.csv` and, for the codes, from the trim bench's logs beside it. DRC, LVS (89 devices and 10 ports; the dummies, whose terminals are all on vss, are not counted), extraction and the lef check passed, and the verdict was SIGNOFF PASS. Before the trim array's units were placed for matching, the CI run of commit 7880e92 gave the same codes, supply currents and THD to the digits given here, and cutoffs within 0.02 Hz. The binding rows are the first four of the table below, and the two cutoffs and the THD are stretch rows, which gate nothing. The untrimmed rows are measured at the nominal code 15; the trimmed cutoff at the code that the trim bench finds at 27 C and 1.8 V and then holds at the corner.
+These figures come from `signoff run signoff/gmc_lowpass.toml` on a fresh clone of commit f27377b with `../shared` beside it, after `make layout lef check-layout benches fits point early views scheme-views filter-views`, read from its `build/signoff/gmc_lowpass/spec/values.csv` and, for the codes, from the trim bench's logs beside it. DRC, LVS (89 devices and 10 ports; the dummies, whose terminals are all on vss, are not counted), extraction and the lef check passed, and the verdict was SIGNOFF PASS. Before the trim array's units were placed for matching, the CI run of commit 7880e92 gave the same codes, supply currents and THD to the digits given here, and cutoffs within 0.02 Hz. The binding rows are the first five of the table below, and the two cutoffs and the THD are stretch rows, which gate nothing. The untrimmed rows are measured at the nominal code 15; the trimmed cutoff at the code that the trim bench finds at 27 C and 1.8 V and then holds at the corner.
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|
@@ -90,6 +90,7 @@ These figures come from `signoff run signoff/gmc_lowpass.toml` on a fresh clone 
 | peaking | at most 0.5 dB | 1.2e-05 dB at ss_cold | met |
 | supply_current | at most 60 nA | 48.79 nA at ff_hot and ff_hot_caplow | met |
 | bias_delivered | at least 30 nA | 32.66 nA at ss_cold and ss_cold_caphigh | met |
+| output_offset | -5 to +5 mV | -1.147 mV at ss_cold and ss_cold_caphigh | met |
 | cutoff | 900 to 1100 Hz, stretch | 794.05 Hz at ss_cold_caphigh | missed at ss_cold, ss_cold_caphigh and ff_hot_caplow |
 | cutoff_trimmed | 900 to 1100 Hz, stretch | 1043.72 Hz at ff_hot | met at every corner |
 | thd | at most 1 %, stretch | 0.183 % at ss_cold_caphigh | met |
@@ -106,7 +107,9 @@ These figures come from `signoff run signoff/gmc_lowpass.toml` on a fresh clone 
 
 The supply current is the current into the block's vdd pin with vin at vdd/2. The reference current flows into the trim array, which is tied to vss, so none of it is counted. Each cell's tails carry 0.99867 of Ib/2 at the nominal code, so the block should draw about 2 Ib (T + 273.15)/300.15 times 0.99867: 40.0 nA at 27 C, 33.7 nA at -20 C and 47.7 nA at 85 C. The run gave 39.95 nA, 32.66 to 33.81 nA and 47.64 to 48.79 nA. The bias_delivered row holds the same figure from below, so that an open cell, which leaves the block with about one cell's current, is seen: with one cell's tail open the op bench reads 29.92 nA at tt and 24.45 nA at ss_cold on the schematic (`filterbench-op-tail-1`). The margin of a figure is the distance to the nearer edge of its window, negative outside it. The gain at 1 Hz is -0.05 dB at every corner because each cell's gain is finite.
 
-The untrimmed cutoff spans 794.05 to 1112.21 Hz after extraction. It misses the window at ss_cold, ss_cold_caphigh and ff_hot_caplow, which `signoff/pending` lists as `amiflatgm:filter:cutoff:ss_cold`, `:ss_cold_caphigh` and `:ff_hot_caplow`. That row is out of reach by analysis: the MiM corners alone move a unit's capacitance by a ratio of 1.269, more than the window's 1.222, and three recorded attempts at it missed (design review P7). The extracted cutoff lies 4.1 to 5.1 % below the schematic's at every corner, because Magic extracts the m4 over each top plate as wiring capacitance to the bottom plate, which the tool's sizing does not allow for; the trim's range takes it in.
+The output offset is vout less vin in the op bench, with vin at vdd/2. Its row was added with the design review's finding DR31, after a random draw of reconnections left an input unit of x1 gated from its other source node, and a diffusor unit of x2 tied to n1, passing every other row with about 11 to 13 mV of offset. Its figures come from `signoff run signoff/gmc_lowpass.toml --only drc,lvs,pex,spec` on a fresh clone of commit 5ff28f3: -0.121 mV at tt, -1.147 mV at ss_cold and ss_cold_caphigh, -0.120 mV at ss_hot, -0.041 mV at ff_cold and +1.027 mV at ff_hot and ff_hot_caplow. The capacitor corners read as their transistor corners, because the capacitors carry no current at DC.
+
+The untrimmed cutoff spans 794.05 to 1112.21 Hz after extraction. It misses the window at ss_cold, ss_cold_caphigh and ff_hot_caplow, which `signoff/pending` lists as `amiflatgm:filter:cutoff:ss_cold`, `:ss_cold_caphigh` and `:ff_hot_caplow`. That row is out of reach by analysis: the MiM corners alone move a unit's capacitance by a ratio of 1.269, more than the window's 1.222, and three recorded attempts at it missed (design review P7). The specification marks the row `out_of_reach` with the three records, so these rows may stand at a release with their figures. The extracted cutoff lies 4.1 to 5.1 % below the schematic's at every corner, because Magic extracts the m4 over each top plate as wiring capacitance to the bottom plate, which the tool's sizing does not allow for; the trim's range takes it in.
 
 The trim finds codes 5 to 21 and brings every corner to 949.40 to 1043.72 Hz, at least 49.4 Hz inside the window. The codes lie 3 to 4 under the tool's predictions (15, and 9 and 25 at the capacitor corners), since the extracted cutoff is lower than the tool predicts and a lower code gives more current. A corner's trimmed cutoff stays off 1 kHz for two reasons: the code is found at 27 C and 1.8 V and the corner then moves with its temperature and supply (ss_hot's code 11 gives 1001.64 Hz in the search at 27 C and 1.8 V, and 1021.83 Hz held at 85 C and 1.62 V), and the code is whole, with steps of up to 3.28 %.
 
