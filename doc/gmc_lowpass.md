@@ -121,7 +121,7 @@ Both Bode plots were drawn by `make filter-plots` (`doc/plots/bode.tcl` with gnu
 
 ## Corner crossings
 
-The filter was also run at 14 crossings: the cell's ten, and ff at 85 C with the MiM capacitors high and ss at -20 C with them low, at 1.62 and 1.98 V. `make crossings JOBS=4` on commit 3a1fef8 ran the ac, thd, op and trim benches there on the extracted filter with the matched trim array. Every binding row holds at every crossing. The trimmed cutoff meets its window at every crossing, and the untrimmed cutoff misses at three crossings, which `signoff/pending` lists.
+The filter was also run at 14 crossings: the cell's ten, and ff at 85 C with the MiM capacitors high and ss at -20 C with them low, at 1.62 and 1.98 V. `make crossings JOBS=4` on commit 3a1fef8 ran the ac, thd, op and trim benches there on the extracted filter with the matched trim array. `make crossings JOBS=5` on commit 330c176 ran them again with the output_offset row and gave the same figures for every other row. Every binding row holds at every crossing. The trimmed cutoff meets its window at every crossing, and the untrimmed cutoff misses at three crossings, which `signoff/pending` lists.
 
 | Row | Limit | Worst over the 14 crossings | Where |
 |---|---|---|---|
@@ -129,6 +129,7 @@ The filter was also run at 14 crossings: the cell's ten, and ff at 85 C with the
 | peaking | at most 0.5 dB | 5.9e-05 dB | ss, -20 C, 1.98 V, capacitors low |
 | supply_current | at most 60 nA | 49.00 nA | sf, 85 C, 1.98 V |
 | bias_delivered | at least 30 nA | 32.46 nA | fs, -20 C, 1.62 V |
+| output_offset | -5 to +5 mV | -1.379 mV | sf, -20 C, 1.62 V |
 | cutoff | 900 to 1100 Hz, stretch | 867.59 Hz | ff, 85 C, 1.62 V, capacitors high |
 | cutoff_trimmed | 900 to 1100 Hz, stretch | 945.97 Hz | fs, -20 C, 1.62 V |
 | thd | at most 1 %, stretch | 0.162 % | fs, -20 C, 1.62 V |
@@ -152,9 +153,11 @@ The filter was also run at 14 crossings: the cell's ten, and ff at 85 C with the
 
 The supply current is also the bias_delivered row's figure, and every crossing meets both, as it meets the gain and peaking rows. Over the crossings the untrimmed cutoff spans 867.59 to 1022.1 Hz and the trimmed one 945.97 to 1038.7 Hz, with codes 6 to 19. The trim mends every crossing that the untrimmed cutoff misses, but the untrimmed row stays out of reach for the reason given above, so its three crossing rows stand with their figures, each limited to its corner in `signoff/crossings/gmc_lowpass.toml`. The report [Corner crossings](crossings.md) gives every figure with its margin, and the block's own corners from the same run.
 
-## Planted fault
+## Planted faults
 
-The sign-off plants one fault of its own in a copy of the project. `tests/faults/capacitor_swap.patch` swaps C1 and C2 in the netlist, and `make layout` draws the swapped netlist, so C2's 12 units load n1 and C1's 24 units load vout. That gives Q = sqrt(2) at an unchanged f0 and, by hand, a peaking of 20 log10(Q / sqrt(1 - 1/(4 Q^2))) = 3.59 dB. The peaking row must fail. In the sign-off run of commit f27377b it did, with 3.562 to 3.579 dB at the seven corners after extraction, the trim at its nominal code. On the schematic at tt the ac bench gives 3.572 dB, and its half-power point moves out by 1.4133 against the hand sqrt(2) (`tests/filterbench.test` in the CI run of commit 92ff14d).
+The sign-off plants two faults of its own in a copy of the project. `tests/faults/capacitor_swap.patch` swaps C1 and C2 in the netlist, and `make layout` draws the swapped netlist, so C2's 12 units load n1 and C1's 24 units load vout. That gives Q = sqrt(2) at an unchanged f0 and, by hand, a peaking of 20 log10(Q / sqrt(1 - 1/(4 Q^2))) = 3.59 dB. The peaking row must fail. In the sign-off run of commit f27377b it did, with 3.562 to 3.579 dB at the seven corners after extraction, the trim at its nominal code. On the schematic at tt the ac bench gives 3.572 dB, and its half-power point moves out by 1.4133 against the hand sqrt(2) (`tests/filterbench.test` in the CI run of commit 92ff14d).
+
+`tests/faults/input_gate_on_source.patch` gates one input unit of x1 from the cell's other source node s2 instead of vin. It gives x1 a copy of the cell with that unit in the filter's netlist, and `make layout` draws the copy into a GDS of its own for x1 alone, so LVS still matches and x2 keeps the clean cell. The output_offset row must fail. In `signoff run signoff/gmc_lowpass.toml --only faults` on a clone of commit 5ff28f3 it did, with -9.58 to -13.57 mV at the seven corners after extraction, and no other row failed under it.
 
 ## Performance on the schematic
 
@@ -186,4 +189,4 @@ Every bench holds the trim pins at the nominal code 15 but the trim bench. The t
 
 ## Open items
 
-- The untrimmed cutoff misses its stretch window at ss_cold, ss_cold_caphigh and ff_hot_caplow and at three crossings. Three recorded attempts show it out of reach (design review P7), and its rows stand in `signoff/pending` until the specification marks the row.
+- The untrimmed cutoff misses its stretch window at ss_cold, ss_cold_caphigh and ff_hot_caplow and at three crossings. Three recorded attempts show it out of reach (design review P7), and the specification marks the row `out_of_reach` with their records, so its rows stand in `signoff/pending` with their figures and `make release` accepts them.

@@ -68,13 +68,14 @@ The linear range is read from the dc bench in 0.5 mV steps, so each figure is th
 
 ## Corner crossings
 
-The cell was also run at the ten crossings that the specification's ranges allow: ss at -20 C and 1.98 V, ff at 85 C and 1.62 V, and sf and fs at -20 and 85 C with 1.62 and 1.98 V. `make crossings JOBS=6` on commit 44461a5 ran every bench there on the extracted cell, the offset bench with its 40 samples, and every row was met. `make crossings JOBS=2` on commit cbab850 gave the same figures for the cell. The report [Corner crossings](crossings.md) gives each crossing on a line.
+The cell was also run at the ten crossings that the specification's ranges allow: ss at -20 C and 1.98 V, ff at 85 C and 1.62 V, and sf and fs at -20 and 85 C with 1.62 and 1.98 V. `make crossings JOBS=6` on commit 44461a5 ran every bench there on the extracted cell, the offset bench with its 40 samples, and every row was met. `make crossings JOBS=2` on commit cbab850 gave the same figures for the cell. `make crossings JOBS=5` on commit 330c176 gave them again, with the systematic_offset row. The report [Corner crossings](crossings.md) gives each crossing on a line.
 
 | Row | Worst over the crossings | Crossing | Limit | Margin |
 |---|---|---|---|---|
 | supply_current (nA) | 20.35 | sf, 85 C, 1.98 V | at most 30 | 9.65 |
 | bias_delivered (nA) | 19.08 | fs, -20 C, 1.62 V | at least 15 | 4.08 |
 | linear_range (mV) | 44.5 | sf, -20 C, 1.62 V | at least 40 | 4.5 |
+| systematic_offset (mV) | +1.428 | sf, -20 C, 1.62 V | -5 to +5 | 3.572 |
 | offset_sigma (mV, 40 samples) | 2.184 | fs, 85 C, 1.62 V | at most 5 | 2.816 |
 | offset_mean (mV, 40 samples) | -1.316 | sf, -20 C, 1.62 V | none, it gates nothing | |
 | dc_gain (dB) | 44.26 | ff, 85 C, 1.62 V | at least 40 | 4.26 |
