@@ -455,7 +455,8 @@ model changed.
        measured: an input unit of x1 with its gate moved from vin to the
        cell's other source node (-11.4 mV at tt), and a diffusor unit of
        x2 with a terminal moved from a source node to n1, the cell's input
-       (-12.6 mV), against -0.12 mV clean.
+       (-12.6 mV), against -0.12 mV clean, in the design review's own runs
+       at tt.
      - high
      - The specification gains the row output_offset, vout less vin at DC
        with vin at vdd/2, within +/-5 mV, which the op bench prints as
@@ -477,8 +478,9 @@ model changed.
        the schematic), ``review-DR31-1`` (the fault's netlists on the
        schematic at tt, -11.37 mV) and ``review-DR31-2`` (the second
        survivor, one unit of x2's diffusor XM3 with its s2 terminal on n1,
-       ``tests/cases/filterbench/diffusor_on_input.patch``, on the
-       schematic at tt).
+       ``tests/cases/filterbench/diffusor_on_input.patch``, -12.65 mV on
+       the schematic at tt), with those figures in the CI run of commit
+       e731f2f.
    * - P1
      - A follower whose loop is positive (inputs swapped) still has a DC
        operating point, because an equilibrium is found whether it is

@@ -81,7 +81,7 @@ The gain estimate is Gm0 / (gds_in 4m/(1 + 4m) + gds_load), with each gds taken 
 | tails | W = 1 um, L = 8 um |
 | closed-form range at MMGR 0.9 | +/-49.44 mV at ff and -20 C |
 | corrected band range at 10 % | +/-46.76 mV at sf and -20 C, effective ratio 0.549 |
-| tail node | 258.5 mV at 1.62 V, ss and -20 C (commit 96f21f9; the operating-point bench measured 258.4 mV at 1.62 V) |
+| tail node | 258.5 mV at 1.62 V, ss and -20 C (commit 96f21f9; the operating-point bench measured 258.4 mV at 1.62 V, the committed `benches/fit/point.tsv`, which the CI run of commit e731f2f rebuilt equal) |
 | gain estimate | 44.79 dB |
 | offset estimate | 2.404 mV at fs and 85 C |
 | area estimate | 1549 um2 |
@@ -235,7 +235,7 @@ The testbenches are xschem schematics under `benches/symdiff_ota/`, netlisted to
 
 `signoff` runs the offset bench with 40 fixed-seed mismatch samples at each corner and judges their standard deviation. The stretch row `offset_mean` of `signoff/symdiff_ota.toml` reports the mean of the same samples at each corner, the systematic offset, and gates nothing. signoff prints it as a note of the spec check and writes it per corner to `build/signoff/symdiff_ota/spec/values.csv`. In the gain bench the feedback path holds the operating point at DC and is open at 1 Hz, so the output is unloaded.
 
-The follower of the offset bench ties inn to out, so an input unit whose drain was moved from out to inn changes none of its figures. The specification's systematic_offset row therefore reads `vos_sys_mv` of the open-loop dc bench, within +/-5 mV. `tests/benches.test` holds it against stand-ins of known crossing (+3 and -3 mV, 0.2 mV between two steps, the nearer of two crossings on either side, 99.75 mV just inside the sweep's end and 100.25 mV just past it, which prints nothing), and on the real cell at tt against a second run that finds the output current of opposite signs 0.05 mV either side of the printed 0.118 mV.
+The follower of the offset bench ties inn to out, so an input unit whose drain was moved from out to inn changes none of its figures. The specification's systematic_offset row therefore reads `vos_sys_mv` of the open-loop dc bench, within +/-5 mV. `tests/benches.test` holds it against stand-ins of known crossing (+3 and -3 mV, 0.2 mV between two steps, the nearer of two crossings on either side, 99.75 mV just inside the sweep's end and 100.25 mV just past it, which prints nothing), and on the real cell at tt against a second run that finds the output current of opposite signs 0.05 mV either side of the printed 0.118 mV (-8.76 and +8.76 pA in the CI run of commit e731f2f).
 
 The gm_vs_tool row has a bench of its own, so that a post script that fails voids only its own figure and never those of dc. The post script reads `gm0_ns` from the run's `run.log` and the prediction from `cells/symdiff_ota/symdiff_ota.params`, and it exits non-zero and prints no figure when either is missing, repeated or not a number, or when the file holds no prediction for the corner.
 
@@ -320,7 +320,7 @@ In the op bench the PTAT source of the shared bias hangs on the supply ahead of 
 
 The cutoff, the trimmed cutoff and the THD are stretch rows. signoff prints a stretch row's miss as a note and signs the block off on its binding rows, so each stretch miss at a corner is listed as a row of its own, `amiflatgm:filter:ROW:CORNER`, with its figure. After the filter's sign-off, `make test` runs `bin/amiflatgm stretch`, which reads the run's `build/signoff/gmc_lowpass/spec/values.csv` and fails when a miss has no row, when a listed row now meets its window (a stale row), when a row does not give the run's figure to two decimals, or when a figure is missing or comes from the schematic. A stretch row that no bench measures yet must be named as `row NAME` by an own row, and that own row is stale once a bench measures the row. `tests/stretch.test` holds the command on made-up runs, with figures at and just past each limit.
 
-`tests/filterbench.test` holds `fc_hz` against an RC stand-in (994.70 against 994.72 Hz), `peaking_db` against a stand-in of Q = 1 (1.24938 against 1.24939 dB), `thd_pct` against stand-ins with a known cubic term (1.03093 %) and square term (1.0 %), `idd_na` against an 18 Mohm stand-in (100 nA, with the bias current left out, in the CI run of commit 92ff14d), and the reference at -20, 27 and 85 C against 17 nA (T + 273.15)/300.15. `vos_mv` is held against stand-ins that hold vout 3 mV above and below vin (3 and -3 mV within 1 uV), and the filter at tt gives -0.121 mV on the schematic. With one cell's tail cut open (`tests/cases/filterbench/tail_open.patch`) the filter draws 29.92 nA at tt and 24.45 nA at ss, -20 C, under the bias_delivered row's 30 nA. It also runs the ac bench on the real filter at tt with C1 and C2 swapped by the planted fault's patch. In the CI run of commit 92ff14d the peaking was 3.572 dB against the hand value of 3.590 dB for Q = sqrt(2), and the half-power point moved out by 1.4133 against the hand sqrt(2), because f0 is unchanged. A stand-in that never falls 3 dB in the sweep prints no `fc_hz`, so signoff fails the run. `signoff run signoff/gmc_lowpass.toml` runs in CI. Signoff checks DRC, LVS and extraction of the filter's layout (see Filter layout) and runs its benches on the extracted netlist. The figures at every corner, on the schematic and after extraction, are in `doc/gmc_lowpass.md`.
+`tests/filterbench.test` holds `fc_hz` against an RC stand-in (994.70 against 994.72 Hz), `peaking_db` against a stand-in of Q = 1 (1.24938 against 1.24939 dB), `thd_pct` against stand-ins with a known cubic term (1.03093 %) and square term (1.0 %), `idd_na` against an 18 Mohm stand-in (100 nA, with the bias current left out, in the CI run of commit 92ff14d), and the reference at -20, 27 and 85 C against 17 nA (T + 273.15)/300.15. `vos_mv` is held against stand-ins that hold vout 3 mV above and below vin (3 and -3 mV within 1 uV), and the filter at tt gives -0.121 mV on the schematic (the CI run of commit e731f2f). With one cell's tail cut open (`tests/cases/filterbench/tail_open.patch`) the filter draws 29.92 nA at tt and 24.45 nA at ss, -20 C, under the bias_delivered row's 30 nA. It also runs the ac bench on the real filter at tt with C1 and C2 swapped by the planted fault's patch. In the CI run of commit 92ff14d the peaking was 3.572 dB against the hand value of 3.590 dB for Q = sqrt(2), and the half-power point moved out by 1.4133 against the hand sqrt(2), because f0 is unchanged. A stand-in that never falls 3 dB in the sweep prints no `fc_hz`, so signoff fails the run. `signoff run signoff/gmc_lowpass.toml` runs in CI. Signoff checks DRC, LVS and extraction of the filter's layout (see Filter layout) and runs its benches on the extracted netlist. The figures at every corner, on the schematic and after extraction, are in `doc/gmc_lowpass.md`.
 
 The untrimmed prediction spans 862.8 to 1159.8 Hz, against the plan's estimate of 837 to 1168 Hz, so only the two capacitor corners leave the 900 to 1100 Hz window, and a trim of Ib from 0.862 to 1.159 would bring every corner to 1 kHz. `tests/filter.test` holds C1, C2, the unit's capacitance and the realised and predicted cutoffs against hand calculations, and the unit's capacitance against an ngspice AC run of one unit at tt (1.67968 pF from both).
 

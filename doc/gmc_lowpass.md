@@ -107,7 +107,7 @@ These figures come from `signoff run signoff/gmc_lowpass.toml` on a fresh clone 
 
 The supply current is the current into the block's vdd pin with vin at vdd/2. The reference current flows into the trim array, which is tied to vss, so none of it is counted. Each cell's tails carry 0.99867 of Ib/2 at the nominal code, so the block should draw about 2 Ib (T + 273.15)/300.15 times 0.99867: 40.0 nA at 27 C, 33.7 nA at -20 C and 47.7 nA at 85 C. The run gave 39.95 nA, 32.66 to 33.81 nA and 47.64 to 48.79 nA. The bias_delivered row holds the same figure from below, so that an open cell, which leaves the block with about one cell's current, is seen: with one cell's tail open the op bench reads 29.92 nA at tt and 24.45 nA at ss_cold on the schematic (`filterbench-op-tail-1`). The margin of a figure is the distance to the nearer edge of its window, negative outside it. The gain at 1 Hz is -0.05 dB at every corner because each cell's gain is finite.
 
-The output offset is vout less vin in the op bench, with vin at vdd/2. Its row was added with the design review's finding DR31, after a random draw of reconnections left an input unit of x1 gated from its other source node, and a diffusor unit of x2 tied to n1, passing every other row with about 11 to 13 mV of offset. Its figures come from `signoff run signoff/gmc_lowpass.toml --only drc,lvs,pex,spec` on a fresh clone of commit 5ff28f3: -0.121 mV at tt, -1.147 mV at ss_cold and ss_cold_caphigh, -0.120 mV at ss_hot, -0.041 mV at ff_cold and +1.027 mV at ff_hot and ff_hot_caplow. The capacitor corners read as their transistor corners, because the capacitors carry no current at DC.
+The output offset is vout less vin in the op bench, with vin at vdd/2. Its row was added with the design review's finding DR31, after a random draw of reconnections left an input unit of x1 gated from its other source node, and a diffusor unit of x2 tied to n1, passing every other row with -11.4 and -12.6 mV of offset at tt after extraction (the design review's own runs). On the schematic at tt the two give -11.37 and -12.65 mV (`review-DR31-1` and `-2` in the CI run of commit e731f2f). Its figures come from `signoff run signoff/gmc_lowpass.toml --only drc,lvs,pex,spec` on a fresh clone of commit 5ff28f3: -0.121 mV at tt, -1.147 mV at ss_cold and ss_cold_caphigh, -0.120 mV at ss_hot, -0.041 mV at ff_cold and +1.027 mV at ff_hot and ff_hot_caplow. The capacitor corners read as their transistor corners, because the capacitors carry no current at DC.
 
 The untrimmed cutoff spans 794.05 to 1112.21 Hz after extraction. It misses the window at ss_cold, ss_cold_caphigh and ff_hot_caplow, which `signoff/pending` lists as `amiflatgm:filter:cutoff:ss_cold`, `:ss_cold_caphigh` and `:ff_hot_caplow`. That row is out of reach by analysis: the MiM corners alone move a unit's capacitance by a ratio of 1.269, more than the window's 1.222, and three recorded attempts at it missed (design review P7). The specification marks the row `out_of_reach` with the three records, so these rows may stand at a release with their figures. The extracted cutoff lies 4.1 to 5.1 % below the schematic's at every corner, because Magic extracts the m4 over each top plate as wiring capacitance to the bottom plate, which the tool's sizing does not allow for; the trim's range takes it in.
 

@@ -64,7 +64,7 @@ These figures come from `signoff run signoff/symdiff_ota.toml` in the CI run (`.
 | ff_cold | ff | 1.98 | -20 |
 | ff_hot | ff | 1.98 | 85 |
 
-The linear range is read from the dc bench in 0.5 mV steps, so each figure is the last step inside the band. The systematic offset is the differential input at which the output current crosses zero in the same bench, with the output held at vdd/2, interpolated between its steps. Its row was added with the design review's finding DR30, and its figures come from `signoff run signoff/symdiff_ota.toml --only drc,lvs,pex,spec` on a fresh clone of commit f20d349, which gave every other row the figures above. The follower of the offset bench cannot see an input unit whose drain lies on inn, because the follower ties inn to out, while the open-loop crossing moves to -16.0 mV at tt. The offset is the input offset of the cell as a unity-gain follower over 40 fixed-seed mismatch samples at each corner. The specification bounds its standard deviation only, so the mean of the same samples, the systematic offset, is given as the stretch row offset_mean, which gates nothing. It stays within 1.2 mV of zero. The mean of 40 samples has a spread of its own of about 2.1/sqrt(40) = 0.33 mV, but the samples use the same seeds at every corner, so the move from -1.08 mV at ss_cold to +1.20 mV at ff_hot is systematic.
+The linear range is read from the dc bench in 0.5 mV steps, so each figure is the last step inside the band. The systematic offset is the differential input at which the output current crosses zero in the same bench, with the output held at vdd/2, interpolated between its steps. Its row was added with the design review's finding DR30, and its figures come from `signoff run signoff/symdiff_ota.toml --only drc,lvs,pex,spec` on a fresh clone of commit f20d349, which gave every other row the figures above. The follower of the offset bench cannot see an input unit whose drain lies on inn, because the follower ties inn to out, while the open-loop crossing moves to -16.03 mV at tt (the planted fault `unit_drain_on_inn` in the same kind of run on a clone of f20d349 with the patch applied). The offset is the input offset of the cell as a unity-gain follower over 40 fixed-seed mismatch samples at each corner. The specification bounds its standard deviation only, so the mean of the same samples, the systematic offset, is given as the stretch row offset_mean, which gates nothing. It stays within 1.2 mV of zero. The mean of 40 samples has a spread of its own of about 2.1/sqrt(40) = 0.33 mV, but the samples use the same seeds at every corner, so the move from -1.08 mV at ss_cold to +1.20 mV at ff_hot is systematic.
 
 ## Corner crossings
 
