@@ -6,6 +6,7 @@ namespace import ::tcltest::*
 
 lappend auto_path [file join [pwd] lib]
 package require amiflatgm
+package require amiflatgm::characterise
 
 set tool [file join [pwd] bin amiflatgm]
 set commands {schemes fit early point size filter topology ratio-sweep crossings schemes-study topology-check stretch release help}

@@ -6,6 +6,7 @@ namespace import ::tcltest::*
 
 lappend auto_path [file join [pwd] lib]
 package require amiflatgm
+package require amiflatgm::characterise
 
 set cases tests/cases/crossings
 set config_path $cases/crossing.toml

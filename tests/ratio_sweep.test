@@ -6,6 +6,7 @@ namespace import ::tcltest::*
 
 lappend auto_path [file join [pwd] lib]
 package require amiflatgm
+package require amiflatgm::characterise
 source [file join layout netlist.tcl]
 
 set tool [file join [pwd] bin amiflatgm]

@@ -6,6 +6,7 @@ namespace import ::tcltest::*
 
 lappend auto_path [file join [pwd] lib]
 package require amiflatgm
+package require amiflatgm::characterise
 
 set cases [file join [pwd] tests cases study]
 set table [file join doc schemes.tsv]

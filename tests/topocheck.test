@@ -6,6 +6,7 @@ namespace import ::tcltest::*
 
 lappend auto_path [file join [pwd] lib]
 package require amiflatgm
+package require amiflatgm::characterise
 
 set cases [file join [pwd] tests cases topocheck]
 set corners {tt ss_cold ss_hot ff_cold ff_hot}

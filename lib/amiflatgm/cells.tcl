@@ -858,7 +858,7 @@ proc ::amiflatgm::cells::run_bias {netlist bench folder kit} {
     puts $channel "* bias run, written by amiflatgm\n.lib [::amiflatgm::fit::library $kit] tt\n.temp 27\n.include [file normalize $netlist]\n.include [file normalize $bench]"
     close $channel
     ::amiflatgm::fit::ngspice $folder "the bias bench"
-    return [::amiflatgm::crossings::read_printed [file join $folder run.log]]
+    return [::amiflatgm::fit::read_printed [file join $folder run.log]]
 }
 
 namespace eval ::amiflatgm::cells {

@@ -121,6 +121,38 @@ proc ::amiflatgm::fit::ngspice {folder {what ""}} {
     }
 }
 
+# Take a decimal number and refuse anything else, Inf and NaN included
+proc ::amiflatgm::fit::is_number {text} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
+        return 0
+    }
+    expr {abs(double($text)) <= 1.7976931348623157e308}
+}
+
+# Figures that a run's deck printed as "name = number"
+proc ::amiflatgm::fit::read_printed {path} {
+    if {![file isfile $path]} {
+        return -code error "deck log $path is missing"
+    }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set result [dict create]
+    foreach line $lines {
+        if {[regexp {^\s*([a-z0-9_]+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            if {![is_number $value]} {
+                return -code error "deck log $path gives $name \"$value\""
+            }
+            if {[dict exists $result $name]} {
+                return -code error "deck log $path prints $name twice"
+            }
+            dict set result $name [expr {double($value)}]
+        }
+    }
+    return $result
+}
+
 # Deck that runs one bench at one process and temperature
 proc ::amiflatgm::fit::deck {device process temp kit} {
     check_process $process

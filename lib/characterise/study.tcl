@@ -28,7 +28,7 @@ proc ::amiflatgm::study::cell {scheme} {
         }
     }
     set vcm [dict get $parameters common_mode vcm]
-    if {$vcm ne "vdd/2" && ![::amiflatgm::sweep::is_number $vcm]} {
+    if {$vcm ne "vdd/2" && ![::amiflatgm::fit::is_number $vcm]} {
         return -code error "parameter file $path gives the common mode as \"$vcm\""
     }
     return [dict create path $path netlist [file join $root cells schemes $scheme $scheme.spice] \
@@ -159,7 +159,7 @@ proc ::amiflatgm::study::read_curve {path} {
             return -code error "garbled curve $path: line $number reads \"$line\""
         }
         foreach field $fields {
-            if {![::amiflatgm::sweep::is_number $field]} {
+            if {![::amiflatgm::fit::is_number $field]} {
                 return -code error "garbled curve $path: line $number reads \"$line\""
             }
         }
@@ -260,7 +260,7 @@ proc ::amiflatgm::study::read_offset {dir} {
     set values {}
     for {set k 1} {$k <= $samples} {incr k} {
         set path [file join $dir tt_sample_$k run.log]
-        set printed [::amiflatgm::crossings::read_printed $path]
+        set printed [::amiflatgm::fit::read_printed $path]
         if {![dict exists $printed vos_mv]} {
             return -code error "offset sample $k prints no vos_mv ($path)"
         }

@@ -112,7 +112,7 @@ proc ::amiflatgm::topocheck::read_run {dir cell} {
     set least ""
     foreach node [tail_nodes $cell] {
         set values [regexp -all -inline -line "^tail_node_$node = (\\S+)\\s*$" $text]
-        if {[llength $values] != 2 || ![::amiflatgm::sweep::is_number [lindex $values 1]]} {
+        if {[llength $values] != 2 || ![::amiflatgm::fit::is_number [lindex $values 1]]} {
             return -code error "$path gives tail_node_$node [expr {[llength $values] / 2}] times or garbled, not once"
         }
         set value [expr {1e3 * [lindex $values 1]}]

@@ -42,7 +42,7 @@ proc ::amiflatgm::crossings::lines_of {path missing} {
 
 # Decimal number, refusing anything else, Inf and NaN included
 proc ::amiflatgm::crossings::is_number {text} {
-    ::amiflatgm::sweep::is_number $text
+    ::amiflatgm::fit::is_number $text
 }
 
 # One TOML value of the forms the configurations use
@@ -466,23 +466,6 @@ proc ::amiflatgm::crossings::read_verdicts {path} {
     return $result
 }
 
-# Figures that a run's deck printed as "name = number"
-proc ::amiflatgm::crossings::read_printed {path} {
-    set result [dict create]
-    foreach line [lines_of $path "deck log $path is missing"] {
-        if {[regexp {^\s*([a-z0-9_]+)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            if {![is_number $value]} {
-                return -code error "deck log $path gives $name \"$value\""
-            }
-            if {[dict exists $result $name]} {
-                return -code error "deck log $path prints $name twice"
-            }
-            dict set result $name [expr {double($value)}]
-        }
-    }
-    return $result
-}
-
 # Figures of one run of a bench at one corner
 #
 # Every row of the block that the bench measures must have a figure and a
@@ -516,7 +499,7 @@ proc ::amiflatgm::crossings::read_run {dir config block corner bench} {
     set printed [dict create]
     set own [file join $dir sim spec $bench $corner run.log]
     if {[file exists $own]} {
-        set printed [read_printed $own]
+        set printed [::amiflatgm::fit::read_printed $own]
     }
     return [dict create block $block corner $corner bench $bench rows $rows printed $printed]
 }

@@ -111,14 +111,6 @@ proc ::amiflatgm::sweep::deck {p q corner cell body kit} {
     return "[join $lines \n]\n"
 }
 
-# Take a decimal number and refuse anything else, Inf and NaN included
-proc ::amiflatgm::sweep::is_number {text} {
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
-        return 0
-    }
-    expr {abs(double($text)) <= 1.7976931348623157e308}
-}
-
 # Figures of one run from its log
 #
 # Every figure must be printed exactly once. The result adds bound, set when
@@ -141,7 +133,7 @@ proc ::amiflatgm::sweep::read_log {path} {
         if {[dict exists $result $name]} {
             return -code error "run log $path prints $name twice (line $number)"
         }
-        if {[string match open_* $name] ? $value ni {0 1} : ![is_number $value]} {
+        if {[string match open_* $name] ? $value ni {0 1} : ![::amiflatgm::fit::is_number $value]} {
             return -code error "garbled run log $path: line $number has $name \"$value\""
         }
         dict set result $name [expr {double($value)}]

@@ -21,6 +21,17 @@ You need the SkyWater sky130A PDK under `$PDK_ROOT`, ngspice 45, Magic, netgen, 
 
 Sign-off is done by the `signoff` command, which must be on your path. It judges DRC, LVS, extraction and every row of the specification at every corner on the extracted netlist. Its last line is the verdict, and only `SIGNOFF PASS` means that a block is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
+## Packages
+
+The tool is two Tcl packages under `lib/`, and `bin/amiflatgm` loads both. The sizing tool is the product. The second package measures the product's cells on transistors and cuts releases, and nothing in the product calls it.
+
+| Package | Folder | Contents | Commands |
+|---|---|---|---|
+| `amiflatgm` | `lib/amiflatgm/` | scheme equations, flatness solver, device fits, operating point, range model, sizing, scheme cells, topology choice, filter sizing and view writers | schemes, fit, early, point, size, filter, topology, help |
+| `amiflatgm::characterise` | `lib/characterise/` | characterisation and release runners: ratio sweep, corner crossings, scheme study, topology check, stretch rows and release | ratio-sweep, crossings, schemes-study, topology-check, stretch, release |
+
+`amiflatgm::characterise` requires `amiflatgm` and adds each of its commands to the usage and the dispatch of `amiflatgm::cli` with `::amiflatgm::cli::register`. The test files of the product's parts load `amiflatgm` alone, so a call from the product into the second package fails any of their tests that reaches it.
+
 ## The sizing tool
 
 Run the tool as `bin/amiflatgm` from the top of the repository. `bin/amiflatgm help` (or `--help`, `-h`) prints the usage of every command, and `bin/amiflatgm COMMAND --help` (or `-h`, anywhere among the options) prints the usage of that command alone and runs nothing.
