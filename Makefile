@@ -113,15 +113,16 @@ build/fit/early.tsv: benches/fit/early.spice lib/amiflatgm/early.tcl
 early-table: early
 	cp build/fit/early.tsv benches/fit/early.tsv
 
-# size the cell from the committed tables and write its views to build/views
+# size the cell from the committed tables, verify it on transistors and write its views to build/views
+# The verification runs the ratio sweep's dc bench at fifteen corners, JOBS runs at once, cached in build/verify.
 VIEWS = $(CELL).sym $(CELL).sch $(CELL).spice $(CELL).params
 SIZING = --target 40 --mmgr 0.9 --ib 20e-9 --vdd-low 1.62 --vdd-high 1.98
 
 views: $(VIEWS:%=build/views/$(CELL)/%)
 
-$(VIEWS:%=build/views/$(CELL)/%) &: benches/fit/fits.tsv benches/fit/early.tsv benches/fit/point.tsv $(wildcard lib/amiflatgm/*.tcl)
+$(VIEWS:%=build/views/$(CELL)/%) &: benches/fit/fits.tsv benches/fit/early.tsv benches/fit/point.tsv benches/ratio_sweep/dcspan.spice $(wildcard lib/amiflatgm/*.tcl)
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
-	bin/amiflatgm size $(SIZING) --out build/views/$(CELL)
+	bin/amiflatgm size $(SIZING) --jobs $(JOBS) --folder build/verify --out build/views/$(CELL)
 
 # copy freshly sized views over the committed cell
 cell: views

@@ -286,7 +286,7 @@ test study-deck-1 {a dc bench without the lines to replace fails} -body {
 } -returnCodes error -result {the dc bench has 0 lines that start "Ibias vdd nbias ", not one}
 
 test study-deck-2 {the dc bench takes the cell, its reference and its raised common mode, and writes the curve} -body {
-    set text [::amiflatgm::sweep::bench_body benches/ratio_sweep/dcspan.spice]
+    set text [::amiflatgm::verify::bench_body benches/ratio_sweep/dcspan.spice]
     set body [::amiflatgm::study::body $text diode_degeneration [::amiflatgm::study::cell diode_degeneration]]
     list [regexp -line {^Ibias vdd nbias 1e-08$} $body] [regexp -line {^xdut vdd_cell GND inp inn out nbias diode_degeneration$} $body] \
         [regexp -line {^Vcm cm GND 1.28$} $body] [regexp -line {^wrdata curve.txt gm i\(vout\) tails$} $body] \

@@ -187,7 +187,7 @@ test topocheck-table-3 {a run that prints a tail node twice or not at all fails}
 # Decks
 
 test topocheck-body-1 {the runs move the common mode or the diffusor's gate, and print every tail node} -body {
-    set text [::amiflatgm::sweep::bench_body [file join benches ratio_sweep dcspan.spice]]
+    set text [::amiflatgm::verify::bench_body [file join benches ratio_sweep dcspan.spice]]
     set found {}
     foreach {scheme condition} {diode_degeneration vdd2 single_diffusor gate_vdd single_diffusor gate_m25} {
         set lines [split [::amiflatgm::topocheck::body $text $scheme [::amiflatgm::study::cell $scheme] $condition] \n]

@@ -84,6 +84,9 @@ namespace eval ::amiflatgm::cli {
 
     # Commands that other packages add, each with the proc that runs it
     variable handlers [dict create]
+
+    # Set while a command prints a pick that was not verified on transistors
+    variable estimate 0
 }
 
 # Add a command of another package, listed ahead of help
@@ -113,14 +116,18 @@ proc ::amiflatgm::cli::usage {{command ""}} {
 # Read --name value pairs into a dict of the names allowed
 #
 # cmdline takes single-dash options only, so the double-dash ones are read
-# here.
-proc ::amiflatgm::cli::options {arguments allowed} {
+# here. A flag takes no value and reads as 1.
+proc ::amiflatgm::cli::options {arguments allowed {flags {}}} {
     set result [dict create]
     set count [llength $arguments]
     for {set k 0} {$k < $count} {incr k} {
         set word [lindex $arguments $k]
-        if {![regexp {^--([a-z]+(?:-[a-z]+)*)$} $word -> name] || $name ni $allowed} {
-            return -code error "unknown option \"$word\", expected one of --[join $allowed {, --}]"
+        if {![regexp {^--([a-z]+(?:-[a-z]+)*)$} $word -> name] || ($name ni $allowed && $name ni $flags)} {
+            return -code error "unknown option \"$word\", expected one of --[join [concat $allowed $flags] {, --}]"
+        }
+        if {$name in $flags} {
+            dict set result $name 1
+            continue
         }
         if {$k + 1 >= $count} {
             return -code error "option $word needs a value"
@@ -400,18 +407,85 @@ proc ::amiflatgm::cli::size_options {given} {
 proc ::amiflatgm::cli::command_text {given allowed} {
     set command "amiflatgm size"
     foreach name $allowed {
-        if {$name ni {out bench} && [dict exists $given $name]} {
+        if {$name ni {out bench jobs folder} && [dict exists $given $name]} {
             append command " --$name [dict get $given $name]"
         }
+    }
+    if {[dict exists $given model-only]} {
+        append command " --model-only"
     }
     return $command
 }
 
+# Print a line, marked while the pick is an unverified estimate
+proc ::amiflatgm::cli::say {text} {
+    variable estimate
+    if {$estimate} {
+        append text " (unverified estimate)"
+    }
+    puts $text
+}
+
+# Jobs and cache folder of the verification, and whether it runs
+proc ::amiflatgm::cli::verify_options {given} {
+    variable estimate
+    set jobs 1
+    if {[dict exists $given jobs]} {
+        set jobs [dict get $given jobs]
+    }
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        return -code error "--jobs must be a whole number of at least 1, got \"$jobs\""
+    }
+    set folder [file join build verify]
+    if {[dict exists $given folder]} {
+        set folder [dict get $given folder]
+    }
+    set estimate [dict exists $given model-only]
+    return [dict create jobs $jobs folder $folder verify [expr {!$estimate}]]
+}
+
+# Verify the sized cell at every corner and return its verified band
+#
+# The band is rounded to the bench's step, so that the views rebuild equal.
+proc ::amiflatgm::cli::verify_cell {sizing command checks} {
+    set target [expr {1e3 * [dict get $sizing target]}]
+    set points [::amiflatgm::point::read_table [dict get $sizing point]]
+    set claim [::amiflatgm::verify::claim symmetric_diffusors [dict create m [dict get $sizing ratio m]] $points]
+    set candidate [dict create name symdiff_ota scheme symmetric_diffusors \
+        netlist [::amiflatgm::views::netlist $sizing $command] reference [expr {[dict get $sizing ib] / 2.0}] \
+        vcm vdd/2 area [dict get $sizing area_um2] units 0 claim $claim]
+    set outcome [::amiflatgm::verify::pick [list $candidate] $target [dict get $checks folder] \
+        [dict get $sizing kit] [dict get $checks jobs] size]
+    set guarded [expr {$target * (1.0 + $::amiflatgm::verify::guard)}]
+    set corners [dict size $::amiflatgm::verify::corners]
+    if {[dict get $outcome pick] eq ""} {
+        set best [dict get $outcome best]
+        if {$best eq ""} {
+            return -code error [format "the cell's model claim %.2f mV at %s lies too far under +/-%g mV to simulate" \
+                [dict get $claim band_mv] [dict get $claim corner] $target]
+        }
+        set worst [dict get $best measured worst]
+        return -code error [format "the cell's band on transistors is %.1f mV at %s, short of +/-%.2f mV (the target with its %g %% guard)" \
+            [dict get $worst band_mv] [dict get $worst corner] $guarded [expr {100 * $::amiflatgm::verify::guard}]]
+    }
+    set worst [dict get $outcome pick measured worst]
+    puts [format "size: verified band %.1f mV at %s, least over %d corners, clears +/-%.2f mV" \
+        [dict get $worst band_mv] [dict get $worst corner] $corners $guarded]
+    return [dict create band_mv [::amiflatgm::verify::rounded [dict get $worst band_mv]] corner [dict get $worst corner] \
+        corners $corners guard_pct [format %g [expr {100 * $::amiflatgm::verify::guard}]] \
+        claim_mv [format %.2f [dict get $claim band_mv]] claim_corner [dict get $claim corner]]
+}
+
 # Size the symmetric-diffusor cell, or a scheme cell, and write its views
 proc ::amiflatgm::cli::size {arguments} {
-    set allowed {target mmgr ib vdd-low vdd-high gain offset units fits early point kit scheme cell bench out}
-    set given [options $arguments $allowed]
+    set allowed {target mmgr ib vdd-low vdd-high gain offset units fits early point kit scheme cell bench out jobs folder}
+    set given [options $arguments $allowed model-only]
     if {[dict exists $given scheme]} {
+        foreach name {jobs folder model-only} {
+            if {[dict exists $given $name]} {
+                return -code error "--$name applies to a cell sized for a target, not to --scheme"
+            }
+        }
         return [scheme_cell $given $allowed]
     }
     foreach name {cell bench} {
@@ -420,13 +494,17 @@ proc ::amiflatgm::cli::size {arguments} {
         }
     }
     set options [size_options $given]
+    set checks [verify_options $given]
 
     set command [command_text $given $allowed]
     set sizing [::amiflatgm::size::cell $options]
     report $sizing
+    if {[dict get $checks verify]} {
+        dict set sizing verified [verify_cell $sizing $command $checks]
+    }
     if {[dict exists $given out]} {
         foreach path [::amiflatgm::views::write $sizing $command [dict get $given out]] {
-            puts "size: wrote $path"
+            say "size: wrote $path"
         }
     }
 }
@@ -516,36 +594,36 @@ proc ::amiflatgm::cli::report {sizing} {
     set error [dict get $sizing rounding]
     set narrowest [dict get $sizing narrowest]
     set offset [dict get $sizing offset_estimate]
-    puts [format "size: symmetric diffusors, flat ratio m = %.6g drawn as %d:%d (diffusor to input units)" \
+    say [format "size: symmetric diffusors, flat ratio m = %.6g drawn as %d:%d (diffusor to input units)" \
         [dict get $sizing flat] [dict get $whole p] [dict get $whole q]]
     set corrected [dict get $sizing corrected]
-    puts [format "size: closed form +/-%.2f mV at MMGR %g at %s, %s C; flat ratio +/-%.2f mV" \
+    say [format "size: closed form +/-%.2f mV at MMGR %g at %s, %s C; flat ratio +/-%.2f mV" \
         [expr {1e3 * [dict get $error drawn_half]}] [dict get $sizing mmgr] [dict get $narrowest process] \
         [dict get $narrowest temp_c] [expr {1e3 * [dict get $error flat_half]}]]
-    puts [format "size: rounding error G''(0)/G(0) = %.4g, range change %+.3f mV" \
+    say [format "size: rounding error G''(0)/G(0) = %.4g, range change %+.3f mV" \
         [dict get $error curvature] [expr {1e3 * [dict get $error change]}]]
-    puts [format "size: corrected band +/-%.2f mV within %g %% at %s, %s C (%s edge, target +/-%g mV); effective ratio %.4f, G''(0)/G(0) = %.4g" \
+    say [format "size: corrected band +/-%.2f mV within %g %% at %s, %s C (%s edge, target +/-%g mV); effective ratio %.4f, G''(0)/G(0) = %.4g" \
         [expr {1e3 * [dict get $corrected half]}] [expr {100.0 * (1.0 - [dict get $sizing mmgr])}] \
         [dict get $corrected process] [dict get $corrected temp_c] [dict get $corrected edge] \
         [expr {1e3 * [dict get $sizing target]}] [dict get $corrected m] [dict get $corrected curvature]]
-    puts [format "size: unit W = %g um, L = %g um, inversion coefficient %.3g; load W = %g um, L = %g um, %.3g; tails W = %g um, L = %g um" \
+    say [format "size: unit W = %g um, L = %g um, inversion coefficient %.3g; load W = %g um, L = %g um, %.3g; tails W = %g um, L = %g um" \
         [dict get $cell unit_w] [dict get $cell unit_l] [dict get $sizing unit_ic] \
         [dict get $cell load_w] [dict get $cell load_l] [dict get $sizing load_ic] \
         [dict get $cell tail_w] [dict get $cell tail_l]]
-    puts [format "size: tail node %.0f mV over vss at %g V, ss, %s C, inputs at %g V, from the operating point at %g V" \
+    say [format "size: tail node %.0f mV over vss at %g V, ss, %s C, inputs at %g V, from the operating point at %g V" \
         [expr {1e3 * [dict get $sizing tail_node]}] [dict get $sizing vdd_low] [dict get $sizing tail_point temp_c] \
         [expr {[dict get $sizing vdd_low] / 2.0}] [dict get $sizing tail_point vdd_v]]
-    puts [format "size: gain estimate %.2f dB at tt, 27 C (floor %g dB); offset estimate %.3f mV at %s, %s C (bound %g mV)" \
+    say [format "size: gain estimate %.2f dB at tt, 27 C (floor %g dB); offset estimate %.3f mV at %s, %s C (bound %g mV)" \
         [dict get $sizing gain_db] [dict get $sizing gain_floor] [expr {1e3 * [dict get $offset sigma]}] \
         [dict get $offset process] [dict get $offset temp_c] [expr {1e3 * [dict get $sizing offset] / 2.0}]]
-    puts [format "size: area estimate %.0f um2" [dict get $sizing area_um2]]
+    say [format "size: area estimate %.0f um2" [dict get $sizing area_um2]]
     set predicted {}
     dict for {process temps} [dict get $sizing gm0_ns] {
         dict for {temp value} $temps {
             lappend predicted [format "%s %s C %.1f" $process $temp $value]
         }
     }
-    puts "size: predicted Gm0 (nS): [join $predicted {, }]"
+    say "size: predicted Gm0 (nS): [join $predicted {, }]"
 }
 
 # Size the low-pass and write its views
@@ -592,10 +670,100 @@ proc ::amiflatgm::cli::filter {arguments} {
     }
 }
 
-# Judge every scheme against a target and pick the least area
+# Candidates of the topology pick: every scheme offered, sized as its scheme cell
+#
+# Each holds name, scheme, area, units, claim and what the verification
+# runs: netlist, reference and vcm.
+proc ::amiflatgm::cli::candidates {judged given points} {
+    variable root
+    set options [dict remove [size_options [dict filter $given key ib vdd-low units fits]] target]
+    dict set options cell [file join $root $::amiflatgm::cells::cell_parameters]
+    set result {}
+    dict for {scheme row} [dict get $judged schemes] {
+        if {[dict get $row refusal] ne ""} {
+            continue
+        }
+        set sizing [::amiflatgm::cells::size [dict replace $options scheme $scheme]]
+        lappend result [dict create name $scheme scheme $scheme area [dict get $row area] units [dict get $row units] \
+            claim [::amiflatgm::verify::claim $scheme [dict get $row design] $points] \
+            netlist [::amiflatgm::cells::netlist $sizing "amiflatgm topology"] \
+            reference [expr {[dict get $sizing ib] * [dict get $sizing tails reference]}] vcm [dict get $sizing vcm_text]]
+    }
+    return $result
+}
+
+# The pick on the model alone: the least-area candidate whose claim clears the target with the guard
+proc ::amiflatgm::cli::model_pick {candidates target} {
+    set result ""
+    foreach candidate $candidates {
+        if {![::amiflatgm::verify::clears [dict get $candidate claim band_mv] $target]} {
+            continue
+        }
+        if {$result eq "" || [dict get $candidate area] < [dict get $result area] - 0.5
+                || ([dict get $candidate area] < [dict get $result area] + 0.5
+                    && [dict get $candidate units] < [dict get $result units])} {
+            set result $candidate
+        }
+    }
+    return $result
+}
+
+# Print the topology's tab-separated lines, one a scheme, failing as the table does when nothing is picked
+proc ::amiflatgm::cli::topology_tsv {judged claims tried picked basis target} {
+    set choice [expr {$picked eq "" ? "" : [dict get $picked scheme]}]
+    puts [join {scheme p q range_mv meets units area_um2 offered refusal claim_mv claim_corner band_mv band_corner verdict basis choice} \t]
+    dict for {scheme row} [dict get $judged schemes] {
+        set whole [dict get $row ratio]
+        set drawn [expr {[dict get $whole p] > 0}]
+        set fields [list $scheme [expr {$drawn ? [dict get $whole p] : ""}] [expr {$drawn ? [dict get $whole q] : ""}] \
+            [format %.4f [expr {1e3 * [dict get $row half]}]] [expr {[dict get $row meets] ? "yes" : "no"}] \
+            [dict get $row units] [format %.1f [dict get $row area]] \
+            [expr {[dict get $row refusal] eq "" ? "yes" : "no"}] [dict get $row refusal]]
+        if {[dict exists $claims $scheme]} {
+            lappend fields [format %.2f [dict get $claims $scheme band_mv]] [dict get $claims $scheme corner]
+        } else {
+            lappend fields "" ""
+        }
+        if {[dict exists $tried $scheme measured]} {
+            set worst [dict get $tried $scheme measured worst]
+            lappend fields [format %.1f [dict get $worst band_mv]] [dict get $worst corner] [dict get $tried $scheme verdict]
+        } elseif {[dict exists $tried $scheme]} {
+            lappend fields "" "" [dict get $tried $scheme verdict]
+        } else {
+            lappend fields "" "" ""
+        }
+        lappend fields $basis [expr {$scheme eq $choice ? "yes" : "no"}]
+        puts [join $fields \t]
+    }
+    if {$choice eq ""} {
+        return -code error [format "no scheme that can be offered clears +/-%g mV (%s)" $target $basis]
+    }
+}
+
+# Verify the candidates in order of area, or take the model's pick
+#
+# The result is the pick, the tried candidates by scheme and the
+# verification's outcome.
+proc ::amiflatgm::cli::topology_pick {candidates target checks} {
+    set tried [dict create]
+    set outcome ""
+    if {[dict get $checks verify]} {
+        set outcome [::amiflatgm::verify::pick $candidates $target [dict get $checks folder] \
+            [kit {}] [dict get $checks jobs] topology]
+        set picked [dict get $outcome pick]
+        foreach candidate [dict get $outcome tried] {
+            dict set tried [dict get $candidate scheme] $candidate
+        }
+    } else {
+        set picked [model_pick $candidates $target]
+    }
+    return [list $picked $tried $outcome]
+}
+
+# Judge every scheme, verify the candidates in order of area and name the pick
 proc ::amiflatgm::cli::topology {arguments} {
     variable root
-    set given [options $arguments {target mmgr ib vdd-low vcm units fits format}]
+    set given [options $arguments {target mmgr ib vdd-low vcm units fits format jobs folder} model-only]
     if {![dict exists $given target]} {
         return -code error "topology needs --target, a one-sided range in mV"
     }
@@ -606,6 +774,7 @@ proc ::amiflatgm::cli::topology {arguments} {
     if {$format ni {table tsv}} {
         return -code error "unknown format \"$format\", expected table or tsv"
     }
+    set checks [verify_options $given]
     set units 16
     if {[dict exists $given units]} {
         set units [dict get $given units]
@@ -622,50 +791,74 @@ proc ::amiflatgm::cli::topology {arguments} {
         mmgr [number $given mmgr 0.9] ib [number $given ib 20e-9] \
         vdd_low [number $given vdd-low 1.62] vcm $vcm units $units fits $fits \
         cell [file join $root cells symdiff_ota symdiff_ota.params]]
+    set target [expr {1e3 * [dict get $options target]}]
     set judged [::amiflatgm::topology::judge $options]
-    set choice [dict get $judged choice]
+    set points [::amiflatgm::point::read_table [file join $root benches fit point.tsv]]
+    set candidates [candidates $judged $given $points]
+    set claims [dict create]
+    foreach candidate $candidates {
+        dict set claims [dict get $candidate scheme] [dict get $candidate claim]
+    }
 
-    # Tab-separated, one line a scheme, with no choice failing as the table does
+    set basis [expr {[dict get $checks verify] ? "verified" : "unverified estimate"}]
     if {$format eq "tsv"} {
-        puts [join {scheme p q range_mv meets units area_um2 offered refusal choice} \t]
-        dict for {scheme row} [dict get $judged schemes] {
-            set whole [dict get $row ratio]
-            set drawn [expr {[dict get $whole p] > 0}]
-            puts [join [list $scheme [expr {$drawn ? [dict get $whole p] : ""}] [expr {$drawn ? [dict get $whole q] : ""}] \
-                [format %.4f [expr {1e3 * [dict get $row half]}]] [expr {[dict get $row meets] ? "yes" : "no"}] \
-                [dict get $row units] [format %.1f [dict get $row area]] \
-                [expr {[dict get $row refusal] eq "" ? "yes" : "no"}] [dict get $row refusal] \
-                [expr {$scheme eq $choice ? "yes" : "no"}]] \t]
-        }
-        if {$choice eq ""} {
-            return -code error [format "no scheme that can be offered reaches +/-%g mV" [expr {1e3 * [dict get $options target]}]]
-        }
-        return
+        # Keep the progress of the runs off the table
+        set ::amiflatgm::fit::output stderr
+        lassign [topology_pick $candidates $target $checks] picked tried outcome
+        return [topology_tsv $judged $claims $tried $picked $basis $target]
     }
 
     # One row a scheme
     set narrowest [dict get $judged narrowest]
-    puts [format "topology: +/-%g mV at MMGR %g at %s, %s C" [expr {1e3 * [dict get $options target]}] \
-        [dict get $options mmgr] [dict get $narrowest process] [dict get $narrowest temp_c]]
-    puts [format "%-20s %-8s %10s %6s %6s %10s  %s" scheme ratio "range (mV)" meets units "area (um2)" offered]
-    set widest ""
+    say [format "topology: +/-%g mV; closed form at MMGR %g at %s, %s C; claim is the model's band over %d corners" $target \
+        [dict get $options mmgr] [dict get $narrowest process] [dict get $narrowest temp_c] [dict size $::amiflatgm::verify::corners]]
+    say [format "%-20s %-8s %11s %6s %6s %10s %11s %-13s  %s" scheme ratio "closed (mV)" meets units "area (um2)" \
+        "claim (mV)" corner offered]
     dict for {scheme row} [dict get $judged schemes] {
         set whole [dict get $row ratio]
         set ratio [expr {[dict get $whole p] ? "[dict get $whole p]:[dict get $whole q]" : "none"}]
         set offered [expr {[dict get $row refusal] eq "" ? "yes" : "no, [dict get $row refusal]"}]
-        puts [format "%-20s %-8s %10.2f %6s %6d %10.0f  %s" $scheme $ratio [expr {1e3 * [dict get $row half]}] \
-            [expr {[dict get $row meets] ? "yes" : "no"}] [dict get $row units] [dict get $row area] $offered]
-        if {[dict get $row refusal] eq ""
-                && ($widest eq "" || [dict get $row half] > [dict get $judged schemes $widest half])} {
-            set widest $scheme
+        set claim -
+        set corner -
+        if {[dict exists $claims $scheme]} {
+            set claim [format %.2f [dict get $claims $scheme band_mv]]
+            set corner [dict get $claims $scheme corner]
         }
+        say [format "%-20s %-8s %11.2f %6s %6d %10.0f %11s %-13s  %s" $scheme $ratio [expr {1e3 * [dict get $row half]}] \
+            [expr {[dict get $row meets] ? "yes" : "no"}] [dict get $row units] [dict get $row area] $claim $corner $offered]
     }
 
+    lassign [topology_pick $candidates $target $checks] picked tried outcome
+    set choice [expr {$picked eq "" ? "" : [dict get $picked scheme]}]
     if {$choice eq ""} {
-        return -code error [format "no scheme that can be offered reaches +/-%g mV; the widest is %s with +/-%.2f mV" \
-            [expr {1e3 * [dict get $options target]}] $widest [expr {1e3 * [dict get $judged schemes $widest half]}]]
+        if {[dict get $checks verify] && [dict get $outcome best] ne ""} {
+            set best [dict get $outcome best]
+            return -code error [format "no scheme that can be offered clears +/-%g mV on transistors with the %g %% guard; the best band found is %s with %.1f mV at %s" \
+                $target [expr {100 * $::amiflatgm::verify::guard}] [dict get $best scheme] \
+                [dict get $best measured worst band_mv] [dict get $best measured worst corner]]
+        }
+        set widest ""
+        foreach candidate $candidates {
+            if {$widest eq "" || [dict get $candidate claim band_mv] > [dict get $widest claim band_mv]} {
+                set widest $candidate
+            }
+        }
+        if {$widest eq ""} {
+            return -code error [format "no scheme can be offered for +/-%g mV" $target]
+        }
+        return -code error [format "no scheme that can be offered comes near +/-%g mV on the model; the widest claim is %s with %.2f mV at %s%s" \
+            $target [dict get $widest scheme] [dict get $widest claim band_mv] [dict get $widest claim corner] \
+            [expr {[dict get $checks verify] ? ", and none was simulated" : " (unverified estimate)"}]]
     }
-    puts [format "topology: least area %s, %.0f um2" $choice [dict get $judged schemes $choice area]]
+    if {[dict get $checks verify]} {
+        set worst [dict get $picked measured worst]
+        puts [format "topology: least area %s, %.0f um2, verified band %.1f mV at %s clears +/-%.2f mV" $choice \
+            [dict get $picked area] [dict get $worst band_mv] [dict get $worst corner] \
+            [expr {$target * (1.0 + $::amiflatgm::verify::guard)}]]
+    } else {
+        say [format "topology: least area %s, %.0f um2, model claim %.2f mV at %s" $choice [dict get $picked area] \
+            [dict get $picked claim band_mv] [dict get $picked claim corner]]
+    }
 }
 
 # Print the usage of every command

@@ -35,6 +35,9 @@ namespace eval ::amiflatgm::fit {
         {op_id_a op_kappa op_i0_a op_vlow_v op_vhigh_v op_points op_residual_pct}]
 
     variable finished {}
+
+    # Channel of the runs' progress
+    variable output stdout
 }
 
 # Check a device or process name and return it
@@ -402,6 +405,7 @@ proc ::amiflatgm::fit::collect {channel log name} {
 # its reason. The result holds failures and results.
 proc ::amiflatgm::fit::schedule {runs jobs label finish} {
     variable finished
+    variable output
     set total [llength $runs]
     set ::env(OMP_NUM_THREADS) 1
     set finished {}
@@ -432,8 +436,8 @@ proc ::amiflatgm::fit::schedule {runs jobs label finish} {
             fileevent $channel readable [list [namespace current]::collect $channel $log $name]
             incr active
             incr started
-            puts "$label: $started/$total $name started"
-            flush stdout
+            puts $output "$label: $started/$total $name started"
+            flush $output
         }
         vwait [namespace current]::finished
         while {[llength $finished]} {
@@ -444,17 +448,17 @@ proc ::amiflatgm::fit::schedule {runs jobs label finish} {
             lassign [dict get $folders $name] dir program
             if {$status ne "ok"} {
                 lappend failures "$name: $program failed ($status), see [file join $dir run.log]"
-                puts "$label: $done/$total $name failed"
+                puts $output "$label: $done/$total $name failed"
                 continue
             }
             if {[catch {{*}$finish $name $dir "$done/$total"} result]} {
                 lappend failures "$name: $result"
-                puts "$label: $done/$total $name failed: $result"
+                puts $output "$label: $done/$total $name failed: $result"
                 continue
             }
             lappend results $result
         }
-        flush stdout
+        flush $output
     }
     return [dict create failures $failures results $results]
 }

@@ -260,6 +260,16 @@ proc ::amiflatgm::views::parameters {sizing command} {
         lappend lines "    $process {$values}"
     }
     lappend lines "\}"
+
+    # Band on transistors, least over the corners of the specification and the crossings
+    if {[dict exists $sizing verified]} {
+        set verified [dict get $sizing verified]
+        lappend lines [format "verified_band {band_mv %s corner %s corners %d guard_pct %s claim_mv %s claim_corner %s}" \
+            [dict get $verified band_mv] [dict get $verified corner] [dict get $verified corners] \
+            [dict get $verified guard_pct] [dict get $verified claim_mv] [dict get $verified claim_corner]]
+    } else {
+        lappend lines "verified_band none"
+    }
     return "[join $lines \n]\n"
 }
 

@@ -23,7 +23,6 @@ namespace eval ::amiflatgm::sweep {
     # Range errors are summarised over this window of m as well as over every line
     variable window {0.3 0.7}
 
-    variable figures {gm0_ns flat_mv lower_mv upper_mv open_lower open_upper peak_pct}
     variable columns [concat \
         {p q m corner process vdd_v temp_c kappa ut_v gm0_ns flat_mv lower_mv upper_mv} \
         {open_lower open_upper bound peak_pct tool_mv tool_edge range_error_pct tool_gm0_ns gm0_error_pct} \
@@ -72,25 +71,6 @@ proc ::amiflatgm::sweep::cell_netlist {sizing p q} {
     return [::amiflatgm::views::netlist [resized $sizing $p $q] $command]
 }
 
-# Bench deck without its title and its own copy of the cell
-proc ::amiflatgm::sweep::bench_body {path} {
-    if {![file readable $path]} {
-        return -code error "bench deck $path is missing"
-    }
-    set channel [open $path]
-    set lines [lrange [split [read $channel] \n] 1 end]
-    close $channel
-    set cell [lsearch -regexp $lines {^\.subckt symdiff_ota\s}]
-    if {$cell < 0} {
-        return -code error "bench deck $path holds no copy of symdiff_ota to replace"
-    }
-    set body [lrange $lines 0 $cell-1]
-    if {[lsearch -regexp $body {^\.csparam\s+span\s*=}] < 0} {
-        return -code error "bench deck $path takes no span from a .csparam line"
-    }
-    return [join $body \n]
-}
-
 # Deck of one run
 proc ::amiflatgm::sweep::deck {p q corner cell body kit} {
     variable corners
@@ -111,55 +91,6 @@ proc ::amiflatgm::sweep::deck {p q corner cell body kit} {
     return "[join $lines \n]\n"
 }
 
-# Figures of one run from its log
-#
-# Every figure must be printed exactly once. The result adds bound, set when
-# the worse side never left the band, so that flat_mv is only a lower bound.
-proc ::amiflatgm::sweep::read_log {path} {
-    variable figures
-    if {![file readable $path]} {
-        return -code error "run log $path is missing"
-    }
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
-    set result [dict create]
-    set number 0
-    foreach line $lines {
-        incr number
-        if {![regexp {^\s*([a-z0-9_]+)\s*=\s*(.*?)\s*$} $line -> name value] || $name ni $figures} {
-            continue
-        }
-        if {[dict exists $result $name]} {
-            return -code error "run log $path prints $name twice (line $number)"
-        }
-        if {[string match open_* $name] ? $value ni {0 1} : ![::amiflatgm::fit::is_number $value]} {
-            return -code error "garbled run log $path: line $number has $name \"$value\""
-        }
-        dict set result $name [expr {double($value)}]
-    }
-    foreach name $figures {
-        if {![dict exists $result $name]} {
-            return -code error "run log $path prints no $name"
-        }
-    }
-
-    dict with result {}
-    if {abs($flat_mv - min($lower_mv, $upper_mv)) > 1e-6} {
-        return -code error "run log $path gives flat_mv $flat_mv, not the worse of $lower_mv and $upper_mv"
-    }
-    if {$gm0_ns <= 0 || $flat_mv <= 0} {
-        return -code error "run log $path gives no positive Gm0 and range ($gm0_ns nS, $flat_mv mV)"
-    }
-    set bound [expr {($open_lower && abs($lower_mv - $flat_mv) <= 1e-6)
-        || ($open_upper && abs($upper_mv - $flat_mv) <= 1e-6)}]
-    foreach name {open_lower open_upper} {
-        dict set result $name [expr {int([dict get $result $name])}]
-    }
-    dict set result bound $bound
-    return $result
-}
-
 # Figures of every run of the sweep from a run folder
 proc ::amiflatgm::sweep::read_folder {folder} {
     variable corners
@@ -172,7 +103,7 @@ proc ::amiflatgm::sweep::read_folder {folder} {
         }
         lassign [dict get $corners $corner] process vdd temp
         lappend rows [dict merge [dict create p $p q $q m [expr {double($p) / $q}] \
-            corner $corner process $process vdd_v $vdd temp_c $temp] [read_log $path]]
+            corner $corner process $process vdd_v $vdd temp_c $temp] [::amiflatgm::verify::read_log $path]]
     }
     return $rows
 }
@@ -575,7 +506,7 @@ proc ::amiflatgm::sweep::run {sizing folder kit jobs} {
     if {[auto_execok ngspice] eq ""} {
         return -code error "ngspice is not installed"
     }
-    set body [bench_body $bench]
+    set body [::amiflatgm::verify::bench_body $bench]
 
     # Write every cell and deck before the first run starts
     set cells [file join $folder cells]
@@ -609,7 +540,7 @@ proc ::amiflatgm::sweep::run {sizing folder kit jobs} {
     set total [llength $queue]
     set folders [lmap name $queue {list $name [dict get $where run $name]}]
     set outcome [::amiflatgm::fit::schedule $folders $jobs ratio-sweep [list ::apply {{name dir progress} {
-        set row [::amiflatgm::sweep::read_log [file join $dir run.log]]
+        set row [::amiflatgm::verify::read_log [file join $dir run.log]]
         puts [format "ratio-sweep: %s %s ended, Gm0 %.2f nS, range %s mV" $progress $name \
             [dict get $row gm0_ns] [::amiflatgm::sweep::measured_text $row]]
     }}]]

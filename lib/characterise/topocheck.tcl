@@ -82,7 +82,7 @@ proc ::amiflatgm::topocheck::body {text scheme cell condition} {
     set lines [split [::amiflatgm::study::body $text $scheme $cell] \n]
     if {$scheme eq "single_diffusor"} {
         set gate [expr {$condition eq "gate_vdd" ? "vdd" : "gate"}]
-        set lines [::amiflatgm::study::replace $lines "xdut vdd_cell GND inp inn out nbias cm " \
+        set lines [::amiflatgm::verify::replace $lines "xdut vdd_cell GND inp inn out nbias cm " \
             "xdut vdd_cell GND inp inn out nbias $gate single_diffusor"]
         if {$value ne ""} {
             set at [lsearch -glob $lines "Vcm cm GND *"]
@@ -153,7 +153,7 @@ proc ::amiflatgm::topocheck::run {folder kit jobs points} {
     if {[auto_execok ngspice] eq ""} {
         return -code error "ngspice is not installed"
     }
-    set text [::amiflatgm::sweep::bench_body [file join $root $::amiflatgm::study::bench]]
+    set text [::amiflatgm::verify::bench_body [file join $root $::amiflatgm::study::bench]]
     set cells [dict create]
     set queue {}
     foreach item [plan] {
