@@ -39,36 +39,40 @@ proc bias_rows {scheme condition bands tails} {
     }
 }
 
-# A topology result: the choice and one row a scheme as {meets refusal area}
-proc judged {choice args} {
-    set schemes [dict create]
-    foreach {scheme meets refusal area} $args {
-        dict set schemes $scheme [dict create meets $meets refusal $refusal area $area]
+# Measured cells, each given as scheme, area, units, least band and its corner
+proc cells {args} {
+    set result [dict create]
+    foreach {scheme area units band corner} $args {
+        dict set result $scheme [dict create area $area units $units claim [dict create band_mv $band corner $corner] \
+            worst [dict create band_mv $band corner $corner bound 0]]
     }
-    dict create choice $choice schemes $schemes
+    return $result
 }
 
 # The pick
 
-test topocheck-pick-1 {a pick a hundredth of a millivolt over the target passes, and one under fails} -body {
-    set over [study_rows symmetric_diffusors {53.8 40.01 62.3 47.3 61.6}]
-    set under [study_rows symmetric_diffusors {53.8 39.99 62.3 47.3 61.6}]
-    set result [judged symmetric_diffusors symmetric_diffusors 1 "" 1549.5]
-    set one [::amiflatgm::topocheck::judge $result $over {} 40]
-    set two [::amiflatgm::topocheck::judge $result $under {} 40]
-    list [dict get $one verdict] [dict get $one pick_meets] [dict get $two verdict] [dict get $two reasons]
-} -result {pass 1 fail {{the pick symmetric_diffusors misses +/-40 mV at ss_cold}}}
+test topocheck-pick-1 {a pick whose band clears the target by the guard passes, and one just short fails} -body {
+    set over [cells symmetric_diffusors 1549.5 12 [expr {40.8 * (1 + 1e-9)}] sf_cold_low]
+    set under [cells symmetric_diffusors 1549.5 12 [expr {40.8 * (1 - 1e-9)}] sf_cold_low]
+    set one [::amiflatgm::topocheck::judge $over {} {} {} symmetric_diffusors 40]
+    set two [::amiflatgm::topocheck::judge $under {} {} {} symmetric_diffusors 40]
+    list [dict get $one verdict] [dict get $one least] [dict get $two verdict] [dict get $two reasons]
+} -result {pass symmetric_diffusors fail {{the pick symmetric_diffusors does not clear +/-40 mV with the guard on its measured band}}}
 
-test topocheck-pick-2 {a target met at four corners of five fails at the fifth} -body {
-    set rows [study_rows three_pairs {84.7 72.5 101.0 49.0 98.3}]
-    set line [::amiflatgm::topocheck::judge [judged three_pairs three_pairs 1 "" 7020.6] $rows {} 50]
-    list [dict get $line verdict] [dict get $line worst corner] [dict get $line worst band_mv]
-} -result {fail ff_cold 49.0}
+test topocheck-pick-2 {a pick that passes over a smaller cell which clears fails, in either order of the cells} -body {
+    set one [cells basic_pair 1443.7 4 45.0 ss_cold symmetric_diffusors 1549.5 12 46.0 sf_cold_low]
+    set two [cells symmetric_diffusors 1549.5 12 46.0 sf_cold_low basic_pair 1443.7 4 45.0 ss_cold]
+    lmap given [list $one $two] {
+        dict get [::amiflatgm::topocheck::judge $given {} {} {} symmetric_diffusors 40] reasons
+    }
+} -result {{{the pick is symmetric_diffusors, but basic_pair is smaller and clears +/-40 mV with 45.0 mV at ss_cold}} {{the pick is symmetric_diffusors, but basic_pair is smaller and clears +/-40 mV with 45.0 mV at ss_cold}}}
 
-test topocheck-pick-3 {no pick fails} -body {
-    set line [::amiflatgm::topocheck::judge [judged "" basic_pair 0 "" 1443.7] [study_rows basic_pair {26.9 22.6 31.9 23.2 30.6}] {} 200]
-    list [dict get $line verdict] [dict get $line reasons]
-} -result {fail {{no scheme was picked}}}
+test topocheck-pick-3 {no pick passes only when no cell clears} -body {
+    set given [cells basic_pair 1443.7 4 22.6 ss_cold three_pairs 7020.6 20 70.0 sf_cold_low]
+    set none [::amiflatgm::topocheck::judge $given {} {} {} "" 80]
+    set wrong [::amiflatgm::topocheck::judge $given {} {} {} "" 60]
+    list [dict get $none verdict] [dict get $wrong verdict] [dict get $wrong reasons]
+} -result {pass fail {{nothing was picked, but three_pairs clears +/-60 mV with 70.0 mV at sf_cold_low}}}
 
 test topocheck-worst-1 {the least band is picked in either order, and a tie goes to the corner listed first} -body {
     set low [dict create ss_cold {band_mv 45.5} ff_cold {band_mv 47.3}]
@@ -83,30 +87,29 @@ test topocheck-worst-2 {a band that stayed open to the end of the sweep never mi
         [::amiflatgm::topocheck::misses [::amiflatgm::topocheck::by_corner [study_rows two_pairs {30 30 30 30 30}] two_pairs] 40]
 } -result {{} {tt ss_cold ss_hot ff_cold ff_hot}}
 
-# Schemes refused on range
+# The other offered cells
 
-test topocheck-range-1 {a scheme refused on range must miss the target at some corner} -body {
-    set rows [concat [study_rows symmetric_diffusors {53.8 45.5 62.3 47.3 61.6}] [study_rows basic_pair {26.9 22.6 31.9 23.2 30.6}]]
-    set result [judged symmetric_diffusors symmetric_diffusors 1 "" 1549.5 basic_pair 0 "" 1443.7]
-    set held [::amiflatgm::topocheck::judge $result $rows {} 25]
-    set wrong [::amiflatgm::topocheck::judge $result $rows {} 22]
-    list [dict get $held verdict] [dict get $held texts basic_pair] [dict get $wrong verdict] [dict get $wrong reasons]
-} -result {pass {refused on range, misses at ss_cold, ff_cold: band 22.60 mV at ss_cold} fail {{basic_pair was refused on range but meets +/-22 mV at every corner}}}
+test topocheck-range-1 {every offered cell is named short, clearing or larger by its measured band} -body {
+    set given [cells three_pairs 7020.6 20 70.0 sf_cold_low basic_pair 1443.7 4 22.6 ss_cold \
+        symmetric_diffusors 1549.5 12 44.9 sf_cold_low two_pairs 2885.5 28 46.4 ss_cold]
+    set line [::amiflatgm::topocheck::judge $given {} {} {} two_pairs 45]
+    list [dict get $line verdict] {*}[lmap scheme {basic_pair symmetric_diffusors two_pairs three_pairs} {dict get $line texts $scheme}]
+} -result {pass {short, band 22.6 mV at ss_cold} {short, band 44.9 mV at sf_cold_low} {pick, band 46.4 mV at ss_cold} {larger, not tried}}
 
 # Schemes refused for their bias
 
 set own_study [concat [study_rows basic_pair {26.9 22.6 31.9 23.2 30.6}] \
     [study_rows diode_degeneration {59.4 53.7 55.5 51.5 68.0}] \
     [study_rows single_diffusor {63.8 53.1 71.9 58.0 74.2}]]
-set pick [judged basic_pair basic_pair 1 "" 1443.7 \
-    diode_degeneration 1 "tail node at -157 mV at 1.62 V, ss, -20 C" 1443.7 \
-    single_diffusor 1 "needs a common-mode control voltage" 2050.5]
+set offered [cells basic_pair 1443.7 4 22.6 ss_cold]
+set refused [dict create diode_degeneration "tail node at -157 mV at 1.62 V, ss, -20 C" \
+    single_diffusor "needs a common-mode control voltage"]
 
 test topocheck-bias-1 {a refusal for bias is shown by a tail node under 4 Ut, and by a collapsed band} -body {
     # 4 Ut is 87.3 mV at -20 C; the single diffusor falls to under half its own band at ss_cold
     set bias [concat [bias_rows diode_degeneration vdd2 {63.8 63.0 60.0 60.0 70.0} {150 87.2 170 150 200}] \
         [bias_rows single_diffusor gate_vdd {32.0 26.5 35.0 28.0 36.0} {270 270 270 270 270}]]
-    set line [::amiflatgm::topocheck::judge $pick $own_study $bias 15]
+    set line [::amiflatgm::topocheck::judge $offered $refused $own_study $bias basic_pair 15]
     list [dict get $line verdict] [dict get $line texts diode_degeneration] [dict get $line texts single_diffusor]
 } -result {pass {refused, tail node at -157 mV at 1.62 V, ss, -20 C; shown at vdd2: tail node under 4 Ut at ss_cold, least 87.2 mV (4 Ut is 87.3 mV) at ss_cold; at its own conditions band 51.50 mV at ff_cold} {refused, needs a common-mode control voltage; shown at gate_vdd: band collapsed to 26.50 mV from 53.10 mV at its own conditions at ss_cold; at its own conditions band 53.10 mV at ss_cold}}
 
@@ -114,21 +117,21 @@ test topocheck-bias-2 {a refusal for bias that the circuit does not show fails t
     # A tail node 0.1 mV over 4 Ut and a band just over half of its own
     set bias [concat [bias_rows diode_degeneration vdd2 {63.8 63.0 60.0 60.0 70.0} {150 87.4 170 150 200}] \
         [bias_rows single_diffusor gate_vdd {32.0 26.6 36.0 29.1 37.2} {270 270 270 270 270}]]
-    set line [::amiflatgm::topocheck::judge $pick $own_study $bias 15]
+    set line [::amiflatgm::topocheck::judge $offered $refused $own_study $bias basic_pair 15]
     list [dict get $line verdict] [dict get $line reasons]
 } -result {fail {{diode_degeneration was refused (tail node at -157 mV at 1.62 V, ss, -20 C) but at vdd2 the circuit shows no such refusal} {single_diffusor was refused (needs a common-mode control voltage) but at gate_vdd the circuit shows no such refusal}}}
 
 test topocheck-bias-3 {a refusal for bias is shown by a band that misses the target at the pick's conditions} -body {
     set bias [concat [bias_rows diode_degeneration vdd2 {63.8 63.0 60.0 60.0 70.0} {0.2 0.1 1.0 0.5 2.0}] \
         [bias_rows single_diffusor gate_vdd {32.0 26.6 36.0 29.1 37.2} {270 270 270 270 270}]]
-    set line [::amiflatgm::topocheck::judge $pick $own_study $bias 30]
+    set line [::amiflatgm::topocheck::judge $offered $refused $own_study $bias "" 30]
     list [dict get $line verdict] [dict get $line texts single_diffusor]
-} -result {fail {refused, needs a common-mode control voltage; shown at gate_vdd: band 26.60 mV at ss_cold misses the target; at its own conditions band 53.10 mV at ss_cold}}
+} -result {pass {refused, needs a common-mode control voltage; shown at gate_vdd: band 26.60 mV at ss_cold misses the target; at its own conditions band 53.10 mV at ss_cold}}
 
 test topocheck-bias-4 {a scheme refused for its bias without the runs to hold it fails} -body {
-    set result [judged basic_pair basic_pair 1 "" 1443.7 two_pairs 1 "tail node at 10 mV at 1.62 V, ss, -20 C" 2885.5]
     set rows [concat [study_rows basic_pair {26.9 22.6 31.9 23.2 30.6}] [study_rows two_pairs {54.9 46.4 65.6 46.5 63.7}]]
-    dict get [::amiflatgm::topocheck::judge $result $rows {} 15] reasons
+    dict get [::amiflatgm::topocheck::judge $offered [dict create two_pairs "tail node at 10 mV at 1.62 V, ss, -20 C"] \
+        $rows {} basic_pair 15] reasons
 } -result {{two_pairs was refused (tail node at 10 mV at 1.62 V, ss, -20 C) and no run holds that refusal}}
 
 # Areas
@@ -139,6 +142,14 @@ test topocheck-area-1 {of two schemes that meet and are offered the smaller is p
     list [::amiflatgm::topology::least [dict create symmetric_diffusors $small two_pairs $large]] \
         [::amiflatgm::topology::least [dict create two_pairs $large symmetric_diffusors $small]]
 } -result {symmetric_diffusors symmetric_diffusors}
+
+test topocheck-area-3 {the cells are tried smaller first in either order, and within half a square micron fewer units first} -body {
+    set one [cells two_pairs 2885.5 28 46.4 ss_cold symmetric_diffusors 1549.5 12 44.9 sf_cold_low]
+    set two [cells symmetric_diffusors 1549.5 12 44.9 sf_cold_low two_pairs 2885.5 28 46.4 ss_cold]
+    set near [cells many 1549.6 14 40.0 tt few 1549.2 12 40.0 tt]
+    set apart [cells many 1549.2 14 40.0 tt few 1549.8 12 40.0 tt]
+    lmap given [list $one $two $near $apart] {::amiflatgm::topocheck::by_area $given}
+} -result {{symmetric_diffusors two_pairs} {symmetric_diffusors two_pairs} {few many} {many few}}
 
 test topocheck-area-2 {every area in the report says where it comes from} -body {
     list [::amiflatgm::topocheck::area_text symmetric_diffusors 1549.5] [::amiflatgm::topocheck::area_text three_pairs 7020.6] \

@@ -60,18 +60,19 @@ test sizing-topology_choice-1 {at 6 units diode degeneration, symmetric diffusor
     list {*}[verdict $judged] [dict get $judged schemes three_pairs refusal]
 } -result {{diode_degeneration symmetric_diffusors two_pairs} {symmetric_diffusors two_pairs} two_pairs {no ratio within 6 units}}
 
-test sizing-topology_choice-2 {the command names the least-area scheme that meets the target} -body {
-    lassign [tool topology --target 36 --mmgr 0.95 --units 6] code output
-    list $code [lindex [split $output \n] end]
-} -result {0 {topology: least area two_pairs, 1444 um2}}
+test sizing-topology_choice-2 {on the model alone the command names the least-area scheme whose claim clears the target, marked as an estimate} -body {
+    lassign [tool topology --target 36 --mmgr 0.95 --units 6 --model-only] code output
+    set lines [split $output \n]
+    list $code [lindex $lines end] [llength [lsearch -all -not -glob $lines "* (unverified estimate)"]]
+} -result {0 {topology: least area two_pairs, 1444 um2, model claim 54.51 mV at sf_cold_low (unverified estimate)} 0}
 
 test sizing-topology_choice-3 {the single diffusor is offered only with a common-mode control voltage} -body {
     list [dict get [judge] schemes single_diffusor refusal] [dict get [judge vcm 0.9] schemes single_diffusor refusal]
 } -result {{needs a common-mode control voltage} {}}
 
-test sizing-topology_choice-4 {a target that no scheme meets exits non-zero with the widest range} -body {
+test sizing-topology_choice-4 {a target that no scheme comes near exits non-zero with the widest claim and runs nothing} -body {
     tool topology --target 200 --vcm 0.9
-} -match glob -result {1 {*amiflatgm: no scheme that can be offered reaches +/-200 mV; the widest is single_diffusor with +/-98.87 mV}}
+} -match glob -result {1 {*amiflatgm: no scheme that can be offered comes near +/-200 mV on the model; the widest claim is single_diffusor with 84.53 mV at sf_cold_low, and none was simulated}}
 
 test sizing-topology_choice-5 {a target just past the symmetric diffusors' range passes to three pairs} -body {
     set half [dict get [judge] schemes symmetric_diffusors half]
@@ -159,8 +160,24 @@ test review-DR1-3 {the cell's own sizing never leaves symmetric diffusors} -body
     dict get [::amiflatgm::views::read_parameters [file join cells symdiff_ota symdiff_ota.params]] scheme
 } -result symmetric_diffusors
 
-test topology-tsv-1 {--format tsv prints a header and one line a scheme, the pick marked} -body {
-    lassign [tool topology --target 40 --format tsv] code output
+# Run the tool and return its exit code, standard output and standard error apart
+proc tool_apart {args} {
+    global tool
+    set errors [file join [pwd] build topology-test.err]
+    file mkdir [file dirname $errors]
+    set status [catch {exec tclsh $tool {*}$args 2> $errors} output options]
+    set code 0
+    if {$status} {
+        set code [lindex [dict get $options -errorcode] end]
+        regsub {\n?child process exited abnormally$} $output {} output
+    }
+    set message [string trimright [::tcltest::viewFile $errors] \n]
+    file delete $errors
+    return [list $code $output $message]
+}
+
+test topology-tsv-1 {--format tsv prints a header and one line a scheme on stdout, the verified pick marked, and its progress on stderr} -body {
+    lassign [tool_apart topology --target 40 --format tsv --folder [file join build verify]] code output message
     set lines [split $output \n]
     set picked {}
     foreach line [lrange $lines 1 end] {
@@ -169,14 +186,16 @@ test topology-tsv-1 {--format tsv prints a header and one line a scheme, the pic
             lappend picked [lindex $fields 0]
         }
     }
+    puts "  [lindex $lines 4]"
     list $code [lindex $lines 0] [llength $lines] [lrange [split [lindex $lines 1] \t] 0 6] $picked \
-        [lrange [split [lindex $lines 4] \t] 0 2]
-} -result [list 0 [join {scheme p q range_mv meets units area_um2 offered refusal choice} \t] 7 {basic_pair {} {} 21.3517 no 4 1443.7} symmetric_diffusors {symmetric_diffusors 2 4}]
+        [lrange [split [lindex $lines 4] \t] 0 2] [lrange [split [lindex $lines 4] \t] 9 end] \
+        [string match "*symmetric_diffusors measured*" $message]
+} -result [list 0 [join {scheme p q range_mv meets units area_um2 offered refusal claim_mv claim_corner band_mv band_corner verdict basis choice} \t] 7 {basic_pair {} {} 21.3517 no 4 1443.7} symmetric_diffusors {symmetric_diffusors 2 4} {45.43 sf_cold_low 44.9 sf_cold_low clears verified yes} 1]
 
-test topology-tsv-2 {an unknown format fails, and a target that no scheme meets prints its lines and exits 1} -body {
+test topology-tsv-2 {an unknown format fails, and a target that no scheme clears prints its lines and exits 1} -body {
     lassign [tool topology --target 40 --format csv] one message
-    lassign [tool topology --target 200 --format tsv] two output
-    list $one $message $two [llength [split $output \n]] [lindex [split $output \n] end]
-} -result {1 {amiflatgm: unknown format "csv", expected table or tsv} 1 8 {amiflatgm: no scheme that can be offered reaches +/-200 mV}}
+    lassign [tool_apart topology --target 200 --format tsv] two output error
+    list $one $message $two [llength [split $output \n]] [lindex [split $error \n] end]
+} -result {1 {amiflatgm: unknown format "csv", expected table or tsv} 1 7 {amiflatgm: no scheme that can be offered clears +/-200 mV (verified)}}
 
 cleanupTests

@@ -33,17 +33,21 @@ namespace eval ::amiflatgm::characterise {
       doc/schemes.md) with its table (.tsv) and a plot of G/G0 at tt (.png).
       It needs ngspice, signoff, gnuplot and git.}
 ::amiflatgm::cli::register topology-check ::amiflatgm::characterise::topology_check {topology-check ?--jobs N? ?--folder DIR? ?--out FILE?
-      runs diode degeneration at vdd/2 and the single diffusor with its gate
-      on vdd and 25 and 50 mV either side of the input common mode, with
-      benches/ratio_sweep/dcspan.spice at the five corners of the
-      specification, at most N at once (default 1), each in its own folder
-      under DIR (default build/topology-check), and writes their figures
-      beside FILE (default doc/topology.md) as _runs.tsv. It then judges the
-      topology command's pick at each one-sided target of 15 to 60 mV in
-      5 mV steps, without --vcm and with --vcm 0.9, against the scheme
-      study's table (doc/schemes.tsv) and those runs, and writes the report
-      to FILE with its table (.tsv). It exits 1 when a run fails or a target
-      that fails is not in signoff/pending as amiflatgm:topology:TARGET.}
+      sizes the scheme cell of every scheme that amiflatgm topology offers,
+      without --vcm and with --vcm 0.9, and measures each distinct cell once
+      with benches/ratio_sweep/dcspan.spice at the fifteen corners of the
+      specification and the crossings, in DIR/cells (DIR defaults to
+      build/topology-check). It runs diode degeneration at vdd/2 and the
+      single diffusor with its gate on vdd and 25 and 50 mV either side of
+      the input common mode at the five corners of the specification, at
+      most N runs at once (default 1). It then takes the tool's verified
+      pick at every one-sided target from 10 to 100 mV in 0.5 mV steps from
+      those cells, holds it against the least-area cell whose band clears
+      the target with the guard and each refusal for bias against the runs,
+      and writes the report to FILE (default doc/topology.md) with its
+      tables (.tsv, _cells.tsv and _runs.tsv). It exits 1 when a run fails
+      or a target that fails is not in signoff/pending as
+      amiflatgm:topology:TARGET.}
 ::amiflatgm::cli::register stretch ::amiflatgm::characterise::stretch {stretch ?--config FILE? ?--run DIR? ?--pending FILE?
       judges the bounded stretch rows of a block's last sign-off run (DIR,
       default build/signoff/gmc_lowpass) at every corner of its configuration
@@ -298,7 +302,7 @@ proc ::amiflatgm::characterise::schemes_study {arguments} {
     }
 }
 
-# Hold the topology command's picks against the scheme cells
+# Hold the topology command's verified picks against the cells on transistors
 proc ::amiflatgm::characterise::topology_check {arguments} {
     variable root
     lassign [report_options $arguments topology-check] jobs folder out
@@ -306,8 +310,10 @@ proc ::amiflatgm::characterise::topology_check {arguments} {
     set base [file rootname $out]
     set table $base.tsv
     set runs_table ${base}_runs.tsv
-    set facts [::amiflatgm::sweep::provenance $root [list $out $table $runs_table]]
+    set cells_table ${base}_cells.tsv
+    set facts [::amiflatgm::sweep::provenance $root [list $out $table $runs_table $cells_table]]
     set command "amiflatgm topology-check"
+    set kit [::amiflatgm::cli::kit {}]
 
     # The study's table comes first, so that a missing or garbled one stops before any run
     set study_path [file join $root doc schemes.tsv]
@@ -318,52 +324,80 @@ proc ::amiflatgm::characterise::topology_check {arguments} {
     }
     set points [::amiflatgm::point::read_table [file join $root benches fit point.tsv]]
 
+    # Measure every offered cell once, then run the refused schemes at the pick's conditions
     set started [clock milliseconds]
-    set bias [::amiflatgm::topocheck::run $folder [::amiflatgm::cli::kit {}] $jobs $points]
-    set seconds [expr {([clock milliseconds] - $started) / 1e3}]
-
     set options [dict create mmgr 0.9 ib 20e-9 vdd_low 1.62 units 16 \
         fits [file join $root benches fit fits.tsv] cell [file join $root cells symdiff_ota symdiff_ota.params]]
-    set lines [::amiflatgm::topocheck::check $study $bias $options]
+    set cache [file join $folder cells]
+    set measured [::amiflatgm::topocheck::measure $options {} $points $cache $kit $jobs]
+    set bias [::amiflatgm::topocheck::run [file join $folder bias] $kit $jobs $points]
+    set seconds [expr {([clock milliseconds] - $started) / 1e3}]
 
+    # Take the pick at every target from the cache, its progress in a log
+    set log [file join $folder picks.log]
+    set channel [open $log w]
+    try {
+        set lines [::amiflatgm::topocheck::check $measured $study $bias $cache $kit $channel]
+    } finally {
+        close $channel
+    }
+    puts "topology-check: the picks at [llength $lines] targets are logged in $log"
+
+    set cell_runs 0
+    dict for {variant entry} $measured {
+        dict for {scheme cell} [dict get $entry cells] {
+            if {![dict get $cell cached]} {
+                incr cell_runs [dict size $::amiflatgm::verify::corners]
+            }
+        }
+    }
     dict set facts command $command
     dict set facts runs [llength $bias]
+    dict set facts cell_runs $cell_runs
     dict set facts jobs $jobs
     dict set facts seconds $seconds
     dict set facts table [file tail $table]
     dict set facts bias_table [file tail $runs_table]
+    dict set facts cells_table [file tail $cells_table]
     dict set facts study_commit "the run on commit $study_commit"
     file mkdir [file dirname $out]
     foreach {path text} [list $runs_table [::amiflatgm::topocheck::format_bias_table $bias $command [dict get $facts commit]] \
+            $cells_table [::amiflatgm::topocheck::format_cells $measured $command [dict get $facts commit]] \
             $table [::amiflatgm::topocheck::format_table $lines $command [dict get $facts commit]] \
-            $out [::amiflatgm::topocheck::format_report $lines $bias $facts]] {
+            $out [::amiflatgm::topocheck::format_report $lines $measured $bias $facts]] {
         set channel [open $path w]
         puts -nonewline $channel $text
         close $channel
         puts "topology-check: wrote $path"
     }
 
-    # Every failing target must stand in the pending list
+    # Print each run of equal picks, and hold every failing target against the pending list
     set rows [::amiflatgm::topocheck::pending_rows [file join $root signoff pending]]
+    foreach span [::amiflatgm::topocheck::spans $lines] {
+        lassign $span low high line
+        set worst [dict get $line worst]
+        puts [format "topology-check: +/-%s to %s mV %s: %s, %s%s" $low $high \
+            [::amiflatgm::topocheck::variant_text [dict get $line variant]] \
+            [expr {[dict get $line pick] eq "" ? "no pick" : [dict get $line pick]}] \
+            [expr {$worst eq "" ? "" : [format "band %.1f mV at %s, " [dict get $worst band_mv] [dict get $worst corner]]}] \
+            [expr {[dict get $line verdict] eq "pass" ? "pass" : "fail: [join [dict get $line reasons] {; }]"}]]
+    }
     set unlisted {}
+    set failing {}
     foreach line $lines {
         set target [dict get $line target]
-        if {[dict get $line verdict] eq "pass"} {
-            puts [format "topology-check: +/-%s mV %s: %s passes, band %.2f mV at %s" $target \
-                [::amiflatgm::topocheck::variant_text [dict get $line variant]] [dict get $line pick] \
-                [dict get $line worst band_mv] [dict get $line worst corner]]
-            continue
-        }
-        set listed [expr {$target in $rows}]
-        puts [format "topology-check: +/-%s mV %s fails: %s%s" $target \
-            [::amiflatgm::topocheck::variant_text [dict get $line variant]] [join [dict get $line reasons] {; }] \
-            [expr {$listed ? ", listed as amiflatgm:topology:$target" : ", not listed"}]]
-        if {!$listed} {
-            lappend unlisted $target
+        if {[dict get $line verdict] ne "pass"} {
+            lappend failing $target
+            if {$target ni $rows} {
+                lappend unlisted $target
+            }
         }
     }
+    foreach target [lsort -unique -real $failing] {
+        puts "topology-check: +/-$target mV fails[expr {$target in $rows ? ", listed as amiflatgm:topology:$target" : ", not listed"}]"
+    }
     if {[llength $unlisted]} {
-        return -code error "failing targets not in signoff/pending: [join [lsort -unique $unlisted] {, }]"
+        return -code error "failing targets not in signoff/pending: [join [lsort -unique -real $unlisted] {, }]"
     }
 }
 

@@ -1,10 +1,17 @@
-# Topology check: each choice of the topology command held against the scheme cells
+# Topology check: the verified pick of the topology command held against the cells
 
 namespace eval ::amiflatgm::topocheck {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 
-    # One-sided targets in mV, and the common-mode control voltage that offers the single diffusor
-    variable targets {15 20 25 30 35 40 45 50 55 60}
+    # One-sided targets in mV, 10 to 100 in 0.5 mV steps, and the
+    # common-mode control voltage that offers the single diffusor
+    variable targets [apply {{} {
+        set result {}
+        for {set step 0} {$step <= 180} {incr step} {
+            lappend result [format %g [expr {10 + 0.5 * $step}]]
+        }
+        return $result
+    }}]
     variable control 0.9
 
     # Runs at the pick's conditions: the inputs at vdd/2 and no control
@@ -29,8 +36,9 @@ namespace eval ::amiflatgm::topocheck {
     variable collapse 0.5
 
     variable bias_columns {scheme condition corner gm0_ns band_mv band_bound tail_node_mv tool_band_mv}
-    variable columns {variant target_mv pick area_um2 worst_mv worst_corner pick_meets verdict
+    variable columns {variant target_mv pick area_um2 band_mv band_corner least verdict
         basic_pair diode_degeneration single_diffusor symmetric_diffusors two_pairs three_pairs}
+    variable cell_columns {scheme area_um2 units claim_mv claim_corner band_mv band_corner band_bound error_pct cached}
 }
 
 # Every run at the pick's conditions, as {scheme condition corner}
@@ -298,127 +306,181 @@ proc ::amiflatgm::topocheck::collapsed {corners own} {
     return $result
 }
 
+# Order of the offered cells as the pick tries them: area, then fewer units
+proc ::amiflatgm::topocheck::by_area {cells} {
+    lsort -command [list ::apply {{cells a b} {
+        set apart [expr {[dict get $cells $a area] - [dict get $cells $b area]}]
+        if {abs($apart) >= 0.5} {
+            return [expr {$apart < 0 ? -1 : 1}]
+        }
+        expr {[dict get $cells $a units] - [dict get $cells $b units]}
+    }} $cells] [dict keys $cells]
+}
+
 # Judge one target of one variant
 #
-# judged is the topology command's result, study and bias the rows of the
-# scheme study's table and of the runs at the pick's conditions, target in
-# mV. The result holds pick, area, worst, pick_meets, verdict (pass or
-# fail) and a text for each scheme.
-proc ::amiflatgm::topocheck::judge {judged study bias target} {
+# cells holds each offered scheme's measured cell (area, units, claim,
+# worst), refused each scheme refused for its bias with its reason, study
+# and bias the rows of the scheme study's table and of the runs at the
+# pick's conditions, pick the tool's verified pick (empty for none) and
+# target the one-sided target in mV. The pick must be the least-area
+# offered cell whose measured band clears the target with the guard, and
+# none when no cell does. The result holds pick, area, worst, least,
+# verdict (pass or fail), reasons and a text for each scheme.
+proc ::amiflatgm::topocheck::judge {cells refused study bias pick target} {
     variable held
-    set choice [dict get $judged choice]
-    set result [dict create pick $choice texts [dict create] reasons {}]
-    if {$choice eq ""} {
-        dict set result area ""
-        dict set result worst ""
-        dict set result pick_meets 0
-        dict lappend result reasons "no scheme was picked"
-    } else {
-        set corners [by_corner $study $choice]
-        set worst [least_band $corners]
-        set missed [misses $corners $target]
-        dict set result area [dict get $judged schemes $choice area]
-        dict set result worst $worst
-        dict set result pick_meets [expr {![llength $missed]}]
-        if {[llength $missed]} {
-            dict lappend result reasons [format "the pick %s misses +/-%g mV at %s" $choice $target [join $missed {, }]]
+    set least ""
+    foreach scheme [by_area $cells] {
+        if {[::amiflatgm::verify::clears [dict get $cells $scheme worst band_mv] $target]} {
+            set least $scheme
+            break
         }
-        dict set result texts $choice [format "pick, band %.2f mV at %s" [dict get $worst band_mv] [dict get $worst corner]]
     }
-    dict for {scheme row} [dict get $judged schemes] {
-        if {$scheme eq $choice} {
-            continue
+    set result [dict create pick $pick least $least texts [dict create] reasons {} area "" worst ""]
+    if {$pick ne ""} {
+        if {![dict exists $cells $pick]} {
+            dict lappend result reasons "the pick $pick was not offered"
+        } else {
+            dict set result area [dict get $cells $pick area]
+            dict set result worst [dict get $cells $pick worst]
         }
+    }
+    if {$pick ne $least} {
+        if {$least eq ""} {
+            dict lappend result reasons [format "the pick %s does not clear +/-%g mV with the guard on its measured band" $pick $target]
+        } elseif {$pick eq ""} {
+            dict lappend result reasons [format "nothing was picked, but %s clears +/-%g mV with %.1f mV at %s" $least $target \
+                [dict get $cells $least worst band_mv] [dict get $cells $least worst corner]]
+        } else {
+            dict lappend result reasons [format "the pick is %s, but %s is smaller and clears +/-%g mV with %.1f mV at %s" $pick \
+                $least $target [dict get $cells $least worst band_mv] [dict get $cells $least worst corner]]
+        }
+    }
+
+    # Every offered cell by its measured band
+    set passed 0
+    foreach scheme [by_area $cells] {
+        set worst [dict get $cells $scheme worst]
+        set band [format "band %.1f mV at %s" [dict get $worst band_mv] [dict get $worst corner]]
+        if {$scheme eq $pick} {
+            dict set result texts $scheme "pick, $band"
+            set passed 1
+        } elseif {$passed} {
+            dict set result texts $scheme "larger, not tried"
+        } elseif {[::amiflatgm::verify::clears [dict get $worst band_mv] $target]} {
+            dict set result texts $scheme "clears, $band"
+        } else {
+            dict set result texts $scheme "short, $band"
+        }
+    }
+
+    # Refused for its bias: the circuit must show it at the pick's conditions
+    dict for {scheme refusal} $refused {
         set own_corners [by_corner $study $scheme]
         set own [least_band $own_corners]
         set beside [format "at its own conditions band %.2f mV at %s" [dict get $own band_mv] [dict get $own corner]]
-        if {[dict get $row refusal] ne ""} {
-            # Refused for its bias: the circuit must show it at the pick's conditions
-            if {![dict exists $held $scheme]} {
-                dict set result texts $scheme "refused, [dict get $row refusal]; no run holds it"
-                dict lappend result reasons "$scheme was refused ([dict get $row refusal]) and no run holds that refusal"
-                continue
-            }
-            set condition [dict get $held $scheme]
-            set corners [by_corner $bias $scheme $condition]
-            set low [starved $corners]
-            set missed [misses $corners $target]
-            set fallen [collapsed $corners $own_corners]
-            set worst [least_band $corners]
-            set shown [list]
-            if {[llength $low]} {
-                # Name every starved corner and the figures of the lowest
-                set lowest [lindex [lsort -real -index 1 $low] 0]
-                lassign $lowest corner value floor
-                lappend shown [format "tail node under 4 Ut at %s, least %.1f mV (4 Ut is %.1f mV) at %s" \
-                    [join [lmap item $low {lindex $item 0}] {, }] $value $floor $corner]
-            }
-            if {[llength $missed]} {
-                lappend shown [format "band %.2f mV at %s misses the target" [dict get $worst band_mv] [dict get $worst corner]]
-            }
-            if {[llength $fallen]} {
-                lassign [lindex $fallen 0] corner value reference
-                lappend shown [format "band collapsed to %.2f mV from %.2f mV at its own conditions at %s" \
-                    $value $reference $corner]
-            }
-            if {[llength $shown]} {
-                dict set result texts $scheme [format "refused, %s; shown at %s: %s; %s" [dict get $row refusal] \
-                    $condition [join $shown {, }] $beside]
-            } else {
-                dict set result texts $scheme [format "refused, %s; not shown at %s: band %.2f mV at %s, no collapse, no tail node under 4 Ut; %s" \
-                    [dict get $row refusal] $condition [dict get $worst band_mv] [dict get $worst corner] $beside]
-                dict lappend result reasons "$scheme was refused ([dict get $row refusal]) but at $condition the circuit shows no such refusal"
-            }
-        } elseif {![dict get $row meets]} {
-            # Refused on range: the circuit must miss the target somewhere
-            set corners [by_corner $study $scheme]
-            set missed [misses $corners $target]
-            set worst [least_band $corners]
-            if {[llength $missed]} {
-                dict set result texts $scheme [format "refused on range, misses at %s: band %.2f mV at %s" \
-                    [join $missed {, }] [dict get $worst band_mv] [dict get $worst corner]]
-            } else {
-                dict set result texts $scheme [format "refused on range, but meets at every corner: band %.2f mV at %s" \
-                    [dict get $worst band_mv] [dict get $worst corner]]
-                dict lappend result reasons "$scheme was refused on range but meets +/-$target mV at every corner"
-            }
+        if {![dict exists $held $scheme]} {
+            dict set result texts $scheme "refused, $refusal; no run holds it"
+            dict lappend result reasons "$scheme was refused ($refusal) and no run holds that refusal"
+            continue
+        }
+        set condition [dict get $held $scheme]
+        set corners [by_corner $bias $scheme $condition]
+        set low [starved $corners]
+        set missed [misses $corners $target]
+        set fallen [collapsed $corners $own_corners]
+        set worst [least_band $corners]
+        set shown [list]
+        if {[llength $low]} {
+            # Name every starved corner and the figures of the lowest
+            set lowest [lindex [lsort -real -index 1 $low] 0]
+            lassign $lowest corner value floor
+            lappend shown [format "tail node under 4 Ut at %s, least %.1f mV (4 Ut is %.1f mV) at %s" \
+                [join [lmap item $low {lindex $item 0}] {, }] $value $floor $corner]
+        }
+        if {[llength $missed]} {
+            lappend shown [format "band %.2f mV at %s misses the target" [dict get $worst band_mv] [dict get $worst corner]]
+        }
+        if {[llength $fallen]} {
+            lassign [lindex $fallen 0] corner value reference
+            lappend shown [format "band collapsed to %.2f mV from %.2f mV at its own conditions at %s" \
+                $value $reference $corner]
+        }
+        if {[llength $shown]} {
+            dict set result texts $scheme [format "refused, %s; shown at %s: %s; %s" $refusal $condition [join $shown {, }] $beside]
         } else {
-            dict set result texts $scheme [format "meets, larger (%.0f um2), not judged; %s" [dict get $row area] $beside]
+            dict set result texts $scheme [format "refused, %s; not shown at %s: band %.2f mV at %s, no collapse, no tail node under 4 Ut; %s" \
+                $refusal $condition [dict get $worst band_mv] [dict get $worst corner] $beside]
+            dict lappend result reasons "$scheme was refused ($refusal) but at $condition the circuit shows no such refusal"
         }
     }
     dict set result verdict [expr {[llength [dict get $result reasons]] ? "fail" : "pass"}]
     return $result
 }
 
-# Judge every target with and without the control voltage
+# Measure every offered cell of both variants, once a distinct cell
 #
 # options hold mmgr, ib, vdd_low, units, fits and cell, as the topology
-# command takes them. The result holds one line a variant and target.
-proc ::amiflatgm::topocheck::check {study bias options} {
-    variable targets
+# command takes them, and given the same as its command line. The result
+# holds one entry a variant: its candidates, its refused schemes and its
+# measured cells by scheme.
+proc ::amiflatgm::topocheck::measure {options given points cache kit jobs} {
     variable control
-    set lines {}
+    set result [dict create]
     foreach variant {plain vcm} {
         set vcm [expr {$variant eq "vcm" ? $control : ""}]
-        foreach target $targets {
-            set judged [::amiflatgm::topology::judge [dict merge $options [dict create target [expr {$target / 1e3}] vcm $vcm]]]
-            lappend lines [dict merge [judge $judged $study $bias $target] [dict create variant $variant target $target]]
-        }
-    }
-    return $lines
-}
-
-# Targets that fail in any variant, each with its reasons
-proc ::amiflatgm::topocheck::failing {lines} {
-    set result [dict create]
-    foreach line $lines {
-        if {[dict get $line verdict] ne "pass"} {
-            foreach reason [dict get $line reasons] {
-                dict lappend result [dict get $line target] "[variant_text [dict get $line variant]]: $reason"
+        set judged [::amiflatgm::topology::judge [dict merge $options [dict create target 0.04 vcm $vcm]]]
+        set refused [dict create]
+        dict for {scheme row} [dict get $judged schemes] {
+            if {[dict get $row refusal] ne ""} {
+                dict set refused $scheme [dict get $row refusal]
             }
         }
+        set candidates [::amiflatgm::cli::candidates $judged $given $points]
+        set cells [dict create]
+        foreach candidate $candidates {
+            set measured [::amiflatgm::verify::measure $candidate $cache $kit $jobs topology-check]
+            set scheme [dict get $candidate scheme]
+            dict set cells $scheme [dict merge [dict filter $candidate key area units claim] \
+                [dict create worst [dict get $measured worst] bands [dict get $measured bands] cached [dict get $measured cached]]]
+            puts [format "topology-check: %s cell %s, worst band %.1f mV at %s, model claim %.2f mV at %s" $variant $scheme \
+                [dict get $measured worst band_mv] [dict get $measured worst corner] \
+                [dict get $candidate claim band_mv] [dict get $candidate claim corner]]
+        }
+        dict set result $variant [dict create candidates $candidates refused $refused cells $cells]
     }
     return $result
+}
+
+# Judge the tool's verified pick at every target with and without the control voltage
+#
+# The picks come from the cache of measure, so nothing runs again, and
+# their progress goes to the channel given.
+proc ::amiflatgm::topocheck::check {measured study bias cache kit channel} {
+    variable targets
+    set lines {}
+    set saved $::amiflatgm::fit::output
+    set ::amiflatgm::fit::output $channel
+    try {
+        foreach variant {plain vcm} {
+            set entry [dict get $measured $variant]
+            foreach target $targets {
+                set outcome [::amiflatgm::verify::pick [dict get $entry candidates] $target $cache $kit 1 "topology-check $variant"]
+                set pick [dict get $outcome pick]
+                foreach tried [dict get $outcome tried] {
+                    if {[dict exists $tried measured] && ![dict get $tried measured cached]} {
+                        return -code error "the pick at +/-$target mV ran [dict get $tried scheme] again"
+                    }
+                }
+                set pick [expr {$pick eq "" ? "" : [dict get $pick scheme]}]
+                set line [judge [dict get $entry cells] [dict get $entry refused] $study $bias $pick $target]
+                lappend lines [dict merge $line [dict create variant $variant target $target]]
+            }
+        }
+    } finally {
+        set ::amiflatgm::fit::output $saved
+    }
+    return $lines
 }
 
 proc ::amiflatgm::topocheck::variant_text {variant} {
@@ -435,8 +497,8 @@ proc ::amiflatgm::topocheck::format_table {lines command {commit ""}} {
         set worst [dict get $line worst]
         set row [list [dict get $line variant] [dict get $line target] [dict get $line pick] \
             [text [dict get $line area] %.1f ""] \
-            [text [expr {$worst eq "" ? "" : [dict get $worst band_mv]}] %.2f ""] \
-            [expr {$worst eq "" ? "" : [dict get $worst corner]}] [dict get $line pick_meets] [dict get $line verdict]]
+            [text [expr {$worst eq "" ? "" : [dict get $worst band_mv]}] %.1f ""] \
+            [expr {$worst eq "" ? "" : [dict get $worst corner]}] [dict get $line least] [dict get $line verdict]]
         foreach scheme [::amiflatgm::schemes::names] {
             lappend row [expr {[dict exists $line texts $scheme] ? [dict get $line texts $scheme] : ""}]
         }
@@ -447,63 +509,130 @@ proc ::amiflatgm::topocheck::format_table {lines command {commit ""}} {
 
 proc ::amiflatgm::topocheck::read_table {path} {
     variable columns
-    set words [lsearch -all -inline -not -regexp $columns {^(target_mv|area_um2|worst_mv|pick_meets)$}]
-    set rows [::amiflatgm::fit::read_generated $path "topology check table" [lrange $columns 0 end] $words {area_um2 worst_mv}]
+    set words [lsearch -all -inline -not -regexp $columns {^(target_mv|area_um2|band_mv)$}]
+    set rows [::amiflatgm::fit::read_generated $path "topology check table" $columns $words {area_um2 band_mv}]
     if {![llength $rows]} {
         return -code error "topology check table $path holds no row"
     }
     return $rows
 }
 
+# Error in percent of a cell's model claim against its measured band
+proc ::amiflatgm::topocheck::claim_error {cell} {
+    set band [dict get $cell worst band_mv]
+    expr {100.0 * ([dict get $cell claim band_mv] - $band) / $band}
+}
+
+# Table of the measured cells, one line a variant and cell
+proc ::amiflatgm::topocheck::format_cells {measured command {commit ""}} {
+    variable cell_columns
+    set made [expr {$commit eq "" ? "" : " on commit $commit"}]
+    set out [list "# generated by $command$made, do not edit" [join [concat variant $cell_columns] \t]]
+    dict for {variant entry} $measured {
+        dict for {scheme cell} [dict get $entry cells] {
+            set worst [dict get $cell worst]
+            lappend out [join [list $variant $scheme [format %.1f [dict get $cell area]] [dict get $cell units] \
+                [format %.2f [dict get $cell claim band_mv]] [dict get $cell claim corner] \
+                [format %.1f [dict get $worst band_mv]] [dict get $worst corner] [dict get $worst bound] \
+                [format %.1f [claim_error $cell]] [dict get $cell cached]] \t]
+        }
+    }
+    return "[join $out \n]\n"
+}
+
+# Runs of equal pick and verdict, as {variant first last line}
+proc ::amiflatgm::topocheck::spans {lines} {
+    set result {}
+    set open ""
+    foreach line $lines {
+        set signature [list [dict get $line variant] [dict get $line pick] [dict get $line verdict] [dict get $line reasons]]
+        if {$open ne "" && [lindex $open 0] eq $signature} {
+            lset open 2 [dict get $line target]
+            continue
+        }
+        if {$open ne ""} {
+            lappend result [lrange $open 1 end]
+        }
+        set open [list $signature [dict get $line target] [dict get $line target] $line]
+    }
+    if {$open ne ""} {
+        lappend result [lrange $open 1 end]
+    }
+    return $result
+}
+
 # Report of the check in Markdown
 #
-# The facts hold command, commit, dirty, runs, jobs, seconds, table,
-# bias_table and study_commit.
-proc ::amiflatgm::topocheck::format_report {lines bias facts} {
+# The facts hold command, commit, dirty, runs, cell_runs, jobs, seconds,
+# table, cells_table, bias_table and study_commit.
+proc ::amiflatgm::topocheck::format_report {lines measured bias facts} {
     variable targets
     variable control
     set state [expr {[dict get $facts dirty] ? "with uncommitted changes in the tree" : "with a clean tree"}]
+    set guard [expr {100 * $::amiflatgm::verify::guard}]
+    set corners [dict size $::amiflatgm::verify::corners]
     set out [list "<!-- generated by [dict get $facts command], do not edit -->" "# Topology check" "" \
-        "This report holds each choice of \`amiflatgm topology\` against the scheme cells on transistors. At each one-sided target of [join $targets {, }] mV (MMGR 0.9, the other options at their defaults), once without \`--vcm\` and once with \`--vcm $control\`, so that the single diffusor is offered, it takes the tool's pick and judges it with the specification's band definition: the input on the worse side up to which Gm stays within 10 % of Gm0. The measured bands are the scheme study's (\`doc/schemes.tsv\`, [dict get $facts study_commit]), each cell at its own conditions at the five corners of the specification." \
+        "This report holds each pick of \`amiflatgm topology\` against the cells on transistors. At every one-sided target from [lindex $targets 0] to [lindex $targets end] mV in 0.5 mV steps (MMGR 0.9, the other options at their defaults), once without \`--vcm\` and once with \`--vcm $control\`, so that the single diffusor is offered, it takes the tool's verified pick. The tool sizes the scheme cell of every scheme it offers, orders them by area, and measures each on its schematic with the ratio sweep's dc bench at the $corners corners of the specification and the crossings. The pick is the first whose least band clears the target by $guard %." \
         "" \
-        "The pick must meet its target at all five corners. Each scheme that the tool refused is held to the reason it was refused. A scheme refused on range must miss the target at some corner. A scheme refused for its bias must show that refusal on transistors at the pick's conditions, with the inputs at vdd/2 and no control voltage: diode degeneration runs at vdd/2 instead of its raised common mode, and the single diffusor with its gate on vdd, the one voltage a block without a control input has to turn its diffusor on. It shows its refusal at some corner with a tail node under 4 Ut, a band that misses the target, or a band that collapses to under half of its band at its own conditions at the same corner. Its figures at its own conditions are given beside and judge nothing. A scheme that meets the target but is larger than the pick is not judged." \
+        "The check measures every offered cell, not only those that the tool tried, and the pick must then be the least-area cell whose measured band clears the target with the guard, or none when no cell does. A cell that the model screened out is held to the same rule, so a screen that drops a cell which would have cleared fails the target. Each scheme refused for its bias must show that refusal on transistors at the pick's conditions, with the inputs at vdd/2 and no control voltage: diode degeneration runs at vdd/2 instead of its raised common mode, and the single diffusor with its gate on vdd, the one voltage a block without a control input has to turn its diffusor on. It shows its refusal at some corner of the specification with a tail node under 4 Ut, a band that misses the target, or a band that collapses to under half of its band at its own conditions (the scheme study's, \`doc/schemes.tsv\`, [dict get $facts study_commit])." \
         "" \
-        "Every area is the scheme cell's estimate from the row and overhead model of the committed cell, whose layout confirmed it (1549.5 um2 estimated against the 1555.5 um2 that sign-off measures on its GDS). Symmetric diffusors are that cell; none of the other five scheme cells has a layout, and each of their areas says so." \
+        "Every area is the scheme cell's estimate from the row and overhead model of the committed cell, whose layout confirmed it (1549.5 um2 estimated against the 1555.5 um2 that sign-off measures on its GDS). Symmetric diffusors are that cell. None of the other five scheme cells has a layout." \
         "" \
-        "The [dict get $facts runs] runs at the pick's conditions were made with \`[dict get $facts command]\` on commit [dict get $facts commit] $state, [dict get $facts jobs] at once, in [format %.0f [dict get $facts seconds]] s, with the ratio sweep's dc bench over +/-250 mV in 0.1 mV steps. Their figures are in \`[dict get $facts bias_table]\`, and the lines below in \`[dict get $facts table]\`."]
+        "The check ran as \`[dict get $facts command]\` on commit [dict get $facts commit] $state, [dict get $facts jobs] runs at once, in [format %.0f [dict get $facts seconds]] s: [dict get $facts cell_runs] runs of the offered cells, each distinct cell once, and [dict get $facts runs] runs at the pick's conditions. The cells are in \`[dict get $facts cells_table]\`, the runs at the pick's conditions in \`[dict get $facts bias_table]\` and every target in \`[dict get $facts table]\`." \
+        "" "## The cells and the model's claims" "" \
+        "The model claim is the tool's supply-aware band at its corner of least band over the same $corners corners. It orders nothing and decides nothing. It only screens out a cell whose claim lies more than [format %g [expr {100 * $::amiflatgm::verify::screen}]] % under the target. Each error is (claim - measured) / measured." "" \
+        "| Variant | Cell | Area (um2) | Claim (mV) | Claim corner | Measured band (mV) | Measured corner | Error (%) |" \
+        "|---|---|---|---|---|---|---|---|"]
+    dict for {variant entry} $measured {
+        foreach scheme [by_area [dict get $entry cells]] {
+            set cell [dict get $entry cells $scheme]
+            set worst [dict get $cell worst]
+            lappend out [format "| %s | %s | %.1f | %.2f | %s | %s%.1f | %s | %+.1f |" [variant_text $variant] $scheme \
+                [dict get $cell area] [dict get $cell claim band_mv] [dict get $cell claim corner] \
+                [expr {[dict get $worst bound] ? ">= " : ""}] [dict get $worst band_mv] [dict get $worst corner] [claim_error $cell]]
+        }
+    }
     foreach variant {plain vcm} {
         lappend out "" "## [string totitle [variant_text $variant] 0 0]" "" \
-            "| Target (mV) | Pick | Area (um2) | Worst band (mV) | Corner | Verdict | Refused schemes and what the circuit showed |" \
-            "|---|---|---|---|---|---|---|"
-        foreach line $lines {
+            "| Targets (mV) | Pick | Area (um2) | Measured band (mV) | Corner | Verdict |" \
+            "|---|---|---|---|---|---|"
+        foreach span [spans $lines] {
+            lassign $span first last line
             if {[dict get $line variant] ne $variant} {
                 continue
             }
             set worst [dict get $line worst]
-            set notes {}
-            foreach scheme [::amiflatgm::schemes::names] {
-                if {[dict exists $line texts $scheme] && [string match refused* [dict get $line texts $scheme]]} {
-                    lappend notes "$scheme: [dict get $line texts $scheme]"
-                }
-            }
-            lappend out [format "| %s | %s | %s | %s | %s | %s | %s |" [dict get $line target] [dict get $line pick] \
+            lappend out [format "| %s | %s | %s | %s | %s | %s |" \
+                [expr {$first eq $last ? $first : "$first to $last"}] \
+                [expr {[dict get $line pick] eq "" ? "none, the tool exits 1" : [dict get $line pick]}] \
                 [area_text [dict get $line pick] [dict get $line area]] \
-                [text [expr {$worst eq "" ? "" : [dict get $worst band_mv]}] %.2f -] \
+                [text [expr {$worst eq "" ? "" : [dict get $worst band_mv]}] %.1f -] \
                 [expr {$worst eq "" ? "-" : [dict get $worst corner]}] \
-                [expr {[dict get $line verdict] eq "pass" ? "pass" : "**fail**: [join [dict get $line reasons] {; }]"}] \
-                [join $notes {<br>}]]
+                [expr {[dict get $line verdict] eq "pass" ? "pass" : "**fail**: [join [dict get $line reasons] {; }]"}]]
+        }
+        lappend out "" "Schemes refused for their bias, as the circuit showed them at the last target:" ""
+        set last ""
+        foreach line $lines {
+            if {[dict get $line variant] eq $variant} {
+                set last $line
+            }
+        }
+        foreach scheme [::amiflatgm::schemes::names] {
+            if {[dict exists $last texts $scheme] && [string match refused* [dict get $last texts $scheme]]} {
+                lappend out "- $scheme: [dict get $last texts $scheme]"
+            }
         }
     }
     lappend out "" "## The single diffusor with its gate off the input common mode" "" \
-        "The paper warns that the single diffusor's range falls as its gate leaves the input common mode. The runs move the gate by 25 and 50 mV either way at every corner. The tool's band is its supply-aware model at an effective ratio exp(kappa dV / Ut) times the cell's, since the diffusor then conducts that much more or less strongly. Each error is (tool - measured) / measured." "" \
+        "The paper warns that the single diffusor's range falls as its gate leaves the input common mode. The runs move the gate by 25 and 50 mV either way at every corner of the specification. The tool's band is its supply-aware model at an effective ratio exp(kappa dV / Ut) times the cell's, since the diffusor then conducts that much more or less strongly. Each error is (tool - measured) / measured." "" \
         "| Gate offset (mV) | Corner | Measured band (mV) | Tool (mV) | Error (%) | Tail node (mV) | Gm0 (nS) |" "|---|---|---|---|---|---|---|"
     foreach row $bias {
         if {[dict get $row scheme] ne "single_diffusor" || ![string match gate_* [dict get $row condition]]} {
             continue
         }
-        set measured [format %.2f [dict get $row band_mv]]
+        set measured_band [format %.2f [dict get $row band_mv]]
         if {[dict get $row band_bound]} {
-            set measured ">= $measured"
+            set measured_band ">= $measured_band"
         }
         set tool [dict get $row tool_band_mv]
         set offset [offset single_diffusor [dict get $row condition]]
@@ -512,7 +641,7 @@ proc ::amiflatgm::topocheck::format_report {lines bias facts} {
             set error [expr {100.0 * ($tool - [dict get $row band_mv]) / [dict get $row band_mv]}]
         }
         lappend out [format "| %s | %s | %s | %s | %s | %.1f | %.2f |" \
-            [text [expr {$offset eq "" ? "" : 1e3 * $offset}] %+g "on vdd"] [dict get $row corner] $measured \
+            [text [expr {$offset eq "" ? "" : 1e3 * $offset}] %+g "on vdd"] [dict get $row corner] $measured_band \
             [text $tool %.2f -] [text $error %+.1f -] [dict get $row tail_node_mv] [dict get $row gm0_ns]]
     }
     return "[join $out \n]\n"
