@@ -230,7 +230,7 @@ test topocheck-pending-1 {every target that fails in the committed check stands 
     set failing [lsort -unique [lmap line $lines {expr {[dict get $line verdict] eq "pass" ? [continue] : [dict get $line target_mv]}}]]
     set rows [lsort -unique [::amiflatgm::topocheck::pending_rows [file join signoff pending]]]
     list [llength $lines] [expr {$failing eq $rows}]
-} -result {20 1}
+} -result {362 1}
 
 file delete -force $run_folder
 cleanupTests

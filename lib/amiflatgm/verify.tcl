@@ -253,6 +253,11 @@ proc ::amiflatgm::verify::read_bands {path} {
         if {[dict get $row bound] ni {0 1}} {
             return -code error "garbled band table $path: bound \"[dict get $row bound]\" at [dict get $row corner]"
         }
+        foreach column {gm0_ns band_mv peak_pct} {
+            if {![::amiflatgm::fit::is_number [dict get $row $column]]} {
+                return -code error "garbled band table $path: $column \"[dict get $row $column]\" at [dict get $row corner]"
+            }
+        }
         dict set result [dict get $row corner] [dict remove $row corner process vdd_v temp_c]
     }
     return $result
