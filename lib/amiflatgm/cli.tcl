@@ -37,24 +37,31 @@ namespace eval ::amiflatgm::cli {
       build/fit/point.tsv).}
     dict set entries size {size ?--target MV? ?--mmgr M? ?--ib A? ?--vdd-low V? ?--vdd-high V?
       ?--gain DB? ?--offset MV? ?--units N? ?--fits FILE? ?--early FILE?
-      ?--kit NAME? ?--scheme NAME ?--cell FILE? ?--bench FILE?? ?--out DIR?
+      ?--kit NAME? ?--jobs N? ?--folder DIR? ?--model-only?
+      ?--scheme NAME ?--cell FILE? ?--bench FILE?? ?--out DIR?
       sizes the symmetric-diffusor cell symdiff_ota. The target is one-sided
-      (40 means +/-40 mV, the default) and is held against half the linear
-      range at MMGR (default 0.9) at the fitted corner of least range. Ib
-      defaults to 20e-9 A and the supply to 1.62 to 1.98 V. The unit and load
-      are the least area that keeps the gain estimate 3 dB over --gain
-      (default 40 dB) and the offset estimate under half of --offset (the
-      specification's sigma, default 5 mV). --units (default 16) bounds the
-      units of the ratio p:q. The fits default to benches/fit/fits.tsv and
-      the output conductances to benches/fit/early.tsv. With --out the
-      symbol, schematic, netlist and parameter file are written to DIR.
+      (40 means +/-40 mV, the default) and is held against the corrected
+      model's band range at MMGR (default 0.9), least over the kit's
+      operating points. Ib defaults to 20e-9 A and the supply to 1.62 to
+      1.98 V. The unit and load are the least area that keeps the gain
+      estimate 3 dB over --gain (default 40 dB) and the offset estimate
+      under half of --offset (the specification's sigma, default 5 mV).
+      --units (default 16) bounds the units of the ratio p:q. The fits
+      default to benches/fit/fits.tsv and the output conductances to
+      benches/fit/early.tsv. The cell is then verified on transistors with
+      benches/ratio_sweep/dcspan.spice at the five corners of the
+      specification and the ten crossings, at most N runs at once (default
+      1), cached under DIR (default build/verify), and its least band must
+      clear the target by 2 %. --model-only skips the verification and
+      marks every line as an unverified estimate. With --out the symbol,
+      schematic, netlist and parameter file are written to DIR.
       With --scheme it sizes instead a cell of that scheme, named after it,
       at its flat ratio in whole units, from the unit, tails and load of the
       committed cell (--cell, default cells/symdiff_ota/symdiff_ota.params),
-      and takes no --target. It names the input common mode that keeps the
-      tails 4 Ut above vss, says which rule of inversion, gain, offset and
-      saturation it cannot keep and by how much, and with --bench writes the
-      cell's bias bench to FILE.}
+      and takes no --target and no verification. It names the input common
+      mode that keeps the tails 4 Ut above vss, says which rule of
+      inversion, gain, offset and saturation it cannot keep and by how
+      much, and with --bench writes the cell's bias bench to FILE.}
     dict set entries filter {filter ?--cell FILE? ?--cutoff HZ? ?--q Q? ?--max-units N? ?--kit NAME? ?--out DIR?
       sizes the second-order gm-C low-pass gmc_lowpass from the cell's parameter
       file (default cells/symdiff_ota/symdiff_ota.params): C1 and C2 for the
@@ -66,18 +73,28 @@ namespace eval ::amiflatgm::cli {
       absolute temperature. With --out the netlist, symbol, schematic and
       parameter file are written to DIR.}
     dict set entries topology {topology --target MV ?--mmgr M? ?--ib A? ?--vdd-low V? ?--vcm V? ?--units N?
-      ?--fits FILE? ?--format table|tsv?
-      judges every scheme at its whole-unit ratio against a one-sided target
-      at MMGR (default 0.9) and the fitted corner of least range, takes its
-      area from its scheme cell's rows with the committed cell's unit, tail
-      and load, and names the least-area scheme that meets the target. The
-      single diffusor is offered only with --vcm, its common-mode control
-      voltage, and no scheme is offered whose tails lose their headroom with
-      the inputs at half of --vdd-low (default 1.62 V) at the slow and cold
-      fit. --format tsv prints a tab-separated header line (scheme, p, q,
-      range_mv, meets, units, area_um2, offered, refusal, choice) and one
-      line a scheme, for scripts; p and q are empty for a scheme without a
-      ratio, and choice is yes on the scheme named.}
+      ?--fits FILE? ?--jobs N? ?--folder DIR? ?--model-only? ?--format table|tsv?
+      picks the least-area scheme whose cell reaches a one-sided target on
+      transistors. Each scheme is drawn at its whole-unit ratio as its
+      scheme cell, with the committed cell's unit, tail and load and its
+      area from their rows. The single diffusor is offered only with --vcm,
+      its common-mode control voltage, and no scheme is offered whose tails
+      lose their headroom with the inputs at half of --vdd-low (default
+      1.62 V) at the slow and cold fit. The model claim of each offered
+      cell is its supply-aware band over the five corners of the
+      specification and the ten crossings. The cells are tried in order of
+      area, a cell whose claim lies more than 15 % under the target is
+      skipped, and each other is measured as size measures its cell (at
+      most N runs at once, cached under DIR, default build/verify). The
+      pick is the first whose least band clears the target by 2 %.
+      --model-only picks on the claims alone and marks every line as an
+      unverified estimate. The closed form at MMGR (default 0.9) at the
+      fitted corner of least range is printed beside. --format tsv prints
+      a tab-separated header line (scheme, p, q, range_mv, meets, units,
+      area_um2, offered, refusal, claim_mv, claim_corner, band_mv,
+      band_corner, verdict, basis, choice) and one line a scheme on
+      stdout, for scripts, and the runs' progress on stderr; choice is yes
+      on the pick.}
     dict set entries help {help
       prints the usage of every command. Any command given --help or -h
       prints its own usage and runs nothing.}
