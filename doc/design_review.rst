@@ -2,7 +2,7 @@ Design review findings
 ======================
 
 This table carries the findings of the design review of the architecture
-(DR1 to DR23 and DR29 to DR31) and the findings made while the cell benches,
+(DR1 to DR24 and DR27 to DR31) and the findings made while the cell benches,
 the device fits, the sizing, the layout check, the corner crossings and the
 filter's binding rows, the scheme cells and the scheme study were built
 (P1 to P11). The two cases of the second
@@ -13,9 +13,8 @@ pass, medium where a check would mislead but a later check would still catch
 the fault, and low where only the plan is affected.
 
 A finding whose part is not built yet is listed in ``signoff/pending`` under
-``amiflatgm:review:ID``. DR24 to DR28, which concern the verified topology
-pick, the bias generator and the filter fed by it, stand there until those
-parts are built. Where a row gives sign-off figures of the cell,
+``amiflatgm:review:ID``. DR25 and DR26, which concern the bias generator
+and the filter fed by it, stand there until those parts are built. Where a row gives sign-off figures of the cell,
 they come from ``signoff run signoff/symdiff_ota.toml`` in the CI run of a
 fresh clone of commit 07f4932, after extraction, at the five corners of the
 specification, unless the row names another run. The CI run of commit
@@ -308,38 +307,36 @@ model changed.
        to offer those schemes and give up the bias rules.
      - medium
      - ``make topology-check`` (``amiflatgm topology-check``) holds each
-       refused scheme to the reason it was refused. A scheme refused on
-       range must miss the target at some corner of the scheme study. A
+       refused scheme to the reason it was refused. An offered scheme that
+       the pick passes over must fall short of the target with the guard on
+       its measured band at the fifteen corners (design review DR24). A
        scheme refused for its bias runs at the pick's conditions, the
        inputs at vdd/2 and no control voltage: diode degeneration at vdd/2
        instead of its raised common mode, the single diffusor with its gate
-       on vdd. It must show the refusal at some corner with a tail node
-       under 4 Ut, a band that misses the target, or a band under half of
-       its band at its own conditions, and those own figures are given
-       beside and judge nothing. Every area is the scheme cell's, from the
-       committed cell's row and overhead model, which the topology command
-       now takes as well.
-     - Tests ``topocheck-*`` (a pick a hundredth of a millivolt either
-       side of its target, a target met at four corners of five, the least
-       band in both orders, a refusal on range that the circuit does not
-       hold, a refusal for bias shown by a tail node, a collapse or a miss
-       and one that the circuit does not show, tables missing, garbled,
-       short of a corner or with a corner twice), ``topology-area-1`` and
-       ``topology-tsv-*``. ``make topology-check`` on commit c57b8c2:
-       without ``--vcm`` every pick of the ten targets meets it at all five
-       corners (basic_pair at 15 and 20 mV with 22.60 mV at ss_cold,
-       symmetric_diffusors from 25 to 45 mV with 45.50 mV, three_pairs from
-       50 to 60 mV with 72.00 mV at ff_cold). With ``--vcm 0.9`` the single
-       diffusor is picked from 50 mV and reaches only 53.10 mV at ss_cold,
-       so 55 and 60 mV fail and stand as ``amiflatgm:topology:55`` and
-       ``:60``. Every refusal held: diode degeneration at vdd/2 has its tail
-       node under 4 Ut at all five corners (0.23 mV at ss_cold), and the
-       single diffusor with its gate on vdd falls to 21.2 to 30.4 mV, under
-       half of its own band at every corner. With the gate 25 and 50 mV
-       over the common mode its band falls to 37.3 and 29.5 mV at ss_cold,
-       within 6 % of the tool; 25 and 50 mV under it, its Gm0 falls from
-       104.7 to 61.2 and 32.2 nS at ss_cold while its band widens, and the
-       tool reads 33 to 61 % low there.
+       on vdd. It must show the refusal at some corner of the
+       specification with a tail node under 4 Ut, a band that misses the
+       target, or a band under half of its band at its own conditions in
+       the scheme study, and those own figures are given beside and judge
+       nothing. Every area is the scheme cell's, from the committed cell's
+       row and overhead model, which the topology command takes as well.
+     - Tests ``topocheck-*`` (a pick just either side of the guard, a pick
+       that passes over a smaller cell which clears, no pick with and
+       without a cell that clears, the least band in both orders, the
+       order of area, a refusal for bias shown by a tail node, a collapse
+       or a miss and one that the circuit does not show, tables missing,
+       garbled, short of a corner or with a corner twice) and
+       ``topology-tsv-*``. ``make topology-check`` on commit f8119bf: every
+       refusal held at all 362 targets. Diode degeneration at vdd/2 has
+       its tail node under 4 Ut at all five corners (0.2 mV at ss_cold),
+       and the single diffusor with its gate on vdd falls to 21.2 to
+       30.4 mV, under half of its own band at every corner. With the gate
+       25 and 50 mV over the common mode its band falls to 37.3 and
+       29.5 mV at ss_cold, within 6 % of the tool; 25 and 50 mV under it,
+       its Gm0 falls from 104.7 to 61.2 and 32.2 nS at ss_cold while its
+       band widens, and the tool reads 33 to 61 % low there. The check of
+       commit c57b8c2, before the pick was verified, had failed 55 and
+       60 mV with ``--vcm 0.9``, where the single diffusor reached only
+       53.10 mV at ss_cold.
    * - DR21
      - The trim search could silently run at the corner's own temperature:
        in ngspice 45 a ``reset`` reloads the deck with the corner's
@@ -398,6 +395,64 @@ model changed.
        views, the sizing of every scheme, the scheme study, the topology
        check, the trim on the schematic and the trim in the layout.
      - None. This is a finding of planning, so no test or run covers it.
+   * - DR24
+     - The topology pick missed between the check's targets. The command
+       judged each scheme by its closed form at the fitted corner of least
+       range: 49.4 mV for symmetric diffusors and 48.2 mV for two pairs,
+       where the cells reach 45.5 and 46.4 mV at ss_cold. At a one-sided
+       target of 46 to 49 mV the pick was symmetric diffusors, which
+       misses on transistors. The check tried targets every 5 mV only, so
+       it passed.
+     - high
+     - ``amiflatgm topology`` and ``amiflatgm size --target`` verify their
+       pick on transistors by default: the ratio sweep's dc bench on each
+       candidate's schematic at the fifteen corners, in order of area,
+       the first whose least band clears the target by 2 % taken. The
+       topology check judges the verified pick at every target from 10 to
+       100 mV in 0.5 mV steps, with and without ``--vcm 0.9``.
+     - Test ``review-DR24-1`` (stand-in cells of 44.9, 46.4 and 70.0 mV:
+       46 mV picks three pairs, 44 mV symmetric diffusors). ``make
+       topology-check`` on commit f8119bf, whose verified picks passed at
+       all 362 targets: symmetric diffusors up to 44 mV, two pairs at 44.5
+       and 45 mV (the single diffusor up to 52 mV with ``--vcm 0.9``), three
+       pairs from 45.5 (52.5) to 70 mV, and none from 70.5 mV.
+   * - DR27
+     - A derating by scheme cannot make an unmeasured cell's claim safe.
+       The model's error depends on the drawn cell: symmetric diffusors at
+       2:6 reach 63.0 mV at ss_cold where the model reads 64.2 mV (the
+       design review's own runs), so a claim derated by the 2:4 cell's
+       ratio of 1.009 is 63.6 mV, above the cell.
+     - high
+     - The model claim only screens the candidates, and a measured band
+       decides every pick. Each measured cell is cached by its netlist
+       without comments, the bench and the kit, so no cell runs twice in
+       one call or in the topology check. ``--model-only`` marks every
+       line it prints as an unverified estimate.
+     - Tests ``review-DR27-1`` (a cell whose claim clears but whose band
+       does not is never picked), ``verify-cache-1`` and ``-2`` (a cell
+       and a netlist that differs in a comment come from the cache, a
+       changed device line runs again), ``verify-pick-3`` (the screen
+       just either side of 15 %) and ``sizing-topology_choice-2``
+       (``--model-only``). The topology check's table of claims against
+       measured bands, in ``doc/topology.md``.
+   * - DR28
+     - A claim verified at the five corners on the schematic leaves no
+       margin for the crossings or extraction. 2:4 reaches 45.5 mV at
+       ss_cold on the schematic, but after extraction 44.5 mV at the sf,
+       -20 C, 1.62 V crossing, in the design review's own runs. A target
+       of 45.5 mV would be met by the claim and missed by the block.
+     - high
+     - The claim and the verification take the least band over the five
+       corners and the ten crossings, each at its own supply, and the band
+       must clear the target by 2 %, a guard for extraction and for the
+       sign-off bench's 0.5 mV step.
+     - Tests ``review-DR28-1`` (a stand-in cell short only at sf_cold_low
+       is not picked, and all fifteen decks run at their own process,
+       temperature and supply), ``verify-guard-1`` and ``-2`` (the guard
+       just either side) and ``verify-claim-1`` (the claim against a hand
+       calculation at its corner). The committed cell verifies at 44.9 mV
+       at sf_cold_low on the schematic (``verified_band`` of its parameter
+       file, from ``make cell`` on the tree of commit f8119bf), against 40.8 mV for its target of 40 mV.
    * - DR29
      - Two new steps of the plan were far over three hours of work. The
        wide-range cell held its views, benches, a new post script, layout,

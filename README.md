@@ -13,7 +13,7 @@ Run both commands from the top of the repository.
 | `make` | draws the cell and filter layouts, netlists the testbenches and runs sign-off on the cell and on the filter |
 | `make test` | runs the tests, rebuilds the fits, the operating points, the output conductances, the views of the cell and the filter, the layout and the bench decks from source, runs sign-off on the cell and on the filter, and holds the filter's stretch misses against `signoff/pending` |
 
-Other targets are `make test-equations` (runs only the scheme equation tests), `make time-schemes` (times the scheme table), `make layout` (writes `build/gds/symdiff_ota.gds` and then `build/gds/gmc_lowpass.gds`), `make lef` (writes the LEF abstract of each block to `build/lef/`), `make release` (cuts a release, see Releases), `make check-layout` (checks its guard rings, matched pairs and dummies), `make gm-plot` (sweeps Gm against the differential input at every corner and draws the datasheet's plot, outside CI), `make fits` (fits the devices into `build/fit/fits.tsv`, `JOBS` runs at once, 2 by default), `make fit-table` (copies that table over the committed one), `make point` (measures the operating point of the input-side nfet into `build/fit/point.tsv`), `make point-table` (copies that table over the committed one), `make early` (measures the output conductances into `build/fit/early.tsv`), `make early-table` (copies that table over the committed one), `make views` (sizes the cell into `build/views/symdiff_ota/`), `make cell` (copies those views over `cells/symdiff_ota/`), `make scheme-views` and `make scheme-cells` (the same for the six scheme cells, see Scheme cells), `make filter-views` (sizes the filter into `build/views/gmc_lowpass/`), `make filter-cell` (copies those views over `cells/gmc_lowpass/`), `make filter-plots` (draws the filter's Bode plots from its last sign-off run, untrimmed and trimmed, and a picture of its layout), `make ratio-sweep` (measures the 10 % band range at eight diffusor ratios against the tool, outside CI), `make ratio-sweep-deck` (netlists its testbench over the committed deck), `make schemes` (measures the scheme cells, see Scheme study), `make topology-check` (holds the topology choice against the scheme cells, see Topology check), `make crossings` (runs every bench of both blocks at the corner crossings and writes `doc/crossings.md`, `JOBS` runs at once, outside CI), `make benches` (netlists the xschem testbenches into `build/benches/`), `make decks` (copies those decks over the committed ones after you edit a testbench or the cell) and `make clean`.
+Other targets are `make test-equations` (runs only the scheme equation tests), `make time-schemes` (times the scheme table), `make layout` (writes `build/gds/symdiff_ota.gds` and then `build/gds/gmc_lowpass.gds`), `make lef` (writes the LEF abstract of each block to `build/lef/`), `make release` (cuts a release, see Releases), `make check-layout` (checks its guard rings, matched pairs and dummies), `make gm-plot` (sweeps Gm against the differential input at every corner and draws the datasheet's plot, outside CI), `make fits` (fits the devices into `build/fit/fits.tsv`, `JOBS` runs at once, 2 by default), `make fit-table` (copies that table over the committed one), `make point` (measures the operating point of the input-side nfet into `build/fit/point.tsv`), `make point-table` (copies that table over the committed one), `make early` (measures the output conductances into `build/fit/early.tsv`), `make early-table` (copies that table over the committed one), `make views` (sizes the cell, verifies it on transistors and writes its views into `build/views/symdiff_ota/`, `JOBS` runs at once), `make cell` (copies those views over `cells/symdiff_ota/`), `make scheme-views` and `make scheme-cells` (the same for the six scheme cells, see Scheme cells), `make filter-views` (sizes the filter into `build/views/gmc_lowpass/`), `make filter-cell` (copies those views over `cells/gmc_lowpass/`), `make filter-plots` (draws the filter's Bode plots from its last sign-off run, untrimmed and trimmed, and a picture of its layout), `make ratio-sweep` (measures the 10 % band range at eight diffusor ratios against the tool, outside CI), `make ratio-sweep-deck` (netlists its testbench over the committed deck), `make schemes` (measures the scheme cells, see Scheme study), `make topology-check` (holds the topology choice against the scheme cells, see Topology check), `make crossings` (runs every bench of both blocks at the corner crossings and writes `doc/crossings.md`, `JOBS` runs at once, outside CI), `make benches` (netlists the xschem testbenches into `build/benches/`), `make decks` (copies those decks over the committed ones after you edit a testbench or the cell) and `make clean`.
 
 ## Tools
 
@@ -70,6 +70,8 @@ The flat ratio is found by bisection in L = ln m. The pair schemes are even in L
 
 The scheme of the cell is always symmetric diffusors. The tool takes the flat ratio from the paper's closed form and draws it as p:q whole units (diffusor to input) with p + q at most `--units` (16). p and q must both be even, because the layout splits each input and each diffusor over the two rows of a common-centroid array. The one-sided target is held against the band range of the corrected model (see Range model), the input up to which Gm stays within 1 - MMGR of its zero-input value, least over the 15 operating points of the kit. A target that the ratio cannot meet stops the tool with exit code 1 and the range it reaches. The closed form's range at MMGR, at the fitted corner whose Ut/kappa is least, is still printed and written to the parameter file. The rounding error is given as G''(0)/G(0), in x = kappa VDM / Ut, and as the change of the one-sided range against the flat ratio.
 
+The model's range is then checked on transistors. The tool writes the sized cell's netlist to a scratch folder and runs the ratio sweep's dc bench (`benches/ratio_sweep/dcspan.spice`, +/-250 mV in 0.1 mV steps) on it at the five corners of the specification and the ten crossings, each at its own supply with the inputs at vdd/2. The least band over those fifteen runs must clear the target by 2 %, a guard for extraction and for the sign-off bench's 0.5 mV step. A cell that falls short stops the tool with exit code 1 and its measured band. `--jobs N` (1 by default) sets how many runs go at once, each on one ngspice thread in its own folder under `--folder DIR` (`build/verify` by default). A cell is cached there by its netlist without comments, the bench and the kit, so it never runs twice. The parameter file gains the line `verified_band` with the least band rounded to the bench's 0.1 mV step, its corner, the number of corners, the guard and the model claim (see Choosing a topology), so that the views rebuild equal on another machine. `make views` passes `JOBS`. With `--model-only` the tool runs nothing, writes `verified_band none`, and ends every printed line with "(unverified estimate)".
+
 The unit and the load are then searched over widths of 0.5 to 8 um and the lengths of the output-conductance table. Every candidate must keep the rules below, and the one of least estimated area wins. The tails take the size of the shared bias reference (W = 1 um, L = 8 um), because `nbias` mirrors it one to one.
 
 | Rule | Bound |
@@ -93,6 +95,7 @@ The gain estimate is Gm0 / (gds_in 4m/(1 + 4m) + gds_load), with each gds taken 
 | closed-form range at MMGR 0.9 | +/-49.44 mV at ff and -20 C |
 | corrected band range at 10 % | +/-46.76 mV at sf and -20 C, effective ratio 0.549 |
 | tail node | 258.5 mV at 1.62 V, ss and -20 C (commit 96f21f9; the operating-point bench measured 258.4 mV at 1.62 V, the committed `benches/fit/point.tsv`, which the CI run of commit e731f2f rebuilt equal) |
+| verified band | 44.9 mV at sf, -20 C, 1.62 V, the least of the dc bench on the schematic over the fifteen corners, against 40.8 mV for the target with its guard (`make cell` on the tree of commit f8119bf) |
 | gain estimate | 44.79 dB |
 | offset estimate | 2.404 mV at fs and 85 C |
 | area estimate | 1549 um2 |
@@ -104,24 +107,43 @@ The offset rule sets the load and the unit's width, and the gain rule the unit's
 
 ## Choosing a topology
 
-`amiflatgm topology --target MV` judges every scheme against a one-sided target at MMGR (0.9 by default) at the fitted corner of least range. Each scheme is drawn at its whole-unit ratio, and three pairs with the plain pair's tail in whole tail units, as its scheme cell is (see Scheme cells). Its area is its scheme cell's, from the row and overhead model of the committed cell with that cell's unit, tail and load; the committed cell's layout confirmed that model (1549.5 um2 estimated, against the 1555.5 um2 that sign-off measures on its GDS). The single diffusor is offered only when you give its common-mode control voltage with `--vcm`, because its range collapses when the common mode leaves the diffusor's gate voltage. A scheme is not offered when its tail node, with the inputs at half of `--vdd-low` (1.62 V) and the slow and cold fit, lies less than 4 Ut above the rail. Among the schemes that meet the target and are offered, the least area wins, and equal areas go to the fewer units. When no scheme that can be offered meets the target, the command exits with code 1 and names the widest. `bin/amiflatgm topology --target 40` printed this table on commit 19cbf7c.
+`amiflatgm topology --target MV` picks the scheme of least area whose cell reaches a one-sided target on transistors. Each scheme is drawn at its whole-unit ratio, and three pairs with the plain pair's tail in whole tail units, as its scheme cell is (see Scheme cells). Its area is its scheme cell's, from the row and overhead model of the committed cell with that cell's unit, tail and load. The committed cell's layout confirmed that model (1549.5 um2 estimated, against the 1555.5 um2 that sign-off measures on its GDS). The single diffusor is offered only when you give its common-mode control voltage with `--vcm`, because its range collapses when the common mode leaves the diffusor's gate voltage. A scheme is not offered when its tail node, with the inputs at half of `--vdd-low` (1.62 V) and the slow and cold fit, lies less than 4 Ut above the rail.
 
-| Scheme | Ratio | Range (mV) | Meets | Units | Area (um2) | Offered |
-|---|---|---|---|---|---|---|
-| basic_pair | none | 21.35 | no | 4 | 1444 | yes |
-| diode_degeneration | none | 53.26 | yes | 8 | 1444 | no, tail node at -157 mV at 1.62 V, ss, -20 C |
-| single_diffusor | 2:8 | 98.87 | yes | 18 | 2050 | no, needs a common-mode control voltage |
-| symmetric_diffusors | 2:4 | 49.44 | yes | 12 | 1549 | yes |
-| two_pairs | 11:3 | 48.23 | yes | 28 | 2885 | yes |
-| three_pairs | 8:1 | 71.64 | yes | 20 | 7021 | yes |
+The model claim of each offered scheme is the supply-aware band of the range model at its corner of least band over the five corners of the specification and the ten crossings, each at the kit's operating point at its own supply (`benches/fit/point.tsv`). The closed form at MMGR (`--mmgr`, 0.9 by default) at the fitted corner of least range is printed beside it and decides nothing. The tool sizes each offered scheme's cell, tries them in order of area (areas within half a square micron go to the fewer units), and verifies each as `amiflatgm size` does: the dc bench at the fifteen corners, cached by netlist, `--jobs` runs at once under `--folder`. It skips without a run a cell whose claim lies more than 15 % under the target, since the claims read at most 7.6 % low on the offered cells (the topology check of commit f8119bf). The pick is the first cell whose least measured band clears the target by 2 %. The model's error depends on the drawn cell (design review DR27), so only a measured band decides. It prints each cell's worst band and corner as it finishes. When no cell clears, the command exits with code 1 and names the best band it found, or the widest claim when no cell came near enough to run. `--model-only` runs nothing and picks the least-area cell whose claim clears the target by 2 %, and every line it prints then ends with "(unverified estimate)".
 
-The least area is symmetric diffusors. The diffusor schemes are drawn with an even p and q, as the cell is. The rows of tails and loads are wider than the input rows of the basic pair and diode degeneration, so these share one area. Three pairs take 21 tail units of the committed tail (8:1 with the plain pair's tail at 5:8 of a pair's), and that row makes them the largest.
+`bin/amiflatgm topology --target 40 --jobs 2` printed this table on commit 710569a, with the progress of its runs left out.
+
+| Scheme | Ratio | Closed form (mV) | Meets | Units | Area (um2) | Claim (mV) | Claim corner | Offered |
+|---|---|---|---|---|---|---|---|---|
+| basic_pair | none | 21.35 | no | 4 | 1444 | 20.61 | sf_cold_low | yes |
+| diode_degeneration | none | 53.26 | yes | 8 | 1444 | - | - | no, tail node at -157 mV at 1.62 V, ss, -20 C |
+| single_diffusor | 2:8 | 98.87 | yes | 18 | 2050 | - | - | no, needs a common-mode control voltage |
+| symmetric_diffusors | 2:4 | 49.44 | yes | 12 | 1549 | 45.43 | sf_cold_low | yes |
+| two_pairs | 11:3 | 48.23 | yes | 28 | 2885 | 48.15 | sf_cold_low | yes |
+| three_pairs | 8:1 | 71.64 | yes | 20 | 7021 | 72.40 | sf_cold_low | yes |
+
+It screened out the basic pair (claim 20.61 mV), ran symmetric diffusors at the fifteen corners and picked them with a least band of 44.9 mV at sf_cold_low, which clears +/-40.80 mV. The call made 15 runs in 57 s on two cores with an empty cache (`--folder` in a fresh folder). At `--target 60` on the same commit it screened out the basic pair, symmetric diffusors and two pairs (claim 48.15 mV), ran three pairs and picked them with 71.9 mV at sf_cold_low against +/-61.20 mV, again 15 runs in 57 s. The diffusor schemes are drawn with an even p and q, as the cell is. The rows of tails and loads are wider than the input rows of the basic pair and diode degeneration, so these share one area. Three pairs take 21 tail units of the committed tail (8:1 with the plain pair's tail at 5:8 of a pair's), and that row makes them the largest.
+
+For scripts, `--format tsv` prints a header line and one line a scheme on stdout, with the columns scheme, p, q, range_mv (the closed form), meets, units, area_um2, offered, refusal, claim_mv, claim_corner, band_mv and band_corner (the measured band, empty where the cell was not run), verdict (screened, short or clears, empty where the cell was not tried), basis (verified, or unverified estimate with `--model-only`) and choice (yes on the pick). The progress of the runs then goes to stderr.
 
 ## Topology check
 
-`make topology-check` (`amiflatgm topology-check`, outside CI) holds each pick of `amiflatgm topology` against the scheme cells on transistors, at the one-sided targets of 15 to 60 mV in 5 mV steps (MMGR 0.9), once without `--vcm` and once with `--vcm 0.9`. It reads the measured bands of the scheme study (`doc/schemes.tsv`) with the specification's band definition. The pick must meet its target at all five corners. A scheme refused on range must miss the target at some corner. A scheme refused for its bias runs at the pick's conditions, with the inputs at vdd/2 and no control voltage (diode degeneration at vdd/2, the single diffusor with its gate on vdd), and must show the refusal at some corner: a tail node under 4 Ut, a band that misses the target, or a band under half of its own. The same runs move the single diffusor's gate 25 and 50 mV either side of the input common mode. The report is `doc/topology.md`, with one line a target in `doc/topology.tsv` and the runs' figures in `doc/topology_runs.tsv`. A target whose check fails stands in `signoff/pending` as `amiflatgm:topology:TARGET`, and the command exits 1 when one is not listed. `amiflatgm topology --format tsv` prints the choice as tab-separated lines for scripts.
+`make topology-check` (`amiflatgm topology-check`, outside CI) holds the verified pick of `amiflatgm topology` at every one-sided target from 10 to 100 mV in 0.5 mV steps, once without `--vcm` and once with `--vcm 0.9`. It measures every offered cell once at the fifteen corners, not only the cells that the tool tries, and takes the tool's pick at each target from that cache, so no cell runs twice. The pick must be the least-area cell whose measured band clears the target by 2 %, or none when no cell does, so a model screen that drops a cell which would have cleared fails the target. A scheme refused for its bias runs at the pick's conditions, with the inputs at vdd/2 and no control voltage (diode degeneration at vdd/2, the single diffusor with its gate on vdd), and must show the refusal at some corner of the specification: a tail node under 4 Ut, a band that misses the target, or a band under half of its own in the scheme study. The same runs move the single diffusor's gate 25 and 50 mV either side of the input common mode. The report is `doc/topology.md`, with the cells and their model claims in `doc/topology_cells.tsv`, one line a target in `doc/topology.tsv` and the runs at the pick's conditions in `doc/topology_runs.tsv`. A target whose check fails stands in `signoff/pending` as `amiflatgm:topology:TARGET`, and the command exits 1 when one is not listed.
 
-In the check of commit c57b8c2 every pick without `--vcm` met its target. With `--vcm 0.9` the single diffusor is the pick from 50 mV, and on transistors it reaches 53.10 mV at ss, -20 C, 1.62 V against the closed form's 98.87 mV, so the targets of 55 and 60 mV fail. `tests/topocheck.test` holds the judgement to hand cases and the committed report to the pending list.
+In the check of commit f8119bf (`make topology-check`, 6 runs at once, 172 s for 75 runs of the five offered cells and 30 runs at the pick's conditions) every target passed, so no `amiflatgm:topology` row stands. The picks and the cells' least bands over the fifteen corners were these.
+
+| Targets without --vcm (mV) | Targets with --vcm 0.9 (mV) | Pick | Area (um2) | Least band (mV) | Model claim (mV) | Claim error |
+|---|---|---|---|---|---|---|
+| 10 to 21.5 | 10 to 21.5 | basic_pair | 1443.7 | 22.3 at sf_cold_low | 20.61 | -7.6 % |
+| 22 to 44 | 22 to 44 | symmetric_diffusors | 1549.5 | 44.9 at sf_cold_low | 45.43 | +1.2 % |
+| 44.5 to 45 | - | two_pairs | 2885.5 | 46.0 at sf_cold_low | 48.15 | +4.7 % |
+| - | 44.5 to 52 | single_diffusor | 2050.5 | 53.1 at ss_cold | 84.53 | +59.2 % |
+| 45.5 to 70 | 52.5 to 70 | three_pairs | 7020.6 | 71.9 at sf_cold_low | 72.40 | +0.7 % |
+| 70.5 to 100 | 70.5 to 100 | none, the command exits 1 | - | - | - | - |
+
+The worst corner of four cells is the sf, -20 C, 1.62 V crossing, which the five corners of the specification never ran, so the scheme study's bands at those corners (22.6, 45.5, 46.4 and 72.0 mV) read 0.1 to 0.6 mV wider. The closed form at the fitted corner of least range would have picked symmetric diffusors up to 49.4 mV and, with `--vcm`, the single diffusor up to 98.9 mV.
+
+`tests/topocheck.test` holds the judgement to hand cases and the committed report to the pending list, and `tests/verify.test` holds the claim, the guard, the screen, the pick, the cache and the reading of the runs against a stand-in ngspice and a hand calculation.
 
 ## Scheme cells
 
