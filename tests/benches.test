@@ -4,6 +4,9 @@ package require tcltest
 namespace import ::tcltest::*
 ::tcltest::configure {*}$argv
 
+lappend auto_path [file join [pwd] lib]
+package require amiflatgm
+
 set cases [file join tests cases benches]
 set decks [file join benches symdiff_ota]
 set cell_netlist [file join cells symdiff_ota symdiff_ota.spice]
@@ -431,6 +434,29 @@ test bench-dc-vos-real-1 {the cell's output current changes sign 0.05 mV either 
     }
     puts "  vos_sys_mv = $offset, i(vout) $below A at -0.05 mV and $above A at +0.05 mV from it"
     list [expr {abs($offset) < 2}] [expr {$below * $above < 0}]
+} -result {1 1}
+
+test bench-dc-verify-1 {the verification's band of the cell at tt lies within the dc bench's 0.5 mV step above that bench's figure} -body {
+    # The verification runs as the tool runs it, without sign-off's start-up settings
+    set folder [file join $run_folder verify_tt]
+    file mkdir $folder
+    set body [::amiflatgm::verify::body [::amiflatgm::verify::bench_body [file join benches ratio_sweep dcspan.spice]] \
+        symdiff_ota symmetric_diffusors 1e-8 vdd/2]
+    set channel [open [file join $folder run.spice] w]
+    puts -nonewline $channel [::amiflatgm::verify::deck "amiflatgm verify, symdiff_ota at tt" tt \
+        [file normalize $cell_netlist] $body sky130A]
+    close $channel
+    set saved $env(SPICE_USERINIT_DIR)
+    unset env(SPICE_USERINIT_DIR)
+    try {
+        ::amiflatgm::fit::ngspice $folder "the verification's bench"
+    } finally {
+        set env(SPICE_USERINIT_DIR) $saved
+    }
+    set band [dict get [::amiflatgm::verify::read_log [file join $folder run.log]] flat_mv]
+    set flat [figure [run_bench dc $cell_netlist] flat_mv]
+    puts "  verification $band mV in 0.1 mV steps, dc bench $flat mV in 0.5 mV steps"
+    list [expr {$flat <= $band + 1e-9}] [expr {$band < $flat + 0.5}]
 } -result {1 1}
 
 test bench-gain-real-1 {the gain of the cell agrees with Gm times Rout from two DC sweeps} -body {

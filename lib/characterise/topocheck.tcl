@@ -510,7 +510,7 @@ proc ::amiflatgm::topocheck::format_table {lines command {commit ""}} {
 proc ::amiflatgm::topocheck::read_table {path} {
     variable columns
     set words [lsearch -all -inline -not -regexp $columns {^(target_mv|area_um2|band_mv)$}]
-    set rows [::amiflatgm::fit::read_generated $path "topology check table" $columns $words {area_um2 band_mv}]
+    set rows [::amiflatgm::fit::read_generated $path "topology check table" [lrange $columns 0 end] $words {area_um2 band_mv}]
     if {![llength $rows]} {
         return -code error "topology check table $path holds no row"
     }
