@@ -444,7 +444,7 @@ test bench-dc-verify-1 {the verification's band of the cell at tt lies within th
         symdiff_ota symmetric_diffusors 1e-8 vdd/2]
     set channel [open [file join $folder run.spice] w]
     puts -nonewline $channel [::amiflatgm::verify::deck "amiflatgm verify, symdiff_ota at tt" tt \
-        [file normalize $cell_netlist] $body sky130A]
+        ".include [file normalize $cell_netlist]" $body sky130A]
     close $channel
     set saved $env(SPICE_USERINIT_DIR)
     unset env(SPICE_USERINIT_DIR)

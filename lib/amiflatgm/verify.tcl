@@ -91,7 +91,10 @@ proc ::amiflatgm::verify::body {text name scheme reference vcm} {
 }
 
 # Deck of one dc run at one corner
-proc ::amiflatgm::verify::deck {title corner netlist body kit} {
+#
+# The cell is given as the deck's lines that bring it in, an include line
+# or the subcircuit itself.
+proc ::amiflatgm::verify::deck {title corner cell body kit} {
     variable corners
     variable span
     variable ib
@@ -104,7 +107,7 @@ proc ::amiflatgm::verify::deck {title corner netlist body kit} {
         ".lib [::amiflatgm::fit::library $kit] $process" \
         ".temp $temp" \
         [format ".param vdd=%g ib=%gn span=%g" $vdd [expr {$ib * 1e9}] $span] \
-        ".include $netlist" \
+        [string trimright $cell \n] \
         $body \
         ".end"]
     return "[join $lines \n]\n"
@@ -302,7 +305,7 @@ proc ::amiflatgm::verify::measure {cell cache kit jobs {label verify}} {
         set dir [file join $folder $corner]
         file mkdir $dir
         set channel [open [file join $dir run.spice] w]
-        puts -nonewline $channel [deck "amiflatgm verify, $name at $corner" $corner $netlist $body $kit]
+        puts -nonewline $channel [deck "amiflatgm verify, $name at $corner" $corner ".include $netlist" $body $kit]
         close $channel
         lappend queue [list $corner $dir]
     }

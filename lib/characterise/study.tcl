@@ -3,9 +3,8 @@
 namespace eval ::amiflatgm::study {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 
-    # The ratio sweep's dc bench, its span in V, and the configuration of the offset runs
+    # The ratio sweep's dc bench, and the configuration of the offset runs
     variable bench benches/ratio_sweep/dcspan.spice
-    variable span 0.25
     variable config signoff/schemes.toml
     variable samples 40
 
@@ -88,7 +87,7 @@ proc ::amiflatgm::study::body {text scheme cell} {
 
 # Deck of one dc run
 proc ::amiflatgm::study::deck {scheme corner cell body kit} {
-    ::amiflatgm::verify::deck "amiflatgm study, $scheme at $corner" $corner [dict get $cell netlist] $body $kit
+    ::amiflatgm::verify::deck "amiflatgm study, $scheme at $corner" $corner ".include [dict get $cell netlist]" $body $kit
 }
 
 # Follower deck of the offset runs, which signoff samples

@@ -256,13 +256,7 @@ proc ::amiflatgm::topocheck::by_corner {rows scheme {condition ""}} {
 
 # Corner of least measured band, ties to the corner listed first
 proc ::amiflatgm::topocheck::least_band {corners} {
-    set best ""
-    dict for {corner row} $corners {
-        if {$best eq "" || [dict get $row band_mv] < [dict get $best band_mv]} {
-            set best [dict replace $row corner $corner]
-        }
-    }
-    return $best
+    ::amiflatgm::verify::worst $corners
 }
 
 # Corners where the measured band misses a target in mV
