@@ -141,7 +141,7 @@ In the check of commit f8119bf (`make topology-check`, 6 runs at once, 172 s for
 | 45.5 to 70 | 52.5 to 70 | three_pairs | 7020.6 | 71.9 at sf_cold_low | 72.40 | +0.7 % |
 | 70.5 to 100 | 70.5 to 100 | none, the command exits 1 | - | - | - | - |
 
-The worst corner of four cells is the sf, -20 C, 1.62 V crossing, which the five corners of the specification never ran, so the scheme study's bands at those corners (22.6, 45.5, 46.4 and 72.0 mV) read 0.1 to 0.6 mV wider. The closed form at the fitted corner of least range would have picked symmetric diffusors up to 49.4 mV and, with `--vcm`, the single diffusor up to 98.9 mV.
+The worst corner of four cells is the sf, -20 C, 1.62 V crossing, which the five corners of the specification never ran, so the scheme study's least bands over the five corners (22.6, 45.5, 46.4 and 72.0 mV) read 0.1 to 0.6 mV wider. The closed form at the fitted corner of least range would have picked symmetric diffusors up to 49.4 mV and, with `--vcm`, the single diffusor up to 98.9 mV.
 
 `tests/topocheck.test` holds the judgement to hand cases and the committed report to the pending list, and `tests/verify.test` holds the claim, the guard, the screen, the pick, the cache and the reading of the runs against a stand-in ngspice and a hand calculation.
 
