@@ -711,18 +711,12 @@ proc ::amiflatgm::cli::candidates {judged given points} {
 
 # The pick on the model alone: the least-area candidate whose claim clears the target with the guard
 proc ::amiflatgm::cli::model_pick {candidates target} {
-    set result ""
-    foreach candidate $candidates {
-        if {![::amiflatgm::verify::clears [dict get $candidate claim band_mv] $target]} {
-            continue
-        }
-        if {$result eq "" || [dict get $candidate area] < [dict get $result area] - 0.5
-                || ([dict get $candidate area] < [dict get $result area] + 0.5
-                    && [dict get $candidate units] < [dict get $result units])} {
-            set result $candidate
+    foreach candidate [::amiflatgm::verify::order $candidates] {
+        if {[::amiflatgm::verify::clears [dict get $candidate claim band_mv] $target]} {
+            return $candidate
         }
     }
-    return $result
+    return ""
 }
 
 # Print the topology's tab-separated lines, one a scheme, failing as the table does when nothing is picked
@@ -863,9 +857,13 @@ proc ::amiflatgm::cli::topology {arguments} {
         if {$widest eq ""} {
             return -code error [format "no scheme can be offered for +/-%g mV" $target]
         }
-        return -code error [format "no scheme that can be offered comes near +/-%g mV on the model; the widest claim is %s with %.2f mV at %s%s" \
-            $target [dict get $widest scheme] [dict get $widest claim band_mv] [dict get $widest claim corner] \
-            [expr {[dict get $checks verify] ? ", and none was simulated" : " (unverified estimate)"}]]
+        if {![dict get $checks verify]} {
+            return -code error [format "no scheme that can be offered clears +/-%g mV with the %g %% guard on the model; the widest claim is %s with %.2f mV at %s (unverified estimate)" \
+                $target [expr {100 * $::amiflatgm::verify::guard}] [dict get $widest scheme] \
+                [dict get $widest claim band_mv] [dict get $widest claim corner]]
+        }
+        return -code error [format "no scheme that can be offered comes near +/-%g mV on the model; the widest claim is %s with %.2f mV at %s, and none was simulated" \
+            $target [dict get $widest scheme] [dict get $widest claim band_mv] [dict get $widest claim corner]]
     }
     if {[dict get $checks verify]} {
         set worst [dict get $picked measured worst]

@@ -31,13 +31,15 @@ namespace eval ::amiflatgm::verify {
     }
 
     # The measured band must clear the target by this fraction. It covers
-    # the loss to extraction (about 1 mV at 45 mV) and the sign-off bench's
-    # 0.5 mV step.
+    # the loss to extraction (the committed cell at the sf, -20 C, 1.62 V
+    # crossing: 44.9 mV on the schematic in make cell on the tree of commit
+    # f8119bf, 44.5 mV extracted in design review DR28) and the sign-off
+    # bench's 0.5 mV step.
     variable guard 0.02
 
     # A candidate whose model claim lies this fraction under the target is
-    # not simulated. The supply-aware model reads at most 7.5 % low on the
-    # scheme cells.
+    # not simulated. The supply-aware model read at most 7.6 % low on the
+    # offered cells (the basic pair, make topology-check on commit f8119bf).
     variable screen 0.15
 
     # The specification's band
@@ -331,28 +333,34 @@ proc ::amiflatgm::verify::measure {cell cache kit jobs {label verify}} {
     return [dict create bands $bands worst [worst $bands] folder $folder cached 0]
 }
 
-# Verify candidates in order of area and take the first that clears the target
+# Candidates in the order that the pick tries them
 #
-# Each candidate holds name, scheme, area (um2), units, claim (the model
-# claim's dict) and what measure takes. Areas within half a square micron
-# are equal, and then the fewer units go first. A candidate whose claim lies more than the
-# screen under the target is passed over unsimulated. The target is in mV.
-# The result holds pick (empty when none clears), tried (each candidate
-# with its verdict: screened, clears or short, and its measurement) and
-# best (the tried candidate of greatest measured band, empty when none ran).
-proc ::amiflatgm::verify::pick {candidates target cache kit jobs {label verify}} {
-    variable screen
-    set ordered [lsort -command [list ::apply {{a b} {
+# Each candidate holds area (um2) and units. Areas within half a square
+# micron are equal, and then the fewer units go first.
+proc ::amiflatgm::verify::order {candidates} {
+    lsort -command [list ::apply {{a b} {
         set apart [expr {[dict get $a area] - [dict get $b area]}]
         if {abs($apart) >= 0.5} {
             return [expr {$apart < 0 ? -1 : 1}]
         }
         expr {[dict get $a units] - [dict get $b units]}
-    }}] $candidates]
+    }}] $candidates
+}
+
+# Verify candidates in order of area and take the first that clears the target
+#
+# Each candidate holds name, scheme, area (um2), units, claim (the model
+# claim's dict) and what measure takes. A candidate whose claim lies more
+# than the screen under the target is passed over unsimulated. The target is in mV.
+# The result holds pick (empty when none clears), tried (each candidate
+# with its verdict: screened, clears or short, and its measurement) and
+# best (the tried candidate of greatest measured band, empty when none ran).
+proc ::amiflatgm::verify::pick {candidates target cache kit jobs {label verify}} {
+    variable screen
     set tried {}
     set best ""
     set choice ""
-    foreach candidate $ordered {
+    foreach candidate [order $candidates] {
         set claim [dict get $candidate claim band_mv]
         if {$claim < $target * (1.0 - $screen)} {
             lappend tried [dict merge $candidate [dict create verdict screened]]

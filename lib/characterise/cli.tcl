@@ -343,17 +343,24 @@ proc ::amiflatgm::characterise::topology_check {arguments} {
     }
     puts "topology-check: the picks at [llength $lines] targets are logged in $log"
 
+    # Count the cells run here and those taken from an earlier run's cache
     set cell_runs 0
+    set earlier 0
+    set seen {}
     dict for {variant entry} $measured {
         dict for {scheme cell} [dict get $entry cells] {
             if {![dict get $cell cached]} {
                 incr cell_runs [dict size $::amiflatgm::verify::corners]
+            } elseif {$scheme ni $seen} {
+                incr earlier
             }
+            lappend seen $scheme
         }
     }
     dict set facts command $command
     dict set facts runs [llength $bias]
     dict set facts cell_runs $cell_runs
+    dict set facts earlier_cells $earlier
     dict set facts jobs $jobs
     dict set facts seconds $seconds
     dict set facts table [file tail $table]

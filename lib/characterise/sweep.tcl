@@ -7,14 +7,9 @@ namespace eval ::amiflatgm::sweep {
     # Ratios p:q of diffusor to input units
     variable ratios {{1 4} {3 10} {1 3} {2 5} {2 4} {3 5} {2 3} {7 10}}
 
-    # Corners of the specification: process, supply (V) and temperature (C)
-    variable corners {
-        tt {tt 1.8 27}
-        ss_cold {ss 1.62 -20}
-        ss_hot {ss 1.62 85}
-        ff_cold {ff 1.98 -20}
-        ff_hot {ff 1.98 85}
-    }
+    # The five corners of the specification, the first of the verification's:
+    # process, supply (V) and temperature (C)
+    variable corners [lrange $::amiflatgm::verify::corners 0 9]
 
     # Bias of the verification's dc bench, which the sweep's decks take
     variable ib $::amiflatgm::verify::ib

@@ -300,15 +300,13 @@ proc ::amiflatgm::topocheck::collapsed {corners own} {
     return $result
 }
 
-# Order of the offered cells as the pick tries them: area, then fewer units
+# Offered cells in the order that the pick tries them
 proc ::amiflatgm::topocheck::by_area {cells} {
-    lsort -command [list ::apply {{cells a b} {
-        set apart [expr {[dict get $cells $a area] - [dict get $cells $b area]}]
-        if {abs($apart) >= 0.5} {
-            return [expr {$apart < 0 ? -1 : 1}]
-        }
-        expr {[dict get $cells $a units] - [dict get $cells $b units]}
-    }} $cells] [dict keys $cells]
+    set candidates {}
+    dict for {scheme cell} $cells {
+        lappend candidates [dict replace $cell scheme $scheme]
+    }
+    lmap candidate [::amiflatgm::verify::order $candidates] {dict get $candidate scheme}
 }
 
 # Judge one target of one variant
@@ -557,7 +555,7 @@ proc ::amiflatgm::topocheck::spans {lines} {
 
 # Report of the check in Markdown
 #
-# The facts hold command, commit, dirty, runs, cell_runs, jobs, seconds,
+# The facts hold command, commit, dirty, runs, cell_runs, earlier_cells, jobs, seconds,
 # table, cells_table, bias_table and study_commit.
 proc ::amiflatgm::topocheck::format_report {lines measured bias facts} {
     variable targets
@@ -572,7 +570,7 @@ proc ::amiflatgm::topocheck::format_report {lines measured bias facts} {
         "" \
         "Every area is the scheme cell's estimate from the row and overhead model of the committed cell, whose layout confirmed it (1549.5 um2 estimated against the 1555.5 um2 that sign-off measures on its GDS). Symmetric diffusors are that cell. None of the other five scheme cells has a layout." \
         "" \
-        "The check ran as \`[dict get $facts command]\` on commit [dict get $facts commit] $state, [dict get $facts jobs] runs at once, in [format %.0f [dict get $facts seconds]] s: [dict get $facts cell_runs] runs of the offered cells, each distinct cell once, and [dict get $facts runs] runs at the pick's conditions. The cells are in \`[dict get $facts cells_table]\`, the runs at the pick's conditions in \`[dict get $facts bias_table]\` and every target in \`[dict get $facts table]\`." \
+        "The check ran as \`[dict get $facts command]\` on commit [dict get $facts commit] $state, [dict get $facts jobs] runs at once, in [format %.0f [dict get $facts seconds]] s: [dict get $facts cell_runs] runs of the offered cells, each distinct cell once[expr {[dict get $facts earlier_cells] ? ", with [dict get $facts earlier_cells] cells taken from the cache of an earlier run and not run again" : ""}], and [dict get $facts runs] runs at the pick's conditions. The cells are in \`[dict get $facts cells_table]\`, the runs at the pick's conditions in \`[dict get $facts bias_table]\` and every target in \`[dict get $facts table]\`." \
         "" "## The cells and the model's claims" "" \
         "The model claim is the tool's supply-aware band at its corner of least band over the same $corners corners. It decides no pick. It only screens out a cell whose claim lies more than [format %g [expr {100 * $::amiflatgm::verify::screen}]] % under the target, which the tool then never simulates. Each error is (claim - measured) / measured." "" \
         "| Variant | Cell | Area (um2) | Claim (mV) | Claim corner | Measured band (mV) | Measured corner | Error (%) |" \
