@@ -332,8 +332,9 @@ model changed.
        30.4 mV, under half of its own band at every corner. With the gate
        25 and 50 mV over the common mode its band falls to 37.3 and
        29.5 mV at ss_cold, within 6 % of the tool; 25 and 50 mV under it,
-       its Gm0 falls from 104.7 to 61.2 and 32.2 nS at ss_cold while its
-       band widens, and the tool reads 33 to 61 % low there. The check of
+       its Gm0 falls to 61.2 and 32.2 nS at ss_cold, from 104.7 nS with
+       the gate on the common mode in the scheme study of commit 4d140f6,
+       while its band widens, and the tool reads 33 to 61 % low there. The check of
        commit c57b8c2, before the pick was verified, had failed 55 and
        60 mV with ``--vcm 0.9``, where the single diffusor reached only
        53.10 mV at ss_cold.

@@ -70,7 +70,7 @@ The flat ratio is found by bisection in L = ln m. The pair schemes are even in L
 
 The scheme of the cell is always symmetric diffusors. The tool takes the flat ratio from the paper's closed form and draws it as p:q whole units (diffusor to input) with p + q at most `--units` (16). p and q must both be even, because the layout splits each input and each diffusor over the two rows of a common-centroid array. The one-sided target is held against the band range of the corrected model (see Range model), the input up to which Gm stays within 1 - MMGR of its zero-input value, least over the 15 operating points of the kit. A target that the ratio cannot meet stops the tool with exit code 1 and the range it reaches. The closed form's range at MMGR, at the fitted corner whose Ut/kappa is least, is still printed and written to the parameter file. The rounding error is given as G''(0)/G(0), in x = kappa VDM / Ut, and as the change of the one-sided range against the flat ratio.
 
-The model's range is then checked on transistors. The tool writes the sized cell's netlist to a scratch folder and runs the ratio sweep's dc bench (`benches/ratio_sweep/dcspan.spice`, +/-250 mV in 0.1 mV steps) on it at the five corners of the specification and the ten crossings, each at its own supply with the inputs at vdd/2. The least band over those fifteen runs must clear the target by 2 %, a guard for extraction and for the sign-off bench's 0.5 mV step. A cell that falls short stops the tool with exit code 1 and its measured band. `--jobs N` (1 by default) sets how many runs go at once, each on one ngspice thread in its own folder under `--folder DIR` (`build/verify` by default). A cell is cached there by its netlist without comments, the bench and the kit, so it never runs twice. The parameter file gains the line `verified_band` with the least band rounded to the bench's 0.1 mV step, its corner, the number of corners, the guard and the model claim (see Choosing a topology), so that the views rebuild equal on another machine. `make views` passes `JOBS`. With `--model-only` the tool runs nothing, writes `verified_band none`, and ends every printed line with "(unverified estimate)".
+The model's range is then checked on transistors. The tool writes the sized cell's netlist to a scratch folder and runs the ratio sweep's dc bench (`benches/ratio_sweep/dcspan.spice`, +/-250 mV in 0.1 mV steps) on it at the five corners of the specification and the ten crossings, each at its own supply with the inputs at vdd/2. The least band over those fifteen runs must clear the target by 2 %, a guard for extraction and for the sign-off bench's 0.5 mV step. A cell that falls short stops the tool with exit code 1 and its measured band. `--jobs N` (1 by default) sets how many runs go at once, each on one ngspice thread in its own folder under `--folder DIR` (`build/verify` by default). A cell is cached there by its netlist without comments, the bench and the kit, so it does not run again while that folder stays. The parameter file gains the line `verified_band` with the least band rounded to the bench's 0.1 mV step, its corner, the number of corners, the guard and the model claim (see Choosing a topology), so that the views rebuild equal on another machine. `make views` passes `JOBS`. With `--model-only` the tool runs nothing, writes `verified_band none`, and ends every printed line with "(unverified estimate)".
 
 The unit and the load are then searched over widths of 0.5 to 8 um and the lengths of the output-conductance table. Every candidate must keep the rules below, and the one of least estimated area wins. The tails take the size of the shared bias reference (W = 1 um, L = 8 um), because `nbias` mirrors it one to one.
 
