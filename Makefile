@@ -128,8 +128,11 @@ $(VIEWS:%=build/views/$(CELL)/%) &: benches/fit/fits.tsv benches/fit/early.tsv b
 cell: views
 	cp $(VIEWS:%=build/views/$(CELL)/%) cells/$(CELL)/
 
-# size a cell of every scheme of the paper from the committed cell's devices, with its bias bench
+# size a cell of every scheme of the paper from the committed cell's devices, with its bias bench,
+# and of every scheme with a free ratio a second cell, NAME_band, at the ratio that band sizing takes
+# without a target; each of those is verified at fifteen corners, JOBS runs at once, cached in build/verify
 SCHEMES = basic_pair diode_degeneration single_diffusor symmetric_diffusors two_pairs three_pairs
+BAND_SCHEMES = single_diffusor symmetric_diffusors two_pairs three_pairs
 
 scheme-views:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
@@ -137,13 +140,17 @@ scheme-views:
 	    bin/amiflatgm size --scheme $$scheme --out build/views/schemes/$$scheme \
 	        --bench build/benches/schemes/$$scheme.spice || exit 1; \
 	done
+	for scheme in $(BAND_SCHEMES); do \
+	    bin/amiflatgm size --scheme $$scheme --sizing band --jobs $(JOBS) --folder build/verify \
+	        --out build/views/schemes/$${scheme}_band --bench build/benches/schemes/$${scheme}_band.spice || exit 1; \
+	done
 
 # copy freshly sized scheme cells and benches over the committed ones
 scheme-cells: scheme-views
-	for scheme in $(SCHEMES); do \
-	    mkdir -p cells/schemes/$$scheme benches/schemes && \
-	    cp build/views/schemes/$$scheme/* cells/schemes/$$scheme/ && \
-	    cp build/benches/schemes/$$scheme.spice benches/schemes/ || exit 1; \
+	for cell in $(SCHEMES) $(BAND_SCHEMES:%=%_band); do \
+	    mkdir -p cells/schemes/$$cell benches/schemes && \
+	    cp build/views/schemes/$$cell/* cells/schemes/$$cell/ && \
+	    cp build/benches/schemes/$$cell.spice benches/schemes/ || exit 1; \
 	done
 
 # size the low-pass from the committed cell's parameter file

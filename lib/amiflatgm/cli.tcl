@@ -495,12 +495,19 @@ proc ::amiflatgm::cli::verify_cell {sizing command checks} {
 
 # Size the symmetric-diffusor cell, or a scheme cell, and write its views
 proc ::amiflatgm::cli::size {arguments} {
-    set allowed {target mmgr ib vdd-low vdd-high gain offset units fits early point kit scheme cell bench out jobs folder}
+    set allowed {target mmgr ib vdd-low vdd-high gain offset units fits early point kit sizing scheme cell bench out jobs folder}
     set given [options $arguments $allowed model-only]
+    set sizing flat
+    if {[dict exists $given sizing]} {
+        set sizing [::amiflatgm::band::check_sizing [dict get $given sizing]]
+    }
     if {[dict exists $given scheme]} {
+        if {$sizing eq "band"} {
+            return [scheme_band $given $allowed]
+        }
         foreach name {jobs folder model-only} {
             if {[dict exists $given $name]} {
-                return -code error "--$name applies to a cell sized for a target, not to --scheme"
+                return -code error "--$name applies to a cell sized for a target or for its band, not to --scheme at its flat ratio"
             }
         }
         return [scheme_cell $given $allowed]
@@ -509,6 +516,9 @@ proc ::amiflatgm::cli::size {arguments} {
         if {[dict exists $given $name]} {
             return -code error "--$name needs --scheme"
         }
+    }
+    if {$sizing eq "band"} {
+        return [cell_band $given $allowed]
     }
     set options [size_options $given]
     set checks [verify_options $given]
@@ -519,6 +529,103 @@ proc ::amiflatgm::cli::size {arguments} {
     if {[dict get $checks verify]} {
         dict set sizing verified [verify_cell $sizing $command $checks]
     }
+    if {[dict exists $given out]} {
+        foreach path [::amiflatgm::views::write $sizing $command [dict get $given out]] {
+            say "size: wrote $path"
+        }
+    }
+}
+
+# Target of a band sizing in mV, empty when none is given
+proc ::amiflatgm::cli::band_target {given} {
+    if {![dict exists $given target]} {
+        return ""
+    }
+    set target [number $given target 0]
+    ::amiflatgm::range::check_target $target
+    return $target
+}
+
+# Print the band sizing's choice
+proc ::amiflatgm::cli::band_report {pick target} {
+    set claim [dict get $pick claim]
+    say [format "size: band sizing, %s, model band %.2f mV at %s, model peak %.2f %% at %s (rule %g %%)%s" \
+        [dict get $pick label] [dict get $claim band_mv] [dict get $claim corner] [dict get $claim peak_pct] \
+        [dict get $claim peak_corner] $::amiflatgm::band::peak \
+        [expr {$target eq "" ? ", no target: the greatest model band under the rule" : [format ", target +/-%g mV" $target]}]]
+    if {[dict exists $pick measured]} {
+        set measured [dict get $pick measured]
+        set worst [dict get $measured worst]
+        set highest [::amiflatgm::verify::highest [dict get $measured bands]]
+        puts [format "size: verified band %.1f mV at %s, least over %d corners%s; measured peak %.1f %% at %s" \
+            [dict get $worst band_mv] [dict get $worst corner] [dict size [dict get $measured bands]] \
+            [expr {$target eq "" ? "" : [format ", clears +/-%.2f mV" [expr {$target * (1.0 + $::amiflatgm::verify::guard)}]]}] \
+            [dict get $highest peak_pct] [dict get $highest corner]]
+    }
+}
+
+# Size a scheme cell for its band, verify it and write its views and bias bench
+proc ::amiflatgm::cli::scheme_band {given allowed} {
+    variable root
+    set scheme [::amiflatgm::schemes::check [dict get $given scheme]]
+    if {![::amiflatgm::flat::has_ratio $scheme]} {
+        return -code error "--sizing band needs a scheme with a free ratio; $scheme has none"
+    }
+    set target [band_target $given]
+    set checks [verify_options $given]
+    set options [dict remove [size_options $given] target]
+    dict set options scheme $scheme
+    dict set options cell [file join $root $::amiflatgm::cells::cell_parameters]
+    if {[dict exists $given cell]} {
+        dict set options cell [dict get $given cell]
+    }
+    set points [::amiflatgm::point::read_table [dict get $options point]]
+
+    set command [command_text $given $allowed]
+    set candidates [::amiflatgm::band::scheme_candidates $options $points]
+    set pick [::amiflatgm::band::choose $candidates $target $checks [dict get $options kit] size \
+        "$scheme within [dict get $options units] units"]
+    set sizing [dict get $pick cell]
+    dict set sizing claim [dict get $pick claim]
+    dict set sizing target [expr {$target eq "" ? "" : $target / 1e3}]
+    dict set sizing verified [::amiflatgm::band::verified $pick]
+    scheme_report $sizing
+    band_report $pick $target
+    if {[dict exists $given out]} {
+        foreach path [::amiflatgm::cells::write $sizing $command [dict get $given out]] {
+            say "size: wrote $path"
+        }
+    }
+    if {[dict exists $given bench]} {
+        set path [dict get $given bench]
+        file mkdir [file dirname $path]
+        set channel [open $path w]
+        puts -nonewline $channel [::amiflatgm::cells::bench $sizing $command]
+        close $channel
+        say "size: wrote $path"
+    }
+}
+
+# Size the symmetric-diffusor cell for its band, verify it and write its views
+proc ::amiflatgm::cli::cell_band {given allowed} {
+    set target [band_target $given]
+    set checks [verify_options $given]
+    set options [size_options $given]
+    dict set options target [expr {$target eq "" ? "" : $target / 1e3}]
+    set points [::amiflatgm::point::read_table [dict get $options point]]
+
+    set command [command_text $given $allowed]
+    set found [::amiflatgm::band::cell_candidates $options $points]
+    foreach {ratio reason} [dict get $found refused] {
+        say "size: band sizing leaves out $ratio: $reason"
+    }
+    set pick [::amiflatgm::band::choose [dict get $found candidates] $target $checks [dict get $options kit] size \
+        "symmetric diffusors within [dict get $options units] units"]
+    set sizing [dict get $pick cell]
+    dict set sizing claim [dict get $pick claim]
+    dict set sizing verified [::amiflatgm::band::verified $pick]
+    report $sizing
+    band_report $pick $target
     if {[dict exists $given out]} {
         foreach path [::amiflatgm::views::write $sizing $command [dict get $given out]] {
             say "size: wrote $path"
@@ -564,7 +671,18 @@ proc ::amiflatgm::cli::scheme_report {sizing} {
     set whole [dict get $sizing ratio]
     set ib [dict get $sizing ib]
     set narrowest [dict get $sizing narrowest]
-    if {[dict size [dict get $sizing flat]]} {
+    if {[dict size [dict get $sizing flat]] && [::amiflatgm::cells::band_sized $sizing]} {
+        set error [dict get $sizing rounding m]
+        say [format "size: %s, drawn for its band as %d:%d units (m = %.6g), flat ratio m = %.6g; G''(0)/G(0) = %.4g, closed-form range change from the flat ratio %+.3f mV" \
+            [::amiflatgm::cells::name $sizing] [dict get $whole p] [dict get $whole q] [dict get $whole m] \
+            [dict get $sizing flat m] [dict get $error curvature] [expr {1e3 * [dict get $error change]}]]
+        if {[dict exists $sizing rounding r]} {
+            set error [dict get $sizing rounding r]
+            say [format "size: tail ratio r = %.6g drawn as %d:%d tail units (plain to asymmetric), G''(0)/G(0) = %.4g, range change %+.3f mV" \
+                [dict get $error exact] [dict get $error whole p] [dict get $error whole q] \
+                [dict get $error curvature] [expr {1e3 * [dict get $error change]}]]
+        }
+    } elseif {[dict size [dict get $sizing flat]]} {
         puts [format "size: %s, flat ratio m = %.6g drawn as %d:%d units" $scheme \
             [dict get $sizing flat m] [dict get $whole p] [dict get $whole q]]
         set error [dict get $sizing rounding m]
@@ -611,18 +729,25 @@ proc ::amiflatgm::cli::report {sizing} {
     set error [dict get $sizing rounding]
     set narrowest [dict get $sizing narrowest]
     set offset [dict get $sizing offset_estimate]
-    say [format "size: symmetric diffusors, flat ratio m = %.6g drawn as %d:%d (diffusor to input units)" \
-        [dict get $sizing flat] [dict get $whole p] [dict get $whole q]]
+    if {[::amiflatgm::cells::band_sized $sizing]} {
+        say [format "size: symmetric diffusors, drawn for the band as %d:%d (diffusor to input units), flat ratio m = %.6g" \
+            [dict get $whole p] [dict get $whole q] [dict get $sizing flat]]
+    } else {
+        say [format "size: symmetric diffusors, flat ratio m = %.6g drawn as %d:%d (diffusor to input units)" \
+            [dict get $sizing flat] [dict get $whole p] [dict get $whole q]]
+    }
     set corrected [dict get $sizing corrected]
     say [format "size: closed form +/-%.2f mV at MMGR %g at %s, %s C; flat ratio +/-%.2f mV" \
         [expr {1e3 * [dict get $error drawn_half]}] [dict get $sizing mmgr] [dict get $narrowest process] \
         [dict get $narrowest temp_c] [expr {1e3 * [dict get $error flat_half]}]]
     say [format "size: rounding error G''(0)/G(0) = %.4g, range change %+.3f mV" \
         [dict get $error curvature] [expr {1e3 * [dict get $error change]}]]
-    say [format "size: corrected band +/-%.2f mV within %g %% at %s, %s C (%s edge, target +/-%g mV); effective ratio %.4f, G''(0)/G(0) = %.4g" \
+    set target [dict get $sizing target]
+    say [format "size: corrected band +/-%.2f mV within %g %% at %s, %s C (%s edge, %s); effective ratio %.4f, G''(0)/G(0) = %.4g" \
         [expr {1e3 * [dict get $corrected half]}] [expr {100.0 * (1.0 - [dict get $sizing mmgr])}] \
         [dict get $corrected process] [dict get $corrected temp_c] [dict get $corrected edge] \
-        [expr {1e3 * [dict get $sizing target]}] [dict get $corrected m] [dict get $corrected curvature]]
+        [expr {$target eq "" ? "no target" : [format "target +/-%g mV" [expr {1e3 * $target}]]}] \
+        [dict get $corrected m] [dict get $corrected curvature]]
     say [format "size: unit W = %g um, L = %g um, inversion coefficient %.3g; load W = %g um, L = %g um, %.3g; tails W = %g um, L = %g um" \
         [dict get $cell unit_w] [dict get $cell unit_l] [dict get $sizing unit_ic] \
         [dict get $cell load_w] [dict get $cell load_l] [dict get $sizing load_ic] \
@@ -687,10 +812,14 @@ proc ::amiflatgm::cli::filter {arguments} {
     }
 }
 
-# Candidates of the topology pick: every scheme offered, sized as its scheme cell
+# Candidates of the topology pick: every scheme offered, sized as its scheme cell, under both sizings
 #
-# Each holds name, scheme, area, units, claim and what the verification
-# runs: netlist, reference and vcm.
+# Each holds name, scheme, sizing (flat or band), ratio (p:q, empty for a
+# scheme without one), area, units, claim and what the verification runs:
+# netlist, reference and vcm. A band candidate has label, its name in the
+# progress, and peak_limit, and only those whose model peak keeps the rule
+# are offered; one at the flat candidate's ratio and tail split is left to
+# the flat sizing.
 proc ::amiflatgm::cli::candidates {judged given points} {
     variable root
     set options [dict remove [size_options [dict filter $given key ib vdd-low units fits]] target]
@@ -701,12 +830,32 @@ proc ::amiflatgm::cli::candidates {judged given points} {
             continue
         }
         set sizing [::amiflatgm::cells::size [dict replace $options scheme $scheme]]
-        lappend result [dict create name $scheme scheme $scheme area [dict get $row area] units [dict get $row units] \
+        set whole [dict get $sizing ratio]
+        set ratio [expr {[dict get $whole p] ? "[dict get $whole p]:[dict get $whole q]" : ""}]
+        lappend result [dict create name $scheme scheme $scheme sizing flat ratio $ratio \
+            area [dict get $row area] units [dict get $row units] \
             claim [::amiflatgm::verify::claim $scheme [dict get $row design] $points] \
             netlist [::amiflatgm::cells::netlist $sizing "amiflatgm topology"] \
-            reference [expr {[dict get $sizing ib] * [dict get $sizing tails reference]}] vcm [dict get $sizing vcm_text]]
+            reference [expr {[dict get $sizing ib] * [dict get $sizing tails reference]}] vcm [dict get $sizing vcm_text] \
+            range_mv [expr {1e3 * [dict get $row half]}]]
+        if {![::amiflatgm::flat::has_ratio $scheme]} {
+            continue
+        }
+        foreach candidate [::amiflatgm::band::kept [::amiflatgm::band::scheme_candidates [dict replace $options scheme $scheme] $points]] {
+            set cell [dict get $candidate cell]
+            if {[dict get $candidate ratio] eq $ratio && [dict get $cell split] eq [dict get $sizing split]} {
+                continue
+            }
+            lappend result [dict merge [dict remove $candidate cell] \
+                [dict create range_mv [expr {1e3 * [dict get $cell range half]}]]]
+        }
     }
     return $result
+}
+
+# Name of a candidate in the topology's lines: the scheme, with the band sizing's ratio
+proc ::amiflatgm::cli::candidate_name {candidate} {
+    ::amiflatgm::verify::label_of $candidate
 }
 
 # The pick on the model alone: the least-area candidate whose claim clears the target with the guard
@@ -719,31 +868,38 @@ proc ::amiflatgm::cli::model_pick {candidates target} {
     return ""
 }
 
-# Print the topology's tab-separated lines, one a scheme, failing as the table does when nothing is picked
-proc ::amiflatgm::cli::topology_tsv {judged claims tried picked basis target} {
-    set choice [expr {$picked eq "" ? "" : [dict get $picked scheme]}]
-    puts [join {scheme p q range_mv meets units area_um2 offered refusal claim_mv claim_corner band_mv band_corner verdict basis choice} \t]
+# Print the topology's tab-separated lines, one a candidate and one a refused scheme, failing as the table does when nothing is picked
+proc ::amiflatgm::cli::topology_tsv {judged candidates tried picked basis target} {
+    set choice [expr {$picked eq "" ? "" : [candidate_name $picked]}]
+    puts [join {scheme sizing p q range_mv meets units area_um2 offered refusal claim_mv claim_corner peak_pct band_mv band_corner verdict basis choice} \t]
     dict for {scheme row} [dict get $judged schemes] {
+        if {[dict get $row refusal] eq ""} {
+            continue
+        }
         set whole [dict get $row ratio]
         set drawn [expr {[dict get $whole p] > 0}]
-        set fields [list $scheme [expr {$drawn ? [dict get $whole p] : ""}] [expr {$drawn ? [dict get $whole q] : ""}] \
+        puts [join [list $scheme flat [expr {$drawn ? [dict get $whole p] : ""}] [expr {$drawn ? [dict get $whole q] : ""}] \
             [format %.4f [expr {1e3 * [dict get $row half]}]] [expr {[dict get $row meets] ? "yes" : "no"}] \
-            [dict get $row units] [format %.1f [dict get $row area]] \
-            [expr {[dict get $row refusal] eq "" ? "yes" : "no"}] [dict get $row refusal]]
-        if {[dict exists $claims $scheme]} {
-            lappend fields [format %.2f [dict get $claims $scheme band_mv]] [dict get $claims $scheme corner]
-        } else {
-            lappend fields "" ""
-        }
-        if {[dict exists $tried $scheme measured]} {
-            set worst [dict get $tried $scheme measured worst]
-            lappend fields [format %.1f [dict get $worst band_mv]] [dict get $worst corner] [dict get $tried $scheme verdict]
-        } elseif {[dict exists $tried $scheme]} {
-            lappend fields "" "" [dict get $tried $scheme verdict]
+            [dict get $row units] [format %.1f [dict get $row area]] no [dict get $row refusal] \
+            "" "" "" "" "" "" $basis no] \t]
+    }
+    foreach candidate $candidates {
+        set name [candidate_name $candidate]
+        lassign [split [dict get $candidate ratio] :] p q
+        set fields [list [dict get $candidate scheme] [dict get $candidate sizing] $p $q \
+            [format %.4f [dict get $candidate range_mv]] [expr {[dict get $candidate range_mv] >= $target ? "yes" : "no"}] \
+            [dict get $candidate units] [format %.1f [dict get $candidate area]] yes "" \
+            [format %.2f [dict get $candidate claim band_mv]] [dict get $candidate claim corner] \
+            [format %.2f [dict get $candidate claim peak_pct]]]
+        if {[dict exists $tried $name measured]} {
+            set worst [dict get $tried $name measured worst]
+            lappend fields [format %.1f [dict get $worst band_mv]] [dict get $worst corner] [dict get $tried $name verdict]
+        } elseif {[dict exists $tried $name]} {
+            lappend fields "" "" [dict get $tried $name verdict]
         } else {
             lappend fields "" "" ""
         }
-        lappend fields $basis [expr {$scheme eq $choice ? "yes" : "no"}]
+        lappend fields $basis [expr {$name eq $choice ? "yes" : "no"}]
         puts [join $fields \t]
     }
     if {$choice eq ""} {
@@ -763,7 +919,7 @@ proc ::amiflatgm::cli::topology_pick {candidates target checks} {
             [kit {}] [dict get $checks jobs] topology]
         set picked [dict get $outcome pick]
         foreach candidate [dict get $outcome tried] {
-            dict set tried [dict get $candidate scheme] $candidate
+            dict set tried [candidate_name $candidate] $candidate
         }
     } else {
         set picked [model_pick $candidates $target]
@@ -806,46 +962,70 @@ proc ::amiflatgm::cli::topology {arguments} {
     set judged [::amiflatgm::topology::judge $options]
     set points [::amiflatgm::point::read_table [file join $root benches fit point.tsv]]
     set candidates [candidates $judged $given $points]
-    set claims [dict create]
-    foreach candidate $candidates {
-        dict set claims [dict get $candidate scheme] [dict get $candidate claim]
-    }
 
     set basis [expr {[dict get $checks verify] ? "verified" : "unverified estimate"}]
     if {$format eq "tsv"} {
         # Keep the progress of the runs off the table
         set ::amiflatgm::fit::output stderr
         lassign [topology_pick $candidates $target $checks] picked tried outcome
-        return [topology_tsv $judged $claims $tried $picked $basis $target]
+        return [topology_tsv $judged $candidates $tried $picked $basis $target]
     }
 
-    # One row a scheme
+    # One row a scheme and sizing: the flat cell, and the band sizing's
+    # least-area cell whose claim clears the target, else its widest claim
     set narrowest [dict get $judged narrowest]
-    say [format "topology: +/-%g mV; closed form at MMGR %g at %s, %s C; claim is the model's band over %d corners" $target \
-        [dict get $options mmgr] [dict get $narrowest process] [dict get $narrowest temp_c] [dict size $::amiflatgm::verify::corners]]
-    say [format "%-20s %-8s %11s %6s %6s %10s %11s %-13s  %s" scheme ratio "closed (mV)" meets units "area (um2)" \
-        "claim (mV)" corner offered]
+    say [format "topology: +/-%g mV; closed form at MMGR %g at %s, %s C; claim is the model's band over %d corners; band sizing keeps the model's Gm peak within %g %% of Gm0" \
+        $target [dict get $options mmgr] [dict get $narrowest process] [dict get $narrowest temp_c] \
+        [dict size $::amiflatgm::verify::corners] $::amiflatgm::band::peak]
+    say [format "%-20s %-6s %-6s %11s %6s %6s %10s %11s %-13s %8s  %s" scheme sizing ratio "closed (mV)" meets units "area (um2)" \
+        "claim (mV)" corner "peak (%)" offered]
     dict for {scheme row} [dict get $judged schemes] {
-        set whole [dict get $row ratio]
-        set ratio [expr {[dict get $whole p] ? "[dict get $whole p]:[dict get $whole q]" : "none"}]
-        set offered [expr {[dict get $row refusal] eq "" ? "yes" : "no, [dict get $row refusal]"}]
-        set claim -
-        set corner -
-        if {[dict exists $claims $scheme]} {
-            set claim [format %.2f [dict get $claims $scheme band_mv]]
-            set corner [dict get $claims $scheme corner]
+        set shown {}
+        foreach candidate $candidates {
+            if {[dict get $candidate scheme] eq $scheme && [dict get $candidate sizing] eq "flat"} {
+                lappend shown $candidate
+            }
         }
-        say [format "%-20s %-8s %11.2f %6s %6d %10.0f %11s %-13s  %s" $scheme $ratio [expr {1e3 * [dict get $row half]}] \
-            [expr {[dict get $row meets] ? "yes" : "no"}] [dict get $row units] [dict get $row area] $claim $corner $offered]
+        set band [lmap candidate $candidates {
+            if {[dict get $candidate scheme] ne $scheme || [dict get $candidate sizing] ne "band"} continue
+            set candidate
+        }]
+        if {[llength $band]} {
+            set chosen ""
+            foreach candidate [::amiflatgm::verify::order $band] {
+                if {[::amiflatgm::verify::clears [dict get $candidate claim band_mv] $target]} {
+                    set chosen $candidate
+                    break
+                }
+            }
+            if {$chosen eq ""} {
+                set chosen [lindex [::amiflatgm::band::widest_order $band] 0]
+            }
+            lappend shown $chosen
+        }
+        if {![llength $shown]} {
+            set whole [dict get $row ratio]
+            set ratio [expr {[dict get $whole p] ? "[dict get $whole p]:[dict get $whole q]" : "none"}]
+            say [format "%-20s %-6s %-6s %11.2f %6s %6d %10.0f %11s %-13s %8s  %s" $scheme flat $ratio [expr {1e3 * [dict get $row half]}] \
+                [expr {[dict get $row meets] ? "yes" : "no"}] [dict get $row units] [dict get $row area] - - - \
+                "no, [dict get $row refusal]"]
+            continue
+        }
+        foreach candidate $shown {
+            set ratio [expr {[dict get $candidate ratio] eq "" ? "none" : [dict get $candidate ratio]}]
+            say [format "%-20s %-6s %-6s %11.2f %6s %6d %10.0f %11.2f %-13s %8.2f  %s" $scheme [dict get $candidate sizing] $ratio \
+                [dict get $candidate range_mv] [expr {[dict get $candidate range_mv] >= $target ? "yes" : "no"}] \
+                [dict get $candidate units] [dict get $candidate area] [dict get $candidate claim band_mv] \
+                [dict get $candidate claim corner] [dict get $candidate claim peak_pct] yes]
+        }
     }
 
     lassign [topology_pick $candidates $target $checks] picked tried outcome
-    set choice [expr {$picked eq "" ? "" : [dict get $picked scheme]}]
-    if {$choice eq ""} {
+    if {$picked eq ""} {
         if {[dict get $checks verify] && [dict get $outcome best] ne ""} {
             set best [dict get $outcome best]
             return -code error [format "no scheme that can be offered clears +/-%g mV on transistors with the %g %% guard; the best band found is %s with %.1f mV at %s" \
-                $target [expr {100 * $::amiflatgm::verify::guard}] [dict get $best scheme] \
+                $target [expr {100 * $::amiflatgm::verify::guard}] [candidate_name $best] \
                 [dict get $best measured worst band_mv] [dict get $best measured worst corner]]
         }
         set widest ""
@@ -859,20 +1039,26 @@ proc ::amiflatgm::cli::topology {arguments} {
         }
         if {![dict get $checks verify]} {
             return -code error [format "no scheme that can be offered clears +/-%g mV with the %g %% guard on the model; the widest claim is %s with %.2f mV at %s (unverified estimate)" \
-                $target [expr {100 * $::amiflatgm::verify::guard}] [dict get $widest scheme] \
+                $target [expr {100 * $::amiflatgm::verify::guard}] [candidate_name $widest] \
                 [dict get $widest claim band_mv] [dict get $widest claim corner]]
         }
         return -code error [format "no scheme that can be offered comes near +/-%g mV on the model; the widest claim is %s with %.2f mV at %s, and none was simulated" \
-            $target [dict get $widest scheme] [dict get $widest claim band_mv] [dict get $widest claim corner]]
+            $target [candidate_name $widest] [dict get $widest claim band_mv] [dict get $widest claim corner]]
+    }
+    set sizing [dict get $picked sizing]
+    if {[dict get $picked ratio] ne ""} {
+        append sizing " sizing at [dict get $picked ratio]"
+    } else {
+        append sizing " sizing, no ratio"
     }
     if {[dict get $checks verify]} {
         set worst [dict get $picked measured worst]
-        puts [format "topology: least area %s, %.0f um2, verified band %.1f mV at %s clears +/-%.2f mV" $choice \
-            [dict get $picked area] [dict get $worst band_mv] [dict get $worst corner] \
+        puts [format "topology: least area %s (%s), %.0f um2, verified band %.1f mV at %s clears +/-%.2f mV" \
+            [dict get $picked scheme] $sizing [dict get $picked area] [dict get $worst band_mv] [dict get $worst corner] \
             [expr {$target * (1.0 + $::amiflatgm::verify::guard)}]]
     } else {
-        say [format "topology: least area %s, %.0f um2, model claim %.2f mV at %s" $choice [dict get $picked area] \
-            [dict get $picked claim band_mv] [dict get $picked claim corner]]
+        say [format "topology: least area %s (%s), %.0f um2, model claim %.2f mV at %s" [dict get $picked scheme] $sizing \
+            [dict get $picked area] [dict get $picked claim band_mv] [dict get $picked claim corner]]
     }
 }
 

@@ -12,6 +12,11 @@ namespace eval ::amiflatgm::range {
 
     # The band search stops at this x, past t = 3 where the sweeps end
     variable band_widest 10.0
+
+    # Step of the band search in x. The crossing is refined by bisection, so
+    # only a G that leaves the band and comes back within one step, some
+    # 0.4 mV, would be missed; the peak is read on the steps.
+    variable band_step 1e-2
 }
 
 # Check the electrical parameters and return them as a dict
@@ -133,19 +138,22 @@ proc ::amiflatgm::range::meets {scheme electrical target} {
 # One-sided x up to which G(x)/G(0) stays within 1 +/- tolerance
 #
 # The scan leaves at whichever edge G crosses first, so a G that peaks
-# above the band ends at the peak's rising crossing. The result holds x and
-# the edge, upper or lower.
+# above the band ends at the peak's rising crossing. The result holds x,
+# the edge, upper or lower, and peak, the greatest G(x)/G(0) - 1 on the
+# scan's steps up to the crossing, or the tolerance itself where the upper
+# edge ends the band.
 proc ::amiflatgm::range::band {conductance band_tolerance} {
-    variable step
+    variable band_step
     variable band_widest
     variable tolerance
     if {![string is double -strict $band_tolerance] || $band_tolerance <= 0} {
         return -code error "band must be a positive fraction, got \"$band_tolerance\""
     }
     set g0 [{*}$conductance 0.0]
-    set steps [expr {int(ceil($band_widest / $step))}]
+    set steps [expr {int(ceil($band_widest / $band_step))}]
+    set peak 0.0
     for {set k 1} {$k <= $steps} {incr k} {
-        set x [expr {$k * $step}]
+        set x [expr {$k * $band_step}]
         set ratio [expr {[{*}$conductance $x] / $g0}]
         if {$ratio > 1.0 + $band_tolerance || $ratio < 1.0 - $band_tolerance} {
             set edge [expr {$ratio > 1.0 ? "upper" : "lower"}]
@@ -154,9 +162,13 @@ proc ::amiflatgm::range::band {conductance band_tolerance} {
                 expr {[{*}$conductance $x] / $g0 - $level}
             }} $conductance $g0 $level
             set crossing [::math::calculus::root_bisection ::amiflatgm::range::band_target \
-                [expr {($k - 1) * $step}] $x $tolerance]
-            return [dict create x $crossing edge $edge]
+                [expr {($k - 1) * $band_step}] $x $tolerance]
+            if {$edge eq "upper"} {
+                set peak $band_tolerance
+            }
+            return [dict create x $crossing edge $edge peak $peak]
         }
+        set peak [expr {max($peak, $ratio - 1.0)}]
     }
     return -code error [format "G stays within %g %% of its zero-input value up to x = %g" \
         [expr {100.0 * $band_tolerance}] $band_widest]
@@ -170,7 +182,7 @@ proc ::amiflatgm::range::band_range {scheme electrical design tolerance} {
     }} $scheme $design]
     set found [band $conductance $tolerance]
     return [dict create half [expr {[dict get $found x] * [dict get $electrical ut] / [dict get $electrical kappa]}] \
-        x [dict get $found x] edge [dict get $found edge]]
+        x [dict get $found x] edge [dict get $found edge] peak [dict get $found peak]]
 }
 
 # Effective ratio of the symmetric diffusors at one operating point
@@ -201,8 +213,9 @@ proc ::amiflatgm::range::corrected_band {m point tolerance} {
 # With the curve's centre at c volts, G(v) = Gc(v - c) for the scheme's own
 # curve Gc, which is even. The band is read from G(0) on each side, as the
 # specification's row reads it, and the worse side gives the range. The
-# result holds half, x and edge of that side, and side, lower or upper, the
-# side of the input that ends it.
+# result holds half, x and edge of that side, side, lower or upper, the
+# side of the input that ends it, and peak, the greater of the two sides'
+# peaks over G(0).
 proc ::amiflatgm::range::centred_band {scheme electrical design tolerance center} {
     ::amiflatgm::schemes::check $scheme
     if {![string is double -strict $center]} {
@@ -211,16 +224,19 @@ proc ::amiflatgm::range::centred_band {scheme electrical design tolerance center
     set scale [expr {[dict get $electrical kappa] / [dict get $electrical ut]}]
     set shift [expr {$center * $scale}]
     set result ""
+    set peak 0.0
     foreach side {upper lower} sign {-1.0 1.0} {
         set conductance [list ::apply {{scheme design offset x} {
             ::amiflatgm::schemes::gm $scheme [expr {$x + $offset}] $design
         }} $scheme $design [expr {$sign * $shift}]]
         set found [band $conductance $tolerance]
+        set peak [expr {max($peak, [dict get $found peak])}]
         if {$result eq "" || [dict get $found x] < [dict get $result x]} {
             set result [dict merge $found [dict create side $side]]
         }
     }
     dict set result half [expr {[dict get $result x] / $scale}]
+    dict set result peak $peak
     return $result
 }
 

@@ -338,7 +338,10 @@ proc ::amiflatgm::size::check_inputs {values} {
 #
 # The options are a dict of target (one-sided, in V), mmgr, ib (A),
 # vdd_low, vdd_high, gain (dB), offset (the specification's sigma, V),
-# units (largest p + q), fits, early, point and kit.
+# units (largest p + q), fits, early, point and kit. With drawn_units, the
+# whole ratio {p q} to draw in place of the flat ratio's nearest, the
+# corrected model does not judge the target, which may then be empty: the
+# band sizing judges it on transistors.
 proc ::amiflatgm::size::cell {options} {
     variable widths
     variable weak_inversion
@@ -346,7 +349,10 @@ proc ::amiflatgm::size::cell {options} {
     variable tail
     variable saturation
     dict with options {}
-    ::amiflatgm::range::check_target $target
+    set forced [dict exists $options drawn_units]
+    if {!$forced || $target ne ""} {
+        ::amiflatgm::range::check_target $target
+    }
     check_inputs [dict filter $options key vdd_low vdd_high gain offset]
     set fits [::amiflatgm::fit::read_table $fits]
     set early [::amiflatgm::early::read_table $early]
@@ -356,7 +362,13 @@ proc ::amiflatgm::size::cell {options} {
 
     # Flat ratio and its whole-unit form
     set flat [dict get [::amiflatgm::flat::solve $scheme] m]
-    set whole [ratio $flat $units 1]
+    if {$forced} {
+        lassign $drawn_units p q
+        set m [expr {double($p) / $q}]
+        set whole [dict create p $p q $q miss [expr {abs($m - $flat) / $flat}] m $m]
+    } else {
+        set whole [ratio $flat $units 1]
+    }
     set m [dict get $whole m]
     set p [dict get $whole p]
     set q [dict get $whole q]
@@ -369,7 +381,7 @@ proc ::amiflatgm::size::cell {options} {
     # The target is held against the corrected band range, least over the operating points
     set corrected [corrected_least $m $points [expr {1.0 - $mmgr}]]
     set half [dict get $corrected half]
-    if {$half < $target} {
+    if {!$forced && $half < $target} {
         return -code error [format "symmetric diffusors reach +/-%.2f mV at %s, %s C, short of the +/-%.4g mV target" \
             [expr {1e3 * $half}] [dict get $corrected process] [dict get $corrected temp_c] [expr {1e3 * $target}]]
     }

@@ -169,11 +169,15 @@ proc ::amiflatgm::verify::read_log {path} {
 # Each corner takes the operating point at its own supply. The diffusor
 # schemes take the effective ratio m rho / sigma, and the curve is centred
 # where the drains of the input devices put it. The result holds band_mv
-# and corner, ties going to the corner listed first.
+# and corner, ties going to the corner listed first, peaks, the model's
+# peak of Gm over Gm0 in percent at each corner, and peak_pct and
+# peak_corner, the greatest of them, ties again to the corner listed first.
 proc ::amiflatgm::verify::claim {scheme design points} {
     variable corners
     variable band
     set worst ""
+    set peaks [dict create]
+    set highest ""
     dict for {corner setting} $corners {
         lassign $setting process vdd temp
         set point [::amiflatgm::point::lookup $points $process $temp $vdd]
@@ -188,8 +192,13 @@ proc ::amiflatgm::verify::claim {scheme design points} {
         if {$worst eq "" || $value < [dict get $worst band_mv]} {
             set worst [dict create band_mv $value corner $corner]
         }
+        set peak [expr {100.0 * [dict get $found peak]}]
+        dict set peaks $corner $peak
+        if {$highest eq "" || $peak > [lindex $highest 0]} {
+            set highest [list $peak $corner]
+        }
     }
-    return $worst
+    return [dict merge $worst [dict create peaks $peaks peak_pct [lindex $highest 0] peak_corner [lindex $highest 1]]]
 }
 
 # Corner of least measured band, ties to the corner listed first
@@ -207,6 +216,32 @@ proc ::amiflatgm::verify::worst {bands} {
         return -code error "no corner was measured"
     }
     return $result
+}
+
+# Corner of greatest measured peak of Gm over Gm0, ties to the corner listed first
+#
+# The result holds peak_pct and corner.
+proc ::amiflatgm::verify::highest {bands} {
+    set result ""
+    dict for {corner row} $bands {
+        if {$result eq "" || [dict get $row peak_pct] > [dict get $result peak_pct]} {
+            set result [dict create peak_pct [dict get $row peak_pct] corner $corner]
+        }
+    }
+    if {$result eq ""} {
+        return -code error "no corner was measured"
+    }
+    return $result
+}
+
+# Whether a measured cell keeps a candidate's peak limit at every corner
+#
+# A candidate without peak_limit (percent) has no peak rule.
+proc ::amiflatgm::verify::keeps {candidate measured} {
+    if {![dict exists $candidate peak_limit]} {
+        return 1
+    }
+    expr {[dict get [highest [dict get $measured bands]] peak_pct] <= [dict get $candidate peak_limit]}
 }
 
 # Whether a band in mV clears a one-sided target in mV by the guard
@@ -335,25 +370,38 @@ proc ::amiflatgm::verify::measure {cell cache kit jobs {label verify}} {
 
 # Candidates in the order that the pick tries them
 #
-# Each candidate holds area (um2) and units. Areas within half a square
-# micron are equal, and then the fewer units go first.
+# Each candidate holds area (um2), units and claim. Areas within half a
+# square micron are equal, and then the fewer units go first, then the
+# greater model band; the sort keeps the given order of the rest.
 proc ::amiflatgm::verify::order {candidates} {
     lsort -command [list ::apply {{a b} {
         set apart [expr {[dict get $a area] - [dict get $b area]}]
         if {abs($apart) >= 0.5} {
             return [expr {$apart < 0 ? -1 : 1}]
         }
-        expr {[dict get $a units] - [dict get $b units]}
+        set apart [expr {[dict get $a units] - [dict get $b units]}]
+        if {$apart} {
+            return $apart
+        }
+        set apart [expr {[dict get $a claim band_mv] - [dict get $b claim band_mv]}]
+        expr {$apart > 0 ? -1 : $apart < 0 ? 1 : 0}
     }}] $candidates
+}
+
+# Name of a candidate in the runs' progress: its label where it has one
+proc ::amiflatgm::verify::label_of {candidate} {
+    expr {[dict exists $candidate label] ? [dict get $candidate label] : [dict get $candidate name]}
 }
 
 # Verify candidates in order of area and take the first that clears the target
 #
 # Each candidate holds name, scheme, area (um2), units, claim (the model
-# claim's dict) and what measure takes. A candidate whose claim lies more
-# than the screen under the target is passed over unsimulated. The target is in mV.
+# claim's dict) and what measure takes, and may hold label (its name in
+# the progress) and peak_limit (percent), which its measured peak of Gm over
+# Gm0 must keep at every corner. A candidate whose claim lies more than
+# the screen under the target is passed over unsimulated. The target is in mV.
 # The result holds pick (empty when none clears), tried (each candidate
-# with its verdict: screened, clears or short, and its measurement) and
+# with its verdict: screened, clears, short or peaked, and its measurement) and
 # best (the tried candidate of greatest measured band, empty when none ran).
 proc ::amiflatgm::verify::pick {candidates target cache kit jobs {label verify}} {
     variable screen
@@ -364,18 +412,29 @@ proc ::amiflatgm::verify::pick {candidates target cache kit jobs {label verify}}
         set claim [dict get $candidate claim band_mv]
         if {$claim < $target * (1.0 - $screen)} {
             lappend tried [dict merge $candidate [dict create verdict screened]]
-            puts $::amiflatgm::fit::output [format "%s: %s screened out, model claim %.2f mV at %s" $label [dict get $candidate name] \
+            puts $::amiflatgm::fit::output [format "%s: %s screened out, model claim %.2f mV at %s" $label [label_of $candidate] \
                 $claim [dict get $candidate claim corner]]
             continue
         }
         set measured [measure $candidate $cache $kit $jobs $label]
         set worst [dict get $measured worst]
         set verdict [expr {[clears [dict get $worst band_mv] $target] ? "clears" : "short"}]
+        set peak ""
+        if {![keeps $candidate $measured]} {
+            set verdict peaked
+            set highest [highest [dict get $measured bands]]
+            set peak [format ", Gm peaks %.1f %% over Gm0 at %s, over the %g %% rule" [dict get $highest peak_pct] \
+                [dict get $highest corner] [dict get $candidate peak_limit]]
+        }
         lappend tried [dict merge $candidate [dict create verdict $verdict measured $measured]]
-        puts $::amiflatgm::fit::output [format "%s: %s measured%s, worst band %.1f mV at %s, model claim %.2f mV, %s +/-%.2f mV" $label \
-            [dict get $candidate name] [expr {[dict get $measured cached] ? " from the cache" : ""}] \
+        puts $::amiflatgm::fit::output [format "%s: %s measured%s, worst band %.1f mV at %s, model claim %.2f mV, %s +/-%.2f mV%s" $label \
+            [label_of $candidate] [expr {[dict get $measured cached] ? " from the cache" : ""}] \
             [dict get $worst band_mv] [dict get $worst corner] $claim \
-            [expr {$verdict eq "clears" ? "clears" : "falls short of"}] [expr {$target * (1.0 + $::amiflatgm::verify::guard)}]]
+            [expr {[clears [dict get $worst band_mv] $target] ? "clears" : "falls short of"}] \
+            [expr {$target * (1.0 + $::amiflatgm::verify::guard)}] $peak]
+        if {$verdict eq "peaked"} {
+            continue
+        }
         if {$best eq "" || [dict get $worst band_mv] > [dict get $best measured worst band_mv]} {
             set best [lindex $tried end]
         }

@@ -223,7 +223,7 @@ proc ::amiflatgm::views::parameters {sizing command} {
         "# The corrected band range and gm0_ns come from the kit's operating point at each corner." \
         "cell $cell" \
         "scheme [dict get $sizing scheme]" \
-        [format "target_mv %g" [expr {1e3 * [dict get $sizing target]}]] \
+        [::amiflatgm::band::target_line [dict get $sizing target]] \
         [format "mmgr %g" [dict get $sizing mmgr]] \
         [format "ib_a %g" [dict get $sizing ib]] \
         [format "vdd_v {%g %g}" [dict get $sizing vdd_low] [dict get $sizing vdd_high]] \
@@ -262,7 +262,9 @@ proc ::amiflatgm::views::parameters {sizing command} {
     lappend lines "\}"
 
     # Band on transistors, least over the corners of the specification and the crossings
-    if {[dict exists $sizing verified]} {
+    if {[::amiflatgm::cells::band_sized $sizing]} {
+        lappend lines {*}[::amiflatgm::band::parameter_lines $sizing]
+    } elseif {[dict exists $sizing verified]} {
         set verified [dict get $sizing verified]
         lappend lines [format "verified_band {band_mv %s corner %s corners %d guard_pct %s claim_mv %s claim_corner %s}" \
             [dict get $verified band_mv] [dict get $verified corner] [dict get $verified corners] \
