@@ -1,14 +1,10 @@
 # Band-optimal sizing
-#
-# The maximally flat ratio zeroes G''(0). The specification's range is a
-# band of +/-10 % around Gm0 instead, and a ratio on the far side of the
-# flat one lets Gm rise first and fall later, which widens the band. Band
-# sizing takes any whole-unit ratio within the unit limit whose Gm peaks at
-# most 5 % over Gm0 at every corner, half of the band's tolerance, so that
-# a peak misjudged by the model still leaves the band intact.
 
 namespace eval ::amiflatgm::band {
-    # Greatest peak of Gm over Gm0 at any corner, in percent
+    # Greatest peak of Gm over Gm0 at any corner, in percent. A ratio past
+    # the flat one lets Gm rise before it falls, which widens the +/-10 %
+    # band; half of that tolerance leaves the band intact where the model
+    # misjudges the peak.
     variable peak 5.0
 
     # Model bands within this many mV are equal
