@@ -168,4 +168,102 @@ test band-centre-4 {a centred pair's MMGR range and efficiency against the hand'
         [expr {abs([dict get $found efficiency] - $efficiency) < 1e-8}]
 } -result {1 1}
 
+# Band sizing
+
+# Candidates of a scheme at every whole ratio within a unit limit, judged by the closed form at one set of constants
+proc closed_candidates {scheme units ut kappa} {
+    set electrical [::amiflatgm::range::electrical ut $ut kappa $kappa]
+    set sizes [::amiflatgm::cells::committed_sizes [file join cells symdiff_ota symdiff_ota.params]]
+    lmap whole [::amiflatgm::band::ratios $scheme $units] {
+        set drawn [::amiflatgm::band::drawn $scheme $whole $units $kappa]
+        set found [::amiflatgm::band::closed $scheme [dict get $drawn design] $electrical]
+        set layout [::amiflatgm::cells::layout_area $scheme $whole [dict get $drawn split] $sizes]
+        dict create label "[dict get $whole p]:[dict get $whole q]" area [dict get $layout area] \
+            units [dict get $layout input_units] \
+            claim [dict create band_mv [dict get $found band_mv] corner paper peak_pct [dict get $found peak_pct] peak_corner paper]
+    }
+}
+
+test sizing-band-1 {at the paper's constants band sizing draws symmetric diffusors 2:6, whose band and peak equal the closed form's by hand} -body {
+    set candidates [closed_candidates symmetric_diffusors 16 0.0257 0.7]
+    set pick [::amiflatgm::band::model_widest $candidates "symmetric diffusors"]
+    set third [expr {1.0 / 3.0}]
+    set hand_band [expr {1e3 * [lindex [crossings $third 0.9] end] * 0.0257 / 0.7}]
+    set hand_peak [expr {100.0 * ([peak $third] - 1.0)}]
+    set quarter [lsearch -inline -index 1 $candidates 2:8]
+    puts [format "  %s: %.3f mV (hand %.3f), peak %.4f %% (hand %.4f); 2:8 peaks %.2f %%" [dict get $pick label] \
+        [dict get $pick claim band_mv] $hand_band [dict get $pick claim peak_pct] $hand_peak [dict get $quarter claim peak_pct]]
+    list [dict get $pick label] [format %.2f $hand_band] [expr {abs([dict get $pick claim band_mv] - $hand_band) < 1e-6}] \
+        [format %.3f $hand_peak] [expr {abs([dict get $pick claim peak_pct] - $hand_peak) < 0.01}] \
+        [format %.1f [dict get $quarter claim peak_pct]]
+} -result {2:6 77.19 1 4.167 1 10.0}
+
+test sizing-band-2 {a model peak of 5.001 % breaks the rule and one of 4.999 % keeps it} -body {
+    set over {label over area 1000.0 units 8 claim {band_mv 70.0 corner tt peak_pct 5.001 peak_corner tt}}
+    set under {label under area 2000.0 units 16 claim {band_mv 60.0 corner tt peak_pct 4.999 peak_corner tt}}
+    list [::amiflatgm::band::keeps [dict get $over claim]] [::amiflatgm::band::keeps [dict get $under claim]] \
+        [dict get [::amiflatgm::band::model_widest [list $over $under] test] label] \
+        [dict get [::amiflatgm::band::model_least [list $over $under] 50 test] label]
+} -result {0 1 under under}
+
+test sizing-band-3 {of two ratios of equal band the smaller is taken, and of two of equal area the wider claim is tried first, in either order} -body {
+    set small {label small area 1443.7 units 8 claim {band_mv 60.0 corner tt peak_pct 1.0 peak_corner tt}}
+    set large {label large area 1549.5 units 8 claim {band_mv 60.004 corner tt peak_pct 1.0 peak_corner tt}}
+    set narrow {label narrow area 1443.7 units 8 claim {band_mv 55.0 corner tt peak_pct 1.0 peak_corner tt}}
+    set wide {label wide area 1443.9 units 8 claim {band_mv 58.0 corner tt peak_pct 1.0 peak_corner tt}}
+    list [dict get [::amiflatgm::band::model_widest [list $small $large] test] label] \
+        [dict get [::amiflatgm::band::model_widest [list $large $small] test] label] \
+        [lmap candidate [::amiflatgm::verify::order [list $narrow $wide]] {dict get $candidate label}] \
+        [lmap candidate [::amiflatgm::verify::order [list $wide $narrow]] {dict get $candidate label}] \
+        [dict get [::amiflatgm::band::model_least [list $narrow $wide] 50 test] label] \
+        [dict get [::amiflatgm::band::model_least [list $wide $narrow] 50 test] label]
+} -result {small small {wide narrow} {wide narrow} wide wide}
+
+test sizing-band-4 {a unit limit that leaves no ratio under the peak rule fails with a message} -body {
+    # Only two pairs past 5:1 are left once the ratios near the flat one are taken out
+    set peaked [lmap candidate [closed_candidates two_pairs 16 0.0257 0.7] {
+        if {[dict get $candidate claim peak_pct] <= 5.0} continue
+        set candidate
+    }]
+    set none [catch {::amiflatgm::band::model_widest $peaked "two pairs within 16 units"} message]
+    lassign [tool size --scheme three_pairs --sizing band --units 4 --model-only] code output
+    list $none [string match "no ratio of two pairs within 16 units keeps its Gm peak within 5 % of Gm0 at every corner; the least is * % at paper (*)" $message] \
+        $code $output
+} -result {1 1 1 {amiflatgm: three_pairs within 4 units offer no whole-unit ratio}}
+
+test sizing-band-5 {band sizing of a scheme without a free ratio, and an unknown sizing, fail} -body {
+    list [tool size --scheme basic_pair --sizing band] [tool size --scheme diode_degeneration --sizing band --target 30] \
+        [tool size --sizing wide] [catch {::amiflatgm::band::ratios basic_pair 16} message] $message
+} -result {{1 {amiflatgm: --sizing band needs a scheme with a free ratio; basic_pair has none}} {1 {amiflatgm: --sizing band needs a scheme with a free ratio; diode_degeneration has none}} {1 {amiflatgm: unknown sizing "wide", expected flat or band}} 1 {scheme basic_pair has no free ratio to size for its band}}
+
+test sizing-band-6 {the ratios come once each with their fewest units, even for the diffusors and wide first for the pairs} -body {
+    list [lmap whole [::amiflatgm::band::ratios symmetric_diffusors 8] {format %d:%d [dict get $whole p] [dict get $whole q]}] \
+        [lmap whole [::amiflatgm::band::ratios two_pairs 5] {format %d:%d [dict get $whole p] [dict get $whole q]}] \
+        [catch {::amiflatgm::band::ratios two_pairs 1} message] $message
+} -result {{2:2 2:4 4:2 2:6 6:2} {2:1 3:1 3:2 4:1} 1 {unit limit must be a whole number of at least 2, got "1"}}
+
+test sizing-band-7 {each committed band cell is the model's widest band under the rule, verified at every corner with its peak under 5 %} -body {
+    set options [dict remove [::amiflatgm::cli::size_options {}] target]
+    dict set options cell [file join cells symdiff_ota symdiff_ota.params]
+    set points [::amiflatgm::point::read_table [dict get $options point]]
+    lmap scheme {single_diffusor symmetric_diffusors two_pairs three_pairs} {
+        set pick [::amiflatgm::band::model_widest [::amiflatgm::band::scheme_candidates [dict replace $options scheme $scheme] $points] $scheme]
+        set cell [::amiflatgm::views::read_parameters [file join cells schemes ${scheme}_band ${scheme}_band.params]]
+        set peaks [dict values [dict get $cell peaks_pct]]
+        puts "  $scheme: [dict get $pick ratio], verified [dict get $cell verified_band band_mv] mV, peaks up to [tcl::mathfunc::max {*}$peaks] %"
+        list [expr {[dict get $pick ratio] eq "[dict get $cell units [lindex [dict keys [dict get $cell units]] 0]]:[dict get $cell units [lindex [dict keys [dict get $cell units]] 1]]"}] \
+            [dict get $cell sizing] [llength $peaks] [expr {[tcl::mathfunc::max {*}$peaks] <= 5.0}]
+    }
+} -result {{1 band 15 1} {1 band 15 1} {1 band 15 1} {1 band 15 1}}
+
+test sizing-band-8 {the measured peak of symmetric diffusors 2:6 at tt lies within a point of the model's, as a second calculation} -body {
+    set points [::amiflatgm::point::read_table [file join benches fit point.tsv]]
+    set claim [::amiflatgm::verify::claim symmetric_diffusors {kappa 0.7 m 0.3333333333333333} $points]
+    set cell [::amiflatgm::views::read_parameters [file join cells schemes symmetric_diffusors_band symmetric_diffusors_band.params]]
+    set model [dict get $claim peaks tt]
+    set measured [dict get $cell peaks_pct tt]
+    puts [format "  tt: model %.2f %%, measured %.1f %%" $model $measured]
+    expr {abs($model - $measured) < 1.0 && $measured > 0.5}
+} -result 1
+
 cleanupTests

@@ -64,7 +64,7 @@ test sizing-topology_choice-2 {on the model alone the command names the least-ar
     lassign [tool topology --target 36 --mmgr 0.95 --units 6 --model-only] code output
     set lines [split $output \n]
     list $code [lindex $lines end] [llength [lsearch -all -not -glob $lines "* (unverified estimate)"]]
-} -result {0 {topology: least area two_pairs, 1444 um2, model claim 54.51 mV at sf_cold_low (unverified estimate)} 0}
+} -result {0 {topology: least area two_pairs (flat sizing at 4:1), 1444 um2, model claim 54.51 mV at sf_cold_low (unverified estimate)} 0}
 
 test sizing-topology_choice-3 {the single diffusor is offered only with a common-mode control voltage} -body {
     list [dict get [judge] schemes single_diffusor refusal] [dict get [judge vcm 0.9] schemes single_diffusor refusal]
@@ -72,7 +72,7 @@ test sizing-topology_choice-3 {the single diffusor is offered only with a common
 
 test sizing-topology_choice-4 {a target that no scheme comes near exits non-zero with the widest claim and runs nothing} -body {
     tool topology --target 200 --vcm 0.9
-} -match glob -result {1 {*amiflatgm: no scheme that can be offered comes near +/-200 mV on the model; the widest claim is single_diffusor with 84.53 mV at sf_cold_low, and none was simulated}}
+} -match glob -result {1 {*amiflatgm: no scheme that can be offered comes near +/-200 mV on the model; the widest claim is single_diffusor band 2:10 with 120.93 mV at sf_cold_low, and none was simulated}}
 
 test sizing-topology_choice-5 {a target just past the symmetric diffusors' range passes to three pairs} -body {
     set half [dict get [judge] schemes symmetric_diffusors half]
@@ -176,26 +176,29 @@ proc tool_apart {args} {
     return [list $code $output $message]
 }
 
-test topology-tsv-1 {--format tsv prints a header and one line a scheme on stdout, the verified pick marked, and its progress on stderr} -body {
+test topology-tsv-1 {--format tsv prints a header, a line a refused scheme and a line a candidate of either sizing on stdout, the verified pick marked, and its progress on stderr} -body {
     lassign [tool_apart topology --target 40 --format tsv --folder [file join build verify]] code output message
     set lines [split $output \n]
     set picked {}
     foreach line [lrange $lines 1 end] {
         set fields [split $line \t]
         if {[lindex $fields end] eq "yes"} {
-            lappend picked [lindex $fields 0]
+            lappend picked $fields
         }
     }
-    puts "  [lindex $lines 4]"
-    list $code [lindex $lines 0] [llength $lines] [lrange [split [lindex $lines 1] \t] 0 6] $picked \
-        [lrange [split [lindex $lines 4] \t] 0 2] [lrange [split [lindex $lines 4] \t] 9 end] \
-        [string match "*symmetric_diffusors measured*" $message]
-} -result [list 0 [join {scheme p q range_mv meets units area_um2 offered refusal claim_mv claim_corner band_mv band_corner verdict basis choice} \t] 7 {basic_pair {} {} 21.3517 no 4 1443.7} symmetric_diffusors {symmetric_diffusors 2 4} {45.43 sf_cold_low 44.9 sf_cold_low clears verified yes} 1]
+    puts "  [join [lindex $picked 0] { }]"
+    set sizings [lsort -unique [lmap line [lrange $lines 1 end] {lindex [split $line \t] 1}]]
+    list $code [lindex $lines 0] [llength $lines] [lrange [split [lindex $lines 1] \t] 0 9] $sizings \
+        [llength $picked] [lrange [lindex $picked 0] 0 3] [lrange [lindex $picked 0] 10 end] \
+        [string match "*two_pairs band 3:1 measured*falls short of*two_pairs band 4:1 measured*" $message]
+} -result [list 0 [join {scheme sizing p q range_mv meets units area_um2 offered refusal claim_mv claim_corner peak_pct band_mv band_corner verdict basis choice} \t] 60 \
+    {diode_degeneration flat {} {} 53.2624 yes 8 1443.7 no {tail node at -157 mV at 1.62 V, ss, -20 C}} {band flat} 1 \
+    {two_pairs band 4 1} {54.51 sf_cold_low 0.35 54.2 sf_cold_low clears verified yes} 1]
 
 test topology-tsv-2 {an unknown format fails, and a target that no scheme clears prints its lines and exits 1} -body {
     lassign [tool topology --target 40 --format csv] one message
     lassign [tool_apart topology --target 200 --format tsv] two output error
     list $one $message $two [llength [split $output \n]] [lindex [split $error \n] end]
-} -result {1 {amiflatgm: unknown format "csv", expected table or tsv} 1 7 {amiflatgm: no scheme that can be offered clears +/-200 mV (verified)}}
+} -result {1 {amiflatgm: unknown format "csv", expected table or tsv} 1 60 {amiflatgm: no scheme that can be offered clears +/-200 mV (verified)}}
 
 cleanupTests

@@ -458,6 +458,57 @@ test review-DR28-1 {a cell short only at the crossing sf_cold_low is not picked,
         [llength $ran] [expr {$ran eq [lsort $expected]}]
 } -result {{} sf_cold_low dr28_crossing 15 1}
 
+# Band sizing on transistors
+
+# A band candidate with a model peak and the peak rule's limit
+proc band_candidate {name table area units claim {model_peak 1.0}} {
+    set cell [candidate $name symmetric_diffusors $table $area $units $claim]
+    dict set cell claim peak_pct $model_peak
+    dict set cell claim peak_corner tt
+    dict set cell label "$name band"
+    dict set cell peak_limit 5.0
+    return $cell
+}
+
+test sizing-band-verify-1 {a band cell whose measured peak passes 5 % at one corner is passed over though its band clears, and a larger one that keeps the rule is picked} -body {
+    set cache [file join $run_folder band1]
+    set small [band_candidate peaked_small [bands peaked_small 70 peak 2.0 peak_ss_hot 5.05] 1500.0 12 66.0]
+    set large [band_candidate kept_large [bands kept_large 66 peak 4.95] 2000.0 16 66.0]
+    set outcome [::amiflatgm::verify::pick [list $large $small] 60 $cache $kit $jobs]
+    puts "  tried [verdicts $outcome], pick [picked $outcome]"
+    list [picked $outcome] [verdicts $outcome] [dict get $outcome best name]
+} -result {kept_large {peaked_small peaked kept_large clears} kept_large}
+
+test sizing-band-verify-2 {a measured peak of 5.001 % breaks the rule and one of 4.999 % keeps it, whichever is smaller} -body {
+    set cache [file join $run_folder band2]
+    set over [bands edge_over 70 peak 5.001]
+    set under [bands edge_under 70 peak 4.999]
+    set first [::amiflatgm::verify::pick [list \
+        [band_candidate edge_over $over 1500.0 12 66.0] [band_candidate edge_under $under 2000.0 16 66.0]] 60 $cache $kit $jobs]
+    set second [::amiflatgm::verify::pick [list \
+        [band_candidate edge_under $under 1500.0 12 66.0] [band_candidate edge_over $over 2000.0 16 66.0]] 60 $cache $kit $jobs]
+    list [verdicts $first] [verdicts $second]
+} -result {{edge_over peaked edge_under clears} {edge_under clears}}
+
+test sizing-band-verify-3 {without a target the widest model band is measured first, a measured peak over the rule passes to the next, and the search stops after three} -body {
+    set cache [file join $run_folder band3]
+    set checks [dict create verify 1 folder $cache jobs $jobs]
+    set given [list \
+        [band_candidate wide_b [bands wide_b 60 peak 6.0] 1500.0 12 70.0] \
+        [band_candidate wide_a [bands wide_a 62 peak 5.5] 1600.0 12 72.0] \
+        [band_candidate wide_c [bands wide_c 58 peak 4.0] 1400.0 12 68.0] \
+        [band_candidate wide_model_over [bands wide_model_over 90 peak 1.0] 1300.0 12 90.0 5.2]]
+    set pick [::amiflatgm::band::choose $given "" $checks $kit band "the test cells"]
+    set refused [catch {::amiflatgm::band::choose [lrange $given 0 1] "" [dict replace $checks folder ${cache}x] $kit band "the test cells"} message]
+    set many [list {*}[lrange $given 0 1] \
+        [band_candidate wide_d [bands wide_d 61 peak 7.0] 1500.0 12 69.0] \
+        [band_candidate wide_e [bands wide_e 55 peak 1.0] 1500.0 12 60.0]]
+    set stopped [catch {::amiflatgm::band::choose $many "" [dict replace $checks folder ${cache}y] $kit band "the test cells"} after]
+    puts "  pick [dict get $pick name]; $message; $after"
+    list [dict get $pick name] [llength [runs wide_model_over]] $refused $stopped [llength [runs wide_e]] \
+        [string match "none of the 3 ratios of the test cells of greatest model band keeps*wide_a band 5.5 % at tt; wide_b band 6.0 % at tt; wide_d band 7.0 % at tt" $after]
+} -result {wide_c 0 1 1 0 1}
+
 close $::amiflatgm::fit::output
 set ::amiflatgm::fit::output $saved_output
 set ::env(PATH) $saved_path

@@ -37,7 +37,7 @@ namespace eval ::amiflatgm::cli {
       build/fit/point.tsv).}
     dict set entries size {size ?--target MV? ?--mmgr M? ?--ib A? ?--vdd-low V? ?--vdd-high V?
       ?--gain DB? ?--offset MV? ?--units N? ?--fits FILE? ?--early FILE?
-      ?--kit NAME? ?--jobs N? ?--folder DIR? ?--model-only?
+      ?--kit NAME? ?--jobs N? ?--folder DIR? ?--model-only? ?--sizing flat|band?
       ?--scheme NAME ?--cell FILE? ?--bench FILE?? ?--out DIR?
       sizes the symmetric-diffusor cell symdiff_ota. The target is one-sided
       (40 means +/-40 mV, the default) and is held against the corrected
@@ -61,7 +61,15 @@ namespace eval ::amiflatgm::cli {
       and takes no --target and no verification. It names the input common
       mode that keeps the tails 4 Ut above vss, says which rule of
       inversion, gain, offset and saturation it cannot keep and by how
-      much, and with --bench writes the cell's bias bench to FILE.}
+      much, and with --bench writes the cell's bias bench to FILE.
+      --sizing band (the default is flat) takes any whole-unit ratio within
+      --units instead of the flat one, for the cell or for a --scheme with a
+      free ratio (named NAME_band), so long as the model's Gm peaks at most
+      5 % over Gm0 at every corner. With --target it verifies them in order
+      of area and takes the first whose least band clears the target by 2 %
+      and whose measured peak keeps the 5 %; without one it takes the ratio
+      of greatest model band and verifies it, passing to the next of at
+      most three whose measured peak breaks the 5 %.}
     dict set entries filter {filter ?--cell FILE? ?--cutoff HZ? ?--q Q? ?--max-units N? ?--kit NAME? ?--out DIR?
       sizes the second-order gm-C low-pass gmc_lowpass from the cell's parameter
       file (default cells/symdiff_ota/symdiff_ota.params): C1 and C2 for the
@@ -75,9 +83,12 @@ namespace eval ::amiflatgm::cli {
     dict set entries topology {topology --target MV ?--mmgr M? ?--ib A? ?--vdd-low V? ?--vcm V? ?--units N?
       ?--fits FILE? ?--jobs N? ?--folder DIR? ?--model-only? ?--format table|tsv?
       picks the least-area scheme whose cell reaches a one-sided target on
-      transistors. Each scheme is drawn at its whole-unit ratio as its
-      scheme cell, with the committed cell's unit, tail and load and its
-      area from their rows. The single diffusor is offered only with --vcm,
+      transistors. Each scheme is drawn as its scheme cell, with the
+      committed cell's unit, tail and load and its area from their rows,
+      under both sizings: at its flat ratio in whole units, and for a
+      scheme with a free ratio at every other whole-unit ratio whose model
+      Gm peaks at most 5 % over Gm0 at every corner, whose measured peak
+      must then keep the 5 % as well. The single diffusor is offered only with --vcm,
       its common-mode control voltage, and no scheme is offered whose tails
       lose their headroom with the inputs at half of --vdd-low (default
       1.62 V) at the slow and cold fit. The model claim of each offered
@@ -90,11 +101,11 @@ namespace eval ::amiflatgm::cli {
       --model-only picks on the claims alone and marks every line as an
       unverified estimate. The closed form at MMGR (default 0.9) at the
       fitted corner of least range is printed beside. --format tsv prints
-      a tab-separated header line (scheme, p, q, range_mv, meets, units,
-      area_um2, offered, refusal, claim_mv, claim_corner, band_mv,
-      band_corner, verdict, basis, choice) and one line a scheme on
-      stdout, for scripts, and the runs' progress on stderr; choice is yes
-      on the pick.}
+      a tab-separated header line (scheme, sizing, p, q, range_mv, meets,
+      units, area_um2, offered, refusal, claim_mv, claim_corner, peak_pct,
+      band_mv, band_corner, verdict, basis, choice), a line a refused
+      scheme and a line a candidate on stdout, for scripts, and the runs'
+      progress on stderr; choice is yes on the pick.}
     dict set entries help {help
       prints the usage of every command. Any command given --help or -h
       prints its own usage and runs nothing.}
