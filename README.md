@@ -105,26 +105,62 @@ The offset rule sets the load and the unit's width, and the gain rule the unit's
 
 `tests/size.test` holds each estimate against a hand calculation or a second simulation. In the run of that file on commit ad0919e the closed-form Gm0 at tt and 27 C was 172.91 nS against 175.19 nS from the dc bench on the schematic (+1.32 %), and the gain estimate 44.79 dB against 45.05 dB from the gain bench. With the range model the prediction is 179.14 nS (-2.21 %), and the corrected range 53.31 mV against the bench's 53.5 mV, where the closed form gives 58.46 mV. The test that builds the layout found a bounding box of 48.06 um by 32.24 um, 1549.5 um2, equal to the estimate. A gate-shift simulation, which moves the gate of each device by 1 mV in turn, gave weights of 0.999 and 1.001 for the inputs, 0.39 for the tails and 0.97 for the mirror, against the tool's 1, 0.5 and 1.31. The tool takes gm/I of every device as kappa/Ut, while the tails and the load carry their current near moderate inversion, so its offset estimate reads high. The rounding error of two pairs at m = 2 + sqrt(3) with 16 units is drawn 11:3, with G''(0)/G(0) = 1 - 6pq/(p + q)^2 = -1/98, and the test holds it and the range change (-2.174 mV at Ut = 25.7 mV, kappa = 0.7 and MMGR 0.99) against a computation of its own.
 
+## Band-optimal sizing
+
+The flat ratio zeroes G''(0), which suits small signals. The specification's range is a band instead, Gm within 10 % of Gm0, and a ratio on the far side of the flat one lets Gm rise first and fall later, which widens the band. `amiflatgm size --sizing band` takes any whole-unit ratio p:q with p + q at most `--units` (16) in place of the flat one, for the cell or, with `--scheme`, for any scheme with a free ratio: the single diffusor, symmetric diffusors, two pairs and three pairs. The diffusor schemes keep an even p and q, the pair schemes draw the wide device first, and each ratio is taken once, with its fewest units. Three pairs keep G''(0) at zero with the plain pair's tail at each ratio, drawn in whole tail units. The default stays `--sizing flat`, so `symdiff_ota` does not move.
+
+A ratio is offered only while its Gm peaks at most 5 % over Gm0 at every one of the fifteen corners, half of the band's tolerance, so that a peak misjudged by the model still leaves the band intact. The model's peak is the greatest Gm over Gm0 of the supply-aware model within its band at each corner (a band that ends at its upper edge counts as a 10 % peak). The measured peak is the dc bench's greatest Gm over Gm0 in its +/-250 mV sweep.
+
+- With `--target` the tool verifies the offered ratios in order of area, then fewer units, then the wider model band. It skips a ratio whose claim lies more than 15 % under the target and takes the first whose least measured band clears the target by 2 % and whose measured peak keeps the 5 % at every corner.
+- Without a target it takes the offered ratio of greatest model band (bands within 0.005 mV are equal, and then the smaller area wins) and verifies it. When the measured peak breaks the 5 % it passes to the next, and it gives up after three.
+
+A unit limit that leaves no ratio under the rule stops the tool with exit code 1 and the least peak found, and so does `--sizing band` with a scheme that has no free ratio. The parameter file of a band-sized cell adds `sizing band`, `target_mv` (none without a target), `peak_rule_pct`, `model_band` (the claim with the model's greatest peak), `verified_band` (the least measured band rounded to the bench's 0.1 mV step, its corner, the number of corners, the guard, and the greatest measured peak with its corner) and `peaks_pct`, the measured peak at each corner rounded to 0.1 %, so that the views rebuild equal on another machine. `--model-only` runs nothing and writes `verified_band none`.
+
+`make scheme-views` writes the band-sized cell of each scheme with a free ratio, named NAME_band, at the ratio that the tool takes without a target (see Scheme cells). `make scheme-cells JOBS=4` on the tree of commit fd1d02b gave these.
+
+| Cell | Ratio | Area estimate (um2) | Model band (mV) | Verified band (mV) | Greatest measured peak |
+|---|---|---|---|---|---|
+| single_diffusor_band | 2:10 | 2384.5 | 120.93 | 67.8 at ss_cold | 1.9 % at sf_hot_high |
+| symmetric_diffusors_band | 2:6 | 1883.5 | 63.57 | 62.1 at sf_cold_low | 2.6 % at ff_cold |
+| two_pairs_band | 9:2 | 2384.5 | 63.86 | 61.9 at sf_cold_low | 1.7 % at ff_hot_low |
+| three_pairs_band | 12:1, tails 3:2 | 3173.1 | 95.09 | 94.8 at sf_cold_high | 3.5 % at ss_cold_high |
+
+Symmetric diffusors gain 17 mV over the flat 2:4 for 334 um2 more, and three pairs reach 94.8 mV in less than half the flat cell's 7020.6 um2, because the plain pair's tail of 2:3 takes 8 tail units instead of 21. The single diffusor's model reads 78 % high, as its flat cell's does (see Scheme study), so only the measured band can be trusted there.
+
+`tests/band.test` holds the pick at the paper's constants (Ut = 25.7 mV, kappa = 0.7) against the closed form by hand: symmetric diffusors 2:6, with a = 2m/(1 + 2m) = 0.4, peak 1/(4a(1 - a)) - 1 = 4.167 % and a band of 77.19 mV, while 2:8 peaks past 10 %. It also holds the rule at 4.999 and 5.001 %, ties of band and of area in both orders, the refusals, and each committed band cell against the model's choice and its own 15 measured peaks. At tt the model puts the peak of 2:6 at 2.03 % and the committed cell measured 2.2 %. `tests/verify.test` holds the measured peak rule against a stand-in ngspice: a smaller cell that peaks at 5.05 % at one corner is passed over, and without a target a third ratio that peaks over the rule ends the search.
+
 ## Choosing a topology
 
-`amiflatgm topology --target MV` picks the scheme of least area whose cell reaches a one-sided target on transistors. Each scheme is drawn at its whole-unit ratio, and three pairs with the plain pair's tail in whole tail units, as its scheme cell is (see Scheme cells). Its area is its scheme cell's, from the row and overhead model of the committed cell with that cell's unit, tail and load. The committed cell's layout confirmed that model (1549.5 um2 estimated, against the 1555.5 um2 that sign-off measures on its GDS). The single diffusor is offered only when you give its common-mode control voltage with `--vcm`, because its range collapses when the common mode leaves the diffusor's gate voltage. A scheme is not offered when its tail node, with the inputs at half of `--vdd-low` (1.62 V) and the slow and cold fit, lies less than 4 Ut above the rail.
+`amiflatgm topology --target MV` picks the scheme of least area whose cell reaches a one-sided target on transistors. Each scheme is drawn as its scheme cell (see Scheme cells) under both sizings: at its flat ratio in whole units, and, for a scheme with a free ratio, at every other whole-unit ratio that band sizing offers (see Band-optimal sizing). Its area is its scheme cell's, from the row and overhead model of the committed cell with that cell's unit, tail and load. The committed cell's layout confirmed that model (1549.5 um2 estimated, against the 1555.5 um2 that sign-off measures on its GDS). The single diffusor is offered only when you give its common-mode control voltage with `--vcm`, because its range collapses when the common mode leaves the diffusor's gate voltage. A scheme is not offered when its tail node, with the inputs at half of `--vdd-low` (1.62 V) and the slow and cold fit, lies less than 4 Ut above the rail.
 
-The model claim of each offered scheme is the supply-aware band of the range model at its corner of least band over the five corners of the specification and the ten crossings, each at the kit's operating point at its own supply (`benches/fit/point.tsv`). The closed form at MMGR (`--mmgr`, 0.9 by default) at the fitted corner of least range is printed beside it and decides nothing. The tool sizes each offered scheme's cell, tries them in order of area (areas within half a square micron go to the fewer units), and verifies each as `amiflatgm size` does: the dc bench at the fifteen corners, cached by netlist, `--jobs` runs at once under `--folder`. It skips without a run a cell whose claim lies more than 15 % under the target, since the claims read at most 7.6 % low on the offered cells (the topology check of commit f8119bf). The pick is the first cell whose least measured band clears the target by 2 %. The model's error depends on the drawn cell (design review DR27), so only a measured band decides. It prints each cell's worst band and corner as it finishes. When no cell clears, the command exits with code 1 and names the best band it found, or the widest claim when no cell came near enough to run. `--model-only` runs nothing and picks the least-area cell whose claim clears the target by 2 %, and every line it prints then ends with "(unverified estimate)".
+The model claim of each candidate is the supply-aware band of the range model at its corner of least band over the five corners of the specification and the ten crossings, each at the kit's operating point at its own supply (`benches/fit/point.tsv`). The closed form at MMGR (`--mmgr`, 0.9 by default) at the fitted corner of least range is printed beside it and decides nothing. The tool tries the candidates in order of area (areas within half a square micron go to the fewer units, then to the wider claim) and verifies each as `amiflatgm size` does: the dc bench at the fifteen corners, cached by netlist, `--jobs` runs at once under `--folder`. It skips without a run a cell whose claim lies more than 15 % under the target, since the claims read at most 7.6 % low on the flat cells (the topology check of commit f8119bf). The pick is the first cell whose least measured band clears the target by 2 % and, under band sizing, whose measured Gm peaks at most 5 % over Gm0 at every corner. The model's error depends on the drawn cell (design review DR27), so only a measured band decides. It prints each cell's worst band and corner as it finishes. When no cell clears, the command exits with code 1 and names the best band it found, or the widest claim when no cell came near enough to run. `--model-only` runs nothing and picks the least-area cell whose claim clears the target by 2 %, and every line it prints then ends with "(unverified estimate)".
 
-`bin/amiflatgm topology --target 40 --jobs 2` printed this table on commit 710569a, with the progress of its runs left out.
+The table has a row for each scheme's flat cell and, for a scheme with a free ratio, one for its band sizing: the smallest band-sized cell whose claim clears the target by 2 %, else the one of widest claim. `bin/amiflatgm topology --target 40 --jobs 2` printed this table on commit d8521c9, with the progress of its runs left out.
 
-| Scheme | Ratio | Closed form (mV) | Meets | Units | Area (um2) | Claim (mV) | Claim corner | Offered |
-|---|---|---|---|---|---|---|---|---|
-| basic_pair | none | 21.35 | no | 4 | 1444 | 20.61 | sf_cold_low | yes |
-| diode_degeneration | none | 53.26 | yes | 8 | 1444 | - | - | no, tail node at -157 mV at 1.62 V, ss, -20 C |
-| single_diffusor | 2:8 | 98.87 | yes | 18 | 2050 | - | - | no, needs a common-mode control voltage |
-| symmetric_diffusors | 2:4 | 49.44 | yes | 12 | 1549 | 45.43 | sf_cold_low | yes |
-| two_pairs | 11:3 | 48.23 | yes | 28 | 2885 | 48.15 | sf_cold_low | yes |
-| three_pairs | 8:1 | 71.64 | yes | 20 | 7021 | 72.40 | sf_cold_low | yes |
+| Scheme | Sizing | Ratio | Closed form (mV) | Meets | Units | Area (um2) | Claim (mV) | Claim corner | Model peak (%) | Offered |
+|---|---|---|---|---|---|---|---|---|---|---|
+| basic_pair | flat | none | 21.35 | no | 4 | 1444 | 20.61 | sf_cold_low | 0.04 | yes |
+| diode_degeneration | flat | none | 53.26 | yes | 8 | 1444 | - | - | - | no, tail node at -157 mV at 1.62 V, ss, -20 C |
+| single_diffusor | flat | 2:8 | 98.87 | yes | 18 | 2050 | - | - | - | no, needs a common-mode control voltage |
+| symmetric_diffusors | flat | 2:4 | 49.44 | yes | 12 | 1549 | 45.43 | sf_cold_low | 0.00 | yes |
+| symmetric_diffusors | band | 2:6 | 64.11 | yes | 16 | 1883 | 63.57 | sf_cold_low | 2.64 | yes |
+| two_pairs | flat | 11:3 | 48.23 | yes | 28 | 2885 | 48.15 | sf_cold_low | 0.00 | yes |
+| two_pairs | band | 4:1 | 53.98 | yes | 10 | 1444 | 54.51 | sf_cold_low | 0.35 | yes |
+| three_pairs | flat | 8:1 | 71.64 | yes | 20 | 7021 | 72.40 | sf_cold_low | 0.16 | yes |
+| three_pairs | band | 6:1 | 60.48 | yes | 16 | 2285 | 60.77 | sf_cold_low | 0.03 | yes |
 
-It screened out the basic pair (claim 20.61 mV), ran symmetric diffusors at the fifteen corners and picked them with a least band of 44.9 mV at sf_cold_low, which clears +/-40.80 mV. The call made 15 runs in 57 s on two cores with an empty cache (`--folder` in a fresh folder). At `--target 60` on the same commit it screened out the basic pair, symmetric diffusors and two pairs (claim 48.15 mV), ran three pairs and picked them with 71.9 mV at sf_cold_low against +/-61.20 mV, again 15 runs in 57 s. The diffusor schemes are drawn with an even p and q, as the cell is. The rows of tails and loads are wider than the input rows of the basic pair and diode degeneration, so these share one area. Three pairs take 21 tail units of the committed tail (8:1 with the plain pair's tail at 5:8 of a pair's), and that row makes them the largest.
+It screened out the basic pair and the band-sized two pairs at 2:1 and symmetric diffusors at 2:2, measured two pairs at 3:1 (36.9 mV, short of +/-40.80 mV) and picked two pairs at 4:1 with a least band of 54.2 mV at sf_cold_low, the same estimated area as the basic pair. The verified picks at other targets on the same commit, with the cache of these runs, were these.
 
-For scripts, `--format tsv` prints a header line and one line a scheme on stdout, with the columns scheme, p, q, range_mv (the closed form), meets, units, area_um2, offered, refusal, claim_mv, claim_corner, band_mv and band_corner (the measured band, empty where the cell was not run), verdict (screened, short or clears, empty where the cell was not tried), basis (verified, or unverified estimate with `--model-only`) and choice (yes on the pick). The progress of the runs then goes to stderr.
+| Target (mV) | Pick | Sizing and ratio | Area (um2) | Least band (mV) | Cells run before it |
+|---|---|---|---|---|---|
+| 30 | two_pairs | band, 3:1 | 1443.7 | 36.9 at sf_cold_low | none |
+| 50 | two_pairs | band, 4:1 | 1443.7 | 54.2 at sf_cold_low | none |
+| 60 | symmetric_diffusors | band, 2:6 | 1883.5 | 62.1 at sf_cold_low | two pairs 4:1 |
+| 70 | three_pairs | band, 9:1 with tails 3:2 | 3173.1 | 77.0 at sf_cold_high | symmetric diffusors 2:6 (62.1 mV), three pairs 6:1 (59.5 mV), two pairs 9:2 (61.9 mV) |
+
+With the flat sizing alone the same targets picked symmetric diffusors 2:4 at 30 mV, three pairs 8:1 (7020.6 um2) at 50 to 70 mV. The diffusor schemes are drawn with an even p and q, as the cell is. The rows of tails and loads are wider than the input rows of the smallest cells, so these share one area of 1443.7 um2.
+
+For scripts, `--format tsv` prints a header line, a line for each scheme refused, and a line for each candidate on stdout, with the columns scheme, sizing (flat or band), p, q, range_mv (the closed form), meets, units, area_um2, offered, refusal, claim_mv, claim_corner, peak_pct (the model's greatest peak), band_mv and band_corner (the measured band, empty where the cell was not run), verdict (screened, short, peaked or clears, empty where the cell was not tried), basis (verified, or unverified estimate with `--model-only`) and choice (yes on the pick). The progress of the runs then goes to stderr.
 
 ## Topology check
 
@@ -147,7 +183,7 @@ The worst corner of four cells is the sf, -20 C, 1.62 V crossing, which the five
 
 ## Scheme cells
 
-`amiflatgm size --scheme NAME` sizes a cell of any of the six schemes, named after the scheme, and `make scheme-views` writes all six into `build/views/schemes/NAME/` with a bias bench each in `build/benches/schemes/NAME.spice`. `make scheme-cells` copies them over the committed `cells/schemes/` and `benches/schemes/`, and sign-off's rebuilt check compares the two in CI. Without `--scheme` the command sizes `symdiff_ota` as before.
+`amiflatgm size --scheme NAME` sizes a cell of any of the six schemes, named after the scheme, and `make scheme-views` writes all six into `build/views/schemes/NAME/` with a bias bench each in `build/benches/schemes/NAME.spice`. It also writes the band-sized cell of each of the four schemes with a free ratio as NAME_band, verified at the fifteen corners with `JOBS` runs at once and cached in `build/verify` (see Band-optimal sizing). `make scheme-cells` copies them over the committed `cells/schemes/` and `benches/schemes/`, and sign-off's rebuilt check compares the two in CI. Without `--scheme` the command sizes `symdiff_ota` as before.
 
 Every scheme takes the committed cell's unit device (W = 1 um, L = 4 um), its tails (W = 1 um, L = 8 um, each unit a one-to-one copy of the bias diode) and its mirror load (W = 5 um, L = 8 um), read from `cells/symdiff_ota/symdiff_ota.params`. The ratio is the flat one in whole units within `--units` (16 by default), with an even p and q for the diffusor schemes as in the cell. The plain pair and diode degeneration have two units in each input device and each diode. For three pairs the tail ratio r is re-solved at the drawn m and then drawn in whole tail units, so the reference current is Ib over the number of tail units. The flatness error of each rounding, G''(0)/G(0) and the change of the closed-form range, goes into the parameter file.
 
@@ -162,7 +198,7 @@ The tool holds each cell to the cell's rules: the busiest unit's inversion coeff
 | two_pairs | 11:3 | 1 and 1 unit, Ib/2 each | vdd/2 | 2885 | none |
 | three_pairs | 8:1, r as 5:8 | 8, 8 and 5 units, Ib/(2 + r) and r Ib/(2 + r) | vdd/2 | 7021 | offset 2.79 mV |
 
-The table is what `make scheme-views` printed on commit 28e747d. The areas come from the row and overhead model of the cell, whose layout gave 1555.5 um2 against its 1549.5, and none of these cells has a layout. The 21 tail units of three pairs make its tail row the widest. Each bias bench runs the cell on its schematic at tt, 27 C and 1.8 V with the output held at vdd/2, prints each tail's current, each tail node and each input device's VDS at zero input, and then the least of each over +/-100 mV. `tests/cells.test` runs all six and requires each tail current within 5 % of the tool's, each tail node within 10 mV and each VDS within 40 mV (the load's drop from the fit reads about 30 mV low), and no device or node under 4 Ut in the sweep. The scheme study measures the cells at the five corners (see Scheme study).
+The table is what `make scheme-views` printed on commit 28e747d. The band-sized cells take the same devices and rules. Each of the four breaks the offset rule by 0.24 to 3.68 mV (symmetric diffusors 2:6 at 2.741 mV, two pairs 9:2 at 2.947 mV, three pairs 12:1 at 3.452 mV and the single diffusor 2:10 at 6.175 mV, fs and 85 C). For the diffusor schemes the tails' and the mirror's weights, 1/(4m) and (1 + 4m)/(4m) for symmetric diffusors, grow as the ratio falls. The areas come from the row and overhead model of the cell, whose layout gave 1555.5 um2 against its 1549.5, and none of these cells has a layout. The 21 tail units of three pairs make its tail row the widest. Each bias bench runs the cell on its schematic at tt, 27 C and 1.8 V with the output held at vdd/2, prints each tail's current, each tail node and each input device's VDS at zero input, and then the least of each over +/-100 mV. `tests/cells.test` runs all six and requires each tail current within 5 % of the tool's, each tail node within 10 mV and each VDS within 40 mV (the load's drop from the fit reads about 30 mV low), and no device or node under 4 Ut in the sweep. The scheme study measures the cells at the five corners (see Scheme study).
 
 ## Scheme study
 
