@@ -428,8 +428,14 @@ model changed.
        decides every pick. Each measured cell is cached by its netlist
        without comments, the bench and the kit, so no cell runs twice in
        one call or in the topology check. ``--model-only`` marks every
-       line it prints as an unverified estimate.
-     - Tests ``review-DR27-1`` (a cell whose claim clears but whose band
+       line it prints as an unverified estimate. Band-sized cells, two
+       pairs at 4:1 among them, are candidates of the same verified pick,
+       and their measured Gm peak must keep 5 % over Gm0 at every corner
+       as well as their model's.
+     - Tests ``sizing-band-verify-1`` to ``-3`` (a measured peak just over
+       5 % passes a cell over, with and without a target) and
+       ``topology-tsv-1`` (at 40 mV two pairs at 4:1 are measured at
+       54.2 mV at sf_cold_low and picked). Tests ``review-DR27-1`` (a cell whose claim clears but whose band
        does not is never picked), ``verify-cache-1`` and ``-2`` (a cell
        and a netlist that differs in a comment come from the cache, a
        changed device line runs again), ``verify-pick-3`` (the screen
