@@ -547,6 +547,35 @@ proc ::amiflatgm::cli::size {arguments} {
     }
 }
 
+# Sizing options of a scheme cell, from the committed cell's parameter file or --cell
+proc ::amiflatgm::cli::scheme_options {given scheme} {
+    variable root
+    set options [dict remove [size_options $given] target]
+    dict set options scheme $scheme
+    dict set options cell [file join $root $::amiflatgm::cells::cell_parameters]
+    if {[dict exists $given cell]} {
+        dict set options cell [dict get $given cell]
+    }
+    return $options
+}
+
+# Write a scheme cell's views to --out and its bias bench to --bench
+proc ::amiflatgm::cli::write_scheme {given sizing command} {
+    if {[dict exists $given out]} {
+        foreach path [::amiflatgm::cells::write $sizing $command [dict get $given out]] {
+            say "size: wrote $path"
+        }
+    }
+    if {[dict exists $given bench]} {
+        set path [dict get $given bench]
+        file mkdir [file dirname $path]
+        set channel [open $path w]
+        puts -nonewline $channel [::amiflatgm::cells::bench $sizing $command]
+        close $channel
+        say "size: wrote $path"
+    }
+}
+
 # Target of a band sizing in mV, empty when none is given
 proc ::amiflatgm::cli::band_target {given} {
     if {![dict exists $given target]} {
@@ -577,19 +606,13 @@ proc ::amiflatgm::cli::band_report {pick target} {
 
 # Size a scheme cell for its band, verify it and write its views and bias bench
 proc ::amiflatgm::cli::scheme_band {given allowed} {
-    variable root
     set scheme [::amiflatgm::schemes::check [dict get $given scheme]]
     if {![::amiflatgm::flat::has_ratio $scheme]} {
         return -code error "--sizing band needs a scheme with a free ratio; $scheme has none"
     }
     set target [band_target $given]
     set checks [verify_options $given]
-    set options [dict remove [size_options $given] target]
-    dict set options scheme $scheme
-    dict set options cell [file join $root $::amiflatgm::cells::cell_parameters]
-    if {[dict exists $given cell]} {
-        dict set options cell [dict get $given cell]
-    }
+    set options [scheme_options $given $scheme]
     set points [::amiflatgm::point::read_table [dict get $options point]]
 
     set command [command_text $given $allowed]
@@ -602,19 +625,7 @@ proc ::amiflatgm::cli::scheme_band {given allowed} {
     dict set sizing verified [::amiflatgm::band::verified $pick]
     scheme_report $sizing
     band_report $pick $target
-    if {[dict exists $given out]} {
-        foreach path [::amiflatgm::cells::write $sizing $command [dict get $given out]] {
-            say "size: wrote $path"
-        }
-    }
-    if {[dict exists $given bench]} {
-        set path [dict get $given bench]
-        file mkdir [file dirname $path]
-        set channel [open $path w]
-        puts -nonewline $channel [::amiflatgm::cells::bench $sizing $command]
-        close $channel
-        say "size: wrote $path"
-    }
+    write_scheme $given $sizing $command
 }
 
 # Size the symmetric-diffusor cell for its band, verify it and write its views
@@ -646,34 +657,16 @@ proc ::amiflatgm::cli::cell_band {given allowed} {
 
 # Size a scheme cell from the committed cell's devices and write its views and bias bench
 proc ::amiflatgm::cli::scheme_cell {given allowed} {
-    variable root
     if {[dict exists $given target]} {
         return -code error "--target does not apply to a scheme cell, which is sized for its flat ratio"
     }
     set scheme [::amiflatgm::schemes::check [dict get $given scheme]]
-    set options [dict remove [size_options $given] target]
-    dict set options scheme $scheme
-    dict set options cell [file join $root $::amiflatgm::cells::cell_parameters]
-    if {[dict exists $given cell]} {
-        dict set options cell [dict get $given cell]
-    }
+    set options [scheme_options $given $scheme]
 
     set command [command_text $given $allowed]
     set sizing [::amiflatgm::cells::size $options]
     scheme_report $sizing
-    if {[dict exists $given out]} {
-        foreach path [::amiflatgm::cells::write $sizing $command [dict get $given out]] {
-            puts "size: wrote $path"
-        }
-    }
-    if {[dict exists $given bench]} {
-        set path [dict get $given bench]
-        file mkdir [file dirname $path]
-        set channel [open $path w]
-        puts -nonewline $channel [::amiflatgm::cells::bench $sizing $command]
-        close $channel
-        puts "size: wrote $path"
-    }
+    write_scheme $given $sizing $command
 }
 
 # Print a scheme cell's sizing
