@@ -24,11 +24,12 @@ namespace eval ::amiflatgm::characterise {
       exits 1 when a run fails or a miss at a crossing is not in
       signoff/pending.}
 ::amiflatgm::cli::register schemes-study ::amiflatgm::characterise::schemes_study {schemes-study ?--jobs N? ?--folder DIR? ?--out FILE?
-      runs each scheme cell of cells/schemes on its schematic at the five
-      corners of the specification with benches/ratio_sweep/dcspan.spice over
-      +/-250 mV in 0.1 mV steps, and its follower over 40 fixed-seed mismatch
-      samples at tt (signoff sim signoff/schemes.toml), at most N at once
-      (default 1), each in its own folder under DIR (default
+      runs each scheme cell of cells/schemes, the six flat ones and the band
+      cell NAME_band of each scheme with a free ratio, on its schematic at the
+      five corners of the specification with benches/ratio_sweep/dcspan.spice
+      over +/-250 mV in 0.1 mV steps, and its follower over 40 fixed-seed
+      mismatch samples at tt (signoff sim signoff/schemes.toml), at most N at
+      once (default 1), each in its own folder under DIR (default
       build/schemes-study), and writes the report to FILE (default
       doc/schemes.md) with its table (.tsv) and a plot of G/G0 at tt (.png).
       It needs ngspice, signoff, gnuplot and git.}
@@ -258,20 +259,20 @@ proc ::amiflatgm::characterise::schemes_study {arguments} {
     set facts [::amiflatgm::sweep::provenance $root [list $out $png $table]]
     set command "amiflatgm schemes-study"
 
+    # Read every cell first, so that a garbled parameter file stops before any run
+    set cells [dict create]
+    set parameters [dict create]
+    foreach name [::amiflatgm::study::cells] {
+        set cell [::amiflatgm::study::cell $name]
+        dict set cells $name $cell
+        dict set parameters $name [dict get $cell parameters]
+    }
+
     # Run every cell and read the runs back
     set started [clock milliseconds]
     set runs [::amiflatgm::study::run $folder [::amiflatgm::cli::kit {}] $jobs]
     set seconds [expr {([clock milliseconds] - $started) / 1e3}]
     lassign [::amiflatgm::study::read_folder $folder] measured offsets
-    set parameters [dict create]
-    set estimates [dict create]
-    foreach scheme [::amiflatgm::schemes::names] {
-        set cell [::amiflatgm::study::cell $scheme]
-        dict set parameters $scheme [dict get $cell parameters]
-        set estimate [dict get $cell parameters offset_mv]
-        dict set estimates $scheme [format "%.3f (%s, %s C)" [dict get $estimate sigma] \
-            [dict get $estimate process] [dict get $estimate temp_c]]
-    }
     set fits [::amiflatgm::fit::read_table [file join $root benches fit fits.tsv]]
     set points [::amiflatgm::point::read_table [file join $root benches fit point.tsv]]
     set records [::amiflatgm::study::score $measured $offsets $fits $points $parameters]
@@ -283,7 +284,7 @@ proc ::amiflatgm::characterise::schemes_study {arguments} {
     dict set facts seconds $seconds
     dict set facts plot [file tail $png]
     dict set facts table [file tail $table]
-    dict set facts estimates $estimates
+    dict set facts cells $cells
     file mkdir [file dirname $out]
     set data [file join $folder schemes.dat]
     set script [file join $folder schemes.gp]
@@ -293,12 +294,12 @@ proc ::amiflatgm::characterise::schemes_study {arguments} {
         $data [::amiflatgm::study::format_data $folder $command] \
         $script [::amiflatgm::study::format_script $data $png $command [dict get $facts commit]]] \
         $script $png
-    foreach scheme [::amiflatgm::schemes::names] {
-        set record [::amiflatgm::study::worst $records $scheme]
+    foreach name [::amiflatgm::study::cells] {
+        set record [::amiflatgm::study::worst $records $name]
         puts [format "schemes-study: %s worst at %s, band %.2f mV, LR(0.99) %.2f mV, efficiency %.1f %%, Gm0 %.1f nS, offset %.3f mV" \
-            $scheme [dict get $record corner] [dict get $record measured band_mv] [dict get $record measured lr_0.99] \
+            $name [dict get $record corner] [dict get $record measured band_mv] [dict get $record measured lr_0.99] \
             [dict get $record measured efficiency_pct] [dict get $record measured gm0_ns] \
-            [dict get [::amiflatgm::study::offset_of $records $scheme] sigma_mv]]
+            [dict get [::amiflatgm::study::offset_of $records $name] sigma_mv]]
     }
 }
 
