@@ -103,6 +103,54 @@ test study-gm0-1 {the plain pair's measured Gm0 at tt lies within 10 % of Ib kap
     list [expr {abs($measured - $hand) / $hand < 0.10}] [expr {abs($closed - $hand) < 0.01}]
 } -result {1 1}
 
+# The study's cells
+
+test study-cells-1 {the study runs each scheme's own cell followed by its band cell where the scheme has a free ratio} -body {
+    ::amiflatgm::study::cells
+} -result {basic_pair diode_degeneration single_diffusor single_diffusor_band symmetric_diffusors symmetric_diffusors_band two_pairs two_pairs_band three_pairs three_pairs_band}
+
+test study-cell-1 {each band cell reads its scheme, band sizing, drawn ratio and tail split from its parameter file} -body {
+    lmap name {single_diffusor_band symmetric_diffusors_band two_pairs_band three_pairs_band two_pairs basic_pair} {
+        set cell [::amiflatgm::study::cell $name]
+        list [dict get $cell scheme] [dict get $cell sizing] [dict get $cell ratio]
+    }
+} -result {{single_diffusor band 2:10} {symmetric_diffusors band 2:6} {two_pairs band 9:2} {three_pairs band {12:1, tails 3:2}} {two_pairs flat 11:3} {basic_pair flat none}}
+
+# A committed band cell's parameter file with one line changed, read by the study
+proc band_case {case name pattern replacement} {
+    global run_folder
+    set channel [open [file join cells schemes $name $name.params]]
+    set text [read $channel]
+    close $channel
+    if {![regsub -line $pattern $text $replacement text]} {
+        error "case $case: no line of $name.params matches $pattern"
+    }
+    set folder [file join $run_folder cases_$case]
+    spit [file join $folder $name $name.params] $text
+    catch {::amiflatgm::study::cell $name $folder} message
+    return [regsub {parameter file \S+/} $message {parameter file }]
+}
+
+test study-cell-2 {a band cell whose parameter file lacks an entry, or garbles one, fails} -body {
+    set messages {}
+    foreach {case name pattern replacement} {
+        no_units two_pairs_band {^units .*$} {}
+        swapped single_diffusor_band {^ratio .*$} {ratio 5}
+        tails three_pairs_band {^tail_units .*$} {tail_units {sa 3 sb 3 sc 2x}}
+        split three_pairs_band {^tail_units .*$} {tail_units {sa 3 sb 3 sc 3}}
+        units symmetric_diffusors_band {^units .*$} {units {diffusor 2 input}}
+        no_sizing two_pairs_band {^sizing .*$} {}
+        scheme two_pairs_band {^scheme .*$} {scheme three_pairs}
+        verified symmetric_diffusors_band {^verified_band .*$} {verified_band {band_mv 62.1x corner sf_cold_low corners 15 guard_pct 2 peak_pct 2.6 peak_corner ff_cold}}
+        no_claim single_diffusor_band {^model_band .*$} {}
+        brace single_diffusor_band {^peaks_pct .*$} "peaks_pct \{tt 1.6"
+    } {
+        puts "  $case: [set message [band_case $case $name $pattern $replacement]]"
+        lappend messages $message
+    }
+    set messages
+} -result {{parameter file two_pairs_band.params gives no units} {parameter file single_diffusor_band.params gives the ratio as "5", not the 2:10 of its units} {parameter file three_pairs_band.params gives tail units sc as "2x", not a whole number of units} {parameter file three_pairs_band.params gives the tails as 3:3:3 and r as "0.666667", which disagree} {parameter file symmetric_diffusors_band.params gives the units as "diffusor 2 input", not diffusor and input} {parameter file two_pairs_band.params names the cell two_pairs_band of two_pairs under flat sizing, not two_pairs_band} {parameter file two_pairs_band.params names the cell two_pairs_band of three_pairs under band sizing, not two_pairs_band} {parameter file symmetric_diffusors_band.params gives verified_band band_mv as "62.1x"} {parameter file single_diffusor_band.params gives no model_band} {parameter file single_diffusor_band.params is not a Tcl dict}}
+
 # Band readings
 
 # A dc run folder with a log of the dc bench and a curve
@@ -158,6 +206,31 @@ test study-tail-2 {the tool's Gm0 of the plain pair at ss_cold takes the tails' 
         [format %.3f $before] [format %.3f [dict get $record predicted corrected gm0_ns]] \
         [format %.3f [dict get $record predicted tool tail_na]]
 } -match regexp -result {^(\S+) \1 (\S+) \2 19.339$}
+
+# By hand at tt from the fit's kappa and Ut, in units of Ib kappa / Ut: the
+# single diffusor's G(0) = m / (1 + 2m) at its diffusor to input m = 2/10,
+# and three pairs' G(0) = (2 sech^2(ln m / 2) + r) / (2 (2 + r)) at m = 12,
+# where sech^2(ln m / 2) = 4m / (1 + m)^2, with r = 2/3 from tails 3:2.
+# The ratio read as input to diffusor (m = 5) would give 3.2 times as much,
+# and the tails read as 2:3 some 28 % more.
+test study-hand-1 {the closed form's Gm0 of a band cell at tt takes its own ratio and tail split, and it has no paper's figures, by hand} -body {
+    set fits [::amiflatgm::fit::read_table benches/fit/fits.tsv]
+    set points [::amiflatgm::point::read_table benches/fit/point.tsv]
+    set fit [::amiflatgm::fit::lookup $fits nfet_01v8 tt 27]
+    set unit [expr {1e9 * 20e-9 * [dict get $fit kappa] / [dict get $fit ut_v]}]
+    set figures [dict create gm0_ns 80.0 band_mv 60.0 band_bound 0 lower_mv 60.0 upper_mv 61.0 peak_pct 1.5 \
+        lr_0.9 120.0 lr_0.9_open 0 lr_0.99 40.0 lr_0.99_open 0 efficiency_pct 20.0 tail_na 20.0]
+    set found {}
+    foreach name {single_diffusor_band three_pairs_band} hand [list [expr {$unit * 0.2 / 1.4}] \
+            [expr {$unit * (2.0 * 48.0 / 169.0 + 2.0 / 3.0) / (2.0 * (2.0 + 2.0 / 3.0))}]] {
+        set parameters [dict create $name [dict get [::amiflatgm::study::cell $name] parameters]]
+        set record [lindex [::amiflatgm::study::score [dict create [list $name tt] $figures] {} $fits $points $parameters] 0]
+        puts [format "  %s: closed form %.3f nS, hand %.3f nS" $name [dict get $record predicted closed gm0_ns] $hand]
+        lappend found [format %.3f $hand] [format %.3f [dict get $record predicted closed gm0_ns]] \
+            [dict exists $record predicted paper] [dict get $record errors paper lr_0.99] [dict get $record sizing] [dict get $record ratio]
+    }
+    set found
+} -match regexp -result {^(\S+) \1 0 \{\} band 2:10 (\S+) \2 0 \{\} band \{12:1, tails 3:2\}$}
 
 # Worst picks
 
@@ -293,6 +366,17 @@ test study-deck-2 {the dc bench takes the cell, its reference and its raised com
         [regexp -line {^save all @m.xdut.xm5.msky130_fd_pr__nfet_01v8\[id\]$} $body]
 } -result {1 1 1 1 1}
 
+test study-deck-3 {a band cell's dc bench and follower name its own subcircuit, reference and tails, and the single diffusor's gate} -body {
+    set text [::amiflatgm::verify::bench_body benches/ratio_sweep/dcspan.spice]
+    set found {}
+    foreach name {single_diffusor_band three_pairs_band} {
+        set cell [::amiflatgm::study::cell $name]
+        set lines [concat [split [::amiflatgm::study::body $text $name $cell] \n] [split [::amiflatgm::study::offset_deck $name $cell] \n]]
+        lappend found [lsearch -all -inline -regexp $lines {^(Ibias |xdut |save all )}]
+    }
+    set found
+} -result {{{Ibias vdd nbias 1e-08} {xdut vdd_cell GND inp inn out nbias cm single_diffusor_band} {save all @m.xdut.xm5.msky130_fd_pr__nfet_01v8[id] @m.xdut.xm6.msky130_fd_pr__nfet_01v8[id]} {Ibias vdd nbias 1e-08} {xdut vdd_cell GND inp out out nbias inp single_diffusor_band}} {{Ibias vdd nbias 2.5e-09} {xdut vdd_cell GND inp inn out nbias three_pairs_band} {save all @m.xdut.xm5.msky130_fd_pr__nfet_01v8[id] @m.xdut.xm6.msky130_fd_pr__nfet_01v8[id] @m.xdut.xm11.msky130_fd_pr__nfet_01v8[id]} {Ibias vdd nbias 2.5e-09} {xdut vdd_cell GND inp out out nbias three_pairs_band}}}
+
 test study-table-1 {a missing study table, a garbled one, one without rows and one of other columns fail} -body {
     set header [join [::amiflatgm::study::columns] \t]
     set fields [lrepeat [expr {[llength [::amiflatgm::study::columns]] - 3}] 1.0]
@@ -305,9 +389,66 @@ test study-table-1 {a missing study table, a garbled one, one without rows and o
     }
 } -match glob -result {{study table */absent.tsv is missing} {garbled study table */bad.tsv: line 3 has gm0_ns "1x"} {study table */empty.tsv holds no row} {study table */columns.tsv has the wrong columns}}
 
+# Band cells in the committed study
+
+test study-row-1 {a band cell's rows give every corner, its band sizing and ratio, the tool's figures, its offset at tt and no paper's figure} -body {
+    set rows [::amiflatgm::study::read_table $table]
+    set own [lmap row $rows {expr {[dict get $row scheme] eq "two_pairs_band" ? $row : [continue]}}]
+    set found [list [lmap row $own {dict get $row corner}]]
+    foreach row $own {
+        set paper [lmap name [dict keys $row paper_*] {expr {[dict get $row $name] eq "" ? [continue] : $name}}]
+        set tool [expr {[dict get $row tool_gm0_ns] > 0 && [dict get $row tool_band_mv] > 0 && [dict get $row gm0_ns] > 0}]
+        lappend found [list [dict get $row sizing] [dict get $row ratio] $paper $tool [expr {[dict get $row offset_sigma_mv] ne ""}]]
+    }
+    set flat [lsearch -inline -regexp $rows {^scheme two_pairs corner tt }]
+    lappend found [expr {[dict get $flat paper_lr_0.99] ne ""}]
+} -result {{tt ss_cold ss_hot ff_cold ff_hot} {band 9:2 {} 1 1} {band 9:2 {} 1 0} {band 9:2 {} 1 0} {band 9:2 {} 1 0} {band 9:2 {} 1 0} 1}
+
+test study-table-2 {a band cell's row that gives a paper's figure, and a row of unknown sizing, fail} -body {
+    set lines [split [string trimright [::tcltest::viewFile $table] \n] \n]
+    set header [split [lindex $lines 1] \t]
+    set at [lsearch -regexp $lines "^three_pairs_band\ttt\t"]
+    set fields [split [lindex $lines $at] \t]
+    set paper [lreplace $fields [lsearch -exact $header paper_lr_0.99] [lsearch -exact $header paper_lr_0.99] 98.1100]
+    set sizing [lreplace $fields [lsearch -exact $header sizing] [lsearch -exact $header sizing] wide]
+    lmap {name row} [list paper $paper sizing $sizing] {
+        spit [file join $run_folder $name.tsv] [join [lreplace $lines $at $at [join $row \t]] \n]\n
+        catch {::amiflatgm::study::read_table [file join $run_folder $name.tsv]} message
+        regsub {table \S+/} $message {table }
+    }
+} -match regexp -result {^\{garbled study table paper.tsv: line \d+ gives the band cell three_pairs_band a figure in paper_lr_0.99\} \{garbled study table sizing.tsv: line \d+ has sizing "wide"\}$}
+
+# The verification that wrote each band cell ran the same dc bench on the
+# same netlist, so the study's peak at each corner must match the recorded
+# one to its 0.1 % rounding. The single diffusor's worst verified corner is
+# one of the study's, so its band there must match to the 0.1 mV step.
+test study-second-1 {the band cells' peaks and a verified band match their own verification on transistors, a second simulation} -body {
+    set rows [::amiflatgm::study::read_table $table]
+    set checked 0
+    set misses {}
+    foreach name {single_diffusor_band symmetric_diffusors_band two_pairs_band three_pairs_band} {
+        set parameters [dict get [::amiflatgm::study::cell $name] parameters]
+        foreach row $rows {
+            if {[dict get $row scheme] ne $name} {
+                continue
+            }
+            set corner [dict get $row corner]
+            set peak [dict get $parameters peaks_pct $corner]
+            incr checked
+            if {abs([dict get $row peak_pct] - $peak) > 0.051} {
+                lappend misses [format "%s at %s: peak %.2f %%, verified %s %%" $name $corner [dict get $row peak_pct] $peak]
+            }
+        }
+    }
+    set verified [dict get [::amiflatgm::study::cell single_diffusor_band] parameters verified_band]
+    set row [lsearch -inline -regexp $rows "^scheme single_diffusor_band corner [dict get $verified corner] "]
+    puts [format "  single_diffusor_band at %s: band %.2f mV, verified %s mV" [dict get $verified corner] [dict get $row band_mv] [dict get $verified band_mv]]
+    list $checked $misses [expr {abs([dict get $row band_mv] - [dict get $verified band_mv]) <= 0.051}]
+} -result {20 {} 1}
+
 # The tool within 5 % of every scheme cell at every corner, from the committed study
 
-foreach scheme [::amiflatgm::schemes::names] {
+foreach scheme [::amiflatgm::study::cells] {
     test scheme_model_$scheme "the tool lies within 5 % of the $scheme cell in Gm0, band range and both LRs at every corner" -body {
         set misses [::amiflatgm::study::goal [::amiflatgm::study::read_table $table] $scheme 5]
         foreach miss $misses {
