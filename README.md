@@ -206,6 +206,17 @@ The table is what `make scheme-views` printed on commit 28e747d. The band-sized 
 
 `make schemes` on commit f59fbc3 gave, at each scheme's corner of least band range, bands of 22.6 mV (basic pair), 51.5 mV (diode degeneration), 53.1 mV (single diffusor), 45.5 mV (symmetric diffusors), 46.4 mV (two pairs) and 72.0 mV (three pairs), and offset sigmas at tt of 1.87 to 5.09 mV. `tests/study.test` holds the tool to 5 % of every cell in Gm0, band range and both LRs at every corner, from the committed table. Every scheme misses that somewhere, and each miss stands as `amiflatgm:miss:scheme_model_NAME` with its worst errors.
 
+The study also measures the four band-sized cells beside their flat ones, with their offset, and their paper columns read none, because the paper gives figures at the flat ratio only. `make schemes JOBS=3` on commit 4ec35e5 (60 runs in 159 s) gave these least bands over the five corners.
+
+| Band cell | Ratio | Least band (mV) | Flat cell's (mV) | Model claim (mV) | Greatest peak (%) | Offset sigma at tt (mV) |
+|---|---|---|---|---|---|---|
+| single_diffusor_band | 2:10 | 67.8 at ss_cold | 53.1 | 120.93 | 1.85 | 4.600 |
+| symmetric_diffusors_band | 2:6 | 63.0 at ss_cold | 45.5 | 63.57 | 2.60 | 1.972 |
+| two_pairs_band | 9:2 | 62.2 at ff_cold | 46.4 | 63.86 | 1.71 | 2.448 |
+| three_pairs_band | 12:1, tails 3:2 | 94.9 at ff_cold | 72.0 | 95.09 | 3.53 | 2.836 |
+
+Their peaks at the five corners equal those that their own verification recorded, to its 0.1 % rounding. Each band cell misses the 5 % goal somewhere too and stands as `amiflatgm:miss:scheme_model_NAME_band`. Symmetric diffusors, two pairs and three pairs miss only in LR 0.99, which turns on the height of a peak of 1.5 to 3.5 %, and the single diffusor's band reads 88 % high, as its flat cell's does. Without a target the band sizing takes the single diffusor's ratio from that model, so 2:10 is the widest ratio under the rule by the model only. On transistors it is wider than the flat 2:8, but no other ratio of the single diffusor has been measured.
+
 ## Device fits
 
 `amiflatgm fit` fits the model I = I0 (W/L) exp(kappa VG / Ut) to one nfet_01v8 of W = 2 um, L = 4 um and one pfet_01v8 of W = 2 um, L = 8 um. The sizing scales I0 and the specific current of these devices by W/L to the sizes it tries. The benches are `benches/fit/nfet_01v8.spice` and `benches/fit/pfet_01v8.spice`. Each holds the source and bulk at the rail and the drain at vdd/2, and sweeps the gate from 0.3 V beyond the rail to 1.8 V in 5 mV steps. The tool runs them at the five processes (tt, ss, ff, sf and fs) and at -20, 27 and 85 C, 30 runs in all. Each run has its own folder under `build/fit/` and one ngspice thread, and `--jobs N` sets how many run at once. Voltages are taken from the bulk, so for the pfet VG is the bulk less the gate.
