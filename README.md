@@ -125,7 +125,7 @@ A unit limit that leaves no ratio under the rule stops the tool with exit code 1
 | two_pairs_band | 9:2 | 2384.5 | 63.86 | 61.9 at sf_cold_low | 1.7 % at ff_hot_low |
 | three_pairs_band | 12:1, tails 3:2 | 3173.1 | 95.09 | 94.8 at sf_cold_high | 3.5 % at ss_cold_high |
 
-Symmetric diffusors gain 17 mV over the flat 2:4 for 334 um2 more, and three pairs reach 94.8 mV in less than half the flat cell's 7020.6 um2, because the plain pair's tail of 2:3 takes 8 tail units instead of 21. The single diffusor's model reads 78 % high, as its flat cell's does (see Scheme study), so only the measured band can be trusted there.
+For the cell itself, `bin/amiflatgm size --sizing band --target 60 --jobs 2` on commit d8521c9 left out 2:10, 2:12 and 2:14, where no unit and load keep the gain and offset rules, and drew 2:6 with a load of W = 8 um and L = 8 um for the offset rule, 2059 um2 by the area model, verified at 62.4 mV at sf_cold_low against +/-61.20 mV, with a greatest measured peak of 2.5 % at ff_cold. Among the scheme cells, symmetric diffusors gain 17 mV over the flat 2:4 for 334 um2 more, and three pairs reach 94.8 mV in less than half the flat cell's 7020.6 um2, because the plain pair's tail of 2:3 takes 8 tail units instead of 21. The single diffusor's model reads 78 % high, as its flat cell's does (see Scheme study), so only the measured band can be trusted there.
 
 `tests/band.test` holds the pick at the paper's constants (Ut = 25.7 mV, kappa = 0.7) against the closed form by hand: symmetric diffusors 2:6, with a = 2m/(1 + 2m) = 0.4, peak 1/(4a(1 - a)) - 1 = 4.167 % and a band of 77.19 mV, while 2:8 peaks past 10 %. It also holds the rule at 4.999 and 5.001 %, ties of band and of area in both orders, the refusals, and each committed band cell against the model's choice and its own 15 measured peaks. At tt the model puts the peak of 2:6 at 2.03 % and the committed cell measured 2.2 %. `tests/verify.test` holds the measured peak rule against a stand-in ngspice: a smaller cell that peaks at 5.05 % at one corner is passed over, and without a target a third ratio that peaks over the rule ends the search.
 
