@@ -219,8 +219,9 @@ test sizing-band-3 {of two ratios of equal band the smaller is taken, and of two
         [dict get [::amiflatgm::band::model_least [list $wide $narrow] 50 test] label]
 } -result {small small {wide narrow} {wide narrow} wide wide}
 
-test sizing-band-4 {a unit limit that leaves no ratio under the peak rule fails with a message} -body {
-    # Only two pairs past 5:1 are left once the ratios near the flat one are taken out
+test sizing-band-4 {ratios of which none keeps the peak rule, and a unit limit that leaves three pairs no ratio, fail with a message} -body {
+    # Every unit limit keeps a ratio near the flat one, whose Gm hardly
+    # peaks, so the ratios of two pairs that peak past 5 % are taken alone
     set peaked [lmap candidate [closed_candidates two_pairs 16 0.0257 0.7] {
         if {[dict get $candidate claim peak_pct] <= 5.0} continue
         set candidate
