@@ -39,14 +39,22 @@ proc bias_rows {scheme condition bands tails} {
     }
 }
 
-# Measured cells, each given as scheme, area, units, least band and its corner
+# Measured flat cells, each given as name, area, units, least band and its corner
 proc cells {args} {
     set result [dict create]
-    foreach {scheme area units band corner} $args {
-        dict set result $scheme [dict create area $area units $units claim [dict create band_mv $band corner $corner] \
-            worst [dict create band_mv $band corner $corner bound 0]]
+    foreach {name area units band corner} $args {
+        dict set result $name [dict create scheme $name sizing flat ratio "" area $area units $units \
+            claim [dict create band_mv $band corner $corner] worst [dict create band_mv $band corner $corner bound 0]]
     }
     return $result
+}
+
+# A measured band-sized cell of two_pairs at a ratio, its peak at ss_cold and 0.1 % at tt
+proc band_cell {ratio area units band corner peak} {
+    dict create scheme two_pairs sizing band ratio $ratio area $area units $units peak_limit 5 \
+        claim [dict create band_mv $band corner $corner] worst [dict create band_mv $band corner $corner bound 0] \
+        bands [dict create tt [dict create band_mv [expr {$band + 5}] peak_pct 0.1] \
+            ss_cold [dict create band_mv $band peak_pct $peak]]
 }
 
 # The pick
@@ -94,7 +102,33 @@ test topocheck-range-1 {every offered cell is named short, clearing or larger by
         symmetric_diffusors 1549.5 12 44.9 sf_cold_low two_pairs 2885.5 28 46.4 ss_cold]
     set line [::amiflatgm::topocheck::judge $given {} {} {} two_pairs 45]
     list [dict get $line verdict] {*}[lmap scheme {basic_pair symmetric_diffusors two_pairs three_pairs} {dict get $line texts $scheme}]
-} -result {pass {short, band 22.6 mV at ss_cold} {short, band 44.9 mV at sf_cold_low} {pick, band 46.4 mV at ss_cold} {larger, not tried}}
+} -result {pass {short, band 22.6 mV at ss_cold} {short, band 44.9 mV at sf_cold_low} {pick, band 46.4 mV at ss_cold} {after the pick, not tried}}
+
+test topocheck-range-2 {the table counts each offered scheme's cells by their verdict} -body {
+    set given [cells basic_pair 1443.7 4 22.6 ss_cold two_pairs 2885.5 28 46.4 ss_cold]
+    dict set given {two_pairs band 4:1} [band_cell 4:1 1443.7 10 54.2 sf_cold_low 6.3]
+    dict set given {two_pairs band 7:2} [band_cell 7:2 2050.5 18 45.8 sf_cold_low 0.1]
+    dict get [::amiflatgm::topocheck::judge $given {} {} {} {two_pairs band 7:2} 44] summary
+} -result {basic_pair {1 cell: 1 short} two_pairs {3 cells: 1 peaked, 1 picked, 1 not tried}}
+
+# The peak limit of band-sized cells
+
+test topocheck-peak-1 {a band-sized cell over its peak limit is never the least, though it is smaller and clears} -body {
+    # 4:1 clears +/-45 mV by far but peaks 6.3 % at ss_cold, over its 5 % limit
+    set given [cells two_pairs 2885.5 28 46.4 ss_cold]
+    dict set given {two_pairs band 4:1} [band_cell 4:1 1443.7 10 54.2 sf_cold_low 6.3]
+    dict set given {two_pairs band 7:2} [band_cell 7:2 2050.5 18 46.1 sf_cold_low 5.0]
+    set kept [::amiflatgm::topocheck::judge $given {} {} {} {two_pairs band 7:2} 45]
+    set peaked [::amiflatgm::topocheck::judge $given {} {} {} {two_pairs band 4:1} 45]
+    list [dict get $kept verdict] [dict get $kept least] [dict get $kept texts {two_pairs band 4:1}] \
+        [dict get $peaked verdict] [dict get $peaked reasons]
+} -result {pass {two_pairs band 7:2} {peaked, band 54.2 mV at sf_cold_low, Gm peaks 6.3 % over Gm0 at ss_cold} fail {{the pick two_pairs band 4:1 peaks 6.3 % over Gm0 at ss_cold, over its 5 % limit} {the first cell by area that clears +/-45 mV and keeps its peak is two_pairs band 7:2, with 46.1 mV at sf_cold_low}}}
+
+test topocheck-peak-2 {with no cell under its peak limit that clears, only no pick passes} -body {
+    set given [dict create {two_pairs band 4:1} [band_cell 4:1 1443.7 10 54.2 sf_cold_low 6.3]]
+    list [dict get [::amiflatgm::topocheck::judge $given {} {} {} "" 50] verdict] \
+        [dict get [::amiflatgm::topocheck::judge $given {} {} {} {two_pairs band 4:1} 50] verdict]
+} -result {pass fail}
 
 # Schemes refused for their bias
 
@@ -151,10 +185,23 @@ test topocheck-area-3 {the cells are tried smaller first in either order, and wi
     lmap given [list $one $two $near $apart] {::amiflatgm::topocheck::by_area $given}
 } -result {{symmetric_diffusors two_pairs} {symmetric_diffusors two_pairs} {few many} {many few}}
 
-test topocheck-area-2 {every area in the report says where it comes from} -body {
-    list [::amiflatgm::topocheck::area_text symmetric_diffusors 1549.5] [::amiflatgm::topocheck::area_text three_pairs 7020.6] \
-        [::amiflatgm::topocheck::area_text "" ""]
-} -result {{1549.5 (estimate; the committed cell's layout measures 1555.5)} {7020.6 (estimate from the committed cell's row and overhead model; no layout)} -}
+test topocheck-area-4 {of two cells of equal area the one with fewer units, then the wider claim, is the least, in either order} -body {
+    set flat [cells basic_pair 1443.7 4 22.3 sf_cold_low]
+    set band [dict create {two_pairs band 2:1} [band_cell 2:1 1443.9 6 26.0 sf_cold_low 0.1]]
+    set wide [dict create {two_pairs band 3:1} [band_cell 3:1 1443.7 6 36.9 sf_cold_low 0.1]]
+    set found {}
+    foreach given [list [dict merge $flat $band] [dict merge $band $flat] [dict merge $band $wide] [dict merge $wide $band]] {
+        set line [::amiflatgm::topocheck::judge $given {} {} {} {two_pairs band 2:1} 20]
+        lappend found [dict get $line least] [dict get $line reasons]
+    }
+    set found
+} -result {basic_pair {{the pick is two_pairs band 2:1, but basic_pair is as small with fewer units and clears +/-20 mV with 22.3 mV at sf_cold_low}} basic_pair {{the pick is two_pairs band 2:1, but basic_pair is as small with fewer units and clears +/-20 mV with 22.3 mV at sf_cold_low}} {two_pairs band 3:1} {{the pick is two_pairs band 2:1, but two_pairs band 3:1 is as small with a wider model claim and clears +/-20 mV with 36.9 mV at sf_cold_low}} {two_pairs band 3:1} {{the pick is two_pairs band 2:1, but two_pairs band 3:1 is as small with a wider model claim and clears +/-20 mV with 36.9 mV at sf_cold_low}}}
+
+test topocheck-area-2 {only the committed cell's area names its layout} -body {
+    list [::amiflatgm::topocheck::area_text symmetric_diffusors 1549.5] \
+        [::amiflatgm::topocheck::area_text {symmetric_diffusors band 4:2} 1549.5] \
+        [::amiflatgm::topocheck::area_text three_pairs 7020.6] [::amiflatgm::topocheck::area_text "" ""]
+} -result {{1549.5 (layout 1555.5)} 1549.5 7020.6 -}
 
 # Tables
 
@@ -171,7 +218,7 @@ test topocheck-table-1 {a study table that is missing, garbled or short of a cor
 
 test topocheck-table-2 {a runs table that is missing, garbled, empty or gives a corner twice fails} -body {
     set header "# generated by amiflatgm topology-check, do not edit\n[join $::amiflatgm::topocheck::bias_columns \t]\n"
-    set good "diode_degeneration\tvdd2\ttt\t20.0\t60.00\t0\t150.00\t\n"
+    set good "diode_degeneration\tflat\t\tvdd2\ttt\t20.0\t60.00\t0\t150.00\t\n"
     spit [file join $run_folder empty.tsv] $header
     spit [file join $run_folder bad.tsv] "$header[string map {150.00 low} $good]"
     spit [file join $run_folder twice.tsv] "$header$good$good"
@@ -194,6 +241,36 @@ test topocheck-table-3 {a run that prints a tail node twice or not at all fails}
     }
     set messages
 } -result {{run.log gives tail_node_tail 0 times or garbled, not once} {run.log gives tail_node_tail 2 times or garbled, not once}}
+
+test topocheck-table-4 {a check table that is missing, of the flat sizing's columns or garbled fails, and a written one reads back} -body {
+    set given [cells basic_pair 1443.7 4 22.3 sf_cold_low]
+    dict set given {two_pairs band 4:1} [band_cell 4:1 1443.7 10 54.2 sf_cold_low 6.3]
+    set lines [lmap target {20 50} pick {basic_pair {two_pairs band 4:1}} {
+        dict merge [::amiflatgm::topocheck::judge $given {} {} {} $pick $target] [dict create variant plain target $target]
+    }]
+    set text [::amiflatgm::topocheck::format_table $lines "amiflatgm topology-check"]
+    spit [file join $run_folder good.tsv] $text
+    spit [file join $run_folder garbled.tsv] [string map {54.2 wide} $text]
+    set rows [::amiflatgm::topocheck::read_table [file join $run_folder good.tsv]]
+    list [lmap row $rows {list [dict get $row pick] [dict get $row sizing] [dict get $row ratio] [dict get $row peak_pct] [dict get $row verdict]}] \
+        [catch {::amiflatgm::topocheck::read_table [file join $run_folder absent.tsv]} one] [string match {*is missing} $one] \
+        [catch {::amiflatgm::topocheck::read_table [file join $cases flat_only.tsv]} two] [string match {*has the wrong columns} $two] \
+        [catch {::amiflatgm::topocheck::read_table [file join $run_folder garbled.tsv]} three] [string match {garbled topology check table *band_mv "wide"} $three]
+} -result {{{basic_pair flat {} {} pass} {{two_pairs band 4:1} band 4:1 6.30 fail}} 1 1 1 1 1 1}
+
+test topocheck-table-5 {a band-sized cell without its measured bands, or a cell without its area, fails the judgement} -body {
+    set given [dict create {two_pairs band 4:1} [dict remove [band_cell 4:1 1443.7 10 54.2 sf_cold_low 0.1] bands]]
+    set flat [dict create basic_pair [dict remove [dict get [cells basic_pair 1443.7 4 22.3 sf_cold_low] basic_pair] area]]
+    list [catch {::amiflatgm::topocheck::judge $given {} {} {} "" 20} one] $one \
+        [catch {::amiflatgm::topocheck::judge $flat {} {} {} basic_pair 20} two] $two
+} -result {1 {the measured cell two_pairs band 4:1 holds no bands} 1 {the measured cell basic_pair holds no area}}
+
+test topocheck-runs-1 {the runs name the sizing and ratio of each committed scheme cell} -body {
+    lmap scheme {diode_degeneration single_diffusor symmetric_diffusors_band two_pairs} {
+        set parameters [dict get [::amiflatgm::study::cell $scheme] parameters]
+        list [::amiflatgm::topocheck::sizing_of $parameters] [::amiflatgm::topocheck::ratio_of $parameters]
+    }
+} -result {{flat {}} {flat 2:8} {band 2:6} {flat 11:3}}
 
 # Decks
 

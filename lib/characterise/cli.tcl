@@ -34,21 +34,23 @@ namespace eval ::amiflatgm::characterise {
       doc/schemes.md) with its table (.tsv) and a plot of G/G0 at tt (.png).
       It needs ngspice, signoff, gnuplot and git.}
 ::amiflatgm::cli::register topology-check ::amiflatgm::characterise::topology_check {topology-check ?--jobs N? ?--folder DIR? ?--out FILE?
-      sizes the scheme cell of every scheme that amiflatgm topology offers,
-      without --vcm and with --vcm 0.9, and measures each distinct cell once
-      with benches/ratio_sweep/dcspan.spice at the fifteen corners of the
+      sizes every candidate that amiflatgm topology offers, the flat cell and
+      the band-sized cells of each scheme, without --vcm and with --vcm 0.9,
+      and measures each distinct cell once with
+      benches/ratio_sweep/dcspan.spice at the fifteen corners of the
       specification and the crossings, in DIR/cells (DIR defaults to
       build/topology-check). It runs diode degeneration at vdd/2 and the
       single diffusor with its gate on vdd and 25 and 50 mV either side of
       the input common mode at the five corners of the specification, at
       most N runs at once (default 1). It then takes the tool's verified
       pick at every one-sided target from 10 to 100 mV in 0.5 mV steps from
-      those cells, holds it against the least-area cell whose band clears
-      the target with the guard and each refusal for bias against the runs,
-      and writes the report to FILE (default doc/topology.md) with its
-      tables (.tsv, _cells.tsv and _runs.tsv). It exits 1 when a run fails
-      or a target that fails is not in signoff/pending as
-      amiflatgm:topology:TARGET.}
+      those cells, holds it against the first cell in the order of area
+      whose band clears the target with the guard and, for a band-sized
+      cell, whose Gm peak keeps its limit, and holds each refusal for bias
+      against the runs. It writes the report to FILE (default
+      doc/topology.md) with its tables (.tsv, _cells.tsv and _runs.tsv). It
+      exits 1 when a run fails or a target that fails is not in
+      signoff/pending as amiflatgm:topology:TARGET.}
 ::amiflatgm::cli::register stretch ::amiflatgm::characterise::stretch {stretch ?--config FILE? ?--run DIR? ?--pending FILE?
       judges the bounded stretch rows of a block's last sign-off run (DIR,
       default build/signoff/gmc_lowpass) at every corner of its configuration
@@ -344,22 +346,27 @@ proc ::amiflatgm::characterise::topology_check {arguments} {
     }
     puts "topology-check: the picks at [llength $lines] targets are logged in $log"
 
-    # Count the cells run here and those taken from an earlier run's cache
+    # Count the distinct cells by their cache folder, those run here and those taken from an earlier run's cache
     set cell_runs 0
     set earlier 0
-    set seen {}
+    set seen [dict create]
     dict for {variant entry} $measured {
-        dict for {scheme cell} [dict get $entry cells] {
-            if {![dict get $cell cached]} {
-                incr cell_runs [dict size $::amiflatgm::verify::corners]
-            } elseif {$scheme ni $seen} {
-                incr earlier
+        dict for {name cell} [dict get $entry cells] {
+            set key [dict get $cell folder]
+            if {[dict exists $seen $key]} {
+                continue
             }
-            lappend seen $scheme
+            dict set seen $key 1
+            if {[dict get $cell cached]} {
+                incr earlier
+            } else {
+                incr cell_runs [dict size $::amiflatgm::verify::corners]
+            }
         }
     }
     dict set facts command $command
     dict set facts runs [llength $bias]
+    dict set facts cells [dict size $seen]
     dict set facts cell_runs $cell_runs
     dict set facts earlier_cells $earlier
     dict set facts jobs $jobs
@@ -384,10 +391,12 @@ proc ::amiflatgm::characterise::topology_check {arguments} {
     foreach span [::amiflatgm::topocheck::spans $lines] {
         lassign $span low high line
         set worst [dict get $line worst]
-        puts [format "topology-check: +/-%s to %s mV %s: %s, %s%s" $low $high \
+        set peak [dict get $line peak]
+        puts [format "topology-check: +/-%s to %s mV %s: %s, %s%s%s" $low $high \
             [::amiflatgm::topocheck::variant_text [dict get $line variant]] \
-            [expr {[dict get $line pick] eq "" ? "no pick" : [dict get $line pick]}] \
+            [expr {[dict get $line pick] eq "" ? "no pick" : "[dict get $line pick] ([dict get $line sizing] sizing)"}] \
             [expr {$worst eq "" ? "" : [format "band %.1f mV at %s, " [dict get $worst band_mv] [dict get $worst corner]]}] \
+            [expr {$peak eq "" ? "" : [format "peak %.2f %% at %s, " [dict get $peak peak_pct] [dict get $peak corner]]}] \
             [expr {[dict get $line verdict] eq "pass" ? "pass" : "fail: [join [dict get $line reasons] {; }]"}]]
     }
     set unlisted {}
