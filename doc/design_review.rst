@@ -416,7 +416,9 @@ model changed.
        topology-check`` on commit f8119bf, whose verified picks passed at
        all 362 targets: symmetric diffusors up to 44 mV, two pairs at 44.5
        and 45 mV (the single diffusor up to 52 mV with ``--vcm 0.9``), three
-       pairs from 45.5 (52.5) to 70 mV, and none from 70.5 mV.
+       pairs from 45.5 (52.5) to 70 mV, and none from 70.5 mV. With both
+       sizings, ``make topology-check`` on commit 5b580c4 passed at all 362
+       targets again, with band-sized picks from 22 to 92.5 mV.
    * - DR27
      - A derating by scheme cannot make an unmeasured cell's claim safe.
        The model's error depends on the drawn cell: symmetric diffusors at

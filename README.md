@@ -133,7 +133,7 @@ For the cell itself, `bin/amiflatgm size --sizing band --target 60 --jobs 2` on 
 
 `amiflatgm topology --target MV` picks the scheme of least area whose cell reaches a one-sided target on transistors. Each scheme is drawn as its scheme cell (see Scheme cells) under both sizings: at its flat ratio in whole units, and, for a scheme with a free ratio, at every other whole-unit ratio that band sizing offers (see Band-optimal sizing). Its area is its scheme cell's, from the row and overhead model of the committed cell with that cell's unit, tail and load. The committed cell's layout confirmed that model (1549.5 um2 estimated, against the 1555.5 um2 that sign-off measures on its GDS). The single diffusor is offered only when you give its common-mode control voltage with `--vcm`, because its range collapses when the common mode leaves the diffusor's gate voltage. A scheme is not offered when its tail node, with the inputs at half of `--vdd-low` (1.62 V) and the slow and cold fit, lies less than 4 Ut above the rail.
 
-The model claim of each candidate is the supply-aware band of the range model at its corner of least band over the five corners of the specification and the ten crossings, each at the kit's operating point at its own supply (`benches/fit/point.tsv`). The closed form at MMGR (`--mmgr`, 0.9 by default) at the fitted corner of least range is printed beside it and decides nothing. The tool tries the candidates in order of area (areas within half a square micron go to the fewer units, then to the wider claim) and verifies each as `amiflatgm size` does: the dc bench at the fifteen corners, cached by netlist, `--jobs` runs at once under `--folder`. It skips without a run a cell whose claim lies more than 15 % under the target, since the claims read at most 7.6 % low on the flat cells (the topology check of commit f8119bf). The pick is the first cell whose least measured band clears the target by 2 % and, under band sizing, whose measured Gm peaks at most 5 % over Gm0 at every corner. The model's error depends on the drawn cell (design review DR27), so only a measured band decides. It prints each cell's worst band and corner as it finishes. When no cell clears, the command exits with code 1 and names the best band it found, or the widest claim when no cell came near enough to run. `--model-only` runs nothing and picks the least-area cell whose claim clears the target by 2 %, and every line it prints then ends with "(unverified estimate)".
+The model claim of each candidate is the supply-aware band of the range model at its corner of least band over the five corners of the specification and the ten crossings, each at the kit's operating point at its own supply (`benches/fit/point.tsv`). The closed form at MMGR (`--mmgr`, 0.9 by default) at the fitted corner of least range is printed beside it and decides nothing. The tool tries the candidates in order of area (areas within half a square micron go to the fewer units, then to the wider claim) and verifies each as `amiflatgm size` does: the dc bench at the fifteen corners, cached by netlist, `--jobs` runs at once under `--folder`. It skips without a run a cell whose claim lies more than 15 % under the target, since the claims read at most 7.8 % low over the 76 cells of both sizings (the single diffusor at 8:2 to 12:2, the topology check of commit 5b580c4). The pick is the first cell whose least measured band clears the target by 2 % and, under band sizing, whose measured Gm peaks at most 5 % over Gm0 at every corner. The model's error depends on the drawn cell (design review DR27), so only a measured band decides. It prints each cell's worst band and corner as it finishes. When no cell clears, the command exits with code 1 and names the best band it found, or the widest claim when no cell came near enough to run. `--model-only` runs nothing and picks the least-area cell whose claim clears the target by 2 %, and every line it prints then ends with "(unverified estimate)".
 
 The table has a row for each scheme's flat cell and, for a scheme with a free ratio, one for its band sizing: the smallest band-sized cell whose claim clears the target by 2 %, else the one of widest claim. `bin/amiflatgm topology --target 40 --jobs 2` printed this table on commit d8521c9, with the progress of its runs left out.
 
@@ -164,22 +164,28 @@ For scripts, `--format tsv` prints a header line, a line for each scheme refused
 
 ## Topology check
 
-`make topology-check` (`amiflatgm topology-check`, outside CI) holds the verified pick of `amiflatgm topology` at every one-sided target from 10 to 100 mV in 0.5 mV steps, once without `--vcm` and once with `--vcm 0.9`. It measures every offered cell once at the fifteen corners, not only the cells that the tool tries, and takes the tool's pick at each target from that cache, so no cell runs twice. The pick must be the least-area cell whose measured band clears the target by 2 %, or none when no cell does, so a model screen that drops a cell which would have cleared fails the target. A scheme refused for its bias runs at the pick's conditions, with the inputs at vdd/2 and no control voltage (diode degeneration at vdd/2, the single diffusor with its gate on vdd), and must show the refusal at some corner of the specification: a tail node under 4 Ut, a band that misses the target, or a band under half of its own in the scheme study. The same runs move the single diffusor's gate 25 and 50 mV either side of the input common mode. The report is `doc/topology.md`, with the cells and their model claims in `doc/topology_cells.tsv`, one line a target in `doc/topology.tsv` and the runs at the pick's conditions in `doc/topology_runs.tsv`. A target whose check fails stands in `signoff/pending` as `amiflatgm:topology:TARGET`, and the command exits 1 when one is not listed.
+`make topology-check` (`amiflatgm topology-check`, outside CI) holds the verified pick of `amiflatgm topology` at every one-sided target from 10 to 100 mV in 0.5 mV steps, once without `--vcm` and once with `--vcm 0.9`. It measures every offered cell of both sizings once at the fifteen corners, not only the cells that the tool tries, and takes the tool's pick at each target from that cache, so no cell runs twice. The pick must be the first cell in the order of area whose measured band clears the target by 2 % and, for a band-sized cell, whose measured peak keeps 5 %, or none when no cell does, so a model screen that drops a cell which would have cleared fails the target. A scheme refused for its bias runs at the pick's conditions, with the inputs at vdd/2 and no control voltage (diode degeneration at vdd/2, the single diffusor with its gate on vdd), and must show the refusal at some corner of the specification: a tail node under 4 Ut, a band that misses the target, or a band under half of its own in the scheme study. The same runs move the single diffusor's gate 25 and 50 mV either side of the input common mode. The report is `doc/topology.md`, with the cells, their sizing, ratio, model claims and measured peaks in `doc/topology_cells.tsv`, one line a target in `doc/topology.tsv` and the runs at the pick's conditions in `doc/topology_runs.tsv`. A target whose check fails stands in `signoff/pending` as `amiflatgm:topology:TARGET`, and the command exits 1 when one is not listed.
 
-In the check of commit f8119bf (`make topology-check`, 6 runs at once, 172 s for 75 runs of the five offered cells and 30 runs at the pick's conditions) every target passed, so no `amiflatgm:topology` row stands. The picks and the cells' least bands over the fifteen corners were these.
+In the check of commit 5b580c4 (`make topology-check JOBS=3`, 2775 s for 1140 runs of the 76 distinct cells and 30 runs at the pick's conditions) every target passed in both variants, so no `amiflatgm:topology` row stands. The picks were these.
 
-| Targets without --vcm (mV) | Targets with --vcm 0.9 (mV) | Pick | Area (um2) | Least band (mV) | Model claim (mV) | Claim error |
+| Targets without --vcm (mV) | Targets with --vcm 0.9 (mV) | Pick | Sizing and ratio | Area (um2) | Least band (mV) | Greatest peak (%) |
 |---|---|---|---|---|---|---|
-| 10 to 21.5 | 10 to 21.5 | basic_pair | 1443.7 | 22.3 at sf_cold_low | 20.61 | -7.6 % |
-| 22 to 44 | 22 to 44 | symmetric_diffusors | 1549.5 | 44.9 at sf_cold_low | 45.43 | +1.2 % |
-| 44.5 to 45 | - | two_pairs | 2885.5 | 46.0 at sf_cold_low | 48.15 | +4.7 % |
-| - | 44.5 to 52 | single_diffusor | 2050.5 | 53.1 at ss_cold | 84.53 | +59.2 % |
-| 45.5 to 70 | 52.5 to 70 | three_pairs | 7020.6 | 71.9 at sf_cold_low | 72.40 | +0.7 % |
-| 70.5 to 100 | 70.5 to 100 | none, the command exits 1 | - | - | - | - |
+| 10 to 21.5 | 10 to 21.5 | basic_pair | flat | 1443.7 | 22.3 at sf_cold_low | 0.04 |
+| 22 to 25.5 | - | two_pairs | band, 2:1 | 1443.7 | 26.4 at sf_cold_low | 0.03 |
+| - | 22 to 30 | single_diffusor | band, 2:2 | 1443.7 | 31.0 at sf_cold_low | 0.03 |
+| 26 to 36 | 30.5 to 36 | two_pairs | band, 3:1 | 1443.7 | 36.9 at sf_cold_low | 0.02 |
+| 36.5 to 53 | 36.5 to 53 | two_pairs | band, 4:1 | 1443.7 | 54.2 at sf_cold_low | 0.12 |
+| 53.5 to 60.5 | 53.5 to 60.5 | symmetric_diffusors | band, 2:6 | 1883.5 | 62.1 at sf_cold_low | 2.60 |
+| - | 61 to 66 | single_diffusor | band, 2:10 | 2384.5 | 67.8 at ss_cold | 1.87 |
+| 61 to 75 | 66.5 to 75 | three_pairs | band, 9:1 with tails 3:2 | 3173.1 | 77.0 at sf_cold_high | 0.45 |
+| 75.5 to 81.5 | 75.5 to 81.5 | three_pairs | band, 10:1 with tails 3:2 | 3173.1 | 83.6 at sf_cold_high | 1.29 |
+| 82 to 87.5 | 82 to 87.5 | three_pairs | band, 11:1 with tails 3:2 | 3173.1 | 89.5 at sf_cold_high | 2.35 |
+| 88 to 92.5 | 88 to 92.5 | three_pairs | band, 12:1 with tails 3:2 | 3173.1 | 94.8 at sf_cold_high | 3.53 |
+| 93 to 100 | 93 to 100 | none, the command exits 1 | - | - | - | - |
 
-The worst corner of four cells is the sf, -20 C, 1.62 V crossing, which the five corners of the specification never ran, so the scheme study's least bands over the five corners (22.6, 45.5, 46.4 and 72.0 mV) read 0.1 to 0.6 mV wider. The closed form at the fitted corner of least range would have picked symmetric diffusors up to 49.4 mV and, with `--vcm`, the single diffusor up to 98.9 mV.
+Band sizing takes over every pick past the basic pair's 21.5 mV. The flat cells of the check of commit f8119bf, symmetric diffusors 2:4 up to 44 mV and three pairs 8:1 (7020.6 um2) from 45.5 to 70 mV, are never the least any more, and the reach grows from 70 to 92.5 mV. The greatest measured peak of any cell was 3.53 % (three pairs 12:1), so only the tests exercise the 5 % rule. The area model gives 1443.7 um2 to every cell of 4 to 10 input units, because the rows of tails and loads are the widest there, and none of the band cells has a layout, so the order among them rests on that model.
 
-`tests/topocheck.test` holds the judgement to hand cases and the committed report to the pending list, and `tests/verify.test` holds the claim, the guard, the screen, the pick, the cache and the reading of the runs against a stand-in ngspice and a hand calculation.
+`tests/topocheck.test` holds the judgement to hand cases, a band cell over its peak limit and cells of equal area in both orders among them, and the committed report to the pending list. `tests/verify.test` holds the claim, the guard, the screen, the pick, the peak rule, the cache and the reading of the runs against a stand-in ngspice and a hand calculation.
 
 ## Scheme cells
 
