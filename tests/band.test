@@ -173,13 +173,15 @@ test band-centre-4 {a centred pair's MMGR range and efficiency against the hand'
 # Candidates of a scheme at every whole ratio within a unit limit, judged by the closed form at one set of constants
 proc closed_candidates {scheme units ut kappa} {
     set electrical [::amiflatgm::range::electrical ut $ut kappa $kappa]
-    set sizes [::amiflatgm::cells::committed_sizes [file join cells symdiff_ota symdiff_ota.params]]
+    set options [dict remove [::amiflatgm::cli::size_options {}] target]
+    dict set options cell [file join cells symdiff_ota symdiff_ota.params]
+    dict set options scheme $scheme
+    dict set options units $units
     lmap whole [::amiflatgm::band::ratios $scheme $units] {
-        set drawn [::amiflatgm::band::drawn $scheme $whole $units $kappa]
-        set found [::amiflatgm::band::closed $scheme [dict get $drawn design] $electrical]
-        set layout [::amiflatgm::cells::layout_area $scheme $whole [dict get $drawn split] $sizes]
-        dict create label "[dict get $whole p]:[dict get $whole q]" area [dict get $layout area] \
-            units [dict get $layout input_units] \
+        set cell [::amiflatgm::cells::size [dict replace $options drawn_units [list [dict get $whole p] [dict get $whole q]]]]
+        set found [::amiflatgm::band::closed $scheme [dict get $cell design] $electrical]
+        dict create label "[dict get $whole p]:[dict get $whole q]" area [dict get $cell area_um2] \
+            units [dict get $cell input_units] \
             claim [dict create band_mv [dict get $found band_mv] corner paper peak_pct [dict get $found peak_pct] peak_corner paper]
     }
 }

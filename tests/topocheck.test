@@ -268,9 +268,9 @@ test topocheck-table-5 {a band-sized cell without its measured bands, or a cell 
 test topocheck-runs-1 {the runs name the sizing and ratio of each committed scheme cell} -body {
     lmap scheme {diode_degeneration single_diffusor symmetric_diffusors_band two_pairs} {
         set parameters [dict get [::amiflatgm::study::cell $scheme] parameters]
-        list [::amiflatgm::topocheck::sizing_of $parameters] [::amiflatgm::topocheck::ratio_of $parameters]
+        list [::amiflatgm::study::sizing $parameters] [::amiflatgm::study::drawn_ratio $scheme [dict get $parameters scheme] $parameters]
     }
-} -result {{flat {}} {flat 2:8} {band 2:6} {flat 11:3}}
+} -result {{flat none} {flat 2:8} {band 2:6} {flat 11:3}}
 
 # Decks
 

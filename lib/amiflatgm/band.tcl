@@ -65,27 +65,6 @@ proc ::amiflatgm::band::gcd {a b} {
     return $a
 }
 
-# Design of a scheme at a whole ratio, with the tail split of three pairs
-#
-# Three pairs keep G''(0) at zero for their ratio with the plain pair's
-# tail r, drawn in whole tail units within the unit limit, and the split
-# lists the tail units of each asymmetric pair and of the plain pair. The
-# result holds design and split.
-proc ::amiflatgm::band::drawn {scheme whole units kappa} {
-    set design [::amiflatgm::size::drawn $scheme [dict get $whole m] $kappa]
-    set split {}
-    if {$scheme eq "three_pairs"} {
-        if {[dict get $design r] <= 0} {
-            return -code error [format "three pairs at %d:%d need no plain pair to hold G''(0) at zero" \
-                [dict get $whole p] [dict get $whole q]]
-        }
-        set tail [::amiflatgm::size::ratio [dict get $design r] $units]
-        set split [list [dict get $tail q] [dict get $tail p]]
-        dict set design r [dict get $tail m]
-    }
-    return [dict create design $design split $split]
-}
-
 # Band in mV and peak of Gm over Gm0 in percent of a design in the closed form
 #
 # One set of constants, the curve centred at zero input, as the paper's
@@ -159,12 +138,7 @@ proc ::amiflatgm::band::model_least {candidates target what} {
     if {![llength $kept]} {
         none_kept $candidates $what
     }
-    foreach candidate [::amiflatgm::verify::order $kept] {
-        if {[::amiflatgm::verify::clears [dict get $candidate claim band_mv] $target]} {
-            return $candidate
-        }
-    }
-    return ""
+    ::amiflatgm::verify::model_least $kept $target
 }
 
 # Verify the kept candidates in order of model band and take the first whose measured peak keeps the rule

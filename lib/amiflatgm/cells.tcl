@@ -441,9 +441,7 @@ proc ::amiflatgm::cells::size {options} {
         set flat [::amiflatgm::flat::solve $scheme]
         set even [expr {$scheme in {single_diffusor symmetric_diffusors}}]
         if {[dict exists $options drawn_units]} {
-            lassign [dict get $options drawn_units] p q
-            set m [expr {double($p) / $q}]
-            set whole [dict create p $p q $q miss [expr {abs($m - [dict get $flat m]) / [dict get $flat m]}] m $m]
+            set whole [::amiflatgm::size::whole {*}[dict get $options drawn_units] [dict get $flat m]]
         } else {
             set whole [::amiflatgm::size::ratio [dict get $flat m] $units $even]
         }

@@ -857,24 +857,9 @@ proc ::amiflatgm::cli::candidates {judged given points} {
     return $result
 }
 
-# Name of a candidate in the topology's lines: the scheme, with the band sizing's ratio
-proc ::amiflatgm::cli::candidate_name {candidate} {
-    ::amiflatgm::verify::label_of $candidate
-}
-
-# The pick on the model alone: the least-area candidate whose claim clears the target with the guard
-proc ::amiflatgm::cli::model_pick {candidates target} {
-    foreach candidate [::amiflatgm::verify::order $candidates] {
-        if {[::amiflatgm::verify::clears [dict get $candidate claim band_mv] $target]} {
-            return $candidate
-        }
-    }
-    return ""
-}
-
 # Print the topology's tab-separated lines, one a candidate and one a refused scheme, failing as the table does when nothing is picked
 proc ::amiflatgm::cli::topology_tsv {judged candidates tried picked basis target} {
-    set choice [expr {$picked eq "" ? "" : [candidate_name $picked]}]
+    set choice [expr {$picked eq "" ? "" : [::amiflatgm::verify::label_of $picked]}]
     puts [join {scheme sizing p q range_mv meets units area_um2 offered refusal claim_mv claim_corner peak_pct band_mv band_corner verdict basis choice} \t]
     dict for {scheme row} [dict get $judged schemes] {
         if {[dict get $row refusal] eq ""} {
@@ -888,7 +873,7 @@ proc ::amiflatgm::cli::topology_tsv {judged candidates tried picked basis target
             "" "" "" "" "" "" $basis no] \t]
     }
     foreach candidate $candidates {
-        set name [candidate_name $candidate]
+        set name [::amiflatgm::verify::label_of $candidate]
         lassign [split [dict get $candidate ratio] :] p q
         set fields [list [dict get $candidate scheme] [dict get $candidate sizing] $p $q \
             [format %.4f [dict get $candidate range_mv]] [expr {[dict get $candidate range_mv] >= $target ? "yes" : "no"}] \
@@ -923,10 +908,10 @@ proc ::amiflatgm::cli::topology_pick {candidates target checks} {
             [kit {}] [dict get $checks jobs] topology]
         set picked [dict get $outcome pick]
         foreach candidate [dict get $outcome tried] {
-            dict set tried [candidate_name $candidate] $candidate
+            dict set tried [::amiflatgm::verify::label_of $candidate] $candidate
         }
     } else {
-        set picked [model_pick $candidates $target]
+        set picked [::amiflatgm::verify::model_least $candidates $target]
     }
     return [list $picked $tried $outcome]
 }
@@ -995,13 +980,7 @@ proc ::amiflatgm::cli::topology {arguments} {
             set candidate
         }]
         if {[llength $band]} {
-            set chosen ""
-            foreach candidate [::amiflatgm::verify::order $band] {
-                if {[::amiflatgm::verify::clears [dict get $candidate claim band_mv] $target]} {
-                    set chosen $candidate
-                    break
-                }
-            }
+            set chosen [::amiflatgm::verify::model_least $band $target]
             if {$chosen eq ""} {
                 set chosen [lindex [::amiflatgm::band::widest_order $band] 0]
             }
@@ -1029,7 +1008,7 @@ proc ::amiflatgm::cli::topology {arguments} {
         if {[dict get $checks verify] && [dict get $outcome best] ne ""} {
             set best [dict get $outcome best]
             return -code error [format "no scheme that can be offered clears +/-%g mV on transistors with the %g %% guard; the best band found is %s with %.1f mV at %s" \
-                $target [expr {100 * $::amiflatgm::verify::guard}] [candidate_name $best] \
+                $target [expr {100 * $::amiflatgm::verify::guard}] [::amiflatgm::verify::label_of $best] \
                 [dict get $best measured worst band_mv] [dict get $best measured worst corner]]
         }
         set widest ""
@@ -1043,11 +1022,11 @@ proc ::amiflatgm::cli::topology {arguments} {
         }
         if {![dict get $checks verify]} {
             return -code error [format "no scheme that can be offered clears +/-%g mV with the %g %% guard on the model; the widest claim is %s with %.2f mV at %s (unverified estimate)" \
-                $target [expr {100 * $::amiflatgm::verify::guard}] [candidate_name $widest] \
+                $target [expr {100 * $::amiflatgm::verify::guard}] [::amiflatgm::verify::label_of $widest] \
                 [dict get $widest claim band_mv] [dict get $widest claim corner]]
         }
         return -code error [format "no scheme that can be offered comes near +/-%g mV on the model; the widest claim is %s with %.2f mV at %s, and none was simulated" \
-            $target [candidate_name $widest] [dict get $widest claim band_mv] [dict get $widest claim corner]]
+            $target [::amiflatgm::verify::label_of $widest] [dict get $widest claim band_mv] [dict get $widest claim corner]]
     }
     set sizing [dict get $picked sizing]
     if {[dict get $picked ratio] ne ""} {

@@ -88,6 +88,12 @@ proc ::amiflatgm::size::ratio {m limit {even 0}} {
     return $best
 }
 
+# Ratio p:q of whole units as drawn, with its miss against the flat ratio m, as ratio gives it
+proc ::amiflatgm::size::whole {p q flat} {
+    set m [expr {double($p) / $q}]
+    return [dict create p $p q $q miss [expr {abs($m - $flat) / $flat}] m $m]
+}
+
 # Normalised second derivative G''(0)/G(0), in x = kappa VDM / Ut
 #
 # Central differences at two steps are combined (Richardson), so the error
@@ -363,9 +369,7 @@ proc ::amiflatgm::size::cell {options} {
     # Flat ratio and its whole-unit form
     set flat [dict get [::amiflatgm::flat::solve $scheme] m]
     if {$forced} {
-        lassign $drawn_units p q
-        set m [expr {double($p) / $q}]
-        set whole [dict create p $p q $q miss [expr {abs($m - $flat) / $flat}] m $m]
+        set whole [whole {*}$drawn_units $flat]
     } else {
         set whole [ratio $flat $units 1]
     }

@@ -396,6 +396,16 @@ proc ::amiflatgm::verify::order {candidates} {
     }}] $candidates
 }
 
+# The first candidate in the order of the pick whose model claim clears a target in mV with the guard, empty for none
+proc ::amiflatgm::verify::model_least {candidates target} {
+    foreach candidate [order $candidates] {
+        if {[clears [dict get $candidate claim band_mv] $target]} {
+            return $candidate
+        }
+    }
+    return ""
+}
+
 # Name of a candidate in the runs' progress: its label where it has one
 proc ::amiflatgm::verify::label_of {candidate} {
     expr {[dict exists $candidate label] ? [dict get $candidate label] : [dict get $candidate name]}

@@ -609,12 +609,7 @@ proc ::amiflatgm::study::run {folder kit jobs} {
 
 # Names of the benches of a signoff configuration
 proc ::amiflatgm::study::config_benches {path} {
-    if {![file readable $path]} {
-        return -code error "configuration $path is missing"
-    }
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [::amiflatgm::crossings::lines_of $path "configuration $path is missing"]
     set result {}
     set inside 0
     foreach line $lines {

@@ -197,34 +197,14 @@ proc ::amiflatgm::topocheck::run {folder kit jobs points} {
         lassign $item scheme condition corner
         set found [read_run [file join $folder [run_name $scheme $condition $corner]] [dict get $cells $scheme]]
         set parameters [dict get $cells $scheme parameters]
-        lappend rows [dict create scheme $scheme sizing [sizing_of $parameters] ratio [ratio_of $parameters] \
+        set ratio [::amiflatgm::study::drawn_ratio "the parameter file of $scheme" $scheme $parameters]
+        lappend rows [dict create scheme $scheme sizing [::amiflatgm::study::sizing $parameters] \
+            ratio [expr {$ratio eq "none" ? "" : $ratio}] \
             condition $condition corner $corner gm0_ns [dict get $found gm0_ns] band_mv [dict get $found band_mv] band_bound [dict get $found band_bound] \
             tail_node_mv [dict get $found tail_node_mv] \
             tool_band_mv [tool_band $scheme $condition $corner [dict get $cells $scheme parameters] $points]]
     }
     return $rows
-}
-
-# Sizing of a committed scheme cell from its parameter file, flat unless it says band
-proc ::amiflatgm::topocheck::sizing_of {parameters} {
-    expr {[dict exists $parameters sizing] ? [dict get $parameters sizing] : "flat"}
-}
-
-# Drawn ratio of a committed scheme cell as p:q, empty for a scheme without one
-#
-# The diffusor schemes give the diffusor's units first, the pair schemes
-# the wide device's, as the topology's candidates name them.
-proc ::amiflatgm::topocheck::ratio_of {parameters} {
-    if {![dict exists $parameters units]} {
-        return ""
-    }
-    set units [dict get $parameters units]
-    foreach {first second} {diffusor input wide narrow} {
-        if {[dict exists $units $first] && [dict exists $units $second]} {
-            return "[dict get $units $first]:[dict get $units $second]"
-        }
-    }
-    return -code error "the units of a scheme cell name no ratio: $units"
 }
 
 # Table of the runs at the pick's conditions
@@ -571,17 +551,12 @@ proc ::amiflatgm::topocheck::measure {options given points cache kit jobs} {
         puts [format "topology-check: %s offers %d candidates" [variant_text $variant] [llength $candidates]]
         set cells [dict create]
         foreach candidate $candidates {
-            set name [::amiflatgm::cli::candidate_name $candidate]
+            set name [::amiflatgm::verify::label_of $candidate]
             if {[dict exists $cells $name]} {
                 return -code error "two candidates [variant_text $variant] share the name $name"
             }
             set measured [::amiflatgm::verify::measure $candidate $cache $kit $jobs topology-check]
 
-            # Read a cell just run back from its band table, which rounds the figures, so that the
-            # judgement sees what the picks later take from the cache
-            if {![dict get $measured cached]} {
-                set measured [dict replace [::amiflatgm::verify::measure $candidate $cache $kit $jobs topology-check] cached 0]
-            }
             set peak [::amiflatgm::verify::highest [dict get $measured bands]]
             dict set cells $name [dict merge [dict filter $candidate key name scheme sizing ratio area units claim peak_limit] \
                 [dict filter $measured key worst bands folder cached] [dict create peak $peak]]
@@ -611,10 +586,10 @@ proc ::amiflatgm::topocheck::check {measured study bias cache kit channel} {
                 set pick [dict get $outcome pick]
                 foreach tried [dict get $outcome tried] {
                     if {[dict exists $tried measured] && ![dict get $tried measured cached]} {
-                        return -code error "the pick at +/-$target mV ran [::amiflatgm::cli::candidate_name $tried] again"
+                        return -code error "the pick at +/-$target mV ran [::amiflatgm::verify::label_of $tried] again"
                     }
                 }
-                set pick [expr {$pick eq "" ? "" : [::amiflatgm::cli::candidate_name $pick]}]
+                set pick [expr {$pick eq "" ? "" : [::amiflatgm::verify::label_of $pick]}]
                 set line [judge [dict get $entry cells] [dict get $entry refused] $study $bias $pick $target]
                 lappend lines [dict merge $line [dict create variant $variant target $target]]
             }

@@ -114,7 +114,7 @@ A ratio is offered only while its Gm peaks at most 5 % over Gm0 at every one of 
 - With `--target` the tool verifies the offered ratios in order of area, then fewer units, then the wider model band. It skips a ratio whose claim lies more than 15 % under the target and takes the first whose least measured band clears the target by 2 % and whose measured peak keeps the 5 % at every corner.
 - Without a target it takes the offered ratio of greatest model band (bands within 0.005 mV are equal, and then the smaller area wins) and verifies it. When the measured peak breaks the 5 % it passes to the next, and it gives up after three.
 
-A unit limit that leaves no ratio under the rule stops the tool with exit code 1 and the least peak found, and so does `--sizing band` with a scheme that has no free ratio. The parameter file of a band-sized cell adds `sizing band`, `target_mv` (none without a target), `peak_rule_pct`, `model_band` (the claim with the model's greatest peak), `verified_band` (the least measured band rounded to the bench's 0.1 mV step, its corner, the number of corners, the guard, and the greatest measured peak with its corner) and `peaks_pct`, the measured peak at each corner rounded to 0.1 %, so that the views rebuild equal on another machine. `--model-only` runs nothing and writes `verified_band none`.
+When no ratio keeps the rule, the tool stops with exit code 1 and names the least peak found. A unit limit that leaves no ratio at all, and `--sizing band` with a scheme that has no free ratio, stop it in the same way. The parameter file of a band-sized cell adds `sizing band`, `target_mv` (none without a target), `peak_rule_pct`, `model_band` (the claim with the model's greatest peak), `verified_band` (the least measured band rounded to the bench's 0.1 mV step, its corner, the number of corners, the guard, and the greatest measured peak with its corner) and `peaks_pct`, the measured peak at each corner rounded to 0.1 %, so that the views rebuild equal on another machine. `--model-only` runs nothing and writes `verified_band none`.
 
 `make scheme-views` writes the band-sized cell of each scheme with a free ratio, named NAME_band, at the ratio that the tool takes without a target (see Scheme cells). `make scheme-cells JOBS=4` on the tree of commit fd1d02b gave these.
 
@@ -127,7 +127,7 @@ A unit limit that leaves no ratio under the rule stops the tool with exit code 1
 
 For the cell itself, `bin/amiflatgm size --sizing band --target 60 --jobs 2` on commit d8521c9 left out 2:10, 2:12 and 2:14, where no unit and load keep the gain and offset rules, and drew 2:6 with a load of W = 8 um and L = 8 um for the offset rule, 2059 um2 by the area model, verified at 62.4 mV at sf_cold_low against +/-61.20 mV, with a greatest measured peak of 2.5 % at ff_cold. Among the scheme cells, symmetric diffusors gain 17 mV over the flat 2:4 for 334 um2 more, and three pairs reach 94.8 mV in less than half the flat cell's 7020.6 um2, because the plain pair's tail of 2:3 takes 8 tail units instead of 21. The single diffusor's model reads 78 % high, as its flat cell's does (see Scheme study), so only the measured band can be trusted there.
 
-`tests/band.test` holds the pick at the paper's constants (Ut = 25.7 mV, kappa = 0.7) against the closed form by hand: symmetric diffusors 2:6, with a = 2m/(1 + 2m) = 0.4, peak 1/(4a(1 - a)) - 1 = 4.167 % and a band of 77.19 mV, while 2:8 peaks past 10 %. It also holds the rule at 4.999 and 5.001 %, ties of band and of area in both orders, the refusals, and each committed band cell against the model's choice and its own 15 measured peaks. At tt the model puts the peak of 2:6 at 2.03 % and the committed cell measured 2.2 %. `tests/verify.test` holds the measured peak rule against a stand-in ngspice: a smaller cell that peaks at 5.05 % at one corner is passed over, and without a target a third ratio that peaks over the rule ends the search.
+`tests/band.test` holds the pick at the paper's constants (Ut = 25.7 mV, kappa = 0.7) against the closed form by hand: symmetric diffusors 2:6, with a = 2m/(1 + 2m) = 0.4, peak 1/(4a(1 - a)) - 1 = 4.167 % and a band of 77.19 mV, while 2:8 peaks past 10 %. It also holds the rule at 4.999 and 5.001 %, ties of band and of area in both orders, the refusals, and each committed band cell against the model's choice and its own 15 measured peaks. At tt the model puts the peak of 2:6 at 2.03 % (test `sizing-band-8` on the committed tables) and the committed cell measured 2.2 % (its `peaks_pct`, from `make scheme-cells JOBS=4` on the tree of commit fd1d02b). `tests/verify.test` holds the measured peak rule against a stand-in ngspice: a smaller cell that peaks at 5.05 % at one corner is passed over, and without a target a third ratio that peaks over the rule ends the search.
 
 ## Choosing a topology
 
@@ -204,7 +204,7 @@ The tool holds each cell to the cell's rules: the busiest unit's inversion coeff
 | two_pairs | 11:3 | 1 and 1 unit, Ib/2 each | vdd/2 | 2885 | none |
 | three_pairs | 8:1, r as 5:8 | 8, 8 and 5 units, Ib/(2 + r) and r Ib/(2 + r) | vdd/2 | 7021 | offset 2.79 mV |
 
-The table is what `make scheme-views` printed on commit 28e747d. The band-sized cells take the same devices and rules. Each of the four breaks the offset rule by 0.24 to 3.68 mV (symmetric diffusors 2:6 at 2.741 mV, two pairs 9:2 at 2.947 mV, three pairs 12:1 at 3.452 mV and the single diffusor 2:10 at 6.175 mV, fs and 85 C). For the diffusor schemes the tails' and the mirror's weights, 1/(4m) and (1 + 4m)/(4m) for symmetric diffusors, grow as the ratio falls. The areas come from the row and overhead model of the cell, whose layout gave 1555.5 um2 against its 1549.5, and none of these cells has a layout. The 21 tail units of three pairs make its tail row the widest. Each bias bench runs the cell on its schematic at tt, 27 C and 1.8 V with the output held at vdd/2, prints each tail's current, each tail node and each input device's VDS at zero input, and then the least of each over +/-100 mV. `tests/cells.test` runs all six and requires each tail current within 5 % of the tool's, each tail node within 10 mV and each VDS within 40 mV (the load's drop from the fit reads about 30 mV low), and no device or node under 4 Ut in the sweep. The scheme study measures the cells at the five corners (see Scheme study).
+The table is what `make scheme-views` printed on commit 28e747d. The band-sized cells take the same devices and rules. In `make scheme-cells JOBS=4` on the tree of commit fd1d02b each of the four broke the offset rule by 0.24 to 3.68 mV (symmetric diffusors 2:6 at 2.741 mV, two pairs 9:2 at 2.947 mV, three pairs 12:1 at 3.452 mV and the single diffusor 2:10 at 6.175 mV, fs and 85 C). For the diffusor schemes the tails' and the mirror's weights, 1/(4m) and (1 + 4m)/(4m) for symmetric diffusors, grow as the ratio falls. The areas come from the row and overhead model of the cell, whose layout gave 1555.5 um2 against its 1549.5, and none of these cells has a layout. The 21 tail units of three pairs make its tail row the widest. Each bias bench runs the cell on its schematic at tt, 27 C and 1.8 V with the output held at vdd/2, prints each tail's current, each tail node and each input device's VDS at zero input, and then the least of each over +/-100 mV. `tests/cells.test` runs all six and requires each tail current within 5 % of the tool's, each tail node within 10 mV and each VDS within 40 mV (the load's drop from the fit reads about 30 mV low), and no device or node under 4 Ut in the sweep. The scheme study measures the cells at the five corners (see Scheme study).
 
 ## Scheme study
 
