@@ -5,7 +5,7 @@ This table carries the findings of the design review of the architecture
 (DR1 to DR24 and DR27 to DR31) and the findings made while the cell benches,
 the device fits, the sizing, the layout check, the corner crossings and the
 filter's binding rows, the scheme cells and the scheme study were built
-(P1 to P11). The two cases of the second
+(P1 to P11), and one in the filter's datasheet (P12). The two cases of the second
 review of the plan are DR13 (crossings that run only the op bench) and DR14
 (a one-sided target). Severity is high where a
 block out of its specification could be signed off or a met row could never
@@ -812,6 +812,12 @@ model changed.
        crossings the worst Gm0 error went from +5.47 % (fs, -20 C, 1.62 V)
        to +1.60 % (ss, -20 C, 1.98 V) and the worst range error from
        +5.08 % (sf, -20 C, 1.62 V) to -2.10 % (ff, 85 C, 1.98 V).
+   * - P12
+     - The filter's datasheet called the trim code monotonic, gave the THD
+       bound without its 200 Hz and left vout's load unstated.
+     - low
+     - Both documents now state them.
+     - No run here. The bit weights show the order.
    * - unit_source_on_vss
      - One unit of the inn input device XM2 with its source on vss instead
        of s2. That unit runs in strong inversion with its gate at vdd/2 and

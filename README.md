@@ -352,7 +352,7 @@ The corrected model was found by testing one effect at a time on the schematic a
 | vdd | supply | 1.62 to 1.98 V |
 | vss | supply | ground, and the bottom plate of every capacitor |
 | vin | input | signal around the common mode vdd/2 |
-| vout | output | low-passed signal |
+| vout | output | low-passed signal on C2's top plate; every figure is for vout unloaded, and a load adds to C2, so buffer vout |
 | nbias | input | the reference current of the trim array, whose diode-connected units form the cells' tail gate line |
 | trim0 to trim4 | input | static trim code, each pin at vdd for 1 or at vss for 0, trim0 the least significant |
 

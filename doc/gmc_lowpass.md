@@ -1,6 +1,6 @@
 # gmc_lowpass
 
-`gmc_lowpass` is a second-order gm-C low-pass built from two `symdiff_ota` transconductors and two MiM capacitor arrays, with a Butterworth response (Q = 0.707) and a 1 kHz cutoff at 20 nA of bias. Its cutoff is trimmed once, as a production test would trim it, by a 5-bit array on the bias reference side. After extraction it draws 32.7 to 48.8 nA from vdd, has no peaking and a gain of -0.05 dB at 1 Hz, passes a 100 mVpp input with a total harmonic distortion under 0.2 % at every corner, and its trimmed cutoff lies within 949.4 to 1043.7 Hz at the seven corners of the specification (the sign-off of commit f27377b, below). Untrimmed, at the trim's nominal code, the cutoff misses its stretch window at three corners. The filter and its trim are sized by the tool (`amiflatgm filter`) from the cell's predicted Gm0. Its layout places two copies of the cell's own layout above a 6 by 6 array of MiM units and the trim array, its units matched, below them. It is signed off after extraction, with DRC and LVS clean, and its area is 55047 um2 (a bounding box of 194.58 um by 282.90 um as the GDS holds it).
+`gmc_lowpass` is a second-order gm-C low-pass built from two `symdiff_ota` transconductors and two MiM capacitor arrays, with a Butterworth response (Q = 0.707) and a 1 kHz cutoff at 20 nA of bias. Its cutoff is trimmed once, as a production test would trim it, by a 5-bit array on the bias reference side. After extraction it draws 32.7 to 48.8 nA from vdd, has no peaking and a gain of -0.05 dB at 1 Hz, passes a 100 mVpp input with a total harmonic distortion under 0.2 % at 200 Hz at every corner, and its trimmed cutoff lies within 949.4 to 1043.7 Hz at the seven corners of the specification (the sign-off of commit f27377b, below). Untrimmed, at the trim's nominal code, the cutoff misses its stretch window at three corners. The filter and its trim are sized by the tool (`amiflatgm filter`) from the cell's predicted Gm0. Its layout places two copies of the cell's own layout above a 6 by 6 array of MiM units and the trim array, its units matched, below them. It is signed off after extraction, with DRC and LVS clean, and its area is 55047 um2 (a bounding box of 194.58 um by 282.90 um as the GDS holds it).
 
 x1 drives n1 from vin and vout, and x2 drives vout from n1 and vout. C1 loads n1 and C2 loads vout, both with their bottom plates on vss. The transfer function is 1 / (1 + s C1/Gm + s^2 C1 C2/Gm^2), so f0 = Gm / (2 pi sqrt(C1 C2)) and Q = sqrt(C2/C1).
 
@@ -11,7 +11,7 @@ x1 drives n1 from vin and vout, and x2 drives vout from n1 and vout. C1 loads n1
 | vdd | supply | 1.62 to 1.98 V |
 | vss | supply | ground, and the bottom plate of every capacitor |
 | vin | input | signal around the common mode vdd/2 |
-| vout | output | low-passed signal, unity gain at DC |
+| vout | output | low-passed signal on C2's top plate; every figure is for vout unloaded, and a load adds to C2, so buffer vout |
 | nbias | input | the bias reference current; inside, the trim array's diode line and the tail gate line of both cells |
 | trim0 to trim4 | input | static trim code, bit k on trimk, each tied to vdd (on) or vss (off); trim4 is the most significant |
 
@@ -25,7 +25,7 @@ x1 drives n1 from vin and vout, and x2 drives vout from n1 and vout. C1 loads n1
 | trim code | found once at 27 C and 1.8 V, 0 to 31, nominal 15 |
 | input | around vdd/2, 100 mVpp for the distortion figure |
 
-You feed `nbias` with the reference current and nothing else: the block holds its own diode, the trim array (design review DR19), so no bias device is placed outside it and nothing of the trim is drawn from vdd. The tails of both cells mirror the array, so each carries the reference times 2.37842 (the tail's current over one unit's, from the operating-point table) over the array's width in units at the code. At the nominal code 15 that is 0.99867 of Ib/2 = 10 nA. The testbenches make the reference proportional to absolute temperature, 17.0 nA (T + 273.15)/300.15, so that Gm follows kappa alone and not 1/T. This stands in for the bias generator that a later design will provide. The cutoff is proportional to the tail current, so the code scales the cutoff: from 0.8009 of its nominal-bias value at code 31 to 1.3478 at code 0, in steps of at most 3.28 %. The code goes down as the current goes up.
+You feed `nbias` with the reference current and nothing else: the block holds its own diode, the trim array (design review DR19), so no bias device is placed outside it and nothing of the trim is drawn from vdd. The tails of both cells mirror the array, so each carries the reference times 2.37842 (the tail's current over one unit's, from the operating-point table) over the array's width in units at the code. At the nominal code 15 that is 0.99867 of Ib/2 = 10 nA. The testbenches make the reference proportional to absolute temperature, 17.0 nA (T + 273.15)/300.15, so that Gm follows kappa alone and not 1/T. This stands in for the bias generator that a later design will provide. The cutoff is proportional to the tail current, so the code scales the cutoff: from 0.8009 of its nominal-bias value at code 31 to 1.3478 at code 0, in steps of at most 3.28 %. The current falls as the code rises, except from code 15 to 16, where it rises a little, because bits 0 to 3 together outweigh bit 4 (the weights below). The trim search tries every code, so it needs no monotonic order.
 
 ## Sizing
 
